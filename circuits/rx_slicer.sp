@@ -1,0 +1,305 @@
+* ------------------------------------------------------------------------------
+* rx_slicer.sp    StrongARM slicer pair with trim DACs
+* ------------------------------------------------------------------------------
+
+.subckt rx_slicer P N VTERM CKS CKSB
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4
++ TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4
++ CAL D0 D1 VDD VSS
+
+* ------------------------------------------------------------------------------
+* Calibration control
+* ------------------------------------------------------------------------------
+
+* minimum: CAL is static
+xmn_calb     calb    CAL     VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_calb     calb    CAL     VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+
+* ------------------------------------------------------------------------------
+* Slicer 0, samples on the rising edge of CKS
+* ------------------------------------------------------------------------------
+
+* input switches
+* 6u/12u: at slow_cold the NMOS is off at 0.7 V and the PMOS alone restores the gates after kickback, 105 fF at P for both slicers
+xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmn_sn0      N       calb    gn0     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_sn0      N       CAL     gn0     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* 2u/4u: hold the gates at VTERM against the input coupled through the open switches, checked at slow_cold
+xmn_tp0      VTERM   CAL     gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_tp0      VTERM   calb    gp0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_tn0      VTERM   CAL     gn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_tn0      VTERM   calb    gn0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* clock buffer
+* 1.5u/3u: about 9 fF on the clock input, tables/delay_inv.txt
+xmn_cb0      ckb0    CKS     VSS     VSS  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_cb0      ckb0    CKS     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 4u/8u: tail and four precharge gates at about FO3
+xmn_ck0      ck0     ckb0    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_ck0      ck0     ckb0    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* tail and input pair
+* 12u: twice the pair, so the tail node stays near ground in evaluation
+xmn_tail0    tail0   ck0     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* 6u/0.13u: gm/ID 10.4 at the 0.6 V gate bias left after kickback, tables/gmid_nmos.txt
+xmn_inp0     xp0     gp0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmn_inn0     xn0     gn0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* regenerative pair
+* 2u: regeneration, clock to D 326 ps at typical and 479 ps at slow_cold
+xmn_rp0      op0     on0     xp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_rn0      on0     op0     xn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2u: matches the NMOS of the cross-coupled pair
+xmp_rp0      op0     on0     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_rn0      on0     op0     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* precharge
+* 1.5u/1u: precharge complete inside the 500 ps reset half-cycle at slow_cold
+xmp_pop0     op0     ck0     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_pon0     on0     ck0     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_pxp0     xp0     ck0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_pxn0     xn0     ck0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.5u: equalisers, so no residue of the last decision reaches the next one
+xmp_qo0      op0     ck0     on0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_qx0      xp0     ck0     xn0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* SR latch, push-pull
+* 0.5u/1u: light load on the regenerative nodes, independent of the stored state
+xmn_opb0     opb0    op0     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_opb0     opb0    op0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_onb0     onb0    on0     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_onb0     onb0    on0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.8u/1.6u: drives the output pull-ups, FO3
+xmn_opd0     opd0    opb0    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmp_opd0     opd0    opb0    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xmn_ond0     ond0    onb0    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmp_ond0     ond0    onb0    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* 2u/3u: a des8 flip-flop input and 8 fF of route on D
+xmp_dup0     D0      opd0    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmn_ddn0     D0      onb0    VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_bup0     db0     ond0    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmn_bdn0     db0     opb0    VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 0.3u/0.3u: keeper, overridden by the drivers
+xmn_kd0      D0      db0     VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_kd0      D0      db0     VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_kb0      db0     D0      VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_kb0      db0     D0      VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* trim decode
+* minimum: the code is static
+xmn_sg0      sgb0    TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_sg0      sgb0    TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn_pa0_0    tp0_0   TRIM0_0 tp0_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb0_0    tp0_0s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa0_0    tp0_0   TRIM0_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb0_0    tp0_0   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na0_0    tn0_0   TRIM0_0 tn0_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb0_0    tn0_0s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na0_0    tn0_0   TRIM0_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb0_0    tn0_0   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa0_1    tp0_1   TRIM0_1 tp0_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb0_1    tp0_1s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa0_1    tp0_1   TRIM0_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb0_1    tp0_1   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na0_1    tn0_1   TRIM0_1 tn0_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb0_1    tn0_1s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na0_1    tn0_1   TRIM0_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb0_1    tn0_1   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa0_2    tp0_2   TRIM0_2 tp0_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb0_2    tp0_2s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa0_2    tp0_2   TRIM0_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb0_2    tp0_2   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na0_2    tn0_2   TRIM0_2 tn0_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb0_2    tn0_2s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na0_2    tn0_2   TRIM0_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb0_2    tn0_2   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa0_3    tp0_3   TRIM0_3 tp0_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb0_3    tp0_3s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa0_3    tp0_3   TRIM0_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb0_3    tp0_3   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na0_3    tn0_3   TRIM0_3 tn0_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb0_3    tn0_3s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na0_3    tn0_3   TRIM0_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb0_3    tn0_3   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* trim capacitors
+* Each is an NMOS gate on an output node with source and drain on its select
+* line. A low select forms the channel and loads the node. TRIM0_4 high
+* loads op0, which slows that side and raises the threshold.
+* 0.3u/0.45u unit, binary: span +-44 mV at typical and +-21 mV at slow_cold from the slicer bench
+xmc_p0_0     tp0_0   op0     tp0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmc_n0_0     tn0_0   on0     tn0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmc_p0_1     tp0_1   op0     tp0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xmc_n0_1     tn0_1   on0     tn0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xmc_p0_2     tp0_2   op0     tp0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xmc_n0_2     tn0_2   on0     tn0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xmc_p0_3     tp0_3   op0     tp0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+xmc_n0_3     tn0_3   on0     tn0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+
+* wire loads, local routes inside the slicer
+xw_gp0       gp0     VSS     cparasitic c=1f
+xw_gn0       gn0     VSS     cparasitic c=1f
+xw_ckb0      ckb0    VSS     cparasitic c=1f
+xw_ck0       ck0     VSS     cparasitic c=3f
+xw_tail0     tail0   VSS     cparasitic c=1f
+xw_xp0       xp0     VSS     cparasitic c=0.5f
+xw_xn0       xn0     VSS     cparasitic c=0.5f
+xw_op0       op0     VSS     cparasitic c=1f
+xw_on0       on0     VSS     cparasitic c=1f
+xw_opb0      opb0    VSS     cparasitic c=0.5f
+xw_onb0      onb0    VSS     cparasitic c=0.5f
+xw_opd0      opd0    VSS     cparasitic c=0.5f
+xw_ond0      ond0    VSS     cparasitic c=0.5f
+xw_db0       db0     VSS     cparasitic c=1f
+xw_d0        D0      VSS     cparasitic c=3f
+
+* ------------------------------------------------------------------------------
+* Slicer 1, samples on the rising edge of CKSB
+* ------------------------------------------------------------------------------
+
+* input switches
+* 6u/12u: at slow_cold the NMOS is off at 0.7 V and the PMOS alone restores the gates after kickback, 105 fF at P for both slicers
+xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmn_sn1      N       calb    gn1     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_sn1      N       CAL     gn1     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* 2u/4u: hold the gates at VTERM against the input coupled through the open switches, checked at slow_cold
+xmn_tp1      VTERM   CAL     gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_tp1      VTERM   calb    gp1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_tn1      VTERM   CAL     gn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_tn1      VTERM   calb    gn1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* clock buffer
+* 1.5u/3u: about 9 fF on the clock input, tables/delay_inv.txt
+xmn_cb1      ckb1    CKSB    VSS     VSS  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_cb1      ckb1    CKSB    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 4u/8u: tail and four precharge gates at about FO3
+xmn_ck1      ck1     ckb1    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_ck1      ck1     ckb1    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* tail and input pair
+* 12u: twice the pair, so the tail node stays near ground in evaluation
+xmn_tail1    tail1   ck1     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* 6u/0.13u: gm/ID 10.4 at the 0.6 V gate bias left after kickback, tables/gmid_nmos.txt
+xmn_inp1     xp1     gp1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmn_inn1     xn1     gn1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* regenerative pair
+* 2u: regeneration, clock to D 326 ps at typical and 479 ps at slow_cold
+xmn_rp1      op1     on1     xp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_rn1      on1     op1     xn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2u: matches the NMOS of the cross-coupled pair
+xmp_rp1      op1     on1     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_rn1      on1     op1     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* precharge
+* 1.5u/1u: precharge complete inside the 500 ps reset half-cycle at slow_cold
+xmp_pop1     op1     ck1     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_pon1     on1     ck1     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_pxp1     xp1     ck1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_pxn1     xn1     ck1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.5u: equalisers, so no residue of the last decision reaches the next one
+xmp_qo1      op1     ck1     on1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_qx1      xp1     ck1     xn1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* SR latch, push-pull
+* 0.5u/1u: light load on the regenerative nodes, independent of the stored state
+xmn_opb1     opb1    op1     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_opb1     opb1    op1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_onb1     onb1    on1     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_onb1     onb1    on1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.8u/1.6u: drives the output pull-ups, FO3
+xmn_opd1     opd1    opb1    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmp_opd1     opd1    opb1    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xmn_ond1     ond1    onb1    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmp_ond1     ond1    onb1    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* 2u/3u: a des8 flip-flop input and 8 fF of route on D
+xmp_dup1     D1      opd1    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmn_ddn1     D1      onb1    VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_bup1     db1     ond1    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmn_bdn1     db1     opb1    VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 0.3u/0.3u: keeper, overridden by the drivers
+xmn_kd1      D1      db1     VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_kd1      D1      db1     VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_kb1      db1     D1      VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_kb1      db1     D1      VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* trim decode
+* minimum: the code is static
+xmn_sg1      sgb1    TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_sg1      sgb1    TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmn_pa1_0    tp1_0   TRIM1_0 tp1_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb1_0    tp1_0s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa1_0    tp1_0   TRIM1_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb1_0    tp1_0   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na1_0    tn1_0   TRIM1_0 tn1_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb1_0    tn1_0s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na1_0    tn1_0   TRIM1_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb1_0    tn1_0   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa1_1    tp1_1   TRIM1_1 tp1_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb1_1    tp1_1s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa1_1    tp1_1   TRIM1_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb1_1    tp1_1   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na1_1    tn1_1   TRIM1_1 tn1_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb1_1    tn1_1s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na1_1    tn1_1   TRIM1_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb1_1    tn1_1   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa1_2    tp1_2   TRIM1_2 tp1_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb1_2    tp1_2s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa1_2    tp1_2   TRIM1_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb1_2    tp1_2   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na1_2    tn1_2   TRIM1_2 tn1_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb1_2    tn1_2s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na1_2    tn1_2   TRIM1_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb1_2    tn1_2   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pa1_3    tp1_3   TRIM1_3 tp1_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_pb1_3    tp1_3s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pa1_3    tp1_3   TRIM1_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_pb1_3    tp1_3   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_na1_3    tn1_3   TRIM1_3 tn1_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_nb1_3    tn1_3s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_na1_3    tn1_3   TRIM1_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_nb1_3    tn1_3   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* trim capacitors
+* Each is an NMOS gate on an output node with source and drain on its select
+* line. A low select forms the channel and loads the node. TRIM1_4 high
+* loads op1, which slows that side and raises the threshold.
+* 0.3u/0.45u unit, binary: span +-44 mV at typical and +-21 mV at slow_cold from the slicer bench
+xmc_p1_0     tp1_0   op1     tp1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmc_n1_0     tn1_0   on1     tn1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmc_p1_1     tp1_1   op1     tp1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xmc_n1_1     tn1_1   on1     tn1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
+xmc_p1_2     tp1_2   op1     tp1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xmc_n1_2     tn1_2   on1     tn1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
+xmc_p1_3     tp1_3   op1     tp1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+xmc_n1_3     tn1_3   on1     tn1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+
+* wire loads, local routes inside the slicer
+xw_gp1       gp1     VSS     cparasitic c=1f
+xw_gn1       gn1     VSS     cparasitic c=1f
+xw_ckb1      ckb1    VSS     cparasitic c=1f
+xw_ck1       ck1     VSS     cparasitic c=3f
+xw_tail1     tail1   VSS     cparasitic c=1f
+xw_xp1       xp1     VSS     cparasitic c=0.5f
+xw_xn1       xn1     VSS     cparasitic c=0.5f
+xw_op1       op1     VSS     cparasitic c=1f
+xw_on1       on1     VSS     cparasitic c=1f
+xw_opb1      opb1    VSS     cparasitic c=0.5f
+xw_onb1      onb1    VSS     cparasitic c=0.5f
+xw_opd1      opd1    VSS     cparasitic c=0.5f
+xw_ond1      ond1    VSS     cparasitic c=0.5f
+xw_db1       db1     VSS     cparasitic c=1f
+xw_d1        D1      VSS     cparasitic c=3f
+
+* ------------------------------------------------------------------------------
+* Shared wire loads
+* ------------------------------------------------------------------------------
+
+* input routes from the pads to both slicers, CAL fan-out
+xw_p         P       VSS     cparasitic c=4f
+xw_n         N       VSS     cparasitic c=4f
+xw_calb      calb    VSS     cparasitic c=2f
+
+.ends rx_slicer

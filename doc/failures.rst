@@ -1,0 +1,104 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+=======================
+Lustrel design failures
+=======================
+
+1 Failures and fixes
+====================
+
+Each failure met while the blocks and benches were designed is kept below with its
+cause and its fix. All runs named are schematic runs in ngspice.
+
+The failures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 28 30
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - ser8
+     - 9 word errors in the startup bench at slow.
+     - The local clock nets (ck250 and so on) had the names of the ports
+       (CK250), and ngspice ignores case, so each local buffer drove its own
+       input.
+     - Local clock nets renamed with _inv and _local suffixes.
+   * - ser_mux
+     - Inverted output, seen in the netlist before simulation.
+     - Two output inverters after the AOI sum node.
+     - One output inverter.
+   * - tx_div
+     - CK1G to CK500 of 483 ps at typical, eating the setup time of the last
+       ser8 stage at slow.
+     - Divider flops clocked through an extra buffer stage with weak drivers.
+     - Flops clocked straight from the CK1G pair, 2 um NAND and 3u/6u then
+       12u/24u drivers, giving 383 ps.
+   * - startup bench
+     - All 10 words wrong on the first run.
+     - RSTB was released 9 ps before a CK1G edge at the pin, so the reset
+       synchroniser took one more edge than the alignment expected.
+     - Release moved half a period from the edges. The run shows that a wrong
+       divider phase is caught as word errors.
+   * - tx_drv
+     - C_s bottom plate on a stray net, seen before simulation.
+     - Wiring slip in the netlist.
+     - Bottom plate on the final inverter output.
+   * - rx_slicer
+     - Clock-to-output of about 460 ps at typical.
+     - Kickback through the series switches pulled the gate common mode down,
+       and the output latch had three gates in series.
+     - Push-pull output latch, stronger clock buffer and wider switches, giving
+       326 ps.
+   * - rx_slicer
+     - Decision threshold depended on the previous output.
+     - The output stage loaded the two decision nodes differently after a 1
+       than after a 0.
+     - Inverters placed between the decision nodes and the output stage. A
+       residual +1.7 mV threshold at code 0 remains at typical.
+   * - rx_slicer
+     - Trim span of only ±12 mV.
+     - MOS capacitor units of 0.3 um by 0.13 um were too small.
+     - Unit length raised to 0.45 um, giving ±46 mV at typical.
+   * - rx_slicer
+     - Outputs stuck near mid-supply at slow_cold.
+     - Incomplete precharge and little overdrive on the input pair at a 0.70 V
+       common mode, with the switch NMOS off.
+     - Larger precharge and equaliser devices, 6u/12u switches and a 6 um input
+       pair. Resolution is still 10 mV at slow_cold (see section 2).
+   * - rx_slicer
+     - CAL isolation failed at slow_cold.
+     - Weak tie switches could not hold the gates against signal coupled through
+       the large open series switches.
+     - Tie switches widened to 2u/4u.
+   * - des8
+     - No setup margin for D1 with a 479 ps slicer at slow_cold.
+     - D1 was moved onto CKS half a cycle after its own sampling edge.
+     - D0 and D1 are each captured a full cycle after their sampling edge and D1
+       is then retimed onto CKS.
+   * - channel model
+     - Pulse response from the inverse FFT was noise.
+     - The transform reached 500 GHz, past the ladder section cutoff near
+       200 GHz, where the chain matrix loses precision.
+     - The model stops at 100 GHz, and both waveforms pass the same 10 ps
+       Gaussian filter before they are compared.
+   * - sizing tables
+     - fT about four times too high in the first table.
+     - The PSP operating-point cgg is intrinsic only.
+     - fT uses cgg plus the gate overlap capacitances.
+   * - lane bench
+     - First lane run stopped in the delay run with an unknown subcircuit.
+     - The delay deck includes leaf cells and kit buffers that signoff supplies
+       to a deck bench but not to a command bench.
+     - The lane strips those includes and lists the kit cells it uses in its
+       bench entry.
+   * - lane bench
+     - 30 ns of the skew run took 7 minutes.
+     - A 5 ps step limit, two extra ser8 instances and 18 ms per Newton
+       iteration on about 2,500 PSP transistors.
+     - 20 ps step limit with KLU, aggressor drivers fed from kit buffers, and the
+       clock lane's own mux pair. The same run took 2 minutes.

@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# test_lane.py    known answers for the lane bench measurements
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lane)
+
+UI = lane.UI
+
+
+# ------------------------------------------------------------------------------
+# Folded phase
+# ------------------------------------------------------------------------------
+
+def test_circular_mean_plain():
+    assert lane.circular_mean([100e-12, 120e-12], UI) == pytest.approx(110e-12, abs=1e-15)
+
+
+def test_circular_mean_across_the_wrap():
+    # 490 ps and 10 ps average to 0, not to 250 ps
+    folded = lane.circular_mean([490e-12, 10e-12], UI)
+    assert min(folded, UI - folded) < 1e-15
+
+
+def test_circular_mean_whole_periods_drop_out():
+    assert lane.circular_mean([130e-12 + 3 * UI, 130e-12 - 2 * UI], UI) == pytest.approx(130e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Words at the CKW edge
+# ------------------------------------------------------------------------------
+
+def word_waveform(words, vdd=1.2, period=4e-9, start=lane.RESET_RX + 0.5e-9):
+    """CKW rising mid-word, and bits that change on its falling edge."""
+    time = np.arange(0, start + (len(words) + 1) * period, 10e-12)
+    clock = np.where(((time - start) % period) < period / 2, 0.0, vdd)
+    clock[time < start] = 0.0
+    wave = {"time": time, "word": clock}
+    for bit in range(8):
+        level = np.zeros_like(time)
+        for index, word in enumerate(words):
+            inside = (time >= start + index * period) & (time < start + (index + 1) * period)
+            level[inside] = vdd * (word >> bit & 1)
+        wave[f"bit{bit}"] = level
+    return wave
+
+
+def test_received_bits_order_and_skip():
+    words = [0x00, 0x00, 0x01, 0x80, 0xF0]
+    bits = lane.received_bits(word_waveform(words), 1.2)
+    # words ahead of the des8 start-up allowance are dropped, W0 comes first
+    kept = [word for index, word in enumerate(words) if index >= 2]
+    expected = [word >> bit & 1 for word in kept for bit in range(8)]
+    assert bits[:len(expected)] == expected
+
+
+def test_received_bits_without_clock_fails():
+    wave = word_waveform([0x55] * 4)
+    wave["word"] = np.zeros_like(wave["word"])
+    with pytest.raises(lane.LaneError):
+        lane.received_bits(wave, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Energy accounting
+# ------------------------------------------------------------------------------
+
+def test_energy_shares_and_units():
+    found = {f"e_{name}": 4e-12 * lane.BITS for name, *_ in lane.ACCOUNTS}
+    found |= {"e_vterm_v": 2e-12 * lane.BITS, "e_vterm_c": 16e-12 * lane.BITS}
+    parts = lane.energy(found)
+    assert parts["ser8"] == pytest.approx(4.0)
+    assert parts["tx_div"] == pytest.approx(4.0 / 16)
+    assert parts["vterm_v"] == pytest.approx(2.0)
+    assert parts["vterm_c"] == pytest.approx(1.0)
+
+
+def test_energy_missing_account_fails():
+    found = {f"e_{name}": 1e-12 for name, *_ in lane.ACCOUNTS[1:]}
+    with pytest.raises(lane.LaneError):
+        lane.energy(found)
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def test_missing_header_is_named(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, str(tmp_path / "x"))
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(lane.LaneError, match="SIGNOFF_HEADER"):
+        lane.environment()
+
+
+def test_missing_corner_is_named(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(lane.LaneError, match="SIGNOFF_CORNER"):
+        lane.environment()
+
+
+def test_absent_netlist_file_fails(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(lane.LaneError, match="not a file"):
+        lane.environment()
