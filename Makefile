@@ -9,7 +9,7 @@ CORNER  ?= typical
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables channel lane bench test signoff plots clean
+.PHONY: all venv tables channel lane bench delay_sweep test signoff plots clean
 
 all: channel lane
 
@@ -46,6 +46,10 @@ lane: venv
 # any one bench at one corner, as BENCH=delay
 bench: venv
 	signoff sim signoff/lustrel.toml $(BENCH) --corner $(CORNER)
+
+# every dly_sc code at one corner, as CORNER=slow
+delay_sweep: venv
+	signoff sim signoff/lustrel.toml delay_sweep --corner $(CORNER) --out build/signoff/delay_sweep_$(CORNER)
 
 plots: venv
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png

@@ -6,6 +6,15 @@ Lustrel clk_rx duty-cycle error against input amplitude
 .param swing = 150
 
 * ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+
+* dly_sc taps that are switched on hold their plates by leakage alone while
+* the chain node is high, and the operating point then fails for some codes.
+* A 10 GOhm shunt on every node lets it converge.
+.options rshunt=1e10
+
+* ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 

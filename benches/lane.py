@@ -3,10 +3,6 @@
 # lane.py    whole transistor lane at one corner
 # ------------------------------------------------------------------------------
 
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,13 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
+from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, circular_mean, clock_delay,  # noqa: E402
+                          environment, rising_edges, spice, table, values)
 
 # ------------------------------------------------------------------------------
 # Lane settings
 # ------------------------------------------------------------------------------
 
 UI          = 500e-12          # 2 Gb/s
-CLOCK       = 2 * UI           # forwarded half-rate clock
 BITS        = 400              # simulated serial bits after the first word
 RESET_TX    = 3.3e-9           # tx_div reset release, off the CK1G edges
 RESET_RX    = 14.3e-9          # des8 reset release, after the clock path settles
@@ -45,11 +42,12 @@ LAUNCH      = 0.8e-9           # RTL launch after the CK250 rising edge, with cl
 SKIP_WORDS  = 2                # des8 words dropped after its reset
 MAX_SHIFT   = 64               # bit offsets searched between sent and received streams
 SKEW_STOP   = 30e-9
-DELAY_STOP  = 12e-9
 SLOPE_CODES = 8                # codes between the two runs that give the mean step
 NEWTON_STEPS = 4
-STEP        = "5p"             # output grid of the written waveforms
-MAX_STEP    = "20p"            # largest transient step; edges are resolved by the error control
+
+# The operating point of the whole lane does not converge at slow_cold without
+# a path to ground on every node, so each node gets 1 Tohm (1 pA per volt).
+SOLVER      = ".options klu rshunt=1e12"
 
 # loads of blocks that the bench does not instantiate (per instance, from their own benches)
 SER8_CLOCK_LOAD = {"ck1g": 10e-15, "ck1gb": 10e-15, "ck500": 6e-15, "ck500b": 6e-15, "ck250": 8e-15, "ck250b": 8e-15}
@@ -57,83 +55,6 @@ DLY_INPUT    = 6e-15           # one dly_sc clock input
 SLICER_INPUT = 12e-15          # one rx_slicer data input
 CAPTURE_INPUT = 2.5e-15        # D pin of the logic's capture flop, sg13g2_dfrbpq_1
 CAPTURE_CLOCK = 2.5e-15        # its clock pin
-
-
-class LaneError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Environment
-# ------------------------------------------------------------------------------
-
-def environment():
-    """The run folder, header, netlist, corner and supply that signoff hands over."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError(f"{', '.join(missing)} not set; run this bench through "
-                        "'signoff sim signoff/lustrel.toml lane --corner CORNER'")
-    found = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(found[name]).is_file():
-            raise LaneError(f"{name} names {found[name]}, which is not a file")
-    try:
-        vdd = float(found["SIGNOFF_VDD"])
-    except ValueError:
-        raise LaneError(f"SIGNOFF_VDD is {found['SIGNOFF_VDD']!r}, not a number") from None
-    return {"header": Path(found["SIGNOFF_HEADER"]), "netlist": Path(found["SIGNOFF_NETLIST"]),
-            "folder": Path(found["SIGNOFF_DIR"]), "corner": found["SIGNOFF_CORNER"], "vdd": vdd}
-
-
-# ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|unable to open|could not find|unknown subckt|too (few|many) parameters",
-                   re.IGNORECASE | re.MULTILINE)
-
-
-def spice(run, name, body):
-    """Run one deck in the run folder and return its log; any ngspice error stops the bench."""
-    deck = run["folder"] / f"{name}.sp"
-    log = run["folder"] / f"{name}.log"
-    deck.write_text(f"* lustrel {name} at {run['corner']}\n"
-                    f".include {run['header']}\n.include {run['netlist']}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    bad = FATAL.search(text)
-    if done.returncode or bad:
-        why = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise LaneError(f"ngspice failed on {deck.name}: {why}; see {log}")
-    run.setdefault("cpu", {})[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return text
-
-
-def values(text):
-    """The 'name = number' lines of a log, as floats."""
-    found = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:\s|$)", text):
-        found[name.lower()] = float(number)
-    return found
-
-
-def table(path, names):
-    """Vectors of an ngspice wrdata file, by the names written to it."""
-    time, vectors = eye.read_waveform(path)
-    if len(vectors) != len(names):
-        raise LaneError(f"{path} holds {len(vectors)} vectors, {len(names)} expected")
-    return {"time": time, **dict(zip(names, vectors))}
-
-
-def rising_edges(time, value, level=0.0):
-    times, directions = eye.crossings(time, value, level)
-    return times[directions > 0]
 
 
 def include(*paths):
@@ -304,47 +225,16 @@ def word_source(name, node, levels, rising, vdd):
 # Block runs at the corner
 # ------------------------------------------------------------------------------
 
-def delay_netlist():
-    """The delay bench's circuit without its sweep, with leaf cells left to the netlist."""
-    deck = (ROOT / "benches/delay.sp").read_text().split("\n", 1)[1]
-    deck = re.split(r"(?im)^\.control\b", deck)[0]
-    return re.sub(r"(?im)^\.include\s+circuits/\S+\s*$", "", deck)
-
-
-def clock_delay(run, code):
-    """dly_sc delay of one code, folded into one clock period, from the delay bench circuit."""
-    body = "\n".join([
-        delay_netlist(),
-        f".param code = {code}",
-        f".tran {STEP} {DELAY_STOP:.4e} 0 {MAX_STEP}",
-        ".control",
-        "run",
-        "let din = v(cki) - v(ckib)",
-        "let dout = v(cko) - v(ckob)",
-        "linearize din dout",
-        f"wrdata delay{code}.txt din dout",
-        ".endc",
-    ])
-    spice(run, f"delay{code}", body)
-    wave = table(run["folder"] / f"delay{code}.txt", ("din", "dout"))
-    late = wave["time"] > DELAY_STOP - 4 * CLOCK
-    inputs = rising_edges(wave["time"][late], wave["din"][late])
-    outputs = rising_edges(wave["time"][late], wave["dout"][late])
-    if len(inputs) < 2 or len(outputs) < 2:
-        raise LaneError(f"the delay run at code {code} found {len(inputs)} input and {len(outputs)} output edges")
-    return circular_mean([out - into for out in outputs for into in inputs], CLOCK)
-
-
 def sampling_code(run, phase):
     """The lowest code that centres the sample in the eye, found by Newton steps on measured delays."""
-    measured = {0: clock_delay(run, 0), SLOPE_CODES: clock_delay(run, SLOPE_CODES)}
+    measured = {0: clock_delay(run, 0)[0], SLOPE_CODES: clock_delay(run, SLOPE_CODES)[0]}
     step = ((measured[SLOPE_CODES] - measured[0]) % CLOCK) / SLOPE_CODES
     if step <= 0:
-        raise LaneError(f"the delay line did not lengthen between codes 0 and {SLOPE_CODES}")
+        raise BenchError(f"the delay line did not lengthen between codes 0 and {SLOPE_CODES}")
 
     def error(code):
         if code not in measured:
-            measured[code] = clock_delay(run, code)
+            measured[code] = clock_delay(run, code)[0]
         return (phase + measured[code] - measured[0]) % UI - UI / 2
 
     code = int(round(((UI / 2 - phase) % UI) / step))
@@ -382,7 +272,7 @@ def skew_run(run):
         f"Vterm_v vterm_v 0 {VTERM}",
         receive_clock(0),
         slicer("rvp", "rvn"),
-        ".options klu",
+        SOLVER,
         f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
@@ -399,18 +289,13 @@ def skew_run(run):
     data, _ = eye.crossings(wave["time"][settled], wave["data"][settled], 0.0)
     clock = rising_edges(wave["time"][settled], wave["clock"][settled])
     if len(data) < 8 or len(clock) < 4:
-        raise LaneError(f"the skew run found {len(data)} data and {len(clock)} clock crossings")
+        raise BenchError(f"the skew run found {len(data)} data and {len(clock)} clock crossings")
     phase = circular_mean([clock_time - data_time for clock_time in clock for data_time in data], UI)
     rising = rising_edges(wave["time"], wave["div"], run["vdd"] / 2)
     rising = rising[rising > RESET_TX]
     if not len(rising):
-        raise LaneError("CK250 never rose in the skew run")
+        raise BenchError("CK250 never rose in the skew run")
     return phase, rising[0]
-
-
-def circular_mean(offsets, period):
-    angles = 2 * np.pi * np.asarray(offsets) / period
-    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
 
 
 # ------------------------------------------------------------------------------
@@ -461,7 +346,7 @@ def lane_deck(run, code, first):
         *(f"Xword_load{bit} w{bit} vss_rx cparasitic c={CAPTURE_INPUT:.4g}" for bit in range(8)),
         f"Xckw_load ckw vss_rx cparasitic c={8 * CAPTURE_CLOCK:.4g}",
 
-        ".options klu",
+        SOLVER,
         f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
@@ -512,12 +397,12 @@ def energy(found):
     for name, _, _, _, share in ACCOUNTS:
         key = f"e_{name}"
         if key not in found:
-            raise LaneError(f"the lane run printed no {key}")
+            raise BenchError(f"the lane run printed no {key}")
         parts[name] = found[key] * share / BITS * 1e12
     for pair, share in (("v", 1.0), ("c", 1 / SLICE_LANES)):
         key = f"e_vterm_{pair}"
         if key not in found:
-            raise LaneError(f"the lane run printed no {key}")
+            raise BenchError(f"the lane run printed no {key}")
         parts[f"vterm_{pair}"] = found[key] * share / BITS * 1e12
     return parts
 
@@ -531,7 +416,7 @@ def received_bits(wave, vdd):
     edges = rising_edges(wave["time"], wave["word"], vdd / 2)
     edges = edges[edges > RESET_RX + SKIP_WORDS * 4 * CLOCK]
     if len(edges) < 2:
-        raise LaneError(f"CKW gave {len(edges)} rising edges after des8 reset")
+        raise BenchError(f"CKW gave {len(edges)} rising edges after des8 reset")
     bits = []
     for time in edges:
         for bit in range(8):
@@ -546,7 +431,7 @@ def sampling_phase(wave):
     data_times, _ = eye.crossings(wave["time"][late], wave["data"][late], 0.0)
     samples, _ = eye.crossings(wave["time"][late], wave["clock"][late], 0.0)
     if len(data_times) < 8 or len(samples) < 8:
-        raise LaneError("too few data or clock crossings to find the sampling phase")
+        raise BenchError("too few data or clock crossings to find the sampling phase")
     offsets = []
     for time in samples:
         before = data_times[data_times < time]
@@ -616,6 +501,6 @@ def figures(run, found, sent, stop, code, predicted):
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ValueError, OSError) as error:
+    except (BenchError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

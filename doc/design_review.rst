@@ -76,9 +76,11 @@ The findings of the first review are given in the following table.
        70 ps off.
      - 7-bit dly_sc spanning one UI plus the widest eye at fast, step at most
        32 ps, no pulse under 400 ps.
-     - delay bench prints range_ps, max_step_ps and min_pulse_ps, judged at every
-       corner (rows delay_range, delay_step and delay_min_pulse). The logic case
-       with the eye at the range end comes with the logic.
+     - delay bench prints range_ps, the steps at every carry (carry_step_ps) and
+       min_pulse_ps at every corner, row delay_range. Every step (row
+       delay_step) needs the full sweep, make delay_sweep, which is run by hand
+       and listed in signoff/pending. The logic case with the eye at the range
+       end comes with the logic.
    * - R8
      - serious
      - A code trained on a model with no clock path lands at an arbitrary phase.

@@ -80,6 +80,35 @@ The failures are listed in the following table.
      - D1 was moved onto CKS half a cycle after its own sampling edge.
      - D0 and D1 are each captured a full cycle after their sampling edge and D1
        is then retimed onto CKS.
+   * - dly_sc
+     - Runt first pulses at start-up.
+     - Switches on the bottom plates let the floating plates pump charge.
+     - Top-plate NMOS switches.
+   * - dly_sc
+     - Operating point failed with the switches off.
+     - The top plates floated with no DC path.
+     - A 0.15 um keeper parks each plate at VSS while its tap is off.
+   * - dly_sc
+     - Step 63 to 64 of 1.6 ps against about 12 ps elsewhere.
+     - The top bit used one double-width tap, which loads a node less than two
+       unit taps.
+     - Every bit built from the same unit tap, two of them for the top bit.
+   * - dly_sc
+     - Steps 47 to 48 and 79 to 80 negative.
+     - Bit 4 sat on odd nodes only, where a tap adds about 7 % less delay.
+     - The lower bits go on pairs of adjacent nodes, so each bit has as many odd
+       as even nodes.
+   * - clk_rx
+     - Slow settling of the AC-coupled inputs, which moved the first delays.
+     - The bench clock started at a sine peak, and the 20 kohm feedback and
+       coupling cap settled slowly.
+     - Clock started at its zero crossing, coupling cap cut to 100 fF and
+       feedback to 20 kohm, giving about 2 ns of settling.
+   * - delay bench
+     - The full 128-code sweep ran past the 30-minute bench limit at typical.
+     - About 20 s of ngspice per code on 680 transistors.
+     - The sign-off delay bench measures the 22 codes around every carry. The
+       full sweep is a make target (make delay_sweep).
    * - channel model
      - Pulse response from the inverse FFT was noise.
      - The transform reached 500 GHz, past the ladder section cutoff near
@@ -102,3 +131,13 @@ The failures are listed in the following table.
        iteration on about 2,500 PSP transistors.
      - 20 ps step limit with KLU, aggressor drivers fed from kit buffers, and the
        clock lane's own mux pair. The same run took 2 minutes.
+   * - lane bench
+     - Operating point of code 38 failed in the lane's delay run.
+     - A tap that is switched on holds its plate by leakage alone, so the
+       matrix is singular at DC.
+     - The delay runs start from rest (uic) and measure the last four cycles,
+       which match the full sweep's delays to within 0.2 ps at typical.
+   * - lane bench
+     - Whole-lane operating point failed at slow_cold (timestep too small).
+     - Floating nodes in the delay line taps and the mux sum nodes at DC.
+     - 1 Tohm from every node to ground (rshunt), 1 pA per volt.

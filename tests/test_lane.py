@@ -65,7 +65,7 @@ def test_received_bits_order_and_skip():
 def test_received_bits_without_clock_fails():
     wave = word_waveform([0x55] * 4)
     wave["word"] = np.zeros_like(wave["word"])
-    with pytest.raises(lane.LaneError):
+    with pytest.raises(lane.BenchError):
         lane.received_bits(wave, 1.2)
 
 
@@ -85,7 +85,7 @@ def test_energy_shares_and_units():
 
 def test_energy_missing_account_fails():
     found = {f"e_{name}": 1e-12 for name, *_ in lane.ACCOUNTS[1:]}
-    with pytest.raises(lane.LaneError):
+    with pytest.raises(lane.BenchError):
         lane.energy(found)
 
 
@@ -97,7 +97,7 @@ def test_missing_header_is_named(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.setenv(name, str(tmp_path / "x"))
     monkeypatch.delenv("SIGNOFF_HEADER")
-    with pytest.raises(lane.LaneError, match="SIGNOFF_HEADER"):
+    with pytest.raises(lane.BenchError, match="SIGNOFF_HEADER"):
         lane.environment()
 
 
@@ -109,7 +109,7 @@ def test_missing_corner_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    with pytest.raises(lane.LaneError, match="SIGNOFF_CORNER"):
+    with pytest.raises(lane.BenchError, match="SIGNOFF_CORNER"):
         lane.environment()
 
 
@@ -120,5 +120,5 @@ def test_absent_netlist_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(lane.LaneError, match="not a file"):
+    with pytest.raises(lane.BenchError, match="not a file"):
         lane.environment()

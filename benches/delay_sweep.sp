@@ -1,6 +1,6 @@
 Lustrel dly_sc delay against code, clk_rx in front
 * ------------------------------------------------------------------------------
-* delay.sp    dly_sc delay, step and pulse over all codes
+* delay_sweep.sp    dly_sc delay, step and pulse over every code
 * ------------------------------------------------------------------------------
 
 .param code = 0
@@ -11,6 +11,15 @@ Lustrel dly_sc delay against code, clk_rx in front
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}
 .param bit6 = {floor(code/64) - 2*floor(code/128)}
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+
+* dly_sc taps that are switched on hold their plates by leakage alone while
+* the chain node is high, and the operating point then fails for some codes.
+* A 10 GOhm shunt on every node lets it converge.
+.options rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -31,6 +40,7 @@ rclkp   clkp   p      50
 rclkn   clkn   n      50
 
 xrx     p  n  cki  ckib  vdd  0  clk_rx
+
 * other fifteen lanes on the clock spine
 xspinep cki    0      cparasitic  c=250f
 xspinen ckib   0      cparasitic  c=250f
@@ -83,11 +93,9 @@ while k < 128
   let din  = v(cki) - v(ckib)
   let dout = v(cko) - v(ckob)
 
-  * The coupling caps in clk_rx are open at the operating point, so the whole
-  * chain starts at mid-supply and both differential signals sit at zero until
-  * the start-up edge has passed. Output edges are therefore searched only
-  * after the matching input edge plus a lower bound of the delay, taken from
-  * the start-up edge for code 0 and from the previous code after that.
+  * Output edges are searched only after the matching input edge plus a lower
+  * bound of the delay, taken from the start-up edge for code 0 and from the
+  * previous code after that, because the delay spans several clock periods.
   if k = 0
     let indev  = abs(din)
     let outdev = abs(dout)

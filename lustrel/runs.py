@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------------------
+# runs.py    ngspice runs and clock measurements for command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from lustrel import eye
+
+ROOT     = Path(__file__).resolve().parent.parent
+CLOCK    = 1e-9            # forwarded half-rate clock
+STEP     = "5p"            # output grid of the written waveforms
+MAX_STEP = "20p"           # largest transient step; edges are resolved by the error control
+DELAY_STOP = 12e-9
+DELAY_DECK = "benches/delay_sweep.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    """The run folder, header, netlist, corner and supply that signoff hands over."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench through "
+                        "'signoff sim signoff/lustrel.toml BENCH --corner CORNER'")
+    found = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise BenchError(f"{name} names {found[name]}, which is not a file")
+    try:
+        vdd = float(found["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {found['SIGNOFF_VDD']!r}, not a number") from None
+    return {"header": Path(found["SIGNOFF_HEADER"]), "netlist": Path(found["SIGNOFF_NETLIST"]),
+            "folder": Path(found["SIGNOFF_DIR"]), "corner": found["SIGNOFF_CORNER"], "vdd": vdd}
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such vector|unable to open|could not find|unknown subckt|too (few|many) parameters",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def spice(run, name, body):
+    """Run one deck in the run folder and return its log; any ngspice error stops the bench."""
+    deck = run["folder"] / f"{name}.sp"
+    log = run["folder"] / f"{name}.log"
+    deck.write_text(f"* lustrel {name} at {run['corner']}\n"
+                    f".include {run['header']}\n.include {run['netlist']}\n{body}\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    bad = FATAL.search(text)
+    if done.returncode or bad:
+        why = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck.name}: {why}; see {log}")
+    run.setdefault("cpu", {})[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return text
+
+
+def values(text):
+    """The 'name = number' lines of a log, as floats."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:\s|$)", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def table(path, names):
+    """Vectors of an ngspice wrdata file, by the names written to it."""
+    time, vectors = eye.read_waveform(path)
+    if len(vectors) != len(names):
+        raise BenchError(f"{path} holds {len(vectors)} vectors, {len(names)} expected")
+    return {"time": time, **dict(zip(names, vectors))}
+
+
+def rising_edges(time, value, level=0.0):
+    times, directions = eye.crossings(time, value, level)
+    return times[directions > 0]
+
+
+def circular_mean(offsets, period):
+    angles = 2 * np.pi * np.asarray(offsets) / period
+    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
+
+
+def delay_netlist():
+    """The delay sweep's circuit without its sweep, with leaf cells left to the netlist."""
+    deck = (ROOT / DELAY_DECK).read_text().split("\n", 1)[1]
+    deck = re.split(r"(?im)^\.control\b", deck)[0]
+    return re.sub(r"(?im)^\.include\s+circuits/\S+\s*$", "", deck)
+
+
+def clock_delay(run, code):
+    """dly_sc delay of one code folded into one clock period, and its narrowest output pulse."""
+    body = "\n".join([
+        delay_netlist(),
+        f".param code = {code}",
+        # Some codes leave a switched plate with no DC path, and the operating
+        # point fails there. The line is started from rest and settles well
+        # within the run, so the last cycles measure the same delay.
+        f".tran {STEP} {DELAY_STOP:.4e} 0 {MAX_STEP} uic",
+        ".control",
+        "run",
+        "let din = v(cki) - v(ckib)",
+        "let dout = v(cko) - v(ckob)",
+        "let out = v(cko)",
+        "let outb = v(ckob)",
+        "linearize din dout out outb",
+        f"wrdata delay{code}.txt din dout out outb",
+        ".endc",
+    ])
+    spice(run, f"delay{code}", body)
+    wave = table(run["folder"] / f"delay{code}.txt", ("din", "dout", "out", "outb"))
+    late = wave["time"] > DELAY_STOP - 4 * CLOCK
+    inputs = rising_edges(wave["time"][late], wave["din"][late])
+    outputs = rising_edges(wave["time"][late], wave["dout"][late])
+    if len(inputs) < 2 or len(outputs) < 2:
+        raise BenchError(f"the delay run at code {code} found {len(inputs)} input and {len(outputs)} output edges")
+    delay = circular_mean([out - into for out in outputs for into in inputs], CLOCK)
+    return delay, narrowest_pulse(wave["time"][late], (wave["out"][late], wave["outb"][late]), run["vdd"] / 2)
+
+
+def narrowest_pulse(time, signals, level):
+    """Shortest high or low time between consecutive crossings of any signal."""
+    widths = []
+    for signal in signals:
+        times, _ = eye.crossings(time, signal, level)
+        widths += list(np.diff(times))
+    if not widths:
+        raise BenchError("no complete output pulse in the delay run")
+    return min(widths)

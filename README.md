@@ -19,7 +19,59 @@ The lane data path and the forwarded clock are shown below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from schematic runs in ngspice on the kit's models. None is extracted from a layout, and none comes from the peak-distortion model, which is not built yet. Each names the run that made it. Rows still open are listed in `signoff/pending`.
+
+The whole transistor lane at the typical corner is summarised in the following table. The run is `signoff sim signoff/lustrel.toml lane --corner typical` (the lane bench, `benches/lane.py`), with both aggressor pairs switching, the bump networks of both dies and the forwarded clock through its own pair, clk_rx and dly_sc.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors at 2 Gb/s | 0 | 0 | schematic |
+| Bits compared | 368 | at least 254 | schematic |
+| Energy per bit | 1.61 pJ/bit | 8 (stretch 4) | schematic |
+| Eye height at the slicer input, best phase | 169 mV | | schematic |
+| Eye height at the sampling phase | 161 mV | | schematic |
+| Eye width at the slicer input | 359 ps (0.72 UI) | | schematic |
+| Sampling phase after the data crossing | 276 ps | | schematic |
+| Sampling phase predicted from the block runs | 255 ps | | schematic |
+| Delay code chosen from the block runs | 39 | | schematic |
+| Forwarded clock at clk_rx | 174 mVpp | sized for 150 | schematic |
+| TX and RX die-rail noise | 4.9 and 4.3 mVpp | | schematic |
+| CPU time per simulated bit | 3.0 s | | ngspice, one thread |
+
+A run of 400 bits shows no low error rate. It only shows that the 368 bits compared arrived without error, and ngspice's devices are silent in transient.
+
+The lane energy of the same run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
+
+| Account | Energy (pJ/bit) |
+|---|---|
+| ser8 | 0.18 |
+| tx_drv | 0.26 |
+| rx_slicer | 0.23 |
+| des8 | 0.25 |
+| dly_sc | 0.49 |
+| VTERM of the lane | 0.11 |
+| clock lane, tx_div and clk_rx, one sixteenth | 0.09 |
+| Total | 1.61 |
+
+The block benches give the figures in the following table. Each is a schematic run of `signoff sim signoff/lustrel.toml BENCH --corner CORNER` with the bench and corner named.
+
+| Bench, corner | Figure | Value |
+|---|---|---|
+| delay, typical / slow / slow_cold / fast | dly_sc range, code 0 to 127 | 1544 / 2172 / 1915 / 1062 ps |
+| delay, same runs | largest step at the measured carries | 12.7 / 20.8 / 16.1 / 9.0 ps |
+| delay, same runs | narrowest CKO or CKOB pulse | 491 / 319 / 475 / 495 ps |
+| startup, typical and slow | errored words after reset, 80 bits | 0 and 0 |
+| startup, typical | ser8 and tx_div power | 0.36 and 0.95 mW |
+| slicer, typical / slow_cold | clock to output | 326 / 479 ps |
+| slicer, typical / slow_cold | smallest input resolved | 3 / 10 mV |
+| slicer, typical | trim range and first step | ±44 mV, 2.0 mV |
+| slicer, typical | CAL isolation with 100 mV on the line | isolated |
+| des8, typical | errored words, 19 words | 0 |
+| des8, typical | word change after the CKW falling edge | 220 to 257 ps |
+| clkrx, typical / slow_cold | duty-cycle error at 150 mVpp | 0.6 / 9.8 ps |
+| driver, typical / slow | eye with a 10 fF stand-in for the slicer | 173 / 155 mV |
+
+The channel figures come from the Python model (`python3 -m lustrel.channel build`). The bare 4 mm pair loses 3.00 dB at 1 GHz between 100 ohm differential ports, with 40.4 ohm and 714 fF per wire. The placed twists bring the victim's far-end crosstalk peak from 11.3 mV untwisted to 0.63 mV.
 
 ## 3 Set-up and use
 
