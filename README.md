@@ -36,7 +36,16 @@ The whole transistor lane at the typical corner is summarised in the following t
 | Delay code chosen from the block runs | 39 | | schematic |
 | Forwarded clock at clk_rx | 174 mVpp | sized for 150 | schematic |
 | TX and RX die-rail noise | 4.9 and 4.3 mVpp | | schematic |
-| CPU time per simulated bit | 3.0 s | | ngspice, one thread |
+| CPU time per simulated bit | 3.3 s | | ngspice, one thread |
+
+The same lane bench at the other corners, each run as `signoff sim signoff/lustrel.toml lane --corner CORNER`, gives the figures in the following table. Every corner picks its own delay code from its own block runs.
+
+| Corner | Errors / bits | Energy (pJ/bit) | Eye height, best / sampling phase (mV) | Eye width (ps) | Clock at clk_rx (mVpp) | Delay code | CPU per bit (s) |
+|---|---|---|---|---|---|---|---|
+| typical | 0 / 368 | 1.61 | 169 / 161 | 359 | 174 | 39 | 3.3 |
+| slow | 0 / 368 | 1.33 | 153 / 145 | 374 | 157 | 6 | 2.8 |
+| slow_cold | 0 / 368 | 1.34 | 160 / 151 | 366 | 164 | 8 | 3.0 |
+| fast | 0 / 368 | 1.90 | 188 / 175 | 312 | 188 | 62 | 4.3 |
 
 A run of 400 bits shows no low error rate. It only shows that the 368 bits compared arrived without error, and ngspice's devices are silent in transient.
 
