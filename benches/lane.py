@@ -137,6 +137,19 @@ def clock_lane_tx():
     ])
 
 
+def interposer():
+    """Pads at both ends, the three-pair bundle and the clock pair, and the RX terminations."""
+    return "\n".join([
+        pads(["a0p", "a0n", "tvp", "tvn", "a2p", "a2n", "tcp", "tcn"], "tx"),
+        "Xbundle a0p a0n tvp tvn a2p a2n ra0p ra0n rvp rvn ra2p ra2n bundle",
+        "Xpair tcp tcn rcp rcn pair",
+        pads(["ra0p", "ra0n", "rvp", "rvn", "ra2p", "ra2n", "rcp", "rcn"], "rx"),
+        far_end("a0", "ra0p", "ra0n", SLICER_INPUT), far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
+        "Xterm_v rvp rvn vterm_v vss_rx rx_term",
+        f"Vterm_v vterm_v 0 {VTERM}",
+    ])
+
+
 def pads(nodes, die):
     return "\n".join(f"Xpad_{node} {node} vdd_{die} vss_{die} pad_esd" for node in nodes)
 
@@ -263,13 +276,7 @@ def skew_run(run):
         "Xagg0_drv agg_hi agg_lo a0p a0n vdd_tx vss_tx tx_drv",
         "Xagg2_drv agg_lo agg_hi a2p a2n vdd_tx vss_tx tx_drv",
         clock_lane_tx(),
-        pads(["a0p", "a0n", "tvp", "tvn", "a2p", "a2n", "tcp", "tcn"], "tx"),
-        "Xbundle a0p a0n tvp tvn a2p a2n ra0p ra0n rvp rvn ra2p ra2n bundle",
-        "Xpair tcp tcn rcp rcn pair",
-        pads(["ra0p", "ra0n", "rvp", "rvn", "ra2p", "ra2n", "rcp", "rcn"], "rx"),
-        far_end("a0", "ra0p", "ra0n", SLICER_INPUT), far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
-        "Xterm_v rvp rvn vterm_v vss_rx rx_term",
-        f"Vterm_v vterm_v 0 {VTERM}",
+        interposer(),
         receive_clock(0),
         slicer("rvp", "rvn"),
         SOLVER,
@@ -279,7 +286,7 @@ def skew_run(run):
         "let data = v(rvp) - v(rvn)",
         "let clock = v(cks) - v(cksb)",
         "let div = v(ck250) - v(vss_tx)",
-        f"linearize data clock div",
+        "linearize data clock div",
         "wrdata skew.txt data clock div",
         ".endc",
     ])
@@ -329,13 +336,7 @@ def lane_deck(run, code, first):
         aggressor("a2", streams["ser_a2"], serial_start, vdd),
         clock_lane_tx(),
 
-        pads(["a0p", "a0n", "tvp", "tvn", "a2p", "a2n", "tcp", "tcn"], "tx"),
-        "Xbundle a0p a0n tvp tvn a2p a2n ra0p ra0n rvp rvn ra2p ra2n bundle",
-        "Xpair tcp tcn rcp rcn pair",
-        pads(["ra0p", "ra0n", "rvp", "rvn", "ra2p", "ra2n", "rcp", "rcn"], "rx"),
-        far_end("a0", "ra0p", "ra0n", SLICER_INPUT), far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
-        "Xterm_v rvp rvn vterm_v vss_rx rx_term",
-        f"Vterm_v vterm_v 0 {VTERM}",
+        interposer(),
 
         receive_clock(code),
         slicer("rvp", "rvn"),
