@@ -47,9 +47,9 @@ The same lane bench at the other corners, each run as `signoff sim signoff/lustr
 | slow_cold | 0 / 368 | 1.34 | 160 / 151 | 366 | 164 | 8 | 3.0 |
 | fast | 0 / 368 | 1.90 | 188 / 175 | 312 | 188 | 62 | 4.3 |
 
-A run of 400 bits shows no low error rate. It only shows that the 368 bits compared arrived without error, and ngspice's devices are silent in transient.
+The corner runs shared the eight cores of the machine with four delay runs, which raises their CPU time per bit. A run of 400 bits shows no low error rate. It only shows that the 368 bits compared arrived without error, and ngspice's devices are silent in transient.
 
-The lane energy of the same run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
+The energy of the typical run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
 | Account | Energy (pJ/bit) |
 |---|---|
@@ -79,6 +79,8 @@ The block benches give the figures in the following table. Each is a schematic r
 | des8, typical | word change after the CKW falling edge | 220 to 257 ps |
 | clkrx, typical / slow_cold | duty-cycle error at 150 mVpp | 0.6 / 9.8 ps |
 | driver, typical / slow | eye with a 10 fF stand-in for the slicer | 173 / 155 mV |
+
+The eye of the typical run at the slicer input is plotted in `doc/img/lane_eye.png`, and the channel loss and crosstalk in `doc/img/channel_loss.png`.
 
 The channel figures come from the Python model (`python3 -m lustrel.channel build`). The bare 4 mm pair loses 3.00 dB at 1 GHz between 100 ohm differential ports, with 40.4 ohm and 714 fF per wire. The placed twists bring the victim's far-end crosstalk peak from 11.3 mV untwisted to 0.63 mV.
 
