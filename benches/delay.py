@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel.runs import CLOCK, BenchError, clock_delay, environment  # noqa: E402
+from lustrel.runs import CLOCK, bench_main, clock_delay, environment  # noqa: E402
 
 # Both ends, every major carry, and enough codes between them that no gap
 # exceeds 16 codes, so the delays unfold from one clock period without doubt.
@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"delay: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("delay", main)

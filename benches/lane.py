@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, circular_mean, clock_delay,  # noqa: E402
+from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, clock_delay,  # noqa: E402
                           environment, rising_edges, spice, table, values)
 
 # ------------------------------------------------------------------------------
@@ -500,8 +500,4 @@ def figures(run, found, sent, stop, code, predicted):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("lane", main)

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -148,3 +149,12 @@ def narrowest_pulse(time, signals, level):
     if not widths:
         raise BenchError("no complete output pulse in the delay run")
     return min(widths)
+
+
+def bench_main(name, main):
+    """Run a command bench; a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
