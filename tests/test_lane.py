@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lanebench.py")
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
