@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# prbs.py    PRBS7 pattern, bit alignment and des8 word unpacking
+# prbs.py    PRBS7, training pattern, alignment and word unpacking
 # ------------------------------------------------------------------------------
 
 from typing import NamedTuple
@@ -8,6 +8,10 @@ import numpy as np
 
 PRBS7_PERIOD = 127
 MIN_BITS     = 32       # shortest received stream that align accepts
+WORD_BITS    = 16       # lustrel_tx word
+MARKER       = 0x00FF
+MARKER_SLOT  = 63       # word index of the marker in every 64
+MARKER_EVERY = 64
 
 
 class Alignment(NamedTuple):
@@ -37,6 +41,39 @@ def prbs7(count, seed=0x7F):
         state = ((state << 1) | bit) & 0x7F
         bits[index] = bit
     return bits
+
+
+def training_words(count, start=0, seed=0x7F):
+    """16-bit words of the lustrel_tx training pattern, from word index start.
+
+    Word k is the marker when k % 64 == 63, and PRBS7 holds during it, so
+    the word after a marker carries on from the word before.
+    """
+    for value, name in ((count, "word count"), (start, "start word")):
+        if isinstance(value, bool) or int(value) != value or value < 0:
+            raise ValueError(f"{name} must be a whole number >= 0, got {value!r}")
+    count, start = int(count), int(start)
+    total = start + count
+    markers = (total + MARKER_EVERY - 1 - MARKER_SLOT) // MARKER_EVERY
+    stream = prbs7(WORD_BITS * (total - markers), seed).reshape(-1, WORD_BITS)
+    weights = 1 << np.arange(WORD_BITS)
+
+    words = []
+    used = 0
+    for index in range(total):
+        if index % MARKER_EVERY == MARKER_SLOT:
+            word = MARKER
+        else:
+            word = int(stream[used] @ weights)
+            used += 1
+        if index >= start:
+            words.append(word)
+    return np.array(words, dtype=np.int64)
+
+
+def training_bits(count, start=0, seed=0x7F):
+    """Serial bits of training_words, bit 0 of each word first."""
+    return words_to_bits(training_words(count, start, seed), WORD_BITS, "lsb")
 
 
 def _bits(values, name):

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from lustrel.prbs import PRBS7_PERIOD, align, prbs7, words_to_bits
+from lustrel.prbs import (MARKER, PRBS7_PERIOD, align, prbs7, training_bits, training_words,
+                          words_to_bits)
 
 
 def recurrence(count):
@@ -147,3 +148,53 @@ def test_words_to_bits_rejects_bad_input():
         words_to_bits([1.5])
     with pytest.raises(ValueError):
         words_to_bits([1], first="middle")
+
+
+# ---- Training pattern --------------------------------------------------------
+
+def packed(bits):
+    """16-bit words of a bit stream, bit 0 first, written out by hand."""
+    return [sum(int(bits[16 * k + i]) << i for i in range(16)) for k in range(len(bits) // 16)]
+
+
+def test_first_words_are_prbs7_bit_0_first():
+    # b6 = 1 and b12 = b13 = 1 give 0x3040 for the first word
+    assert training_words(1)[0] == 0x3040
+    assert list(training_words(5)) == packed(prbs7(80))
+
+
+def test_marker_in_slot_63_and_generator_holds():
+    words = training_words(200)
+    reference = packed(prbs7(16 * 197))
+    assert words[63] == MARKER == 0x00FF
+    assert words[127] == words[191] == MARKER
+    assert list(words[:63]) == reference[:63]
+    assert list(words[64:127]) == reference[63:126]
+    assert list(words[128:191]) == reference[126:189]
+    assert words[62] != MARKER and words[64] != MARKER
+
+
+def test_marker_bits_go_out_ones_first():
+    bits = training_bits(1, start=63)
+    assert list(bits) == [1] * 8 + [0] * 8
+
+
+def test_start_is_a_window_of_the_whole_pattern():
+    whole = training_words(140)
+    assert np.array_equal(training_words(20, start=59), whole[59:79])
+    assert np.array_equal(training_bits(3, start=62), words_to_bits(whole[62:65], 16))
+
+
+def test_training_stream_aligns_only_at_its_shift():
+    # the marker breaks the 127-bit period, so the search finds one shift
+    sent = training_bits(12, start=59)
+    received = sent[70:170]
+    assert tuple(align(received, sent, max_shift=80)) == (70, False, 0, 100)
+    received = prbs7(16 * 12)[70:170]
+    assert align(received, sent, max_shift=80).errors > 0
+
+
+@pytest.mark.parametrize("count, start", [(-1, 0), (2, -1), (1.5, 0), (True, 0)])
+def test_training_bad_arguments_raise(count, start):
+    with pytest.raises(ValueError):
+        training_words(count, start)
