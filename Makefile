@@ -9,7 +9,7 @@ CORNER  ?= typical
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables channel lane bench delay_sweep test signoff plots clean
+.PHONY: all venv tables channel logic_tables generated lane bench logic crossed test signoff plots clean
 
 all: channel lane
 
@@ -35,6 +35,12 @@ tables: venv
 channel: venv
 	$(PYTHON) -m lustrel.channel build
 
+# lane tables of the logic bench, from stated parameters
+logic_tables: venv
+	$(PYTHON) -m lustrel.model tables tests/cases/logic
+
+generated: channel tables logic_tables
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -47,9 +53,18 @@ lane: venv
 bench: venv
 	signoff sim signoff/lustrel.toml $(BENCH) --corner $(CORNER)
 
-# every dly_sc code at one corner, as CORNER=slow
-delay_sweep: venv
-	signoff sim signoff/lustrel.toml delay_sweep --corner $(CORNER) --out build/signoff/delay_sweep_$(CORNER)
+# the logic bench alone
+logic: venv
+	signoff sim signoff/lustrel.toml logic --out build/signoff/logic
+
+# one bench at every crossed corner, as BENCH=delay, outside CI
+CROSSED := slow_cold_bcs slow_bcs fast_hot_low fast_hot_low_wcs fast_cold_wcs
+crossed: venv
+	mkdir -p build/crossed
+	status=0; for corner in $(CROSSED); do \
+	    signoff sim benches/crossed.toml $(BENCH) --corner $$corner --out build/crossed/$(BENCH)_$$corner \
+	        > build/crossed/$(BENCH)_$$corner.log 2>&1 || { echo "crossed: $(BENCH) failed at $$corner"; status=1; }; \
+	done; exit $$status
 
 plots: venv
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png
