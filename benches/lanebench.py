@@ -19,12 +19,11 @@ from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circula
 # ------------------------------------------------------------------------------
 
 UI          = 500e-12          # 2 Gb/s
-BITS        = 400              # simulated serial bits after the first word
+WORD        = 4 * CLOCK        # one ser8 or des8 word
 RESET_TX    = 3.3e-9           # tx_div reset release, off the CK1G edges
-RESET_RX    = 14.3e-9          # des8 reset release, after the clock path settles
+RESET_RX    = 10.3e-9          # des8 reset release, after the clock path settles
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
-AGGRESSOR_PHASES = (37, 81)    # PRBS7 offsets of the two aggressor lanes
 LANES_TX    = 3                # lanes that load the TX bench rail
 LANES_RX    = 1                # lanes that load the RX bench rail
 SLICE_LANES = 16
@@ -35,13 +34,21 @@ BUMP_L      = 0.21e-9
 DECAP       = 1.6e-12 * 1000
 DECAP_UNIT  = 0.633e-12        # sg13_lv_nmos 10 um x 5 um in inversion, typical
 
-VICTIM_SEED = 0x7F
-LEAD_WORDS  = 4                # words sent ahead of the compared ones
+# patterns
+VICTIM_SEED      = 0x7F
+PATTERN_START    = 59          # first training word sent, so the marker of slot 63 is the fifth
+AGGRESSOR_PHASES = (37, 81)    # PRBS7 offsets of the two aggressor lanes
 LAUNCH      = 0.8e-9           # RTL launch after the CK250 rising edge, with clock-tree insertion
-SKIP_WORDS  = 2                # des8 words dropped after its reset
-MAX_SHIFT   = 64               # bit offsets searched between sent and received streams
-SKEW_STOP   = 30e-9
-SLOPE_CODES = 8                # codes between the two runs that give the mean step
+
+# compared window
+SKIP_WORDS     = 2             # des8 words dropped after its reset
+COMPARED_WORDS = 33            # one word more than 254 bits need
+MAX_SHIFT      = 64            # bit offsets searched between sent and received streams
+TAIL           = 0.5e-9        # run past the last CKW edge
+
+# block runs
+SKEW_STOP    = 20e-9
+SLOPE_CODES  = 8               # codes between the two runs that give the mean step
 NEWTON_STEPS = 4
 
 # The operating point of the whole lane does not converge at slow_cold without
@@ -50,10 +57,16 @@ SOLVER      = ".options klu rshunt=1e12"
 
 # loads of blocks that the bench does not instantiate (per instance, from their own benches)
 SER8_CLOCK_LOAD = {"ck1g": 10e-15, "ck1gb": 10e-15, "ck500": 6e-15, "ck500b": 6e-15, "ck250": 8e-15, "ck250b": 8e-15}
-DLY_INPUT    = 6e-15           # one dly_sc clock input
-SLICER_INPUT = 12e-15          # one rx_slicer data input
+DLY_INPUT     = 6e-15          # one dly_sc clock input
+SLICER_INPUT  = 12e-15         # one rx_slicer data input
 CAPTURE_INPUT = 2.5e-15        # D pin of the logic's capture flop, sg13g2_dfrbpq_1
 CAPTURE_CLOCK = 2.5e-15        # its clock pin
+
+PARENTS = ("circuits/ser8.sp", "circuits/des8.sp", "circuits/lane_tx.sp", "circuits/clock_tx.sp",
+           "circuits/interposer.sp", "circuits/lane_rx.sp", "circuits/clock_rx.sp",
+           "channel/bundle.sp", "channel/pair.sp")
+
+WORDS_FILE = "des8_words.hex"
 
 
 def include(*paths):
@@ -96,90 +109,46 @@ def clocks(vdd):
     ])
 
 
-
 def ties(name, level, rail, ground):
     return f"Xtie_{name} {name} {rail} {ground} {'sg13g2_tiehi' if level else 'sg13g2_tielo'}"
 
 
-def divider():
-    """The slice's tx_div, with its reset released off the CK1G edges, and the other ser8 clock loads."""
+def divider(serialisers):
+    """The slice's tx_div, reset off the CK1G edges, and the ser8 clock inputs not instantiated."""
     return "\n".join([
         f"Vrst_tx rst_tx_src vss_tx PWL(0 0 {RESET_TX:.4e} 0 {RESET_TX + EDGE:.4e} {{vdd}})",
         "Xrst_tx rstb_tx rst_tx_src vdd_tx vss_tx sg13g2_buf_2",
         "Xdiv ck1g ck1gb rstb_tx ck500 ck500b ck250 ck250b vdd_div vss_tx tx_div",
         "Vmdiv vdd_tx vdd_div 0",
-        *(f"Xload_{net} {net} vss_tx cparasitic c={SER8_CLOCK_LOAD[net] * (SLICE_LANES + 1 - LANES_TX):.4g}"
+        *(f"Xload_{net} {net} vss_tx cparasitic c={SER8_CLOCK_LOAD[net] * (SLICE_LANES + 1 - serialisers):.4g}"
           for net in SER8_CLOCK_LOAD),
     ])
 
 
-def pattern_ser8(name, out_p, out_n, rail):
-    """A ser8 with words of 1010, so that its final mux passes CK1G, and its driver."""
-    pins = " ".join(f"{name}_one" if bit % 2 == 0 else f"{name}_zero" for bit in range(8))
-    return "\n".join([
-        ties(f"{name}_one", 1, rail, "vss_tx"),
-        ties(f"{name}_zero", 0, rail, "vss_tx"),
-        f"X{name} {pins} ck250 ck250b ck500 ck500b ck1g ck1gb {name}_y {name}_yb {rail} vss_tx ser8",
-        f"X{name}_drv {name}_y {name}_yb {out_p} {out_n} {rail} vss_tx tx_drv",
-    ])
+def lane_tx(name, pins, out_p, out_n, rail_ser, rail_drv):
+    return (f"X{name} {' '.join(pins)} ck250 ck250b ck500 ck500b ck1g ck1gb "
+            f"{out_p} {out_n} {rail_ser} {rail_drv} vss_tx lane_tx")
 
 
 def clock_lane_tx():
-    """The clock lane's final mux pair, fed 1 and 0 so that it passes CK1G, and its driver."""
     return "\n".join([
-        ties("clk_hi", 1, "vdd_clkl", "vss_tx"),
-        ties("clk_lo", 0, "vdd_clkl", "vss_tx"),
-        "Xclk_mux  clk_hi clk_lo ck1g ck1gb clk_d  vdd_clkl vss_tx ser_mux",
-        "Xclk_muxb clk_lo clk_hi ck1g ck1gb clk_db vdd_clkl vss_tx ser_mux",
-        "Xclk_drv clk_d clk_db tcp tcn vdd_clkl vss_tx tx_drv",
+        "Xclk_tx ck1g ck1gb tcp tcn vdd_clkl vss_tx clock_tx",
         "Vmclkl vdd_tx vdd_clkl 0",
     ])
 
 
 def interposer():
-    """Pads at both ends, the three-pair bundle and the clock pair, and the RX terminations."""
+    """Pads, pairs and far ends; the aggressor pairs end in their terminations and slicer loads."""
     return "\n".join([
-        pads(["a0p", "a0n", "tvp", "tvn", "a2p", "a2n", "tcp", "tcn"], "tx"),
-        "Xbundle a0p a0n tvp tvn a2p a2n ra0p ra0n rvp rvn ra2p ra2n bundle",
-        "Xpair tcp tcn rcp rcn pair",
-        pads(["ra0p", "ra0n", "rvp", "rvn", "ra2p", "ra2n", "rcp", "rcn"], "rx"),
-        far_end("a0", "ra0p", "ra0n", SLICER_INPUT), far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
-        "Xterm_v rvp rvn vterm_v vss_rx rx_term",
+        "Xchannel a0p a0n tvp tvn a2p a2n tcp tcn ra0p ra0n rvp rvn ra2p ra2n rcp rcn "
+        "vdd_tx vss_tx vdd_rx vss_rx interposer",
+        far_end("a0", "ra0p", "ra0n", SLICER_INPUT),
+        far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
         f"Vterm_v vterm_v 0 {VTERM}",
     ])
 
 
-def pads(nodes, die):
-    return "\n".join(f"Xpad_{node} {node} vdd_{die} vss_{die} pad_esd" for node in nodes)
-
-
-def receive_clock(code):
-    """Clock pair termination, clk_rx, the lane's delay line and the load of fifteen more lines."""
-    return "\n".join([
-        "Xterm_c rcp rcn vterm_c vss_rx rx_term",
-        f"Vterm_c vterm_c 0 {VTERM}",
-        "Xclkrx rcp rcn ck ckb vdd_ckrx vss_rx clk_rx",
-        "Vmckrx vdd_rx vdd_ckrx 0",
-        f"Xck_others  ck  vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
-        f"Xckb_others ckb vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
-        ties("code_hi", 1, "vdd_dly", "vss_rx"), ties("code_lo", 0, "vdd_dly", "vss_rx"),
-        "Xdly ck ckb " + " ".join("code_hi" if code >> bit & 1 else "code_lo" for bit in range(7))
-        + " cks cksb vdd_dly vss_rx dly_sc",
-        "Vmdly vdd_rx vdd_dly 0",
-    ])
-
-
-def slicer(p, n):
-    """The victim's slicer pair with no trim and CAL low, as an uncalibrated lane runs."""
-    return "\n".join([
-        ties("slc_lo", 0, "vdd_slc", "vss_rx"),
-        f"Xslc {p} {n} vterm_v cks cksb {' '.join(['slc_lo'] * 10)} slc_lo d0 d1 vdd_slc vss_rx rx_slicer",
-        "Vmslc vdd_rx vdd_slc 0",
-    ])
-
-
 def far_end(pair, p, n, load):
-    """Termination of an aggressor pair, with a load standing for its slicer."""
     return "\n".join([
         f"Xterm_{pair} {p} {n} vterm_{pair} vss_rx rx_term",
         f"Vterm_{pair} vterm_{pair} 0 {VTERM}",
@@ -188,38 +157,48 @@ def far_end(pair, p, n, load):
     ])
 
 
-def serialiser(name, words, rising, vdd, rail):
-    """One ser8, fed its words from bench sources through kit buffers standing for the 16:8 stage."""
+def receive_clock():
+    """The clock lane's RX slice and the inputs of fifteen more delay lines."""
+    return "\n".join([
+        "Xclk_rx rcp rcn vterm_c ck ckb vdd_ckrx vss_rx clock_rx",
+        f"Vterm_c vterm_c 0 {VTERM}",
+        "Vmckrx vdd_rx vdd_ckrx 0",
+        f"Xck_others  ck  vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        f"Xckb_others ckb vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+    ])
+
+
+def code_bits(value, width, name):
+    if isinstance(value, bool) or int(value) != value or not 0 <= value < 1 << width:
+        raise BenchError(f"{name} must be a whole number from 0 to {(1 << width) - 1}, got {value!r}")
+    return [int(value) >> bit & 1 for bit in range(width)]
+
+
+def lane_rx(code, trim0, trim1, reset):
+    """The victim's RX slice with its codes on tie cells and CAL low."""
+    levels = code_bits(code, 7, "delay code") + code_bits(trim0, 5, "trim0") + code_bits(trim1, 5, "trim1")
+    pins = " ".join("rx_hi" if level else "rx_lo" for level in levels)
+    return "\n".join([
+        ties("rx_hi", 1, "vdd_rx", "vss_rx"),
+        ties("rx_lo", 0, "vdd_rx", "vss_rx"),
+        f"Xrx rvp rvn vterm_v ck ckb {pins} rx_lo {reset} "
+        "w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_slc vdd_dly vdd_des vss_rx lane_rx",
+        "Vmslc vdd_rx vdd_slc 0",
+        "Vmdly vdd_rx vdd_dly 0",
+        "Vmdes vdd_rx vdd_des 0",
+        *(f"Xword_load{bit} w{bit} vss_rx cparasitic c={CAPTURE_INPUT:.4g}" for bit in range(8)),
+        f"Xckw_load ckw vss_rx cparasitic c={8 * CAPTURE_CLOCK:.4g}",
+    ])
+
+
+def word_inputs(name, words, rising, vdd):
+    """A lane's ser8 words from bench sources through kit buffers standing for the 16:8 stage."""
     lines = []
     for bit in range(8):
         levels = [word[bit] for word in words]
         lines.append(word_source(f"{name}_d{bit}", f"{name}_s{bit}", levels, rising, vdd))
         lines.append(f"X{name}_buf{bit} {name}_d{bit} {name}_s{bit} vdd_tx vss_tx sg13g2_buf_2")
-    pins = " ".join(f"{name}_d{bit}" for bit in range(8))
-    lines.append(f"X{name} {pins} ck250 ck250b ck500 ck500b ck1g ck1gb {name}_y {name}_yb {rail} vss_tx ser8")
-    return "\n".join(lines)
-
-
-def aggressor(name, bits, start, vdd):
-    """An aggressor lane's tx_drv, fed its serial PRBS7 phase through kit buffers at 2 Gb/s."""
-    inverse = [1 - bit for bit in bits]
-    return "\n".join([
-        serial_source(f"{name}_s", f"{name}_src", bits, start, vdd),
-        serial_source(f"{name}_sb", f"{name}_srcb", inverse, start, vdd),
-        f"X{name}_buf  {name}_d  {name}_src  vdd_tx vss_tx sg13g2_buf_4",
-        f"X{name}_bufb {name}_db {name}_srcb vdd_tx vss_tx sg13g2_buf_4",
-        f"X{name}_drv {name}_d {name}_db {name}p {name}n vdd_tx vss_tx tx_drv",
-    ])
-
-
-def serial_source(name, node, bits, start, vdd):
-    points = [(0.0, bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            when = start + index * UI
-            points += [(when, bits[index - 1]), (when + EDGE, bits[index])]
-    text = " ".join(f"{time:.6e} {level * vdd:.3f}" for time, level in points)
-    return f"V{name} {node} vss_tx PWL({text})"
+    return "\n".join(lines), [f"{name}_d{bit}" for bit in range(8)]
 
 
 def word_source(name, node, levels, rising, vdd):
@@ -231,6 +210,15 @@ def word_source(name, node, levels, rising, vdd):
             points += [(when, levels[index - 1]), (when + EDGE, levels[index])]
     text = " ".join(f"{time:.6e} {level * vdd:.3f}" for time, level in points)
     return f"V{name} {node} vss_tx PWL({text})"
+
+
+def common(vdd, serialisers):
+    return "\n".join([
+        include(*PARENTS),
+        "Vsup vdd_pcb 0 {vdd}",
+        supply("tx", LANES_TX), supply("rx", LANES_RX),
+        clocks(vdd), divider(serialisers),
+    ])
 
 
 # ------------------------------------------------------------------------------
@@ -265,31 +253,35 @@ def sampling_code(run, phase):
 def skew_run(run):
     """Clock and data through the same final mux and driver, CK1G on both, to the slicer and to CKS."""
     vdd = run["vdd"]
+
+    # Words of 1010 make the victim's final mux pass CK1G. The aggressor
+    # drivers are held still, so their ser8s are left out of this short run.
+    pins = ["dat_one" if bit % 2 == 0 else "dat_zero" for bit in range(8)]
     body = "\n".join([
-        include("circuits/ser8.sp", "circuits/des8.sp", "channel/bundle.sp", "channel/pair.sp"),
-        "Vsup vdd_pcb 0 {vdd}",
-        supply("tx", LANES_TX), supply("rx", LANES_RX),
-        clocks(vdd), divider(),
-        pattern_ser8("dat", "tvp", "tvn", "vdd_tx"),
-        ties("agg_hi", 1, "vdd_tx", "vss_tx"), ties("agg_lo", 0, "vdd_tx", "vss_tx"),
-        "Xagg0_drv agg_hi agg_lo a0p a0n vdd_tx vss_tx tx_drv",
-        "Xagg2_drv agg_lo agg_hi a2p a2n vdd_tx vss_tx tx_drv",
+        common(vdd, 1),
+        ties("dat_one", 1, "vdd_tx", "vss_tx"), ties("dat_zero", 0, "vdd_tx", "vss_tx"),
+        lane_tx("tx", pins, "tvp", "tvn", "vdd_tx", "vdd_tx"),
+        "Xagg0_drv dat_one dat_zero a0p a0n vdd_tx vss_tx tx_drv",
+        "Xagg2_drv dat_zero dat_one a2p a2n vdd_tx vss_tx tx_drv",
         clock_lane_tx(),
         interposer(),
-        receive_clock(0),
-        slicer("rvp", "rvn"),
+        receive_clock(),
+        lane_rx(0, 0, 0, "rx_lo"),
+
         SOLVER,
         f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
         ".control",
+        "save rvp rvn xrx.cks xrx.cksb ck250 vss_tx",
         "run",
         "let data = v(rvp) - v(rvn)",
-        "let clock = v(cks) - v(cksb)",
+        "let clock = v(xrx.cks) - v(xrx.cksb)",
         "let div = v(ck250) - v(vss_tx)",
         "linearize data clock div",
         "wrdata skew.txt data clock div",
         ".endc",
     ])
     spice(run, "skew", body)
+
     wave = table(run["folder"] / "skew.txt", ("data", "clock", "div"))
     settled = wave["time"] > SKEW_STOP - 8 * CLOCK
     data, _ = eye.crossings(wave["time"][settled], wave["data"][settled], 0.0)
@@ -308,61 +300,76 @@ def skew_run(run):
 # Whole lane
 # ------------------------------------------------------------------------------
 
-def lane_deck(run, code, first):
-    """The victim lane with both aggressor lanes, the clock lane and both dies' supply networks."""
+def window():
+    """Start and stop of the compared window, from the des8 reset release."""
+    start = RESET_RX + SKIP_WORDS * WORD
+    return start, start + COMPARED_WORDS * WORD + TAIL
+
+
+def lane_streams(count):
+    """Serial bits of the victim's training pattern and of both aggressors' PRBS7 phases."""
+    victim = prbs.training_bits((8 * count + prbs.WORD_BITS - 1) // prbs.WORD_BITS, PATTERN_START, VICTIM_SEED)
+    streams = {"tx": victim[:8 * count]}
+    for name, shift in zip(("a0", "a2"), AGGRESSOR_PHASES):
+        streams[name] = prbs.prbs7(8 * count + shift, VICTIM_SEED)[shift:]
+    return streams
+
+
+def lane_deck(run, code, trim0, trim1, first):
+    """The victim lane with two aggressor lanes, the clock lane and both dies' supply networks."""
     vdd = run["vdd"]
-    count = BITS // 8 + LEAD_WORDS
-    rising = [first + index * 4 * CLOCK for index in range(count)]
-    streams = {"ser_v": prbs.prbs7(8 * count, VICTIM_SEED)}
-    for name, shift in zip(("ser_a0", "ser_a2"), AGGRESSOR_PHASES):
-        stream = prbs.prbs7(8 * count + shift, VICTIM_SEED)
-        streams[name] = stream[shift:]
-    words = {name: [stream[8 * index:8 * index + 8] for index in range(count)] for name, stream in streams.items()}
+    start, stop = window()
+    driven = int(np.ceil((stop - first) / WORD)) + 1
+    rising = [first + index * WORD for index in range(driven)]
 
-    stop = rising[count - 1] + 2 * 8 * UI + 4 * CLOCK
-    serial_start = rising[0] + 2 * CLOCK
+    # The sent stream runs MAX_SHIFT bits past the simulated words, so that
+    # every captured word is compared whatever the lane's latency.
+    streams = lane_streams(driven + MAX_SHIFT // 8 + 1)
+    lanes = []
+    for name, out_p, out_n, rails in (("tx", "tvp", "tvn", ("vdd_ser", "vdd_drv")),
+                                      ("a0", "a0p", "a0n", ("vdd_tx", "vdd_tx")),
+                                      ("a2", "a2p", "a2n", ("vdd_tx", "vdd_tx"))):
+        stream = streams[name]
+        words = [stream[8 * index:8 * index + 8] for index in range(driven)]
+        sources, pins = word_inputs(name, words, rising, vdd)
+        lanes += [sources, lane_tx(name, pins, out_p, out_n, *rails)]
+
+    probes = ["data", "clock", "forwarded", "word", "rail_tx", "rail_rx", *(f"bit{bit}" for bit in range(8))]
+    saved = ["rvp", "rvn", "xrx.cks", "xrx.cksb", "rcp", "rcn", "ckw", "vdd_tx", "vss_tx", "vdd_rx", "vss_rx",
+             *(f"w{bit}" for bit in range(8)), *(rail for _, _, rail, _, _ in ACCOUNTS),
+             *(f"{sense}#branch" for _, sense, _, _, _ in ACCOUNTS), "vterm_v#branch", "vterm_c#branch"]
     body = "\n".join([
-        include("circuits/ser8.sp", "circuits/des8.sp", "channel/bundle.sp", "channel/pair.sp"),
-        "Vsup vdd_pcb 0 {vdd}",
-        supply("tx", LANES_TX), supply("rx", LANES_RX),
-        clocks(vdd), divider(),
-
-        serialiser("ser_v", words["ser_v"], rising, vdd, "vdd_ser"),
+        common(vdd, 3),
+        *lanes,
         "Vmser vdd_tx vdd_ser 0",
-        "Xdrv_v ser_v_y ser_v_yb tvp tvn vdd_drv vss_tx tx_drv",
         "Vmdrv vdd_tx vdd_drv 0",
-        aggressor("a0", streams["ser_a0"], serial_start, vdd),
-        aggressor("a2", streams["ser_a2"], serial_start, vdd),
         clock_lane_tx(),
 
         interposer(),
 
-        receive_clock(code),
-        slicer("rvp", "rvn"),
+        receive_clock(),
         f"Vrst_rx rst_rx_src vss_rx PWL(0 0 {RESET_RX:.4e} 0 {RESET_RX + EDGE:.4e} {{vdd}})",
         "Xrst_rx rstb_rx rst_rx_src vdd_rx vss_rx sg13g2_buf_2",
-        "Xdes d0 d1 cks cksb rstb_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_des vss_rx des8",
-        "Vmdes vdd_rx vdd_des 0",
-        *(f"Xword_load{bit} w{bit} vss_rx cparasitic c={CAPTURE_INPUT:.4g}" for bit in range(8)),
-        f"Xckw_load ckw vss_rx cparasitic c={8 * CAPTURE_CLOCK:.4g}",
+        lane_rx(code, trim0, trim1, "rstb_rx"),
 
         SOLVER,
         f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
+        "save " + " ".join(dict.fromkeys(saved)),
         "run",
-        *energy_measures(run, stop),
+        *energy_measures(run, start, stop),
         "let data = v(rvp) - v(rvn)",
-        "let clock = v(cks) - v(cksb)",
+        "let clock = v(xrx.cks) - v(xrx.cksb)",
         "let forwarded = v(rcp) - v(rcn)",
         "let word = v(ckw) - v(vss_rx)",
         "let rail_tx = v(vdd_tx) - v(vss_tx)",
         "let rail_rx = v(vdd_rx) - v(vss_rx)",
         *(f"let bit{bit} = v(w{bit}) - v(vss_rx)" for bit in range(8)),
-        "linearize data clock forwarded word rail_tx rail_rx " + " ".join(f"bit{bit}" for bit in range(8)),
-        "wrdata lane.txt data clock forwarded word rail_tx rail_rx " + " ".join(f"bit{bit}" for bit in range(8)),
+        "linearize " + " ".join(probes),
+        "wrdata lane.txt " + " ".join(probes),
         ".endc",
     ])
-    return body, streams["ser_v"][:8 * count], stop
+    return body, streams["tx"], probes
 
 
 # supply currents charged to the lane, as (sense source, rail node, die ground, share)
@@ -378,9 +385,8 @@ ACCOUNTS = (
 )
 
 
-def energy_measures(run, stop):
-    """Energy of each account over the compared window; VTERM is charged at VDD for the current it sources."""
-    start = stop - BITS * UI
+def energy_measures(run, start, stop):
+    """Energy of each account over the window; VTERM is charged at VDD for the current it sources."""
     lines = []
     for name, sense, rail, ground, _ in ACCOUNTS:
         lines += [f"let p_{name} = (v({rail}) - v({ground})) * i({sense})",
@@ -391,19 +397,21 @@ def energy_measures(run, stop):
     return lines
 
 
-def energy(found):
+def energy(found, bits):
     """pJ per bit of the lane: its own blocks, one sixteenth of the clock lane, and VTERM."""
+    if bits <= 0:
+        raise BenchError(f"the energy window holds {bits} bits")
     parts = {}
     for name, _, _, _, share in ACCOUNTS:
         key = f"e_{name}"
         if key not in found:
             raise BenchError(f"the lane run printed no {key}")
-        parts[name] = found[key] * share / BITS * 1e12
+        parts[name] = found[key] * share / bits * 1e12
     for pair, share in (("v", 1.0), ("c", 1 / SLICE_LANES)):
         key = f"e_vterm_{pair}"
         if key not in found:
             raise BenchError(f"the lane run printed no {key}")
-        parts[f"vterm_{pair}"] = found[key] * share / BITS * 1e12
+        parts[f"vterm_{pair}"] = found[key] * share / bits * 1e12
     return parts
 
 
@@ -411,18 +419,32 @@ def energy(found):
 # Figures
 # ------------------------------------------------------------------------------
 
-def received_bits(wave, vdd):
-    """Words sampled on the rising edge of CKW, as the RTL captures them, after des8 start-up."""
+def received_words(wave, vdd, start=RESET_RX + SKIP_WORDS * WORD):
+    """des8 words sampled on the rising edge of CKW, as the RTL captures them, after start-up."""
     edges = rising_edges(wave["time"], wave["word"], vdd / 2)
-    edges = edges[edges > RESET_RX + SKIP_WORDS * 4 * CLOCK]
+    edges = edges[edges > start]
     if len(edges) < 2:
         raise BenchError(f"CKW gave {len(edges)} rising edges after des8 reset")
-    bits = []
+    words = []
     for time in edges:
+        word = 0
         for bit in range(8):
-            level = np.interp(time, wave["time"], wave[f"bit{bit}"])
-            bits.append(int(level > vdd / 2))
-    return bits
+            if np.interp(time, wave["time"], wave[f"bit{bit}"]) > vdd / 2:
+                word |= 1 << bit
+        words.append(word)
+    return words
+
+
+def write_words(path, words):
+    path.write_text("".join(f"{word:02x}\n" for word in words))
+
+
+def compare(received, sent):
+    """Errors of the received stream against the sent one at the best shift; a flipped lane errs on every bit."""
+    shift, inverted, errors, compared = prbs.align(received, sent, MAX_SHIFT)
+    if inverted:
+        errors = compared
+    return shift, errors, compared
 
 
 def sampling_phase(wave):
@@ -440,61 +462,77 @@ def sampling_phase(wave):
     return circular_mean(offsets, UI)
 
 
+def run_lane(run, code, trim0, trim1, first):
+    """The transistor lane at one delay code and two slicer trims, CAL low.
+
+    first is the first CK250 rising edge after the TX reset, from the skew run.
+    """
+    vdd = run["vdd"]
+    start, stop = window()
+    body, sent, probes = lane_deck(run, code, trim0, trim1, first)
+    found = values(spice(run, "lane", body))
+    wave = table(run["folder"] / "lane.txt", probes)
+
+    words = received_words(wave, vdd, start)
+    write_words(run["folder"] / WORDS_FILE, words)
+    shift, errors, compared = compare(prbs.words_to_bits(words), sent)
+
+    phase = sampling_phase(wave)
+    inside = wave["time"] > start
+    first_bit = eye.crossings(wave["time"][inside], wave["data"][inside], 0.0)[0][0]
+    count = int((stop - first_bit) // UI) - 1
+    opening = eye.measure_eye(wave["time"], wave["data"], UI, first_bit, count)
+    end = wave["time"][-1]
+    simulated = (stop - RESET_TX) / UI
+
+    figures = {
+        "errors":               errors,
+        "bits":                 compared,
+        "bit_shift":            shift,
+        "energy":               energy(found, (stop - start) / UI),
+        "clock_mvpp":           eye.peak_to_peak(wave["time"], wave["forwarded"], end - 40 * CLOCK, end) * 1e3,
+        "eye_height_mv":        opening.height * 1e3,
+        "eye_width_ps":         opening.width * 1e12,
+        "eye_height_sample_mv": eye.eye_at(wave["time"], wave["data"], UI, phase, first_bit, count) * 1e3,
+        "sampling_phase_ps":    phase * 1e12,
+        "rail_tx_mvpp":         eye.peak_to_peak(wave["time"], wave["rail_tx"], start, end) * 1e3,
+        "rail_rx_mvpp":         eye.peak_to_peak(wave["time"], wave["rail_rx"], start, end) * 1e3,
+        "cpu_s_per_bit":        run["cpu"]["lane"] / simulated,
+    }
+    np.savez_compressed(run["folder"] / "eye.npz", time=wave["time"], data=wave["data"], ui=UI,
+                        first=first_bit, phase=phase)
+    return figures, run["folder"] / "lane.txt", words
+
+
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"    * {unit}" if unit else ""))
 
 
 def main():
     run = environment()
-    vdd = run["vdd"]
 
     phase, first = skew_run(run)
-    code, predicted, step = sampling_code(run, phase)
+    code, predicted, _ = sampling_code(run, phase)
+    figures, _, _ = run_lane(run, code, 0, 0, first)
 
-    body, sent, stop = lane_deck(run, code, first)
-    found = values(spice(run, "lane", body))
-    figures(run, found, sent, stop, code, predicted)
-
-
-def figures(run, found, sent, stop, code, predicted):
-    vdd = run["vdd"]
-    wave = table(run["folder"] / "lane.txt",
-                 ("data", "clock", "forwarded", "word", "rail_tx", "rail_rx", *(f"bit{bit}" for bit in range(8))))
-
-    received = received_bits(wave, vdd)[:len(sent) - MAX_SHIFT]
-    shift, inverted, errors, compared = prbs.align(received, sent, MAX_SHIFT)
-    if inverted:
-        errors = compared
-
-    phase = sampling_phase(wave)
-    window = wave["time"] > stop - BITS * UI
-    first_bit = eye.crossings(wave["time"][window], wave["data"][window], 0.0)[0][0]
-    count = int((stop - first_bit) // UI) - 1
-    opening = eye.measure_eye(wave["time"], wave["data"], UI, first_bit, count)
-    at_sample = eye.eye_at(wave["time"], wave["data"], UI, phase, first_bit, count)
-    parts = energy(found)
-    end = wave["time"][-1]
-    clock_pp = eye.peak_to_peak(wave["time"], wave["forwarded"], end - 40 * CLOCK, end)
-    cpu = sum(run["cpu"].values())
-    simulated = (stop - RESET_TX) / UI
-
-    report("errors", errors, "bits")
-    report("bits", compared, "bits")
+    parts = figures["energy"]
+    report("errors", figures["errors"], "bits")
+    report("bits", figures["bits"], "bits")
     report("energy_pj_per_bit", sum(parts.values()), "pJ/bit")
     for name, value in parts.items():
         report(f"energy_{name}_pj", value, "pJ/bit")
-    report("clock_mvpp", clock_pp * 1e3, "mV differential at clk_rx")
-    report("eye_height_mv", opening.height * 1e3, "mV at the best phase")
-    report("eye_width_ps", opening.width * 1e12, "ps")
-    report("eye_height_sample_mv", at_sample * 1e3, "mV at the sampling phase")
-    report("sampling_phase_ps", phase * 1e12, "ps after the data crossing")
+    report("clock_mvpp", figures["clock_mvpp"], "mV differential at clk_rx")
+    report("eye_height_mv", figures["eye_height_mv"], "mV at the best phase")
+    report("eye_width_ps", figures["eye_width_ps"], "ps")
+    report("eye_height_sample_mv", figures["eye_height_sample_mv"], "mV at the sampling phase")
+    report("sampling_phase_ps", figures["sampling_phase_ps"], "ps after the data crossing")
     report("phase_predicted_ps", predicted * 1e12, "ps, from the block runs")
     report("delay_code", code)
-    report("rail_tx_mvpp", eye.peak_to_peak(wave["time"], wave["rail_tx"], end - BITS * UI, end) * 1e3)
-    report("rail_rx_mvpp", eye.peak_to_peak(wave["time"], wave["rail_rx"], end - BITS * UI, end) * 1e3)
-    report("cpu_s", cpu, "s")
-    report("cpu_s_per_bit", run["cpu"]["lane"] / simulated, "s per simulated bit")
-    np.savez_compressed(run["folder"] / "eye.npz", time=wave["time"], data=wave["data"], ui=UI,
-                        first=first_bit, phase=phase)
+    report("rail_tx_mvpp", figures["rail_tx_mvpp"], "mV, three TX lanes with their ser8s")
+    report("rail_rx_mvpp", figures["rail_rx_mvpp"])
+    report("cpu_s", sum(run["cpu"].values()), "s, every ngspice run of the bench")
+    report("cpu_s_per_bit", figures["cpu_s_per_bit"], "s per simulated bit of the lane deck")
 
 
+if __name__ == "__main__":
+    bench_main("lane", main)

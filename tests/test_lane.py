@@ -53,20 +53,76 @@ def word_waveform(words, vdd=1.2, period=4e-9, start=lane.RESET_RX + 0.5e-9):
     return wave
 
 
-def test_received_bits_order_and_skip():
+def test_received_words_order_and_skip():
     words = [0x00, 0x00, 0x01, 0x80, 0xF0]
-    bits = lane.received_bits(word_waveform(words), 1.2)
-    # words ahead of the des8 start-up allowance are dropped, W0 comes first
-    kept = [word for index, word in enumerate(words) if index >= 2]
-    expected = [word >> bit & 1 for word in kept for bit in range(8)]
-    assert bits[:len(expected)] == expected
+    # words ahead of the des8 start-up allowance are dropped
+    assert lane.received_words(word_waveform(words), 1.2)[:3] == [0x01, 0x80, 0xF0]
 
 
-def test_received_bits_without_clock_fails():
+def test_received_words_without_clock_fails():
     wave = word_waveform([0x55] * 4)
     wave["word"] = np.zeros_like(wave["word"])
     with pytest.raises(lane.BenchError):
-        lane.received_bits(wave, 1.2)
+        lane.received_words(wave, 1.2)
+
+
+def test_words_file_is_hex_with_w0_in_bit_0(tmp_path):
+    path = tmp_path / "words.hex"
+    lane.write_words(path, [0x01, 0x80, 0xff, 0x0a])
+    assert path.read_text() == "01\n80\nff\n0a\n"
+
+
+# ------------------------------------------------------------------------------
+# Bit comparison
+# ------------------------------------------------------------------------------
+
+SENT = lane.prbs.training_bits(24, start=lane.PATTERN_START)
+
+
+def test_compare_counts_planted_errors_across_the_marker():
+    received = SENT[21:300].copy()
+    received[[5, 50, 51]] ^= 1
+    assert lane.compare(received, SENT) == (21, 3, 279)
+
+
+def test_compare_flipped_lane_errs_on_every_bit():
+    received = 1 - SENT[21:300]
+    assert lane.compare(received, SENT) == (21, 279, 279)
+
+
+def test_compare_short_sent_stream_fails():
+    with pytest.raises(ValueError):
+        lane.compare(SENT[:100], SENT[:150])
+
+
+def test_victim_marker_inside_the_first_words():
+    # slot 63 is the fifth word sent, so its ones start at bit 64
+    victim = lane.lane_streams(40)["tx"]
+    assert list(victim[64:80]) == [1] * 8 + [0] * 8
+    assert lane.COMPARED_WORDS * 8 >= 254 + 8
+
+
+# ------------------------------------------------------------------------------
+# Codes on tie cells
+# ------------------------------------------------------------------------------
+
+def test_code_bits_lsb_first():
+    assert lane.code_bits(39, 7, "code") == [1, 1, 1, 0, 0, 1, 0]
+    assert lane.code_bits(16, 5, "trim") == [0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("value", [-1, 128, 2.5, True])
+def test_code_out_of_range_fails(value):
+    with pytest.raises(lane.BenchError):
+        lane.code_bits(value, 7, "code")
+
+
+def test_lane_rx_pins_follow_the_codes():
+    line = [text for text in lane.lane_rx(39, 1, 16, "rstb_rx").splitlines() if text.startswith("Xrx ")][0]
+    pins = line.split()[6:23]
+    expected = [1, 1, 1, 0, 0, 1, 0] + [1, 0, 0, 0, 0] + [0, 0, 0, 0, 1]
+    assert pins == ["rx_hi" if level else "rx_lo" for level in expected]
+    assert line.split()[23:25] == ["rx_lo", "rstb_rx"]
 
 
 # ------------------------------------------------------------------------------
@@ -74,9 +130,10 @@ def test_received_bits_without_clock_fails():
 # ------------------------------------------------------------------------------
 
 def test_energy_shares_and_units():
-    found = {f"e_{name}": 4e-12 * lane.BITS for name, *_ in lane.ACCOUNTS}
-    found |= {"e_vterm_v": 2e-12 * lane.BITS, "e_vterm_c": 16e-12 * lane.BITS}
-    parts = lane.energy(found)
+    bits = 200
+    found = {f"e_{name}": 4e-12 * bits for name, *_ in lane.ACCOUNTS}
+    found |= {"e_vterm_v": 2e-12 * bits, "e_vterm_c": 16e-12 * bits}
+    parts = lane.energy(found, bits)
     assert parts["ser8"] == pytest.approx(4.0)
     assert parts["tx_div"] == pytest.approx(4.0 / 16)
     assert parts["vterm_v"] == pytest.approx(2.0)
@@ -86,7 +143,13 @@ def test_energy_shares_and_units():
 def test_energy_missing_account_fails():
     found = {f"e_{name}": 1e-12 for name, *_ in lane.ACCOUNTS[1:]}
     with pytest.raises(lane.BenchError):
-        lane.energy(found)
+        lane.energy(found, 200)
+
+
+def test_energy_empty_window_fails():
+    found = {f"e_{name}": 1e-12 for name, *_ in lane.ACCOUNTS} | {"e_vterm_v": 0.0, "e_vterm_c": 0.0}
+    with pytest.raises(lane.BenchError):
+        lane.energy(found, 0)
 
 
 # ------------------------------------------------------------------------------
