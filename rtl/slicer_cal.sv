@@ -50,12 +50,8 @@ module slicer_cal (
   endfunction
 
   logic [7:0] slicer0_bits, slicer1_bits;
-  always_comb begin
-    for (int i = 0; i < 8; i++) begin
-      slicer0_bits[i] = word[2*i + 1];
-      slicer1_bits[i] = word[2*i];
-    end
-  end
+  assign slicer0_bits = {word[15], word[13], word[11], word[9], word[7], word[5], word[3], word[1]};
+  assign slicer1_bits = {word[14], word[12], word[10], word[8], word[6], word[4], word[2], word[0]};
 
   // A majority of ones means the threshold sits below zero and must rise.
   logic raise0, raise1;

@@ -1,0 +1,138 @@
+// ------------------------------------------------------------------------------
+// lustrel_tx.sv    transmit logic for sixteen lanes
+// ------------------------------------------------------------------------------
+
+module lustrel_tx (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              ck250,
+
+  input  logic [15:0][15:0] tx_data,
+  output logic              tx_ready,
+
+  output logic [15:0][7:0]  ser_word,
+
+  input  logic [3:0]        reg_addr,
+  input  logic [31:0]       reg_wdata,
+  input  logic              reg_we,
+  output logic [31:0]       reg_rdata
+);
+
+  localparam int          LANES  = 16;
+  localparam logic [15:0] MARKER = 16'h00FF;
+
+  // pattern register values
+  localparam logic [1:0] TRAINING = 2'd0;
+  localparam logic [1:0] MISSION  = 2'd1;
+  localparam logic [1:0] BARE     = 2'd2;   // PRBS7 with no marker, for test equipment
+
+  logic       core_rst_n;
+  logic [1:0] pattern;
+
+  reset_sync core_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(core_rst_n));
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+
+  logic overflow, underflow;
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      pattern   <= TRAINING;
+      reg_rdata <= '0;
+    end else begin
+      if (reg_we && reg_addr == 4'h0) pattern <= reg_wdata[1:0];
+      case (reg_addr)
+        4'h0:    reg_rdata <= {30'd0, pattern};
+        4'h1:    reg_rdata <= {30'd0, underflow, overflow};
+        default: reg_rdata <= '0;
+      endcase
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Pattern, 125 MHz
+  // ----------------------------------------------------------------------------
+
+  // Slot 63 of every 64 carries the marker on every lane, and the generators
+  // hold through it.
+  logic [5:0]             slot;
+  logic                   marker_slot;
+  logic [LANES-1:0][6:0]  prbs_state, prbs_next;
+  logic [LANES-1:0][15:0] prbs_word, core_word;
+
+  assign marker_slot = slot == 6'd63 && pattern != BARE;
+  assign tx_ready    = pattern == MISSION && !marker_slot;
+
+  for (genvar i = 0; i < LANES; i++) begin : generator
+    prbs7_word step (.state(prbs_state[i]), .word(prbs_word[i]), .next(prbs_next[i]));
+  end
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      slot <= '0;
+      for (int i = 0; i < LANES; i++) begin
+        // a different phase of the sequence on every lane
+        prbs_state[i] <= 7'(7'h7F - 7 * i);
+        core_word[i]  <= '0;
+      end
+    end else begin
+      slot <= slot + 1'b1;
+      for (int i = 0; i < LANES; i++) begin
+        if (marker_slot)              core_word[i] <= MARKER;
+        else if (pattern == MISSION)  core_word[i] <= tx_data[i];
+        else                          core_word[i] <= prbs_word[i];
+        if (!marker_slot) prbs_state[i] <= prbs_next[i];
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Crossing to CK250
+  // ----------------------------------------------------------------------------
+
+  logic                        ser_rst_n, fifo_valid, fifo_running, second_half;
+  logic [LANES*16-1:0]         fifo_word;
+  logic [LANES-1:0][15:0]      held_word;
+
+  reset_sync ser_reset (.clk(ck250), .rst_n(rst_n), .rst_n_sync(ser_rst_n));
+
+  word_fifo #(.WIDTH(LANES * 16), .ADDR_BITS(2)) crossing (
+    .wclk      (clk),
+    .wrst_n    (core_rst_n),
+    .wen       (1'b1),
+    .wdata     (core_word),
+    .overflow  (overflow),
+    .rclk      (ck250),
+    .rrst_n    (ser_rst_n),
+    .ren       (fifo_running && !second_half),
+    .rdata     (fifo_word),
+    .rvalid    (fifo_valid),
+    .running   (fifo_running),
+    .underflow (underflow)
+  );
+
+  // ----------------------------------------------------------------------------
+  // 16:8 stage
+  // ----------------------------------------------------------------------------
+
+  // Launched on the rising edge of CK250, ser8 captures on the falling edge.
+  // The low byte goes first because bit 0 is sent first.
+  always_ff @(posedge ck250 or negedge ser_rst_n) begin
+    if (!ser_rst_n) begin
+      second_half <= 1'b0;
+      held_word   <= '0;
+      ser_word    <= '0;
+    end else begin
+      if (fifo_running) second_half <= ~second_half;
+      if (fifo_valid) begin
+        held_word <= fifo_word;
+        for (int i = 0; i < LANES; i++) ser_word[i] <= fifo_word[16*i +: 8];
+      end else begin
+        for (int i = 0; i < LANES; i++) ser_word[i] <= 8'(held_word[i] >> 8);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,196 @@
+// ------------------------------------------------------------------------------
+// rx_lane.sv    one receive lane from des8 word to aligned word
+// ------------------------------------------------------------------------------
+
+module rx_lane (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        ckw,
+  input  logic [7:0]  w,
+
+  input  logic        start,
+  input  logic        enable,
+  input  logic        skip_cal,
+  input  logic        skip_sweep,
+  input  logic        mission,
+  input  logic [6:0]  force_code,
+  input  logic [4:0]  force_trim0,
+  input  logic [4:0]  force_trim1,
+
+  input  logic [2:0]  deskew,
+  input  logic        slot_marker,
+  input  logic        align_done,
+  input  logic        align_fail,
+  output logic        marker_early,   // marker in the framed word, before deskew
+  output logic        marker_late,    // marker in the deskewed word
+
+  output logic [6:0]  code,
+  output logic [4:0]  trim0,
+  output logic [4:0]  trim1,
+  output logic        cal,
+  output logic        des_rstb,
+
+  output logic [15:0] data,
+  output logic        data_valid,
+
+  output logic        framed,
+  output logic        locked,
+  output logic        failed,
+  output logic [4:0]  state_code,
+  output logic [4:0]  timeout_state,
+  output logic        timeout,
+  output logic        cal_fail0,
+  output logic        cal_fail1,
+  output logic [3:0]  slip,
+  output logic [6:0]  eye_low,
+  output logic [6:0]  eye_high,
+  output logic [15:0] lock_errors,
+  output logic [15:0] marker_errors,
+  output logic        retrain_request
+);
+
+  logic fifo_reset;
+
+  // ----------------------------------------------------------------------------
+  // CKW domain
+  // ----------------------------------------------------------------------------
+
+  logic        ckw_rst_n, core_fifo_rst_n;
+  logic        pair_valid;
+  logic [15:0] pair_word;
+
+  reset_sync ckw_reset  (.clk(ckw), .rst_n(rst_n && !fifo_reset), .rst_n_sync(ckw_rst_n));
+  reset_sync core_reset (.clk(clk), .rst_n(rst_n && !fifo_reset), .rst_n_sync(core_fifo_rst_n));
+
+  rx_pair pairing (
+    .ckw   (ckw),
+    .rst_n (ckw_rst_n),
+    .w     (w),
+    .wen   (pair_valid),
+    .wdata (pair_word)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Clock crossing
+  // ----------------------------------------------------------------------------
+
+  logic        word_valid;
+  logic [15:0] raw_word;
+  logic        fifo_running, overflow, underflow;
+
+  word_fifo #(.WIDTH(16), .ADDR_BITS(3)) crossing (
+    .wclk      (ckw),
+    .wrst_n    (ckw_rst_n),
+    .wen       (pair_valid),
+    .wdata     (pair_word),
+    .overflow  (overflow),
+    .rclk      (clk),
+    .rrst_n    (core_fifo_rst_n),
+    .ren       (1'b1),
+    .rdata     (raw_word),
+    .rvalid    (word_valid),
+    .running   (fifo_running),
+    .underflow (underflow)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Check and marker search
+  // ----------------------------------------------------------------------------
+
+  logic        checked, marker_hit;
+  logic [4:0]  errors;
+  logic [3:0]  marker_offset;
+  logic [31:0] window;
+
+  prbs7_check pattern_check (
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .clear         (fifo_reset),
+    .valid         (word_valid),
+    .word          (raw_word),
+    .checked       (checked),
+    .errors        (errors),
+    .marker_hit    (marker_hit),
+    .marker_offset (marker_offset),
+    .window        (window)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Bit slip and deskew
+  // ----------------------------------------------------------------------------
+
+  logic [15:0] framed_word;
+  logic        framed_valid;
+  logic [15:0] delay_line [8];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      framed_word  <= '0;
+      framed_valid <= 1'b0;
+      for (int i = 0; i < 8; i++) delay_line[i] <= '0;
+      data_valid   <= 1'b0;
+    end else begin
+      framed_valid <= word_valid && checked;
+      if (word_valid && checked) framed_word <= 16'(window >> slip);
+      data_valid <= framed_valid;
+      if (framed_valid) begin
+        delay_line[0] <= framed_word;
+        for (int i = 1; i < 8; i++) delay_line[i] <= delay_line[i-1];
+      end
+    end
+  end
+
+  assign data         = delay_line[deskew];
+  assign marker_early = framed_valid && framed_word == 16'h00FF;
+  assign marker_late  = data_valid && data == 16'h00FF;
+
+  // ----------------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------------
+
+  lane_train sequencer (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .start           (start),
+    .enable          (enable),
+    .skip_cal        (skip_cal),
+    .skip_sweep      (skip_sweep),
+    .mission         (mission),
+    .force_code      (force_code),
+    .force_trim0     (force_trim0),
+    .force_trim1     (force_trim1),
+    .word_valid      (word_valid),
+    .raw_word        (raw_word),
+    .checked         (checked),
+    .errors          (errors),
+    .marker_hit      (marker_hit),
+    .marker_offset   (marker_offset),
+    .lane_valid      (data_valid),
+    .lane_word       (data),
+    .slot_marker     (slot_marker),
+    .align_done      (align_done),
+    .align_fail      (align_fail),
+    .code            (code),
+    .trim0           (trim0),
+    .trim1           (trim1),
+    .cal             (cal),
+    .des_rstb        (des_rstb),
+    .fifo_reset      (fifo_reset),
+    .slip            (slip),
+    .framed          (framed),
+    .locked          (locked),
+    .failed          (failed),
+    .state_code      (state_code),
+    .timeout_state   (timeout_state),
+    .timeout         (timeout),
+    .cal_fail0       (cal_fail0),
+    .cal_fail1       (cal_fail1),
+    .eye_low         (eye_low),
+    .eye_high        (eye_high),
+    .lock_errors     (lock_errors),
+    .marker_errors   (marker_errors),
+    .retrain_request (retrain_request)
+  );
+
+endmodule
