@@ -305,3 +305,88 @@ def eye_at(t, v, ui, phase, start, count, bits=None):
 
     samples = np.interp(start + ui * np.arange(count) + phase, t, v)
     return float(samples[ones].min() - samples[~ones].max())
+
+
+# ---- Losses, tones and clock shift -------------------------------------------
+
+def _finite(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def height_loss_pct(reference, degraded):
+    """Eye-height loss of degraded against reference, in percent of reference.
+
+    The loss is negative when degraded is the taller eye. A reference that is
+    closed gives no percentage and raises ValueError.
+    """
+    reference = _finite("reference height", reference)
+    degraded = _finite("degraded height", degraded)
+    if not reference > 0:
+        raise ValueError(f"reference eye is closed ({reference:g} V)")
+    return 100.0 * (reference - degraded) / reference
+
+
+def loss_gain(baseline, improved):
+    """Percentage points by which improved loses less than baseline."""
+    return _finite("baseline loss", baseline) - _finite("improved loss", improved)
+
+
+def tone_peak_to_peak(t, v, frequency, start, stop):
+    """Peak-to-peak amplitude of the sinusoid at frequency in v between start
+    and stop, by a least-squares fit of offset, cosine and sine. The window
+    must hold at least one whole period.
+    """
+    t, v = _trace(t, v)
+    frequency = _finite("frequency", frequency)
+    start, stop = _finite("start", start), _finite("stop", stop)
+    if not frequency > 0:
+        raise ValueError(f"frequency must be positive, got {frequency:g} Hz")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside "
+                         f"the waveform ({t[0]:g} to {t[-1]:g} s)")
+    if (stop - start) * frequency < 1:
+        raise ValueError("the window holds less than one period of the tone")
+
+    # uniform grid, so an uneven time step does not weight the fit
+    count = max(1000, int(64 * (stop - start) * frequency))
+    grid = np.linspace(start, stop, count)
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack((np.ones(count), np.cos(angle), np.sin(angle)))
+    fitted, *_ = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)
+    return float(2 * np.hypot(fitted[1], fitted[2]))
+
+
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2:
+        raise ValueError(f"{name} needs at least two edges")
+    if not np.isfinite(edges).all():
+        raise ValueError(f"{name} holds a time that is not finite")
+    if (np.diff(edges) <= 0).any():
+        raise ValueError(f"{name} times do not increase")
+    return edges
+
+
+def edge_shift(edges, reference, period):
+    """Peak-to-peak shift of each edge against the nearest reference edge.
+
+    A constant delay gives zero. Every edge must lie within half a period of
+    a reference edge, because a larger shift cannot be told from a slipped
+    period, and ValueError is raised otherwise.
+    """
+    edges = _edges("edges", edges)
+    reference = _edges("reference", reference)
+    period = _finite("period", period)
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period:g} s")
+
+    index = np.clip(np.searchsorted(reference, edges), 1, len(reference) - 1)
+    before, after = reference[index - 1], reference[index]
+    nearest = np.where(edges - before <= after - edges, before, after)
+    shifts = edges - nearest
+    if (np.abs(shifts) >= period / 2).any():
+        raise ValueError("an edge lies half a period or more from every reference edge")
+    return float(shifts.max() - shifts.min())

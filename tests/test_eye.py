@@ -319,3 +319,114 @@ def test_read_waveform_single_scale():
 def test_read_waveform_rejects_bad_file(name):
     with pytest.raises(ValueError):
         read_waveform(CASES / name)
+
+
+# ---- Losses, tones and clock shift -------------------------------------------
+
+from lustrel.eye import edge_shift, height_loss_pct, loss_gain, tone_peak_to_peak  # noqa: E402
+
+
+def test_height_loss_known_answer():
+    # 200 mV quiet, 170 mV with aggressors
+    assert height_loss_pct(0.200, 0.170) == pytest.approx(15.0, abs=1e-9)
+    assert height_loss_pct(0.200, 0.100) == pytest.approx(50.0, abs=1e-9)
+
+
+def test_height_loss_order_and_sign():
+    # swapped arguments give a different, negative answer
+    assert height_loss_pct(0.170, 0.200) == pytest.approx(-17.647, abs=1e-3)
+    assert height_loss_pct(0.200, 0.200) == 0.0
+    # a degraded eye that closes loses more than all of it
+    assert height_loss_pct(0.200, -0.020) == pytest.approx(110.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("reference, degraded", [
+    (0.0, 0.1), (-0.05, 0.1), (math.nan, 0.1), (0.2, math.inf), (0.2, "x"),
+])
+def test_height_loss_rejects_bad_input(reference, degraded):
+    with pytest.raises(ValueError):
+        height_loss_pct(reference, degraded)
+
+
+def test_loss_gain_both_orders():
+    assert loss_gain(12.5, 4.0) == pytest.approx(8.5, abs=1e-12)
+    assert loss_gain(4.0, 12.5) == pytest.approx(-8.5, abs=1e-12)
+    with pytest.raises(ValueError):
+        loss_gain(math.nan, 4.0)
+
+
+TONE_T = np.linspace(0.0, 100e-9, 20001)
+
+
+def test_tone_peak_to_peak_ignores_offset_and_other_tones():
+    # 50 mVpp at 125 MHz on 1.2 V, with 20 mVpp at 1 GHz beside it
+    v = (1.2 + 0.025 * np.sin(2 * np.pi * 125e6 * TONE_T + 0.4)
+         + 0.010 * np.sin(2 * np.pi * 1e9 * TONE_T))
+    assert tone_peak_to_peak(TONE_T, v, 125e6, 4e-9, 100e-9) == \
+        pytest.approx(0.050, abs=2e-4)
+    assert tone_peak_to_peak(TONE_T, v, 1e9, 4e-9, 100e-9) == \
+        pytest.approx(0.020, abs=2e-4)
+
+
+def test_tone_peak_to_peak_sign_and_scale():
+    v = 0.025 * np.cos(2 * np.pi * 1.01e9 * TONE_T)
+    assert tone_peak_to_peak(TONE_T, -v, 1.01e9, 0.0, 100e-9) == \
+        pytest.approx(0.050, abs=2e-4)
+    assert tone_peak_to_peak(TONE_T, 2 * v, 1.01e9, 0.0, 100e-9) == \
+        pytest.approx(0.100, abs=4e-4)
+
+
+@pytest.mark.parametrize("frequency, start, stop", [
+    (125e6, 0.0, 5e-9),          # less than one period
+    (0.0, 0.0, 100e-9),
+    (125e6, 50e-9, 20e-9),
+    (125e6, 0.0, 200e-9),
+])
+def test_tone_peak_to_peak_rejects_bad_window(frequency, start, stop):
+    with pytest.raises(ValueError):
+        tone_peak_to_peak(TONE_T, np.sin(TONE_T), frequency, start, stop)
+
+
+def test_tone_peak_to_peak_rejects_garbled_trace():
+    v = np.sin(2 * np.pi * 125e6 * TONE_T)
+    v[100] = math.nan
+    with pytest.raises(ValueError):
+        tone_peak_to_peak(TONE_T, v, 125e6, 0.0, 100e-9)
+
+
+PERIOD    = 1e-9
+REFERENCE = 0.3e-9 + PERIOD * np.arange(40)
+
+
+def test_edge_shift_known_answer():
+    # +12 ps and -8 ps around a fixed 50 ps delay, 20 ps peak to peak
+    wobble = np.where(np.arange(40) % 4 == 1, 12e-12, 0.0) - np.where(np.arange(40) % 4 == 3, 8e-12, 0.0)
+    assert edge_shift(REFERENCE + 50e-12 + wobble, REFERENCE, PERIOD) == \
+        pytest.approx(20e-12, abs=1e-16)
+
+
+def test_edge_shift_constant_delay_is_no_shift():
+    assert edge_shift(REFERENCE + 200e-12, REFERENCE, PERIOD) == \
+        pytest.approx(0.0, abs=1e-16)
+
+
+def test_edge_shift_both_orders_and_windows():
+    wobble = 30e-12 * np.sin(2 * np.pi * np.arange(40) / 8)
+    shifted = REFERENCE + wobble
+    assert edge_shift(shifted, REFERENCE, PERIOD) == pytest.approx(60e-12, abs=1e-15)
+    assert edge_shift(REFERENCE, shifted, PERIOD) == pytest.approx(60e-12, abs=1e-15)
+    # edges from a shorter window are matched inside the longer reference
+    assert edge_shift(shifted[5:20], REFERENCE, PERIOD) == \
+        pytest.approx(np.ptp(wobble[5:20]), abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [
+    REFERENCE[::-1],
+    np.append(REFERENCE[:5], math.nan),
+    REFERENCE[:1],
+    REFERENCE + 0.5 * PERIOD,
+    np.append(REFERENCE, REFERENCE[-1] + 3 * PERIOD),
+], ids=["backwards", "nan", "one-edge", "half-period", "beyond-reference"])
+def test_edge_shift_rejects_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        edge_shift(edges, REFERENCE, PERIOD)
