@@ -3,6 +3,7 @@
 # link.py    driver-to-slicer bench with aggressors and ripple
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -53,6 +54,10 @@ DLY_INPUT     = 6e-15          # one dly_sc clock input
 SLICER_INPUT  = 12e-15         # one rx_slicer data input
 CAPTURE_INPUT = 2.5e-15        # D pin of the logic's capture flop
 CAPTURE_CLOCK = 2.5e-15        # its clock pin
+
+# leaf cells that the parents and the bench instantiate
+LEAF_CELLS = ("tx_drv", "ser_mux", "pad_esd", "rx_term", "clk_rx", "dly_sc", "rx_slicer", "des_dff",
+              "sg13g2_buf_4", "sg13g2_buf_16", "sg13g2_tiehi", "sg13g2_tielo")
 
 PARENTS = ("circuits/clock_tx.sp", "circuits/interposer.sp", "circuits/interposer_flat.sp",
            "circuits/lane_rx.sp", "circuits/clock_rx.sp", "circuits/des8.sp",
@@ -318,6 +323,14 @@ def clock_shift(result, reference):
 # Figures
 # ------------------------------------------------------------------------------
 
+def check_netlist(path):
+    """Fail before any run when the corner's netlist lacks a leaf cell of the deck."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text())}
+    missing = [cell for cell in LEAF_CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"{path} defines no {', '.join(missing)}")
+
+
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"    * {unit}" if unit else ""))
 
@@ -331,6 +344,7 @@ def rail_ripple(result, rail, tone):
 
 def main():
     run = environment()
+    check_netlist(run["netlist"])
     corner = run["corner"]
     if corner not in CORNER_CASES:
         # Only typical, slow and slow_cold carry rows of this bench, so nothing

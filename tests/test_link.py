@@ -195,8 +195,26 @@ def test_every_row_corner_runs_the_cases_it_needs():
             assert needs[figure] <= set(link.CORNER_CASES[corner]), (row["name"], corner)
 
 
-def test_corner_without_rows_prints_no_eye(monkeypatch, capsys):
-    monkeypatch.setattr(link, "environment", lambda: {"corner": "fast", "vdd": 1.26})
+def netlist(folder, cells):
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {cell} A B\n.ends {cell}\n" for cell in cells))
+    return path
+
+
+def test_netlist_with_every_leaf_cell_passes(tmp_path):
+    link.check_netlist(netlist(tmp_path, [cell.upper() for cell in link.LEAF_CELLS] + ["tx_div"]))
+
+
+def test_netlist_missing_a_cell_fails(tmp_path):
+    with pytest.raises(link.BenchError, match="dly_sc"):
+        link.check_netlist(netlist(tmp_path, [cell for cell in link.LEAF_CELLS if cell != "dly_sc"]))
+    with pytest.raises(OSError):
+        link.check_netlist(tmp_path / "absent.spice")
+
+
+def test_corner_without_rows_prints_no_eye(monkeypatch, capsys, tmp_path):
+    path = netlist(tmp_path, link.LEAF_CELLS)
+    monkeypatch.setattr(link, "environment", lambda: {"corner": "fast", "vdd": 1.26, "netlist": path})
     monkeypatch.setattr(link, "spice", lambda *arguments: pytest.fail("no deck may run at fast"))
     link.main()
     printed = capsys.readouterr().out.split("\n")
