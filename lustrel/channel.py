@@ -746,6 +746,15 @@ def check_netlist(netlist_path, name, ports, line, twists, driven, probes):
 # Build and plot
 # ------------------------------------------------------------------------------
 
+def even_victim(twists):
+    """Twists of a bundle whose victim is an even pair between two odd pairs.
+
+    Every pair of one parity runs the same twist positions across the slice, so
+    the placement found for the odd victim is reused with the roles exchanged."""
+    odd, even = twists[VICTIM], twists[AGGRESSORS[0]]
+    return {AGGRESSORS[0]: odd, VICTIM: even, AGGRESSORS[1]: odd}
+
+
 def build(folder=ROOT / "channel"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -759,6 +768,9 @@ def build(folder=ROOT / "channel"):
     (folder / "bundle.sp").write_text(netlist(
         bundle, twists, "bundle", bundle_ports(), "4 mm bundle of three twisted pairs",
         BUNDLE_PAIR_NAMES))
+    (folder / "bundle_even.sp").write_text(netlist(
+        bundle, even_victim(twists), "bundle_even", bundle_ports(),
+        "4 mm bundle, even victim between two odd pairs", BUNDLE_PAIR_NAMES))
     (folder / "bundle_flat.sp").write_text(netlist(
         bundle, {}, "bundle_flat", bundle_ports(), "4 mm bundle of three pairs, untwisted",
         BUNDLE_PAIR_NAMES))

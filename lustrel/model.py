@@ -1,0 +1,477 @@
+# ------------------------------------------------------------------------------
+# model.py    peak-distortion eye of sixteen lanes
+# ------------------------------------------------------------------------------
+
+import sys
+from typing import NamedTuple
+
+import numpy as np
+
+from lustrel import delayline, eye
+
+UI          = 500e-12
+Q_1E15      = 7.94             # Gaussian tail at an error rate of 1e-15
+LANES       = 16
+CODES       = 128
+PHASE_STEP  = 1e-12
+
+# TX rail of the whole slice, per supply path
+BUMP_R      = 0.11
+BUMP_L      = 0.21e-9
+DECAP       = 1.6e-9
+RAIL_SPAN   = 64e-9            # rail response kept after a pulse of current
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Inputs(NamedTuple):
+    grid: float                # s, pulse sampling step
+    lead: float                # s, kept ahead of the launched bit
+    pulses: dict               # parity -> victim, left, right pulse responses (V)
+    current: np.ndarray        # A, victim driver's supply current for its pulse
+    eye_per_rail: float        # V of eye height per V of TX rail
+    clock_per_rail: float      # s of clock path delay per V of RX rail, trained code
+    skew: tuple                # s, CKS and CKSB rising edge after the data crossing at code 0
+    weights: tuple             # s, absolute CKO and CKOB delays of code 0 and each single bit
+    offset: float              # V, slicer offset after trim
+    trim_step: float           # V
+    resolution: float          # V, input needed for a right decision after either history
+    noise: float               # V rms at the slicer input
+    jitter: float              # s rms of the clock path
+
+
+class Eye(NamedTuple):
+    height: float              # V at an estimated 1e-15
+    width: float               # s
+    phase: float               # s after the data crossing, best phase
+    phases: np.ndarray         # s, phases evaluated
+    margins: np.ndarray        # V, eye at 1e-15 at each phase
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is {value!r}, not a number") from None
+    if not np.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    return value
+
+
+def wave(name, value):
+    value = np.asarray(value, dtype=float)
+    if value.ndim != 1 or len(value) < 4:
+        raise ModelError(f"{name} is not a sampled waveform")
+    if not np.isfinite(value).all():
+        raise ModelError(f"{name} holds a value that is not finite")
+    return value
+
+
+def check(inputs):
+    """Inputs with every field present, finite and of the right sign."""
+    if not isinstance(inputs, Inputs):
+        raise ModelError("the model needs an Inputs record")
+    for name in ("grid", "lead", "eye_per_rail", "clock_per_rail", "offset", "trim_step",
+                 "resolution", "noise", "jitter"):
+        finite(name, getattr(inputs, name))
+    for name in ("grid", "trim_step"):
+        if not getattr(inputs, name) > 0:
+            raise ModelError(f"{name} must be positive")
+    for name in ("lead", "offset", "resolution", "noise", "jitter", "clock_per_rail"):
+        if getattr(inputs, name) < 0:
+            raise ModelError(f"{name} must not be negative")
+    for parity in ("odd", "even"):
+        if parity not in inputs.pulses:
+            raise ModelError(f"no {parity} pulses")
+        for name in ("victim", "left", "right"):
+            if name not in inputs.pulses[parity]:
+                raise ModelError(f"no {name} pulse for the {parity} victim")
+            wave(f"{parity} {name} pulse", inputs.pulses[parity][name])
+        if not np.max(inputs.pulses[parity]["victim"]) > 0:
+            raise ModelError(f"the {parity} victim pulse never rises")
+    wave("supply current", inputs.current)
+    if len(inputs.skew) != 2 or len(inputs.weights) != 2:
+        raise ModelError("skew and weights need one entry per slicer")
+    for slicer in range(2):
+        finite(f"skew of slicer {slicer}", inputs.skew[slicer])
+    return inputs
+
+
+# ------------------------------------------------------------------------------
+# Pulse cursors
+# ------------------------------------------------------------------------------
+
+def sample(inputs, pulse, times):
+    """Pulse value at times after the launch, zero outside the measured window."""
+    axis = np.arange(len(pulse)) * inputs.grid - inputs.lead
+    return np.interp(times, axis, pulse, left=0.0, right=0.0)
+
+
+def crossing(inputs, pulse):
+    """Rising crossing of the 1010 pattern that opens the eye of the launched bit.
+
+    The pattern is the pulse less itself one UI later, and so on, so it crosses
+    exactly once per UI. The crossing taken is the last rising one before the
+    pulse peak."""
+    span = len(pulse) * inputs.grid
+    count = int(np.ceil(span / UI)) + 2
+    peak = np.argmax(pulse) * inputs.grid - inputs.lead
+    times = np.arange(peak - 2 * UI, peak + inputs.grid / 2, inputs.grid / 4)
+    pattern = sum((-1) ** abs(k) * sample(inputs, pulse, times - k * UI) for k in range(-count, count + 1))
+    found, directions = eye.crossings(times, pattern, 0.0)
+    rising = found[directions > 0]
+    if not len(rising):
+        raise ModelError("the 1010 pattern of the pulse never crosses upward")
+    return float(rising[-1])
+
+
+def cursors(inputs, pulse, start, phase):
+    """Pulse samples one UI apart, cursor 0 at start + phase."""
+    span = len(pulse) * inputs.grid
+    count = int(np.ceil(span / UI)) + 1
+    k = np.arange(-count, count + 1)
+    return k, sample(inputs, pulse, start + phase + k * UI)
+
+
+def peak_distortion(main, others, aggressors):
+    """Worst inner eye: main cursor less every other victim cursor and every crosstalk cursor."""
+    return main - np.sum(np.abs(others)) - sum(np.sum(np.abs(x)) for x in aggressors)
+
+
+def raw_eye(inputs, parity, aggressors, phases):
+    """Peak-distortion eye at each phase after the data crossing, bit 0 as the main cursor."""
+    pulses = inputs.pulses[parity]
+    start = crossing(inputs, pulses["victim"])
+    heights = []
+    for phase in phases:
+        k, victim = cursors(inputs, pulses["victim"], start, phase)
+        crosstalk = [cursors(inputs, pulses[side], start, phase)[1] for side in aggressors]
+        heights.append(peak_distortion(victim[k == 0][0], victim[k != 0], crosstalk))
+    return np.array(heights)
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def rail_impedance(freq):
+    """Die rail of the slice against its bumps, both supply paths and the decap."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    series = 2 * BUMP_R + 1j * omega * 2 * BUMP_L
+    shunt = 1j * omega * DECAP
+    return series / (1 + series * shunt)
+
+
+def rail_pulse(current, grid):
+    """Rail voltage after one lane's pulse of supply current."""
+    count = int(2 ** np.ceil(np.log2(max(len(current), RAIL_SPAN / grid))))
+    spectrum = np.fft.rfft(current, count)
+    freq = np.fft.rfftfreq(count, grid)
+    return np.fft.irfft(spectrum * rail_impedance(freq), count)
+
+
+def rail_noise(inputs):
+    """Worst peak-to-peak rail noise of sixteen lanes sending one pattern, V."""
+    response = rail_pulse(inputs.current, inputs.grid)
+    per_ui = int(round(UI / inputs.grid))
+    worst = 0.0
+    for phase in range(per_ui):
+        worst = max(worst, np.sum(np.abs(response[phase::per_ui])))
+    return LANES * worst
+
+
+def supply_terms(inputs):
+    """Eye height loss (V) and peak-to-peak clock shift (s) from the rail noise."""
+    noise = rail_noise(inputs)
+    return abs(inputs.eye_per_rail) * noise / 2, inputs.clock_per_rail * noise, noise
+
+
+# ------------------------------------------------------------------------------
+# Eye at 1e-15
+# ------------------------------------------------------------------------------
+
+def amplitude_loss(inputs, supply_v):
+    """Offset and resolution close both edges of the eye, as does the noise."""
+    return supply_v + 2 * inputs.offset + 2 * inputs.resolution + 2 * Q_1E15 * inputs.noise
+
+
+def timing_loss(inputs, supply_s):
+    """Half-window in phase over which the sample wanders, s."""
+    return supply_s / 2 + Q_1E15 * inputs.jitter
+
+
+def shrink(phases, margins, half):
+    """Worst margin within half of each phase, early and late."""
+    if half <= 0:
+        return margins.copy()
+    step = phases[1] - phases[0]
+    reach = int(np.ceil(half / step - 1e-9))
+    padded = np.concatenate([np.full(reach, -np.inf), margins, np.full(reach, -np.inf)])
+    return np.array([padded[index:index + 2 * reach + 1].min() for index in range(len(margins))])
+
+
+def open_span(phases, margins):
+    """Best phase and the width of the open run that holds it, edges interpolated."""
+    best = int(np.argmax(margins))
+    if not margins[best] > 0:
+        return phases[best], 0.0
+    peak = np.flatnonzero(margins >= margins[best] - 1e-12)
+    best = int(peak[len(peak) // 2]) if np.all(np.diff(peak) == 1) else best
+    left = right = best
+    while left > 0 and margins[left - 1] > 0:
+        left -= 1
+    while right < len(margins) - 1 and margins[right + 1] > 0:
+        right += 1
+    step = phases[1] - phases[0]
+    left_edge = phases[left] - (step * margins[left] / (margins[left] - margins[left - 1]) if left > 0 else 0)
+    right_edge = phases[right] + (step * margins[right] / (margins[right] - margins[right + 1])
+                                  if right < len(margins) - 1 else 0)
+    return phases[best], right_edge - left_edge
+
+
+def lane_eye(inputs, parity, aggressors, supply=None):
+    """Eye of one lane at an estimated 1e-15 over phases from half a UI before its crossing."""
+    supply_v, supply_s, _ = supply_terms(inputs) if supply is None else supply
+    phases = np.arange(-UI / 2, 3 * UI / 2, PHASE_STEP)
+    raw = raw_eye(inputs, parity, aggressors, phases)
+    margins = shrink(phases, raw - amplitude_loss(inputs, supply_v), timing_loss(inputs, supply_s))
+    phase, width = open_span(phases, margins)
+    return Eye(float(margins.max()), float(width), float(phase), phases, margins)
+
+
+def margin_at(result, phase):
+    """Eye at 1e-15 at a phase folded into one UI, from the nearest unfolded copy."""
+    folded = phase % UI
+    candidates = [folded + shift for shift in (-UI, 0.0, UI)
+                  if result.phases[0] <= folded + shift <= result.phases[-1]]
+    return max(float(np.interp(value, result.phases, result.margins)) for value in candidates)
+
+
+# ------------------------------------------------------------------------------
+# Sixteen lanes
+# ------------------------------------------------------------------------------
+
+def neighbours(lane):
+    """Parity of a lane and the sides on which it has an aggressor."""
+    if not 0 <= lane < LANES:
+        raise ModelError(f"lane {lane} is outside 0 to {LANES - 1}")
+    sides = [side for side, other in (("left", lane - 1), ("right", lane + 1)) if 0 <= other < LANES]
+    return ("even" if lane % 2 == 0 else "odd"), sides
+
+
+def worst(items, key):
+    """Item with the lowest key, the first one on a tie."""
+    best = None
+    for item in items:
+        if best is None or key(item) < key(best):
+            best = item
+    if best is None:
+        raise ModelError("nothing to choose the worst from")
+    return best
+
+
+def lanes(inputs):
+    """Eye of every lane of the slice, each with its own neighbours."""
+    check(inputs)
+    supply = supply_terms(inputs)
+    found = {}
+    results = []
+    for lane in range(LANES):
+        parity, sides = neighbours(lane)
+        key = (parity, tuple(sides))
+        if key not in found:
+            found[key] = lane_eye(inputs, parity, sides, supply)
+        results.append({"lane": lane, "parity": parity, "aggressors": len(sides), "eye": found[key]})
+    return results
+
+
+def worst_lane(results):
+    return worst(results, lambda item: (item["eye"].height, item["eye"].width))
+
+
+# ------------------------------------------------------------------------------
+# Sampling phase of every code
+# ------------------------------------------------------------------------------
+
+def code_phases(inputs):
+    """Sampling phase of each slicer at every code, after the data crossing, in one UI."""
+    table = []
+    for slicer in range(2):
+        weights = inputs.weights[slicer]
+        base = delayline.bit_weight_delay(0, weights)
+        table.append([(inputs.skew[slicer] + delayline.bit_weight_delay(code, weights) - base) % UI
+                      for code in range(CODES)])
+    return table
+
+
+def trained_code(inputs, results=None):
+    """Code that puts both slicers nearest the centre of the worst lane's eye."""
+    results = results or lanes(inputs)
+    centre = worst_lane(results)["eye"].phase % UI
+    table = code_phases(inputs)
+
+    def distance(code):
+        return max(abs((table[slicer][code] - centre + UI / 2) % UI - UI / 2) for slicer in range(2))
+
+    return worst(range(CODES), distance)
+
+
+def slicer_margins(inputs, code, results=None):
+    """Eye at 1e-15 of the worst lane at the sampling phase of each slicer."""
+    results = results or lanes(inputs)
+    result = worst_lane(results)["eye"]
+    table = code_phases(inputs)
+    return [margin_at(result, table[slicer][code]) for slicer in range(2)]
+
+
+# ------------------------------------------------------------------------------
+# Slicer ladders
+# ------------------------------------------------------------------------------
+
+def bracket(levels, decisions):
+    """Highest level decided 0 and lowest decided 1 on an ascending ladder."""
+    levels = [finite("ladder level", level) for level in levels]
+    decisions = list(decisions)
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise ModelError("a ladder needs one decision for each of at least two levels")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ModelError("ladder levels must ascend")
+    if any(decision not in (0, 1) for decision in decisions):
+        raise ModelError("decisions must be 0 or 1")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ModelError("the threshold lies outside the ladder")
+    first = decisions.index(1)
+    if any(decision != 1 for decision in decisions[first:]):
+        raise ModelError(f"decisions {decisions} do not switch once")
+    return levels[first - 1], levels[first]
+
+
+def slicer_summary(found, full_scale):
+    """Offset after trim, trim step and resolution of the worse slicer, volts, from mV ladders."""
+    rows = []
+    for ladders in found:
+        up_low, up_high = ladders["after_zero"]
+        down_low, down_high = ladders["after_one"]
+        centre = (up_high + down_low) / 2
+        trimmed = sum(ladders["trimmed"]) / 2
+        rows.append({
+            "untrimmed": centre,
+            "resolution": (up_high - down_low) / 2,
+            "hysteresis": (up_low + up_high) / 2 - (down_low + down_high) / 2,
+            "step": abs(trimmed - centre) / full_scale,
+        })
+    step = max(row["step"] for row in rows)
+    if not step > 0:
+        raise ModelError("the trim at full scale did not move the threshold")
+    return {
+        "trim_step": step * 1e-3,
+        "offset": step / 2 * 1e-3,
+        "resolution": max(row["resolution"] for row in rows) * 1e-3,
+        "untrimmed": max(abs(row["untrimmed"]) for row in rows) * 1e-3,
+        "hysteresis": max(row["hysteresis"] for row in rows) * 1e-3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Comparison with the transistor lane
+# ------------------------------------------------------------------------------
+
+def model_error(model_height, transistor_height):
+    """Magnitude and signed error of the model's eye height against the transistors, percent."""
+    model_height = finite("model eye height", model_height)
+    transistor_height = finite("transistor eye height", transistor_height)
+    if not transistor_height > 0:
+        raise ModelError("the transistor eye is closed, so no model error can be taken")
+    signed = 100 * (model_height - transistor_height) / transistor_height
+    return abs(signed), signed
+
+
+def sequence_eye(inputs, parity, phase, victim_bits, aggressor_bits):
+    """Eye opening (V) of superposed pulses for given bits, measured as the lane bench measures.
+
+    aggressor_bits maps 'left' and 'right' to the neighbours' bits, launched on
+    the same UI boundaries as the victim. The result is eye.eye_at on the
+    synthesised waveform, sampled at phase after each data crossing."""
+    check(inputs)
+    victim_bits = np.asarray(victim_bits)
+    if victim_bits.ndim != 1 or not np.isin(victim_bits, (0, 1)).all():
+        raise ModelError("victim bits must be a sequence of 0 and 1")
+    pulses = inputs.pulses[parity]
+    count = len(victim_bits)
+    span = len(pulses["victim"]) * inputs.grid
+    history = int(np.ceil(span / UI))
+    if count < history + eye.MIN_BITS + 1:
+        raise ModelError(f"need at least {history + eye.MIN_BITS + 1} bits, got {count}")
+    time = np.arange(0.0, count * UI + span, inputs.grid)
+    waveform = superpose(inputs, pulses["victim"], victim_bits, time)
+    for side, bits in aggressor_bits.items():
+        if side not in ("left", "right"):
+            raise ModelError(f"aggressor side {side!r} is neither left nor right")
+        bits = np.asarray(bits)
+        if bits.shape != victim_bits.shape or not np.isin(bits, (0, 1)).all():
+            raise ModelError(f"{side} aggressor bits must match the victim's length and be 0 or 1")
+        waveform = waveform + superpose(inputs, pulses[side], bits, time)
+    start = crossing(inputs, pulses["victim"]) + history * UI
+    compared = count - history - 1
+    return eye.eye_at(time, waveform, UI, phase % UI, start, compared, victim_bits[history:history + compared])
+
+
+def superpose(inputs, pulse, bits, time):
+    """Differential waveform of a bit stream, each bit adding half its pulse with its sign."""
+    total = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        total += (1 if bit else -1) * sample(inputs, pulse, time - index * UI) / 2
+    return total
+
+
+# ------------------------------------------------------------------------------
+# Lane table
+# ------------------------------------------------------------------------------
+
+def lane_rows(inputs, results=None):
+    """One row per lane, in the units of the lane table."""
+    results = results or lanes(inputs)
+    code = trained_code(inputs, results)
+    table = code_phases(inputs)
+    supply_v, supply_s, _ = supply_terms(inputs)
+    rows = []
+    for item in results:
+        result = item["eye"]
+        rows.append({
+            "lane": item["lane"],
+            "eye_height_mv": result.height * 1e3,
+            "eye_width_ui": result.width / UI,
+            "phase_ps": result.phase % UI * 1e12,
+            "code": code,
+            "sample0_ps": table[0][code] * 1e12,
+            "sample1_ps": table[1][code] * 1e12,
+            "margin0_mv": margin_at(result, table[0][code]) * 1e3,
+            "margin1_mv": margin_at(result, table[1][code]) * 1e3,
+            "supply_mv": supply_v * 1e3,
+            "supply_jitter_ps": supply_s * 1e12,
+        })
+    return rows
+
+
+def lane_table(inputs, path, source):
+    from lustrel import lanetable
+    return lanetable.write_table(path, lane_rows(inputs), source)
+
+
+def main(argv):
+    if len(argv) == 2 and argv[0] == "tables":
+        from lustrel import lanetable
+        lanetable.cases(argv[1])
+        return 0
+    print("usage: python3 -m lustrel.model tables FOLDER", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
