@@ -1,0 +1,262 @@
+# ------------------------------------------------------------------------------
+# delayline.py    dly_sc edge delays from launched clock edges
+# ------------------------------------------------------------------------------
+
+from collections import namedtuple
+
+import numpy as np
+
+from lustrel import eye
+from lustrel.runs import BenchError, spice, table
+
+CLOCK      = 1e-9           # forwarded half-rate clock
+HALF       = CLOCK / 2
+VTERM      = 0.70
+SWING      = 0.10           # per side, 200 mVpp differential at clk_rx
+CLOCK_RAMP = 100e-12        # bench clock edge, full swing
+CODE_RAMP  = 50e-12
+WARM       = 3e-9           # clk_rx coupling settles before the first marker
+RECOVER    = 3e-9           # clk_rx duty settles again after a marker
+SETTLE     = 0.3e-9         # code change to the first measured edge
+WIDE       = 0.8e-9         # narrowest marker pulse at an output
+REACH      = 5.5e-9          # longest delay expected when no estimate is given
+STEP       = "5p"
+MAX_STEP   = "20p"
+BITS       = 7
+CODES      = 1 << BITS
+
+EdgeDelay = namedtuple("EdgeDelay", "cko ckob pulse energy")
+Schedule  = namedtuple("Schedule", "toggles changes rises markers stop")
+
+
+# ------------------------------------------------------------------------------
+# Bit weights
+# ------------------------------------------------------------------------------
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise BenchError(f"{code!r} is not a dly_sc code (0 to {CODES - 1})")
+    return int(code)
+
+
+def bit_weight_delay(code, weights):
+    """Delay at code 0 plus the weight of every set bit, each weight taken from its single-bit code."""
+    code = check_code(code)
+    needed = [0] + [1 << bit for bit in range(BITS)]
+    missing = [single for single in needed if single not in weights]
+    if missing:
+        raise BenchError(f"bit weights need the delays of codes {missing}")
+    values = {single: float(weights[single]) for single in needed}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("a bit-weight delay is not finite")
+    return values[0] + sum(values[1 << bit] - values[0] for bit in range(BITS) if code >> bit & 1)
+
+
+# ------------------------------------------------------------------------------
+# Clock schedule
+# ------------------------------------------------------------------------------
+
+def schedule(codes, reach):
+    """Bench clock toggles, code changes and measured rising edges for one run.
+
+    The clock runs without a break on a grid of half periods. A marker, one
+    high phase stretched to a full period, is launched after the warm-up and
+    again after the last code, so that output edges are counted against input
+    edges across the run.
+    """
+    levels, markers, changes, rises = [], [], [], []
+
+    def time(slot):
+        return (slot + 0.5) * HALF
+
+    def next_rise(moment):
+        while levels and levels[-1] or time(len(levels)) < moment:
+            levels.append(not levels[-1] if levels else True)
+        return time(len(levels))
+
+    def marker(moment):
+        markers.append(next_rise(moment))
+        levels.extend([True, True, False])
+
+    marker(WARM)
+    for index, code in enumerate(codes):
+        if index:
+            change = rises[-1] + CLOCK + reach(codes[index - 1])
+            rises.append(next_rise(change + SETTLE))
+        else:
+            rises.append(next_rise(markers[0] + CLOCK + RECOVER))
+            change = rises[-1] - SETTLE
+        changes.append(change)
+        levels.extend([True, False])
+    marker(rises[-1] + 2 * CLOCK)
+    stop = markers[-1] + CLOCK + HALF + reach(codes[-1])
+    while time(len(levels)) < stop:
+        levels.append(not levels[-1])
+    toggles = [time(slot) for slot, level in enumerate(levels)
+               if level != (levels[slot - 1] if slot else False)]
+    return Schedule(toggles, changes, rises, markers, stop)
+
+
+# ------------------------------------------------------------------------------
+# Edge pairing
+# ------------------------------------------------------------------------------
+
+def first_after(crossings, moment, sense):
+    """Index of the first crossing of the given sense within one clock period after moment."""
+    times, directions = crossings
+    later = np.flatnonzero((times >= moment) & (times < moment + CLOCK) & (directions == sense))
+    if not len(later):
+        raise BenchError(f"no {'rising' if sense > 0 else 'falling'} clock edge within one period "
+                         f"after {moment * 1e9:.3f} ns")
+    return int(later[0])
+
+
+def marker_offset(into, out, launched, sense):
+    """Index offset from input crossings to output crossings, found from the wide marker pulses.
+
+    into and out are (times, directions) of one side of the line, launched
+    holds the bench times of the markers, and sense is the direction in which
+    a marker pulse starts on this side. Each marker must come out as the first
+    pulse wider than WIDE after its input, and the offsets of the two markers
+    must agree, so that no edge was lost or added between them.
+    """
+    offsets = []
+    for start in launched:
+        first = first_after(into, start, sense)
+        late = np.flatnonzero(out[0] > into[0][first])
+        wide = [index for index in late[:-1] if out[0][index + 1] - out[0][index] > WIDE]
+        if not wide:
+            raise BenchError(f"the marker launched at {start * 1e9:.3f} ns never reached the output")
+        if out[1][wide[0]] != sense:
+            raise BenchError(f"the marker launched at {start * 1e9:.3f} ns came out inverted")
+        offsets.append(wide[0] - first)
+    if len(set(offsets)) != 1:
+        raise BenchError(f"output edges counted {offsets[-1] - offsets[0]:+d} against the input between the markers")
+    return offsets[0]
+
+
+def narrowest_pulse(times):
+    widths = np.diff(times)
+    if not len(widths):
+        raise BenchError("no complete output pulse")
+    return float(widths.min())
+
+
+def measure(wave, codes, plan, level):
+    """EdgeDelay of every code from the waveform of one run."""
+    sides = {}
+    for into, out, sense in (("cki", "cko", 1), ("ckib", "ckob", -1)):
+        crossings = [eye.crossings(wave["time"], wave[name], level) for name in (into, out)]
+        sides[out] = (crossings, marker_offset(*crossings, plan.markers, sense))
+
+    found = {}
+    closes = plan.changes[1:] + [plan.stop]
+    for code, change, rise, close in zip(codes, plan.changes, plan.rises, closes):
+        delays, widths, arrivals = [], [], []
+        for name, start in (("cko", rise), ("ckob", rise + HALF)):
+            (into, out), offset = sides[name]
+            first = first_after(into, start, 1)
+            last = first + 2 + offset
+            if last >= len(out[0]):
+                raise BenchError(f"code {code}: the run ended before the {name} edges came out")
+            outputs = out[0][first + offset:last + 1]
+            if outputs[0] <= change + SETTLE or outputs[-1] >= close:
+                raise BenchError(f"code {code}: {name} edges left the line outside their code "
+                                 f"({outputs[0] * 1e9:.3f} to {outputs[-1] * 1e9:.3f} ns)")
+            delays.append(float(outputs[0] - into[0][first]))
+            widths.append(narrowest_pulse(outputs))
+            arrivals.append(float(outputs[0]))
+
+        # supply energy of one clock cycle once every edge in flight saw this code
+        window = (wave["time"] >= arrivals[0]) & (wave["time"] < arrivals[0] + CLOCK)
+        if arrivals[0] + CLOCK > close:
+            raise BenchError(f"code {code}: no full cycle of supply current before the next code")
+        energy = float(np.trapezoid(wave["power"][window], wave["time"][window]))
+        found[code] = EdgeDelay(delays[0], delays[1], min(widths), energy)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
+def circuit(run, codes, plan):
+    vdd = run["vdd"]
+    clock, sense = [(0.0, -SWING)], -1
+    for time in plan.toggles:
+        sense = -sense
+        clock += [(time, -sense * SWING), (time + CLOCK_RAMP, sense * SWING)]
+    lines = [
+        "* supplies",
+        f"vdd     vdd    0      {vdd}",
+        "vddline vdd    vddd   0",
+        f"vterm   vterm  0      {VTERM}",
+        "",
+        "* forwarded clock, each side through 50 ohm",
+        f"vclkp   clkp   vterm  {pwl(clock)}",
+        f"vclkn   clkn   vterm  {pwl([(time, -value) for time, value in clock])}",
+        "rclkp   clkp   p      50",
+        "rclkn   clkn   n      50",
+        "xrx     p  n  cki  ckib  vdd  0  clk_rx",
+        "",
+        "* other fifteen lanes on the clock spine",
+        "xspinep cki    0      cparasitic  c=250f",
+        "xspinen ckib   0      cparasitic  c=250f",
+        "",
+        "* code bits through kit buffers",
+    ]
+    for bit in range(BITS):
+        level = [(0.0, vdd * (codes[0] >> bit & 1))]
+        for change, code in zip(plan.changes[1:], codes[1:]):
+            value = vdd * (code >> bit & 1)
+            if value != level[-1][1]:
+                level += [(change, level[-1][1]), (change + CODE_RAMP, value)]
+        lines += [f"vcode{bit}  s{bit}  0  {pwl(level)}",
+                  f"xbuf{bit}   c{bit}  s{bit}  vdd  0  sg13g2_buf_1"]
+    lines += [
+        "",
+        "xdut    cki  ckib  c0  c1  c2  c3  c4  c5  c6  cko  ckob  vddd  0  dly_sc",
+        "",
+        "* slicer pair on CKO and CKOB, 20 mV at its inputs, trim and CAL tied low",
+        "vdata   datap  vterm  0.02",
+        "rdatap  datap  slp    50",
+        "rdatan  vterm  sln    50",
+        "xlow    low    vdd    0      sg13g2_tielo",
+        "xslicer slp  sln  vterm  cko  ckob  low low low low low  low low low low low  low  d0  d1  vdd  0  rx_slicer",
+    ]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def edge_delays(run, codes, reach=REACH, name="edges"):
+    """Absolute delay from CKI to the CKO rise and from CKIB to the CKOB rise, per code.
+
+    The codes are stepped in the order given on a running clock. reach is the
+    longest delay expected at a code, in seconds, or a function of the code.
+    The result maps each code to an EdgeDelay (seconds, and joules per cycle).
+    """
+    codes = [check_code(code) for code in codes]
+    if not codes or len(set(codes)) != len(codes):
+        raise BenchError(f"codes {codes} must be given once each")
+    estimate = reach if callable(reach) else (lambda code: reach)
+    plan = schedule(codes, estimate)
+    body = "\n".join([
+        circuit(run, codes, plan),
+        f".tran {STEP} {plan.stop:.6e} 0 {MAX_STEP}",
+        ".control",
+        "set numdgt=15",
+        "run",
+        "let power = i(vddline) * v(vdd)",
+        f"wrdata {name}.txt v(cki) v(ckib) v(cko) v(ckob) power",
+        ".endc",
+    ])
+    spice(run, name, body)
+    wave = table(run["folder"] / f"{name}.txt", ("cki", "ckib", "cko", "ckob", "power"))
+    return measure(wave, codes, plan, run["vdd"] / 2)
