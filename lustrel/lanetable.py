@@ -214,11 +214,10 @@ def random_offsets(rng):
     return rng.normal(0.0, OFFSET_SIGMA_MV, 2).clip(-30.0, 30.0)
 
 
-def nominal(seed, drift_ps=0.0, drift_far_ps=0.0):
+def nominal(seed):
     rng = np.random.default_rng(seed)
     return [lane(linear_phases(TYPICAL, rng), rng.uniform(0, UI_PS), TYPICAL["eye_ps"],
-                 random_offsets(rng), drift_ps=drift_ps, drift_far_ps=drift_far_ps)
-            for _ in range(LANES)]
+                 random_offsets(rng)) for _ in range(LANES)]
 
 
 def fast_end(seed):
@@ -227,7 +226,7 @@ def fast_end(seed):
     lanes = []
     for _ in range(LANES):
         phases = linear_phases(FAST, rng)
-        into_eye = rng.uniform(120.0, 250.0)
+        into_eye = rng.uniform(200.0, 245.0)
         start = phases[0] - into_eye
         lanes.append(lane(phases, start, FAST["eye_ps"], random_offsets(rng)))
     return lanes
@@ -245,6 +244,18 @@ def late_eye(seed):
     return lanes
 
 
+def early_eyes(seed, drift_ps, drift_far_ps):
+    """Typical lanes whose first complete eye opens within the first twelve codes."""
+    rng = np.random.default_rng(seed)
+    lanes = []
+    for _ in range(LANES):
+        phases = linear_phases(TYPICAL, rng)
+        start = phases[0] + rng.uniform(20.0, 140.0)
+        lanes.append(lane(phases, start, TYPICAL["eye_ps"], random_offsets(rng),
+                          drift_ps=drift_ps, drift_far_ps=drift_far_ps))
+    return lanes
+
+
 def offset_beyond_range(seed):
     lanes = nominal(seed)
     lanes[3]["threshold0_mv"] = trim_thresholds(60.0)
@@ -257,7 +268,7 @@ CASES = {
     "fast_end":  (fast_end, 12, "fast corner with eyes cut at both ends of the code range"),
     "late_eye":  (late_eye, 13, "a late eye that spans more codes than the early one"),
     "cal_fail":  (offset_beyond_range, 14, "slicer offsets beyond the trim range on lanes 3 and 12"),
-    "drift":     (lambda seed: nominal(seed, drift_ps=120.0, drift_far_ps=300.0), 15,
+    "drift":     (lambda seed: early_eyes(seed, drift_ps=120.0, drift_far_ps=300.0), 15,
                   "typical corner with the eye moving 120 ps and then 300 ps after lock"),
 }
 

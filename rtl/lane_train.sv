@@ -54,16 +54,16 @@ module lane_train (
   // Settings, core cycles of 8 ns
   // ----------------------------------------------------------------------------
 
-  localparam int CODE_WRITE    = 4;      // des8 in reset before the code changes
-  localparam int CODE_SETTLE   = 12;     // release after the delay line settles
-  localparam int RELEASE_WAIT  = 4;
-  localparam int FLUSH_CYCLES  = 4;
-  localparam int WINDOW_WORDS  = 80;     // holds at least one whole marker
+  localparam int CODE_WRITE    = 2;      // des8 in reset before the code changes
+  localparam int CODE_SETTLE   = 8;      // release after the delay line settles
+  localparam int RELEASE_WAIT  = 2;
+  localparam int FLUSH_CYCLES  = 2;
+  localparam int WINDOW_WORDS  = 66;     // a marker start passes the checked word once
   localparam int MIN_EYE_CODES = 4;
   localparam int SWEEP_PASSES  = 2;
   localparam int MARKER_PERIOD = 64;
   localparam int FRAME_TRIES   = 4;
-  localparam int LOCK_WORDS    = 256;
+  localparam int LOCK_WORDS    = 128;
 
   localparam int FILL_LIMIT    = 64;
   localparam int WINDOW_LIMIT  = WINDOW_WORDS + 64;
@@ -101,7 +101,7 @@ module lane_train (
   logic        in_run, run_bounded, previous_fail;
   logic [6:0]  run_low;
   logic        forced_trims;
-  logic [8:0]  good_words;
+  logic [7:0]  good_words;
   logic [6:0]  reference;
   logic        cal_start, cal_done, cal_abort;
   logic [4:0]  cal_trim0, cal_trim1;
@@ -301,7 +301,7 @@ module lane_train (
           SWEEP_COUNT: begin
             if (word_valid && checked) begin
               word_count <= word_count + 1'b1;
-              error_sum  <= error_sum + 12'(errors) > error_sum ? error_sum + 12'(errors) : 12'hFFF;
+              error_sum  <= error_sum > 12'hFE0 ? 12'hFFF : error_sum + 12'(errors);
               if (marker_hit && marker_sum != 3'h7) marker_sum <= marker_sum + 1'b1;
               if (word_count == 7'(WINDOW_WORDS - 1)) state <= SWEEP_JUDGE;
             end
@@ -395,7 +395,7 @@ module lane_train (
               if (!slot_marker) reference <= reference_next;
               if (word_good) begin
                 if (state == LOCK_CHECK) good_words <= good_words + 1'b1;
-                if (good_words == 9'(LOCK_WORDS - 1)) begin
+                if (good_words == 8'(LOCK_WORDS - 1)) begin
                   state  <= LOCKED;
                   locked <= 1'b1;
                 end

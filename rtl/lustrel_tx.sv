@@ -69,23 +69,31 @@ module lustrel_tx (
     prbs7_word step (.state(prbs_state[i]), .word(prbs_word[i]), .next(prbs_next[i]));
   end
 
+  // a different phase of the sequence on every lane
+  logic [LANES-1:0][6:0] prbs_seed;
+  for (genvar i = 0; i < LANES; i++) begin : seed
+    assign prbs_seed[i] = 7'(7'h7F - 7 * i);
+  end
+
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
-      slot <= '0;
-      for (int i = 0; i < LANES; i++) begin
-        // a different phase of the sequence on every lane
-        prbs_state[i] <= 7'(7'h7F - 7 * i);
-        core_word[i]  <= '0;
-      end
+      slot       <= '0;
+      prbs_state <= prbs_seed;
+      core_word  <= '0;
     end else begin
       slot <= slot + 1'b1;
-      for (int i = 0; i < LANES; i++) begin
-        if (marker_slot)              core_word[i] <= MARKER;
-        else if (pattern == MISSION)  core_word[i] <= tx_data[i];
-        else                          core_word[i] <= prbs_word[i];
-        if (!marker_slot) prbs_state[i] <= prbs_next[i];
-      end
+      if (marker_slot)             core_word <= {LANES{MARKER}};
+      else if (pattern == MISSION) core_word <= tx_data;
+      else                         core_word <= prbs_word;
+      if (!marker_slot) prbs_state <= prbs_next;
     end
+  end
+
+  // FIFO entries hold the low bytes of all lanes below the high bytes
+  logic [2*LANES-1:0][7:0] split_word;
+  for (genvar i = 0; i < LANES; i++) begin : split
+    assign split_word[i]         = core_word[i][7:0];
+    assign split_word[LANES + i] = core_word[i][15:8];
   end
 
   // ----------------------------------------------------------------------------
@@ -94,7 +102,7 @@ module lustrel_tx (
 
   logic                        ser_rst_n, fifo_valid, fifo_running, second_half;
   logic [LANES*16-1:0]         fifo_word;
-  logic [LANES-1:0][15:0]      held_word;
+  logic [LANES*8-1:0]          high_bytes;
 
   reset_sync ser_reset (.clk(ck250), .rst_n(rst_n), .rst_n_sync(ser_rst_n));
 
@@ -102,7 +110,7 @@ module lustrel_tx (
     .wclk      (clk),
     .wrst_n    (core_rst_n),
     .wen       (1'b1),
-    .wdata     (core_word),
+    .wdata     (split_word),
     .overflow  (overflow),
     .rclk      (ck250),
     .rrst_n    (ser_rst_n),
@@ -122,15 +130,15 @@ module lustrel_tx (
   always_ff @(posedge ck250 or negedge ser_rst_n) begin
     if (!ser_rst_n) begin
       second_half <= 1'b0;
-      held_word   <= '0;
+      high_bytes  <= '0;
       ser_word    <= '0;
     end else begin
       if (fifo_running) second_half <= ~second_half;
       if (fifo_valid) begin
-        held_word <= fifo_word;
-        for (int i = 0; i < LANES; i++) ser_word[i] <= fifo_word[16*i +: 8];
+        high_bytes <= fifo_word[LANES*16-1:LANES*8];
+        ser_word   <= fifo_word[LANES*8-1:0];
       end else begin
-        for (int i = 0; i < LANES; i++) ser_word[i] <= 8'(held_word[i] >> 8);
+        ser_word   <= high_bytes;
       end
     end
   end

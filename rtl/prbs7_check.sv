@@ -63,10 +63,11 @@ module prbs7_check (
   assign error_bits = bits[47:32] ^ bits[41:26] ^ bits[40:25];
   assign masked     = |start[47:10];
 
-  always_comb begin
-    marker_offset = '0;
-    for (int i = 15; i >= 0; i--) if (start[32 + i]) marker_offset = 4'(i);
-  end
+  // first marker start in the word, by isolating the lowest set bit
+  logic [15:0] starts, lowest;
+  assign starts        = start[47:32];
+  assign lowest        = starts & (~starts + 16'd1);
+  assign marker_offset = {|(lowest & 16'hFF00), |(lowest & 16'hF0F0), |(lowest & 16'hCCCC), |(lowest & 16'hAAAA)};
 
   assign checked    = filled == 3'd4;
   assign errors     = masked ? 5'd0 : 5'($countones(error_bits));

@@ -120,28 +120,25 @@ module rx_lane (
   // Bit slip and deskew
   // ----------------------------------------------------------------------------
 
-  logic [15:0] framed_word;
-  logic        framed_valid;
-  logic [15:0] delay_line [8];
+  logic [15:0]        framed_word;
+  logic               framed_valid;
+  logic [7:0][15:0]   delay_line;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       framed_word  <= '0;
       framed_valid <= 1'b0;
-      for (int i = 0; i < 8; i++) delay_line[i] <= '0;
+      delay_line   <= '0;
       data_valid   <= 1'b0;
     end else begin
       framed_valid <= word_valid && checked;
       if (word_valid && checked) framed_word <= 16'(window >> slip);
       data_valid <= framed_valid;
-      if (framed_valid) begin
-        delay_line[0] <= framed_word;
-        for (int i = 1; i < 8; i++) delay_line[i] <= delay_line[i-1];
-      end
+      if (framed_valid) delay_line <= {delay_line[6:0], framed_word};
     end
   end
 
-  assign data         = delay_line[deskew];
+  assign data         = 16'(delay_line >> (16 * deskew));
   assign marker_early = framed_valid && framed_word == 16'h00FF;
   assign marker_late  = data_valid && data == 16'h00FF;
 

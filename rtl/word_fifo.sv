@@ -33,12 +33,6 @@ module word_fifo #(
     return binary ^ (binary >> 1);
   endfunction
 
-  function automatic pointer_t to_binary(input pointer_t gray);
-    pointer_t binary;
-    binary[ADDR_BITS] = gray[ADDR_BITS];
-    for (int i = ADDR_BITS - 1; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
 
   logic [WIDTH-1:0] memory [DEPTH];
   pointer_t write_bin, write_gray, read_bin, read_gray;
@@ -48,8 +42,15 @@ module word_fifo #(
   // Write side
   // ----------------------------------------------------------------------------
 
+  // synchronised pointers back to binary, bit i is the parity of gray[top:i]
+  pointer_t read_bin_w, write_bin_r;
+  for (genvar i = 0; i <= ADDR_BITS; i++) begin : to_binary
+    assign read_bin_w[i]  = ^read_gray_w2[ADDR_BITS:i];
+    assign write_bin_r[i] = ^write_gray_r2[ADDR_BITS:i];
+  end
+
   pointer_t write_level;
-  assign write_level = write_bin - to_binary(read_gray_w2);
+  assign write_level = write_bin - read_bin_w;
 
   always_ff @(posedge wclk or negedge wrst_n) begin
     if (!wrst_n) begin
@@ -79,7 +80,7 @@ module word_fifo #(
   // ----------------------------------------------------------------------------
 
   pointer_t read_level;
-  assign read_level = to_binary(write_gray_r2) - read_bin;
+  assign read_level = write_bin_r - read_bin;
 
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin

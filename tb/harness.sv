@@ -208,10 +208,23 @@ module harness;
     finished = 1'b0;
     rx_read(8'h01, enable);
     while (!finished && $realtime - began < limit_us * 1000.0) begin
-      #500.0;
+      #200.0;
       rx_read(8'h02, lock);
       rx_read(8'h03, failed);
       finished = ((lock[15:0] | failed[31:16]) & enable[15:0]) == enable[15:0];
+    end
+  endtask
+
+  // lane registers, printed after a failed training
+  task automatic report_lanes();
+    logic [31:0] status, eye, errors;
+    for (int i = 0; i < 16; i++) begin
+      rx_read(8'h10 + 8'(i), status);
+      rx_read(8'h20 + 8'(i), eye);
+      rx_read(8'h30 + 8'(i), errors);
+      $display("lane %2d state %2d code %3d slip %2d deskew %0d eye %3d..%3d timeout %0d in state %2d lock_errors %0d",
+               i, status[4:0], status[11:5], status[25:22], status[28:26], eye[6:0], eye[14:8],
+               status[31], eye[20:16], errors[15:0]);
     end
   endtask
 

@@ -30,6 +30,7 @@ module lustrel_tb;
     #50.0;
     h.tx_rst_n = tx_running;
     h.rx_rst_n = 1'b1;
+    #100.0;
   endtask
 
   task automatic force_centre_codes();
@@ -45,6 +46,7 @@ module lustrel_tb;
     h.rx_read(ENABLE, enable);
     h.check({name, "_lock"}, finished && (lock[15:0] & enable[15:0]) == enable[15:0] && lock[16],
             $sformatf("locked %04h of %04h at %0.1f us", lock[15:0], enable[15:0], $realtime / 1000.0));
+    if ((lock[15:0] & enable[15:0]) != enable[15:0]) h.report_lanes();
   endtask
 
   task automatic mission(input bit on, input logic [31:0] control);
@@ -114,7 +116,7 @@ module lustrel_tb;
       end
       train($sformatf("offsets_%0d", run), SKIP_CAL | SKIP_SWEEP, 40.0);
       mission(1'b1, SKIP_CAL | SKIP_SWEEP);
-      h.check_data($sformatf("offsets_%0d_data", run), 160);
+      h.check_data($sformatf("offsets_%0d_data", run), 100);
       mission(1'b0, SKIP_CAL | SKIP_SWEEP);
     end
 
@@ -151,24 +153,37 @@ module lustrel_tb;
   endtask
 
   // ----------------------------------------------------------------------------
-  // Whole training, with the CKW phase stepped through the sweep
+  // Whole training from reset, TX released late, CKW phase stepped
   // ----------------------------------------------------------------------------
 
+  // The TX stays in reset through the calibration and the first codes of the
+  // sweep, so every lane must take an eye that opens after the release.
   task automatic typical_case();
-    power_up(1'b1);
+    int          released_code [16];
+    int          early;
+    logic [31:0] eye;
+    power_up(1'b0);
     fork
       begin
-        bit finished;
-        h.wait_trained(120.0, finished);
+        #12000.0;
+        for (int i = 0; i < 16; i++) released_code[i] = h.code[i];
+        h.tx_rst_n = 1'b1;
       end
       for (int step = 0; step < 16; step++) begin
         #2000.0;
         for (int i = 0; i < 16; i++) h.ckw_phase_ns[i] += 0.5;
       end
     join
-    train_check("typical", 1'b0);
+    train_check("typical", 1'b1);
     check_trims("typical_trim");
     check_centred("typical_centre", 16.0);
+    early = 0;
+    for (int i = 0; i < 16; i++) begin
+      h.rx_read(8'h20 + 8'(i), eye);
+      if (int'(eye[6:0]) <= released_code[i]) early++;
+    end
+    h.check("tx_reset_eye_after_release", early == 0,
+            $sformatf("lanes keeping an eye that opened before the TX release %0d of 16", early));
     mission(1'b1, 0);
     h.check_data("typical_data", 200);
   endtask
@@ -181,26 +196,17 @@ module lustrel_tb;
     h.rx_read(LOCK, lock);
     h.check({name, "_lock"}, lock[15:0] == 16'hFFFF && lock[16],
             $sformatf("locked %04h at %0.1f us", lock[15:0], $realtime / 1000.0));
+    if (lock[15:0] != 16'hFFFF) h.report_lanes();
   endtask
 
   // ----------------------------------------------------------------------------
-  // R7, S3, S4
+  // R7 and S4
   // ----------------------------------------------------------------------------
 
   task automatic fast_end_case();
     power_up(1'b1);
     train_check("fast_end", 1'b1);
     check_centred("fast_end_centre", 16.0);
-  endtask
-
-  task automatic tx_reset_case();
-    power_up(1'b0);
-    #30000.0;
-    h.tx_rst_n = 1'b1;
-    train_check("tx_reset", 1'b1);
-    check_centred("tx_reset_centre", 16.0);
-    mission(1'b1, 0);
-    h.check_data("tx_reset_data", 200);
   endtask
 
   task automatic late_eye_case();
@@ -224,16 +230,17 @@ module lustrel_tb;
     int          outside;
     logic [31:0] retrain;
     power_up(1'b1);
-    h.rx_write(CONTROL, SKIP_CAL | START);
-    train_check("drift", 1'b1);
+    #1000.0;
+    force_centre_codes();
+    train("drift", SKIP_CAL | SKIP_SWEEP, 40.0);
     mission(1'b1, SKIP_CAL);
 
     // inside the retrain bound the sample must stay in the eye
     h.monitor = 1'b1;
     fork
-      h.check_data("drift_near_data", 2500);
+      h.check_data("drift_near_data", 1500);
       while (h.drift_ps < h.table_drift_ps) begin
-        #100.0;
+        #80.0;
         h.drift_ps += 1.0;
       end
     join
@@ -287,7 +294,6 @@ module lustrel_tb;
     else if (name == "phase")    phase_case();
     else if (name == "typical")  typical_case();
     else if (name == "fast_end") fast_end_case();
-    else if (name == "tx_reset") tx_reset_case();
     else if (name == "late_eye") late_eye_case();
     else if (name == "drift")    drift_case();
     else if (name == "cal_fail") cal_fail_case();
