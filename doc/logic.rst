@@ -433,9 +433,9 @@ The cases are listed in the following table.
      - R1, R2
      - typical
      - sixteen runs with forced codes in which every lane takes every start
-       offset modulo 16 with random extra skew, counter data word by word and
-       lane by lane, and a run with no marker that must time out in
-       FRAME_SEARCH on every lane
+       offset modulo 16 with random extra skew and every CKW phase from 0 to
+       7.5 ns, counter data word by word and lane by lane, and a run with no
+       marker that must time out in FRAME_SEARCH on every lane
    * - phase
      - R2
      - typical

@@ -217,7 +217,7 @@ module lane_train (
       cal_start       <= 1'b0;
       cal_abort       <= 1'b0;
     end else begin
-      cal_abort <= start;
+      cal_abort <= start && cal;
       previous  <= state;
       timer     <= elapsed + 1'b1;
       cal_start <= 1'b0;

@@ -110,9 +110,11 @@ module lustrel_tb;
     force_centre_codes();
     draw = h.seed;
     for (int run = 0; run < 16; run++) begin
+      // every lane meets every start offset and every CKW phase over 8 ns
       for (int i = 0; i < 16; i++) begin
         h.skew_bits[i]     = (i + run) % 16 + 16 * ($urandom(draw) % 2);
         h.divider_phase[i] = 0;
+        h.ckw_phase_ns[i]  = 0.5 * ((i + 3 * run) % 16);
       end
       train($sformatf("offsets_%0d", run), SKIP_CAL | SKIP_SWEEP, 40.0);
       mission(1'b1, SKIP_CAL | SKIP_SWEEP);
