@@ -481,7 +481,7 @@ cannot be parsed.
 
 The results of ``signoff sim signoff/lustrel.toml logic`` are given in the
 following table. They come from Icarus with the lane tables, not from the
-schematic.
+schematic, and the CPU time was taken with the machine shared by other runs.
 
 .. list-table::
    :header-rows: 1
@@ -499,8 +499,8 @@ schematic.
      - 12.3 / 8.5 / 10.9 ps
    * - training time, typical table with the TX released at 12 us
      - 66.9 us
-   * - CPU time of the bench
-     - 147 s
+   * - CPU time of the bench (cpu_s)
+     - 142 s
 
 7 Bench tops for the lane bench
 ===============================

@@ -282,7 +282,7 @@ module harness;
   end
 
   always @(rx.lane[0].path.sequencer.state or rx.lane[0].path.code)
-    if (trace_file != 0)
+    if (trace_file != 0 && rx_rst_n === 1'b1)
       $fdisplay(trace_file, "%0.1f %0d %0d %0d %0d", $realtime, rx.lane[0].path.sequencer.state,
                 rx.lane[0].path.code, rx.lane[0].path.sequencer.error_sum,
                 rx.lane[0].path.sequencer.marker_sum);
