@@ -92,7 +92,7 @@ module harness;
   real  drift_ps = 0.0;
   logic monitor  = 1'b0;
 
-  int  outside_words [16], centre_code [16], first_eye_low [16], first_eye_high [16];
+  int  outside_words [16], runts [16], centre_code [16], first_eye_low [16], first_eye_high [16];
   real centre_error_ps [16], residual0_mv [16], residual1_mv [16];
   real trim_step0_mv [16], trim_step1_mv [16];
   real table_drift_ps, table_drift_far_ps;
@@ -111,7 +111,7 @@ module harness;
   end
 
   for (genvar i = 0; i < 16; i++) begin : lane
-    int  outside, centre, eye_low, eye_high;
+    int  outside, runt_count, centre, eye_low, eye_high;
     real error, residual0, residual1, step0, step1;
 
     lane_model #(.LANE(i)) model (
@@ -130,6 +130,7 @@ module harness;
       .drift_ps        (drift_ps),
       .monitor         (monitor),
       .outside_words   (outside),
+      .runts           (runt_count),
       .centre_code     (centre),
       .first_eye_low   (eye_low),
       .first_eye_high  (eye_high),
@@ -142,6 +143,7 @@ module harness;
 
     always @* begin
       outside_words[i]   = outside;
+      runts[i]           = runt_count;
       centre_code[i]     = centre;
       first_eye_low[i]   = eye_low;
       first_eye_high[i]  = eye_high;

@@ -37,7 +37,7 @@ def cpu_seconds():
 
 def build(top, folder):
     """Compile one top with iverilog -g2012 into folder; return the vvp file."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     missing = [str(path) for path in TOPS[top] if not path.is_file()]
     if missing:
@@ -53,6 +53,7 @@ def build(top, folder):
 
 def simulate(vvp, arguments, log):
     """Run a compiled top; return its output lines. Any error or fatal stops the run."""
+    vvp = Path(vvp).resolve()
     done = subprocess.run(["vvp", "-n", str(vvp)] + list(arguments),
                           capture_output=True, text=True, cwd=Path(vvp).parent)
     Path(log).write_text(done.stdout + done.stderr)

@@ -27,6 +27,7 @@ module lane_model #(
   input  real        drift_ps,
   input  logic       monitor,
   output int         outside_words,
+  output int         runts,
   output int         centre_code,
   output int         first_eye_low,
   output int         first_eye_high,
@@ -236,6 +237,7 @@ module lane_model #(
     ckw = 1'b0;
     w   = '0;
     outside_words = 0;
+    runts         = 0;
   end
 
   always begin
@@ -263,5 +265,12 @@ module lane_model #(
   end
 
   always @(negedge des_rstb) w = '0;
+
+  // A code written while des8 runs can leave a runt on CKS, modelled as one
+  // extra CKS cycle in the divider.
+  always @(code) if (des_rstb === 1'b1) begin
+    pointer = pointer + 2;
+    runts++;
+  end
 
 endmodule

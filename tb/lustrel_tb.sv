@@ -186,6 +186,9 @@ module lustrel_tb;
     end
     h.check("tx_reset_eye_after_release", early == 0,
             $sformatf("lanes keeping an eye that opened before the TX release %0d of 16", early));
+    early = 0;
+    for (int i = 0; i < 16; i++) early += h.runts[i];
+    h.check("typical_codes_under_reset", early == 0, $sformatf("codes written with des8 running %0d", early));
     mission(1'b1, 0);
     h.check_data("typical_data", 200);
   endtask
