@@ -1,49 +1,121 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# delay.py    dly_sc range, carry steps and narrowest pulse
+# delay.py    dly_sc delay, steps and pulses at every code
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel.runs import CLOCK, bench_main, clock_delay, environment  # noqa: E402
+from lustrel.delayline import BITS, CODES, bit_weight_delay, circuit, edge_delays, schedule  # noqa: E402
+from lustrel.runs import BenchError, bench_main, environment, spice, values  # noqa: E402
 
-# Both ends, every major carry, and enough codes between them that no gap
-# exceeds 16 codes, so the delays unfold from one clock period without doubt.
-CODES = (0, 1, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 126, 127)
+PARTS  = 2                  # ngspice runs in parallel, each over its own block of codes
+MARGIN = 0.8e-9             # clk_rx delay and slack over the estimated line delay
+SINGLE = [0] + [1 << bit for bit in range(BITS)]
 
 
-def unfold(folded):
-    """Delay of each code after code 0, from delays folded into one clock period."""
-    codes = sorted(folded)
-    relative = {codes[0]: 0.0}
-    for previous, code in zip(codes, codes[1:]):
-        relative[code] = relative[previous] + (folded[code] - folded[previous]) % CLOCK
-    return relative
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
+def figures(delays):
+    """Range, steps, narrowest pulse, bit-weight error and energy over every code of both slicers."""
+    missing = [code for code in range(CODES) if code not in delays]
+    if missing:
+        raise BenchError(f"no delay measured at codes {missing}")
+    ranges, steps, errors = [], [], []
+    for side in ("cko", "ckob"):
+        line = np.array([getattr(delays[code], side) for code in range(CODES)], dtype=float)
+        if not np.isfinite(line).all():
+            raise BenchError(f"a {side} delay is not finite")
+        ranges.append(line[-1] - line[0])
+        steps.extend(np.diff(line))
+        weights = {code: line[code] for code in SINGLE}
+        errors.extend(abs(bit_weight_delay(code, weights) - line[code]) for code in range(CODES))
+    pulses = [delays[code].pulse for code in range(CODES)]
+    energies = [delays[code].energy for code in range(CODES)]
+    return {
+        "range_ps":              min(ranges) * 1e12,
+        "max_step_ps":           max(abs(step) for step in steps) * 1e12,
+        "least_step_ps":         min(steps) * 1e12,
+        "monotonic":             int(min(steps) > 0),
+        "min_pulse_ps":          min(pulses) * 1e12,
+        "bitweight_error_ps":    max(errors) * 1e12,
+        # two bits per cycle of the half-rate clock
+        "energy_pj_per_bit_max": max(energies) / 2 * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Operating point at every code
+# ------------------------------------------------------------------------------
+
+def operating_points(run):
+    """Number of codes whose operating point converges with no shunt and no initial conditions.
+
+    A DC sweep steps the code from 0 to 127, so every point starts from the
+    one before, and a point that does not converge stops the sweep.
+    """
+    plan = schedule([0], lambda code: 0.0)
+    deck = circuit(run, [0], plan._replace(toggles=[]))
+    for bit in range(BITS):
+        source = f"vcode{bit}  s{bit}  0  PWL(0.000000e+00 0.0000)"
+        if source not in deck:
+            raise BenchError(f"code source {bit} not found in the delay circuit")
+        level = f"{run['vdd']} * (floor(v(code) / {1 << bit}) - 2 * floor(v(code) / {2 << bit}))"
+        deck = deck.replace(source, f"bcode{bit}  s{bit}  0  v = {{{level}}}")
+    lines = [deck, "vcode   code   0      0", f".dc vcode 0 {CODES - 1} 1", ".control", "run",
+             "let points = length(v(code))", 'echo "op_codes = $&points"',
+             f"wrdata operating.txt v(xdut.a{CODES // 4}) v(xdut.b{CODES // 4})", ".endc"]
+    found = values(spice(run, "operating", "\n".join(lines)))
+    if "op_codes" not in found:
+        raise BenchError("the operating-point sweep printed no count")
+    return int(found["op_codes"])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
 def main():
     run = environment()
-    folded, pulses = {}, {}
-    for code in CODES:
-        folded[code], pulses[code] = clock_delay(run, code)
-    relative = unfold(folded)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    steps = [relative[code + 1] - relative[code] for code in CODES if code + 1 in relative]
-    ordered = [relative[code] for code in sorted(relative)]
-    monotonic = all(later > earlier for earlier, later in zip(ordered, ordered[1:]))
+    converged = operating_points(run)
 
-    for code in CODES:
-        print(f"delay_rel_ps_{code} = {relative[code] * 1e12:.4g}")
-    print(f"range_ps = {relative[127] * 1e12:.6g}")
-    print(f"carry_step_ps = {max(steps) * 1e12:.6g}")
-    print(f"least_step_ps = {min(steps) * 1e12:.6g}")
-    print(f"min_pulse_ps = {min(pulses.values()) * 1e12:.6g}")
-    print(f"monotonic_measured = {int(monotonic)}")
-    print(f"codes_measured = {len(CODES)}")
+    # Both ends first, so that each code waits only for its own estimated
+    # delay before the next code is written.
+    ends = edge_delays(run, [0, CODES - 1], name="ends")
+    low = max(ends[0].cko, ends[0].ckob)
+    high = max(ends[CODES - 1].cko, ends[CODES - 1].ckob)
+
+    def reach(code):
+        return low + (high - low) * code / (CODES - 1) + MARGIN
+
+    blocks = np.array_split(np.arange(CODES), PARTS)
+    delays = {}
+    with ThreadPoolExecutor(PARTS) as pool:
+        jobs = [pool.submit(edge_delays, run, [int(code) for code in block], reach, f"codes{index}")
+                for index, block in enumerate(blocks)]
+        for job in jobs:
+            delays.update(job.result())
+
+    for code in range(CODES):
+        print(f"delay_cko_ps_{code} = {delays[code].cko * 1e12:.2f}")
+        print(f"delay_ckob_ps_{code} = {delays[code].ckob * 1e12:.2f}")
+    for name, value in figures(delays).items():
+        print(f"{name} = {value:.6g}")
+    print(f"delay_code0_ps = {delays[0].cko * 1e12:.6g}")
+    print(f"op_codes = {converged}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {(used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime):.1f}")
 
 
 if __name__ == "__main__":

@@ -10,11 +10,14 @@
 * that the 63 to 64 carry compares like with like. With one double-width tap
 * per node for the top bit, the 63 to 64 step came out 9 ps short of an LSB.
 
-.subckt dly_sc_tap NODE EN ENB VSS
-* 0.4u: switch RC of a few ps, small against the 46 ps stage at code 0
+.subckt dly_sc_tap NODE EN ENB VDD VSS
+* 0.4u: switch RC of a few ps, small against the stage delay
 xmn     NODE   EN     plate  VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
-* 2.5 fF: 12 ps per unit at typical, 127 units span the range
-xc      plate  VSS    cap_cmim  w=1.3u  l=1.3u
+* 0.4u: passes the high level, so a switched-on plate has a DC path to the node
+xmp     NODE   ENB    plate  VDD  sg13_lv_pmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+* 2.0 fF, near the smallest cap_cmim: the plate swings the full rail, so this
+* spans 950 ps at fast
+xc      plate  VSS    cap_cmim  w=1.15u  l=1.15u
 * 0.15u: parks the plate at VSS while the tap is off, so it never floats
 xmk     plate  ENB    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 .ends dly_sc_tap
@@ -24,21 +27,22 @@ xmk     plate  ENB    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.051p  as=
 * ------------------------------------------------------------------------------
 
 .subckt dly_sc_stage INA INB OUTA OUTB E6 E6B E5 E5B EX EXB VDD VSS
-* 0.5u/0.75u: weak stage, so each unit tap moves the delay by about one LSB
-xmna    OUTA   INA    VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpa    OUTA   INA    VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnb    OUTB   INB    VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpb    OUTB   INB    VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+* 0.75u/1.5u: full-swing taps need a stronger stage to pass 500 ps pulses at
+* slow with every tap on, and 2:1 keeps rise and fall alike at ss
+xmna    OUTA   INA    VSS    VSS  sg13_lv_nmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+xmpa    OUTA   INA    VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+xmnb    OUTB   INB    VSS    VSS  sg13_lv_nmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+xmpb    OUTB   INB    VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 
 * code taps
-xt6a    OUTA   E6     E6B    VSS    dly_sc_tap
-xt7a    OUTA   E6     E6B    VSS    dly_sc_tap
-xt5a    OUTA   E5     E5B    VSS    dly_sc_tap
-xtxa    OUTA   EX     EXB    VSS    dly_sc_tap
-xt6b    OUTB   E6     E6B    VSS    dly_sc_tap
-xt7b    OUTB   E6     E6B    VSS    dly_sc_tap
-xt5b    OUTB   E5     E5B    VSS    dly_sc_tap
-xtxb    OUTB   EX     EXB    VSS    dly_sc_tap
+xt6a    OUTA   E6     E6B    VDD  VSS    dly_sc_tap
+xt7a    OUTA   E6     E6B    VDD  VSS    dly_sc_tap
+xt5a    OUTA   E5     E5B    VDD  VSS    dly_sc_tap
+xtxa    OUTA   EX     EXB    VDD  VSS    dly_sc_tap
+xt6b    OUTB   E6     E6B    VDD  VSS    dly_sc_tap
+xt7b    OUTB   E6     E6B    VDD  VSS    dly_sc_tap
+xt5b    OUTB   E5     E5B    VDD  VSS    dly_sc_tap
+xtxb    OUTB   EX     EXB    VDD  VSS    dly_sc_tap
 
 * hop to the next stage
 xcwa    OUTA   VSS    cparasitic  c=1f

@@ -16,7 +16,7 @@ SWING      = 0.10           # per side, 200 mVpp differential at clk_rx
 CLOCK_RAMP = 100e-12        # bench clock edge, full swing
 CODE_RAMP  = 50e-12
 WARM       = 3e-9           # clk_rx coupling settles before the first marker
-RECOVER    = 3e-9           # clk_rx duty settles again after a marker
+RECOVER    = 2e-9           # clk_rx duty settles again after a marker
 SETTLE     = 0.3e-9         # code change to the first measured edge
 WIDE       = 0.8e-9         # narrowest marker pulse at an output
 REACH      = 5.5e-9          # longest delay expected when no estimate is given
@@ -60,9 +60,9 @@ def schedule(codes, reach):
     """Bench clock toggles, code changes and measured rising edges for one run.
 
     The clock runs without a break on a grid of half periods. A marker, one
-    high phase stretched to a full period, is launched after the warm-up and
-    again after the last code, so that output edges are counted against input
-    edges across the run.
+    cycle stretched to two periods, is launched once the output has settled
+    after start-up and again after the last code has left the line, so that
+    output edges are counted against input edges across the run.
     """
     levels, markers, changes, rises = [], [], [], []
 
@@ -74,11 +74,13 @@ def schedule(codes, reach):
             levels.append(not levels[-1] if levels else True)
         return time(len(levels))
 
+    # A marker holds each level for a full period, so the clk_rx coupling
+    # sees no net shift and the pulses after it stay near 500 ps.
     def marker(moment):
         markers.append(next_rise(moment))
-        levels.extend([True, True, False])
+        levels.extend([True, True, False, False])
 
-    marker(WARM)
+    marker(max(WARM, reach(codes[0])))
     for index, code in enumerate(codes):
         if index:
             change = rises[-1] + CLOCK + reach(codes[index - 1])
@@ -88,7 +90,7 @@ def schedule(codes, reach):
             change = rises[-1] - SETTLE
         changes.append(change)
         levels.extend([True, False])
-    marker(rises[-1] + 2 * CLOCK)
+    marker(rises[-1] + CLOCK + max(CLOCK, reach(codes[-1])))
     stop = markers[-1] + CLOCK + HALF + reach(codes[-1])
     while time(len(levels)) < stop:
         levels.append(not levels[-1])

@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# test_delayline.py    known answers for the dly_sc edge delay runs
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from lustrel import delayline
+from lustrel.runs import BenchError
+
+LEVEL   = 0.6
+RECEIVE = 0.3e-9            # clk_rx delay of the synthetic clock
+RAMP    = 10e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+
+def square(edges, start_high, grid):
+    """A 0 to 1.2 V waveform whose linear edges cross LEVEL at the given times."""
+    level = 1.2 if start_high else 0.0
+    times, values = [0.0], [level]
+    for edge in edges:
+        times += [edge - RAMP / 2, edge + RAMP / 2]
+        values += [level, 1.2 - level]
+        level = 1.2 - level
+    times.append(grid[-1])
+    values.append(level)
+    return np.interp(grid, times, values)
+
+
+def arrival(edge, codes, delays, changes, side):
+    """Output time of an edge, which travels the rest of the line at the new
+    code once the code changes under it, so edges never overtake."""
+    index = max([k for k, change in enumerate(changes) if change <= edge] + [0])
+    time, left = edge, 1.0
+    for code, change in zip(codes[index:], changes[index + 1:] + [np.inf]):
+        delay = delays[code][side]
+        if time + left * delay <= change:
+            return time + left * delay
+        left -= (change - time) / delay
+        time = change
+    return time + left * delays[codes[-1]][side]
+
+
+def synthetic(codes, delays, plan, extra_rise=(0.0, 0.0), drop=None, power=1e-3):
+    """Waveforms of a line with the given delay per code on each side.
+
+    delays maps a code to (CKI to CKO, CKIB to CKOB). extra_rise adds to the
+    delay of every rising output edge of each side, which narrows its high
+    pulses. drop removes the output pulse that starts at that edge index.
+    """
+    inputs = [toggle + RECEIVE for toggle in plan.toggles]
+    sides = []
+    for side in (0, 1):
+        rising = side == 0
+        outputs = []
+        for edge in inputs:
+            outputs.append(arrival(edge, codes, delays, plan.changes, side)
+                           + (extra_rise[side] if rising else 0.0))
+            rising = not rising
+        if drop is not None and side == 0:
+            del outputs[drop:drop + 2]
+        sides.append(outputs)
+    grid = np.arange(0.0, plan.stop, 1e-12)
+    wave = {"time": grid,
+            "cki": square(inputs, False, grid),
+            "ckib": square(inputs, True, grid),
+            "cko": square(sides[0], False, grid),
+            "ckob": square(sides[1], True, grid),
+            "power": np.full_like(grid, power)}
+    return wave
+
+
+def run_synthetic(codes, delays, reach=6e-9, **options):
+    plan = delayline.schedule(codes, lambda code: reach)
+    wave = synthetic(codes, delays, plan, **options)
+    return delayline.measure(wave, codes, plan, LEVEL)
+
+
+# ------------------------------------------------------------------------------
+# Edge delays
+# ------------------------------------------------------------------------------
+
+def test_delays_are_absolute_and_per_slicer():
+    # 2.3 ns and 4.1 ns fold to 0.3 ns and 0.1 ns in one period
+    delays = {0: (2.3e-9, 2.25e-9), 127: (4.1e-9, 3.95e-9)}
+    found = run_synthetic([0, 127], delays)
+    for code in (0, 127):
+        assert found[code].cko == pytest.approx(delays[code][0], abs=0.5e-12)
+        assert found[code].ckob == pytest.approx(delays[code][1], abs=0.5e-12)
+
+
+def test_codes_in_falling_order():
+    delays = {127: (4.1e-9, 4.0e-9), 0: (2.3e-9, 2.2e-9), 64: (3.2e-9, 3.1e-9)}
+    found = run_synthetic([127, 0, 64], delays)
+    assert [found[code].cko for code in (0, 64, 127)] == pytest.approx([2.3e-9, 3.2e-9, 4.1e-9], abs=0.5e-12)
+
+
+def test_rising_edge_is_measured_not_falling():
+    # rising CKO edges 80 ps late: the CKO delay is 80 ps longer, CKOB is not moved
+    delays = {0: (2.0e-9, 2.0e-9)}
+    found = run_synthetic([0], delays, extra_rise=(80e-12, 0.0))
+    assert found[0].cko == pytest.approx(2.08e-9, abs=0.5e-12)
+    assert found[0].ckob == pytest.approx(2.0e-9, abs=0.5e-12)
+
+
+def test_narrowest_pulse_on_either_output():
+    delays = {0: (2.0e-9, 2.0e-9)}
+    narrow_cko = run_synthetic([0], delays, extra_rise=(60e-12, 0.0))
+    narrow_ckob = run_synthetic([0], delays, extra_rise=(0.0, 90e-12))
+    assert narrow_cko[0].pulse == pytest.approx(440e-12, abs=0.5e-12)
+    assert narrow_ckob[0].pulse == pytest.approx(410e-12, abs=0.5e-12)
+
+
+def test_energy_of_one_cycle():
+    found = run_synthetic([0], {0: (2.0e-9, 2.0e-9)}, power=2e-3)
+    assert found[0].energy == pytest.approx(2e-12, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_lost_pulse_between_markers_fails():
+    plan = delayline.schedule([0, 127], lambda code: 6e-9)
+    middle = len(plan.toggles) // 2
+    wave = synthetic([0, 127], {0: (2.0e-9, 2.0e-9), 127: (3.0e-9, 3.0e-9)}, plan, drop=middle)
+    with pytest.raises(BenchError):
+        delayline.measure(wave, [0, 127], plan, LEVEL)
+
+
+def test_delay_beyond_reach_fails():
+    with pytest.raises(BenchError):
+        run_synthetic([127, 0], {0: (2.0e-9, 2.0e-9), 127: (5.5e-9, 5.5e-9)}, reach=4e-9)
+
+
+def test_flat_output_fails():
+    plan = delayline.schedule([0], lambda code: 6e-9)
+    wave = synthetic([0], {0: (2.0e-9, 2.0e-9)}, plan)
+    wave["cko"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError):
+        delayline.measure(wave, [0], plan, LEVEL)
+
+
+def test_garbled_codes_fail():
+    for codes in ([128], [-1], [3.5], ["7"], [], [5, 5]):
+        with pytest.raises(BenchError):
+            delayline.edge_delays({"vdd": 1.2}, codes)
+
+
+# ------------------------------------------------------------------------------
+# Bit weights
+# ------------------------------------------------------------------------------
+
+WEIGHTS = {0: 2.0e-9, 1: 2.011e-9, 2: 2.023e-9, 4: 2.047e-9, 8: 2.095e-9,
+           16: 2.19e-9, 32: 2.38e-9, 64: 2.76e-9}
+
+
+def test_bit_weight_sum():
+    assert delayline.bit_weight_delay(0, WEIGHTS) == pytest.approx(2.0e-9)
+    assert delayline.bit_weight_delay(5, WEIGHTS) == pytest.approx(2.0e-9 + 11e-12 + 47e-12)
+    assert delayline.bit_weight_delay(127, WEIGHTS) == pytest.approx(
+        2.0e-9 + (11 + 23 + 47 + 95 + 190 + 380 + 760) * 1e-12)
+
+
+def test_bit_weights_are_not_swapped():
+    assert delayline.bit_weight_delay(1, WEIGHTS) < delayline.bit_weight_delay(2, WEIGHTS)
+    assert delayline.bit_weight_delay(64, WEIGHTS) > delayline.bit_weight_delay(63, WEIGHTS)
+
+
+def test_bit_weights_missing_or_garbled_fail():
+    missing = dict(WEIGHTS)
+    del missing[16]
+    with pytest.raises(BenchError):
+        delayline.bit_weight_delay(3, missing)
+    garbled = dict(WEIGHTS, **{"0": 0.0})
+    garbled[8] = float("nan")
+    with pytest.raises(BenchError):
+        delayline.bit_weight_delay(3, garbled)
+    with pytest.raises(BenchError):
+        delayline.bit_weight_delay(128, WEIGHTS)
