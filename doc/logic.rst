@@ -404,7 +404,8 @@ that ser8 takes from lustrel_tx and delays the lane by its skew in bits. Its
 des8 starts its divider in a random one of four CKS cycles after every release
 of des_rstb, so the word boundary moves by two line bits, and odd offsets come
 from skew and code. CKW runs at a settable phase against the core clock, and w
-changes 220 to 260 ps after its falling edge. Each slicer decision comes from
+changes 220 to 260 ps after its falling edge. A code written while des8 runs
+adds one CKS cycle to its divider, as a runt would. Each slicer decision comes from
 the lane table. A slicer whose phase at the present code lies inside the open
 eye returns the line bit, and one outside it returns a random bit. With CAL high
 a slicer returns a one with the probability that its noise takes the input
@@ -442,12 +443,12 @@ The cases are listed in the following table.
      - CKW phase of every lane stepped by 0.5 ns sixteen times (8 ns) under
        mission traffic, no word lost or repeated
    * - typical
-     - S3, R2
+     - S3, R2, R6
      - typical
      - whole training from reset with the TX in reset for the first 12 us and
        the CKW phase stepped through the sweep, trims within one trim step of
        zero, sample within 16 ps of the eye centre, eye opened after the TX
-       release, counter data
+       release, no code written while des8 runs, counter data
    * - fast_end
      - R7
      - fast_end
@@ -490,7 +491,7 @@ schematic, and the CPU time was taken with the machine shared by other runs.
    * - Figure
      - Value
    * - checks
-     - 55
+     - 56
    * - failures
      - 0
    * - reset_unknowns
@@ -500,7 +501,7 @@ schematic, and the CPU time was taken with the machine shared by other runs.
    * - training time, typical table with the TX released at 12 us
      - 66.9 us
    * - CPU time of the bench (cpu_s)
-     - 142 s
+     - 138 s
 
 7 Bench tops for the lane bench
 ===============================
