@@ -33,7 +33,8 @@ class Inputs(NamedTuple):
     current: np.ndarray        # A, victim driver's supply current for its pulse
     eye_per_rail: float        # V of eye height per V of TX rail
     clock_per_rail: float      # s of clock path delay per V of RX rail, trained code
-    skew: tuple                # s, CKS and CKSB rising edge after the data crossing at code 0
+    skew: tuple                # s, CKS and CKSB rising edge after a data crossing at code 0
+    thresholds: tuple          # V, untrimmed threshold of each slicer
     weights: tuple             # s, absolute CKO and CKOB delays of code 0 and each single bit
     offset: float              # V, slicer offset after trim
     trim_step: float           # V
@@ -46,6 +47,7 @@ class Eye(NamedTuple):
     height: float              # V at an estimated 1e-15
     width: float               # s
     phase: float               # s after the data crossing, best phase
+    start: float               # s after the data crossing, left edge of the open span
     phases: np.ndarray         # s, phases evaluated
     margins: np.ndarray        # V, eye at 1e-15 at each phase
 
@@ -217,10 +219,10 @@ def shrink(phases, margins, half):
 
 
 def open_span(phases, margins):
-    """Best phase and the width of the open run that holds it, edges interpolated."""
+    """Best phase, left edge and width of the open run that holds it, edges interpolated."""
     best = int(np.argmax(margins))
     if not margins[best] > 0:
-        return phases[best], 0.0
+        return phases[best], phases[best], 0.0
     peak = np.flatnonzero(margins >= margins[best] - 1e-12)
     best = int(peak[len(peak) // 2]) if np.all(np.diff(peak) == 1) else best
     left = right = best
@@ -232,7 +234,7 @@ def open_span(phases, margins):
     left_edge = phases[left] - (step * margins[left] / (margins[left] - margins[left - 1]) if left > 0 else 0)
     right_edge = phases[right] + (step * margins[right] / (margins[right] - margins[right + 1])
                                   if right < len(margins) - 1 else 0)
-    return phases[best], right_edge - left_edge
+    return phases[best], left_edge, right_edge - left_edge
 
 
 def lane_eye(inputs, parity, aggressors, supply=None):
@@ -241,8 +243,8 @@ def lane_eye(inputs, parity, aggressors, supply=None):
     phases = np.arange(-UI / 2, 3 * UI / 2, PHASE_STEP)
     raw = raw_eye(inputs, parity, aggressors, phases)
     margins = shrink(phases, raw - amplitude_loss(inputs, supply_v), timing_loss(inputs, supply_s))
-    phase, width = open_span(phases, margins)
-    return Eye(float(margins.max()), float(width), float(phase), phases, margins)
+    phase, start, width = open_span(phases, margins)
+    return Eye(float(margins.max()), float(width), float(phase), float(start), phases, margins)
 
 
 def margin_at(result, phase):
@@ -299,14 +301,14 @@ def worst_lane(results):
 # Sampling phase of every code
 # ------------------------------------------------------------------------------
 
-def code_phases(inputs):
-    """Sampling phase of each slicer at every code, after the data crossing, in one UI."""
+def code_phases(inputs, folded=True):
+    """Sampling phase of each slicer at every code after a data crossing, in one UI when folded."""
     table = []
     for slicer in range(2):
         weights = inputs.weights[slicer]
         base = delayline.bit_weight_delay(0, weights)
-        table.append([(inputs.skew[slicer] + delayline.bit_weight_delay(code, weights) - base) % UI
-                      for code in range(CODES)])
+        phases = [inputs.skew[slicer] + delayline.bit_weight_delay(code, weights) - base for code in range(CODES)]
+        table.append([phase % UI for phase in phases] if folded else phases)
     return table
 
 
@@ -375,6 +377,7 @@ def slicer_summary(found, full_scale):
         "resolution": max(row["resolution"] for row in rows) * 1e-3,
         "untrimmed": max(abs(row["untrimmed"]) for row in rows) * 1e-3,
         "hysteresis": max(row["hysteresis"] for row in rows) * 1e-3,
+        "thresholds": tuple(row["untrimmed"] * 1e-3 for row in rows),
     }
 
 
@@ -435,26 +438,22 @@ def superpose(inputs, pulse, bits, time):
 # ------------------------------------------------------------------------------
 
 def lane_rows(inputs, results=None):
-    """One row per lane, in the units of the lane table."""
+    """One lane-table record per lane, phases unfolded from the start of a line bit."""
+    from lustrel import lanetable
     results = results or lanes(inputs)
-    code = trained_code(inputs, results)
-    table = code_phases(inputs)
-    supply_v, supply_s, _ = supply_terms(inputs)
+    table = code_phases(inputs, folded=False)
+    step = inputs.trim_step * 1e3
     rows = []
     for item in results:
         result = item["eye"]
         rows.append({
-            "lane": item["lane"],
-            "eye_height_mv": result.height * 1e3,
-            "eye_width_ui": result.width / UI,
-            "phase_ps": result.phase % UI * 1e12,
-            "code": code,
-            "sample0_ps": table[0][code] * 1e12,
-            "sample1_ps": table[1][code] * 1e12,
-            "margin0_mv": margin_at(result, table[0][code]) * 1e3,
-            "margin1_mv": margin_at(result, table[1][code]) * 1e3,
-            "supply_mv": supply_v * 1e3,
-            "supply_jitter_ps": supply_s * 1e12,
+            "phase0_ps": np.array(table[0]) * 1e12,
+            "phase1_ps": np.array(table[1]) * 1e12,
+            "eye_start_ps": result.start % UI * 1e12,
+            "eye_width_ps": min(result.width, UI) * 1e12,
+            "threshold0_mv": lanetable.trim_thresholds(inputs.thresholds[0] * 1e3, step, 15 * step),
+            "threshold1_mv": lanetable.trim_thresholds(inputs.thresholds[1] * 1e3, step, 15 * step),
+            "noise_mv": inputs.noise * 1e3,
         })
     return rows
 

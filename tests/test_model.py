@@ -45,7 +45,7 @@ def inputs(**changes):
     fields = dict(grid=GRID, lead=LEAD, pulses=pulses, current=np.zeros(200), eye_per_rail=0.0,
                   clock_per_rail=0.0, skew=(100e-12, 100e-12), weights=(weights(1.5e-9, 10e-12),
                                                                          weights(1.5e-9, 10e-12)),
-                  offset=0.0, trim_step=2e-3, resolution=0.0, noise=0.0, jitter=0.0)
+                  thresholds=(0.0, 0.0), offset=0.0, trim_step=2e-3, resolution=0.0, noise=0.0, jitter=0.0)
     fields.update(changes)
     return model.Inputs(**fields)
 
@@ -319,3 +319,23 @@ def test_missing_weight_fails():
     record = inputs(weights=({0: 1e-9}, weights(1.5e-9, 1e-11)))
     with pytest.raises(Exception, match="bit weights"):
         model.code_phases(record)
+
+
+# ------------------------------------------------------------------------------
+# Lane table
+# ------------------------------------------------------------------------------
+
+def test_lane_table_round_trip(tmp_path):
+    from lustrel import lanetable
+    record = inputs(skew=(100e-12, 610e-12), thresholds=(0.004, -0.003))
+    path = tmp_path / "lanes.txt"
+    model.lane_table(record, path, "Made by the model known-answer test.")
+    table = lanetable.read_table(path)
+    assert len(table["lanes"]) == 16
+    lane = table["lanes"][5]
+    assert lane["phase0_ps"][0] == pytest.approx(100.0, abs=0.01)
+    assert lane["phase1_ps"][0] == pytest.approx(610.0, abs=0.01)
+    assert lane["phase0_ps"][127] - lane["phase0_ps"][0] == pytest.approx(1270.0, abs=0.01)
+    assert lane["threshold0_mv"][16] == pytest.approx(4.0, abs=1e-3)
+    assert lane["threshold1_mv"][16] == pytest.approx(-3.0, abs=1e-3)
+    assert lane["eye_start_ps"] == pytest.approx(eye_of(record).start * 1e12, abs=0.01)

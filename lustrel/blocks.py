@@ -1,0 +1,490 @@
+# ------------------------------------------------------------------------------
+# blocks.py    block runs that feed the peak-distortion model
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from lustrel import delayline, eye, model
+from lustrel.runs import BenchError, circular_mean, spice, table, values
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI          = model.UI
+CLOCK       = 2 * UI
+EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
+VTERM       = 0.70
+STEP        = "5p"
+MAX_STEP    = "20p"
+GRID        = 5e-12            # pulse sampling grid
+
+# pulse run timeline
+LEAD        = 0.5e-9           # kept ahead of each launched bit
+WINDOW      = 3.0e-9           # pulse and its tail, per driven pair
+FIRST       = 1.5e-9           # first launch, after the operating point settles
+RAIL_STEP   = 0.02             # victim TX rail step for the eye sensitivity
+RAIL_HOLD   = 1.5e-9
+
+# skew and clock sensitivity runs
+SKEW_STEP   = 6.5e-9           # RX rail step, after the clock path has settled
+SKEW_STOP   = 11.5e-9
+SKEW_SPAN   = 2.0e-9           # settled span measured before the step and at the end
+SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
+
+# slicer ladder runs
+LADDER_MV   = (-6, -2, 0, 2, 6)
+TRIM_MV     = tuple(range(-72, 73, 18))
+TRIM_FULL   = 15               # largest trim magnitude
+SETUP       = 0.25e-9          # level change ahead of a CKSB edge
+HOLD        = 2 * CLOCK        # each ladder level
+READ        = 0.95e-9          # output read after its edge, clock to output is 480 ps at slow_cold
+
+# noise runs
+NOISE_START = 1e6
+NOISE_STOP  = 20e9
+
+SLICE_LANES = 16
+DLY_INPUT   = 6e-15            # one dly_sc clock input on the clock spine
+SLICER_INPUT = 98e-15          # rx_slicer input at 1 GHz, slicer bench at slow_cold
+BUNDLES     = {"odd": "bundle", "even": "bundle_even"}
+FIRST_STAGE = ("xclkrx.xrx.op1", "xclkrx.xrx.on1")
+WEIGHT_CODES = [0] + [1 << bit for bit in range(delayline.BITS)]
+
+
+def include(*paths):
+    return "\n".join(f".include {ROOT / path}" for path in paths)
+
+
+def tie(name, level, rail, ground="0"):
+    return f"xtie_{name} {name} {rail} {ground} {'sg13g2_tiehi' if level else 'sg13g2_tielo'}"
+
+
+def bit_source(name, node, ones, vdd, invert=False):
+    """A PWL source that is high during each (start, stop) interval, with real edges."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low)]
+    for start, stop in ones:
+        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
+    text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return f"v{name} {node} 0 PWL({text})"
+
+
+def driver(name, ones, vdd, rail):
+    """tx_drv fed through kit buffers from a bench source on its own bench rail."""
+    return "\n".join([
+        bit_source(f"{name}_s", f"{name}_src", ones, vdd),
+        bit_source(f"{name}_sb", f"{name}_srcb", ones, vdd, invert=True),
+        f"x{name}_buf  {name}_d  {name}_src  vbench 0 sg13g2_buf_4",
+        f"x{name}_bufb {name}_db {name}_srcb vbench 0 sg13g2_buf_4",
+        f"x{name}_drv  {name}_d  {name}_db {name}p {name}n {rail} 0 tx_drv",
+    ])
+
+
+def slicer_load(name, p, n):
+    """rx_term and a real rx_slicer pair, clocks tied so that one slicer resets and one holds."""
+    return "\n".join([
+        f"x{name}_term {p} {n} vterm 0 rx_term",
+        f"x{name}_slc {p} {n} vterm lo_rx hi_rx {' '.join(['lo_rx'] * 10)} lo_rx "
+        f"{name}_d0 {name}_d1 vdd_rx 0 rx_slicer",
+    ])
+
+
+def aggressor_load(name, p, n):
+    """rx_term and a capacitor for the slicer input of an aggressor pair.
+
+    A real rx_slicer on each aggressor triples the cost of the run and moves
+    crosstalk of a fraction of a millivolt, so the inputs are estimated loads."""
+    return "\n".join([
+        f"x{name}_term {p} {n} vterm 0 rx_term",
+        f"x{name}_loadp {p} 0 cparasitic c={SLICER_INPUT:.4g}",
+        f"x{name}_loadn {n} 0 cparasitic c={SLICER_INPUT:.4g}",
+    ])
+
+
+def pads(nodes, rail):
+    return "\n".join(f"xpad_{node} {node} {rail} 0 pad_esd" for node in nodes)
+
+
+# ------------------------------------------------------------------------------
+# Pulse and crosstalk
+# ------------------------------------------------------------------------------
+
+def pulse_circuit(run, bundle, victim, first, second):
+    """Three drivers, pads, one bundle and three terminated slicer loads on ideal rails."""
+    vdd = run["vdd"]
+    return "\n".join([
+        include(f"channel/{bundle}.sp"),
+        f"vdd_tx vdd_tx 0 {vdd}",
+        f"vdd_rx vdd_rx 0 {vdd}",
+        f"vbench vbench 0 {vdd}",
+        f"vterm vterm 0 {VTERM}",
+        victim,
+        tie("lo_rx", 0, "vdd_rx"), tie("hi_rx", 1, "vdd_rx"),
+
+        driver("v", first["v"], vdd, "vdd_v"),
+        driver("a0", first["a0"], vdd, "vdd_tx"),
+        driver("a2", first["a2"], vdd, "vdd_tx"),
+        pads(["vp", "vn", "a0p", "a0n", "a2p", "a2n"], "vdd_tx"),
+        f"xbundle a0p a0n vp vn a2p a2n ra0p ra0n rvp rvn ra2p ra2n {bundle}",
+        pads(["rvp", "rvn", "ra0p", "ra0n", "ra2p", "ra2n"], "vdd_rx"),
+        slicer_load("v", "rvp", "rvn"),
+        aggressor_load("a0", "ra0p", "ra0n"),
+        aggressor_load("a2", "ra2p", "ra2n"),
+        second,
+    ])
+
+
+def pulse_run(run, parity):
+    """Victim pulse, both crosstalk pulses, victim driver current and eye sensitivity to its rail."""
+    launches = {name: FIRST + index * WINDOW for index, name in enumerate(("v", "a0", "a2"))}
+    ones = {name: [(start, start + UI)] for name, start in launches.items()}
+    step_at = FIRST + 3 * WINDOW
+    stop = step_at + RAIL_HOLD
+    rail = f"vrail vdd_v vdd_tx PWL(0 0 {step_at:.6e} 0 {step_at + EDGE:.6e} {RAIL_STEP})"
+    body = "\n".join([
+        pulse_circuit(run, BUNDLES[parity], rail, ones, ""),
+        ".options klu",
+        f".tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+        ".control",
+        "set numdgt=15",
+        "run",
+        "let data = v(rvp) - v(rvn)",
+        "let supply = i(vrail)",
+        "linearize data supply",
+        f"wrdata pulse_{parity}.txt data supply",
+        ".endc",
+    ])
+    spice(run, f"pulse_{parity}", body)
+    wave = table(run["folder"] / f"pulse_{parity}.txt", ("data", "supply"))
+    return pulse_figures(wave, launches, step_at)
+
+
+def window_mean(wave, name, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] < stop)
+    if inside.sum() < 2:
+        raise BenchError(f"no samples of {name} between {start:.3e} and {stop:.3e} s")
+    return float(np.mean(wave[name][inside]))
+
+
+def pulse_figures(wave, launches, step_at):
+    """Pulses on the GRID from LEAD ahead of each launch, each less its quiet level before the launch."""
+    grid = np.arange(0.0, WINDOW, GRID)
+    found = {}
+    for name, launch in launches.items():
+        start = launch - LEAD
+        base = window_mean(wave, "data", start - 0.3e-9, start)
+        found[name] = np.interp(start + grid, wave["time"], wave["data"]) - base
+        if name == "v":
+            quiet = window_mean(wave, "supply", start - 0.3e-9, start)
+            found["current"] = np.interp(start + grid, wave["time"], wave["supply"]) - quiet
+    tail = np.abs(found["v"][-20:]).max()
+    if tail > 0.05 * np.abs(found["v"]).max():
+        raise BenchError(f"the victim pulse has not settled at the end of its window ({tail * 1e3:.2f} mV)")
+
+    # The victim holds a zero through the rail step, so a higher rail moves its
+    # level down and opens the eye.
+    before = window_mean(wave, "data", step_at - 0.5e-9, step_at)
+    after = window_mean(wave, "data", step_at + RAIL_HOLD - 0.5e-9, step_at + RAIL_HOLD)
+    sensitivity = 2 * (before - after) / RAIL_STEP
+    return {"victim": found["v"], "left": found["a0"], "right": found["a2"],
+            "current": found["current"], "eye_per_rail": sensitivity}
+
+
+def data_noise(run):
+    """rms differential noise at the victim slicer input, driver at rest, odd bundle."""
+    ones = {"v": [], "a0": [], "a2": []}
+    body = "\n".join([
+        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones, ""),
+        ".control",
+        f"noise v(rvp,rvn) vrail dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+    ])
+    return noise_total(spice(run, "noise_data", body), "noise_data")
+
+
+def noise_total(text, name):
+    found = values(text)
+    if "onoise_total" not in found:
+        raise BenchError(f"the {name} run printed no onoise_total")
+    total = found["onoise_total"]
+    if not total > 0:
+        raise BenchError(f"the {name} run printed a noise of {total:g}")
+    return total
+
+
+# ------------------------------------------------------------------------------
+# Clock-to-data skew
+# ------------------------------------------------------------------------------
+
+def skew_run(run):
+    """Final mux and driver on the data pair, clock_tx on the clock pair, lane_rx at code 0.
+
+    Returns the phase of the CKS and CKSB rising edges after the data crossing,
+    folded into one UI, and the slew of the first clk_rx stage at its crossing."""
+    vdd = run["vdd"]
+    half = CLOCK / 2
+    body = "\n".join([
+        include("circuits/interposer.sp", "circuits/clock_tx.sp", "circuits/clock_rx.sp",
+                "circuits/des8.sp", "circuits/lane_rx.sp", "channel/bundle.sp", "channel/pair.sp"),
+        f"vdd_tx vdd_tx 0 {vdd}",
+        f"vdd_rx vdd_rx 0 PWL(0 {vdd} {SKEW_STEP:.6e} {vdd} {SKEW_STEP + EDGE:.6e} {vdd + SENSE_STEP})",
+        f"vbench vbench 0 {vdd}",
+        f"vterm vterm 0 {VTERM}",
+        tie("hi_tx", 1, "vdd_tx"), tie("lo_tx", 0, "vdd_tx"),
+        tie("hi_rx", 1, "vdd_rx"), tie("lo_rx", 0, "vdd_rx"),
+
+        # CK1G pair
+        f"vck1g  ck1g_src  0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"vck1gb ck1gb_src 0 PULSE({vdd} 0 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        "xckbuf  ck1g  ck1g_src  vbench 0 sg13g2_buf_16",
+        "xckbbuf ck1gb ck1gb_src vbench 0 sg13g2_buf_16",
+
+        # data lane final stage, 1010 at 2 Gb/s
+        "xmux  hi_tx lo_tx ck1g ck1gb y  vdd_tx 0 ser_mux",
+        "xmuxb lo_tx hi_tx ck1g ck1gb yb vdd_tx 0 ser_mux",
+        "xdrv  y yb tvp tvn vdd_tx 0 tx_drv",
+        "xagg0 hi_tx lo_tx ta0p ta0n vdd_tx 0 tx_drv",
+        "xagg2 lo_tx hi_tx ta2p ta2n vdd_tx 0 tx_drv",
+        "xclktx ck1g ck1gb tcp tcn vdd_tx 0 clock_tx",
+
+        "xint ta0p ta0n tvp tvn ta2p ta2n tcp tcn ra0p ra0n rvp rvn ra2p ra2n rcp rcn "
+        "vdd_tx 0 vdd_rx 0 interposer",
+
+        # receivers
+        "xa0_term ra0p ra0n vterm 0 rx_term",
+        "xa2_term ra2p ra2n vterm 0 rx_term",
+        "xclkrx rcp rcn vterm ck ckb vdd_rx 0 clock_rx",
+        f"xck_spine  ck  0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        "xlane rvp rvn vterm ck ckb " + " ".join(["lo_rx"] * 7) + " " + " ".join(["lo_rx"] * 10)
+        + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx",
+
+        ".options klu rshunt=1e12",
+        f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
+        ".control",
+        "set numdgt=15",
+        "run",
+        "let data = v(rvp) - v(rvn)",
+        f"let clock = v({FIRST_STAGE[0]}) - v({FIRST_STAGE[1]})",
+        "let received = v(rcp) - v(rcn)",
+        "let ck = v(ck) - v(ckb)",
+        "let cks = v(xlane.cks) - v(vdd_rx) / 2",
+        "let cksb = v(xlane.cksb) - v(vdd_rx) / 2",
+        "linearize data clock received ck cks cksb",
+        "wrdata skew.txt data clock received ck cks cksb",
+        ".endc",
+    ])
+    spice(run, "skew", body)
+    wave = table(run["folder"] / "skew.txt", ("data", "clock", "received", "ck", "cks", "cksb"))
+    found = skew_figures(wave)
+    found["clk_rx_per_rail"] = rail_shift(wave, "received", "ck")
+    found["dly_per_rail"] = rail_shift(wave, "ck", "cks")
+    return found
+
+
+def skew_figures(wave):
+    """Phases and slew in the settled span before the RX rail step."""
+    late = (wave["time"] > SKEW_STEP - SKEW_SPAN) & (wave["time"] <= SKEW_STEP)
+    time = wave["time"][late]
+    data, _ = eye.crossings(time, wave["data"][late], 0.0)
+    if len(data) < 3:
+        raise BenchError(f"the skew run found {len(data)} data crossings")
+    rising = {}
+    for name in ("cks", "cksb"):
+        edges, directions = eye.crossings(time, wave[name][late], 0.0)
+        rising[name] = edges[directions > 0]
+        if len(rising[name]) < 2:
+            raise BenchError(f"the skew run found {len(rising[name])} {name.upper()} rising edges")
+    offsets = [edge - data[data < edge][-1] for edge in rising["cks"] if (data < edge).any()]
+    if len(offsets) < 2:
+        raise BenchError("the skew run found fewer than two CKS edges after a data crossing")
+
+    # Slicer 1 is timed from the same crossing as slicer 0, so it stays about
+    # one UI later and takes the next bit.
+    phase0 = circular_mean(offsets, UI)
+    gap = circular_mean([later - edge for edge in rising["cks"] for later in rising["cksb"]], CLOCK)
+    return {"phase0": phase0, "phase1": phase0 + gap, "clock_slew": crossing_slew(time, wave["clock"][late])}
+
+
+def crossing_slew(time, signal):
+    """Mean |dV/dt| of a differential clock at its zero crossings, V/s."""
+    slope = np.gradient(signal, time)
+    edges, _ = eye.crossings(time, signal, 0.0)
+    if len(edges) < 2:
+        raise BenchError("the clock has fewer than two crossings")
+    return float(np.mean(np.abs(np.interp(edges, time, slope))))
+
+
+def clock_noise(run):
+    """rms differential noise at the first clk_rx stage with the pair at rest at VTERM.
+
+    The CMOS stages after it sit at their trip points in a .noise run, where
+    their gain is far above what a passing edge sees, so the noise is taken
+    where the path is still linear and divided by the slew there."""
+    body = "\n".join([
+        include("circuits/clock_rx.sp"),
+        f"vdd_rx vdd_rx 0 {run['vdd']}",
+        f"vterm vterm 0 {VTERM}",
+        "vclk clkp vterm dc 0 ac 1",
+        "rclkp clkp p 50",
+        "rclkn vterm n 50",
+        "xclkrx p n vterm ck ckb vdd_rx 0 clock_rx",
+        f"xck_spine  ck  0 cparasitic c={DLY_INPUT * SLICE_LANES:.4g}",
+        f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * SLICE_LANES:.4g}",
+        ".control",
+        f"noise v({FIRST_STAGE[0]},{FIRST_STAGE[1]}) vclk dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+    ])
+    return noise_total(spice(run, "noise_clock", body), "noise_clock")
+
+
+def folded_delay(wave, start, stop, into_name, out_name):
+    """Mean delay from rising zero crossings of one signal to those of another, in one clock period."""
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    time = wave["time"][inside]
+    into, into_sense = eye.crossings(time, wave[into_name][inside], 0.0)
+    out, out_sense = eye.crossings(time, wave[out_name][inside], 0.0)
+    into, out = into[into_sense > 0], out[out_sense > 0]
+    if len(into) < 1 or len(out) < 1:
+        raise BenchError(f"no rising {into_name} or {out_name} edge between {start:.3e} and {stop:.3e} s")
+    return circular_mean([late - early for late in out for early in into], CLOCK)
+
+
+def rail_shift(wave, name_in, name_out):
+    """Change of a folded delay across the RX rail step, per volt of rail."""
+    before = folded_delay(wave, SKEW_STEP - SKEW_SPAN, SKEW_STEP, name_in, name_out)
+    after = folded_delay(wave, SKEW_STOP - SKEW_SPAN, SKEW_STOP, name_in, name_out)
+    return ((after - before + CLOCK / 2) % CLOCK - CLOCK / 2) / SENSE_STEP
+
+
+# ------------------------------------------------------------------------------
+# Slicer threshold, history and trim
+# ------------------------------------------------------------------------------
+
+def slicer_run(run, name, sequence, switch):
+    """Both slicers see each level for two periods and decide it once, each at its own edge.
+
+    A level is held from 250 ps ahead of a CKSB edge to 250 ps after the second
+    CKS edge, so no input moves while either slicer regenerates on it. Both
+    trim codes go from 0 to +TRIM_FULL before level number switch."""
+    vdd = run["vdd"]
+    half = CLOCK / 2
+    start = 2 * CLOCK
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(sequence):
+        change = start + index * HOLD - SETUP
+        points += [(change, points[-1][1]), (change + EDGE, level * 1e-3)]
+    stop = start + len(sequence) * HOLD
+    text = " ".join(f"{time:.6e} {value / 2:.6f}" for time, value in points)
+    text_n = " ".join(f"{time:.6e} {-value / 2:.6f}" for time, value in points)
+    trim_at = start + switch * HOLD - HOLD / 2
+    full = ["trim" if TRIM_FULL >> bit & 1 else "lo" for bit in range(4)] + ["trim"]
+    lines = [
+        f"vdd_rx vdd_rx 0 {vdd}",
+        f"vbench vbench 0 {vdd}",
+        f"vterm vterm 0 {VTERM}",
+        f"vinp p_src vterm PWL({text})",
+        f"vinn n_src vterm PWL({text_n})",
+        "rinp p_src p 50",
+        "rinn n_src n 50",
+        f"vcks  cks_src  0 PULSE(0 {vdd} {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
+        f"vcksb cksb_src 0 PULSE({vdd} 0 {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
+        "xbcks  cks  cks_src  vbench 0 sg13g2_buf_4",
+        "xbcksb cksb cksb_src vbench 0 sg13g2_buf_4",
+        f"vtrim trim_src 0 PWL(0 0 {trim_at:.6e} 0 {trim_at + EDGE:.6e} {vdd})",
+        "xbtrim trim trim_src vbench 0 sg13g2_buf_1",
+        tie("lo", 0, "vbench"),
+        "xslc p n vterm cks cksb " + " ".join(full) + " " + " ".join(full) + " lo d0 d1 vdd_rx 0 rx_slicer",
+        "xtie_rstb rstb vbench 0 sg13g2_tiehi",
+        "xld0 d0 cks  rstb q0 q0b vbench 0 des_dff",
+        "xld1 d1 cksb rstb q1 q1b vbench 0 des_dff",
+        f".tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+        ".control",
+        "set numdgt=15",
+        "run",
+        "linearize v(cks) v(cksb) v(d0) v(d1)",
+        f"wrdata {name}.txt v(cks) v(cksb) v(d0) v(d1)",
+        ".endc",
+    ]
+    spice(run, name, "\n".join(lines))
+    wave = table(run["folder"] / f"{name}.txt", ("cks", "cksb", "d0", "d1"))
+    return [decisions(wave, clock, output, vdd, start, len(sequence))
+            for clock, output in (("cks", "d0"), ("cksb", "d1"))]
+
+
+def decisions(wave, clock, output, vdd, start, count):
+    """Output level just before the slicer's next edge, for the first edge of each level."""
+    edges, directions = eye.crossings(wave["time"], wave[clock], vdd / 2)
+    rising = edges[(directions > 0) & (edges > start - SETUP)][::2][:count]
+    if len(rising) != count:
+        raise BenchError(f"the slicer run has {len(rising)} {clock.upper()} edges, {count} expected")
+    levels = np.interp(rising + READ, wave["time"], wave[output])
+    return [int(level > vdd / 2) for level in levels]
+
+
+def slicer_figures(run):
+    """Threshold rising from below and falling from above, and the trim shift at full scale, per slicer.
+
+    The ladder climbs and then descends, so each test follows a decision of
+    the opposite sign until the threshold is passed. The trim is then set to
+    full scale and a coarse ladder climbs once."""
+    climb = list(LADDER_MV)
+    count = len(climb)
+    found = slicer_run(run, "slicer", climb + climb[::-1] + list(TRIM_MV), 2 * count)
+    rows = []
+    for decided in found:
+        rows.append({"after_zero": model.bracket(climb, decided[:count]),
+                     "after_one": model.bracket(climb, decided[count:2 * count][::-1]),
+                     "trimmed": model.bracket(TRIM_MV, decided[2 * count:])})
+    return model.slicer_summary(rows, TRIM_FULL)
+
+
+# ------------------------------------------------------------------------------
+# All runs at the corner
+# ------------------------------------------------------------------------------
+
+def clock_per_rail(skew, weights, code):
+    """Clock path delay per volt of RX rail at a code, s/V.
+
+    The skew run measures clk_rx and dly_sc at code 0. Every dly_sc stage has
+    the same relative supply sensitivity to first order, so the dly_sc part is
+    scaled by the delay of the code over that of code 0."""
+    base = delayline.bit_weight_delay(0, weights)
+    scale = delayline.bit_weight_delay(code, weights) / base
+    return abs(skew["clk_rx_per_rail"] + skew["dly_per_rail"] * scale)
+
+
+def measure(run):
+    """Every block run at the corner, returned as the model's inputs."""
+    pulses = {parity: pulse_run(run, parity) for parity in ("odd", "even")}
+    skew = skew_run(run)
+    edges = delayline.edge_delays(run, WEIGHT_CODES)
+    slicer = slicer_figures(run)
+    noise = data_noise(run)
+    clock_rms = clock_noise(run)
+
+    inputs = model.Inputs(
+        grid=GRID, lead=LEAD,
+        pulses={parity: {name: found[name] for name in ("victim", "left", "right")}
+                for parity, found in pulses.items()},
+        current=pulses["odd"]["current"],
+        eye_per_rail=min(found["eye_per_rail"] for found in pulses.values()),
+        clock_per_rail=0.0,
+        skew=(skew["phase0"], skew["phase1"]),
+        weights=({code: edges[code].cko for code in WEIGHT_CODES},
+                 {code: edges[code].ckob for code in WEIGHT_CODES}),
+        thresholds=slicer["thresholds"],
+        offset=slicer["offset"], trim_step=slicer["trim_step"], resolution=slicer["resolution"],
+        noise=noise, jitter=clock_rms / skew["clock_slew"],
+    )
+    code = model.trained_code(inputs)
+    inputs = inputs._replace(clock_per_rail=clock_per_rail(skew, inputs.weights[0], code))
+    extra = {"clock_slew_v_per_ns": skew["clock_slew"] * 1e-9, "clock_noise_mv": clock_rms * 1e3,
+             "narrowest_pulse_ps": min(edge.pulse for edge in edges.values()) * 1e12,
+             "offset_untrimmed_mv": slicer["untrimmed"] * 1e3, "hysteresis_mv": slicer["hysteresis"] * 1e3}
+    return inputs, extra

@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# test_blocks.py    known answers of the block-run measurements
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lustrel import blocks
+from lustrel.runs import BenchError, table
+
+CASES   = Path(__file__).resolve().parent / "cases" / "model"
+UI      = blocks.UI
+LAUNCH  = {name: blocks.FIRST + index * blocks.WINDOW for index, name in enumerate(("v", "a0", "a2"))}
+STEP_AT = blocks.FIRST + 3 * blocks.WINDOW
+
+
+def pulse_case(name="pulse.txt"):
+    return blocks.pulse_figures(table(CASES / name, ("data", "supply")), LAUNCH, STEP_AT)
+
+
+# ------------------------------------------------------------------------------
+# Pulse run
+# ------------------------------------------------------------------------------
+
+def test_victim_pulse_height_and_timing():
+    found = pulse_case()
+    assert found["victim"].max() == pytest.approx(0.170, abs=1e-6)
+    rising = np.flatnonzero(found["victim"] > 0.085)[0] * blocks.GRID
+    assert rising == pytest.approx(blocks.LEAD + 25e-12, abs=blocks.GRID)
+
+
+def test_crosstalk_sides_and_signs():
+    found = pulse_case()
+    assert found["left"].max() == pytest.approx(0.002, abs=1e-7)
+    assert found["left"].min() == pytest.approx(0.0, abs=1e-7)
+    assert found["right"].min() == pytest.approx(-0.001, abs=1e-7)
+    assert found["right"].max() == pytest.approx(0.0, abs=1e-7)
+
+
+def test_current_less_its_quiet_level():
+    found = pulse_case()
+    assert found["current"].max() == pytest.approx(5e-4, rel=1e-4)
+    assert found["current"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_eye_per_rail():
+    assert pulse_case()["eye_per_rail"] == pytest.approx(2 * 0.00175 / blocks.RAIL_STEP, rel=1e-3)
+
+
+def test_unsettled_pulse_fails():
+    with pytest.raises(BenchError, match="settled"):
+        pulse_case("pulse_unsettled.txt")
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(ValueError):
+        table(CASES / "garbled.txt", ("data", "supply"))
+
+
+def test_missing_waveform_fails():
+    with pytest.raises(ValueError):
+        table(CASES / "no_such_run.txt", ("data", "supply"))
+
+
+# ------------------------------------------------------------------------------
+# Skew run
+# ------------------------------------------------------------------------------
+
+SKEW = ("data", "clock", "received", "ck", "cks", "cksb")
+
+
+def skew_case():
+    return blocks.skew_figures(table(CASES / "skew.txt", SKEW))
+
+
+def test_skew_of_each_slicer():
+    found = skew_case()
+    assert found["phase0"] == pytest.approx(230e-12, abs=1e-12)
+    assert found["phase1"] == pytest.approx(200e-12 + UI, abs=1e-12)
+
+
+def test_clock_slew_at_crossing():
+    assert skew_case()["clock_slew"] == pytest.approx(0.3 * 2 * np.pi / 1e-9, rel=0.01)
+
+
+def test_skew_without_clock_edges_fails():
+    wave = table(CASES / "skew.txt", SKEW)
+    wave["cksb"] = np.full_like(wave["cksb"], -0.6)
+    with pytest.raises(BenchError):
+        blocks.skew_figures(wave)
+
+
+def test_rail_shift_of_each_stage():
+    wave = table(CASES / "skew.txt", SKEW)
+    assert blocks.rail_shift(wave, "received", "ck") == pytest.approx(10e-12 / blocks.SENSE_STEP, rel=0.02)
+    assert blocks.rail_shift(wave, "ck", "cks") == pytest.approx(30e-12 / blocks.SENSE_STEP, rel=0.02)
+
+
+@pytest.mark.parametrize("code, expected", [(0, 2.0e-9), (64, 2.0e-9 + 1.0e-9 * 0.64 / 1.2)])
+def test_clock_per_rail_scales_dly_sc_with_its_delay(code, expected):
+    weights = {single: 1.2e-9 + (single * 10e-12 if single else 0.0) for single in [0] + [1 << bit for bit in range(7)]}
+    skew = {"clk_rx_per_rail": -1.0e-9, "dly_per_rail": -1.0e-9}
+    assert blocks.clock_per_rail(skew, weights, code) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Folded delays and slicer decisions
+# ------------------------------------------------------------------------------
+
+def clock_wave(delay_before, delay_after, change):
+    time = np.arange(0.0, 12e-9, 2e-12)
+    clock = np.sin(2 * np.pi * time / 1e-9)
+    delay = np.where(time < change, delay_before, delay_after)
+    out = np.sin(2 * np.pi * (time - delay) / 1e-9)
+    return {"time": time, "clock": clock, "out": out}
+
+
+@pytest.mark.parametrize("before, after", [(300e-12, 310e-12), (310e-12, 300e-12), (950e-12, 1030e-12)])
+def test_folded_delay_in_either_order(before, after):
+    wave = clock_wave(before, after, 6e-9)
+    first = blocks.folded_delay(wave, 4e-9, 6e-9, "clock", "out")
+    second = blocks.folded_delay(wave, 10e-9, 12e-9, "clock", "out")
+    change = (second - first + 0.5e-9) % 1e-9 - 0.5e-9
+    assert change == pytest.approx(after - before, abs=1e-12)
+
+
+def slicer_wave(bits, clock_offset):
+    time = np.arange(0.0, 2e-9 + 2e-9 * len(bits) + 1e-9, 5e-12)
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * (time - clock_offset) / 1e-9))
+    output = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        edge = 2e-9 + index * 2e-9 + (clock_offset % 1e-9) + 300e-12
+        output[time >= edge] = 1.2 * bit
+    return {"time": time, "cks": clock, "d0": output}
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 1, 1, 1], [1, 1, 0, 0, 0]])
+def test_decisions_follow_the_first_edge_of_each_level(bits):
+    wave = slicer_wave(bits, 0.0)
+    assert blocks.decisions(wave, "cks", "d0", 1.2, 2e-9, len(bits)) == bits
+
+
+def test_decisions_with_missing_edges_fail():
+    wave = slicer_wave([0, 1], 0.0)
+    with pytest.raises(BenchError):
+        blocks.decisions(wave, "cks", "d0", 1.2, 2e-9, 5)
+
+
+# ------------------------------------------------------------------------------
+# Noise logs
+# ------------------------------------------------------------------------------
+
+def test_noise_total():
+    assert blocks.noise_total((CASES / "noise.log").read_text(), "case") == pytest.approx(1.261188e-4)
+
+
+def test_noise_missing_fails():
+    with pytest.raises(BenchError):
+        blocks.noise_total((CASES / "noise_missing.log").read_text(), "case")
