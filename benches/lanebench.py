@@ -21,7 +21,7 @@ from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circula
 UI          = 500e-12          # 2 Gb/s
 WORD        = 4 * CLOCK        # one ser8 or des8 word
 RESET_TX    = 3.3e-9           # tx_div reset release, off the CK1G edges
-RESET_RX    = 10.3e-9          # des8 reset release, after the clock path settles
+RESET_RX    = 14.3e-9          # des8 reset release, after the clock path settles
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
 LANES_TX    = 3                # lanes that load the TX bench rail
@@ -47,7 +47,7 @@ MAX_SHIFT      = 64            # bit offsets searched between sent and received 
 TAIL           = 0.5e-9        # run past the last CKW edge
 
 # block runs
-SKEW_STOP    = 20e-9
+SKEW_STOP    = 22e-9
 SLOPE_CODES  = 8               # codes between the two runs that give the mean step
 NEWTON_STEPS = 4
 
@@ -528,6 +528,7 @@ def main():
     report("sampling_phase_ps", figures["sampling_phase_ps"], "ps after the data crossing")
     report("phase_predicted_ps", predicted * 1e12, "ps, from the block runs")
     report("delay_code", code)
+    report("bit_shift", figures["bit_shift"], "bits between the sent and received streams")
     report("rail_tx_mvpp", figures["rail_tx_mvpp"], "mV, three TX lanes with their ser8s")
     report("rail_rx_mvpp", figures["rail_rx_mvpp"])
     report("cpu_s", sum(run["cpu"].values()), "s, every ngspice run of the bench")
