@@ -61,6 +61,8 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     python = usage.ru_utime + usage.ru_stime
+    for deck, seconds in run["cpu"].items():
+        report(f"cpu_{deck}_s", seconds, "s, ngspice")
     report("cpu_s", python + sum(run["cpu"].values()), "s, block runs and model")
 
 

@@ -32,6 +32,10 @@ SKEW_STOP   = 11.5e-9
 SKEW_SPAN   = 2.0e-9           # settled span measured before the step and at the end
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
 
+# delay bounds that set the length of the edge delay run
+DELAY_ZERO  = 2.5e-9
+DELAY_STEP  = 20e-12
+
 # slicer ladder runs
 LADDER_MV   = (-6, -2, 0, 2, 6)
 TRIM_MV     = tuple(range(-72, 73, 18))
@@ -448,6 +452,11 @@ def slicer_figures(run):
 # All runs at the corner
 # ------------------------------------------------------------------------------
 
+def longest_delay(code):
+    """Upper bound of the dly_sc delay at a code, above the slow corner's by about 20 %."""
+    return DELAY_ZERO + code * DELAY_STEP
+
+
 def clock_per_rail(skew, weights, code):
     """Clock path delay per volt of RX rail at a code, s/V.
 
@@ -463,7 +472,7 @@ def measure(run):
     """Every block run at the corner, returned as the model's inputs."""
     pulses = {parity: pulse_run(run, parity) for parity in ("odd", "even")}
     skew = skew_run(run)
-    edges = delayline.edge_delays(run, WEIGHT_CODES)
+    edges = delayline.edge_delays(run, WEIGHT_CODES, reach=longest_delay)
     slicer = slicer_figures(run)
     noise = data_noise(run)
     clock_rms = clock_noise(run)
