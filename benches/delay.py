@@ -3,6 +3,7 @@
 # delay.py    dly_sc delay, steps and pulses at every code
 # ------------------------------------------------------------------------------
 
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -74,7 +75,12 @@ def operating_points(run):
     lines = [deck, "vcode   code   0      0", f".dc vcode 0 {CODES - 1} 1", ".control", "run",
              "let points = length(v(code))", 'echo "op_codes = $&points"',
              f"wrdata operating.txt v(xdut.a{CODES // 4}) v(xdut.b{CODES // 4})", ".endc"]
-    found = values(spice(run, "operating", "\n".join(lines)))
+    text = spice(run, "operating", "\n".join(lines))
+    # ngspice falls back on a transient to find a point that Newton steps
+    # cannot reach, which is exactly the missing DC path looked for here.
+    if re.search(r"stepping failed|transient op started", text, re.IGNORECASE):
+        raise BenchError("an operating point needed gmin, source or transient stepping; see operating.log")
+    found = values(text)
     if "op_codes" not in found:
         raise BenchError("the operating-point sweep printed no count")
     return int(found["op_codes"])
