@@ -40,8 +40,9 @@ def main(argv):
                    f"{float(data['noise']) * 1e3:.2f} mV rms, jitter {float(data['jitter']) * 1e12:.2f} ps rms",
                    fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="lower center")
-    figure.text(0.01, 0.01, "made by benches/plot_margin.py from the model bench run", fontsize=7, color="grey")
+    axes.legend(fontsize=8, loc="center left")
+    figure.text(0.01, 0.01, f"made by benches/plot_margin.py from signoff sim signoff/lustrel.toml model --corner {data['corner']}",
+                fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(argv[1], dpi=100)
     plt.close(figure)

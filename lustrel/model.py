@@ -313,9 +313,10 @@ def code_phases(inputs, folded=True):
 
 
 def trained_code(inputs, results=None):
-    """Code that puts both slicers nearest the centre of the worst lane's eye."""
+    """Code that puts both slicers nearest the middle of the worst lane's open span, as training does."""
     results = results or lanes(inputs)
-    centre = worst_lane(results)["eye"].phase % UI
+    result = worst_lane(results)["eye"]
+    centre = (result.start + result.width / 2) % UI
     table = code_phases(inputs)
 
     def distance(code):

@@ -208,7 +208,8 @@ def test_code_phases_use_each_slicer_own_edge():
 def test_trained_code_centres_both_slicers():
     record = inputs(skew=(100e-12, 100e-12))
     code = model.trained_code(record)
-    centre = model.worst_lane(model.lanes(record))["eye"].phase % UI
+    result = model.worst_lane(model.lanes(record))["eye"]
+    centre = (result.start + result.width / 2) % UI
     assert abs(model.code_phases(record)[0][code] - centre) <= 5e-12
 
 
