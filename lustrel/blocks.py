@@ -114,8 +114,8 @@ def pads(nodes, rail):
 # Pulse and crosstalk
 # ------------------------------------------------------------------------------
 
-def pulse_circuit(run, bundle, victim, first, second):
-    """Three drivers, pads, one bundle and three terminated slicer loads on ideal rails."""
+def pulse_circuit(run, bundle, rail, ones):
+    """Three drivers, pads, one bundle, a real slicer on the victim and loads on the aggressors, ideal rails."""
     vdd = run["vdd"]
     return "\n".join([
         include(f"channel/{bundle}.sp"),
@@ -123,19 +123,18 @@ def pulse_circuit(run, bundle, victim, first, second):
         f"vdd_rx vdd_rx 0 {vdd}",
         f"vbench vbench 0 {vdd}",
         f"vterm vterm 0 {VTERM}",
-        victim,
+        rail,
         tie("lo_rx", 0, "vdd_rx"), tie("hi_rx", 1, "vdd_rx"),
 
-        driver("v", first["v"], vdd, "vdd_v"),
-        driver("a0", first["a0"], vdd, "vdd_tx"),
-        driver("a2", first["a2"], vdd, "vdd_tx"),
+        driver("v", ones["v"], vdd, "vdd_v"),
+        driver("a0", ones["a0"], vdd, "vdd_tx"),
+        driver("a2", ones["a2"], vdd, "vdd_tx"),
         pads(["vp", "vn", "a0p", "a0n", "a2p", "a2n"], "vdd_tx"),
         f"xbundle a0p a0n vp vn a2p a2n ra0p ra0n rvp rvn ra2p ra2n {bundle}",
         pads(["rvp", "rvn", "ra0p", "ra0n", "ra2p", "ra2n"], "vdd_rx"),
         slicer_load("v", "rvp", "rvn"),
         aggressor_load("a0", "ra0p", "ra0n"),
         aggressor_load("a2", "ra2p", "ra2n"),
-        second,
     ])
 
 
@@ -147,7 +146,7 @@ def pulse_run(run, parity):
     stop = step_at + RAIL_HOLD
     rail = f"vrail vdd_v vdd_tx PWL(0 0 {step_at:.6e} 0 {step_at + EDGE:.6e} {RAIL_STEP})"
     body = "\n".join([
-        pulse_circuit(run, BUNDLES[parity], rail, ones, ""),
+        pulse_circuit(run, BUNDLES[parity], rail, ones),
         ".options klu",
         f".tran {STEP} {stop:.6e} 0 {MAX_STEP}",
         ".control",
@@ -199,7 +198,7 @@ def data_noise(run):
     """rms differential noise at the victim slicer input, driver at rest, odd bundle."""
     ones = {"v": [], "a0": [], "a2": []}
     body = "\n".join([
-        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones, ""),
+        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones),
         ".control",
         f"noise v(rvp,rvn) vrail dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
