@@ -41,7 +41,7 @@ AGGRESSOR_PHASES = (37, 81)    # PRBS7 offsets of the two aggressor lanes
 LAUNCH      = 0.8e-9           # RTL launch after the CK250 rising edge, with clock-tree insertion
 
 # compared window
-SKIP_WORDS     = 2             # des8 words dropped after its reset
+SKIP_WORDS     = 3             # des8 start-up, and the idle line before the first TX word
 COMPARED_WORDS = 33            # one word more than 254 bits need
 MAX_SHIFT      = 64            # bit offsets searched between sent and received streams
 TAIL           = 0.5e-9        # run past the last CKW edge
@@ -97,10 +97,13 @@ def supply(die, lanes):
 
 def clocks(vdd):
     """CK1G and CK1GB from two bench sources, each through the same kit buffer chain."""
-    half = CLOCK / 2
+    # Sine sources, squared by the buffers, set no breakpoints, so the solver
+    # takes no short steps after every source corner. They cross mid-rail
+    # where a pulse with EDGE ramps would.
+    lead = -360 * (EDGE / 2) / CLOCK
     return "\n".join([
-        f"Vck1g  ck1g_src vss_tx PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
-        f"Vck1gb ck1gb_src vss_tx PULSE({vdd} 0 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"Vck1g  ck1g_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} 0 0 {lead:.4g})",
+        f"Vck1gb ck1gb_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} 0 0 {lead + 180:.4g})",
         "Xckbuf0  ck1g_b  ck1g_src  vdd_clk vss_tx sg13g2_buf_4",
         "Xckbuf1  ck1g    ck1g_b    vdd_clk vss_tx sg13g2_buf_16",
         "Xckbbuf0 ck1gb_b ck1gb_src vdd_clk vss_tx sg13g2_buf_4",

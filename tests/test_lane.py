@@ -54,7 +54,7 @@ def word_waveform(words, vdd=1.2, period=4e-9, start=lane.RESET_RX + 0.5e-9):
 
 
 def test_received_words_order_and_skip():
-    words = [0x00, 0x00, 0x01, 0x80, 0xF0]
+    words = [0x00] * lane.SKIP_WORDS + [0x01, 0x80, 0xF0]
     # words ahead of the des8 start-up allowance are dropped
     assert lane.received_words(word_waveform(words), 1.2)[:3] == [0x01, 0x80, 0xF0]
 
