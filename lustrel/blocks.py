@@ -33,8 +33,8 @@ SKEW_SPAN   = 2.0e-9           # settled span measured before the step and at th
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
 
 # delay bounds that set the length of the edge delay run
-DELAY_ZERO  = 2.5e-9
-DELAY_STEP  = 20e-12
+DELAY_ZERO  = 4.0e-9
+DELAY_STEP  = 15e-12
 
 # slicer ladder runs
 LADDER_MV   = (-6, -2, 0, 2, 6)
@@ -292,7 +292,8 @@ def skew_figures(wave):
     """Phases and slew in the settled span before the RX rail step."""
     late = (wave["time"] > SKEW_STEP - SKEW_SPAN) & (wave["time"] <= SKEW_STEP)
     time = wave["time"][late]
-    data, _ = eye.crossings(time, wave["data"][late], 0.0)
+    earlier = (wave["time"] > SKEW_STEP - SKEW_SPAN - CLOCK) & (wave["time"] <= SKEW_STEP)
+    data, _ = eye.crossings(wave["time"][earlier], wave["data"][earlier], 0.0)
     if len(data) < 3:
         raise BenchError(f"the skew run found {len(data)} data crossings")
     rising = {}
@@ -452,7 +453,11 @@ def slicer_figures(run):
 # ------------------------------------------------------------------------------
 
 def longest_delay(code):
-    """Upper bound of the dly_sc delay at a code, above the slow corner's by about 20 %."""
+    """Bound of the dly_sc delay at a code for the edge delay run.
+
+    The run launches its first marker at this bound for code 0, and the
+    marker must come after the first output edge, so the bound holds the
+    slow corner's code 0 delay (about 2.2 ns) and more than a clock period."""
     return DELAY_ZERO + code * DELAY_STEP
 
 
