@@ -155,17 +155,19 @@ def measure(wave, codes, plan, level):
     closes = plan.changes[1:] + [plan.stop]
     for code, change, rise, close in zip(codes, plan.changes, plan.rises, closes):
         delays, widths, arrivals = [], [], []
-        for name, start in (("cko", rise), ("ckob", rise + HALF)):
+        # CKI rises and CKIB falls at the measured edge, so CKIB rises half a period later
+        for name, sense in (("cko", 1), ("ckob", -1)):
             (into, out), offset = sides[name]
-            first = first_after(into, start, 1)
+            first = first_after(into, rise, sense)
             last = first + 2 + offset
-            if last >= len(out[0]):
+            if last >= len(out[0]) or first + 2 >= len(into[0]):
                 raise BenchError(f"code {code}: the run ended before the {name} edges came out")
             outputs = out[0][first + offset:last + 1]
             if outputs[0] <= change + SETTLE or outputs[-1] >= close:
                 raise BenchError(f"code {code}: {name} edges left the line outside their code "
                                  f"({outputs[0] * 1e9:.3f} to {outputs[-1] * 1e9:.3f} ns)")
-            delays.append(float(outputs[0] - into[0][first]))
+            rising = first if sense > 0 else first + 1
+            delays.append(float(out[0][rising + offset] - into[0][rising]))
             widths.append(narrowest_pulse(outputs))
             arrivals.append(float(outputs[0]))
 
