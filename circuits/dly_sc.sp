@@ -15,8 +15,8 @@
 xmn     NODE   EN     plate  VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
 * 0.4u: passes the high level, so a switched-on plate has a DC path to the node
 xmp     NODE   ENB    plate  VDD  sg13_lv_pmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
-* 2.0 fF, near the smallest cap_cmim: the plate swings the full rail, so this
-* spans 950 ps at fast
+* 2.0 fF: the plate swings the full rail, and 127 units span about 1000 ps at
+* fast and 2240 ps at slow
 xc      plate  VSS    cap_cmim  w=1.15u  l=1.15u
 * 0.15u: parks the plate at VSS while the tap is off, so it never floats
 xmk     plate  ENB    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
@@ -110,7 +110,7 @@ xcwib   b0     VSS    cparasitic  c=1f
 * node adds about 7% less delay than one on an even node, and with bit 4 on
 * odd nodes alone the 47 to 48 step went negative. Stage 32 has its lower tap
 * tied off, so every node sees the same fixed load. Spreading the load keeps
-* each node's added delay near 100 ps at slow and the clock pulse intact.
+* each node's added delay near 70 ps at slow and the clock pulse intact.
 
 xs1     a0   b0   a1   b1   en6  enb6  en5  enb5  en4  enb4  VDD  VSS  dly_sc_stage
 xs2     a1   b1   a2   b2   en6  enb6  en5  enb5  en4  enb4  VDD  VSS  dly_sc_stage
