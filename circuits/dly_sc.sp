@@ -56,35 +56,39 @@ xcwb    OUTB   VSS    cparasitic  c=1f
 .subckt dly_sc CKI CKIB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CKO CKOB VDD VSS
 
 * code buffers
-* 0.5u/0.75u: static lines, one small inverter pair per bit
-xmnc0b  enb0   CODE0  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc0b  enb0   CODE0  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc0   en0    enb0   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc0   en0    enb0   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc1b  enb1   CODE1  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc1b  enb1   CODE1  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc1   en1    enb1   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc1   en1    enb1   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc2b  enb2   CODE2  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc2b  enb2   CODE2  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc2   en2    enb2   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc2   en2    enb2   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc3b  enb3   CODE3  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc3b  enb3   CODE3  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc3   en3    enb3   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc3   en3    enb3   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc4b  enb4   CODE4  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc4b  enb4   CODE4  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc4   en4    enb4   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc4   en4    enb4   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc5b  enb5   CODE5  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc5b  enb5   CODE5  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc5   en5    enb5   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc5   en5    enb5   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc6b  enb6   CODE6  VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc6b  enb6   CODE6  VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
-xmnc6   en6    enb6   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xmpc6   en6    enb6   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+* 1u/2u: each line also drives the PMOS gates of its transmission gates
+xmnc0b  enb0   CODE0  VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc0b  enb0   CODE0  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc0   en0    enb0   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc0   en0    enb0   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc1b  enb1   CODE1  VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc1b  enb1   CODE1  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc1   en1    enb1   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc1   en1    enb1   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc2b  enb2   CODE2  VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc2b  enb2   CODE2  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc2   en2    enb2   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc2   en2    enb2   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc3b  enb3   CODE3  VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc3b  enb3   CODE3  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc3   en3    enb3   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc3   en3    enb3   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc4b  enb4   CODE4  VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc4b  enb4   CODE4  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+xmnc4   en4    enb4   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+xmpc4   en4    enb4   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+* 1.5u/3u: bit 5 lines reach 64 taps
+xmnc5b  enb5   CODE5  VSS    VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ad=0.51p   as=0.51p   pd=3.68u   ps=3.68u
+xmpc5b  enb5   CODE5  VDD    VDD  sg13_lv_pmos  w=3u     l=0.13u  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+xmnc5   en5    enb5   VSS    VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ad=0.51p   as=0.51p   pd=3.68u   ps=3.68u
+xmpc5   en5    enb5   VDD    VDD  sg13_lv_pmos  w=3u     l=0.13u  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+* 3u/6u: bit 6 lines reach 128 taps. With 0.5u/0.75u the lines took
+* nanoseconds to settle at slow, and a delay measured soon after a write
+* came out up to 90 ps short
+xmnc6b  enb6   CODE6  VSS    VSS  sg13_lv_nmos  w=3u     l=0.13u  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+xmpc6b  enb6   CODE6  VDD    VDD  sg13_lv_pmos  w=6u     l=0.13u  ad=2.04p   as=2.04p   pd=12.68u  ps=12.68u
+xmnc6   en6    enb6   VSS    VSS  sg13_lv_nmos  w=3u     l=0.13u  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+xmpc6   en6    enb6   VDD    VDD  sg13_lv_pmos  w=6u     l=0.13u  ad=2.04p   as=2.04p   pd=12.68u  ps=12.68u
 * code lines along both chains
 xcwe0   en0     VSS    cparasitic  c=8f
 xcwe1   en1     VSS    cparasitic  c=8f
