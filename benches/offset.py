@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import BenchError, bench_main, environment, spice, table  # noqa: E402
+from lustrel.runs import BenchError, bench_main, environment, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -207,10 +207,6 @@ def levels(name, points, vdd, node=None):
     return f"V{name} {node or name} 0 PWL({text})"
 
 
-def pulse(start, stop):
-    return [(0, 0), (start, 0), (start + EDGE, 1), (stop, 1), (stop + EDGE, 0)]
-
-
 def tied(codes):
     """Tie cells for static trim codes, slicer 0 then slicer 1, each signed."""
     nodes = []
@@ -223,7 +219,7 @@ def tied(codes):
     return nodes, "\n".join(["Xtie_hi hi vbench 0 sg13g2_tiehi", "Xtie_lo lo vbench 0 sg13g2_tielo"])
 
 
-def bench_clocks(stop):
+def bench_clocks():
     """CKS and CKSB at 1 GHz from bench sources through kit buffers."""
     vdd = "{vdd}"
     return "\n".join([
@@ -244,6 +240,7 @@ def transient(name, stop, vectors):
         "set numdgt=15",
         "run",
         "let src = v(p_src) - v(n_src)",
+        "let line = v(P) - v(N)",
         f"linearize {names}",
         "set wr_singlescale",
         f"wrdata {name}.txt {names}",
@@ -367,7 +364,10 @@ def sample_case(run, vdd):
 # ------------------------------------------------------------------------------
 
 def search_only(run, vdd, name, extra):
-    """A calibration search with the given line and load, returning codes and fail flags."""
+    """A calibration search with the given line and load.
+
+    Returns the codes, the fail flags and the peak-to-peak line swing at P - N
+    while CAL is high."""
     start = RESET_END + 4e-9
     stop = start + CAL_ALLOWED
     body = "\n".join([
@@ -379,14 +379,18 @@ def search_only(run, vdd, name, extra):
         slicer(TRIM_PINS, "CAL"),
         extra,
     ])
-    vectors = ["src", "cal", "done", "fail0", "fail1", *[pin.lower() for pin in TRIM_PINS]]
+    vectors = ["src", "line", "cal", "done", "fail0", "fail1", *[pin.lower() for pin in TRIM_PINS]]
     wave = simulate(run, name, body, stop, vectors)
     settled = stop - 2e-9
     if not logic_level(wave, "done", settled, vdd):
         raise BenchError(f"the {name} search was not done within {CAL_ALLOWED * 1e9:.0f} ns")
     codes = [signed_code([logic_level(wave, f"trim{slicer}_{bit}", settled, vdd) for bit in range(5)])
              for slicer in (0, 1)]
-    return codes, [logic_level(wave, f"fail{slicer}", settled, vdd) for slicer in (0, 1)]
+    fails = [logic_level(wave, f"fail{slicer}", settled, vdd) for slicer in (0, 1)]
+    searching = wave["cal"] > vdd / 2
+    if not searching.any():
+        raise BenchError(f"CAL never rose in the {name} search")
+    return codes, fails, float(np.ptp(wave["line"][searching]))
 
 
 def quiet_line():
@@ -431,7 +435,7 @@ def tied_thresholds(run, vdd, name, codes, load):
     down = Ramp(up.stop_time, TRIMMED, -TRIMMED, TRIMMED_SLOPE)
     nodes, ties = tied(codes)
     body = "\n".join([
-        rails(vdd), ties, bench_clocks(down.stop_time),
+        rails(vdd), ties, bench_clocks(),
         ramp_source(ramp_points([up, down])),
         slicer(nodes, "lo"),
         forced_offset(load),
@@ -461,7 +465,7 @@ def trim_range(run, vdd):
             lines.append(f"Xbuf_r{side}_{bit} TRIM{side}_{bit} r{side}_{bit} vbench 0 sg13g2_buf_1")
     stop = segments[-1].stop_time + 2e-9
     body = "\n".join([
-        rails(vdd), *lines, bench_clocks(stop),
+        rails(vdd), *lines, bench_clocks(),
         "Xtie_lo lo vbench 0 sg13g2_tielo",
         ramp_source(ramp_points(segments)),
         slicer(TRIM_PINS, "lo"),
@@ -481,10 +485,10 @@ def trim_range(run, vdd):
 
 
 def typical_case(run, vdd):
-    codes, fails = search_only(run, vdd, "beyond", quiet_line() + "\n" + forced_offset(BEYOND_LOAD))
+    codes, fails, _ = search_only(run, vdd, "beyond", quiet_line() + "\n" + forced_offset(BEYOND_LOAD))
     flagged = int(fails[0] == 1 and fails[1] == 1)
 
-    line_codes, line_fails = search_only(run, vdd, "prbs", prbs_line(vdd) + "\n" + forced_offset(INSIDE_LOAD))
+    line_codes, line_fails, swing = search_only(run, vdd, "prbs", prbs_line(vdd) + "\n" + forced_offset(INSIDE_LOAD))
     prbs_thresholds = tied_thresholds(run, vdd, "prbs_trimmed", line_codes, INSIDE_LOAD)
 
     positive, negative = trim_range(run, vdd)
@@ -498,6 +502,7 @@ def typical_case(run, vdd):
         "prbs_trim0_code": line_codes[0],
         "prbs_trim1_code": line_codes[1],
         "prbs_fails": line_fails[0] + line_fails[1],
+        "prbs_line_mvpp": swing * 1e3,
         "trim_range_pos_mv": positive * 1e3,
         "trim_range_neg_mv": negative * 1e3,
     }
