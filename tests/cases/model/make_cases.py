@@ -54,9 +54,9 @@ def pulse(name, tail=0.0):
 def skew():
     """1010 data, CKS 230 ps and CKSB 200 ps after a crossing, then a rail step.
 
-    After the step at 6.5 ns clk_rx is 10 ps and dly_sc 30 ps slower."""
-    time = np.arange(0.0, 11.5e-9, STEP)
-    late = time > 8e-9
+    After the step at 9 ns clk_rx is 10 ps and dly_sc 30 ps slower."""
+    time = np.arange(0.0, 14.0e-9, STEP)
+    late = time > 10.5e-9
     data = 0.15 * np.sin(np.pi * time / UI)
     clock = 0.3 * np.sin(2 * np.pi * time / 1e-9)
     received = 0.1 * np.sin(2 * np.pi * (time - 20e-12) / 1e-9)
