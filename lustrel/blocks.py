@@ -29,7 +29,7 @@ RAIL_HOLD   = 1.5e-9
 # skew and clock sensitivity runs
 SKEW_STEP   = 9.0e-9           # RX rail step, after the clock path has settled at slow_cold
 SKEW_STOP   = 14.0e-9
-SKEW_SPAN   = 2.0e-9           # settled span measured before the step and at the end
+SKEW_SPAN   = 2.5e-9           # settled span measured before the step and at the end
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
 
 # delay bounds that set the length of the edge delay run
