@@ -2,6 +2,7 @@
 # lanebench.py    whole transistor lane at one corner
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -10,9 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, clock_delay,  # noqa: E402
+from lustrel import blocks, eye, model, prbs  # noqa: E402
+from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean,  # noqa: E402
                           environment, rising_edges, spice, table, values)
+
+sys.path.insert(0, str(ROOT / "tb"))
+import icarus  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane settings
@@ -46,10 +50,9 @@ COMPARED_WORDS = 33            # one word more than 254 bits need
 MAX_SHIFT      = 64            # bit offsets searched between sent and received streams
 TAIL           = 0.5e-9        # run past the last CKW edge
 
-# block runs
-SKEW_STOP    = 22e-9
-SLOPE_CODES  = 8               # codes between the two runs that give the mean step
-NEWTON_STEPS = 4
+# The bench's victim is the middle pair of the bundle, an odd pair with two
+# twists between two even ones, so it takes the codes of an odd lane.
+VICTIM_LANE  = 1
 
 # The operating point of the whole lane does not converge at slow_cold without
 # a path to ground on every node, so each node gets 1 Tohm (1 pA per volt).
@@ -228,75 +231,28 @@ def common(vdd, serialisers):
 # Block runs at the corner
 # ------------------------------------------------------------------------------
 
-def sampling_code(run, phase):
-    """The lowest code that centres the sample in the eye, found by Newton steps on measured delays."""
-    measured = {0: clock_delay(run, 0)[0], SLOPE_CODES: clock_delay(run, SLOPE_CODES)[0]}
-    step = ((measured[SLOPE_CODES] - measured[0]) % CLOCK) / SLOPE_CODES
-    if step <= 0:
-        raise BenchError(f"the delay line did not lengthen between codes 0 and {SLOPE_CODES}")
-
-    def error(code):
-        if code not in measured:
-            measured[code] = clock_delay(run, code)[0]
-        return (phase + measured[code] - measured[0]) % UI - UI / 2
-
-    code = int(round(((UI / 2 - phase) % UI) / step))
-    for _ in range(NEWTON_STEPS):
-        code = min(127, max(0, code))
-        move = int(round(-error(code) / step))
-        if move == 0:
-            break
-        code += move
-    code = min(127, max(0, code))
-    candidates = [candidate for candidate in (code - 1, code, code + 1) if 0 <= candidate <= 127]
-    best = min(candidates, key=lambda candidate: (abs(error(candidate)), candidate))
-    return best, (phase + measured[best] - measured[0]) % UI, step
-
-
-def skew_run(run):
-    """Clock and data through the same final mux and driver, CK1G on both, to the slicer and to CKS."""
-    vdd = run["vdd"]
-
-    # Words of 1010 make the victim's final mux pass CK1G. The aggressor
-    # drivers are held still, so their ser8s are left out of this short run.
-    pins = ["dat_one" if bit % 2 == 0 else "dat_zero" for bit in range(8)]
+def divider_run(run):
+    """First CK250 rising edge after the TX reset, from the slice's tx_div on the bench clocks."""
+    stop = RESET_TX + 4 * WORD
     body = "\n".join([
-        common(vdd, 1),
-        ties("dat_one", 1, "vdd_tx", "vss_tx"), ties("dat_zero", 0, "vdd_tx", "vss_tx"),
-        lane_tx("tx", pins, "tvp", "tvn", "vdd_tx", "vdd_tx"),
-        "Xagg0_drv dat_one dat_zero a0p a0n vdd_tx vss_tx tx_drv",
-        "Xagg2_drv dat_zero dat_one a2p a2n vdd_tx vss_tx tx_drv",
-        clock_lane_tx(),
-        interposer(),
-        receive_clock(),
-        lane_rx(0, 0, 0, "rx_lo"),
-
+        common(run["vdd"], 0),
         SOLVER,
-        f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
-        "save rvp rvn xrx.cks xrx.cksb ck250 vss_tx",
+        "save ck250 vss_tx",
         "run",
-        "let data = v(rvp) - v(rvn)",
-        "let clock = v(xrx.cks) - v(xrx.cksb)",
         "let div = v(ck250) - v(vss_tx)",
-        "linearize data clock div",
-        "wrdata skew.txt data clock div",
+        "linearize div",
+        "wrdata divider.txt div",
         ".endc",
     ])
-    spice(run, "skew", body)
-
-    wave = table(run["folder"] / "skew.txt", ("data", "clock", "div"))
-    settled = wave["time"] > SKEW_STOP - 8 * CLOCK
-    data, _ = eye.crossings(wave["time"][settled], wave["data"][settled], 0.0)
-    clock = rising_edges(wave["time"][settled], wave["clock"][settled])
-    if len(data) < 8 or len(clock) < 4:
-        raise BenchError(f"the skew run found {len(data)} data and {len(clock)} clock crossings")
-    phase = circular_mean([clock_time - data_time for clock_time in clock for data_time in data], UI)
+    spice(run, "divider", body)
+    wave = table(run["folder"] / "divider.txt", ("div",))
     rising = rising_edges(wave["time"], wave["div"], run["vdd"] / 2)
     rising = rising[rising > RESET_TX]
     if not len(rising):
-        raise BenchError("CK250 never rose in the skew run")
-    return phase, rising[0]
+        raise BenchError("CK250 never rose after the TX reset in the divider run")
+    return rising[0]
 
 
 # ------------------------------------------------------------------------------
@@ -337,7 +293,8 @@ def lane_deck(run, code, trim0, trim1, first):
         sources, pins = word_inputs(name, words, rising, vdd)
         lanes += [sources, lane_tx(name, pins, out_p, out_n, *rails)]
 
-    probes = ["data", "clock", "forwarded", "word", "rail_tx", "rail_rx", *(f"bit{bit}" for bit in range(8))]
+    probes = ["data", "clock", "slicer0", "slicer1", "forwarded", "word", "rail_tx", "rail_rx",
+              *(f"bit{bit}" for bit in range(8))]
     saved = ["rvp", "rvn", "xrx.cks", "xrx.cksb", "rcp", "rcn", "ckw", "vdd_tx", "vss_tx", "vdd_rx", "vss_rx",
              *(f"w{bit}" for bit in range(8)), *(rail for _, _, rail, _, _ in ACCOUNTS),
              *(f"{sense}#branch" for _, sense, _, _, _ in ACCOUNTS), "vterm_v#branch", "vterm_c#branch"]
@@ -363,6 +320,8 @@ def lane_deck(run, code, trim0, trim1, first):
         *energy_measures(run, start, stop),
         "let data = v(rvp) - v(rvn)",
         "let clock = v(xrx.cks) - v(xrx.cksb)",
+        "let slicer0 = v(xrx.cks) - v(vss_rx)",
+        "let slicer1 = v(xrx.cksb) - v(vss_rx)",
         "let forwarded = v(rcp) - v(rcn)",
         "let word = v(ckw) - v(vss_rx)",
         "let rail_tx = v(vdd_tx) - v(vss_tx)",
@@ -372,7 +331,7 @@ def lane_deck(run, code, trim0, trim1, first):
         "wrdata lane.txt " + " ".join(probes),
         ".endc",
     ])
-    return body, streams["tx"], probes
+    return body, streams, probes
 
 
 # supply currents charged to the lane, as (sense source, rail node, die ground, share)
@@ -465,6 +424,17 @@ def sampling_phase(wave):
     return circular_mean(offsets, UI)
 
 
+def slicer_phase(wave, name, vdd):
+    """Rising edges of one slicer's own clock after the data crossing before each, folded into one UI."""
+    late = wave["time"] > wave["time"][-1] - 120 * UI
+    data_times, _ = eye.crossings(wave["time"][late], wave["data"][late], 0.0)
+    edges = rising_edges(wave["time"][late], wave[name][late], vdd / 2)
+    offsets = [time - data_times[data_times < time][-1] for time in edges if (data_times < time).any()]
+    if len(data_times) < 8 or len(offsets) < 4:
+        raise BenchError(f"too few data crossings or {name} edges to find that slicer's phase")
+    return circular_mean(offsets, UI)
+
+
 def run_lane(run, code, trim0, trim1, first):
     """The transistor lane at one delay code and two slicer trims, CAL low.
 
@@ -472,7 +442,8 @@ def run_lane(run, code, trim0, trim1, first):
     """
     vdd = run["vdd"]
     start, stop = window()
-    body, sent, probes = lane_deck(run, code, trim0, trim1, first)
+    body, streams, probes = lane_deck(run, code, trim0, trim1, first)
+    sent = streams["tx"]
     found = values(spice(run, "lane", body))
     wave = table(run["folder"] / "lane.txt", probes)
 
@@ -498,25 +469,74 @@ def run_lane(run, code, trim0, trim1, first):
         "eye_width_ps":         opening.width * 1e12,
         "eye_height_sample_mv": eye.eye_at(wave["time"], wave["data"], UI, phase, first_bit, count) * 1e3,
         "sampling_phase_ps":    phase * 1e12,
+        "slicer_phase_ps":      [slicer_phase(wave, f"slicer{slicer}", vdd) * 1e12 for slicer in range(2)],
         "rail_tx_mvpp":         eye.peak_to_peak(wave["time"], wave["rail_tx"], start, end) * 1e3,
         "rail_rx_mvpp":         eye.peak_to_peak(wave["time"], wave["rail_rx"], start, end) * 1e3,
         "cpu_s_per_bit":        run["cpu"]["lane"] / simulated,
     }
     np.savez_compressed(run["folder"] / "eye.npz", time=wave["time"], data=wave["data"], ui=UI,
                         first=first_bit, phase=phase)
-    return figures, run["folder"] / "lane.txt", words
+    figures["window"] = (first_bit, count)
+    return figures, wave, streams
 
 
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"    * {unit}" if unit else ""))
 
 
+def train(run, inputs):
+    """Codes of the victim lane, found by lustrel_rx in Icarus on the model's lane table of this corner."""
+    path = run["folder"] / "lanes.txt"
+    model.lane_table(inputs, path, f"the peak-distortion model at the {run['corner']} corner, "
+                                   "from the block runs of this lane bench run")
+    try:
+        trained = icarus.train(path, run["folder"] / "train")
+    except icarus.IcarusError as error:
+        raise BenchError(f"training in Icarus failed: {error}") from None
+    lane = trained["lanes"][VICTIM_LANE]
+    if lane["fail"]:
+        raise BenchError(f"lane {VICTIM_LANE} did not train on the model (fail {lane['fail']})")
+    return lane, trained["trained"]
+
+
+def frame(run):
+    """Slip and errors of the transistor des8 words after lustrel_rx frames them on the marker."""
+    try:
+        return icarus.frame(run["folder"] / WORDS_FILE, run["folder"] / "frame")
+    except icarus.IcarusError as error:
+        raise BenchError(f"framing in Icarus failed: {error}") from None
+
+
+def model_against_lane(inputs, wave, streams, figures):
+    """Model and transistor eye heights at each slicer's transistor sampling phase, same bits, same measure."""
+    first_bit, count = figures["window"]
+    rows = []
+    for slicer in range(2):
+        phase = figures["slicer_phase_ps"][slicer] * 1e-12
+        lane = eye.eye_at(wave["time"], wave["data"], UI, phase, first_bit, count)
+        predicted = model.sequence_eye(inputs, "odd", phase, streams["tx"],
+                                       {"left": streams["a0"], "right": streams["a2"]})
+        magnitude, signed = model.model_error(predicted, lane)
+        rows.append({"lane": lane, "model": predicted, "error": magnitude, "signed": signed})
+    return rows
+
+
+def cpu_total():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + icarus.cpu_seconds()
+
+
 def main():
     run = environment()
 
-    phase, first = skew_run(run)
-    code, predicted, _ = sampling_code(run, phase)
-    figures, _, _ = run_lane(run, code, 0, 0, first)
+    inputs, _ = blocks.measure(run)
+    lane, trained = train(run, inputs)
+    first = divider_run(run)
+    figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
+    framed = frame(run)
+    compared = model_against_lane(inputs, wave, streams, figures)
+    phases = model.code_phases(inputs)
+    worst = max(compared, key=lambda row: row["error"])
 
     parts = figures["energy"]
     report("errors", figures["errors"], "bits")
@@ -524,17 +544,28 @@ def main():
     report("energy_pj_per_bit", sum(parts.values()), "pJ/bit")
     for name, value in parts.items():
         report(f"energy_{name}_pj", value, "pJ/bit")
+    report("model_error_pct", worst["error"], "% magnitude, worse slicer")
+    report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
+    for slicer, row in enumerate(compared):
+        report(f"eye_lane_slicer{slicer}_mv", row["lane"] * 1e3, "mV, transistors, at that slicer's phase")
+        report(f"eye_model_slicer{slicer}_mv", row["model"] * 1e3, "mV, model, same bits and phase")
+        report(f"phase_lane_slicer{slicer}_ps", figures["slicer_phase_ps"][slicer], "ps after the data crossing")
+        report(f"phase_model_slicer{slicer}_ps", phases[slicer][lane["code"]] * 1e12, "ps, model at the code")
+    report("delay_code", lane["code"], "trained by lustrel_rx on the model")
+    report("trim0", lane["trim0"])
+    report("trim1", lane["trim1"])
+    report("lanes_trained", trained, "of 16 on the model")
+    report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
+    report("framed_words", framed["words_checked"], "16-bit words checked after framing")
+    report("framed_errors", framed["errors"], "word errors after framing")
     report("clock_mvpp", figures["clock_mvpp"], "mV differential at clk_rx")
     report("eye_height_mv", figures["eye_height_mv"], "mV at the best phase")
     report("eye_width_ps", figures["eye_width_ps"], "ps")
-    report("eye_height_sample_mv", figures["eye_height_sample_mv"], "mV at the sampling phase")
-    report("sampling_phase_ps", figures["sampling_phase_ps"], "ps after the data crossing")
-    report("phase_predicted_ps", predicted * 1e12, "ps, from the block runs")
-    report("delay_code", code)
+    report("eye_height_sample_mv", figures["eye_height_sample_mv"], "mV at the CKS-CKSB crossing")
     report("bit_shift", figures["bit_shift"], "bits between the sent and received streams")
     report("rail_tx_mvpp", figures["rail_tx_mvpp"], "mV, three TX lanes with their ser8s")
     report("rail_rx_mvpp", figures["rail_rx_mvpp"])
-    report("cpu_s", sum(run["cpu"].values()), "s, every ngspice run of the bench")
+    report("cpu_s", cpu_total(), "s, every simulation of the bench and its own Python")
     report("cpu_s_per_bit", figures["cpu_s_per_bit"], "s per simulated bit of the lane deck")
 
 

@@ -45,7 +45,8 @@ module offset_cosim (
   logic [15:0] word = '0;
   logic [4:0]  trim0, trim1;
 
-  slicer_cal calibration (
+  // The transient carries no noise, so one vote word decides as four would.
+  slicer_cal #(.VOTE_WORDS(1)) calibration (
     .clk(clk), .rst_n(rst_n), .start(start), .word_valid(word_valid), .word(word),
     .cal(cal), .trim0(trim0), .trim1(trim1), .done(done), .fail0(fail0), .fail1(fail1)
   );

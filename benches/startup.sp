@@ -249,47 +249,6 @@ echo "insertion_ns = $&insertion_ns"
 echo "launch_margin_ns = $&launch_margin_ns"
 echo "ser8_power_mw = $&ser8_power_mw"
 echo "tx_div_power_mw = $&tx_div_power_mw"
-
-* ------------------------------------------------------------------------------
-* Divider toggle sweep
-* ------------------------------------------------------------------------------
-
-* Raise CK1G in fixed steps and count divided edges over 16 CK1G periods,
-* starting 8 periods after release. The sweep stops at the first miss.
-set fmax = 1
-set failed = 0
-foreach step 800p 666.67p 571.43p 500p 444.44p 400p 333.33p 285.71p
-  if $failed eq 0
-    alterparam tper=$step
-    alterparam trel=1.37n
-    reset
-    let period = $step
-    let tstop = 1.4n + 26*period
-    save CK1G CK500 CK250 RSTB
-    tran 2p $&tstop 0 20p
-    linearize
-    let tstep = 2p
-    let i1 = floor((1.42n + 8*period)/tstep)
-    let i2 = i1 + floor(16*period/tstep)
-    let c1 = v(CK1G)[i1,i2] gt $vhalf
-    let c5 = v(CK500)[i1,i2] gt $vhalf
-    let c2 = v(CK250)[i1,i2] gt $vhalf
-    let n = length(c1)
-    let r1 = (c1[1,n-1] - c1[0,n-2]) gt 0
-    let r5 = (c5[1,n-1] - c5[0,n-2]) gt 0
-    let r2 = (c2[1,n-1] - c2[0,n-2]) gt 0
-    let n1 = mean(r1)*(n-1)
-    let n5 = mean(r5)*(n-1)
-    let n2 = mean(r2)*(n-1)
-    if (floor(n1 + 0.5) eq 16) and (floor(n5 + 0.5) eq 8) and (floor(n2 + 0.5) eq 4)
-      let fpass = floor(1e-7/period + 0.5)/100
-      set fmax = "$&fpass"
-    else
-      set failed = 1
-    end
-  end
-end
-echo "div_fmax_ghz = $fmax"
 .endc
 
 .end

@@ -7,7 +7,9 @@
 // (slicer 0, rising edge of CKS) on its odd word bits. Pairing two des8 words
 // keeps that parity, so word[1], word[3] .. word[15] are slicer 0.
 
-module slicer_cal (
+module slicer_cal #(
+  parameter int VOTE_WORDS = 4
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
@@ -28,7 +30,6 @@ module slicer_cal (
   // The settling wait also flushes des8, the FIFO and the pairing stage, so
   // every vote is taken on decisions made at the new trim code.
   localparam int SETTLE_CYCLES  = 64;
-  localparam int VOTE_WORDS     = 4;
   localparam int VOTE_HALF      = VOTE_WORDS * 8 / 2;
   localparam int TIMEOUT_CYCLES = 1024;
 
