@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -23,6 +25,7 @@ from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, sp
 UI          = 500e-12          # 2 Gb/s
 CLOCK       = 2 * UI           # forwarded half-rate clock
 BITS        = 127              # compared bits per case, one whole PRBS7 period
+WORKERS     = 3                # cases run side by side
 LEAD        = 16               # bits ahead of the compared ones, while rails and clock path settle
 TAIL        = 6                # bits after them, for the channel latency
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
@@ -203,7 +206,7 @@ def streams(count):
     return found
 
 
-def link_deck(run, case):
+def link_deck(run, case, name):
     vdd = run["vdd"]
     count = LEAD + BITS + TAIL
     start = 2 * CLOCK
@@ -245,7 +248,7 @@ def link_deck(run, case):
         "let rail_rx = v(vdd_rx) - v(vss_rx)",
         "linearize data cks cksb rail_tx rail_rx",
         "set numdgt=15",
-        "wrdata link.txt data cks cksb rail_tx rail_rx",
+        f"wrdata link_{name}.txt data cks cksb rail_tx rail_rx",
         ".endc",
     ])
     return body, sent["v"], start
@@ -290,10 +293,9 @@ def received_eye(wave, sent, start):
 
 def run_case(run, name):
     case = CASES[name]
-    body, sent, start = link_deck(run, case)
+    body, sent, start = link_deck(run, case, name)
     spice(run, f"link_{name}", body)
-    wave = table(run["folder"] / "link.txt", ("data", "cks", "cksb", "rail_tx", "rail_rx"))
-    (run["folder"] / "link.txt").rename(run["folder"] / f"link_{name}.txt")
+    wave = table(run["folder"] / f"link_{name}.txt", ("data", "cks", "cksb", "rail_tx", "rail_rx"))
     return received_eye(wave, sent, start)
 
 
@@ -354,7 +356,12 @@ def main():
         report("cpu_s", 0.0, "s")
         return
 
-    results = {name: run_case(run, name) for name in CORNER_CASES[corner]}
+    # Cases are independent decks, so they run side by side, one ngspice
+    # thread each.
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(run_case, run, name) for name in CORNER_CASES[corner]}
+        results = {name: job.result() for name, job in jobs.items()}
 
     # eyes of every case
     for name, result in results.items():
@@ -390,7 +397,8 @@ def main():
             report(f"ripple_{die}_tone_mvpp_{tone}", fitted * 1e3, "mV peak to peak of the tone alone")
         report(f"clock_shift_ps_{tone}", clock_shift(rippled, switching) * 1e12, "ps peak to peak at the slicer")
 
-    report("cpu_s", sum(run["cpu"].values()), "s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_s", (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime), "s, every case")
 
 
 if __name__ == "__main__":

@@ -32,14 +32,16 @@ The findings of the first review are given in the following table.
        at a bit offset and delivers rotated words.
      - A 0x00FF marker word in every 64th slot on every lane, and framing on the
        marker.
-     - Logic bench over all sixteen start offsets per lane. Not built yet, listed
-       in signoff/pending under logic.
+     - Logic bench (tb/run.py), case offsets: all sixteen start offsets per lane
+       with random lane skew, counter data checked word by word, and a pattern
+       with no marker that must time out with its flag set. The lane bench
+       frames the transistor des8 words with lustrel_rx (T1).
    * - R2
      - serious
      - Eight-bit words into a four-entry FIFO overflow before they are read.
      - 16-bit words paired in the CKW domain, eight entries, read from half full.
-     - Logic bench sweeping the CKW-to-core phase. Not built yet, listed under
-       logic.
+     - Logic bench, cases offsets and phase: CKW phase stepped over 8 ns in
+       0.5 ns steps, also during a delay sweep, with no word lost or repeated.
    * - R3
      - serious
      - A divider per lane with no reset starts in one of four phases, so lanes
@@ -54,8 +56,9 @@ The findings of the first review are given in the following table.
        36 mV band.
      - rx_slicer series input switches that CAL opens while both gates are tied
        to VTERM.
-     - slicer bench prints cal_isolation at typical. The offset bench case with
-       PRBS7 on the line during calibration is not built yet (offset rows pending).
+     - slicer bench prints cal_isolation at typical. The offset bench runs the
+       RTL search with tx_drv sending PRBS7 through the channel and prints
+       prbs_trimmed_mv (7.2 mV at typical, the same codes as a quiet search).
    * - R5
      - serious
      - Ripple injected ahead of the bump network barely reaches the die at 1 GHz.
@@ -68,26 +71,26 @@ The findings of the first review are given in the following table.
      - A delay code written on a running clock leaves a runt that advances a des8
        divider.
      - des8 has a reset that is held while a code is written.
-     - Transistor bench stepping codes under reset, and the logic delay sweep.
-       Not built yet, listed under logic.
+     - Logic bench, case typical: the lane model puts a runt on any code write
+       with des8 running, and the sweep holds des8 in reset around every write.
    * - R7
      - serious
      - A 520 ps range can split an eye at the range end, so the centred code is
        70 ps off.
      - 7-bit dly_sc spanning one UI plus the widest eye at fast, step at most
        32 ps, no pulse under 400 ps.
-     - delay bench prints range_ps, the steps at every carry (carry_step_ps) and
-       min_pulse_ps at every corner, row delay_range. Every step (row
-       delay_step) needs the full sweep, make delay_sweep, which is run by hand
-       and listed in signoff/pending. The logic case with the eye at the range
-       end comes with the logic.
+     - delay bench measures all 128 codes at every corner and prints range_ps,
+       max_step_ps and min_pulse_ps (rows delay_range and delay_step). Logic
+       bench, case fast_end: eye at the end of the code range on a fast-corner
+       table, chosen phase 8.5 ps from the eye centre.
    * - R8
      - serious
      - A code trained on a model with no clock path lands at an arbitrary phase.
      - The sampling phase is computed from the dly_sc delay against code and the
        clock-to-data skew at the same corner.
-     - lane bench prints sampling_phase_ps beside phase_predicted_ps from its
-       block runs. The model's own phase comes with the model.
+     - model bench prints the phase of both slicers at all 128 codes. The lane
+       bench prints each slicer's transistor phase beside the model's at the
+       trained code (phase_lane_slicerN_ps, phase_model_slicerN_ps).
    * - R9
      - serious
      - clk_rx sized for 220 mVpp sees 151 mVpp at slow.
@@ -98,12 +101,14 @@ The findings of the first review are given in the following table.
      - minor
      - 300 simulated bits leave 253 compared bits.
      - The lane simulates 400 bits.
-     - lane bench prints bits, row prbs_typical_bits (at least 254).
+     - lane bench prints bits, rows prbs_typical_bits and prbs_corners_bits (at
+       least 254).
    * - R11
      - minor
      - The budget counted the trimmed offset at one edge only.
      - Offset and sensitivity counted at both edges.
-     - Model known-answer test. Not built yet, listed under model.
+     - Model known-answer test (tests/test_model.py): a 12 mV offset shrinks
+       the eye by 24 mV.
 
 2 Second review
 ===============
@@ -131,8 +136,13 @@ The cases of the second review are given in the following table.
        counterpart in the data path. The timing budget has no drift entry.
      - The timing budget must carry a drift term, and the sequencer must track
        or retrain after lock without resetting des8 under traffic.
-     - A lane case that trains at one supply and temperature extreme and runs
-       at the other. Not built yet, listed as review_drift.
+     - Logic bench, case drift: after lock the eye moves by 120 ps and then
+       300 ps under mission traffic. lustrel_rx checks every marker slot and
+       flags a lane for retraining on a bad marker (retrain rule in
+       doc/logic.rst), and the retrained sample is centred again. The model
+       prints the supply-induced clock shift (supply_jitter_ps). A transistor
+       lane trained at one extreme and run at the other is not run, listed as
+       review_drift.
    * - S2
      - serious
      - The RX bench rail scaled for three lanes carries one receiver, so its
@@ -141,25 +151,25 @@ The cases of the second review are given in the following table.
      - The lane bench scales each die's bump network to the lanes that load it:
        three lanes on the TX die, one receiver on the RX die (R and L times 16,
        decap divided by 16).
-     - lane bench, which prints rail_tx_mvpp and rail_rx_mvpp. The aggressor
-       ser8 currents are not drawn yet, listed as review_tx_rail.
+     - lane bench, which prints rail_tx_mvpp and rail_rx_mvpp, with both
+       aggressor lanes as lane_tx instances whose ser8s draw on the TX rail
+       (L8).
    * - S3
      - serious
      - With the TX still in reset, a constant zero stream satisfies the PRBS7
        checker at every code, so the sweep keeps a code near the range centre.
      - A code counts as error-free only when the markers of its window were
        received.
-     - Logic bench releasing RX before TX. Not built yet, listed as
-       review_marker_floor.
+     - Logic bench, case typical, with the TX held in reset for 12 us after
+       the sweep starts.
    * - S4
      - serious
      - The widest error-free run can be a late eye near 2.6 ns at slow, where
        supply ripple moves the sample by about 95 ps against 30 ps budgeted.
-     - Keep the lowest-code complete eye. The lane bench already picks the
-       lowest code that centres the sample.
-     - lane bench prints delay_code. The logic rule and a jitter budget at the
-       largest selectable delay are not built yet, listed as
-       review_lowest_eye.
+     - Keep the lowest-code complete eye.
+     - Logic bench, case late_eye. The lane bench prints the code that
+       lustrel_rx trained on the model (delay_code). A jitter budget at the
+       largest selectable delay is not built, listed as review_lowest_eye.
    * - S5
      - serious
      - des8 changes its word on the CKW edge that the logic captures on, so a
@@ -167,5 +177,6 @@ The cases of the second review are given in the following table.
      - des8 changes its word on the falling edge of CKW and the logic captures
        on the rising edge.
      - des8 bench prints ckw_to_word_ps_min and ckw_to_word_ps_max, row
-       des8_word_edge. Constraining the lustrel_rx inputs with those delays
-       comes with the logic, listed as review_rx_constraint.
+       des8_word_edge. The input delays are stated in doc/logic.rst, section
+       5. The flow that applies them is not built, listed as
+       review_rx_constraint.

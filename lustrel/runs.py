@@ -17,8 +17,6 @@ ROOT     = Path(__file__).resolve().parent.parent
 CLOCK    = 1e-9            # forwarded half-rate clock
 STEP     = "5p"            # output grid of the written waveforms
 MAX_STEP = "20p"           # largest transient step; edges are resolved by the error control
-DELAY_STOP = 12e-9
-DELAY_DECK = "benches/delay_sweep.sp"
 
 
 class BenchError(Exception):
@@ -101,54 +99,6 @@ def rising_edges(time, value, level=0.0):
 def circular_mean(offsets, period):
     angles = 2 * np.pi * np.asarray(offsets) / period
     return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
-
-
-def delay_netlist():
-    """The delay sweep's circuit without its sweep, with leaf cells left to the netlist."""
-    deck = (ROOT / DELAY_DECK).read_text().split("\n", 1)[1]
-    deck = re.split(r"(?im)^\.control\b", deck)[0]
-    return re.sub(r"(?im)^\.include\s+circuits/\S+\s*$", "", deck)
-
-
-def clock_delay(run, code):
-    """dly_sc delay of one code folded into one clock period, and its narrowest output pulse."""
-    body = "\n".join([
-        delay_netlist(),
-        f".param code = {code}",
-        # Some codes leave a switched plate with no DC path, and the operating
-        # point fails there. The line is started from rest and settles well
-        # within the run, so the last cycles measure the same delay.
-        f".tran {STEP} {DELAY_STOP:.4e} 0 {MAX_STEP} uic",
-        ".control",
-        "run",
-        "let din = v(cki) - v(ckib)",
-        "let dout = v(cko) - v(ckob)",
-        "let out = v(cko)",
-        "let outb = v(ckob)",
-        "linearize din dout out outb",
-        f"wrdata delay{code}.txt din dout out outb",
-        ".endc",
-    ])
-    spice(run, f"delay{code}", body)
-    wave = table(run["folder"] / f"delay{code}.txt", ("din", "dout", "out", "outb"))
-    late = wave["time"] > DELAY_STOP - 4 * CLOCK
-    inputs = rising_edges(wave["time"][late], wave["din"][late])
-    outputs = rising_edges(wave["time"][late], wave["dout"][late])
-    if len(inputs) < 2 or len(outputs) < 2:
-        raise BenchError(f"the delay run at code {code} found {len(inputs)} input and {len(outputs)} output edges")
-    delay = circular_mean([out - into for out in outputs for into in inputs], CLOCK)
-    return delay, narrowest_pulse(wave["time"][late], (wave["out"][late], wave["outb"][late]), run["vdd"] / 2)
-
-
-def narrowest_pulse(time, signals, level):
-    """Shortest high or low time between consecutive crossings of any signal."""
-    widths = []
-    for signal in signals:
-        times, _ = eye.crossings(time, signal, level)
-        widths += list(np.diff(times))
-    if not widths:
-        raise BenchError("no complete output pulse in the delay run")
-    return min(widths)
 
 
 def bench_main(name, main):
