@@ -66,9 +66,13 @@ crossed: venv
 	        > build/crossed/$(BENCH)_$$corner.log 2>&1 || { echo "crossed: $(BENCH) failed at $$corner"; status=1; }; \
 	done; exit $$status
 
+# from the runs of make test (signoff run) at typical
+RUNS := build/signoff/lustrel/spec
 plots: venv
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png
-	$(PYTHON) benches/plot_lane.py build/signoff/lustrel.sim.lane/spec/lane/typical doc/img/lane_eye.png
+	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/typical doc/img/lane_eye.png
+	$(PYTHON) benches/plot_margin.py $(RUNS)/model/typical doc/img/margin.png
+	$(PYTHON) tb/plot_trace.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
