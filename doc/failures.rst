@@ -107,8 +107,9 @@ The failures are listed in the following table.
    * - delay bench
      - The full 128-code sweep ran past the 30-minute bench limit at typical.
      - About 20 s of ngspice per code on 680 transistors.
-     - The sign-off delay bench measures the 22 codes around every carry. The
-       full sweep is a make target (make delay_sweep).
+     - The delay bench measured the 22 codes around every carry, with the full
+       sweep as a make target. It now measures all 128 codes in two parallel
+       runs of one marker-paired transient each.
    * - channel model
      - Pulse response from the inverse FFT was noise.
      - The transform reached 500 GHz, past the ladder section cutoff near
@@ -141,3 +142,92 @@ The failures are listed in the following table.
      - Whole-lane operating point failed at slow_cold (timestep too small).
      - Floating nodes in the delay line taps and the mux sum nodes at DC.
      - 1 Tohm from every node to ground (rshunt), 1 pA per volt.
+   * - dly_sc
+     - Operating point failed at ss, 1.26 V, 125 C from code 1 upward.
+     - A switched-on tap's plate had no DC path, because an NMOS switch cannot
+       pass a high level.
+     - Transmission-gate tap switches. All 128 codes reach their operating
+       point with no shunt, initial condition or stepping (delay bench,
+       op_codes).
+   * - dly_sc
+     - Code 127 stopped passing 500 ps pulses at typical and slow.
+     - With full-swing plates the 0.5u/0.75u stage was too weak.
+     - Stage inverters of 0.75u/1.5u.
+   * - dly_sc
+     - Range at fast of 810 ps against the 950 ps the code range needs.
+     - 0.8u/1.6u stage with 1.5 fF units.
+     - 0.75u/1.5u stage with 2.0 fF units, 999 ps at fast.
+   * - dly_sc
+     - Code 32 measured 7.8 ps above code 31, and code 127 came out 90 ps short.
+     - The code lines settled slowly once they drove the PMOS gates of the
+       transmission gates too.
+     - Larger code buffers, and a 0.5 ns wait after each code write in the
+       delay runs.
+   * - delay bench
+     - clk_rx pulses of 682 and 373 ps after the clock was held quiet between
+       launched edges.
+     - clk_rx is AC-coupled, so its first pulses after a hold are distorted.
+     - A running clock, with marker cycles that stretch both phases so edges
+       are paired by count.
+   * - delay bench
+     - CKOB edges left the line after the next code write.
+     - CKOB was measured on the cycle after CKO.
+     - CKOB measured on the same cycle as CKO.
+   * - model bench
+     - Edge delay runs paired edges one period off at slow.
+     - The first marker came before the first output edge where the expected
+       delay bound was tight (code 0 is about 2.2 ns at slow).
+     - Edge delay run bounded by a 4 ns code-0 delay.
+   * - model bench
+     - First slicer ladder gave every decision one level late.
+     - The input changed 200 to 250 ps after a CKS edge, so each decision saw
+       the next level.
+     - Each ladder level held for two clock periods.
+   * - lane bench
+     - All 264 compared bits counted in error at typical.
+     - des8 was released at 10.3 ns, so the first compared word held the idle
+       line from before the first TX word and the forward-only alignment met
+       the complement.
+     - des8 released at 14.3 ns and three words dropped, giving a shift of 8.
+   * - lane bench
+     - 4.8 CPU s per simulated bit at typical against 1.5.
+     - About 3,350 PSP devices once the aggressors carry their own ser8s (L8)
+       and dly_sc its transmission gates, at about 48 ms per Newton
+       iteration on a loaded machine.
+     - Attempts: parent subcircuits, only the needed vectors saved and 311
+       simulated bits (6.98 s per bit); sine clock sources that set no
+       breakpoints (4.80 s per bit, adopted); trtol of 20 (16 % fewer
+       iterations on a 20 ns deck, not adopted without a whole-lane run).
+       Still unmet, listed as lane_cpu.
+   * - offset bench
+     - Residual offset of 2 to 10 mV after the RTL search, on the side of the
+       original offset and larger than one trim step.
+     - The offset seen with CAL high, each gate held at VTERM through the
+       2u/4u tie switches, differs from the offset seen through the series
+       switches and R_t, because kickback settles through a different
+       impedance.
+     - Not fixed yet. The gates need the same impedance in both modes, or
+       calibration through the data path, with the slicer repairs (L4).
+       offset_trimmed stays pending.
+   * - lustrel_rx
+     - Every code of the delay sweep counted as errored.
+     - The saturation test of the error sum failed when the error count was
+       zero.
+     - Saturate when the sum passes 0xFE0.
+   * - lustrel_rx
+     - CAL stayed high into a restarted training.
+     - slicer_cal had no abort.
+     - A START during a search resets the search.
+   * - logic testbench
+     - Lanes whose sample sat near a bit boundary received doubled bits.
+     - Line bits changed at multiples of the UI, not in the middle of the
+       closed part of the eye.
+     - Bit boundaries placed at the eye start less half the closed part.
+   * - RX clock path
+     - 50 mVpp of ripple at 125 MHz on both die rails moves CKS by 185 ps peak
+       to peak at typical (link bench), against 30 ps in the timing budget.
+     - About 2 ns of CMOS delay in clk_rx and dly_sc at about 4 ps per mV, with
+       no counterpart in the data path.
+     - Not fixed. A regulated or filtered RX clock supply, or delay cells with
+       supply-compensated bias, would move it. The model carries the measured
+       sensitivity; listed as clock_supply_jitter.
