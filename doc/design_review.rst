@@ -180,3 +180,150 @@ The cases of the second review are given in the following table.
        des8_word_edge. The input delays are stated in doc/logic.rst, section
        5. The flow that applies them is not built, listed as
        review_rx_constraint.
+
+3 Review of the first lane
+==========================
+
+The first lane was reviewed from its netlists, benches, waveforms, figures and
+CI run. Each finding is kept below with its fix and the run that covers it. The
+slicer's own repairs (L2, L4 and L9) come with its layout, and the offset bench
+here runs the slicer as it stands.
+
+The findings of the review of the first lane are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - L1
+     - serious
+     - The lane costs 3.3 CPU s per simulated bit and its fault reran the
+       whole lane, so CI took about 80 minutes with few rows met.
+     - Faults aimed at short benches (the ser8 pair swap now at the startup
+       bench, the model fault at the model bench, the logic fault at the logic
+       bench). Every command bench prints cpu_s, and .ci/run prints the CPU by
+       bench. The lane's clock sources are sines, which set no breakpoints.
+     - .ci/run prints its wall time and CPU by bench. The lane is at 4.8 CPU s
+       per simulated bit at typical and CI is over its budget, both listed in
+       signoff/pending (lane_cpu, ci_budget).
+   * - L2
+     - serious
+     - The trim span at slow_cold (+25/-20 mV) leaves about one slicer in 3,000
+       outside the trim range.
+     - Comes with the slicer's layout (larger units or one more bit).
+     - The offset bench prints trim_range_pos_mv and trim_range_neg_mv (44 and
+       44 mV at typical). The crossed corner slow_cold_bcs gives 21.6 mV in
+       the slicer bench. The drawn slicer's row offset_trimmed_drawn samples
+       typical and slow_cold.
+   * - L3
+     - serious
+     - The narrowest CKO or CKOB pulse was 319 ps at slow.
+     - Stronger dly_sc stages (0.75u/1.5u) with transmission-gate taps.
+     - delay bench prints min_pulse_ps over all 128 codes: 456 ps at slow and
+       484 ps at fast (delay bench, slow and fast runs). Every corner is
+       printed by CI.
+   * - L4
+     - serious
+     - The CAL input switches add about 105 fF to each line.
+     - Comes with the slicer's layout.
+     - Slicer bench prints cin_ff (98 to 111 fF at the crossed corners).
+   * - L5
+     - minor
+     - The TX slice, interposer and RX slice existed only as strings in the
+       lane script.
+     - Parent subcircuits lane_tx, clock_tx, interposer, interposer_flat,
+       lane_rx and clock_rx, used by the lane, link and model benches.
+     - Lane at typical before and after: eye 169 and 169 mV, clock at clk_rx
+       174 and 174 mVpp.
+   * - L6
+     - serious
+     - 50 mVpp of RX rail ripple moves the sample by about 100 ps at slow,
+       against 30 ps budgeted for supply jitter.
+     - The model carries the clock path's measured sensitivity at the trained
+       code, and the link bench prints the clock shift under ripple.
+     - model bench prints clock_ps_per_mv and supply_jitter_ps (33 ps at
+       typical, 84 ps at slow_cold). link bench prints clock_shift_ps_125m
+       (185 ps at typical). Unmet against the budget, listed as
+       clock_supply_jitter.
+   * - L7
+     - serious
+     - A switched-on tap holds its plate through an NMOS that cannot pass a
+       high level, so the operating point fails at a crossed corner.
+     - Transmission-gate taps, so every node of dly_sc has a DC path.
+     - delay bench prints op_codes (128 of 128 without shunt, initial
+       condition or stepping) at every corner, also run at ss 1.26 V 125 C
+       and ff 1.14 V 125 C. The whole lane still sets rshunt, listed as
+       lane_rshunt.
+   * - L8
+     - minor
+     - The aggressor lanes drew only their drivers' current from the TX rail.
+     - Both aggressors are lane_tx instances with their own ser8s fed by
+       their own PRBS7 phases.
+     - lane bench prints rail_tx_mvpp (6.2 mVpp at typical, against 4.9 mVpp
+       before).
+   * - L9
+     - serious
+     - At slow_cold the slicer's threshold depends on its last decision.
+     - Comes with the slicer's layout. Every threshold is measured from a
+       stated history meanwhile.
+     - offset bench measures each trimmed threshold after a 0 and after a 1.
+       The model's slicer run prints hysteresis_mv.
+
+4 Review of the training plan
+=============================
+
+The plan for training and corners was reviewed for faults between the model,
+the logic, the lane and CI. The findings are kept below with the run that
+covers each.
+
+The findings of the review of the training plan are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - T1
+     - serious
+     - A bit slip taken from the model is right one time in sixteen.
+     - Only the delay and trim codes come from the model. The transistor
+       lane's des8 words are framed by lustrel_rx in Icarus, on a marker
+       placed inside the compared window.
+     - lane bench prints slip, framed_words and framed_errors.
+   * - T2
+     - serious
+     - Timing the sample at the crossing of CKS and CKSB puts it up to 90 ps
+       from the edge that fires a slicer.
+     - Each slicer is timed by its own rising edge, CKS for slicer 0 and CKSB
+       for slicer 1, in the delay runs, the skew run and the lane.
+     - lane bench prints phase_lane_slicerN_ps beside phase_model_slicerN_ps.
+   * - T3
+     - serious
+     - The CPU budget did not close.
+     - CPU printed by every bench and by .ci/run, block runs shortened.
+     - .ci/run prints CPU by bench. Over budget, listed as ci_budget with each
+       bench's own row.
+   * - T4
+     - serious
+     - A signed model error meets its limit by being negative.
+     - lane.model_error_pct is the magnitude, and the signed value is printed
+       as model_error_signed_pct.
+     - tests/test_model.py compares a model above and below the transistors.
+   * - T5
+     - minor
+     - A delay folded into one period loses whole periods.
+     - Bit-weight and delay runs measure the absolute delay of one launched
+       edge.
+     - delay bench prints bitweight_error_ps (173 ps at slow, 83 ps at fast).
+       The bit-weight sum falls short of the measured delay at high codes,
+       listed as dly_sc_bit_weights.
