@@ -19,74 +19,125 @@ The lane data path and the forwarded clock are shown below.
 
 ## 2 Results
 
-The figures below come from schematic runs in ngspice on the kit's models. None is extracted from a layout, and none comes from the peak-distortion model, which is not built yet. Each names the run that made it. Rows still open are listed in `signoff/pending`.
+Every figure below comes from ngspice runs of the schematics on the kit's models, from the peak-distortion model built on such runs, or from the logic in Icarus, and each says which and names its run. None is extracted from a layout, because the slicer is not drawn yet. Rows still open are listed in `signoff/pending`, and `.ci/run` prints that list and the CPU time of every bench.
 
-The whole transistor lane at the typical corner is summarised in the following table. The run is `signoff sim signoff/lustrel.toml lane --corner typical` (the lane bench, `benches/lane.py`), with both aggressor pairs switching, the bump networks of both dies and the forwarded clock through its own pair, clk_rx and dly_sc.
+### 2.1 Trained lane
+
+The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lanebench.py`) runs the model's block runs at the corner, writes a lane table from the model, trains sixteen lanes of lustrel_rx on it in Icarus, and runs the whole transistor lane with the delay and trim codes found for an odd lane, CAL released. The victim sends the training pattern with a marker inside the compared window, both aggressor lanes send their own PRBS7 phases through their own ser8s, and both dies' bump networks and the forwarded clock are in place. lustrel_rx then frames the captured des8 words in Icarus. Its figures at typical are given in the following table, from `signoff sim signoff/lustrel.toml lane --corner typical` (schematic, with the model's figures marked model).
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s | 0 | 0 | schematic |
-| Bits compared | 368 | at least 254 | schematic |
-| Energy per bit | 1.61 pJ/bit | 8 (stretch 4) | schematic |
-| Eye height at the slicer input, best phase | 169 mV | | schematic |
-| Eye height at the sampling phase | 161 mV | | schematic |
-| Eye width at the slicer input | 359 ps (0.72 UI) | | schematic |
-| Sampling phase after the data crossing | 276 ps | | schematic |
-| Sampling phase predicted from the block runs | 255 ps | | schematic |
-| Delay code chosen from the block runs | 39 | | schematic |
+| PRBS7 errors at 2 Gb/s, bits compared | 0 of 264 | 0, at least 254 | schematic |
+| Codes trained by lustrel_rx on the model: delay, trim0, trim1 | 41, 0, 0 | | model, logic |
+| Lanes trained on the model | 16 of 16 | | model, logic |
+| Bit slip found by lustrel_rx on the transistor words, words checked, errors | 7, 8, 0 | | schematic, logic |
+| Eye height at slicer 0's and slicer 1's phase, transistors | 151.5, 150.1 mV | | schematic |
+| Same, model with the same bits and phases | 152.3, 150.9 mV | | model |
+| Model error on eye height (magnitude) | 0.51 % | 20 | both |
+| Phase of slicer 0 and slicer 1 after the data crossing, transistors | 199, 192 ps | | schematic |
+| Same, model at the trained code | 260, 259 ps | | model |
+| Eye height at the best phase, eye width | 171.3 mV, 341 ps | | schematic |
+| Energy per bit | 1.88 pJ/bit | 8 (stretch 4) | schematic |
 | Forwarded clock at clk_rx | 174 mVpp | sized for 150 | schematic |
-| TX and RX die-rail noise | 4.9 and 4.3 mVpp | | schematic |
-| CPU time per simulated bit | 3.3 s | | ngspice, one thread |
+| TX and RX die-rail noise | 6.2 and 4.3 mVpp | | schematic |
+| CPU per simulated bit of the lane deck, whole bench | 4.7 s, 1906 s | 1.5 s per bit | ngspice, one thread |
 
-The same lane bench at the other corners, each run as `signoff sim signoff/lustrel.toml lane --corner CORNER`, gives the figures in the following table. Every corner picks its own delay code from its own block runs.
-
-| Corner | Errors / bits | Energy (pJ/bit) | Eye height, best / sampling phase (mV) | Eye width (ps) | Clock at clk_rx (mVpp) | Delay code | CPU per bit (s) |
-|---|---|---|---|---|---|---|---|
-| typical | 0 / 368 | 1.61 | 169 / 161 | 359 | 174 | 39 | 3.3 |
-| slow | 0 / 368 | 1.33 | 153 / 145 | 374 | 157 | 6 | 2.8 |
-| slow_cold | 0 / 368 | 1.34 | 160 / 151 | 366 | 164 | 8 | 3.0 |
-| fast | 0 / 368 | 1.90 | 188 / 175 | 312 | 188 | 62 | 4.3 |
-
-The corner runs shared the eight cores of the machine with four delay runs, which raises their CPU time per bit. A run of 400 bits shows no low error rate. It only shows that the 368 bits compared arrived without error, and ngspice's devices are silent in transient.
+The model's sampling phase is about 64 ps later than the transistors' at typical, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
 The energy of the typical run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
 | Account | Energy (pJ/bit) |
 |---|---|
 | ser8 | 0.18 |
-| tx_drv | 0.26 |
+| tx_drv | 0.25 |
 | rx_slicer | 0.23 |
 | des8 | 0.25 |
-| dly_sc | 0.49 |
+| dly_sc at code 41 | 0.77 |
 | VTERM of the lane | 0.11 |
 | clock lane, tx_div and clk_rx, one sixteenth | 0.09 |
-| Total | 1.61 |
+| Total | 1.88 |
 
-The block benches give the figures in the following table. Each is a schematic run of `signoff sim signoff/lustrel.toml BENCH --corner CORNER` with the bench and corner named.
+A run of a few hundred bits shows no low error rate. It only shows that the bits compared arrived without error, and ngspice's devices are silent in transient.
 
-| Bench, corner | Figure | Value |
-|---|---|---|
-| delay, typical / slow / slow_cold / fast | dly_sc range, code 0 to 127 | 1544 / 2172 / 1915 / 1062 ps |
-| delay, same runs | largest step at the measured carries | 12.7 / 20.8 / 16.1 / 9.0 ps |
-| delay, same runs | narrowest CKO or CKOB pulse | 491 / 319 / 475 / 495 ps |
-| startup, typical and slow | errored words after reset, 80 bits | 0 and 0 |
-| startup, typical | ser8 and tx_div power | 0.36 and 0.95 mW |
-| slicer, typical / slow_cold | clock to output | 326 / 479 ps |
-| slicer, typical / slow_cold | smallest input resolved | 3 / 10 mV |
-| slicer, typical | trim range and first step | ±44 mV, 2.0 mV |
-| slicer, typical | CAL isolation with 100 mV on the line | isolated |
-| des8, typical | errored words, 19 words | 0 |
-| des8, typical | word change after the CKW falling edge | 220 to 257 ps |
-| clkrx, typical / slow_cold | duty-cycle error at 150 mVpp | 0.6 / 9.8 ps |
-| driver, typical / slow | eye with a 10 fF stand-in for the slicer | 173 / 155 mV |
+### 2.2 Model
 
-The eye of the typical run at the slicer input is plotted in `doc/img/lane_eye.png`, and the channel loss and crosstalk in `doc/img/channel_loss.png`.
+The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/model.py` and `lustrel/blocks.py`) measures the victim pulse and both crosstalk pulses for the even and odd twist patterns, the clock-to-data skew, the dly_sc delay of code 0 and of each bit alone, the slicer's offset, trim step and resolution, and the noise of the slicer input and of the clock path, all at the corner. It evaluates all sixteen lanes and prints the worst. Its figures are given in the following table, all from the model.
 
-The channel figures come from the Python model (`python3 -m lustrel.channel build`). The bare 4 mm pair loses 3.00 dB at 1 GHz between 100 ohm differential ports, with 40.4 ohm and 714 fF per wire. The placed twists bring the victim's far-end crosstalk peak from 11.3 mV untwisted to 0.63 mV.
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 140.3 | 141.1 | 179.0 |
+| Eye width at an estimated 1e-15 (UI) | 0.908 | 0.851 | 0.788 | 0.933 |
+| Assumed noise at the slicer input (mV rms) | 0.126 | 0.146 | 0.113 | 0.110 |
+| Assumed clock jitter (ps rms) | 0.348 | 0.566 | 0.361 | 0.241 |
+| Sixteen-lane rail noise (mVpp) | 8.31 | 6.67 | 6.83 | 9.56 |
+| Supply term on the eye (mV) | 0.73 | 0.61 | 0.65 | 0.83 |
+| Supply-induced clock shift at the trained code (ps pp) | 33.4 | 50.4 | 83.7 | 25.7 |
+| Clock path sensitivity at the trained code (ps/mV) | 4.01 | 7.56 | 12.26 | 2.68 |
+| Trained code | 40 | 64 | 104 | 64 |
+| Offset after trim, trim step, resolution (mV) | 1.47, 2.93, 1 | 1.4, 2.8, 3 | 0.9, 1.8, 6 | 1.47, 2.93, 1 |
+| CPU (s) | 395 | 309 | 329 | 439 |
+
+The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. The margin scan at typical is plotted in `doc/img/margin.png`.
+
+### 2.3 Driver to slicer
+
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into lane_rx, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. Eye height and width are taken at the slicer input by one measure in every case. Its figures are given in the following table, all schematic.
+
+| Figure | typical | slow | slow_cold | Limit |
+|---|---|---|---|---|
+| Eye height, aggressors switching (mV) | 171.7 | 154.4 | 160.6 | 60 at the slow corners |
+| Eye width, aggressors switching (UI) | 0.670 | 0.731 | 0.715 | 0.6 at the slow corners |
+| Eye-height loss with aggressors switching (%) | 0.09 | | | 15 |
+| Same with the untwisted bundle (%) | 1.37 | | | |
+| Twist gain (percentage points) | 1.28 | | | 1 |
+| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.40 / 2.05 | | | 20 |
+| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 50.5 | | | |
+| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.4 | | | |
+| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
+
+The eye rows at the slow corners are met on the schematic. The specification asks for them on the extracted slicer, which comes with its layout. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
+
+### 2.4 Slicer offset
+
+The offset bench (`signoff sim signoff/lustrel.toml offset --corner typical --samples 30`, `benches/offset.py`) runs the slicer pair with the kit's mismatch models, one sample a run, and the RTL calibration (rtl/slicer_cal.sv) on the transistor slicer through ngspice d_cosim with Icarus. Every threshold is measured after a 0 and after a 1 by slow ramps through 100 ohm of rppd. The first four samples, run while the bench was built, gave an untrimmed offset of 5 to 18 mV and a trimmed offset of 4.2 to 9.8 mV (schematic). The search leaves more than one trim step because the offset seen with CAL high differs from the one seen through the line, so offset_trimmed stays pending until the slicer repair. With an 8 fF unbalancing load and tx_drv sending PRBS7 through the channel during calibration, the trimmed offset is 7.2 mV with the same codes as a quiet search (R4). With 40 fF on one regenerative node the search ends with its fail flag set. The trim span is 44 mV on each side at typical.
+
+### 2.5 Delay line
+
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer. Its figures are given in the following table, all schematic.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Range (ps) | 2238 | 999 | 520 |
+| Largest step (ps) | 23.0 | 9.9 | 32 |
+| Monotonic | yes | yes | |
+| Narrowest CKO or CKOB pulse (ps) | 456 | 484 | 400 (plan) |
+| Largest error of the bit-weight sum (ps) | 173 | 83 | |
+| Codes whose operating point stands without help | 128 | 128 | |
+| Delay at code 0 (ps) | 2153 | 1051 | |
+
+Typical and slow_cold were not run by hand with the final line. CI runs the bench at every corner and prints the same figures.
+
+### 2.6 Logic
+
+The logic bench (`signoff sim signoff/lustrel.toml logic`, `tb/run.py`) runs lustrel_tx and lustrel_rx in Icarus around a behavioural lane driven by lane tables that `python3 -m lustrel.model tables tests/cases/logic` writes from stated parameters. It counts 56 checks with 0 failures and 0 unknown outputs after reset, in 138 CPU s. Its cases are all sixteen start offsets per lane with random lane skew, a CKW-to-core phase sweep, an eye at the end of the code range on a fast-corner table (chosen phase 8.5 ps from the centre), the TX in reset while the sweep starts, a late eye beside an early one, drift after lock with retraining, and a calibration that cannot succeed. The training trace of one lane is plotted in `doc/img/training_trace.png`, and the logic is described in `doc/logic.rst`.
+
+### 2.7 Crossed corners
+
+Each block's shortest bench was run once outside CI at five crossed corners of the specification's ranges (`benches/crossed.toml`, `make crossed BENCH=NAME`). No block stopped working at any of them. Their figures are given in the following table, all schematic.
+
+| Corner | Process, VDD, temperature, passives | driver eye (mV) | slicer clock to Q (ps), resolution (mV), trim span (mV) | clk_rx duty-cycle error at 150 mVpp (ps) | des8 word errors | startup word errors |
+|---|---|---|---|---|---|---|
+| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 157 | 472, 10, 21.6 | 12.2 | 0 | 0 |
+| slow_bcs | ss, 1.14 V, 125 C, bcs | 149 | 437, 3, 39.5 | 0.1 | 0 | 0 |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 160 | 281, 10, 56.6 | 4.1 | 0 | 0 |
+| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 165 | 286, 10, 56.7 | 4.5 | 0 | 0 |
+| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 192 | 245, 3, 48.8 | 0.9 | 0 | 0 |
+
+The model bench, whose block runs cover tx_drv, the pads, both bundles, clock_tx, clk_rx, dly_sc at eight codes and the slicer, ran at the same corners. At slow_bcs, fast_hot_low, fast_hot_low_wcs and fast_cold_wcs it gave model eyes of 137, 148, 151 and 182 mV and 0.89 to 0.93 UI. At slow_cold_bcs it failed: once its skew run steps the RX rail from 1.14 to 1.12 V, clk_rx stops toggling on a 158 mVpp forwarded clock, so the clock path has no margin there. That case is listed in signoff/pending as crossed_clk_rx and is not mended yet. The trim span of 21.6 mV at slow_cold_bcs matches the narrow span at slow_cold that the slicer's repair (L2) addresses. The clkrx runs loaded CKI with the delay line as it stood before its transmission-gate repair. dly_sc reaches its operating point at all 128 codes at ss 1.26 V 125 C and ff 1.14 V 125 C (delay bench operating points). The whole lane was not run at the crossed corners.
 
 ## 3 Set-up and use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11 with `venv`, GNU make, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3.11 with `venv`, GNU make, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 Two commands do all the set-up on a fresh machine. The first runs the whole transistor lane at the typical corner and prints its figures, and the second runs the tests and `signoff run` whole.
 
@@ -95,7 +146,7 @@ make lane
 make test
 ```
 
-Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make bench BENCH=delay CORNER=slow` (one bench at one corner) and `make plots`.
+Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one bench at the crossed corners) and `make plots`.
 
 ## 4 Files
 
@@ -105,9 +156,11 @@ The repository is laid out as given in the following table.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block |
 | `channel/` | channel netlists and twist positions, generated by `lustrel/channel.py` |
-| `benches/` | ngspice testbenches and the lane bench script |
-| `lustrel/` | channel model, eye measurement and PRBS7 checking |
+| `benches/` | ngspice testbenches, the model, lane, link, offset and delay bench scripts, and the crossed corners |
+| `lustrel/` | channel model, peak-distortion model and its block runs, delay runs, eye measurement, PRBS7 and lane tables |
+| `rtl/` | lustrel_tx and lustrel_rx in SystemVerilog |
+| `tb/` | the logic testbench, its training and framing tops, and the trace plot |
 | `sizing/`, `tables/` | sizing sweeps and the tables they generate |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | review table, design failures and plots |
+| `doc/` | review table, design failures, the logic's description and plots |
