@@ -133,7 +133,7 @@ Each block's shortest bench was run once outside CI at five crossed corners of t
 | fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 165 | 286, 10, 56.7 | 4.5 | 0 | 0 |
 | fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 192 | 245, 3, 48.8 | 0.9 | 0 | 0 |
 
-The model bench, whose block runs cover tx_drv, the pads, both bundles, clock_tx, clk_rx, dly_sc at eight codes and the slicer, ran at the same corners. At slow_bcs, fast_hot_low, fast_hot_low_wcs and fast_cold_wcs it gave model eyes of 137, 148, 151 and 182 mV and 0.89 to 0.93 UI. At slow_cold_bcs it failed: once its skew run steps the RX rail from 1.14 to 1.12 V, clk_rx stops toggling on a 158 mVpp forwarded clock, so the clock path has no margin there. That case is listed in signoff/pending as crossed_clk_rx and is not mended yet. The trim span of 21.6 mV at slow_cold_bcs matches the narrow span at slow_cold that the slicer's repair (L2) addresses. The clkrx runs loaded CKI with the delay line as it stood before its transmission-gate repair. dly_sc reaches its operating point at all 128 codes at ss 1.26 V 125 C and ff 1.14 V 125 C (delay bench operating points). The whole lane was not run at the crossed corners.
+The model bench, whose block runs cover tx_drv, the pads, both bundles, clock_tx, clk_rx, dly_sc at eight codes and the slicer, ran at the same corners. At slow_bcs, fast_hot_low, fast_hot_low_wcs and fast_cold_wcs it gave model eyes of 137, 148, 151 and 182 mV and 0.89 to 0.93 UI. At slow_cold_bcs it failed: once its skew run steps the RX rail from 1.14 to 1.12 V, clk_rx stops toggling for the remaining 5 ns of the run on a 158 mVpp forwarded clock. At a steady 1.12 V the clkrx bench at that corner gives 12.9 ps of duty-cycle error, so it is the recovery of clk_rx's AC-coupled, self-biased inputs from a supply step that fails there. That case is listed in signoff/pending as crossed_clk_rx and is not mended yet. The trim span of 21.6 mV at slow_cold_bcs matches the narrow span at slow_cold that the slicer's repair (L2) addresses. The clkrx runs loaded CKI with the delay line as it stood before its transmission-gate repair. dly_sc reaches its operating point at all 128 codes at ss 1.26 V 125 C and ff 1.14 V 125 C (delay bench operating points). The whole lane was not run at the crossed corners.
 
 ## 3 Set-up and use
 
