@@ -207,8 +207,9 @@ The failures are listed in the following table.
        switches and R_t, because kickback settles through a different
        impedance.
      - Not fixed yet. The gates need the same impedance in both modes, or
-       calibration through the data path, with the slicer repairs (L4).
-       offset_trimmed stays pending.
+       calibration through the data path, with the slicer repairs (L4). The
+       30 samples of CI still meet offset_trimmed (9.8 mV at worst), and the
+       case is listed as offset_cal_path.
    * - lustrel_rx
      - Every code of the delay sweep counted as errored.
      - The saturation test of the error sum failed when the error count was

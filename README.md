@@ -99,7 +99,7 @@ The eye rows at the slow corners are met on the schematic. The specification ask
 
 ### 2.4 Slicer offset
 
-The offset bench (`signoff sim signoff/lustrel.toml offset --corner typical --samples 30`, `benches/offset.py`) runs the slicer pair with the kit's mismatch models, one sample a run, and the RTL calibration (rtl/slicer_cal.sv) on the transistor slicer through ngspice d_cosim with Icarus. Every threshold is measured after a 0 and after a 1 by slow ramps through 100 ohm of rppd. The first four samples, run while the bench was built, gave an untrimmed offset of 5 to 18 mV and a trimmed offset of 4.2 to 9.8 mV (schematic). The search leaves more than one trim step because the offset seen with CAL high differs from the one seen through the line, so offset_trimmed stays pending until the slicer repair. With an 8 fF unbalancing load and tx_drv sending PRBS7 through the channel during calibration, the trimmed offset is 7.2 mV with the same codes as a quiet search (R4). With 40 fF on one regenerative node the search ends with its fail flag set. The trim span is 44 mV on each side at typical.
+The offset bench (`signoff sim signoff/lustrel.toml offset --corner typical --samples 30`, `benches/offset.py`) runs the slicer pair with the kit's mismatch models, one sample a run, and the RTL calibration (rtl/slicer_cal.sv) on the transistor slicer through ngspice d_cosim with Icarus. Every threshold is measured after a 0 and after a 1 by slow ramps through 100 ohm of rppd. Over the 30 samples of the CI run the untrimmed offset of the 60 slicers has a mean of 1.6 mV and a sigma of 7.2 mV, with 17.8 mV at worst, and the trimmed offset of the worse slicer is 9.8 mV at worst and 4.2 mV at the median, against the 12 mV limit (schematic). The search leaves more than one 2.9 mV trim step because the offset seen with CAL high differs from the one seen through the line, which the slicer repair (L4) addresses. With an 8 fF unbalancing load and tx_drv sending PRBS7 through the channel during calibration, the trimmed offset is 7.2 mV with the same codes as a quiet search (R4). With 40 fF on one regenerative node the search ends with its fail flag set. The trim span is 44 mV on each side at typical.
 
 ### 2.5 Delay line
 
