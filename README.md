@@ -42,7 +42,18 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 | TX and RX die-rail noise | 6.2 and 4.3 mVpp | | schematic |
 | CPU per simulated bit of the lane deck, whole bench | 4.7 s, 1906 s | 1.5 s per bit | ngspice, one thread |
 
-The model's sampling phase is about 64 ps later than the transistors' at typical, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
+The same bench at every corner, as CI runs it (`signoff run signoff/lustrel.toml`, the lane bench at each corner), gives the figures in the following table (schematic, with the codes and the model error from the model and the logic). Each corner trains its own codes.
+
+| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU per bit (s) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0 / 264 | 41, 0, 0 | 7 | 0.51 | 199 / 260 | 171 / 341 | 1.88 | 5.5 |
+| slow | 0 / 264 | 36, 1, 1 | 7 | 4.16 | 156 / 252 | 151 / 374 | 1.65 | 4.5 |
+| slow_cold | 0 / 272 | 42, 16, 16 | 9 | 2.90 | 200 / 250 | 159 / 365 | 1.68 | 4.8 |
+| fast | 0 / 264 | 64, 0, 0 | 0 | 0.64 | 221 / 263 | 186 / 361 | 2.24 | 7.2 |
+
+lustrel_rx framed the transistor words at every corner with no word error after framing. The CPU per bit of the CI runs is higher than the typical run made alone, because CI runs eight benches side by side.
+
+The model's sampling phase is 42 to 96 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
 The energy of the typical run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
