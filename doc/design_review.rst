@@ -224,9 +224,9 @@ The findings of the review of the first lane are given in the following table.
      - serious
      - The narrowest CKO or CKOB pulse was 319 ps at slow.
      - Stronger dly_sc stages (0.75u/1.5u) with transmission-gate taps.
-     - delay bench prints min_pulse_ps over all 128 codes: 456 ps at slow and
-       484 ps at fast (delay bench, slow and fast runs). Every corner is
-       printed by CI.
+     - delay bench, row delay_min_pulse of the project's own: the narrowest
+       pulse over all 128 codes is 473, 456, 458 and 484 ps at typical, slow,
+       slow_cold and fast (CI's signoff run).
    * - L4
      - serious
      - The CAL input switches add about 105 fF to each line.
@@ -255,9 +255,9 @@ The findings of the review of the first lane are given in the following table.
      - A switched-on tap holds its plate through an NMOS that cannot pass a
        high level, so the operating point fails at a crossed corner.
      - Transmission-gate taps, so every node of dly_sc has a DC path.
-     - delay bench prints op_codes (128 of 128 without shunt, initial
-       condition or stepping) at every corner, also run at ss 1.26 V 125 C
-       and ff 1.14 V 125 C. The whole lane still sets rshunt, listed as
+     - delay bench, row delay_op_codes of the project's own: 128 of 128
+       codes without shunt, initial condition or stepping at every corner,
+       also run at ss 1.26 V 125 C and ff 1.14 V 125 C. The whole lane still sets rshunt, listed as
        lane_rshunt.
    * - L8
      - minor
@@ -324,6 +324,7 @@ table.
      - A delay folded into one period loses whole periods.
      - Bit-weight and delay runs measure the absolute delay of one launched
        edge.
-     - delay bench prints bitweight_error_ps (173 ps at slow, 83 ps at fast).
+     - delay bench prints bitweight_error_ps (118, 173, 163 and 83 ps at
+       typical, slow, slow_cold and fast).
        The bit-weight sum falls short of the measured delay at high codes,
        listed as dly_sc_bit_weights.

@@ -114,19 +114,19 @@ The offset bench (`signoff sim signoff/lustrel.toml offset --corner typical --sa
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer. Its figures are given in the following table, all schematic.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer, in two parallel runs of one transient each with marker cycles that pair the edges. Its figures are given in the following table, all schematic.
 
-| Figure | slow | fast | Limit |
-|---|---|---|---|
-| Range (ps) | 2238 | 999 | 520 |
-| Largest step (ps) | 23.0 | 9.9 | 32 |
-| Monotonic | yes | yes | |
-| Narrowest CKO or CKOB pulse (ps) | 456 | 484 | 400 (plan) |
-| Largest error of the bit-weight sum (ps) | 173 | 83 | |
-| Codes whose operating point stands without help | 128 | 128 | |
-| Delay at code 0 (ps) | 2153 | 1051 | |
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Range (ps) | 1494 | 2238 | 2161 | 999 | 520 |
+| Largest step (ps) | 13.5 | 23.0 | 23.0 | 9.9 | 32 |
+| Monotonic | yes | yes | yes | yes | yes (own row) |
+| Narrowest CKO or CKOB pulse (ps) | 473 | 456 | 458 | 484 | 400 (own row) |
+| Largest error of the bit-weight sum (ps) | 118 | 173 | 163 | 83 | |
+| Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
+| CPU (s) | 2481 | 2724 | 2737 | 2303 | |
 
-Typical and slow_cold were not run by hand with the final line. CI runs the bench at every corner and prints the same figures.
+The figures come from the delay bench at each corner in CI's `signoff run`. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
 ### 2.6 Logic
 
