@@ -16,7 +16,7 @@ def run_seconds(log):
     found = CPU.findall(log.read_text(errors="replace"))
     if found:
         return float(found[-1]), "cpu"
-    deck = log.with_name("run.sp")
+    deck = log.with_name("command.log.cmd" if log.name == "command.log" else "run.sp")
     start = deck.stat().st_mtime if deck.exists() else log.stat().st_ctime
     return max(0.0, log.stat().st_mtime - start), "span"
 
@@ -25,7 +25,8 @@ def main():
     if len(sys.argv) != 2:
         sys.exit("usage: cputime.py SIGNOFF_FOLDER")
     folder = Path(sys.argv[1])
-    logs = sorted(folder.rglob("run.log"))
+    logs = sorted(path for name in ("run.log", "command.log") for path in folder.rglob(name)
+                  if path.parent.parent.name != "faults")
     if not logs:
         sys.exit(f"cputime: no run.log under {folder}")
 

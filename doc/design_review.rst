@@ -205,8 +205,8 @@ The findings of the review of the first lane are given in the following table.
      - The lane costs 3.3 CPU s per simulated bit and its fault reran the
        whole lane, so CI took about 80 minutes with few rows met.
      - Faults aimed at short benches (the ser8 pair swap now at the startup
-       bench, the model fault at the model bench, the logic fault at the logic
-       bench). Every command bench prints cpu_s, and .ci/run prints the CPU by
+       bench, the logic fault at the logic bench; the model fault is a listed
+       miss, fault_model_row). Every command bench prints cpu_s, and .ci/run prints the CPU by
        bench. The lane's clock sources are sines, which set no breakpoints.
      - .ci/run prints its wall time and CPU by bench. The lane is at 4.8 CPU s
        per simulated bit at typical and CI is over its budget, both listed in
