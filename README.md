@@ -157,6 +157,8 @@ make lane
 make test
 ```
 
+On a clean clone with 8 cores `.ci/run` took 98 minutes and 629 CPU-minutes, over the 60 minutes and 300 CPU-minutes it aims at, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
+
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one bench at the crossed corners) and `make plots`.
 
 ## 4 Files
