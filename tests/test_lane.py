@@ -185,3 +185,35 @@ def test_absent_netlist_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(lane.BenchError, match="not a file"):
         lane.environment()
+
+
+# ------------------------------------------------------------------------------
+# Phase of each slicer on its own clock
+# ------------------------------------------------------------------------------
+
+def slicer_wave(offset, high=UI, count=200):
+    """Data toggling every UI and one slicer clock rising offset after every second crossing."""
+    time = np.arange(0.0, count * UI, 1e-12)
+    data = np.where(np.floor(time / UI) % 2 == 0, 0.1, -0.1)
+    clock = np.where(((time - offset) % (2 * UI)) < high, 1.2, 0.0)
+    clock[time < offset] = 0.0
+    return {"time": time, "data": data, "slicer0": clock}
+
+
+def test_slicer_phase_known_answer():
+    assert lane.slicer_phase(slicer_wave(180e-12), "slicer0", 1.2) == pytest.approx(180e-12, abs=2e-12)
+    assert lane.slicer_phase(slicer_wave(360e-12), "slicer0", 1.2) == pytest.approx(360e-12, abs=2e-12)
+
+
+def test_slicer_phase_takes_rising_edges_only():
+    # A 300 ps high phase puts the falling edges 200 ps before the rising ones
+    # once folded, so counting them would pull the phase off 180 ps.
+    wave = slicer_wave(180e-12, high=300e-12)
+    assert lane.slicer_phase(wave, "slicer0", 1.2) == pytest.approx(180e-12, abs=2e-12)
+
+
+def test_slicer_phase_needs_edges():
+    wave = slicer_wave(180e-12)
+    wave["slicer0"] = np.zeros_like(wave["time"])
+    with pytest.raises(lane.BenchError):
+        lane.slicer_phase(wave, "slicer0", 1.2)
