@@ -11,9 +11,8 @@
 * Calibration control
 * ------------------------------------------------------------------------------
 
-* minimum: CAL is static
-xmn_calb     calb    CAL     VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_calb     calb    CAL     VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+* kit inverter: CAL is static
+xcalb        calb    CAL     VDD     VSS  sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * Slicer 0, samples on the rising edge of CKS
@@ -87,41 +86,17 @@ xmn_kb0      db0     D0      VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p a
 xmp_kb0      db0     D0      VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * trim decode
-* minimum: the code is static
-xmn_sg0      sgb0    TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_sg0      sgb0    TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-xmn_pa0_0    tp0_0   TRIM0_0 tp0_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb0_0    tp0_0s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa0_0    tp0_0   TRIM0_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb0_0    tp0_0   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na0_0    tn0_0   TRIM0_0 tn0_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb0_0    tn0_0s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na0_0    tn0_0   TRIM0_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb0_0    tn0_0   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa0_1    tp0_1   TRIM0_1 tp0_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb0_1    tp0_1s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa0_1    tp0_1   TRIM0_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb0_1    tp0_1   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na0_1    tn0_1   TRIM0_1 tn0_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb0_1    tn0_1s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na0_1    tn0_1   TRIM0_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb0_1    tn0_1   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa0_2    tp0_2   TRIM0_2 tp0_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb0_2    tp0_2s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa0_2    tp0_2   TRIM0_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb0_2    tp0_2   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na0_2    tn0_2   TRIM0_2 tn0_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb0_2    tn0_2s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na0_2    tn0_2   TRIM0_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb0_2    tn0_2   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa0_3    tp0_3   TRIM0_3 tp0_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb0_3    tp0_3s  TRIM0_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa0_3    tp0_3   TRIM0_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb0_3    tp0_3   TRIM0_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na0_3    tn0_3   TRIM0_3 tn0_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb0_3    tn0_3s  sgb0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na0_3    tn0_3   TRIM0_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb0_3    tn0_3   sgb0    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* kit gates: the code is static, and a select line is low only while its
+* bit and the matching sign are set
+xsg0         sgb0    TRIM0_4 VDD  VSS  sg13g2_inv_1
+xdp0_0       tp0_0   TRIM0_0 TRIM0_4 VDD VSS sg13g2_nand2_1
+xdn0_0       tn0_0   TRIM0_0 sgb0   VDD VSS sg13g2_nand2_1
+xdp0_1       tp0_1   TRIM0_1 TRIM0_4 VDD VSS sg13g2_nand2_1
+xdn0_1       tn0_1   TRIM0_1 sgb0   VDD VSS sg13g2_nand2_1
+xdp0_2       tp0_2   TRIM0_2 TRIM0_4 VDD VSS sg13g2_nand2_1
+xdn0_2       tn0_2   TRIM0_2 sgb0   VDD VSS sg13g2_nand2_1
+xdp0_3       tp0_3   TRIM0_3 TRIM0_4 VDD VSS sg13g2_nand2_1
+xdn0_3       tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_1
 
 * trim capacitors
 * Each is an NMOS gate on an output node with source and drain on its select
@@ -226,41 +201,17 @@ xmn_kb1      db1     D1      VSS     VSS  sg13_lv_nmos w=0.3u l=0.3u ad=0.102p a
 xmp_kb1      db1     D1      VDD     VDD  sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * trim decode
-* minimum: the code is static
-xmn_sg1      sgb1    TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_sg1      sgb1    TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-xmn_pa1_0    tp1_0   TRIM1_0 tp1_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb1_0    tp1_0s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa1_0    tp1_0   TRIM1_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb1_0    tp1_0   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na1_0    tn1_0   TRIM1_0 tn1_0s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb1_0    tn1_0s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na1_0    tn1_0   TRIM1_0 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb1_0    tn1_0   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa1_1    tp1_1   TRIM1_1 tp1_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb1_1    tp1_1s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa1_1    tp1_1   TRIM1_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb1_1    tp1_1   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na1_1    tn1_1   TRIM1_1 tn1_1s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb1_1    tn1_1s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na1_1    tn1_1   TRIM1_1 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb1_1    tn1_1   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa1_2    tp1_2   TRIM1_2 tp1_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb1_2    tp1_2s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa1_2    tp1_2   TRIM1_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb1_2    tp1_2   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na1_2    tn1_2   TRIM1_2 tn1_2s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb1_2    tn1_2s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na1_2    tn1_2   TRIM1_2 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb1_2    tn1_2   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pa1_3    tp1_3   TRIM1_3 tp1_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_pb1_3    tp1_3s  TRIM1_4 VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pa1_3    tp1_3   TRIM1_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_pb1_3    tp1_3   TRIM1_4 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_na1_3    tn1_3   TRIM1_3 tn1_3s  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_nb1_3    tn1_3s  sgb1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_na1_3    tn1_3   TRIM1_3 VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_nb1_3    tn1_3   sgb1    VDD     VDD  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* kit gates: the code is static, and a select line is low only while its
+* bit and the matching sign are set
+xsg1         sgb1    TRIM1_4 VDD  VSS  sg13g2_inv_1
+xdp1_0       tp1_0   TRIM1_0 TRIM1_4 VDD VSS sg13g2_nand2_1
+xdn1_0       tn1_0   TRIM1_0 sgb1   VDD VSS sg13g2_nand2_1
+xdp1_1       tp1_1   TRIM1_1 TRIM1_4 VDD VSS sg13g2_nand2_1
+xdn1_1       tn1_1   TRIM1_1 sgb1   VDD VSS sg13g2_nand2_1
+xdp1_2       tp1_2   TRIM1_2 TRIM1_4 VDD VSS sg13g2_nand2_1
+xdn1_2       tn1_2   TRIM1_2 sgb1   VDD VSS sg13g2_nand2_1
+xdp1_3       tp1_3   TRIM1_3 TRIM1_4 VDD VSS sg13g2_nand2_1
+xdn1_3       tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_1
 
 * trim capacitors
 * Each is an NMOS gate on an output node with source and drain on its select
