@@ -9,7 +9,7 @@ CORNER  ?= typical
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables channel logic_tables generated lane bench logic crossed test signoff plots clean
+.PHONY: all venv tables channel logic_tables generated layout lane bench logic crossed test signoff plots clean
 
 all: channel lane
 
@@ -40,6 +40,14 @@ logic_tables: venv
 	$(PYTHON) -m lustrel.model tables tests/cases/logic
 
 generated: channel tables logic_tables
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# the drawn slicer pair, into build/ and never committed
+layout: venv
+	$(PYTHON) layout/rx_slicer.py build/layout/rx_slicer.gds
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -73,17 +81,20 @@ plots: venv
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/typical doc/img/lane_eye.png
 	$(PYTHON) benches/plot_margin.py $(RUNS)/model/typical doc/img/margin.png
 	$(PYTHON) tb/plot_trace.py
+	$(PYTHON) layout/plot_layout.py build/layout/rx_slicer.gds doc/img/rx_slicer_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: venv
+test: venv layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lustrel.toml
+	signoff run signoff/slicer.toml
 
-signoff: venv
+signoff: venv layout
 	signoff run signoff/lustrel.toml
+	signoff run signoff/slicer.toml
 
 clean:
 	rm -rf build
