@@ -17,14 +17,24 @@ STDCELL_GDS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 # One row a device: name, drain, gate, source, w (um, total), l (um), fingers.
 # Nets in lower case are local to a slicer and take its index. The order is the
-# order of placement, outward from the centre line of the pair.
+# order of placement, outward from the centre line of the pair. Fingers keep
+# every device within a 2 um row.
 
-NMOS = [
+UNIT_W = 0.33             # trim capacitor unit
+UNIT_L = 0.45
+
+# Lower row: NMOS, with the PMOS of the switches, the core and the clock buffer
+# in well islands beside their NMOS, so the core nodes rise only a few tracks.
+LOWER = [
     # input and tie switches
     ("mn_sp",   "P",     "calb",  "gp",    2.0,  0.13, 1),
     ("mn_sn",   "N",     "calb",  "gn",    2.0,  0.13, 1),
     ("mn_tp",   "VTERM", "CAL",   "gp",    2.0,  0.13, 1),
     ("mn_tn",   "VTERM", "CAL",   "gn",    2.0,  0.13, 1),
+    ("mp_sp",   "P",     "CAL",   "gp",    4.0,  0.13, 2),
+    ("mp_sn",   "N",     "CAL",   "gn",    4.0,  0.13, 2),
+    ("mp_tp",   "VTERM", "calb",  "gp",    4.0,  0.13, 2),
+    ("mp_tn",   "VTERM", "calb",  "gn",    4.0,  0.13, 2),
     # input pair, each half of a device, ABBA
     ("mn_inp",  "xp",    "gp",    "tail",  3.0,  0.13, 2),
     ("mn_inn",  "xn",    "gn",    "tail",  3.0,  0.13, 2),
@@ -34,15 +44,27 @@ NMOS = [
     ("mn_tail", "tail",  "ck",    "VSS",  12.0,  0.13, 6),
     ("mn_rp",   "op",    "on",    "xp",    2.0,  0.13, 1),
     ("mn_rn",   "on",    "op",    "xn",    2.0,  0.13, 1),
-    # trim capacitors, one finger a unit
-    ("mc_p_0",  "tp_0",  "op",    "tp_0",  0.3,  0.45, 1),
-    ("mc_n_0",  "tn_0",  "on",    "tn_0",  0.3,  0.45, 1),
-    ("mc_p_1",  "tp_1",  "op",    "tp_1",  0.6,  0.45, 2),
-    ("mc_n_1",  "tn_1",  "on",    "tn_1",  0.6,  0.45, 2),
-    ("mc_p_2",  "tp_2",  "op",    "tp_2",  1.2,  0.45, 4),
-    ("mc_n_2",  "tn_2",  "on",    "tn_2",  1.2,  0.45, 4),
-    ("mc_p_3",  "tp_3",  "op",    "tp_3",  2.4,  0.45, 8),
-    ("mc_n_3",  "tn_3",  "on",    "tn_3",  2.4,  0.45, 8),
+    # precharge, regenerative PMOS and first latch stage; an op rise runs
+    # beside an on rise only in the equaliser
+    ("mp_pxp",  "xp",    "ck",    "VDD",   1.0,  0.13, 1),
+    ("mp_qx",   "xp",    "ck",    "xn",    0.5,  0.13, 1),
+    ("mp_pxn",  "xn",    "ck",    "VDD",   1.0,  0.13, 1),
+    ("mp_pop",  "op",    "ck",    "VDD",   1.5,  0.13, 1),
+    ("mp_rp",   "op",    "on",    "VDD",   2.0,  0.13, 1),
+    ("mp_pon",  "on",    "ck",    "VDD",   1.5,  0.13, 1),
+    ("mp_rn",   "on",    "op",    "VDD",   2.0,  0.13, 1),
+    ("mp_qo",   "op",    "ck",    "on",    0.5,  0.13, 1),
+    ("mp_opb",  "opb",   "op",    "VDD",   1.0,  0.13, 1),
+    ("mp_onb",  "onb",   "on",    "VDD",   1.0,  0.13, 1),
+    # trim capacitors, binary; one finger holds several parallel units
+    ("mc_p_3",  "tp_3",  "op",    "tp_3",  8 * UNIT_W, UNIT_L, 2),
+    ("mc_n_3",  "tn_3",  "on",    "tn_3",  8 * UNIT_W, UNIT_L, 2),
+    ("mc_p_2",  "tp_2",  "op",    "tp_2",  4 * UNIT_W, UNIT_L, 1),
+    ("mc_n_2",  "tn_2",  "on",    "tn_2",  4 * UNIT_W, UNIT_L, 1),
+    ("mc_p_1",  "tp_1",  "op",    "tp_1",  2 * UNIT_W, UNIT_L, 1),
+    ("mc_n_1",  "tn_1",  "on",    "tn_1",  2 * UNIT_W, UNIT_L, 1),
+    ("mc_p_0",  "tp_0",  "op",    "tp_0",  1 * UNIT_W, UNIT_L, 1),
+    ("mc_n_0",  "tn_0",  "on",    "tn_0",  1 * UNIT_W, UNIT_L, 1),
     # SR latch and keepers
     ("mn_opb",  "opb",   "op",    "VSS",   0.5,  0.13, 1),
     ("mn_onb",  "onb",   "on",    "VSS",   0.5,  0.13, 1),
@@ -55,36 +77,18 @@ NMOS = [
     # clock buffer, at the outer end away from the inputs
     ("mn_cb",   "ckb",   "CK",    "VSS",   1.5,  0.13, 1),
     ("mn_ck",   "ck",    "ckb",   "VSS",   4.0,  0.13, 2),
+    ("mp_cb",   "ckb",   "CK",    "VDD",   3.0,  0.13, 2),
+    ("mp_ck",   "ck",    "ckb",   "VDD",   8.0,  0.13, 4),
 ]
 
-PMOS = [
-    # input and tie switches
-    ("mp_sp",   "P",     "CAL",   "gp",    4.0,  0.13, 2),
-    ("mp_sn",   "N",     "CAL",   "gn",    4.0,  0.13, 2),
-    ("mp_tp",   "VTERM", "calb",  "gp",    4.0,  0.13, 2),
-    ("mp_tn",   "VTERM", "calb",  "gn",    4.0,  0.13, 2),
-    # precharge and equalisers
-    ("mp_pxp",  "xp",    "ck",    "VDD",   1.0,  0.13, 1),
-    ("mp_qx",   "xp",    "ck",    "xn",    0.5,  0.13, 1),
-    ("mp_pxn",  "xn",    "ck",    "VDD",   1.0,  0.13, 1),
-    # regenerative pair between its precharge devices
-    ("mp_pop",  "op",    "ck",    "VDD",   1.5,  0.13, 1),
-    ("mp_rp",   "op",    "on",    "VDD",   2.0,  0.13, 1),
-    ("mp_qo",   "op",    "ck",    "on",    0.5,  0.13, 1),
-    ("mp_rn",   "on",    "op",    "VDD",   2.0,  0.13, 1),
-    ("mp_pon",  "on",    "ck",    "VDD",   1.5,  0.13, 1),
-    # SR latch and keepers
-    ("mp_opb",  "opb",   "op",    "VDD",   1.0,  0.13, 1),
-    ("mp_onb",  "onb",   "on",    "VDD",   1.0,  0.13, 1),
+# Upper row: PMOS of the output stage, over its NMOS
+UPPER = [
     ("mp_opd",  "opd",   "opb",   "VDD",   1.6,  0.13, 1),
     ("mp_ond",  "ond",   "onb",   "VDD",   1.6,  0.13, 1),
     ("mp_dup",  "D",     "opd",   "VDD",   3.0,  0.13, 2),
     ("mp_bup",  "db",    "ond",   "VDD",   3.0,  0.13, 2),
     ("mp_kd",   "D",     "db",    "VDD",   0.3,  0.3,  1),
     ("mp_kb",   "db",    "D",     "VDD",   0.3,  0.3,  1),
-    # clock buffer
-    ("mp_cb",   "ckb",   "CK",    "VDD",   3.0,  0.13, 2),
-    ("mp_ck",   "ck",    "ckb",   "VDD",   8.0,  0.13, 4),
 ]
 
 # Trim decode row, outward from the shared CAL inverter: cell, pins.
@@ -97,15 +101,19 @@ GATES = [
     )
 ]
 
-# Routing tracks on Metal2, bottom to top. None is an empty track. The decode
-# nets sit lowest and the clocks highest, away from the inputs.
+# Routing tracks on Metal2, bottom to top. None is an empty track. The core
+# nets sit lowest, the clocks below VDD away from the inputs, and the decode
+# nets below every net the upper row drops to.
 TRACKS = [
+    "op", None, "on", "xp", "xn", "tail", "ck", "ckb", "CK", None, "VDD",
+    "gp", "gn", "P", "N", "VTERM", "CAL", "calb",
     "TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3", "TRIM_4", "sgb",
     "tp_0", "tp_1", "tp_2", "tp_3", "tn_0", "tn_1", "tn_2", "tn_3",
-    None, "CAL", "calb", "P", "N", "VTERM", "gp", "gn", "tail",
-    "xp", "xn", "op", "on", "opb", "onb", "opd", "ond", "db", "D",
-    None, "ckb", "ck", "CK",
+    None, "opb", "onb", "opd", "ond", "db", "D",
 ]
+
+# both nets of a pair get the same track length
+PAIRS = [("op", "on"), ("xp", "xn"), ("gp", "gn"), ("opb", "onb"), ("opd", "ond"), ("D", "db")]
 
 SHARED = {"P", "N", "VTERM", "CAL", "calb", "VDD", "VSS"}
 
@@ -127,6 +135,9 @@ CELL_HEIGHT  = 3.78        # kit standard-cell row
 TRACK_PITCH  = 0.42        # Metal2 0.20 wide, 0.21 space
 DEVICE_GAP   = 0.60        # Activ to Activ, holds the gate contact between
 NMOS_BOTTOM  = 0.50        # Activ above the VSS tap rail
+ISLAND_BOTTOM = 0.80       # PMOS Activ in a lower-row island, pSD clear of the tap
+ISLAND_GAP   = 0.90        # NMOS Activ to island PMOS Activ, both wells rules
+WELL_TAP_W   = 0.50
 PMOS_TOP_GAP = 0.70        # Activ below the VDD tap rail
 GATE_CONTACT = 0.19        # contact offset beyond the last diffusion strip
 EDGE_MARGIN  = 2.0         # VDD strap beyond the last device
@@ -230,12 +241,16 @@ def finger_width(table):
     return max(w / fingers for _, _, _, _, w, _, fingers in table)
 
 
-NMOS_TOP    = NMOS_BOTTOM + finger_width(NMOS)
-TRACK_BASE  = NMOS_TOP + 0.45 + 0.45
+def is_pmos(name):
+    return name.startswith("mp_")
+
+
+LOWER_TOP   = max(ISLAND_BOTTOM, NMOS_BOTTOM) + finger_width(LOWER)
+TRACK_BASE  = LOWER_TOP + 0.45 + 0.45
 TRACK_TOP   = TRACK_BASE + TRACK_PITCH * (len(TRACKS) - 1)
-STUB        = TRACK_TOP + 0.10 + 0.25          # Metal2 pads of the PMOS row
+STUB        = TRACK_TOP + 0.10 + 0.25          # Metal2 pads of the upper row
 PMOS_BOTTOM = STUB + 0.74 + 0.25 + 0.45        # lowest Activ edge
-PMOS_TOP    = PMOS_BOTTOM + finger_width(PMOS)
+PMOS_TOP    = PMOS_BOTTOM + finger_width(UPPER)
 VDD_RAIL    = PMOS_TOP + PMOS_TOP_GAP
 
 
@@ -260,56 +275,83 @@ def net_name(net, index):
 # ------------------------------------------------------------------------------
 
 
-def draw_row(draw, devices, table, kind, index, vias, start):
+def draw_row(draw, devices, table, upper, index, vias, start):
     x = start
-    right_end = start
-    for name, drain, gate, source, w, l, fingers in table:
-        polygons, strips, width = devices.shapes(kind, w, l, fingers)
+    placed = {}
+    island = None
+    for number, (name, drain, gate, source, w, l, fingers) in enumerate(table):
+        pmos = upper or is_pmos(name)
+        if pmos and not upper and island is None:
+            x += ISLAND_GAP - DEVICE_GAP
+            island = x
+        polygons, strips, width = devices.shapes("pmos" if pmos else "nmos", w, l, fingers)
         finger = w / fingers
-        if kind == "nmos":
-            bottom, top = NMOS_BOTTOM, NMOS_BOTTOM + finger
-        else:
+        if upper:
             bottom, top = PMOS_TOP - finger, PMOS_TOP
+        else:
+            bottom = ISLAND_BOTTOM if pmos else NMOS_BOTTOM
+            top = bottom + finger
         for layer, points in polygons:
             draw.polygon(layer, points, x, bottom)
+        placed.setdefault(name, x)
 
-        # diffusion strips
-        for number, strip in enumerate(strips):
-            net = source if number % 2 == 0 else drain
+        # diffusion strips, a source strip always next to the gate rise
+        for count, strip in enumerate(strips):
+            net = source if (count + fingers) % 2 == 0 else drain
             sx = x + strip
             if net == "VSS":
                 draw.metal1_strip(sx, 0.0, bottom + 0.1)
-            elif net == "VDD":
+            elif upper and net == "VDD":
                 draw.metal1_strip(sx, top - 0.1, VDD_RAIL)
-            elif kind == "nmos":
-                ty = track_y(net)
-                draw.metal1_strip(sx, bottom + 0.1, ty)
-                draw.metal1_via_pad(sx, ty)
-                draw.via1(sx, ty)
-                vias.setdefault(net_name(net, index), []).append(draw.sign * sx)
-            else:
+            elif upper:
                 draw_pmos_drop(draw, sx, top - 0.1, net, index, vias)
+            else:
+                draw_rise(draw, sx, bottom + 0.1, net, index, vias)
 
         # gate bar and contact beyond the last strip
         poly_left = x + strips[0] + 0.08 + 0.11
         contact = x + width + GATE_CONTACT
         gx = contact + 0.08
-        if kind == "nmos":
-            draw.rect(GATPOLY, poly_left, top + 0.15, contact + 0.23, top + 0.45)
-            draw.rect(CONT, contact, top + 0.22, contact + 0.16, top + 0.38)
-            ty = track_y(gate)
-            draw.metal1_strip(gx, top + 0.17, ty)
-            draw.metal1_via_pad(gx, ty)
-            draw.via1(gx, ty)
-            vias.setdefault(net_name(gate, index), []).append(draw.sign * gx)
-        else:
+        if upper:
             draw.rect(GATPOLY, poly_left, bottom - 0.45, contact + 0.23, bottom - 0.15)
             draw.rect(CONT, contact, bottom - 0.38, contact + 0.16, bottom - 0.22)
             draw_pmos_drop(draw, gx, bottom - 0.17, gate, index, vias)
-
-        right_end = contact + 0.23
+        else:
+            draw.rect(GATPOLY, poly_left, top + 0.15, contact + 0.23, top + 0.45)
+            draw.rect(CONT, contact, top + 0.22, contact + 0.16, top + 0.38)
+            draw_rise(draw, gx, top + 0.17, gate, index, vias)
         x += width + DEVICE_GAP
-    return right_end
+
+        # close an island with its well tap
+        following = table[number + 1][0] if number + 1 < len(table) else ""
+        if island is not None and not is_pmos(following):
+            top_edge = ISLAND_BOTTOM + max(w / f for n, _, _, _, w, _, f in table if is_pmos(n))
+            draw_well_tap(draw, x, index, vias)
+            draw.rect(PSD, island - 0.18, ISLAND_BOTTOM - 0.30, x - DEVICE_GAP + 0.18, top_edge + 0.30)
+            draw.rect(NWELL, island - 0.31, ISLAND_BOTTOM - 0.31, x + WELL_TAP_W + 0.31, top_edge + 0.31)
+            x += WELL_TAP_W + ISLAND_GAP
+            island = None
+    return x, placed
+
+
+def draw_rise(draw, x, y_from, net, index, vias):
+    ty = track_y(net)
+    draw.metal1_strip(x, y_from, ty)
+    draw.metal1_via_pad(x, ty)
+    draw.via1(x, ty)
+    vias.setdefault(net_name(net, index), []).append(draw.sign * x)
+
+
+def draw_well_tap(draw, x, index, vias):
+    bottom, top = ISLAND_BOTTOM, ISLAND_BOTTOM + 1.0
+    draw.rect(ACTIV, x, bottom, x + WELL_TAP_W, top)
+    centre = x + WELL_TAP_W / 2
+    y = bottom + 0.12
+    while y + 0.16 <= top - 0.12:
+        draw.rect(CONT, centre - 0.08, y, centre + 0.08, y + 0.16)
+        y += 0.34
+    draw.metal1_strip(centre, bottom + 0.07, top - 0.07)
+    draw_rise(draw, centre, top - 0.1, "VDD", index, vias)
 
 
 def draw_pmos_drop(draw, x, y_from, net, index, vias):
@@ -391,26 +433,38 @@ def build(path):
 
     # slicer 0 on the left, slicer 1 its mirror image on the right
     extent = 0.0
-    gate_end = 0.0
+    upper_rows = []
     for index, sign in ((0, -1), (1, 1)):
         draw = Drawing(top, sign)
-        nmos_end = draw_row(draw, devices, NMOS, "nmos", index, vias, 0.9)
-        pmos_end = draw_row(draw, devices, PMOS, "pmos", index, vias, 0.9)
+        lower_end, placed = draw_row(draw, devices, LOWER, False, index, vias, 0.9)
+        upper_start = placed["mn_opd"]
+        upper_end, _ = draw_row(draw, devices, UPPER, True, index, vias, upper_start)
+        upper_rows.append((sign, upper_start, upper_end))
         gate_end = draw_gate_row(draw, library, index, vias, half_cell)
-        extent = max(extent, nmos_end, pmos_end)
+        extent = max(extent, lower_end, upper_end)
     extent = round(extent + 0.005, 2)
     left, right = -extent - EDGE_MARGIN, extent + EDGE_MARGIN
+    straps = (left + 0.5, right - 0.5)
+    vias["VDD"].extend(straps)
 
     draw = Drawing(top, 1)
 
     # tracks
+    spans = {net: (min(xs), max(xs)) for net, xs in vias.items()}
+    for index in (0, 1):
+        for first, second in PAIRS:
+            pair = [net_name(first, index), net_name(second, index)]
+            low = min(spans[net][0] for net in pair)
+            high = max(spans[net][1] for net in pair)
+            for net in pair:
+                spans[net] = (low, high)
     labels = {}
-    for net, xs in vias.items():
+    for net, (low, high) in spans.items():
         generic = [c for c in TRACKS if c and net in (net_name(c, 0), net_name(c, 1))][0]
         y = track_y(generic)
-        draw.rect(METAL2, min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
+        draw.rect(METAL2, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
         if net in PORTS:
-            labels[net] = ((min(xs) + max(xs)) / 2, y)
+            labels[net] = ((low + high) / 2, y)
 
     # VSS tap rail under the NMOS row
     draw.rect(ACTIV, left, -0.15, right, 0.15)
@@ -419,12 +473,15 @@ def build(path):
     contacts(draw, left, -gate_end, 0.0)
     contacts(draw, gate_end, right, 0.0)
 
-    # VDD tap rail over the PMOS row, and the PMOS well
-    draw.rect(ACTIV, left, VDD_RAIL - 0.15, right, VDD_RAIL + 0.15)
+    # VDD rail out to the straps, tapped and in a well over each upper row
     draw.rect(METAL1, left, VDD_RAIL - 0.22, right, VDD_RAIL + 0.22)
-    contacts(draw, left, right, VDD_RAIL)
-    draw.rect(NWELL, left - 0.24, STUB + 0.74 + 0.1, right + 0.24, VDD_RAIL + 0.39)
-    draw.rect(PSD, -extent - 0.3, PMOS_BOTTOM - 0.3, extent + 0.3, VDD_RAIL - 0.40)
+    for sign, start, end in upper_rows:
+        half = Drawing(top, sign)
+        start, end = start - 0.6, end + 0.3
+        half.rect(ACTIV, start, VDD_RAIL - 0.15, end, VDD_RAIL + 0.15)
+        contacts(half, start, end, VDD_RAIL)
+        half.rect(NWELL, start - 0.24, STUB + 0.74 + 0.1, end + 0.24, VDD_RAIL + 0.39)
+        half.rect(PSD, start + 0.3, PMOS_BOTTOM - 0.3, end - 0.3, VDD_RAIL - 0.40)
 
     # decode row VDD rail out to the straps
     draw.rect(METAL1, left, -CELL_HEIGHT - 0.22, right, -CELL_HEIGHT + 0.22)
@@ -438,6 +495,7 @@ def build(path):
             for dx in (-0.22, 0.22):
                 draw.via1(x + dx, y)
                 draw.via2(x + dx, y)
+        draw.via2(x, track_y("VDD"))
 
     # port labels
     for net, (x, y) in labels.items():
