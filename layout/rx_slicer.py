@@ -103,7 +103,7 @@ GATES = [
 # runs between the tail clock and the inputs, and the output stage and its
 # clocks share tracks with the nets of the centre.
 TRACKS = [
-    "op", None, "on", "xp", "xn", "tail", "ck", None, "VDD", "gp", "gn",
+    "op", None, "on", None, "xp", "xn", None, "tail", "ck", None, "VDD", None, "gp", "gn", None,
     ("P", "opd"), ("N", "ond"), ("VTERM", "db"), ("CAL", "D"), ("calb", "ckb"),
     ("TRIM_4", "CK"), ("sgb", "opb"), ("TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3", "onb"),
     "tp_0", "tp_1", "tp_2", "tp_3", "tn_0", "tn_1", "tn_2", "tn_3",
@@ -314,8 +314,12 @@ def draw_row(draw, devices, index, vias):
 
 
 def draw_rise(draw, x, y_from, net, index, vias):
+    # A net of a pair rises as far as its partner, so both see the same
+    # Metal1 beside them.
     y = track_y(net)
-    draw.metal1_strip(x, y_from, y)
+    partner = [b if a == net else a for a, b in PAIRS if net in (a, b)]
+    top = max([y] + [track_y(other) for other in partner])
+    draw.metal1_strip(x, y_from, top)
     draw.metal1_via_pad(x, y)
     draw.via1(x, y)
     vias.setdefault(net_name(net, index), []).append(draw.sign * x)
