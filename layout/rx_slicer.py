@@ -99,14 +99,16 @@ GATES = [
 ]
 
 # Routing tracks on Metal2, bottom to top. None is an empty track, and nets in
-# one entry share a track at places far apart. The core nets sit lowest, VDD
-# runs between the tail clock and the inputs, and the output stage and its
-# clocks share tracks with the nets of the centre.
+# one entry share a track at places far apart: the centre, the trim decode and
+# the output stage. The core nets sit lowest, and VDD runs between the clock
+# and the inputs.
 TRACKS = [
-    "op", None, "on", None, "xp", "xn", None, "tail", "ck", None, "VDD", None, "gp", "gn", None,
-    ("P", "opd"), ("N", "ond"), ("VTERM", "db"), ("CAL", "D"), ("calb", "ckb"),
-    ("TRIM_4", "CK"), ("sgb", "opb"), ("TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3", "onb"),
-    "tp_0", "tp_1", "tp_2", "tp_3", "tn_0", "tn_1", "tn_2", "tn_3",
+    "op", None, "on", None,
+    ("xp", "TRIM_0"), ("xn", "TRIM_1"), None, ("tail", "TRIM_2"), "ck", None,
+    "VDD", None, ("gp", "TRIM_3"), ("gn", "TRIM_4"), None,
+    ("P", "sgb", "opd"), ("N", "tp_0", "ond"), ("VTERM", "tp_1", "db"),
+    ("CAL", "tp_2", "D"), ("calb", "tp_3", "ckb"), ("tn_0", "CK"),
+    "tn_1", "tn_2", "tn_3", "opb", "onb",
 ]
 
 # both nets of a pair get the same track length
@@ -274,6 +276,7 @@ def net_name(net, index):
 def draw_row(draw, devices, index, vias):
     x = ROW_START
     island = None
+    placed = {}
     for number, (name, drain, gate, source, w, l, fingers) in enumerate(ROW):
         pmos = is_pmos(name)
         if pmos and island is None:
@@ -284,6 +287,7 @@ def draw_row(draw, devices, index, vias):
         top = bottom + w / fingers
         for layer, points in polygons:
             draw.polygon(layer, points, x, bottom)
+        placed.setdefault(name, x)
 
         # diffusion strips, a source strip always next to the gate rise
         for count, strip in enumerate(strips):
@@ -310,7 +314,7 @@ def draw_row(draw, devices, index, vias):
             draw.rect(NWELL, island - 0.31, ISLAND_BOTTOM - 0.31, x + WELL_TAP_W + 0.31, island_top + 0.31)
             x += WELL_TAP_W + ISLAND_GAP
             island = None
-    return x
+    return x, placed
 
 
 def draw_rise(draw, x, y_from, net, index, vias):
@@ -407,11 +411,13 @@ def build(path):
         px, py = PIN_POINTS[inverter.name][pin]
         draw_pin_rise(centre, px - half_cell, -py, net, 0, vias)
 
-    # slicer 0 on the left, slicer 1 its mirror image on the right
+    # slicer 0 on the left, slicer 1 its mirror image on the right, each with
+    # its decode row under its trim capacitors
     for index, sign in ((0, -1), (1, 1)):
         draw = Drawing(top, sign)
-        row_end = draw_row(draw, devices, index, vias)
-        gate_end = draw_gate_row(draw, library, index, vias, half_cell)
+        row_end, placed = draw_row(draw, devices, index, vias)
+        decode_start = placed["mc_p_3"]
+        decode_end = draw_gate_row(draw, library, index, vias, decode_start)
     extent = round(row_end + 0.005, 2)
     left, right = -extent - EDGE_MARGIN, extent + EDGE_MARGIN
     straps = (left + 0.5, right - 0.5)
@@ -437,8 +443,9 @@ def build(path):
     draw.rect(ACTIV, left, -0.15, right, 0.15)
     draw.rect(PSD, left - 0.03, -0.18, right + 0.03, 0.18)
     draw.rect(METAL1, left, -0.22, right, 0.22)
-    contacts(draw, left, -gate_end, 0.0)
-    contacts(draw, gate_end, right, 0.0)
+    for low, high in ((left, -decode_end), (-decode_start, -half_cell),
+                      (half_cell, decode_start), (decode_end, right)):
+        contacts(draw, low, high, 0.0)
     top.add(gdstk.Label("VSS", (0.0, 0.0), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
 
     # decode row VDD rail out to the straps, which also take the VDD track
