@@ -24,8 +24,9 @@ STDCELL_GDS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 UNIT_W = 0.33             # trim capacitor unit
 UNIT_L = 0.45
 
-# NMOS row, with the PMOS in well islands beside their NMOS so that every
-# terminal rises to the tracks on Metal1 and the core nodes rise only a few.
+# Row over the tap rail: NMOS, with the PMOS in well islands beside their NMOS
+# so that every terminal rises to the tracks on Metal1 and the core nodes rise
+# only a few.
 ROW = [
     # input and tie switches
     ("mn_sp",   "P",     "calb",  "gp",    2.0,  0.13, 1),
@@ -66,26 +67,32 @@ ROW = [
     ("mc_n_1",  "tn_1",  "on",    "tn_1",  2 * UNIT_W, UNIT_L, 1),
     ("mc_p_0",  "tp_0",  "op",    "tp_0",  1 * UNIT_W, UNIT_L, 1),
     ("mc_n_0",  "tn_0",  "on",    "tn_0",  1 * UNIT_W, UNIT_L, 1),
-    # SR latch and keepers
+    # first latch stage
     ("mn_opb",  "opb",   "op",    "VSS",   0.5,  0.13, 1),
     ("mn_onb",  "onb",   "on",    "VSS",   0.5,  0.13, 1),
+]
+
+# Row under the tap rail, flipped, beside the CAL inverter: output stage,
+# keepers and clock buffer, the PMOS in one island. The clock buffer sits at
+# the outer end, so its Metal3 rises pass the core and not the input pair.
+# Fingers up to 1.5 um leave room for the stubs above the decode VDD rail.
+BELOW = [
     ("mn_opd",  "opd",   "opb",   "VSS",   0.8,  0.13, 1),
     ("mn_ond",  "ond",   "onb",   "VSS",   0.8,  0.13, 1),
-    ("mn_ddn",  "D",     "onb",   "VSS",   2.0,  0.13, 1),
-    ("mn_bdn",  "db",    "opb",   "VSS",   2.0,  0.13, 1),
+    ("mn_ddn",  "D",     "onb",   "VSS",   2.0,  0.13, 2),
+    ("mn_bdn",  "db",    "opb",   "VSS",   2.0,  0.13, 2),
     ("mn_kd",   "D",     "db",    "VSS",   0.3,  0.3,  1),
     ("mn_kb",   "db",    "D",     "VSS",   0.3,  0.3,  1),
-    # clock buffer, then the output stage and clock PMOS in one island
-    ("mn_cb",   "ckb",   "CK",    "VSS",   1.5,  0.13, 1),
-    ("mn_ck",   "ck",    "ckb",   "VSS",   4.0,  0.13, 2),
-    ("mp_opd",  "opd",   "opb",   "VDD",   1.6,  0.13, 1),
-    ("mp_ond",  "ond",   "onb",   "VDD",   1.6,  0.13, 1),
+    ("mp_opd",  "opd",   "opb",   "VDD",   1.6,  0.13, 2),
+    ("mp_ond",  "ond",   "onb",   "VDD",   1.6,  0.13, 2),
     ("mp_dup",  "D",     "opd",   "VDD",   3.0,  0.13, 2),
     ("mp_bup",  "db",    "ond",   "VDD",   3.0,  0.13, 2),
     ("mp_kd",   "D",     "db",    "VDD",   0.3,  0.3,  1),
     ("mp_kb",   "db",    "D",     "VDD",   0.3,  0.3,  1),
     ("mp_cb",   "ckb",   "CK",    "VDD",   3.0,  0.13, 2),
-    ("mp_ck",   "ck",    "ckb",   "VDD",   8.0,  0.13, 4),
+    ("mp_ck",   "ck",    "ckb",   "VDD",   8.0,  0.13, 8),
+    ("mn_cb",   "ckb",   "CK",    "VSS",   1.5,  0.13, 1),
+    ("mn_ck",   "ck",    "ckb",   "VSS",   4.0,  0.13, 4),
 ]
 
 # Trim decode row, outward from the shared CAL inverter: cell, pins.
@@ -99,16 +106,16 @@ GATES = [
 ]
 
 # Routing tracks on Metal2, bottom to top. None is an empty track, and nets in
-# one entry share a track at places far apart: the centre, the trim decode and
-# the output stage. The core nets sit lowest, and VDD runs between the clock
-# and the inputs.
+# one entry share a track at places far apart, the decode nets out under the
+# trim capacitors. The core nets sit lowest, VDD runs between the tail clock
+# and the inputs, and the buffer clocks run on top.
 TRACKS = [
     "op", None, "on", None,
     ("xp", "TRIM_0"), ("xn", "TRIM_1"), None, ("tail", "TRIM_2"), "ck", None,
     "VDD", None, ("gp", "TRIM_3"), ("gn", "TRIM_4"), None,
-    ("P", "sgb", "opd"), ("N", "tp_0", "ond"), ("VTERM", "tp_1", "db"),
-    ("CAL", "tp_2", "D"), ("calb", "tp_3", "ckb"), ("tn_0", "CK"),
-    "tn_1", "tn_2", "tn_3", "opb", "onb",
+    ("P", "sgb"), ("N", "tp_0"), ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
+    ("opd", "tn_0"), ("ond", "tn_1"), ("db", "tn_2"), ("D", "tn_3"),
+    "opb", "onb", None, "ckb", "CK",
 ]
 
 # both nets of a pair get the same track length
@@ -139,6 +146,8 @@ ISLAND_GAP    = 0.90       # NMOS Activ to island PMOS Activ, both well rules
 WELL_TAP_W    = 0.50
 GATE_CONTACT  = 0.19       # contact offset beyond the last diffusion strip
 ROW_START     = 0.90       # first device from the centre line
+BELOW_START   = 1.80       # clear of the CAL inverter's well
+STUB_VIA1     = 3.00       # flipped row, below its gate contacts
 EDGE_MARGIN   = 2.0        # VDD strap beyond the last device
 
 # ------------------------------------------------------------------------------
@@ -196,18 +205,22 @@ class Devices:
 
 
 class Drawing:
-    def __init__(self, cell, sign=1):
+    def __init__(self, cell, sign=1, flip=False):
         self.cell = cell
         self.sign = sign
+        self.flip = flip
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((self.sign * x0, self.sign * x1))
+        if self.flip:
+            y0, y1 = -y0, -y1
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)),
                                       layer=layer[0], datatype=layer[1]))
 
     def polygon(self, layer, points, dx, dy):
-        points = [(round(self.sign * (x + dx), 3), round(y + dy, 3)) for x, y in points]
+        flip = -1 if self.flip else 1
+        points = [(round(self.sign * (x + dx), 3), round(flip * (y + dy), 3)) for x, y in points]
         self.cell.add(gdstk.Polygon(points, layer=layer[0], datatype=layer[1]))
 
     def via1(self, x, y):
@@ -273,11 +286,11 @@ def net_name(net, index):
 # ------------------------------------------------------------------------------
 
 
-def draw_row(draw, devices, index, vias):
-    x = ROW_START
+def draw_row(draw, devices, table, start, index, vias):
+    x = start
     island = None
     placed = {}
-    for number, (name, drain, gate, source, w, l, fingers) in enumerate(ROW):
+    for number, (name, drain, gate, source, w, l, fingers) in enumerate(table):
         pmos = is_pmos(name)
         if pmos and island is None:
             x += ISLAND_GAP - DEVICE_GAP
@@ -295,26 +308,51 @@ def draw_row(draw, devices, index, vias):
             if net == "VSS":
                 draw.metal1_strip(x + strip, 0.0, bottom + 0.1)
             else:
-                draw_rise(draw, x + strip, bottom + 0.1, net, index, vias)
+                connect(draw, x + strip, bottom + 0.1, net, index, vias)
 
         # gate bar and contact beyond the last strip
         poly_left = x + strips[0] + 0.19
         contact = x + width + GATE_CONTACT
         draw.rect(GATPOLY, poly_left, top + 0.15, contact + 0.23, top + 0.45)
         draw.rect(CONT, contact, top + 0.22, contact + 0.16, top + 0.38)
-        draw_rise(draw, contact + 0.08, top + 0.17, gate, index, vias)
+        connect(draw, contact + 0.08, top + 0.17, gate, index, vias)
         x += width + DEVICE_GAP
 
         # close an island with its well tap
-        following = ROW[number + 1][0] if number + 1 < len(ROW) else ""
+        following = table[number + 1][0] if number + 1 < len(table) else ""
         if island is not None and not is_pmos(following):
-            island_top = ISLAND_BOTTOM + max(w / f for n, _, _, _, w, _, f in ROW if is_pmos(n))
+            island_top = ISLAND_BOTTOM + max(w / f for n, _, _, _, w, _, f in table if is_pmos(n))
             draw_well_tap(draw, x, index, vias)
             draw.rect(PSD, island - 0.18, ISLAND_BOTTOM - 0.30, x - DEVICE_GAP + 0.18, island_top + 0.30)
             draw.rect(NWELL, island - 0.31, ISLAND_BOTTOM - 0.31, x + WELL_TAP_W + 0.31, island_top + 0.31)
             x += WELL_TAP_W + ISLAND_GAP
             island = None
     return x, placed
+
+
+def connect(draw, x, y_from, net, index, vias):
+    if draw.flip:
+        draw_stub_rise(draw, x, y_from, net, index, vias)
+    else:
+        draw_rise(draw, x, y_from, net, index, vias)
+
+
+def draw_stub_rise(draw, x, y_from, net, index, vias):
+    # Flipped row: Metal1 away from the tap rail to a stub, then Metal3 back up
+    # over the rows to the track. VDD goes to the decode VDD rail instead.
+    if net == "VDD":
+        draw.metal1_strip(x, y_from, CELL_HEIGHT)
+        return
+    draw.metal1_strip(x, y_from, STUB_VIA1)
+    draw.metal1_via_pad(x, STUB_VIA1)
+    draw.via1(x, STUB_VIA1)
+    draw.rect(METAL2, x - 0.1, STUB_VIA1 - 0.595, x + 0.1, STUB_VIA1 + 0.145)
+    draw.via2(x, STUB_VIA1 - 0.45)
+    up = Drawing(draw.cell, draw.sign)
+    y = track_y(net)
+    up.rect(METAL3, x - 0.1, -(STUB_VIA1 - 0.45) - 0.145, x + 0.1, y + 0.145)
+    up.via2(x, y)
+    vias.setdefault(net_name(net, index), []).append(draw.sign * x)
 
 
 def draw_rise(draw, x, y_from, net, index, vias):
@@ -338,7 +376,7 @@ def draw_well_tap(draw, x, index, vias):
         draw.rect(CONT, centre - 0.08, y, centre + 0.08, y + 0.16)
         y += 0.34
     draw.metal1_strip(centre, bottom + 0.07, top - 0.07)
-    draw_rise(draw, centre, top - 0.1, "VDD", index, vias)
+    connect(draw, centre, top - 0.1, "VDD", index, vias)
 
 
 # ------------------------------------------------------------------------------
@@ -415,10 +453,11 @@ def build(path):
     # its decode row under its trim capacitors
     for index, sign in ((0, -1), (1, 1)):
         draw = Drawing(top, sign)
-        row_end, placed = draw_row(draw, devices, index, vias)
+        row_end, placed = draw_row(draw, devices, ROW, ROW_START, index, vias)
+        below_end, _ = draw_row(Drawing(top, sign, flip=True), devices, BELOW, BELOW_START, index, vias)
         decode_start = placed["mc_p_3"]
         decode_end = draw_gate_row(draw, library, index, vias, decode_start)
-    extent = round(row_end + 0.005, 2)
+    extent = round(max(row_end, below_end, decode_end) + 0.005, 2)
     left, right = -extent - EDGE_MARGIN, extent + EDGE_MARGIN
     straps = (left + 0.5, right - 0.5)
     vias["VDD"].extend(straps)
