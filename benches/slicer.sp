@@ -15,6 +15,7 @@ Lustrel rx_slicer testbench
 .param code0 = 0
 .param code1 = 0
 .param cal   = 0
+.param hist  = 0
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -42,9 +43,16 @@ xbcksb CKSB cksb_src vbench 0 sg13g2_buf_2
 * vdc0 is held around the slicer 0 edges and vdc1 around the slicer 1 edges,
 * so one run serves both threshold searches.
 vstp   p_st  VTERM pulse({vdc1/2} {vdc0/2} 0.35n 20p 20p 480p 1n)
-vacp   p_src p_st  dc 0 ac 1 pulse({-vac/2} {vac/2} 0.35n 50p 50p 950p 2n)
+vacp   p_ac  p_st  dc 0 ac 1 pulse({-vac/2} {vac/2} 0.35n 50p 50p 950p 2n)
 vstn   n_st  VTERM pulse({-vdc1/2} {-vdc0/2} 0.35n 20p 20p 480p 1n)
-vacn   n_src n_st  pulse({vac/2} {-vac/2} 0.35n 50p 50p 950p 2n)
+vacn   n_ac  n_st  pulse({vac/2} {-vac/2} 0.35n 50p 50p 950p 2n)
+
+* history: hist times 4 mV on top of vdc until 3.6 ns, so slicer 0 decides
+* four times and slicer 1 three times just beside the level tested at their
+* edges at 4.5 and 4 ns. The step is kept small because the gates settle
+* through the input switches, and a large step would read as memory.
+vhsp   p_src p_ac  pwl(0 {hist*0.002} 3.6n {hist*0.002} 3.65n 0)
+vhsn   n_src n_ac  pwl(0 {-hist*0.002} 3.6n {-hist*0.002} 3.65n 0)
 * 100 ohm: 2u x 0.5u rppd stands for R_t
 xrtp   p_src P 0 rppd w=2u l=0.5u
 xrtn   n_src N 0 rppd w=2u l=0.5u
@@ -175,17 +183,18 @@ set resolve_mv_s = "$&resolve_mv"
 * ------------------------------------------------------------------------------
 
 * Both slicers get the same code, and both thresholds are bisected in the same
-* runs over +-60 mV in 10 steps (0.12 mV).
+* runs over +-100 mV in 11 steps (0.1 mV). The input is the same at every
+* edge, so each point starts from decisions of its own sign.
 alterparam vac = 0
 set thresholds = ( )
 foreach code 0 1 15 -15
   alterparam code0 = $code
   alterparam code1 = $code
-  set low0 = -0.06
-  set high0 = 0.06
-  set low1 = -0.06
-  set high1 = 0.06
-  repeat 10
+  set low0 = -0.1
+  set high0 = 0.1
+  set low1 = -0.1
+  set high1 = 0.1
+  repeat 11
     let mid0 = ($low0 + $high0)/2
     let mid1 = ($low1 + $high1)/2
     set mid0 = "$&mid0"
@@ -231,8 +240,82 @@ let spans[2] = abs(th[6] - th[0])
 let spans[3] = abs(th[7] - th[1])
 let trim_lsb = maximum(steps)
 let trim_range = minimum(spans)
+let trim_up = minimum(spans[0,1])
+let trim_down = minimum(spans[2,3])
 set lsb_s = "$&trim_lsb"
 set range_s = "$&trim_range"
+set up_s = "$&trim_up"
+set down_s = "$&trim_down"
+
+* ------------------------------------------------------------------------------
+* Threshold after a run of ones and after a run of zeros
+* ------------------------------------------------------------------------------
+
+* Each slicer decides three or four times 4 mV above (ones) or below (zeros)
+* the level tested at its next edge, and that level is bisected over +-20 mV in
+* 9 steps (0.08 mV). Slicer 1 is read at 4.95 ns and slicer 0 at 5.45 ns, each
+* just ahead of its next edge.
+alterparam vac = 0
+alterparam code0 = 0
+alterparam code1 = 0
+set after = ( )
+foreach history 1 -1
+  alterparam hist = $history
+  set low0 = -0.02
+  set high0 = 0.02
+  set low1 = -0.02
+  set high1 = 0.02
+  repeat 9
+    let mid0 = ($low0 + $high0)/2
+    let mid1 = ($low1 + $high1)/2
+    set mid0 = "$&mid0"
+    set mid1 = "$&mid1"
+    alterparam vdc0 = $mid0
+    alterparam vdc1 = $mid1
+    reset
+    tran 10p 5.5n
+    let hv = v(vdut)[0]/2
+    meas tran dec0 find v(D0) at=5.45n > /dev/null
+    meas tran dec1 find v(D1) at=4.95n > /dev/null
+    if dec0 gt hv
+      set high0 = "$mid0"
+    else
+      set low0 = "$mid0"
+    end
+    if dec1 gt hv
+      set high1 = "$mid1"
+    else
+      set low1 = "$mid1"
+    end
+  end
+  let threshold0 = 500*($low0 + $high0)
+  let threshold1 = 500*($low1 + $high1)
+  set after = ( $after $&threshold0 $&threshold1 )
+end
+alterparam hist = 0
+
+* after holds slicer 0 and 1 after ones, then after zeros; the worse slicer is
+* reported
+echo "thresholds after ones and zeros (mV): $after"
+let ta = vector(4)
+let n = 0
+foreach value $after
+  let ta[n] = $value
+  let n = n + 1
+end
+let hysteresis = vector(2)
+let hysteresis[0] = ta[2] - ta[0]
+let hysteresis[1] = ta[3] - ta[1]
+let worst = 0
+if abs(hysteresis[1]) gt abs(hysteresis[0])
+  let worst = 1
+end
+let after1 = ta[worst]
+let after0 = ta[2 + worst]
+let hysteresis_worst = abs(hysteresis[worst])
+set after1_s = "$&after1"
+set after0_s = "$&after0"
+set hysteresis_s = "$&hysteresis_worst"
 
 * ------------------------------------------------------------------------------
 * Calibration isolation
@@ -278,6 +361,11 @@ echo "clk_to_q_ps = $tq_s"
 echo "resolve_mv = $resolve_mv_s"
 echo "trim_lsb_mv = $lsb_s"
 echo "trim_range_mv = $range_s"
+echo "trim_up_mv = $up_s"
+echo "trim_down_mv = $down_s"
+echo "threshold_after1_mv = $after1_s"
+echo "threshold_after0_mv = $after0_s"
+echo "hysteresis_mv = $hysteresis_s"
 echo "cal_isolation = $&isolation"
 echo "power_uw = $power_s"
 echo "cin_ff = $cin_s"

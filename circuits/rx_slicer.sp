@@ -19,16 +19,20 @@ xcalb        calb    CAL     VDD     VSS  sg13g2_inv_1
 * ------------------------------------------------------------------------------
 
 * input switches
-* 6u/12u: at slow_cold the NMOS is off at 0.7 V and the PMOS alone restores the gates after kickback, 105 fF at P for both slicers
-xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xmn_sn0      N       calb    gn0     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmp_sn0      N       CAL     gn0     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-* 2u/4u: hold the gates at VTERM against the input coupled through the open switches, checked at slow_cold
+* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
+* and the input settle with about 50 ps on the gate inside the 500 ps reset
+* half-cycle. The pair of slicers loads each line with 80 fF at typical
+* (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
+xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmn_sn0      N       calb    gn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_sn0      N       CAL     gn0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 2u/8u: the input switch size, so the gates see the same impedance in
+* calibration as through the line and kickback settles alike in both
 xmn_tp0      VTERM   CAL     gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_tp0      VTERM   calb    gp0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_tp0      VTERM   calb    gp0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmn_tn0      VTERM   CAL     gn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_tn0      VTERM   calb    gn0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_tn0      VTERM   calb    gn0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * clock buffer
 * 1.5u/3u: about 9 fF on the clock input, tables/delay_inv.txt
@@ -102,15 +106,17 @@ xdn0_3       tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_1
 * Each is an NMOS gate on an output node with source and drain on its select
 * line. A low select forms the channel and loads the node. TRIM0_4 high
 * loads op0, which slows that side and raises the threshold.
-* 0.3u/0.45u unit, binary: span +-44 mV at typical and +-21 mV at slow_cold from the slicer bench
-xmc_p0_0     tp0_0   op0     tp0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_n0_0     tn0_0   on0     tn0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_p0_1     tp0_1   op0     tp0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_n0_1     tn0_1   on0     tn0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_p0_2     tp0_2   op0     tp0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_n0_2     tn0_2   on0     tn0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_p0_3     tp0_3   op0     tp0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
-xmc_n0_3     tn0_3   on0     tn0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+* 0.4u/0.45u unit, binary: the 0.36u unit gave a 4.1 mV step and +54/-56 mV at
+* typical with the 2u/8u input switches, whose impedance weakens the trim.
+* The step stays under 5 mV at typical while slow_cold gains range.
+xmc_p0_0     tp0_0   op0     tp0_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmc_n0_0     tn0_0   on0     tn0_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmc_p0_1     tp0_1   op0     tp0_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
+xmc_n0_1     tn0_1   on0     tn0_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
+xmc_p0_2     tp0_2   op0     tp0_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
+xmc_n0_2     tn0_2   on0     tn0_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
+xmc_p0_3     tp0_3   op0     tp0_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
+xmc_n0_3     tn0_3   on0     tn0_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
 
 * wire loads, local routes inside the slicer
 xw_gp0       gp0     VSS     cparasitic c=1f
@@ -134,16 +140,20 @@ xw_d0        D0      VSS     cparasitic c=3f
 * ------------------------------------------------------------------------------
 
 * input switches
-* 6u/12u: at slow_cold the NMOS is off at 0.7 V and the PMOS alone restores the gates after kickback, 105 fF at P for both slicers
-xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xmn_sn1      N       calb    gn1     VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmp_sn1      N       CAL     gn1     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-* 2u/4u: hold the gates at VTERM against the input coupled through the open switches, checked at slow_cold
+* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
+* and the input settle with about 50 ps on the gate inside the 500 ps reset
+* half-cycle. The pair of slicers loads each line with 80 fF at typical
+* (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
+xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmn_sn1      N       calb    gn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_sn1      N       CAL     gn1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 2u/8u: the input switch size, so the gates see the same impedance in
+* calibration as through the line and kickback settles alike in both
 xmn_tp1      VTERM   CAL     gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_tp1      VTERM   calb    gp1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_tp1      VTERM   calb    gp1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmn_tn1      VTERM   CAL     gn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_tn1      VTERM   calb    gn1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_tn1      VTERM   calb    gn1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * clock buffer
 * 1.5u/3u: about 9 fF on the clock input, tables/delay_inv.txt
@@ -217,15 +227,17 @@ xdn1_3       tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_1
 * Each is an NMOS gate on an output node with source and drain on its select
 * line. A low select forms the channel and loads the node. TRIM1_4 high
 * loads op1, which slows that side and raises the threshold.
-* 0.3u/0.45u unit, binary: span +-44 mV at typical and +-21 mV at slow_cold from the slicer bench
-xmc_p1_0     tp1_0   op1     tp1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_n1_0     tn1_0   on1     tn1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_p1_1     tp1_1   op1     tp1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_n1_1     tn1_1   on1     tn1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_p1_2     tp1_2   op1     tp1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_n1_2     tn1_2   on1     tn1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_p1_3     tp1_3   op1     tp1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
-xmc_n1_3     tn1_3   on1     tn1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+* 0.4u/0.45u unit, binary: the 0.36u unit gave a 4.1 mV step and +54/-56 mV at
+* typical with the 2u/8u input switches, whose impedance weakens the trim.
+* The step stays under 5 mV at typical while slow_cold gains range.
+xmc_p1_0     tp1_0   op1     tp1_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmc_n1_0     tn1_0   on1     tn1_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmc_p1_1     tp1_1   op1     tp1_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
+xmc_n1_1     tn1_1   on1     tn1_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
+xmc_p1_2     tp1_2   op1     tp1_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
+xmc_n1_2     tn1_2   on1     tn1_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
+xmc_p1_3     tp1_3   op1     tp1_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
+xmc_n1_3     tn1_3   on1     tn1_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
 
 * wire loads, local routes inside the slicer
 xw_gp1       gp1     VSS     cparasitic c=1f
