@@ -21,7 +21,7 @@ STDCELL_GDS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 # order of placement, outward from the centre line of the pair. Fingers keep
 # every device within a 2 um row.
 
-UNIT_W = 0.33             # trim capacitor unit
+UNIT_W = 0.40             # trim capacitor unit
 UNIT_L = 0.45
 
 # Row over the tap rail: NMOS, with the PMOS in well islands beside their NMOS
@@ -33,10 +33,10 @@ ROW = [
     ("mn_sn",   "N",     "calb",  "gn",    2.0,  0.13, 1),
     ("mn_tp",   "VTERM", "CAL",   "gp",    2.0,  0.13, 1),
     ("mn_tn",   "VTERM", "CAL",   "gn",    2.0,  0.13, 1),
-    ("mp_sp",   "P",     "CAL",   "gp",    4.0,  0.13, 2),
-    ("mp_sn",   "N",     "CAL",   "gn",    4.0,  0.13, 2),
-    ("mp_tp",   "VTERM", "calb",  "gp",    4.0,  0.13, 2),
-    ("mp_tn",   "VTERM", "calb",  "gn",    4.0,  0.13, 2),
+    ("mp_sp",   "P",     "CAL",   "gp",    8.0,  0.13, 4),
+    ("mp_sn",   "N",     "CAL",   "gn",    8.0,  0.13, 4),
+    ("mp_tp",   "VTERM", "calb",  "gp",    8.0,  0.13, 4),
+    ("mp_tn",   "VTERM", "calb",  "gn",    8.0,  0.13, 4),
     # input pair, each half of a device, ABBA
     ("mn_inp",  "xp",    "gp",    "tail",  3.0,  0.13, 2),
     ("mn_inn",  "xn",    "gn",    "tail",  3.0,  0.13, 2),
@@ -46,6 +46,9 @@ ROW = [
     ("mn_tail", "tail",  "ck",    "VSS",  12.0,  0.13, 6),
     ("mn_rp",   "op",    "on",    "xp",    2.0,  0.13, 1),
     ("mn_rn",   "on",    "op",    "xn",    2.0,  0.13, 1),
+    # first latch stage
+    ("mn_opb",  "opb",   "op",    "VSS",   0.5,  0.13, 1),
+    ("mn_onb",  "onb",   "on",    "VSS",   0.5,  0.13, 1),
     # precharge, regenerative PMOS and first latch stage; an op rise runs
     # beside an on rise only in the equaliser
     ("mp_pxp",  "xp",    "ck",    "VDD",   1.0,  0.13, 1),
@@ -67,9 +70,6 @@ ROW = [
     ("mc_n_1",  "tn_1",  "on",    "tn_1",  2 * UNIT_W, UNIT_L, 1),
     ("mc_p_0",  "tp_0",  "op",    "tp_0",  1 * UNIT_W, UNIT_L, 1),
     ("mc_n_0",  "tn_0",  "on",    "tn_0",  1 * UNIT_W, UNIT_L, 1),
-    # first latch stage
-    ("mn_opb",  "opb",   "op",    "VSS",   0.5,  0.13, 1),
-    ("mn_onb",  "onb",   "on",    "VSS",   0.5,  0.13, 1),
 ]
 
 # Row under the tap rail, flipped, beside the CAL inverter: output stage,
@@ -95,7 +95,7 @@ BELOW = [
     ("mn_ck",   "ck",    "ckb",   "VSS",   4.0,  0.13, 4),
 ]
 
-# Trim decode row, outward from the shared CAL inverter: cell, pins.
+# Trim decode row, outward, under the trim capacitors: cell, pins.
 GATES = [
     ("sg13g2_inv_1",   {"A": "TRIM_4", "Y": "sgb"}),
 ] + [
@@ -113,9 +113,9 @@ TRACKS = [
     "op", None, "on", None,
     ("xp", "TRIM_0"), ("xn", "TRIM_1"), None, ("tail", "TRIM_2"), "ck", None,
     "VDD", None, ("gp", "TRIM_3"), ("gn", "TRIM_4"), None,
-    ("P", "sgb"), ("N", "tp_0"), ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
+    ("P", "sgb"), ("N", "tp_0"), None, ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
     ("opd", "tn_0"), ("ond", "tn_1"), ("db", "tn_2"), ("D", "tn_3"),
-    "opb", "onb", None, "ckb", "CK",
+    None, "opb", None, "onb", "ckb", "CK",
 ]
 
 # both nets of a pair get the same track length
@@ -134,6 +134,7 @@ ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 PSD, NWELL = (14, 0), (31, 0)
 VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
 METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+PR_BOUNDARY = (189, 4)
 
 KEPT_LAYERS = {ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL}
 
@@ -391,7 +392,7 @@ PIN_POINTS = {
 
 
 def cell_width(cell):
-    box = [p for p in cell.polygons if (p.layer, p.datatype) == (189, 4)][0].bounding_box()
+    box = [p for p in cell.polygons if (p.layer, p.datatype) == PR_BOUNDARY][0].bounding_box()
     return round(box[1][0] - box[0][0], 3)
 
 
