@@ -27,7 +27,7 @@ def plot(gds, png):
     top = [cell for cell in library.top_level() if cell.name == "rx_slicer"][0]
     polygons = top.get_polygons()
 
-    figure, axes = plt.subplots(figsize=(12, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(12, 3.0), dpi=120)
     for (layer, datatype), colour, alpha, name in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
@@ -40,10 +40,9 @@ def plot(gds, png):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("rx_slicer, slicer 0 left and slicer 1 right")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.28), ncol=len(LAYERS),
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=len(LAYERS),
                 fontsize=8, frameon=False)
-    figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, bbox_inches="tight")
 
 
 if __name__ == "__main__":

@@ -455,7 +455,12 @@ def build(path):
     for index, sign in ((0, -1), (1, 1)):
         draw = Drawing(top, sign)
         row_end, placed = draw_row(draw, devices, ROW, ROW_START, index, vias)
-        below_end, _ = draw_row(Drawing(top, sign, flip=True), devices, BELOW, BELOW_START, index, vias)
+
+        # flipped row placed so that its clock buffer lies under the tail
+        _, trial = draw_row(Drawing(gdstk.Cell("trial"), sign, flip=True), devices, BELOW, 0.0, index, {})
+        below_start = max(BELOW_START, placed["mn_tail"] - trial["mp_cb"])
+        below_end, _ = draw_row(Drawing(top, sign, flip=True), devices, BELOW, below_start, index, vias)
+
         decode_start = placed["mc_p_3"]
         decode_end = draw_gate_row(draw, library, index, vias, decode_start)
     extent = round(max(row_end, below_end, decode_end) + 0.005, 2)
