@@ -21,7 +21,7 @@ xcalb        calb    CAL     VDD     VSS  sg13g2_inv_1
 * input switches
 * 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
 * and the input settle with about 50 ps on the gate inside the 500 ps reset
-* half-cycle. The pair of slicers loads each line with 80 fF at typical
+* half-cycle. The pair of slicers loads each line with 81 fF at typical
 * (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
 xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -50,7 +50,7 @@ xmn_inp0     xp0     gp0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=
 xmn_inn0     xn0     gn0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * regenerative pair
-* 2u: regeneration, clock to D 326 ps at typical and 479 ps at slow_cold
+* 2u: regeneration, clock to D 339 ps at typical and 505 ps at slow_cold
 xmn_rp0      op0     on0     xp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_rn0      on0     op0     xn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 2u: matches the NMOS of the cross-coupled pair
@@ -106,9 +106,9 @@ xdn0_3       tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_1
 * Each is an NMOS gate on an output node with source and drain on its select
 * line. A low select forms the channel and loads the node. TRIM0_4 high
 * loads op0, which slows that side and raises the threshold.
-* 0.4u/0.45u unit, binary: the 0.36u unit gave a 4.1 mV step and +54/-56 mV at
-* typical with the 2u/8u input switches, whose impedance weakens the trim.
-* The step stays under 5 mV at typical while slow_cold gains range.
+* 0.4u/0.45u unit, binary: a 4.49 mV step and +57/-59 mV at typical, slicer
+* bench on the schematic. The 2u/8u input switches weaken the trim, so the
+* 0.36u unit gave only a 4.1 mV step.
 xmc_p0_0     tp0_0   op0     tp0_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xmc_n0_0     tn0_0   on0     tn0_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xmc_p0_1     tp0_1   op0     tp0_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
@@ -142,7 +142,7 @@ xw_d0        D0      VSS     cparasitic c=3f
 * input switches
 * 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
 * and the input settle with about 50 ps on the gate inside the 500 ps reset
-* half-cycle. The pair of slicers loads each line with 80 fF at typical
+* half-cycle. The pair of slicers loads each line with 81 fF at typical
 * (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
 xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -171,7 +171,7 @@ xmn_inp1     xp1     gp1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=
 xmn_inn1     xn1     gn1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * regenerative pair
-* 2u: regeneration, clock to D 326 ps at typical and 479 ps at slow_cold
+* 2u: regeneration, clock to D 339 ps at typical and 505 ps at slow_cold
 xmn_rp1      op1     on1     xp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_rn1      on1     op1     xn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 2u: matches the NMOS of the cross-coupled pair
@@ -227,9 +227,9 @@ xdn1_3       tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_1
 * Each is an NMOS gate on an output node with source and drain on its select
 * line. A low select forms the channel and loads the node. TRIM1_4 high
 * loads op1, which slows that side and raises the threshold.
-* 0.4u/0.45u unit, binary: the 0.36u unit gave a 4.1 mV step and +54/-56 mV at
-* typical with the 2u/8u input switches, whose impedance weakens the trim.
-* The step stays under 5 mV at typical while slow_cold gains range.
+* 0.4u/0.45u unit, binary: a 4.49 mV step and +57/-59 mV at typical, slicer
+* bench on the schematic. The 2u/8u input switches weaken the trim, so the
+* 0.36u unit gave only a 4.1 mV step.
 xmc_p1_0     tp1_0   op1     tp1_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xmc_n1_0     tn1_0   on1     tn1_0   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xmc_p1_1     tp1_1   op1     tp1_1   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
