@@ -26,13 +26,13 @@ BRIDGE_EDGE   = 40e-12           # dac_bridge edges into the kit buffers
 RESET_END     = 3e-9
 DECISION_READ = 0.9e-9           # D0 or D1 read this long after its own clock edge
 GRID          = "20p"            # written waveform step
-MAX_STEP      = "50p"
+MAX_STEP      = "200p"           # thresholds within 0.01 mV of a 50 ps step
 LOGIC         = ("rtl/slicer_cal.sv", "benches/offset_cosim.sv")
 LOGIC_TOP     = "offset_cosim"
 
 # Ramps are (start, stop) in V differential at P - N, slope in V/s.
-UNTRIMMED     = (-0.024, 0.024)
-UNTRIMMED_SLOPE = 2e6            # 2 mV per decision of each slicer
+UNTRIMMED     = (-0.060, 0.060)  # beyond 8 sigma of the untrimmed offset at every corner
+UNTRIMMED_SLOPE = 4e6            # 4 mV per decision of each slicer
 TRIMMED       = 0.014
 TRIMMED_SLOPE = 2e6
 RANGE_NEAR    = 0.016            # trim range searched from here
@@ -40,13 +40,18 @@ RANGE_FAR     = 0.060            # to here on each side
 RANGE_SLOPE   = 2e6
 ZERO_SPAN     = 0.006            # code 0 reference ramp, +-
 
-# Calibration timing. The search must be done well before the trimmed ramps.
+# Calibration timing, from offset_cosim.sv. Each of the five search steps
+# waits 64 core cycles at 4 GHz, then votes for at most three core cycles at
+# 125 MHz. The search must be done before the slicers restart for the
+# trimmed ramps, and the bench checks that it is.
 SWEEP_LEAD    = 6e-9             # slicer clocks run this long ahead of a ramp
-CAL_ALLOWED   = 800e-9           # from the start request to the trimmed ramps
+SEARCH_STEPS  = 5
+SEARCH_STEP   = 64 * 0.25e-9 + 3 * 8e-9
+CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + 20e-9
 
 # Forced offsets, as extra load on one regenerative node of each slicer. The
-# full trim range is about 15 units of 0.3u x 0.45u gate, near 20 fF, so 40 fF
-# lies well beyond it and 8 fF well inside.
+# full trim range is 15 units of 0.4u x 0.45u gate, near 27 fF, so 40 fF lies
+# beyond it and 8 fF well inside.
 BEYOND_LOAD   = 40e-15
 INSIDE_LOAD   = 8e-15
 
@@ -114,6 +119,14 @@ def signed_code(bits):
     return magnitude if bits[4] else -magnitude
 
 
+def search_result(wave, when, vdd, fails=True):
+    """Signed trim codes and fail flags of both slicers, read at one time."""
+    codes = [signed_code([logic_level(wave, f"trim{slicer}_{bit}", when, vdd) for bit in range(5)])
+             for slicer in (0, 1)]
+    flags = [logic_level(wave, f"fail{slicer}", when, vdd) for slicer in (0, 1)] if fails else []
+    return codes, flags
+
+
 def logic_level(wave, name, when, vdd):
     """A static control read at one time, which must sit near a rail."""
     value = float(np.interp(when, wave["time"], wave[name]))
@@ -150,16 +163,20 @@ def ramp_source(points):
     ])
 
 
-def slicer(trim_nodes, cal_node):
-    """rx_slicer with a des_dff and 8 fF of route on each output, as in des8."""
-    return "\n".join([
-        f"Xdut P N vterm CKS CKSB {' '.join(trim_nodes)} {cal_node} D0 D1 vdut 0 rx_slicer",
-        "Xrstb_tie rstb vbench 0 sg13g2_tiehi",
-        "Xload0 D0 CKS  rstb load0 load0b vbench 0 des_dff",
-        "Xload1 D1 CKSB rstb load1 load1b vbench 0 des_dff",
-        "Xroute0 D0 0 cparasitic c=8f",
-        "Xroute1 D1 0 cparasitic c=8f",
-    ])
+def slicer(trim_nodes, cal_node, flops=True):
+    """rx_slicer with 8 fF of route on each output and, as in des8, a des_dff.
+
+    Without the flops the thresholds of the sample run at typical are the same
+    to 0.02 mV, because each decision is made behind the SR latch."""
+    lines = [f"Xdut P N vterm CKS CKSB {' '.join(trim_nodes)} {cal_node} D0 D1 vdut 0 rx_slicer"]
+    if flops:
+        lines += [
+            "Xrstb_tie rstb vbench 0 sg13g2_tiehi",
+            "Xload0 D0 CKS  rstb load0 load0b vbench 0 des_dff",
+            "Xload1 D1 CKSB rstb load1 load1b vbench 0 des_dff",
+        ]
+    lines += ["Xroute0 D0 0 cparasitic c=8f", "Xroute1 D1 0 cparasitic c=8f"]
+    return "\n".join(lines)
 
 
 def forced_offset(load):
@@ -231,9 +248,12 @@ def bench_clocks():
 
 
 def transient(name, stop, vectors):
+    # ngspice cuts trtol from 7 to 1 in any deck with XSPICE A devices. xtrtol
+    # restores 7, which moved no threshold by more than 0.02 mV at typical and
+    # halves the cost of a sample.
     names = " ".join(vectors)
     return "\n".join([
-        ".options klu",
+        ".options klu xtrtol=7",
         f".tran {GRID} {stop:.6e} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
@@ -326,19 +346,25 @@ def sample_case(run, vdd):
         levels("sweep_a", sweep, vdd),
         ramp_source(ramp_points([untrimmed, up, down])),
         logic(run, vdd),
-        slicer(TRIM_PINS, "CAL"),
+        slicer(TRIM_PINS, "CAL", flops=False),
     ])
     vectors = ["src", "cks", "cksb", "d0", "d1", "cal", "done", "fail0", "fail1", *[pin.lower() for pin in TRIM_PINS]]
     wave = simulate(run, "sample", body, stop, vectors)
 
-    settled = up.start_time - 2e-9
+    # The search must end before the slicers restart, and its codes must hold to the end.
+    settled = up.start_time - SWEEP_LEAD - 1e-9
+    allowed = settled - start
+    end = wave["time"][-1]
+    if logic_level(wave, "done", start, vdd):
+        raise BenchError("done is high before the search starts")
     if not logic_level(wave, "done", settled, vdd):
-        raise BenchError(f"the calibration search was not done {CAL_ALLOWED * 1e9:.0f} ns after its start")
-    if logic_level(wave, "cal", settled, vdd):
+        raise BenchError(f"the calibration search was not done {allowed * 1e9:.0f} ns after its start")
+    if logic_level(wave, "cal", settled, vdd) or logic_level(wave, "cal", end, vdd):
         raise BenchError("CAL is still high after the search")
-    codes = [signed_code([logic_level(wave, f"trim{slicer}_{bit}", settled, vdd) for bit in range(5)])
-             for slicer in (0, 1)]
-    fails = [logic_level(wave, f"fail{slicer}", settled, vdd) for slicer in (0, 1)]
+    codes, fails = search_result(wave, settled, vdd)
+    if search_result(wave, end, vdd) != (codes, fails):
+        raise BenchError("the trim codes or fail flags changed during the trimmed ramps")
+    rising = wave["time"][np.argmax(wave["done"] > vdd / 2)]
 
     before = ramp_thresholds(wave, untrimmed, vdd)
     after_zero = ramp_thresholds(wave, up, vdd)
@@ -356,6 +382,40 @@ def sample_case(run, vdd):
         "trim1_code": codes[1],
         "fail0": fails[0],
         "fail1": fails[1],
+        "search_ns": (rising - start) * 1e9,
+    }
+
+
+def spread_case(run, vdd):
+    """Untrimmed threshold of each slicer after a run of zeros, from one upward ramp.
+
+    The deck is the sample deck up to its untrimmed ramp, with the search never
+    started, so the trim codes stay at zero and CAL low."""
+    ramp = calibration_timeline()[0]
+    stop = ramp.stop_time + 2e-9
+    sweep = [(0, 0), (ramp.start_time - SWEEP_LEAD, 0), (ramp.start_time - SWEEP_LEAD + EDGE, 1)]
+    body = "\n".join([
+        rails(vdd),
+        levels("rst_a", [(0, 0), (RESET_END, 0), (RESET_END + EDGE, 1)], vdd),
+        levels("go_a", [(0, 0)], vdd),
+        levels("sweep_a", sweep, vdd),
+        ramp_source(ramp_points([ramp])),
+        logic(run, vdd),
+        slicer(TRIM_PINS, "CAL", flops=False),
+    ])
+    vectors = ["src", "cks", "cksb", "d0", "d1", "cal", *[pin.lower() for pin in TRIM_PINS]]
+    wave = simulate(run, "spread", body, stop, vectors)
+    if wave["cal"].max() > vdd / 2:
+        raise BenchError("CAL rose in the spread run")
+    codes, _ = search_result(wave, stop, vdd, fails=False)
+    if codes != [0, 0]:
+        raise BenchError(f"the trim codes are {codes}, not zero")
+
+    found = ramp_thresholds(wave, ramp, vdd)
+    return {
+        "untrimmed_mv": worst(found) * 1e3,
+        "untrimmed0_mv": found[0] * 1e3,
+        "untrimmed1_mv": found[1] * 1e3,
     }
 
 
@@ -384,9 +444,7 @@ def search_only(run, vdd, name, extra):
     settled = stop - 2e-9
     if not logic_level(wave, "done", settled, vdd):
         raise BenchError(f"the {name} search was not done within {CAL_ALLOWED * 1e9:.0f} ns")
-    codes = [signed_code([logic_level(wave, f"trim{slicer}_{bit}", settled, vdd) for bit in range(5)])
-             for slicer in (0, 1)]
-    fails = [logic_level(wave, f"fail{slicer}", settled, vdd) for slicer in (0, 1)]
+    codes, fails = search_result(wave, settled, vdd)
     searching = wave["cal"] > vdd / 2
     if not searching.any():
         raise BenchError(f"CAL never rose in the {name} search")
@@ -513,14 +571,27 @@ def typical_case(run, vdd):
 # ------------------------------------------------------------------------------
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("", "spread"):
+        raise BenchError(f"unknown mode {mode!r}; the only mode is spread")
     run = environment()
     started = resource.getrusage(resource.RUSAGE_SELF)
     seed = os.environ.get("SIGNOFF_SEED", "")
-    figures = sample_case(run, run["vdd"]) if seed else typical_case(run, run["vdd"])
+    if mode == "spread":
+        figures = spread_case(run, run["vdd"])
+    elif seed:
+        figures = sample_case(run, run["vdd"])
+    else:
+        figures = typical_case(run, run["vdd"])
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = sum(run["cpu"].values()) + own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # A search that ends with a fail flag is never a pass, whatever its thresholds.
+    flagged = [slicer for slicer in (0, 1) if figures.get(f"fail{slicer}")]
+    if flagged:
+        raise BenchError(f"slicer {flagged[0]} ended calibration with its fail flag set")
 
 
 if __name__ == "__main__":

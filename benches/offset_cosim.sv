@@ -5,9 +5,12 @@
 
 // The slicer clocks run only while slicer_cal votes or the bench sweeps the
 // input, and word_valid stays low while they are stopped. The core clock
-// runs at 125 MHz with the slicers and at 1 GHz without them, so the 64-cycle
-// settling wait costs no slicer decisions. The trim lines then get 64 ns to
-// settle, against a few hundred picoseconds through the kit buffers.
+// runs at 125 MHz with the slicers and at 4 GHz without them, so the 64-cycle
+// settling wait costs 16 ns and no slicer decisions. The trim lines settle in
+// a few hundred picoseconds through the kit buffers.
+//
+// The slicers stop again once the vote has its words, so the search costs
+// two core cycles of decisions for each step.
 
 module offset_cosim (
   input  logic rst_n,
@@ -31,10 +34,11 @@ module offset_cosim (
   // ----------------------------------------------------------------------------
 
   localparam realtime CORE_PERIOD  = 8.0;    // 125 MHz while the slicers run
-  localparam realtime IDLE_PERIOD  = 1.0;    // while they are stopped
+  localparam realtime IDLE_PERIOD  = 0.25;   // while they are stopped
   localparam realtime SLICE_PERIOD = 1.0;    // 1 GHz, CKS and CKSB in antiphase
   localparam int      WAIT_CYCLES  = 64;     // quiet core cycles before the slicers restart
   localparam realtime SETTLE       = 0.01;   // lets the logic's outputs follow the clock edge
+  localparam int      VOTE_WORDS   = 1;
 
   // ----------------------------------------------------------------------------
   // Calibration logic
@@ -46,7 +50,7 @@ module offset_cosim (
   logic [4:0]  trim0, trim1;
 
   // The transient carries no noise, so one vote word decides as four would.
-  slicer_cal #(.VOTE_WORDS(1)) calibration (
+  slicer_cal #(.VOTE_WORDS(VOTE_WORDS)) calibration (
     .clk(clk), .rst_n(rst_n), .start(start), .word_valid(word_valid), .word(word),
     .cal(cal), .trim0(trim0), .trim1(trim1), .done(done), .fail0(fail0), .fail1(fail1)
   );
@@ -81,9 +85,13 @@ module offset_cosim (
 
   assign start = go_sync & ~go_seen;
 
-  // A new code stops the slicers in the cycle that it appears.
+  // A new code stops the slicers in the cycle that it appears, and so does
+  // the last word of a vote.
   logic run_request;
-  assign run_request = sweep_sync | (cal & quiet >= WAIT_CYCLES & {cal, trim0, trim1} == controls);
+  int   words_sent = 0;
+
+  assign run_request = sweep_sync |
+                       (cal & quiet >= WAIT_CYCLES & {cal, trim0, trim1} == controls & words_sent < VOTE_WORDS);
 
   // ----------------------------------------------------------------------------
   // Decision words
@@ -104,9 +112,10 @@ module offset_cosim (
       assembly[count] = decision;
       count = count + 1;
       if (count == 16) begin
-        finished = assembly;
-        ready    = 1'b1;
-        count    = 0;
+        finished   = assembly;
+        ready      = 1'b1;
+        count      = 0;
+        words_sent = words_sent + 1;
       end
     end
   endtask
@@ -124,6 +133,7 @@ module offset_cosim (
   always begin
     clk = 1'b1;
     #(SETTLE);
+    if (quiet == 0) words_sent = 0;
     if (run_request) begin
       for (int edge_index = 0; edge_index < 8; edge_index++) begin
         if (edge_index == 4) begin

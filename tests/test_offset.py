@@ -153,3 +153,38 @@ def test_logic_level_between_rails_fails():
         offset.logic_level(wave, "done", 0.5e-9, VDD)
     wave["done"] = np.array([1.19, 1.2])
     assert offset.logic_level(wave, "done", 0.5e-9, VDD) == 1
+
+
+# ------------------------------------------------------------------------------
+# Search result and timing
+# ------------------------------------------------------------------------------
+
+def search_wave(code0, code1, fail0=0, fail1=0):
+    """Static trim pins and fail flags for two signed codes."""
+    wave = {"time": np.array([0.0, 1e-6])}
+    for slicer, code in ((0, code0), (1, code1)):
+        bits = [abs(code) >> bit & 1 for bit in range(4)] + [int(code > 0)]
+        for bit, level in enumerate(bits):
+            wave[f"trim{slicer}_{bit}"] = np.full(2, level * VDD)
+    wave["fail0"] = np.full(2, fail0 * VDD)
+    wave["fail1"] = np.full(2, fail1 * VDD)
+    return wave
+
+
+def test_search_result_both_slicers():
+    assert offset.search_result(search_wave(5, -11, fail1=1), 0.5e-6, VDD) == ([5, -11], [0, 1])
+    assert offset.search_result(search_wave(-15, 0), 0.5e-6, VDD, fails=False) == ([-15, 0], [])
+
+
+def test_search_fits_its_allowance():
+    # five steps of a 16 ns wait and at most three 8 ns core cycles of votes
+    assert offset.SEARCH_STEPS * (64 * 0.25e-9 + 3 * 8e-9) < offset.CAL_ALLOWED
+    untrimmed, start, up, down = offset.calibration_timeline()
+    assert untrimmed.stop_time < start
+    assert start + offset.CAL_ALLOWED == pytest.approx(up.start_time)
+    assert up.stop_time == pytest.approx(down.start_time)
+
+
+def test_untrimmed_ramp_spans_both_signs():
+    untrimmed = offset.calibration_timeline()[0]
+    assert untrimmed.start < -0.04 and untrimmed.stop > 0.04
