@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import blocks, eye, model, prbs  # noqa: E402
-from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean,  # noqa: E402
+from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, slicer_nodeset,  # noqa: E402
                           environment, rising_edges, spice, table, values)
 
 sys.path.insert(0, str(ROOT / "tb"))
@@ -189,6 +189,7 @@ def lane_rx(code, trim0, trim1, reset):
         ties("rx_lo", 0, "vdd_rx", "vss_rx"),
         f"Xrx rvp rvn vterm_v ck ckb {pins} rx_lo {reset} "
         "w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_slc vdd_dly vdd_des vss_rx lane_rx",
+        slicer_nodeset("xrx.d0", "xrx.d1"),
         "Vmslc vdd_rx vdd_slc 0",
         "Vmdly vdd_rx vdd_dly 0",
         "Vmdes vdd_rx vdd_des 0",

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, spice, table  # noqa: E402
+from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, slicer_nodeset, spice, table  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -188,6 +188,7 @@ def receiver():
         # still load the slicer outputs and the sampling clock.
         f"Xrx rvp rvn vterm_v ck ckb {code} {' '.join(['rx_lo'] * 10)} rx_lo rx_lo "
         "w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx vss_rx lane_rx",
+        slicer_nodeset("xrx.d0", "xrx.d1"),
         f"Vterm_v vterm_v 0 {VTERM}",
         *(f"Xword_load{bit} w{bit} vss_rx cparasitic c={CAPTURE_INPUT:.4g}" for bit in range(8)),
         f"Xckw_load ckw vss_rx cparasitic c={8 * CAPTURE_CLOCK:.4g}",

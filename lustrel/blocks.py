@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lustrel import delayline, eye, model
-from lustrel.runs import BenchError, circular_mean, spice, table, values
+from lustrel.runs import BenchError, circular_mean, slicer_nodeset, spice, table, values
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -91,6 +91,7 @@ def slicer_load(name, p, n):
         f"x{name}_term {p} {n} vterm 0 rx_term",
         f"x{name}_slc {p} {n} vterm lo_rx hi_rx {' '.join(['lo_rx'] * 10)} lo_rx "
         f"{name}_d0 {name}_d1 vdd_rx 0 rx_slicer",
+        slicer_nodeset(f"{name}_d0", f"{name}_d1"),
     ])
 
 
@@ -264,6 +265,7 @@ def skew_run(run):
         f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         "xlane rvp rvn vterm ck ckb " + " ".join(["lo_rx"] * 7) + " " + " ".join(["lo_rx"] * 10)
         + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx",
+        slicer_nodeset("xlane.d0", "xlane.d1"),
 
         ".options klu rshunt=1e12",
         f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
@@ -404,6 +406,7 @@ def slicer_run(run, name, sequence, switch):
         "xbtrim trim trim_src vbench 0 sg13g2_buf_1",
         tie("lo", 0, "vbench"),
         "xslc p n vterm cks cksb " + " ".join(full) + " " + " ".join(full) + " lo d0 d1 vdd_rx 0 rx_slicer",
+        slicer_nodeset("d0", "d1"),
         "xtie_rstb rstb vbench 0 sg13g2_tiehi",
         "xld0 d0 cks  rstb q0 q0b vbench 0 des_dff",
         "xld1 d1 cksb rstb q1 q1b vbench 0 des_dff",

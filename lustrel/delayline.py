@@ -7,7 +7,7 @@ from collections import namedtuple
 import numpy as np
 
 from lustrel import eye
-from lustrel.runs import BenchError, spice, table
+from lustrel.runs import BenchError, slicer_nodeset, spice, table
 
 CLOCK      = 1e-9           # forwarded half-rate clock
 HALF       = CLOCK / 2
@@ -231,6 +231,7 @@ def circuit(run, codes, plan):
         "rdatan  vterm  sln    50",
         "xlow    low    vdd    0      sg13g2_tielo",
         "xslicer slp  sln  vterm  cko  ckob  low low low low low  low low low low low  low  d0  d1  vdd  0  rx_slicer",
+        slicer_nodeset("d0", "d1"),
     ]
     return "\n".join(lines)
 
