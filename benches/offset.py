@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import BenchError, bench_main, environment, spice  # noqa: E402
+from lustrel.runs import BenchError, bench_main, environment, slicer_nodeset, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -168,7 +168,8 @@ def slicer(trim_nodes, cal_node, flops=True):
 
     Without the flops the thresholds of the sample run at typical are the same
     to 0.02 mV, because each decision is made behind the SR latch."""
-    lines = [f"Xdut P N vterm CKS CKSB {' '.join(trim_nodes)} {cal_node} D0 D1 vdut 0 rx_slicer"]
+    lines = [f"Xdut P N vterm CKS CKSB {' '.join(trim_nodes)} {cal_node} D0 D1 vdut 0 rx_slicer",
+             slicer_nodeset("D0", "D1")]
     if flops:
         lines += [
             "Xrstb_tie rstb vbench 0 sg13g2_tiehi",
