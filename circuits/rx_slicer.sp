@@ -118,23 +118,6 @@ xmc_n0_2     tn0_2   on0     tn0_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p 
 xmc_p0_3     tp0_3   op0     tp0_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
 xmc_n0_3     tn0_3   on0     tn0_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
 
-* wire loads, local routes inside the slicer
-xw_gp0       gp0     VSS     cparasitic c=1f
-xw_gn0       gn0     VSS     cparasitic c=1f
-xw_ckb0      ckb0    VSS     cparasitic c=1f
-xw_ck0       ck0     VSS     cparasitic c=3f
-xw_tail0     tail0   VSS     cparasitic c=1f
-xw_xp0       xp0     VSS     cparasitic c=0.5f
-xw_xn0       xn0     VSS     cparasitic c=0.5f
-xw_op0       op0     VSS     cparasitic c=1f
-xw_on0       on0     VSS     cparasitic c=1f
-xw_opb0      opb0    VSS     cparasitic c=0.5f
-xw_onb0      onb0    VSS     cparasitic c=0.5f
-xw_opd0      opd0    VSS     cparasitic c=0.5f
-xw_ond0      ond0    VSS     cparasitic c=0.5f
-xw_db0       db0     VSS     cparasitic c=1f
-xw_d0        D0      VSS     cparasitic c=3f
-
 * ------------------------------------------------------------------------------
 * Slicer 1, samples on the rising edge of CKSB
 * ------------------------------------------------------------------------------
@@ -238,31 +221,5 @@ xmc_p1_2     tp1_2   op1     tp1_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p 
 xmc_n1_2     tn1_2   on1     tn1_2   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
 xmc_p1_3     tp1_3   op1     tp1_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
 xmc_n1_3     tn1_3   on1     tn1_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
-
-* wire loads, local routes inside the slicer
-xw_gp1       gp1     VSS     cparasitic c=1f
-xw_gn1       gn1     VSS     cparasitic c=1f
-xw_ckb1      ckb1    VSS     cparasitic c=1f
-xw_ck1       ck1     VSS     cparasitic c=3f
-xw_tail1     tail1   VSS     cparasitic c=1f
-xw_xp1       xp1     VSS     cparasitic c=0.5f
-xw_xn1       xn1     VSS     cparasitic c=0.5f
-xw_op1       op1     VSS     cparasitic c=1f
-xw_on1       on1     VSS     cparasitic c=1f
-xw_opb1      opb1    VSS     cparasitic c=0.5f
-xw_onb1      onb1    VSS     cparasitic c=0.5f
-xw_opd1      opd1    VSS     cparasitic c=0.5f
-xw_ond1      ond1    VSS     cparasitic c=0.5f
-xw_db1       db1     VSS     cparasitic c=1f
-xw_d1        D1      VSS     cparasitic c=3f
-
-* ------------------------------------------------------------------------------
-* Shared wire loads
-* ------------------------------------------------------------------------------
-
-* input routes from the pads to both slicers, CAL fan-out
-xw_p         P       VSS     cparasitic c=4f
-xw_n         N       VSS     cparasitic c=4f
-xw_calb      calb    VSS     cparasitic c=2f
 
 .ends rx_slicer
