@@ -36,8 +36,8 @@ UNTRIMMED_SLOPE = 4e6            # 4 mV per decision of each slicer
 TRIMMED       = 0.014
 TRIMMED_SLOPE = 2e6
 RANGE_NEAR    = 0.016            # trim range searched from here
-RANGE_FAR     = 0.060            # to here on each side
-RANGE_SLOPE   = 2e6
+RANGE_FAR     = 0.100            # to here on each side
+RANGE_SLOPE   = 4e6
 ZERO_SPAN     = 0.006            # code 0 reference ramp, +-
 
 # Calibration timing, from offset_cosim.sv. Each of the five search steps
