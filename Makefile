@@ -87,10 +87,17 @@ plots: venv
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The drawn slicer's sign-off runs beside the lane's on two cores, and its
+# output is printed when both are done.
 test: venv layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lustrel.toml
-	signoff run signoff/slicer.toml
+	mkdir -p build
+	status=0; \
+	signoff run signoff/slicer.toml -j 2 > build/slicer_signoff.log 2>&1 & slicer=$$!; \
+	signoff run signoff/lustrel.toml || status=1; \
+	wait $$slicer || status=1; \
+	cat build/slicer_signoff.log; \
+	exit $$status
 
 signoff: venv layout
 	signoff run signoff/lustrel.toml

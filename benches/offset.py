@@ -33,7 +33,7 @@ LOGIC_TOP     = "offset_cosim"
 # Ramps are (start, stop) in V differential at P - N, slope in V/s.
 UNTRIMMED     = (-0.060, 0.060)  # beyond 8 sigma of the untrimmed offset at every corner
 UNTRIMMED_SLOPE = 4e6            # 4 mV per decision of each slicer
-TRIMMED       = 0.014
+TRIMMED       = 0.024            # twice the 12 mV row, so a missed trim is still measured
 TRIMMED_SLOPE = 2e6
 RANGE_NEAR    = 0.016            # trim range searched from here
 RANGE_FAR     = 0.100            # to here on each side
@@ -46,7 +46,7 @@ ZERO_SPAN     = 0.006            # code 0 reference ramp, +-
 # trimmed ramps, and the bench checks that it is.
 SWEEP_LEAD    = 6e-9             # slicer clocks run this long ahead of a ramp
 SEARCH_STEPS  = 5
-SEARCH_STEP   = 64 * 0.25e-9 + 3 * 8e-9
+SEARCH_STEP   = 64 * 0.25e-9 + 4 * 8e-9
 CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + 20e-9
 
 # Forced offsets, as extra load on one regenerative node of each slicer. The

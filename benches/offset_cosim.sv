@@ -107,8 +107,17 @@ module offset_cosim (
   logic        fired0 = 1'b0, fired1 = 1'b0;
   int          count = 0;
 
+  // At slow_cold a decision near the threshold reaches D only after several
+  // cycles, and with the clocks stopped between votes D still holds the last
+  // code's decision. The product clocks its slicers through the settling
+  // wait, so the first decisions after each restart are dropped here.
+  localparam int WARM_DECISIONS = 8;
+  int            warm = WARM_DECISIONS;
+
   task automatic take(input logic decision, input logic from_slicer1);
-    if (count != 0 || from_slicer1) begin
+    if (warm > 0) begin
+      warm = warm - 1;
+    end else if (count != 0 || from_slicer1) begin
       assembly[count] = decision;
       count = count + 1;
       if (count == 16) begin
@@ -159,6 +168,7 @@ module offset_cosim (
       fired0 = 1'b0;
       fired1 = 1'b0;
       count  = 0;
+      warm   = WARM_DECISIONS;
       #(IDLE_PERIOD / 2 - SETTLE);
       clk        = 1'b0;
       word       = finished;

@@ -43,11 +43,12 @@ xmn_ck0      ck0     ckb0    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=
 xmp_ck0      ck0     ckb0    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * tail and input pair
-* 12u: twice the pair, so the tail node stays near ground in evaluation
-xmn_tail0    tail0   ck0     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-* 6u/0.13u: gm/ID 10.4 at the 0.6 V gate bias left after kickback, tables/gmid_nmos.txt
-xmn_inp0     xp0     gp0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmn_inn0     xn0     gn0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* 24u: twice the pair, so the tail node stays near ground in evaluation
+xmn_tail0    tail0   ck0     VSS     VSS  sg13_lv_nmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* 12u/0.13u: with the drawn pair's wiring, 6u resolved 30 mV only at the end of
+* the evaluation half-cycle at slow_cold (extracted), and the SR latch missed it
+xmn_inp0     xp0     gp0     tail0   VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmn_inn0     xn0     gn0     tail0   VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * regenerative pair
 * 2u: regeneration, clock to D 339 ps at typical and 505 ps at slow_cold
@@ -68,11 +69,12 @@ xmp_qo0      op0     ck0     on0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 xmp_qx0      xp0     ck0     xn0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SR latch, push-pull
-* 0.5u/1u: light load on the regenerative nodes, independent of the stored state
-xmn_opb0     opb0    op0     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_opb0     opb0    op0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_onb0     onb0    on0     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_onb0     onb0    on0     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1u/2u: at slow_cold the drawn pair resolves op about 300 ps into the 500 ps
+* half-cycle, and 0.5u/1u rose only to 0.4 V before reset (extracted)
+xmn_opb0     opb0    op0     VSS     VSS  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_opb0     opb0    op0     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_onb0     onb0    on0     VSS     VSS  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_onb0     onb0    on0     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 0.8u/1.6u: drives the output pull-ups, FO3
 xmn_opd0     opd0    opb0    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xmp_opd0     opd0    opb0    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -147,11 +149,12 @@ xmn_ck1      ck1     ckb1    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=
 xmp_ck1      ck1     ckb1    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * tail and input pair
-* 12u: twice the pair, so the tail node stays near ground in evaluation
-xmn_tail1    tail1   ck1     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-* 6u/0.13u: gm/ID 10.4 at the 0.6 V gate bias left after kickback, tables/gmid_nmos.txt
-xmn_inp1     xp1     gp1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmn_inn1     xn1     gn1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* 24u: twice the pair, so the tail node stays near ground in evaluation
+xmn_tail1    tail1   ck1     VSS     VSS  sg13_lv_nmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* 12u/0.13u: with the drawn pair's wiring, 6u resolved 30 mV only at the end of
+* the evaluation half-cycle at slow_cold (extracted), and the SR latch missed it
+xmn_inp1     xp1     gp1     tail1   VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmn_inn1     xn1     gn1     tail1   VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * regenerative pair
 * 2u: regeneration, clock to D 339 ps at typical and 505 ps at slow_cold
@@ -172,11 +175,12 @@ xmp_qo1      op1     ck1     on1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 xmp_qx1      xp1     ck1     xn1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SR latch, push-pull
-* 0.5u/1u: light load on the regenerative nodes, independent of the stored state
-xmn_opb1     opb1    op1     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_opb1     opb1    op1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_onb1     onb1    on1     VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_onb1     onb1    on1     VDD     VDD  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1u/2u: at slow_cold the drawn pair resolves op about 300 ps into the 500 ps
+* half-cycle, and 0.5u/1u rose only to 0.4 V before reset (extracted)
+xmn_opb1     opb1    op1     VSS     VSS  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_opb1     opb1    op1     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_onb1     onb1    on1     VSS     VSS  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_onb1     onb1    on1     VDD     VDD  sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 0.8u/1.6u: drives the output pull-ups, FO3
 xmn_opd1     opd1    opb1    VSS     VSS  sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xmp_opd1     opd1    opb1    VDD     VDD  sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u

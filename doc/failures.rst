@@ -210,6 +210,45 @@ The failures are listed in the following table.
        calibration through the data path, with the slicer repairs (L4). The
        30 samples of CI still meet offset_trimmed (9.8 mV at worst), and the
        case is listed as offset_cal_path.
+   * - rx_slicer
+     - The model's dly_sc edge run found no operating point at slow_cold once
+       the trim decode was built from kit gates (gmin and source stepping
+       failed, transient operating point stalled).
+     - The SR latch and keepers behind each StrongARM are bistable while
+       their slicer is in reset, and Newton landed between the two states
+       (about 0.5 V on D0 and D1 in the slicer alone).
+     - A nodeset of both outputs low in every deck with a slicer; the model
+       bench then completes at slow_cold (eye 142 mV, 0.84 UI).
+   * - rx_slicer
+     - At slow_cold the threshold after a run of ones and after a run of
+       zeros differs by 5.0 mV (slicer bench, schematic), against 1 mV.
+     - Not a load imbalance. Inputs within about 2.5 mV are not resolved
+       before reset at ss, 1.14 V, -40 C, so the SR latch keeps the previous
+       decision. The op and on nodes reach 0.8 V only 340 ps after the clock
+       edge and regenerate with about 100 ps time constant.
+     - Not fixed. Tried and not kept: an isolating inverter pair before the
+       SR latch (4.0 and 4.1 mV), no precharge of the x nodes (4.0 mV), a
+       4u regenerative pair (3.3 and 8.9 mV), a 24u tail (4.9 and 3.75 mV).
+       A faster latch at slow_cold (preamplifier or double tail) is needed.
+   * - rx_slicer layout
+     - DRC errors CntB.a1 and CntB.b where the tap rail met the kit gates.
+     - The rail's own contacts merged with the contacts of the kit cells'
+       rails.
+     - No rail contacts under the kit cells.
+   * - rx_slicer layout
+     - A pin via off the 5 nm grid.
+     - Its centre came from a computed midpoint.
+     - Via points placed on the grid.
+   * - rx_slicer layout
+     - M1.b spacing errors between via pads on lengthened rises.
+     - A pad was drawn at both ends of each rise.
+     - No pad at the top of a lengthened rise.
+   * - rx_slicer layout
+     - The first drawing gave op about 42 fF, with op and on 5 fF apart.
+     - The core PMOS sat in a separate row, so op and on ran long and
+       unequal tracks.
+     - Core PMOS in well islands beside their NMOS, paired nets rising equally
+       far: 16.0 and 16.1 fF (extraction).
    * - lustrel_rx
      - Every code of the delay sweep counted as errored.
      - The saturation test of the error sum failed when the error count was

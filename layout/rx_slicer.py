@@ -38,17 +38,17 @@ ROW = [
     ("mp_tp",   "VTERM", "calb",  "gp",    8.0,  0.13, 4),
     ("mp_tn",   "VTERM", "calb",  "gn",    8.0,  0.13, 4),
     # input pair, each half of a device, ABBA
-    ("mn_inp",  "xp",    "gp",    "tail",  3.0,  0.13, 2),
-    ("mn_inn",  "xn",    "gn",    "tail",  3.0,  0.13, 2),
-    ("mn_inn",  "xn",    "gn",    "tail",  3.0,  0.13, 2),
-    ("mn_inp",  "xp",    "gp",    "tail",  3.0,  0.13, 2),
+    ("mn_inp",  "xp",    "gp",    "tail",  6.0,  0.13, 4),
+    ("mn_inn",  "xn",    "gn",    "tail",  6.0,  0.13, 4),
+    ("mn_inn",  "xn",    "gn",    "tail",  6.0,  0.13, 4),
+    ("mn_inp",  "xp",    "gp",    "tail",  6.0,  0.13, 4),
     # tail and regenerative pair
-    ("mn_tail", "tail",  "ck",    "VSS",  12.0,  0.13, 6),
+    ("mn_tail", "tail",  "ck",    "VSS",  24.0,  0.13, 12),
     ("mn_rp",   "op",    "on",    "xp",    2.0,  0.13, 1),
     ("mn_rn",   "on",    "op",    "xn",    2.0,  0.13, 1),
     # first latch stage
-    ("mn_opb",  "opb",   "op",    "VSS",   0.5,  0.13, 1),
-    ("mn_onb",  "onb",   "on",    "VSS",   0.5,  0.13, 1),
+    ("mn_opb",  "opb",   "op",    "VSS",   1.0,  0.13, 1),
+    ("mn_onb",  "onb",   "on",    "VSS",   1.0,  0.13, 1),
     # precharge, regenerative PMOS and first latch stage; an op rise runs
     # beside an on rise only in the equaliser
     ("mp_pxp",  "xp",    "ck",    "VDD",   1.0,  0.13, 1),
@@ -59,8 +59,8 @@ ROW = [
     ("mp_pon",  "on",    "ck",    "VDD",   1.5,  0.13, 1),
     ("mp_rn",   "on",    "op",    "VDD",   2.0,  0.13, 1),
     ("mp_qo",   "op",    "ck",    "on",    0.5,  0.13, 1),
-    ("mp_opb",  "opb",   "op",    "VDD",   1.0,  0.13, 1),
-    ("mp_onb",  "onb",   "on",    "VDD",   1.0,  0.13, 1),
+    ("mp_opb",  "opb",   "op",    "VDD",   2.0,  0.13, 1),
+    ("mp_onb",  "onb",   "on",    "VDD",   2.0,  0.13, 1),
     # trim capacitors, binary; one finger holds several parallel units
     ("mc_p_3",  "tp_3",  "op",    "tp_3",  8 * UNIT_W, UNIT_L, 2),
     ("mc_n_3",  "tn_3",  "on",    "tn_3",  8 * UNIT_W, UNIT_L, 2),

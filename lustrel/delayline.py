@@ -232,6 +232,10 @@ def circuit(run, codes, plan):
         "xlow    low    vdd    0      sg13g2_tielo",
         "xslicer slp  sln  vterm  cko  ckob  low low low low low  low low low low low  low  d0  d1  vdd  0  rx_slicer",
         slicer_nodeset("d0", "d1"),
+        "",
+        "* Newton from the nodeset alone stalls on the slicer latches at slow_cold,",
+        "* so the operating point starts with gmin stepping",
+        ".options noopiter",
     ]
     return "\n".join(lines)
 
