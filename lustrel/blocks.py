@@ -37,7 +37,9 @@ DELAY_ZERO  = 4.0e-9
 DELAY_STEP  = 15e-12
 
 # slicer ladder runs
-LADDER_MV   = (-6, -2, 0, 2, 6)
+# The drawn pair leaves inputs of up to about 23 mV unresolved at slow_cold,
+# so the ladder reaches 40 mV on each side.
+LADDER_MV   = (-40, -20, -10, -5, -2, 0, 2, 5, 10, 20, 40)
 TRIM_MV     = tuple(range(-72, 73, 18))
 TRIM_FULL   = 15               # largest trim magnitude
 SETUP       = 0.25e-9          # level change ahead of a CKSB edge
