@@ -65,7 +65,9 @@ def operating_points(run):
     one before, and a point that does not converge stops the sweep.
     """
     plan = schedule([0], lambda code: 0.0)
-    deck = circuit(run, [0], plan._replace(toggles=[]))
+    # The slicer's clock pins draw no DC current, and its bistable latches
+    # would only test Newton, so the sweep holds dly_sc alone.
+    deck = circuit(run, [0], plan._replace(toggles=[]), slicer=False)
     for bit in range(BITS):
         source = f"vcode{bit}  s{bit}  0  PWL(0.000000e+00 0.0000)"
         if source not in deck:

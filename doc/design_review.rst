@@ -186,8 +186,10 @@ The cases of the second review are given in the following table.
 
 The first lane was reviewed from its netlists, benches, waveforms, figures and
 CI run. Each finding is kept below with its fix and the run that covers it. The
-slicer's own repairs (L2, L4 and L9) come with its layout, and the offset bench
-here runs the slicer as it stands.
+slicer's repairs (L2, L4 and L9) were made on the schematic and then carried
+into the drawn pair, which every bench now simulates from its extraction
+(capacitance only). L2 is met at typical, slow and fast and L9 at typical and
+fast, on the schematic. What is not met stands in signoff/pending.
 
 The findings of the review of the first lane are given in the following table.
 
@@ -215,11 +217,15 @@ The findings of the review of the first lane are given in the following table.
      - serious
      - The trim span at slow_cold (+25/-20 mV) leaves about one slicer in 3,000
        outside the trim range.
-     - Comes with the slicer's layout (larger units or one more bit).
-     - The offset bench prints trim_range_pos_mv and trim_range_neg_mv (44 and
-       44 mV at typical). The crossed corner slow_cold_bcs gives 21.6 mV in
-       the slicer bench. The drawn slicer's row offset_trimmed_drawn samples
-       typical and slow_cold.
+     - Trim unit 0.3u/0.45u to 0.4u/0.45u, with the 5-bit code kept.
+     - offset_spread bench, 30 untrimmed samples a corner (schematic before
+       the input pair was doubled): sigma 6.7, 6.8, 5.1 and 6.8 mV at
+       typical, slow, slow_cold and fast, so 4.5 sigma with the mean is
+       about 32 mV, and +27/-19 mV at slow_cold. Slicer bench (same
+       schematic): trim range +56.9/-58.6, +57.7/-56.9, +22.6/-15.5 and
+       +63.7/-65.1 mV. Met at three corners; slow_cold is listed as
+       slicer_trim_cold. The drawn pair's row offset_trimmed_drawn samples
+       typical and slow_cold (CI's signoff run).
    * - L3
      - serious
      - The narrowest CKO or CKOB pulse was 319 ps at slow.
@@ -230,8 +236,15 @@ The findings of the review of the first lane are given in the following table.
    * - L4
      - serious
      - The CAL input switches add about 105 fF to each line.
-     - Comes with the slicer's layout.
-     - Slicer bench prints cin_ff (98 to 111 fF at the crossed corners).
+     - Input switches 2u/8u (1.8 kohm at slow_cold, about 50 ps on the gate),
+       and tie switches of the same size, so that kickback settles through
+       the same impedance in calibration and through the line.
+     - Slicer bench prints cin_ff and cal_isolation. Each line carries
+       108 fF before and 81 fF after at typical (schematic, 6u input pair).
+       The drawing then needed a 12u input pair to resolve at slow_cold
+       (doc/failures.rst), which gives 89 fF on the schematic and 112 fF
+       extracted (AC at 1 GHz, typical). The lane's eye before and after is
+       given in the README (CI runs).
    * - L5
      - minor
      - The TX slice, interposer and RX slice existed only as strings in the
@@ -269,10 +282,16 @@ The findings of the review of the first lane are given in the following table.
    * - L9
      - serious
      - At slow_cold the slicer's threshold depends on its last decision.
-     - Comes with the slicer's layout. Every threshold is measured from a
-       stated history meanwhile.
-     - offset bench measures each trimmed threshold after a 0 and after a 1.
-       The model's slicer run prints hysteresis_mv.
+     - Not a load imbalance: inputs near the threshold are not resolved
+       before reset, and the SR latch keeps the last decision. A 1u/2u first
+       SR stage and a 12u input pair let the drawn pair pass 30 mV at
+       slow_cold; the dead band itself is not removed.
+     - Slicer bench prints threshold_after1_mv, threshold_after0_mv and
+       hysteresis_mv at every corner: 0.23, 1.41, 5.0 and 0.23 mV at typical,
+       slow, slow_cold and fast (schematic, 6u pair). The model bench prints
+       hysteresis_mv of the drawn pair at every corner (CI's signoff run).
+       Listed as slicer_memory.
+
 
 4 Review of the training plan
 =============================

@@ -249,6 +249,43 @@ The failures are listed in the following table.
        unequal tracks.
      - Core PMOS in well islands beside their NMOS, paired nets rising equally
        far: 16.0 and 16.1 fF (extraction).
+   * - rx_slicer (extracted)
+     - At slow_cold the drawn pair's D0 and D1 never reached a full level on
+       a 30 mV input, and D1 stayed low on a positive one.
+     - With the drawn wiring (op and on 16 fF, xp and xn 12 fF, opb 22 fF)
+       op fell below 0.5 V only about 100 ps before reset, and the 0.5u/1u
+       first SR stage rose to 0.4 V in that time, so no decision reached the
+       output stage.
+     - Input pair 12u with a 24u tail, first SR stage 1u/2u. Both outputs now
+       follow a 30 mV input, 0.74 to 0.84 ns after the clock edge. Larger
+       output drivers or clock buffers moved that by less than 40 ps.
+   * - lane, VTERM
+     - Raising VTERM from 0.70 to 0.80 V made the drawn pair resolve at
+       slow_cold, but the model's delay-line run then found no operating
+       point there, at clk_rx's bias node.
+     - clk_rx's first stage is DC-coupled at VTERM and was sized for 0.70 V.
+     - Not kept. VTERM stays 0.70 V and the slicer was made faster instead.
+   * - delay-line decks
+     - With the drawn pair as the clock load, Newton stalled again at
+       slow_cold despite the nodeset on the slicer outputs.
+     - The latches of the extracted pair.
+     - The delay-line decks start their operating point with gmin stepping
+       (.options noopiter), which converges there.
+   * - offset bench
+     - At slow_cold the calibration votes saw only ones and ran to code +15.
+     - Part of it was the bench: its slicer clocks stop between votes, so D
+       still held the last code's decision when a vote began. The rest is the
+       slicer: from a run of zeros the drawn pair first decides a one at
+       +23 mV there, because smaller inputs are not resolved before reset and
+       the SR latch keeps the last decision.
+     - The bench drops four decisions of each slicer after every restart, as
+       the product's slicers run through the settling wait. The slicer part
+       is not fixed, so offset_trimmed_drawn is unmet at slow_cold.
+   * - rx_slicer layout
+     - Doubling the Metal2 track pitch raised the wiring from 632 to 753 fF.
+     - The Metal1 and Metal3 rises to the taller track stack outweigh the
+       coupling saved between tracks.
+     - Pitch kept at 0.42 um.
    * - lustrel_rx
      - Every code of the delay sweep counted as errored.
      - The saturation test of the error sum failed when the error count was

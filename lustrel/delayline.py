@@ -188,7 +188,21 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
 
 
-def circuit(run, codes, plan):
+# Newton from the nodeset alone stalls on the drawn slicer's latches at
+# slow_cold, where gmin stepping from the start converges; at typical and fast
+# it is the other way round, so a deck that fails is run once more that way.
+GMIN_FIRST = ".options noopiter"
+
+
+def spice_retried(run, name, body):
+    """Run a delay-line deck, and once more with gmin stepping first if it fails."""
+    try:
+        return spice(run, name, body)
+    except BenchError:
+        return spice(run, name, GMIN_FIRST + "\n" + body)
+
+
+def circuit(run, codes, plan, slicer=True):
     vdd = run["vdd"]
     clock, sense = [(0.0, -SWING)], -1
     for time in plan.toggles:
@@ -224,6 +238,10 @@ def circuit(run, codes, plan):
     lines += [
         "",
         "xdut    cki  ckib  c0  c1  c2  c3  c4  c5  c6  cko  ckob  vddd  0  dly_sc",
+    ]
+    if not slicer:
+        return "\n".join(lines)
+    lines += [
         "",
         "* slicer pair on CKO and CKOB, 20 mV at its inputs, trim and CAL tied low",
         "vdata   datap  vterm  0.02",
@@ -232,10 +250,6 @@ def circuit(run, codes, plan):
         "xlow    low    vdd    0      sg13g2_tielo",
         "xslicer slp  sln  vterm  cko  ckob  low low low low low  low low low low low  low  d0  d1  vdd  0  rx_slicer",
         slicer_nodeset("d0", "d1"),
-        "",
-        "* Newton from the nodeset alone stalls on the slicer latches at slow_cold,",
-        "* so the operating point starts with gmin stepping",
-        ".options noopiter",
     ]
     return "\n".join(lines)
 
@@ -266,6 +280,6 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
         f"wrdata {name}.txt v(cki) v(ckib) v(cko) v(ckob) power",
         ".endc",
     ])
-    spice(run, name, body)
+    spice_retried(run, name, body)
     wave = table(run["folder"] / f"{name}.txt", ("cki", "ckib", "cko", "ckob", "power"))
     return measure(wave, codes, plan, run["vdd"] / 2)
