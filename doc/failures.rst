@@ -267,10 +267,25 @@ The failures are listed in the following table.
      - Not kept. VTERM stays 0.70 V and the slicer was made faster instead.
    * - delay-line decks
      - With the drawn pair as the clock load, Newton stalled again at
-       slow_cold despite the nodeset on the slicer outputs.
+       slow_cold despite the nodeset on the slicer outputs. Starting every
+       deck with gmin stepping (.options noopiter) then failed at typical and
+       fast in CI.
      - The latches of the extracted pair.
-     - The delay-line decks start their operating point with gmin stepping
-       (.options noopiter), which converges there.
+     - A delay-line transient that fails is run once more with gmin stepping
+       first. The delay bench's operating-point sweep holds dly_sc alone,
+       whose outputs drive only gates, and meets its operating point at all
+       128 codes with no stepping at typical, fast and slow_cold (decks of
+       the CI run without the slicer).
+   * - lane (extracted slicer)
+     - 64 errors in 272 bits at slow_cold, 0 in 264 at slow (lane bench
+       outside CI); the model's slicer ladder found no threshold at the slow
+       corners in CI.
+     - The drawn pair leaves inputs within about 23 mV unresolved at
+       slow_cold and delivers decisions 0.74 to 0.84 ns after the clock edge
+       on small inputs. The ladder reached only 6 mV.
+     - The ladder reaches 40 mV (model eye 124 and 90 mV at slow and
+       slow_cold, resolution 10 and 30 mV). The lane errors are not fixed and
+       prbs_corners stands in signoff/pending.
    * - offset bench
      - At slow_cold the calibration votes saw only ones and ran to code +15.
      - Part of it was the bench: its slicer clocks stop between votes, so D

@@ -19,7 +19,7 @@ The lane data path and the forwarded clock are shown below.
 
 ## 2 Results
 
-Every figure below comes from ngspice runs of the schematics on the kit's models, from the peak-distortion model built on such runs, or from the logic in Icarus, and each says which and names its run. None is extracted from a layout, because the slicer is not drawn yet. Rows still open are listed in `signoff/pending`, and `.ci/run` prints that list and the CPU time of every bench.
+Every figure below comes from ngspice runs of the schematics on the kit's models, from the peak-distortion model built on such runs, or from the logic in Icarus, and each says which and names its run. The slicer pair is simulated from its extracted layout in every bench, and the rest of the lane from its schematics. Rows still open are listed in `signoff/pending`, and `.ci/run` prints that list and the CPU time of every bench.
 
 ### 2.1 Trained lane
 
@@ -42,16 +42,16 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 | TX and RX die-rail noise | 6.2 and 4.3 mVpp | | schematic |
 | CPU per simulated bit of the lane deck, whole bench | 4.7 s, 1906 s | 1.5 s per bit | ngspice, one thread |
 
-The same bench at every corner, as CI runs it (`signoff run signoff/lustrel.toml`, the lane bench at each corner), gives the figures in the following table (schematic, with the codes and the model error from the model and the logic). Each corner trains its own codes.
+The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn pair extracted, the same bench gives the figures in the following table: typical and fast from CI's `signoff run signoff/lustrel.toml`, slow and slow_cold from `signoff sim signoff/lustrel.toml lane --corner C` run beside it, because CI's model ladder still reached only 6 mV then. Codes and model error come from the model and the logic, and each corner trains its own codes.
 
 | Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU per bit (s) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 / 264 | 41, 0, 0 | 7 | 0.51 | 199 / 260 | 171 / 341 | 1.88 | 5.5 |
-| slow | 0 / 264 | 36, 1, 1 | 7 | 4.16 | 156 / 252 | 151 / 374 | 1.65 | 4.5 |
-| slow_cold | 0 / 272 | 42, 16, 16 | 9 | 2.90 | 200 / 250 | 159 / 365 | 1.68 | 4.8 |
-| fast | 0 / 264 | 64, 0, 0 | 0 | 0.64 | 221 / 263 | 186 / 361 | 2.24 | 7.2 |
+| typical | 0 / 264 | 40, 17, 17 | 7 | 1.06 | 199 / 256 | 167 / 341 | 2.06 | 6.1 |
+| slow | 0 / 264 | 36, 16, 16 | 7 | 4.11 | 173 / 264 | 150 / 374 | 1.81 | 4.7 |
+| slow_cold | 64 / 272 | 42, 2, 2 | 9 | 2.90 | 214 / 261 | 155 / 365 | 1.76 | 5.4 |
+| fast | 0 / 264 | 64, 16, 16 | 0 | 0.83 | 230 / 269 | 184 / 322 | 2.43 | 7.7 |
 
-lustrel_rx framed the transistor words at every corner with no word error after framing. The CPU per bit of the CI runs is higher than the typical run made alone, because CI runs eight benches side by side.
+At slow_cold the drawn pair delivers small decisions to des8 too late (0.74 to 0.84 ns after its clock edge), so 64 of 272 bits are wrong although the eye at each slicer's phase is 140 mV. That row stands in signoff/pending as prbs_corners, with the slicer's repair still to come. lustrel_rx framed the transistor words at the other corners with no word error after framing. The CPU per bit of the CI runs is higher than the typical run made alone, because CI runs eight benches side by side.
 
 The model's sampling phase is 42 to 96 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
@@ -92,25 +92,39 @@ The eye width of the model is wider than the transistor lane's (0.91 against 0.6
 
 ### 2.3 Driver to slicer
 
-The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into lane_rx, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. Eye height and width are taken at the slicer input by one measure in every case. Its figures are given in the following table, all schematic.
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into lane_rx, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. Eye height and width are taken at the slicer input by one measure in every case. Its figures from CI's `signoff run` are given in the following table, with the slicer pair extracted and the rest schematic.
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Eye height, aggressors switching (mV) | 171.7 | 154.4 | 160.6 | 60 at the slow corners |
-| Eye width, aggressors switching (UI) | 0.670 | 0.731 | 0.715 | 0.6 at the slow corners |
-| Eye-height loss with aggressors switching (%) | 0.09 | | | 15 |
-| Same with the untwisted bundle (%) | 1.37 | | | |
-| Twist gain (percentage points) | 1.28 | | | 1 |
-| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.40 / 2.05 | | | 20 |
+| Eye height, aggressors switching (mV) | 170.6 | 150.3 | 155.8 | 60 at the slow corners |
+| Eye width, aggressors switching (UI) | 0.669 | 0.728 | 0.712 | 0.6 at the slow corners |
+| Eye-height loss with aggressors switching (%) | 0.06 | | | 15 |
+| Same with the untwisted bundle (%) | 1.41 | | | |
+| Twist gain (percentage points) | 1.35 | | | 1 |
+| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.42 / 2.01 | | | 20 |
 | Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 50.5 | | | |
 | Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.4 | | | |
 | Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
 
-The eye rows at the slow corners are met on the schematic. The specification asks for them on the extracted slicer, which comes with its layout. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
+The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 155.8 mV and 0.712 UI at slow_cold). The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
 
-### 2.4 Slicer offset
+### 2.4 Slicer pair
 
-The offset bench (`signoff sim signoff/lustrel.toml offset --corner typical --samples 30`, `benches/offset.py`) runs the slicer pair with the kit's mismatch models, one sample a run, and the RTL calibration (rtl/slicer_cal.sv) on the transistor slicer through ngspice d_cosim with Icarus. Every threshold is measured after a 0 and after a 1 by slow ramps through 100 ohm of rppd. Over the 30 samples of the CI run the untrimmed offset of the 60 slicers has a mean of 1.6 mV and a sigma of 7.2 mV, with 17.8 mV at worst, and the trimmed offset of the worse slicer is 9.8 mV at worst and 4.2 mV at the median, against the 12 mV limit (schematic). The search leaves more than one 2.9 mV trim step because the offset seen with CAL high differs from the one seen through the line, which the slicer repair (L4) addresses. With an 8 fF unbalancing load and tx_drv sending PRBS7 through the channel during calibration, the trimmed offset is 7.2 mV with the same codes as a quiet search (R4). With 40 fF on one regenerative node the search ends with its fail flag set. The trim span is 44 mV on each side at typical.
+The slicer pair is the one block that is drawn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges it alone. DRC in the kit's KLayout deck is clean and LVS matches its 168 devices and 20 ports, on an area of 3259 um² with 632 fF of extracted wiring capacitance (CI's `signoff run signoff/slicer.toml`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
+
+The drawing added more capacitance than the estimates had allowed (op and on 16 fF against 1 fF, D 24 fF against 3 fF), and at slow_cold the first extraction resolved 30 mV too late for its SR latch. The input pair was doubled to 12u with a 24u tail and the first SR stage to 1u/2u, after which both slicers follow a 30 mV input 0.74 to 0.84 ns after their clock edge at slow_cold (extracted, bench deck outside CI). The repairs of the review are covered in `doc/design_review.rst` (L2, L4, L9). Their figures are given in the following table.
+
+| Figure | typical | slow | slow_cold | fast | Source |
+|---|---|---|---|---|---|
+| Load of the pair on each line (fF) | 112 | | | | extracted, AC at 1 GHz |
+| Same, schematic with the first 6u/12u switches, then 2u/8u | 108, 81 | | | | schematic, slicer bench |
+| Untrimmed offset sigma, 30 samples (mV) | 6.7 | 6.8 | 5.1 | 6.8 | schematic, offset_spread bench, 6u pair |
+| Trim range up / down (mV) | 56.9 / 58.6 | 57.7 / 56.9 | 22.6 / 15.5 | 63.7 / 65.1 | schematic, slicer bench, 6u pair |
+| Threshold after a 1 less after a 0 (mV) | 0.23 | 1.41 | 5.0 | 0.23 | schematic, slicer bench, 6u pair |
+| Resolution / hysteresis in the model's ladder (mV) | 3 / 3 | 10 / 15 | 30 / 45 | 3 / 3 | extracted, model bench |
+| Trimmed offset, worse slicer of 30 samples (mV) | 13.4 (slicer.toml), 8.7 (lustrel.toml) | | not met | | extracted, offset bench |
+
+At slow_cold the drawn pair leaves inputs of up to about 23 mV unresolved before its reset, so the SR latch keeps its last decision. That dead band is far inside the data eye, but the calibration votes at zero input see only the last decision and run to code +15 with the fail flags set, so offset_trimmed_drawn is not met there and stands in signoff/pending with its attempts. A preamplifier or double-tail latch and a more compact drawing are needed. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. A sample costs about 150 CPU s.
 
 ### 2.5 Delay line
 
@@ -157,7 +171,7 @@ make lane
 make test
 ```
 
-On a clean clone with 8 cores `.ci/run` took 98 minutes and 629 CPU-minutes, over the 60 minutes and 300 CPU-minutes it aims at, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
+On a clean clone with 8 cores `.ci/run` took 99 minutes and 560 CPU-minutes (with lane and model runs beside it on the same machine), over the 60 minutes and 300 CPU-minutes it aims at, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one bench at the crossed corners) and `make plots`.
 
