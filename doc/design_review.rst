@@ -243,8 +243,9 @@ The findings of the review of the first lane are given in the following table.
        108 fF before and 81 fF after at typical (schematic, 6u input pair).
        The drawing then needed a 12u input pair to resolve at slow_cold
        (doc/failures.rst), which gives 89 fF on the schematic and 112 fF
-       extracted (AC at 1 GHz, typical). The lane's eye before and after is
-       given in the README (CI runs).
+       extracted (AC at 1 GHz, typical). The lane at typical gives 171.3 mV
+       and 341 ps at the best phase before (schematic slicer, CI) and
+       167.4 mV and 341 ps after (extracted pair, CI).
    * - L5
      - minor
      - The TX slice, interposer and RX slice existed only as strings in the

@@ -102,8 +102,8 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 | Same with the untwisted bundle (%) | 1.41 | | | |
 | Twist gain (percentage points) | 1.35 | | | 1 |
 | Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.42 / 2.01 | | | 20 |
-| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 50.5 | | | |
-| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.4 | | | |
+| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 50.4 | | | |
+| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.5 | | | |
 | Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
 
 The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 155.8 mV and 0.712 UI at slow_cold). The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
@@ -188,6 +188,7 @@ The repository is laid out as given in the following table.
 | `rtl/` | lustrel_tx and lustrel_rx in SystemVerilog |
 | `tb/` | the logic testbench, its training and framing tops, and the trace plot |
 | `sizing/`, `tables/` | sizing sweeps and the tables they generate |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | the slicer pair's gdstk drawing and its plot |
+| `signoff/` | sign-off configurations (lane and drawn slicer), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | review table, design failures, the logic's description and plots |
