@@ -20,9 +20,10 @@ xcalb        calb    CAL     VDD     VSS  sg13g2_inv_1
 
 * input switches
 * 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
-* and the input settle with about 50 ps on the gate inside the 500 ps reset
-* half-cycle. The pair of slicers loads each line with 81 fF at typical
-* (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
+* and the input settle on the gate inside the 500 ps reset half-cycle (about
+* 50 ps with the 6u pair, twice that with 12u). The pair of slicers loads each
+* line with 112 fF at typical, extracted with the 12u pair (81 fF on the
+* schematic with 6u, against 108 fF with the earlier 6u/12u switches).
 xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmn_sn0      N       calb    gn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -126,9 +127,10 @@ xmc_n0_3     tn0_3   on0     tn0_3   VSS  sg13_lv_nmos w=0.4u l=0.45u ad=0.136p 
 
 * input switches
 * 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
-* and the input settle with about 50 ps on the gate inside the 500 ps reset
-* half-cycle. The pair of slicers loads each line with 81 fF at typical
-* (slicer bench, schematic), against 108 fF with the earlier 6u/12u.
+* and the input settle on the gate inside the 500 ps reset half-cycle (about
+* 50 ps with the 6u pair, twice that with 12u). The pair of slicers loads each
+* line with 112 fF at typical, extracted with the 12u pair (81 fF on the
+* schematic with 6u, against 108 fF with the earlier 6u/12u switches).
 xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmn_sn1      N       calb    gn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
