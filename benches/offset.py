@@ -49,9 +49,10 @@ SEARCH_STEPS  = 5
 SEARCH_STEP   = 64 * 0.25e-9 + 4 * 8e-9
 CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + 20e-9
 
-# Forced offsets, as extra load on one regenerative node of each slicer. The
-# full trim range is 15 units of 0.4u x 0.45u gate, near 27 fF, so 40 fF lies
-# beyond it and 8 fF well inside.
+# Forced offsets, as extra load on one first-stage output of each slicer. The
+# full trim range is about 42 mV at typical on the extracted pair, and a fixed
+# 40 fF moves the threshold by about 72 mV, beyond it, and 8 fF by about 22 mV,
+# inside it.
 BEYOND_LOAD   = 40e-15
 INSIDE_LOAD   = 8e-15
 
@@ -181,12 +182,12 @@ def slicer(trim_nodes, cal_node, flops=True):
 
 
 def forced_offset(load):
-    """Extra load on op0 and on1, so slicer 0 reads high and slicer 1 low."""
+    """Extra load on dn0 and dp1, so slicer 0 reads high and slicer 1 low."""
     if not load:
         return ""
     return "\n".join([
-        f"Xforce0 xdut.op0 0 cparasitic c={load:.4g}",
-        f"Xforce1 xdut.on1 0 cparasitic c={load:.4g}",
+        f"Xforce0 xdut.dn0 0 cparasitic c={load:.4g}",
+        f"Xforce1 xdut.dp1 0 cparasitic c={load:.4g}",
     ])
 
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rx_slicer.py    drawn StrongARM slicer pair with trim DACs
+# rx_slicer.py    drawn double-tail slicer pair with trim DACs
 # ------------------------------------------------------------------------------
 
 import math
@@ -21,7 +21,7 @@ STDCELL_GDS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 # order of placement, outward from the centre line of the pair. Fingers keep
 # every device within a 2 um row.
 
-UNIT_W = 0.40             # trim capacitor unit
+UNIT_W = 0.30             # trim capacitor unit
 UNIT_L = 0.45
 
 # Row over the tap rail: NMOS, with the PMOS in well islands beside their NMOS
@@ -38,38 +38,32 @@ ROW = [
     ("mp_tp",   "VTERM", "calb",  "gp",    8.0,  0.13, 4),
     ("mp_tn",   "VTERM", "calb",  "gn",    8.0,  0.13, 4),
     # input pair, each half of a device, ABBA
-    ("mn_inp",  "xp",    "gp",    "tail",  6.0,  0.13, 4),
-    ("mn_inn",  "xn",    "gn",    "tail",  6.0,  0.13, 4),
-    ("mn_inn",  "xn",    "gn",    "tail",  6.0,  0.13, 4),
-    ("mn_inp",  "xp",    "gp",    "tail",  6.0,  0.13, 4),
-    # tail and regenerative pair
-    ("mn_tail", "tail",  "ck",    "VSS",  24.0,  0.13, 12),
-    ("mn_rp",   "op",    "on",    "xp",    2.0,  0.13, 1),
-    ("mn_rn",   "on",    "op",    "xn",    2.0,  0.13, 1),
-    # first latch stage
-    ("mn_opb",  "opb",   "op",    "VSS",   1.0,  0.13, 1),
-    ("mn_onb",  "onb",   "on",    "VSS",   1.0,  0.13, 1),
-    # precharge, regenerative PMOS and first latch stage; an op rise runs
-    # beside an on rise only in the equaliser
-    ("mp_pxp",  "xp",    "ck",    "VDD",   1.0,  0.13, 1),
-    ("mp_qx",   "xp",    "ck",    "xn",    0.5,  0.13, 1),
-    ("mp_pxn",  "xn",    "ck",    "VDD",   1.0,  0.13, 1),
-    ("mp_pop",  "op",    "ck",    "VDD",   1.5,  0.13, 1),
-    ("mp_rp",   "op",    "on",    "VDD",   2.0,  0.13, 1),
-    ("mp_pon",  "on",    "ck",    "VDD",   1.5,  0.13, 1),
-    ("mp_rn",   "on",    "op",    "VDD",   2.0,  0.13, 1),
-    ("mp_qo",   "op",    "ck",    "on",    0.5,  0.13, 1),
-    ("mp_opb",  "opb",   "op",    "VDD",   2.0,  0.13, 1),
-    ("mp_onb",  "onb",   "on",    "VDD",   2.0,  0.13, 1),
+    ("mn_inp",  "dp",    "gp",    "tail",  3.0,  0.13, 2),
+    ("mn_inn",  "dn",    "gn",    "tail",  3.0,  0.13, 2),
+    ("mn_inn",  "dn",    "gn",    "tail",  3.0,  0.13, 2),
+    ("mn_inp",  "dp",    "gp",    "tail",  3.0,  0.13, 2),
+    # first-stage tail, then the NMOS of the second stage
+    ("mn_tail", "tail",  "ck",    "VSS",  12.0,  0.13, 6),
+    ("mn_za",   "ra",    "dp",    "VSS",   3.0,  0.13, 2),
+    ("mn_zb",   "rb",    "dn",    "VSS",   3.0,  0.13, 2),
+    ("mn_ra",   "ra",    "rb",    "VSS",   2.0,  0.13, 1),
+    ("mn_rb",   "rb",    "ra",    "VSS",   2.0,  0.13, 1),
+    # first-stage precharge and the PMOS of the second stage
+    ("mp_pdp",  "dp",    "ck",    "VDD",   1.5,  0.13, 1),
+    ("mp_pdn",  "dn",    "ck",    "VDD",   1.5,  0.13, 1),
+    ("mp_qd",   "dp",    "ck",    "dn",    0.5,  0.13, 1),
+    ("mp_ra",   "ra",    "rb",    "ts",    4.0,  0.13, 2),
+    ("mp_tl2",  "ts",    "ckb",   "VDD",  12.0,  0.13, 6),
+    ("mp_rb",   "rb",    "ra",    "ts",    4.0,  0.13, 2),
     # trim capacitors, binary; one finger holds several parallel units
-    ("mc_p_3",  "tp_3",  "op",    "tp_3",  8 * UNIT_W, UNIT_L, 2),
-    ("mc_n_3",  "tn_3",  "on",    "tn_3",  8 * UNIT_W, UNIT_L, 2),
-    ("mc_p_2",  "tp_2",  "op",    "tp_2",  4 * UNIT_W, UNIT_L, 1),
-    ("mc_n_2",  "tn_2",  "on",    "tn_2",  4 * UNIT_W, UNIT_L, 1),
-    ("mc_p_1",  "tp_1",  "op",    "tp_1",  2 * UNIT_W, UNIT_L, 1),
-    ("mc_n_1",  "tn_1",  "on",    "tn_1",  2 * UNIT_W, UNIT_L, 1),
-    ("mc_p_0",  "tp_0",  "op",    "tp_0",  1 * UNIT_W, UNIT_L, 1),
-    ("mc_n_0",  "tn_0",  "on",    "tn_0",  1 * UNIT_W, UNIT_L, 1),
+    ("mc_p_3",  "tp_3",  "dp",    "tp_3",  8 * UNIT_W, UNIT_L, 2),
+    ("mc_n_3",  "tn_3",  "dn",    "tn_3",  8 * UNIT_W, UNIT_L, 2),
+    ("mc_p_2",  "tp_2",  "dp",    "tp_2",  4 * UNIT_W, UNIT_L, 1),
+    ("mc_n_2",  "tn_2",  "dn",    "tn_2",  4 * UNIT_W, UNIT_L, 1),
+    ("mc_p_1",  "tp_1",  "dp",    "tp_1",  2 * UNIT_W, UNIT_L, 1),
+    ("mc_n_1",  "tn_1",  "dn",    "tn_1",  2 * UNIT_W, UNIT_L, 1),
+    ("mc_p_0",  "tp_0",  "dp",    "tp_0",  1 * UNIT_W, UNIT_L, 1),
+    ("mc_n_0",  "tn_0",  "dn",    "tn_0",  1 * UNIT_W, UNIT_L, 1),
 ]
 
 # Row under the tap rail, flipped, beside the CAL inverter: output stage,
@@ -77,14 +71,14 @@ ROW = [
 # the outer end, so its Metal3 rises pass the core and not the input pair.
 # Fingers up to 1.5 um leave room for the stubs above the decode VDD rail.
 BELOW = [
-    ("mn_opd",  "opd",   "opb",   "VSS",   0.8,  0.13, 1),
-    ("mn_ond",  "ond",   "onb",   "VSS",   0.8,  0.13, 1),
-    ("mn_ddn",  "D",     "onb",   "VSS",   2.0,  0.13, 2),
-    ("mn_bdn",  "db",    "opb",   "VSS",   2.0,  0.13, 2),
+    ("mn_opd",  "opd",   "ra",    "VSS",   0.8,  0.13, 1),
+    ("mn_ond",  "ond",   "rb",    "VSS",   0.8,  0.13, 1),
+    ("mn_ddn",  "D",     "rb",    "VSS",   2.0,  0.13, 2),
+    ("mn_bdn",  "db",    "ra",    "VSS",   2.0,  0.13, 2),
     ("mn_kd",   "D",     "db",    "VSS",   0.3,  0.3,  1),
     ("mn_kb",   "db",    "D",     "VSS",   0.3,  0.3,  1),
-    ("mp_opd",  "opd",   "opb",   "VDD",   1.6,  0.13, 2),
-    ("mp_ond",  "ond",   "onb",   "VDD",   1.6,  0.13, 2),
+    ("mp_opd",  "opd",   "ra",    "VDD",   1.6,  0.13, 2),
+    ("mp_ond",  "ond",   "rb",    "VDD",   1.6,  0.13, 2),
     ("mp_dup",  "D",     "opd",   "VDD",   3.0,  0.13, 2),
     ("mp_bup",  "db",    "ond",   "VDD",   3.0,  0.13, 2),
     ("mp_kd",   "D",     "db",    "VDD",   0.3,  0.3,  1),
@@ -107,19 +101,18 @@ GATES = [
 
 # Routing tracks on Metal2, bottom to top. None is an empty track, and nets in
 # one entry share a track at places far apart, the decode nets out under the
-# trim capacitors. The core nets sit lowest, VDD runs between the tail clock
+# trim capacitors. The latch nets sit lowest, VDD runs between the tail clock
 # and the inputs, and the buffer clocks run on top.
 TRACKS = [
-    "op", None, "on", None,
-    ("xp", "TRIM_0"), ("xn", "TRIM_1"), None, ("tail", "TRIM_2"), "ck", None,
-    "VDD", None, ("gp", "TRIM_3"), ("gn", "TRIM_4"), None,
-    ("P", "sgb"), ("N", "tp_0"), None, ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
+    "dp", None, "ra", "rb", None, "dn", None, None,
+    "VDD", ("tail", "TRIM_0"), "ck", None, ("gp", "TRIM_1"), ("gn", "TRIM_2"), None, ("ts", "TRIM_3"),
+    ("P", "sgb"), ("N", "TRIM_4"), None, ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
     ("opd", "tn_0"), ("ond", "tn_1"), ("db", "tn_2"), ("D", "tn_3"),
-    None, "opb", None, "onb", "ckb", "CK",
+    ("ckb", "tp_0"), "CK",
 ]
 
 # both nets of a pair get the same track length
-PAIRS = [("op", "on"), ("xp", "xn"), ("gp", "gn"), ("opb", "onb"), ("opd", "ond"), ("D", "db")]
+PAIRS = [("ra", "rb"), ("dp", "dn"), ("gp", "gn"), ("opd", "ond"), ("D", "db")]
 
 SHARED = {"P", "N", "VTERM", "CAL", "calb", "VDD", "VSS"}
 
