@@ -39,6 +39,9 @@ xmp_cb0      ckb0    CKS     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=
 * 4u/8u: first-stage tail and three precharge gates at about FO3
 xmn_ck0      ck0     ckb0    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ck0      ck0     ckb0    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* 1.5u/3u: second-stage tail, one gate after ck
+xmn_cn0      ckn0    ck0     VSS     VSS  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_cn0      ckn0    ck0     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * first stage, integrating
 * 12u: twice the pair, so the tail node stays near ground in evaluation
@@ -55,10 +58,12 @@ xmp_qd0      dp0     ck0     dn0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * second stage, regenerative
 * The pair's inputs sit near 0.7 V, a little above the NMOS threshold at
 * slow_cold, so the first stage only integrates and this latch regenerates
-* from the full supply. It starts with ckb, one gate before the first stage,
-* while dp and dn still hold ra and rb low.
+* from the full supply. Its tail follows ck one gate later, so it draws no
+* current through za and zb before dp and dn fall, and it keeps regenerating
+* while dp and dn precharge. Driven from ckb, one gate ahead of ck, the dead
+* band at slow_cold was about twice as wide (extracted).
 * 12u: tail, 10 mV resolved 255 ps after ck at slow_cold with estimated wiring
-xmp_tl20     ts0     ckb0    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
+xmp_tl20     ts0     ckn0    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 xmp_ra0      ra0     rb0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb0      rb0     ra0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_ra0      ra0     rb0     VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -92,26 +97,31 @@ xdp0_0       tp0_0   TRIM0_0 TRIM0_4 VDD VSS sg13g2_nand2_1
 xdn0_0       tn0_0   TRIM0_0 sgb0   VDD VSS sg13g2_nand2_1
 xdp0_1       tp0_1   TRIM0_1 TRIM0_4 VDD VSS sg13g2_nand2_1
 xdn0_1       tn0_1   TRIM0_1 sgb0   VDD VSS sg13g2_nand2_1
-xdp0_2       tp0_2   TRIM0_2 TRIM0_4 VDD VSS sg13g2_nand2_1
-xdn0_2       tn0_2   TRIM0_2 sgb0   VDD VSS sg13g2_nand2_1
-xdp0_3       tp0_3   TRIM0_3 TRIM0_4 VDD VSS sg13g2_nand2_1
-xdn0_3       tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_1
+* The larger bits need a stiff select line: the channel charge of the trim
+* gates leaves through it while dp falls, and behind one nand2_1 the eight
+* units gave only two thirds of the range at slow_cold. Bit 3 has two
+* nand2_2 in parallel and bit 2 one, so every unit sees the same drive.
+xdp0_2       tp0_2   TRIM0_2 TRIM0_4 VDD VSS sg13g2_nand2_2
+xdn0_2       tn0_2   TRIM0_2 sgb0   VDD VSS sg13g2_nand2_2
+xdp0_3a      tp0_3   TRIM0_3 TRIM0_4 VDD VSS sg13g2_nand2_2
+xdn0_3a      tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_2
+xdp0_3b      tp0_3   TRIM0_3 TRIM0_4 VDD VSS sg13g2_nand2_2
+xdn0_3b      tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_2
 
 * trim capacitors
 * Each is an NMOS gate on a first-stage output with source and drain on its
 * select line. A low select forms the channel and loads the node. TRIM0_4
 * high loads dp0, which slows that side and raises the threshold.
-* 0.3u/0.45u unit, binary: the trim acts only while dp is above the reset
-* gates' threshold, and a larger unit slows both sides and gave less range
-* at slow_cold (0.6u: +16 mV, 0.4u: +28 mV, 0.3u: +29 mV at code 15)
-xmc_p0_0     tp0_0   dp0     tp0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_n0_0     tn0_0   dn0     tn0_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_p0_1     tp0_1   dp0     tp0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_n0_1     tn0_1   dn0     tn0_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_p0_2     tp0_2   dp0     tp0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_n0_2     tn0_2   dn0     tn0_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_p0_3     tp0_3   dp0     tp0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
-xmc_n0_3     tn0_3   dn0     tn0_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+* 0.45u/0.45u unit, binary: about 31 mV each way at slow_cold on the
+* extracted pair, where the untrimmed sigma is about 7 mV
+xmc_p0_0     tp0_0   dp0     tp0_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmc_n0_0     tn0_0   dn0     tn0_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmc_p0_1     tp0_1   dp0     tp0_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2
+xmc_n0_1     tn0_1   dn0     tn0_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2
+xmc_p0_2     tp0_2   dp0     tp0_2   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=4
+xmc_n0_2     tn0_2   dn0     tn0_2   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=4
+xmc_p0_3     tp0_3   dp0     tp0_3   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=8
+xmc_n0_3     tn0_3   dn0     tn0_3   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=8
 
 * ------------------------------------------------------------------------------
 * Slicer 1, samples on the rising edge of CKSB
@@ -138,6 +148,9 @@ xmp_cb1      ckb1    CKSB    VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=
 * 4u/8u: first-stage tail and three precharge gates at about FO3
 xmn_ck1      ck1     ckb1    VSS     VSS  sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ck1      ck1     ckb1    VDD     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* 1.5u/3u: second-stage tail, one gate after ck
+xmn_cn1      ckn1    ck1     VSS     VSS  sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_cn1      ckn1    ck1     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * first stage, integrating
 * 12u: twice the pair, so the tail node stays near ground in evaluation
@@ -154,10 +167,12 @@ xmp_qd1      dp1     ck1     dn1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * second stage, regenerative
 * The pair's inputs sit near 0.7 V, a little above the NMOS threshold at
 * slow_cold, so the first stage only integrates and this latch regenerates
-* from the full supply. It starts with ckb, one gate before the first stage,
-* while dp and dn still hold ra and rb low.
+* from the full supply. Its tail follows ck one gate later, so it draws no
+* current through za and zb before dp and dn fall, and it keeps regenerating
+* while dp and dn precharge. Driven from ckb, one gate ahead of ck, the dead
+* band at slow_cold was about twice as wide (extracted).
 * 12u: tail, 10 mV resolved 255 ps after ck at slow_cold with estimated wiring
-xmp_tl21     ts1     ckb1    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
+xmp_tl21     ts1     ckn1    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 xmp_ra1      ra1     rb1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb1      rb1     ra1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_ra1      ra1     rb1     VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -191,24 +206,29 @@ xdp1_0       tp1_0   TRIM1_0 TRIM1_4 VDD VSS sg13g2_nand2_1
 xdn1_0       tn1_0   TRIM1_0 sgb1   VDD VSS sg13g2_nand2_1
 xdp1_1       tp1_1   TRIM1_1 TRIM1_4 VDD VSS sg13g2_nand2_1
 xdn1_1       tn1_1   TRIM1_1 sgb1   VDD VSS sg13g2_nand2_1
-xdp1_2       tp1_2   TRIM1_2 TRIM1_4 VDD VSS sg13g2_nand2_1
-xdn1_2       tn1_2   TRIM1_2 sgb1   VDD VSS sg13g2_nand2_1
-xdp1_3       tp1_3   TRIM1_3 TRIM1_4 VDD VSS sg13g2_nand2_1
-xdn1_3       tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_1
+* The larger bits need a stiff select line: the channel charge of the trim
+* gates leaves through it while dp falls, and behind one nand2_1 the eight
+* units gave only two thirds of the range at slow_cold. Bit 3 has two
+* nand2_2 in parallel and bit 2 one, so every unit sees the same drive.
+xdp1_2       tp1_2   TRIM1_2 TRIM1_4 VDD VSS sg13g2_nand2_2
+xdn1_2       tn1_2   TRIM1_2 sgb1   VDD VSS sg13g2_nand2_2
+xdp1_3a      tp1_3   TRIM1_3 TRIM1_4 VDD VSS sg13g2_nand2_2
+xdn1_3a      tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_2
+xdp1_3b      tp1_3   TRIM1_3 TRIM1_4 VDD VSS sg13g2_nand2_2
+xdn1_3b      tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_2
 
 * trim capacitors
 * Each is an NMOS gate on a first-stage output with source and drain on its
 * select line. A low select forms the channel and loads the node. TRIM1_4
 * high loads dp1, which slows that side and raises the threshold.
-* 0.3u/0.45u unit, binary: the trim acts only while dp is above the reset
-* gates' threshold, and a larger unit slows both sides and gave less range
-* at slow_cold (0.6u: +16 mV, 0.4u: +28 mV, 0.3u: +29 mV at code 15)
-xmc_p1_0     tp1_0   dp1     tp1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_n1_0     tn1_0   dn1     tn1_0   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmc_p1_1     tp1_1   dp1     tp1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_n1_1     tn1_1   dn1     tn1_1   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2
-xmc_p1_2     tp1_2   dp1     tp1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_n1_2     tn1_2   dn1     tn1_2   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4
-xmc_p1_3     tp1_3   dp1     tp1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
-xmc_n1_3     tn1_3   dn1     tn1_3   VSS  sg13_lv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u m=8
+* 0.45u/0.45u unit, binary: about 31 mV each way at slow_cold on the
+* extracted pair, where the untrimmed sigma is about 7 mV
+xmc_p1_0     tp1_0   dp1     tp1_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmc_n1_0     tn1_0   dn1     tn1_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+xmc_p1_1     tp1_1   dp1     tp1_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2
+xmc_n1_1     tn1_1   dn1     tn1_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2
+xmc_p1_2     tp1_2   dp1     tp1_2   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=4
+xmc_n1_2     tn1_2   dn1     tn1_2   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=4
+xmc_p1_3     tp1_3   dp1     tp1_3   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=8
+xmc_n1_3     tn1_3   dn1     tn1_3   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=8
 .ends rx_slicer

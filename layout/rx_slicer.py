@@ -21,7 +21,7 @@ STDCELL_GDS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 # order of placement, outward from the centre line of the pair. Fingers keep
 # every device within a 2 um row.
 
-UNIT_W = 0.30             # trim capacitor unit
+UNIT_W = 0.45             # trim capacitor unit
 UNIT_L = 0.45
 
 # Row over the tap rail: NMOS, with the PMOS in well islands beside their NMOS
@@ -53,7 +53,7 @@ ROW = [
     ("mp_pdn",  "dn",    "ck",    "VDD",   1.5,  0.13, 1),
     ("mp_qd",   "dp",    "ck",    "dn",    0.5,  0.13, 1),
     ("mp_ra",   "ra",    "rb",    "ts",    4.0,  0.13, 2),
-    ("mp_tl2",  "ts",    "ckb",   "VDD",  12.0,  0.13, 6),
+    ("mp_tl2",  "ts",    "ckn",   "VDD",  12.0,  0.13, 6),
     ("mp_rb",   "rb",    "ra",    "ts",    4.0,  0.13, 2),
     # trim capacitors, binary; one finger holds several parallel units
     ("mc_p_3",  "tp_3",  "dp",    "tp_3",  8 * UNIT_W, UNIT_L, 2),
@@ -85,17 +85,22 @@ BELOW = [
     ("mp_kb",   "db",    "D",     "VDD",   0.3,  0.3,  1),
     ("mp_cb",   "ckb",   "CK",    "VDD",   3.0,  0.13, 2),
     ("mp_ck",   "ck",    "ckb",   "VDD",   8.0,  0.13, 8),
+    ("mp_cn",   "ckn",   "ck",    "VDD",   3.0,  0.13, 2),
     ("mn_cb",   "ckb",   "CK",    "VSS",   1.5,  0.13, 1),
     ("mn_ck",   "ck",    "ckb",   "VSS",   4.0,  0.13, 4),
+    ("mn_cn",   "ckn",   "ck",    "VSS",   1.5,  0.13, 1),
 ]
 
-# Trim decode row, outward, under the trim capacitors: cell, pins.
+# Trim decode row, outward, under the trim capacitors: cell, pins. Bit 3 has
+# two nand2_2 on each select line and bit 2 one, as in the schematic.
+SELECT_CELLS = {0: ["sg13g2_nand2_1"], 1: ["sg13g2_nand2_1"],
+                2: ["sg13g2_nand2_2"], 3: ["sg13g2_nand2_2", "sg13g2_nand2_2"]}
 GATES = [
     ("sg13g2_inv_1",   {"A": "TRIM_4", "Y": "sgb"}),
 ] + [
-    (cell, pins) for bit in range(4) for cell, pins in (
-        ("sg13g2_nand2_1", {"A": f"TRIM_{bit}", "B": "TRIM_4", "Y": f"tp_{bit}"}),
-        ("sg13g2_nand2_1", {"A": f"TRIM_{bit}", "B": "sgb",    "Y": f"tn_{bit}"}),
+    (cell, pins) for bit in range(4) for cell in SELECT_CELLS[bit] for pins in (
+        {"A": f"TRIM_{bit}", "B": "TRIM_4", "Y": f"tp_{bit}"},
+        {"A": f"TRIM_{bit}", "B": "sgb",    "Y": f"tn_{bit}"},
     )
 ]
 
@@ -108,7 +113,7 @@ TRACKS = [
     "VDD", ("tail", "TRIM_0"), "ck", None, ("gp", "TRIM_1"), ("gn", "TRIM_2"), None, ("ts", "TRIM_3"),
     ("P", "sgb"), ("N", "TRIM_4"), None, ("VTERM", "tp_1"), ("CAL", "tp_2"), ("calb", "tp_3"),
     ("opd", "tn_0"), ("ond", "tn_1"), ("db", "tn_2"), ("D", "tn_3"),
-    ("ckb", "tp_0"), "CK",
+    ("ckb", "tp_0"), "CK", "ckn",
 ]
 
 # both nets of a pair get the same track length
@@ -381,6 +386,7 @@ def draw_well_tap(draw, x, index, vias):
 PIN_POINTS = {
     "sg13g2_inv_1":   {"A": (0.47, 1.685), "Y": (0.97, 2.2)},
     "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.2)},
+    "sg13g2_nand2_2": {"A": (1.92, 1.95), "B": (0.96, 1.665), "Y": (1.44, 2.1)},
 }
 
 
@@ -430,7 +436,7 @@ def draw_pin_rise(draw, x, y, net, index, vias):
 def build(path):
     devices = Devices()
     kit = gdstk.read_gds(STDCELL_GDS)
-    library = {c.name: c for c in kit.cells if c.name in ("sg13g2_inv_1", "sg13g2_nand2_1")}
+    library = {c.name: c for c in kit.cells if c.name in ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nand2_2")}
     top = gdstk.Cell("rx_slicer")
     vias = {}
 
