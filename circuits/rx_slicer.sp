@@ -19,8 +19,9 @@ xcalb        calb    CAL     VDD     VSS  sg13g2_inv_1
 * ------------------------------------------------------------------------------
 
 * input switches
-* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
-* and the input settle on the gate inside the 500 ps reset half-cycle
+* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V. The gate
+* follows the line with a time constant of about 90 ps on the schematic and
+* 180 ps on the extracted pair at slow_cold, kept for the line load
 xmn_sp0      P       calb    gp0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp0      P       CAL     gp0     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xmn_sn0      N       calb    gn0     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -128,8 +129,9 @@ xmc_n0_3     tn0_3   dn0     tn0_3   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p
 * ------------------------------------------------------------------------------
 
 * input switches
-* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V, so kickback
-* and the input settle on the gate inside the 500 ps reset half-cycle
+* 2u/8u: 1.8 kohm at slow_cold, where the NMOS is off at 0.7 V. The gate
+* follows the line with a time constant of about 90 ps on the schematic and
+* 180 ps on the extracted pair at slow_cold, kept for the line load
 xmn_sp1      P       calb    gp1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_sp1      P       CAL     gp1     VDD  sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xmn_sn1      N       calb    gn1     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -10,7 +10,8 @@ Lustrel design failures
 ====================
 
 Each failure met while the blocks and benches were designed is kept below with its
-cause and its fix. All runs named are schematic runs in ngspice.
+cause and its fix. Runs named are ngspice runs of the schematics unless they
+are marked extracted.
 
 The failures are listed in the following table.
 
@@ -323,3 +324,36 @@ The failures are listed in the following table.
      - Not fixed. A regulated or filtered RX clock supply, or delay cells with
        supply-compensated bias, would move it. The model carries the measured
        sensitivity; listed as clock_supply_jitter.
+   * - rx_slicer (extracted)
+     - The drawn StrongARM resolved 30 mV only 380 ps after its clock edge at
+       slow_cold, and smaller inputs not at all before reset.
+     - At 0.70 V of input common mode the input pair has about 0.1 V of
+       overdrive at ss, 1.14 V, -40 C, and op and on discharge through the
+       cross-coupled NMOS stacked on it. The drawn wiring doubled the load.
+       A wider cross-coupled pair moved the split by 5 ps.
+     - Double-tail latch: the first stage only integrates on dp and dn, and
+       a second stage on its own PMOS tail regenerates from the full supply.
+       30 mV resolves about 250 ps after the edge at slow_cold (extracted).
+   * - rx_slicer layout
+     - The first double-tail drawing had a systematic offset of -12 mV at
+       typical.
+     - dp ran two tracks from rb (2.2 fF against 0.35 fF for dn to ra), and
+       the equaliser's clock contact sat beside a dn strip.
+     - Tracks in the order dp, ra, rb, dn with a gap on each side of the
+       latch pair, and the equaliser after both precharge devices: -2 mV at
+       typical and +3 mV at slow_cold.
+   * - rx_slicer trim
+     - At slow_cold the trim reached only about +20 mV at code 15 and was
+       not monotonic at the 7 to 8 carry, and a larger unit gave less range.
+     - The channel charge of the trim gates leaves through the select line
+       while dp falls, and one nand2_1 was too weak for bit 3's eight units.
+     - Bits 2 and 3 behind nand2_2 cells (two in parallel for bit 3), unit
+       0.45u: +29.5 and -29 mV at slow_cold and codes 7 and 8 in order
+       (extracted, ramp decks outside CI).
+   * - rx_slicer
+     - With the second stage clocked from ckb, the dead band at slow_cold was
+       about 12 mV wide and the tail drew crowbar current through za and zb.
+     - ckb falls one gate before ck rises, so the second stage fought the
+       reset devices, and it stopped at the same time as the first stage.
+     - The second-stage tail follows ck one inverter later: dead band about
+       6 mV at slow_cold and 2 mV at typical (extracted, ramp decks).

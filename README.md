@@ -1,6 +1,6 @@
 # Lustrel
 
-Lustrel is a die-to-die link lane in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, -40 to 125 °C). One slice carries sixteen 2 Gb/s NRZ data lanes and a forwarded half-rate clock from the packet-core die to a port chiplet over 4 mm twisted differential pairs on a silicon interposer. The transmitter is a capacitive pre-emphasis driver, the receiver samples with two half-rate StrongARM slicers with capacitive trim DACs, and the forwarded clock is placed in each lane's eye by a switched-capacitor delay line.
+Lustrel is a die-to-die link lane in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, -40 to 125 °C). One slice carries sixteen 2 Gb/s NRZ data lanes and a forwarded half-rate clock from the packet-core die to a port chiplet over 4 mm twisted differential pairs on a silicon interposer. The transmitter is a capacitive pre-emphasis driver, the receiver samples with two half-rate double-tail slicers with capacitive trim DACs, and the forwarded clock is placed in each lane's eye by a switched-capacitor delay line.
 
 ## 1 Block diagram
 
@@ -13,7 +13,7 @@ The lane data path and the forwarded clock are shown below.
                   ^ tx_div                                                     |
    CK1G ----------+-> 2:1 mux (1010) -> tx_drv -> clock pair -> clk_rx -> dly_sc (per lane)
                                                                                |
-                                         rx_slicer (2 StrongARM + SR + trim DAC) <-+
+                                         rx_slicer (2 double-tail + latch, trim) <-+
                                               -> des8 (1:8) -> 8 bit at 250 MHz -> logic
 ```
 
