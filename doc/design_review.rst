@@ -188,8 +188,9 @@ The first lane was reviewed from its netlists, benches, waveforms, figures and
 CI run. Each finding is kept below with its fix and the run that covers it. The
 slicer's repairs (L2, L4 and L9) were made on the schematic and then carried
 into the drawn pair, which every bench now simulates from its extraction
-(capacitance only). L2 is met at typical, slow and fast and L9 at typical and
-fast, on the schematic. What is not met stands in signoff/pending.
+(capacitance only). On the extracted double-tail pair L2 and L9 are met at
+typical and not at slow_cold; the slicer bench was not run on it at slow and
+fast. What is not met stands in signoff/pending.
 
 The findings of the review of the first lane are given in the following table.
 
@@ -217,15 +218,15 @@ The findings of the review of the first lane are given in the following table.
      - serious
      - The trim span at slow_cold (+25/-20 mV) leaves about one slicer in 3,000
        outside the trim range.
-     - Trim unit 0.3u/0.45u to 0.4u/0.45u, with the 5-bit code kept.
-     - offset_spread bench, 30 untrimmed samples a corner (schematic before
-       the input pair was doubled): sigma 6.7, 6.8, 5.1 and 6.8 mV at
-       typical, slow, slow_cold and fast, so 4.5 sigma with the mean is
-       about 32 mV, and +27/-19 mV at slow_cold. Slicer bench (same
-       schematic): trim range +56.9/-58.6, +57.7/-56.9, +22.6/-15.5 and
-       +63.7/-65.1 mV. Met at three corners; slow_cold is listed as
-       slicer_trim_cold. The drawn pair's row offset_trimmed_drawn samples
-       typical and slow_cold (CI's signoff run).
+     - Trim unit 0.3u/0.45u to 0.4u/0.45u, with the 5-bit code kept. On the
+       double-tail pair the trim loads dp and dn, with a 0.45u unit and
+       nand2_2 select drivers for bits 2 and 3.
+     - slicer.toml offset bench, 30 samples (extracted double-tail pair):
+       untrimmed sigma 8.1 and 7.1 mV at typical and slow_cold, so 4.5 sigma
+       is 37 and 32 mV. Slicer bench (extracted): trim range +47.8/-49.7 mV
+       at typical and +26.5/-29.2 mV at slow_cold. Met at typical; slow_cold
+       is listed as slicer_trim_cold. Row offset_trimmed_drawn is met at both
+       corners (5.3 and 7.8 mV at worst).
    * - L3
      - serious
      - The narrowest CKO or CKOB pulse was 319 ps at slow.
@@ -240,12 +241,13 @@ The findings of the review of the first lane are given in the following table.
        and tie switches of the same size, so that kickback settles through
        the same impedance in calibration and through the line.
      - Slicer bench prints cin_ff and cal_isolation. Each line carries
-       108 fF before and 81 fF after at typical (schematic, 6u input pair).
-       The drawing then needed a 12u input pair to resolve at slow_cold
-       (doc/failures.rst), which gives 89 fF on the schematic and 112 fF
-       extracted (AC at 1 GHz, typical). The lane at typical gives 171.3 mV
-       and 341 ps at the best phase before (schematic slicer, CI) and
-       167.4 mV and 341 ps after (extracted pair, CI).
+       108 fF before and 81 fF after at typical (schematic, StrongARM with a
+       6u input pair). The drawn StrongARM needed a 12u pair (112 fF
+       extracted); the double-tail pair has a 6u pair and loads each line
+       with 99.7 fF at typical and 86.9 fF at slow_cold (extracted, AC at
+       1 GHz), with cal_isolation 1. The lane at typical gave 171.3 mV and
+       341 ps at the best phase with the schematic slicer and 167.4 mV and
+       341 ps with the drawn StrongARM (CI).
    * - L5
      - minor
      - The TX slice, interposer and RX slice existed only as strings in the
@@ -284,15 +286,13 @@ The findings of the review of the first lane are given in the following table.
      - serious
      - At slow_cold the slicer's threshold depends on its last decision.
      - Not a load imbalance: inputs near the threshold are not resolved
-       before reset, and the SR latch keeps the last decision. A 1u/2u first
-       SR stage and a 12u input pair let the drawn pair pass 30 mV at
-       slow_cold; the dead band itself is not removed.
+       before reset, and the output latch keeps the last decision. The
+       double-tail pair with its second stage clocked after ck narrowed the
+       band from about 23 mV (drawn StrongARM) to 7.5 mV at slow_cold.
      - Slicer bench prints threshold_after1_mv, threshold_after0_mv and
-       hysteresis_mv at every corner: 0.23, 1.41, 5.0 and 0.23 mV at typical,
-       slow, slow_cold and fast (schematic, 6u pair). The model bench prints
-       hysteresis_mv of the drawn pair at every corner (CI's signoff run).
-       Listed as slicer_memory.
-
+       hysteresis_mv: 0.31 mV at typical and 7.5 mV at slow_cold (extracted
+       double-tail pair). The model bench prints hysteresis_mv of the drawn
+       pair at every corner. Listed as slicer_memory.
 
 4 Review of the training plan
 =============================
@@ -348,3 +348,74 @@ table.
        typical, slow, slow_cold and fast).
        The bit-weight sum falls short of the measured delay at high codes,
        listed as dly_sc_bit_weights.
+
+
+5 Review of the double-tail slicer
+==================================
+
+The drawn StrongARM pair could not resolve small inputs inside its 500 ps
+half-cycle at slow_cold with VTERM at 0.70 V, so rx_slicer became a pair of
+double-tail latches: an integrating first stage on dp and dn, a regenerating
+second stage on its own PMOS tail, the output latch behind it, and the trim
+capacitors on dp and dn. The change was reviewed from the netlists, the
+drawing and short decks of the reviewer's own, on the first double-tail
+drawing. Each finding is kept below with its fix and the run that covers it.
+
+The findings of the review of the double-tail slicer are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - D1
+     - critical
+     - At slow_cold the extracted pair left D0 at 0.76 V 60 ps before the
+       next edge on a -10 mV input after a +10 mV one, because dp and dn
+       carry 18 fF of wiring and the second stage stopped with the first.
+     - The second-stage tail follows ck one inverter later, so it keeps
+       regenerating while dp and dn precharge. The dead band at slow_cold
+       fell from about 12 to about 6 mV (extracted, ramp decks).
+     - slicer.toml offset bench at slow_cold, 30 samples, trimmed offset at
+       most 7.8 mV. Lane bench at slow_cold (prbs_corners).
+   * - D2
+     - serious
+     - At slow_cold code +7 gave a +19 mV threshold and code +8 +16 mV
+       (schematic), so the search could settle a step away.
+     - Bits 2 and 3 behind nand2_2 select drivers, two in parallel for bit 3.
+       Codes 7 and 8 give 19.4 and 20.9 mV at slow_cold (extracted).
+     - Ramp decks outside CI. No bench sweeps all 31 codes; the offset
+       benches measure every trimmed threshold after a 0 and after a 1.
+   * - D3
+     - minor
+     - The slicer drew 0.51 to 0.58 pJ/bit at typical (extracted), mostly
+       crowbar current while the second stage ran ahead of the first.
+     - Second-stage tail one inverter after ck, so it starts once the first
+       stage has begun.
+     - Lane bench energy split (rx_slicer row), every corner in CI.
+   * - D4
+     - minor
+     - The input switch comment gave 50 ps of gate settling; the gate follows
+       the line with about 90 ps (schematic) and 180 ps (extracted,
+       slow_cold).
+     - Comment corrected. The 2u/8u switches are kept for the line load.
+     - Lane bench, PRBS7 through the extracted pair at every corner.
+   * - D5
+     - minor
+     - On the schematic at slow_cold inputs of 0.4 mV at the gate kept the
+       last decision.
+     - Covered by the fix of D1.
+     - Slicer bench prints hysteresis_mv; model bench prints the drawn
+       pair's resolution and hysteresis.
+   * - D6
+     - minor
+     - The extracted loads are unequal (dp0 and dn0 17.8 and 18.9 fF, ra0 and
+       rb0 23.9 and 22.0 fF).
+     - Not changed. The systematic offset is -2 mV at typical and +3 mV at
+       slow_cold and is trimmed.
+     - slicer.toml offset bench at typical and slow_cold.

@@ -88,7 +88,7 @@ The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/m
 | Offset after trim, trim step, resolution (mV) | 1.47, 2.93, 1 | 1.4, 2.8, 3 | 0.9, 1.8, 6 | 1.47, 2.93, 1 |
 | CPU (s) | 395 | 309 | 329 | 439 |
 
-The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. The margin scan at typical is plotted in `doc/img/margin.png`.
+The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. The margin scan at typical is plotted in `doc/img/margin.png`.
 
 ### 2.3 Driver to slicer
 
@@ -96,8 +96,8 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Eye height, aggressors switching (mV) | 170.6 | 150.3 | 155.8 | 60 at the slow corners |
-| Eye width, aggressors switching (UI) | 0.669 | 0.728 | 0.712 | 0.6 at the slow corners |
+| Eye height, aggressors switching (mV) | 170.6 | 150.3 | 158.7 | 60 at the slow corners |
+| Eye width, aggressors switching (UI) | 0.669 | 0.728 | 0.713 | 0.6 at the slow corners |
 | Eye-height loss with aggressors switching (%) | 0.06 | | | 15 |
 | Same with the untwisted bundle (%) | 1.41 | | | |
 | Twist gain (percentage points) | 1.35 | | | 1 |
@@ -106,25 +106,27 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 | Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.5 | | | |
 | Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
 
-The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 155.8 mV and 0.712 UI at slow_cold). The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
+The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 158.7 mV and 0.713 UI at slow_cold). The slow_cold column comes from `signoff sim signoff/lustrel.toml link --corner slow_cold` on the double-tail pair, and the typical and slow columns from the CI run of the drawn StrongARM pair before it. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
 
 ### 2.4 Slicer pair
 
-The slicer pair is the one block that is drawn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges it alone. DRC in the kit's KLayout deck is clean and LVS matches its 168 devices and 20 ports, on an area of 3259 um² with 632 fF of extracted wiring capacitance (CI's `signoff run signoff/slicer.toml`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
+The slicer pair is the one block that is drawn. Each slicer is a double-tail latch: a clocked first stage integrates the input on dp and dn, a second stage on its own PMOS tail regenerates from the full supply, and a push-pull output latch with keepers holds each decision for des8. The trim capacitors load dp or dn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges the pair alone. DRC in the kit's KLayout deck is clean and LVS matches its 192 devices and 20 ports, on an area of 3182 um² with 679 fF of extracted wiring capacitance (`signoff run signoff/slicer.toml --only drc,lvs,pex`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
 
-The drawing added more capacitance than the estimates had allowed (op and on 16 fF against 1 fF, D 24 fF against 3 fF), and at slow_cold the first extraction resolved 30 mV too late for its SR latch. The input pair was doubled to 12u with a 24u tail and the first SR stage to 1u/2u, after which both slicers follow a 30 mV input 0.74 to 0.84 ns after their clock edge at slow_cold (extracted, bench deck outside CI). The repairs of the review are covered in `doc/design_review.rst` (L2, L4, L9). Their figures are given in the following table.
+The pair was first drawn as two StrongARM slicers. At slow_cold their input pair has about 0.1 V of overdrive at the 0.70 V common mode, and the outputs discharge through the cross-coupled NMOS stacked on it, so the extracted StrongARM resolved 30 mV only 380 ps after its clock edge and left inputs of up to about 23 mV unresolved before reset. The lane then made 64 errors in 272 bits at slow_cold. The double-tail pair resolves 30 mV about 250 ps after its edge there (extracted, ramp decks outside CI). The changes are kept in `doc/failures.rst`, and the change of architecture was reviewed (`doc/design_review.rst`, section 5). Figures of the drawn pair are given in the following table, all from the extracted pair.
 
-| Figure | typical | slow | slow_cold | fast | Source |
-|---|---|---|---|---|---|
-| Load of the pair on each line (fF) | 112 | | | | extracted, AC at 1 GHz |
-| Same, schematic with the first 6u/12u switches, then 2u/8u | 108, 81 | | | | schematic, slicer bench |
-| Untrimmed offset sigma, 30 samples (mV) | 6.7 | 6.8 | 5.1 | 6.8 | schematic, offset_spread bench, 6u pair |
-| Trim range up / down (mV) | 56.9 / 58.6 | 57.7 / 56.9 | 22.6 / 15.5 | 63.7 / 65.1 | schematic, slicer bench, 6u pair |
-| Threshold after a 1 less after a 0 (mV) | 0.23 | 1.41 | 5.0 | 0.23 | schematic, slicer bench, 6u pair |
-| Resolution / hysteresis in the model's ladder (mV) | 3 / 3 | 10 / 15 | 30 / 45 | 3 / 3 | extracted, model bench |
-| Trimmed offset, worse slicer of 30 samples (mV) | 13.4 (slicer.toml), 8.7 (lustrel.toml) | | not met | | extracted, offset bench |
+| Figure | typical | slow_cold | Run |
+|---|---|---|---|
+| Trimmed offset, worse slicer of 30 samples (mV) | 5.29 | 7.76 | `signoff sim signoff/slicer.toml offset --corner C` |
+| Untrimmed offset sigma, 60 thresholds (mV) | 8.1 | 7.1 | same runs |
+| Trim range up / down (mV) | 47.8 / 49.7 | 26.5 / 29.2 | slicer bench |
+| Trim step, code 0 to 1 (mV) | 3.9 | 4.0 | slicer bench |
+| Threshold after a 1 / after a 0 (mV) | -0.59 / -0.27 | -3.79 / +3.71 | slicer bench |
+| Resolution (mV) | 1 | 10 | slicer bench |
+| Clock to output, 200 mVpp input (ps) | 440 | 600 | slicer bench |
+| Load of the pair on each line, AC at 1 GHz (fF) | 99.7 | 86.9 | slicer bench |
+| Power of the pair (uW) | 1032 | 895 | slicer bench |
 
-At slow_cold the drawn pair leaves inputs of up to about 23 mV unresolved before its reset, so the SR latch keeps its last decision. That dead band is far inside the data eye, but the calibration votes at zero input see only the last decision and run to code +15 with the fail flags set, so offset_trimmed_drawn is not met there and stands in signoff/pending with its attempts. A preamplifier or double-tail latch and a more compact drawing are needed. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. A sample costs about 150 CPU s.
+The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has no row and is not run in CI. The trim range at slow_cold is short of 4.5 sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by 7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and slicer_memory. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. A sample costs 95 to 134 CPU s.
 
 ### 2.5 Delay line
 
