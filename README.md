@@ -42,16 +42,16 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 | TX and RX die-rail noise | 6.2 and 4.3 mVpp | | schematic |
 | CPU per simulated bit of the lane deck, whole bench | 4.7 s, 1906 s | 1.5 s per bit | ngspice, one thread |
 
-The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn pair extracted, the same bench gives the figures in the following table: typical and fast from CI's `signoff run signoff/lustrel.toml`, slow and slow_cold from `signoff sim signoff/lustrel.toml lane --corner C` run beside it, because CI's model ladder still reached only 6 mV then. Codes and model error come from the model and the logic, and each corner trains its own codes.
+The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn double-tail pair extracted, the same bench gives the figures in the following table, each from `signoff sim signoff/lustrel.toml lane --corner C` run alone on this commit's slicer. Codes and model error come from the model and the logic, and each corner trains its own codes.
 
 | Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU per bit (s) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 / 264 | 40, 17, 17 | 7 | 1.06 | 199 / 256 | 167 / 341 | 2.06 | 6.1 |
-| slow | 0 / 264 | 36, 16, 16 | 7 | 4.11 | 173 / 264 | 150 / 374 | 1.81 | 4.7 |
-| slow_cold | 64 / 272 | 42, 2, 2 | 9 | 2.90 | 214 / 261 | 155 / 365 | 1.76 | 5.4 |
-| fast | 0 / 264 | 64, 16, 16 | 0 | 0.83 | 230 / 269 | 184 / 322 | 2.43 | 7.7 |
+| typical | 0 / 264 | 40, 16, 16 | 7 | 1.18 | 202 / 257 | 169 / 341 | 2.13 | 5.4 |
+| slow | 0 / 272 | 36, 2, 2 | 9 | 3.44 | 177 / 265 | 151 / 373 | 1.87 | 4.3 |
+| slow_cold | 0 / 272 | 42, 16, 17 | 9 | 2.44 | 224 / 262 | 157 / 365 | 1.90 | 5.1 |
+| fast | 0 / 264 | 64, 16, 16 | 0 | 1.12 | 233 / 270 | 184 / 322 | 2.52 | 6.9 |
 
-At slow_cold the drawn pair delivers small decisions to des8 too late (0.74 to 0.84 ns after its clock edge), so 64 of 272 bits are wrong although the eye at each slicer's phase is 140 mV. That row stands in signoff/pending as prbs_corners, with the slicer's repair still to come. lustrel_rx framed the transistor words at the other corners with no word error after framing. The CPU per bit of the CI runs is higher than the typical run made alone, because CI runs eight benches side by side.
+The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.90 at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
 The model's sampling phase is 42 to 96 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
