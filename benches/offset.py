@@ -168,7 +168,7 @@ def slicer(trim_nodes, cal_node, flops=True):
     """rx_slicer with 8 fF of route on each output and, as in des8, a des_dff.
 
     Without the flops the thresholds of the sample run at typical are the same
-    to 0.02 mV, because each decision is made behind the SR latch."""
+    to 0.02 mV, because each decision is made behind the output latch."""
     lines = [f"Xdut P N vterm CKS CKSB {' '.join(trim_nodes)} {cal_node} D0 D1 vdut 0 rx_slicer",
              slicer_nodeset("D0", "D1")]
     if flops:

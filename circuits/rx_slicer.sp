@@ -47,8 +47,9 @@ xmp_cn0      ckn0    ck0     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=
 * first stage, integrating
 * 12u: twice the pair, so the tail node stays near ground in evaluation
 xmn_tail0    tail0   ck0     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
-* 6u/0.13u: only the pair's drains and the reset gates load dp and dn, so a
-* wider pair does not decide sooner and would load the line
+* 6u/0.13u: a 10u pair on a 20u tail did not narrow the dead band at
+* slow_cold on the extracted pair, where wiring adds 18 fF to dp and dn, and
+* would load the line more
 xmn_inp0     dp0     gp0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmn_inn0     dn0     gn0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmp_pdp0     dp0     ck0     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -63,7 +64,8 @@ xmp_qd0      dp0     ck0     dn0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * current through za and zb before dp and dn fall, and it keeps regenerating
 * while dp and dn precharge. Driven from ckb, one gate ahead of ck, the dead
 * band at slow_cold was about twice as wide (extracted).
-* 12u: tail, 10 mV resolved 255 ps after ck at slow_cold with estimated wiring
+* 12u: tail, 10 mV resolved 255 ps after ck at slow_cold against 325 ps with
+* 6u (schematic with estimated wiring)
 xmp_tl20     ts0     ckn0    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 xmp_ra0      ra0     rb0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb0      rb0     ra0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -99,9 +101,10 @@ xdn0_0       tn0_0   TRIM0_0 sgb0   VDD VSS sg13g2_nand2_1
 xdp0_1       tp0_1   TRIM0_1 TRIM0_4 VDD VSS sg13g2_nand2_1
 xdn0_1       tn0_1   TRIM0_1 sgb0   VDD VSS sg13g2_nand2_1
 * The larger bits need a stiff select line: the channel charge of the trim
-* gates leaves through it while dp falls, and behind one nand2_1 the eight
-* units gave only two thirds of the range at slow_cold. Bit 3 has two
-* nand2_2 in parallel and bit 2 one, so every unit sees the same drive.
+* gates leaves through it while dp falls, and behind one nand2_1 code 15
+* moved the threshold by 20 mV at slow_cold against 26 mV with four times
+* the pull-down (extracted). Bit 3 has two nand2_2 in parallel and bit 2
+* one, so every unit sees about the same drive.
 xdp0_2       tp0_2   TRIM0_2 TRIM0_4 VDD VSS sg13g2_nand2_2
 xdn0_2       tn0_2   TRIM0_2 sgb0   VDD VSS sg13g2_nand2_2
 xdp0_3a      tp0_3   TRIM0_3 TRIM0_4 VDD VSS sg13g2_nand2_2
@@ -113,8 +116,8 @@ xdn0_3b      tn0_3   TRIM0_3 sgb0   VDD VSS sg13g2_nand2_2
 * Each is an NMOS gate on a first-stage output with source and drain on its
 * select line. A low select forms the channel and loads the node. TRIM0_4
 * high loads dp0, which slows that side and raises the threshold.
-* 0.45u/0.45u unit, binary: about 31 mV each way at slow_cold on the
-* extracted pair, where the untrimmed sigma is about 7 mV
+* 0.45u/0.45u unit, binary: +26.5/-29.2 mV at slow_cold and +47.8/-49.7 mV
+* at typical on the extracted pair (slicer bench)
 xmc_p0_0     tp0_0   dp0     tp0_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmc_n0_0     tn0_0   dn0     tn0_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmc_p0_1     tp0_1   dp0     tp0_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2
@@ -157,8 +160,9 @@ xmp_cn1      ckn1    ck1     VDD     VDD  sg13_lv_pmos w=3u l=0.13u ad=1.02p as=
 * first stage, integrating
 * 12u: twice the pair, so the tail node stays near ground in evaluation
 xmn_tail1    tail1   ck1     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
-* 6u/0.13u: only the pair's drains and the reset gates load dp and dn, so a
-* wider pair does not decide sooner and would load the line
+* 6u/0.13u: a 10u pair on a 20u tail did not narrow the dead band at
+* slow_cold on the extracted pair, where wiring adds 18 fF to dp and dn, and
+* would load the line more
 xmn_inp1     dp1     gp1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmn_inn1     dn1     gn1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmp_pdp1     dp1     ck1     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -173,7 +177,8 @@ xmp_qd1      dp1     ck1     dn1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * current through za and zb before dp and dn fall, and it keeps regenerating
 * while dp and dn precharge. Driven from ckb, one gate ahead of ck, the dead
 * band at slow_cold was about twice as wide (extracted).
-* 12u: tail, 10 mV resolved 255 ps after ck at slow_cold with estimated wiring
+* 12u: tail, 10 mV resolved 255 ps after ck at slow_cold against 325 ps with
+* 6u (schematic with estimated wiring)
 xmp_tl21     ts1     ckn1    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 xmp_ra1      ra1     rb1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb1      rb1     ra1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -209,9 +214,10 @@ xdn1_0       tn1_0   TRIM1_0 sgb1   VDD VSS sg13g2_nand2_1
 xdp1_1       tp1_1   TRIM1_1 TRIM1_4 VDD VSS sg13g2_nand2_1
 xdn1_1       tn1_1   TRIM1_1 sgb1   VDD VSS sg13g2_nand2_1
 * The larger bits need a stiff select line: the channel charge of the trim
-* gates leaves through it while dp falls, and behind one nand2_1 the eight
-* units gave only two thirds of the range at slow_cold. Bit 3 has two
-* nand2_2 in parallel and bit 2 one, so every unit sees the same drive.
+* gates leaves through it while dp falls, and behind one nand2_1 code 15
+* moved the threshold by 20 mV at slow_cold against 26 mV with four times
+* the pull-down (extracted). Bit 3 has two nand2_2 in parallel and bit 2
+* one, so every unit sees about the same drive.
 xdp1_2       tp1_2   TRIM1_2 TRIM1_4 VDD VSS sg13g2_nand2_2
 xdn1_2       tn1_2   TRIM1_2 sgb1   VDD VSS sg13g2_nand2_2
 xdp1_3a      tp1_3   TRIM1_3 TRIM1_4 VDD VSS sg13g2_nand2_2
@@ -223,8 +229,8 @@ xdn1_3b      tn1_3   TRIM1_3 sgb1   VDD VSS sg13g2_nand2_2
 * Each is an NMOS gate on a first-stage output with source and drain on its
 * select line. A low select forms the channel and loads the node. TRIM1_4
 * high loads dp1, which slows that side and raises the threshold.
-* 0.45u/0.45u unit, binary: about 31 mV each way at slow_cold on the
-* extracted pair, where the untrimmed sigma is about 7 mV
+* 0.45u/0.45u unit, binary: +26.5/-29.2 mV at slow_cold and +47.8/-49.7 mV
+* at typical on the extracted pair (slicer bench)
 xmc_p1_0     tp1_0   dp1     tp1_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmc_n1_0     tn1_0   dn1     tn1_0   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 xmc_p1_1     tp1_1   dp1     tp1_1   VSS  sg13_lv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u ps=1.58u m=2

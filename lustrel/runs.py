@@ -30,7 +30,7 @@ class BenchError(Exception):
 def slicer_nodeset(d0, d1):
     """Starting guess for the slicer outputs.
 
-    The SR latch and keepers behind each StrongARM are bistable with their
+    The output latch and keepers behind each slicer are bistable with their
     slicer in reset, so the operating point can land between the two states
     or fail to converge at slow_cold. A guess of both outputs low picks one."""
     return f".nodeset v({d0})=0 v({d1})=0"
