@@ -173,7 +173,7 @@ make lane
 make test
 ```
 
-On a clean clone with 8 cores `.ci/run` took 99 minutes and 560 CPU-minutes (with lane and model runs beside it on the same machine), over the 60 minutes and 300 CPU-minutes it aims at, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
+On a clean clone with 8 cores and an empty HOME `.ci/run` took 114 minutes and 716 CPU-minutes (commit 76e369b, with nothing else running), over the 60 minutes and 300 CPU-minutes it aims at and close to the 120-minute limit of CI, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one bench at the crossed corners) and `make plots`.
 
