@@ -50,9 +50,9 @@ SEARCH_STEP   = 64 * 0.25e-9 + 4 * 8e-9
 CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + 20e-9
 
 # Forced offsets, as extra load on one first-stage output of each slicer. The
-# full trim range is about 42 mV at typical on the extracted pair, and a fixed
-# 40 fF moves the threshold by about 72 mV, beyond it, and 8 fF by about 22 mV,
-# inside it.
+# full trim range is about 48 mV at typical on the extracted pair. On the
+# first double-tail drawing a fixed 40 fF moved the threshold by about 72 mV,
+# beyond it, and 8 fF by about 22 mV, inside it.
 BEYOND_LOAD   = 40e-15
 INSIDE_LOAD   = 8e-15
 

@@ -52,6 +52,8 @@ xmn_tail0    tail0   ck0     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as
 * would load the line more
 xmn_inp0     dp0     gp0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmn_inn0     dn0     gn0     tail0   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* 1.5u: dp and dn back within 2 mV of VDD by the next edge on the
+* schematic, 12 to 16 mV on the extracted pair at slow_cold
 xmp_pdp0     dp0     ck0     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmp_pdn0     dn0     ck0     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * 0.5u: equaliser, so no residue of the last decision reaches the next one
@@ -67,6 +69,8 @@ xmp_qd0      dp0     ck0     dn0     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * 12u: tail, 10 mV resolved 255 ps after ck at slow_cold against 325 ps with
 * 6u (schematic with estimated wiring)
 xmp_tl20     ts0     ckn0    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
+* 4u/2u: 5u/2.5u with an 8u pair gained 5 ps at slow_cold, and 2u/1u on a
+* 4u tail lost about 100 ps (schematic with estimated wiring)
 xmp_ra0      ra0     rb0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb0      rb0     ra0     ts0     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_ra0      ra0     rb0     VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -165,6 +169,8 @@ xmn_tail1    tail1   ck1     VSS     VSS  sg13_lv_nmos w=12u l=0.13u ad=4.08p as
 * would load the line more
 xmn_inp1     dp1     gp1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmn_inn1     dn1     gn1     tail1   VSS  sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* 1.5u: dp and dn back within 2 mV of VDD by the next edge on the
+* schematic, 12 to 16 mV on the extracted pair at slow_cold
 xmp_pdp1     dp1     ck1     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmp_pdn1     dn1     ck1     VDD     VDD  sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * 0.5u: equaliser, so no residue of the last decision reaches the next one
@@ -180,6 +186,8 @@ xmp_qd1      dp1     ck1     dn1     VDD  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p a
 * 12u: tail, 10 mV resolved 255 ps after ck at slow_cold against 325 ps with
 * 6u (schematic with estimated wiring)
 xmp_tl21     ts1     ckn1    VDD     VDD  sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.7u ps=24.7u
+* 4u/2u: 5u/2.5u with an 8u pair gained 5 ps at slow_cold, and 2u/1u on a
+* 4u tail lost about 100 ps (schematic with estimated wiring)
 xmp_ra1      ra1     rb1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_rb1      rb1     ra1     ts1     VDD  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_ra1      ra1     rb1     VSS     VSS  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -379,8 +379,10 @@ following table.
        next edge on a -10 mV input after a +10 mV one, because dp and dn
        carry 18 fF of wiring and the second stage stopped with the first.
      - The second-stage tail follows ck one inverter later, so it keeps
-       regenerating while dp and dn precharge. The dead band at slow_cold
-       fell from about 12 to about 6 mV (extracted, ramp decks).
+       regenerating while dp and dn precharge. At slow_cold the thresholds
+       of a rising and a falling ramp moved from 16 to 10 mV apart
+       (extracted, ramp decks), and the slicer bench gives 7.5 mV of
+       hysteresis.
      - slicer.toml offset bench at slow_cold, 30 samples, trimmed offset at
        most 7.8 mV. Lane bench at slow_cold (prbs_corners).
    * - D2

@@ -333,7 +333,8 @@ The failures are listed in the following table.
        A wider cross-coupled pair moved the split by 5 ps.
      - Double-tail latch: the first stage only integrates on dp and dn, and
        a second stage on its own PMOS tail regenerates from the full supply.
-       30 mV resolves about 250 ps after the edge at slow_cold (extracted).
+       30 mV resolved 245 to 270 ps after the edge at slow_cold on the
+       first double-tail drawing (extracted).
    * - rx_slicer layout
      - The first double-tail drawing had a systematic offset of -12 mV at
        typical.
@@ -355,5 +356,7 @@ The failures are listed in the following table.
        about 12 mV wide and the tail drew crowbar current through za and zb.
      - ckb falls one gate before ck rises, so the second stage fought the
        reset devices, and it stopped at the same time as the first stage.
-     - The second-stage tail follows ck one inverter later: dead band about
-       6 mV at slow_cold and 2 mV at typical (extracted, ramp decks).
+     - The second-stage tail follows ck one inverter later. Between a rising
+       and a falling ramp of 2 mV/ns the thresholds at slow_cold moved from
+       16 to 10 mV apart (extracted, ramp decks); the slicer bench gives
+       7.5 mV of hysteresis there.

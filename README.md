@@ -112,7 +112,7 @@ The eye rows at the slow corners are met with the extracted slicer pair (150.3 m
 
 The slicer pair is the one block that is drawn. Each slicer is a double-tail latch: a clocked first stage integrates the input on dp and dn, a second stage on its own PMOS tail regenerates from the full supply, and a push-pull output latch with keepers holds each decision for des8. The trim capacitors load dp or dn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges the pair alone. DRC in the kit's KLayout deck is clean and LVS matches its 192 devices and 20 ports, on an area of 3182 um² with 679 fF of extracted wiring capacitance (`signoff run signoff/slicer.toml --only drc,lvs,pex`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
 
-The pair was first drawn as two StrongARM slicers. At slow_cold their input pair has about 0.1 V of overdrive at the 0.70 V common mode, and the outputs discharge through the cross-coupled NMOS stacked on it, so the extracted StrongARM resolved 30 mV only 380 ps after its clock edge and left inputs of up to about 23 mV unresolved before reset. The lane then made 64 errors in 272 bits at slow_cold. The double-tail pair resolves 30 mV about 250 ps after its edge there (extracted, ramp decks outside CI). The changes are kept in `doc/failures.rst`, and the change of architecture was reviewed (`doc/design_review.rst`, section 5). Figures of the drawn pair are given in the following table, all from the extracted pair.
+The pair was first drawn as two StrongARM slicers. At slow_cold their input pair has about 0.1 V of overdrive at the 0.70 V common mode, and the outputs discharge through the cross-coupled NMOS stacked on it, so the extracted StrongARM resolved 30 mV only 380 ps after its clock edge and left inputs of up to about 23 mV unresolved before reset. The lane then made 64 errors in 272 bits at slow_cold. The first double-tail drawing resolved 30 mV 245 to 270 ps after its edge there (extracted, decks outside CI). The changes are kept in `doc/failures.rst`, and the change of architecture was reviewed (`doc/design_review.rst`, section 5). Figures of the drawn pair are given in the following table, all from the extracted pair.
 
 | Figure | typical | slow_cold | Run |
 |---|---|---|---|
