@@ -14,11 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel.delayline import BITS, CODES, bit_weight_delay, circuit, edge_delays, schedule  # noqa: E402
+from lustrel.delayline import (BITS, CLOCK, CODES, HALF, SETTLE, LateCodes, bit_weight_delay,  # noqa: E402
+                                circuit, edge_delays, schedule)
 from lustrel.runs import BenchError, bench_main, environment, spice, values  # noqa: E402
 
 PARTS  = 2                  # ngspice runs in parallel, each over its own block of codes
-MARGIN = 0.8e-9             # clk_rx delay and slack over the estimated line delay
+GUARD  = 50e-12             # hold past the last output edge expected at a code
 SINGLE = [0] + [1 << bit for bit in range(BITS)]
 
 
@@ -92,28 +93,54 @@ def operating_points(run):
 # Bench
 # ------------------------------------------------------------------------------
 
+def chord(ends):
+    """Reach of every code from the reach measured at both ends.
+
+    The line is superlinear, so the straight line between the ends lies
+    above every code between them, and GUARD covers the rest."""
+    low, high = ends[0].lag, ends[CODES - 1].lag
+    return lambda code: low + (high - low) * code / (CODES - 1) + GUARD
+
+
+def split(codes, reach, parts):
+    """Consecutive blocks of codes that take about the same simulated time."""
+    held = np.cumsum([CLOCK + reach(code) + SETTLE + HALF / 2 for code in codes])
+    bounds = np.searchsorted(held, held[-1] * np.arange(1, parts) / parts)
+    return [[int(code) for code in block] for block in np.split(np.array(codes), bounds) if len(block)]
+
+
+def sweep(run, blocks, reach):
+    """Delays of every code, each block in its own run, run side by side.
+
+    A code whose edges came out after the next code was written is measured
+    again with the full reach in one more run."""
+    delays, late = {}, []
+    with ThreadPoolExecutor(len(blocks)) as pool:
+        jobs = [pool.submit(edge_delays, run, block, reach, f"codes{index}") for index, block in enumerate(blocks)]
+        for job in jobs:
+            try:
+                delays.update(job.result())
+            except LateCodes as error:
+                delays.update(error.found)
+                late += error.late
+    if late:
+        print(f"codes measured again with the full reach: {late}", file=sys.stderr)
+        delays.update(edge_delays(run, late, name="late"))
+    return delays
+
+
 def main():
     run = environment()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     converged = operating_points(run)
 
-    # Both ends first, so that each code waits only for its own estimated
-    # delay before the next code is written.
+    # Both ends first, with the full reach. Code 127 is measured again in the
+    # sweep, because here it follows a write of the whole range.
     ends = edge_delays(run, [0, CODES - 1], name="ends")
-    low = max(ends[0].cko, ends[0].ckob)
-    high = max(ends[CODES - 1].cko, ends[CODES - 1].ckob)
-
-    def reach(code):
-        return low + (high - low) * code / (CODES - 1) + MARGIN
-
-    blocks = np.array_split(np.arange(CODES), PARTS)
-    delays = {}
-    with ThreadPoolExecutor(PARTS) as pool:
-        jobs = [pool.submit(edge_delays, run, [int(code) for code in block], reach, f"codes{index}")
-                for index, block in enumerate(blocks)]
-        for job in jobs:
-            delays.update(job.result())
+    reach = chord(ends)
+    delays = {0: ends[0]}
+    delays.update(sweep(run, split(list(range(1, CODES)), reach, PARTS), reach))
 
     for code in range(CODES):
         print(f"delay_cko_ps_{code} = {delays[code].cko * 1e12:.2f}")

@@ -6,9 +6,8 @@
 * Unit tap
 * ------------------------------------------------------------------------------
 
-* Every code bit is built from this one tap, two of them for the top bit, so
-* that the 63 to 64 carry compares like with like. With one double-width tap
-* per node for the top bit, the 63 to 64 step came out 9 ps short of an LSB.
+* Every code bit is built from this one tap. The top bit takes two of them on
+* each node, so that the 63 to 64 carry compares like with like.
 
 .subckt dly_sc_tap NODE EN ENB VDD VSS
 * 0.4u: switch RC of a few ps, small against the stage delay
@@ -21,6 +20,23 @@ xc      plate  VSS    cap_cmim  w=1.15u  l=1.15u
 * 0.15u: parks the plate at VSS while the tap is off, so it never floats
 xmk     plate  ENB    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 .ends dly_sc_tap
+
+* Two unit taps in parallel, written with m=2 so that ngspice evaluates each
+* device once. Both plates sit on one node, which is exact because the two
+* taps are identical. A single double-width tap left the 63 to 64 step 9 ps
+* short of an LSB, so the unit sizes stay.
+
+.subckt dly_sc_tap2 NODE EN ENB VDD VSS
+* 0.4u, m=2: two unit switches
+xmn     NODE   EN     plate  VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  m=2
+* 0.4u, m=2: two unit high-level switches
+xmp     NODE   ENB    plate  VDD  sg13_lv_pmos  w=0.4u   l=0.13u  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  m=2
+* 2.0 fF each: two unit plates
+xc1     plate  VSS    cap_cmim  w=1.15u  l=1.15u
+xc2     plate  VSS    cap_cmim  w=1.15u  l=1.15u
+* 0.15u, m=2: two unit parking switches
+xmk     plate  ENB    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  m=2
+.ends dly_sc_tap2
 
 * ------------------------------------------------------------------------------
 * Stage, both phases
@@ -35,12 +51,10 @@ xmnb    OUTB   INB    VSS    VSS  sg13_lv_nmos  w=0.75u  l=0.13u  ad=0.255p  as=
 xmpb    OUTB   INB    VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 
 * code taps
-xt6a    OUTA   E6     E6B    VDD  VSS    dly_sc_tap
-xt7a    OUTA   E6     E6B    VDD  VSS    dly_sc_tap
+xt6a    OUTA   E6     E6B    VDD  VSS    dly_sc_tap2
 xt5a    OUTA   E5     E5B    VDD  VSS    dly_sc_tap
 xtxa    OUTA   EX     EXB    VDD  VSS    dly_sc_tap
-xt6b    OUTB   E6     E6B    VDD  VSS    dly_sc_tap
-xt7b    OUTB   E6     E6B    VDD  VSS    dly_sc_tap
+xt6b    OUTB   E6     E6B    VDD  VSS    dly_sc_tap2
 xt5b    OUTB   E5     E5B    VDD  VSS    dly_sc_tap
 xtxb    OUTB   EX     EXB    VDD  VSS    dly_sc_tap
 

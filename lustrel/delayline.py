@@ -17,16 +17,30 @@ CLOCK_RAMP = 100e-12        # bench clock edge, full swing
 CODE_RAMP  = 50e-12
 WARM       = 3e-9           # clk_rx coupling settles before the first marker
 RECOVER    = 2e-9           # clk_rx duty settles again after a marker
-SETTLE     = 0.5e-9         # code change to the first measured edge
+SETTLE     = 0.5e-9         # code change to the launching bench edge, see below
 WIDE       = 0.8e-9         # narrowest marker pulse at an output
-REACH      = 5.5e-9          # longest delay expected when no estimate is given
+REACH      = 5.5e-9         # longest delay expected when no estimate is given
 STEP       = "5p"
 MAX_STEP   = "20p"
 BITS       = 7
 CODES      = 1 << BITS
 
-EdgeDelay = namedtuple("EdgeDelay", "cko ckob pulse energy")
-Schedule  = namedtuple("Schedule", "toggles changes rises markers stop")
+# Edges in flight while a code is written carry the disturbance to the edges
+# behind them. At slow, code 127 written over code 1 and launched 0.5 ns later
+# measured 8.6 ps short, and 1.5 ns later within 0.3 ps. Codes are therefore
+# stepped one LSB at a time wherever the delay matters.
+
+EdgeDelay = namedtuple("EdgeDelay", "cko ckob pulse energy lag")
+Schedule  = namedtuple("Schedule", "toggles changes launches markers stop")
+
+
+class LateCodes(BenchError):
+    """Codes whose edges were still in the line when the next code was written."""
+
+    def __init__(self, found, late):
+        super().__init__(f"codes {late} left the line after the next code was written")
+        self.found = found
+        self.late = late
 
 
 # ------------------------------------------------------------------------------
@@ -57,17 +71,24 @@ def bit_weight_delay(code, weights):
 # ------------------------------------------------------------------------------
 
 def schedule(codes, reach):
-    """Bench clock toggles, code changes and measured rising edges for one run.
+    """Bench clock toggles, code changes and launching edges for one run.
 
     The clock runs without a break on a grid of half periods. A marker, one
     cycle stretched to two periods, is launched once the output has settled
     after start-up and again after the last code has left the line, so that
-    output edges are counted against input edges across the run.
+    output edges are counted against input edges across the run. Each code is
+    launched on the first clock edge of either sense after its change, and is
+    held for one period and its reach after that edge.
     """
-    levels, markers, changes, rises = [], [], [], []
+    levels, markers, changes, launches = [], [], [], []
 
     def time(slot):
         return (slot + 0.5) * HALF
+
+    def next_edge(moment):
+        while not levels or time(len(levels)) < moment:
+            levels.append(not levels[-1] if levels else True)
+        return time(len(levels))
 
     def next_rise(moment):
         while levels and levels[-1] or time(len(levels)) < moment:
@@ -83,20 +104,20 @@ def schedule(codes, reach):
     marker(max(WARM, reach(codes[0])))
     for index, code in enumerate(codes):
         if index:
-            change = rises[-1] + CLOCK + reach(codes[index - 1])
-            rises.append(next_rise(change + SETTLE))
+            change = launches[-1] + CLOCK + reach(codes[index - 1])
+            launches.append(next_edge(change + SETTLE))
         else:
-            rises.append(next_rise(markers[0] + CLOCK + RECOVER))
-            change = rises[-1] - SETTLE
+            launches.append(next_edge(markers[0] + CLOCK + RECOVER))
+            change = launches[-1] - SETTLE
         changes.append(change)
-        levels.extend([True, False])
-    marker(rises[-1] + CLOCK + max(CLOCK, reach(codes[-1])))
+        levels.extend([not levels[-1], levels[-1]])
+    marker(launches[-1] + CLOCK + max(CLOCK, reach(codes[-1])))
     stop = markers[-1] + CLOCK + HALF + reach(codes[-1])
     while time(len(levels)) < stop:
         levels.append(not levels[-1])
     toggles = [time(slot) for slot, level in enumerate(levels)
                if level != (levels[slot - 1] if slot else False)]
-    return Schedule(toggles, changes, rises, markers, stop)
+    return Schedule(toggles, changes, launches, markers, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -151,32 +172,43 @@ def measure(wave, codes, plan, level):
         crossings = [eye.crossings(wave["time"], wave[name], level) for name in (into, out)]
         sides[out] = (crossings, marker_offset(*crossings, plan.markers, sense))
 
-    found = {}
+    found, late = {}, []
     closes = plan.changes[1:] + [plan.stop]
-    for code, change, rise, close in zip(codes, plan.changes, plan.rises, closes):
-        delays, widths, arrivals = [], [], []
-        # CKI rises and CKIB falls at the measured edge, so CKIB rises half a period later
-        for name, sense in (("cko", 1), ("ckob", -1)):
+    for code, change, launch, close in zip(codes, plan.changes, plan.launches, closes):
+        delays, widths, arrivals, lasts = [], [], [], []
+        # the bench clock rises on its even toggles, and CKIB moves against CKI
+        rise = np.searchsorted(plan.toggles, launch - HALF / 2) % 2 == 0
+        for name, sense in (("cko", 1 if rise else -1), ("ckob", -1 if rise else 1)):
             (into, out), offset = sides[name]
-            first = first_after(into, rise, sense)
+            first = first_after(into, launch, sense)
             last = first + 2 + offset
             if last >= len(out[0]) or first + 2 >= len(into[0]):
                 raise BenchError(f"code {code}: the run ended before the {name} edges came out")
             outputs = out[0][first + offset:last + 1]
-            if outputs[0] <= change + SETTLE or outputs[-1] >= close:
-                raise BenchError(f"code {code}: {name} edges left the line outside their code "
-                                 f"({outputs[0] * 1e9:.3f} to {outputs[-1] * 1e9:.3f} ns)")
+            if outputs[0] <= change + SETTLE:
+                raise BenchError(f"code {code}: {name} edges came out before their code "
+                                 f"({outputs[0] * 1e9:.3f} ns)")
+
+            # each output rises on the rise of its own input
             rising = first if sense > 0 else first + 1
+            if out[1][rising + offset] <= 0:
+                raise BenchError(f"code {code}: {name} fell where it should rise")
             delays.append(float(out[0][rising + offset] - into[0][rising]))
             widths.append(narrowest_pulse(outputs))
             arrivals.append(float(outputs[0]))
+            lasts.append(float(outputs[-1]))
+
+        if max(lasts) >= close or max(arrivals) + CLOCK > close:
+            late.append(code)
+            continue
 
         # supply energy of one clock cycle once every edge in flight saw this code
-        window = (wave["time"] >= arrivals[0]) & (wave["time"] < arrivals[0] + CLOCK)
-        if arrivals[0] + CLOCK > close:
-            raise BenchError(f"code {code}: no full cycle of supply current before the next code")
+        start = max(arrivals)
+        window = (wave["time"] >= start) & (wave["time"] < start + CLOCK)
         energy = float(np.trapezoid(wave["power"][window], wave["time"][window]))
-        found[code] = EdgeDelay(delays[0], delays[1], min(widths), energy)
+        found[code] = EdgeDelay(delays[0], delays[1], min(widths), energy, max(lasts) - launch - CLOCK)
+    if late:
+        raise LateCodes(found, late)
     return found
 
 
@@ -262,8 +294,10 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
     """Absolute delay from CKI to the CKO rise and from CKIB to the CKOB rise, per code.
 
     The codes are stepped in the order given on a running clock. reach is the
-    longest delay expected at a code, in seconds, or a function of the code.
-    The result maps each code to an EdgeDelay (seconds, and joules per cycle).
+    longest time expected from a bench clock edge to its output edge at a
+    code, in seconds, or a function of the code. The result maps each code to
+    an EdgeDelay (seconds, and joules per cycle), whose lag is that time as
+    measured. Codes that outlast their reach raise LateCodes with the rest.
     """
     codes = [check_code(code) for code in codes]
     if not codes or len(set(codes)) != len(codes):
@@ -272,6 +306,7 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
     plan = schedule(codes, estimate)
     body = "\n".join([
         circuit(run, codes, plan),
+        ".save v(cki) v(ckib) v(cko) v(ckob) v(vdd) vddline#branch",
         f".tran {STEP} {plan.stop:.6e} 0 {MAX_STEP}",
         ".control",
         "set numdgt=15",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lustrel.delayline import EdgeDelay
+from lustrel.delayline import CLOCK, CODES, REACH, EdgeDelay, LateCodes
 from lustrel.runs import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +21,7 @@ def line(cko_step=10e-12, ckob_step=9e-12, cko=None, ckob=None, pulse=None, ener
     cko, ckob, pulse = cko or {}, ckob or {}, pulse or {}
     return {code: EdgeDelay(2e-9 + cko_step * code + cko.get(code, 0.0),
                             2e-9 + ckob_step * code + ckob.get(code, 0.0),
-                            pulse.get(code, 480e-12), energy)
+                            pulse.get(code, 480e-12), energy, 2.6e-9)
             for code in range(128)}
 
 
@@ -72,3 +72,57 @@ def test_missing_or_garbled_code_fails():
     delays[12] = delays[12]._replace(cko=float("nan"))
     with pytest.raises(BenchError):
         delay.figures(delays)
+
+
+# ------------------------------------------------------------------------------
+# Schedule of the sweep
+# ------------------------------------------------------------------------------
+
+def ends(low, high):
+    return {0: EdgeDelay(2e-9, 2e-9, 480e-12, 1e-12, low), CODES - 1: EdgeDelay(3e-9, 3e-9, 480e-12, 1e-12, high)}
+
+
+def test_chord_through_both_ends():
+    reach = delay.chord(ends(2.4e-9, 4.0e-9))
+    assert reach(0) == pytest.approx(2.4e-9 + delay.GUARD)
+    assert reach(CODES - 1) == pytest.approx(4.0e-9 + delay.GUARD)
+    assert reach(63) == pytest.approx(2.4e-9 + 1.6e-9 * 63 / 127 + delay.GUARD, abs=1e-15)
+
+
+def test_split_covers_every_code_once_in_order():
+    codes = list(range(1, CODES))
+    reach = delay.chord(ends(2.4e-9, 4.0e-9))
+    blocks = delay.split(codes, reach, 2)
+    assert len(blocks) == 2
+    assert blocks[0] + blocks[1] == codes
+    # the slower codes go to the shorter block
+    assert len(blocks[0]) > len(blocks[1])
+    held = [sum(CLOCK + reach(code) for code in block) for block in blocks]
+    assert held[0] == pytest.approx(held[1], rel=0.05)
+
+
+def test_late_codes_measured_again_with_full_reach(monkeypatch):
+    calls = []
+
+    def runs(run, codes, reach=REACH, name="edges"):
+        calls.append((list(codes), reach, name))
+        found = {code: EdgeDelay(2e-9 + code * 1e-11, 2e-9, 480e-12, 1e-12, 3e-9) for code in codes}
+        if name == "codes1":
+            raise LateCodes({code: found[code] for code in codes if code != 90}, [90])
+        return found
+
+    monkeypatch.setattr(delay, "edge_delays", runs)
+    reach = delay.chord(ends(2.4e-9, 4.0e-9))
+    found = delay.sweep({}, [[1, 2, 3], [89, 90, 91]], reach)
+    assert sorted(found) == [1, 2, 3, 89, 90, 91]
+    assert found[90].cko == pytest.approx(2.9e-9)
+    assert calls[-1] == ([90], REACH, "late")
+
+
+def test_failed_run_is_not_retried(monkeypatch):
+    def runs(run, codes, reach=REACH, name="edges"):
+        raise BenchError("ngspice failed")
+
+    monkeypatch.setattr(delay, "edge_delays", runs)
+    with pytest.raises(BenchError):
+        delay.sweep({}, [[1, 2], [3, 4]], lambda code: 3e-9)

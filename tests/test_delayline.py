@@ -74,9 +74,13 @@ def synthetic(codes, delays, plan, extra_rise=(0.0, 0.0), drop=None, power=1e-3)
 
 
 def run_synthetic(codes, delays, reach=6e-9, **options):
-    plan = delayline.schedule(codes, lambda code: reach)
+    plan = delayline.schedule(codes, reach if callable(reach) else lambda code: reach)
     wave = synthetic(codes, delays, plan, **options)
     return delayline.measure(wave, codes, plan, LEVEL)
+
+
+def rising_launch(plan, launch):
+    return plan.toggles.index(launch) % 2 == 0
 
 
 # ------------------------------------------------------------------------------
@@ -114,6 +118,34 @@ def test_narrowest_pulse_on_either_output():
     assert narrow_ckob[0].pulse == pytest.approx(410e-12, abs=0.5e-12)
 
 
+def test_launch_on_either_clock_edge():
+    # this reach launches the second code on a falling bench edge
+    reach = 4.2e-9 - delayline.SETTLE
+    delays = {0: (2.0e-9, 2.1e-9), 64: (2.3e-9, 2.4e-9)}
+    plan = delayline.schedule([0, 64], lambda code: reach)
+    assert [rising_launch(plan, launch) for launch in plan.launches] == [True, False]
+    # rising outputs 70 ps late on both sides, so a falling edge taken for a rising one shows
+    found = run_synthetic([0, 64], delays, reach=reach, extra_rise=(70e-12, 70e-12))
+    for code in (0, 64):
+        assert found[code].cko == pytest.approx(delays[code][0] + 70e-12, abs=0.5e-12)
+        assert found[code].ckob == pytest.approx(delays[code][1] + 70e-12, abs=0.5e-12)
+
+
+def test_lag_from_bench_edge_to_last_output():
+    found = run_synthetic([0, 64], {0: (2.0e-9, 2.1e-9), 64: (2.3e-9, 2.2e-9)}, reach=3e-9)
+    assert found[0].lag == pytest.approx(RECEIVE + 2.1e-9, abs=0.5e-12)
+    assert found[64].lag == pytest.approx(RECEIVE + 2.3e-9, abs=0.5e-12)
+
+
+def test_each_code_held_for_its_reach():
+    reach = {5: 2.5e-9, 6: 3.1e-9, 7: 2.8e-9}
+    plan = delayline.schedule([5, 6, 7], reach.get)
+    for index, code in enumerate([5, 6]):
+        change = plan.changes[index + 1]
+        assert change == pytest.approx(plan.launches[index] + delayline.CLOCK + reach[code])
+        assert -1e-18 < plan.launches[index + 1] - change - delayline.SETTLE < delayline.HALF
+
+
 def test_energy_of_one_cycle():
     found = run_synthetic([0], {0: (2.0e-9, 2.0e-9)}, power=2e-3)
     assert found[0].energy == pytest.approx(2e-12, rel=1e-3)
@@ -134,6 +166,16 @@ def test_lost_pulse_between_markers_fails():
 def test_delay_beyond_reach_fails():
     with pytest.raises(BenchError):
         run_synthetic([127, 0], {0: (2.0e-9, 2.0e-9), 127: (5.5e-9, 5.5e-9)}, reach=4e-9)
+
+
+def test_late_code_reported_with_the_others():
+    delays = {0: (2.0e-9, 2.0e-9), 127: (4.4e-9, 4.3e-9), 64: (3.0e-9, 3.0e-9)}
+    reach = {0: 2.6e-9, 127: 4.5e-9, 64: 3.6e-9}
+    with pytest.raises(delayline.LateCodes) as caught:
+        run_synthetic([0, 127, 64], delays, reach=lambda code: reach[code] - (0.4e-9 if code == 127 else 0))
+    assert caught.value.late == [127]
+    assert sorted(caught.value.found) == [0, 64]
+    assert caught.value.found[64].cko == pytest.approx(3.0e-9, abs=0.5e-12)
 
 
 def test_flat_output_fails():
