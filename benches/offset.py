@@ -30,24 +30,31 @@ MAX_STEP      = "200p"           # thresholds within 0.01 mV of a 50 ps step
 LOGIC         = ("rtl/slicer_cal.sv", "benches/offset_cosim.sv")
 LOGIC_TOP     = "offset_cosim"
 
-# Ramps are (start, stop) in V differential at P - N, slope in V/s.
-UNTRIMMED     = (-0.060, 0.060)  # beyond 8 sigma of the untrimmed offset at every corner
-UNTRIMMED_SLOPE = 4e6            # 4 mV per decision of each slicer
-TRIMMED       = 0.024            # twice the 12 mV row, so a missed trim is still measured
-TRIMMED_SLOPE = 2e6
-RANGE_NEAR    = 0.016            # trim range searched from here
-RANGE_FAR     = 0.100            # to here on each side
-RANGE_SLOPE   = 4e6
-ZERO_SPAN     = 0.006            # code 0 reference ramp, +-
+# Ramps are (start, stop) in V differential at P - N, slope in V/s. A ramp
+# moves at its slope inside +-band and at its steep slope beyond, where a
+# threshold is still found but to a coarser step.
+UNTRIMMED       = (-0.060, 0.060)  # beyond 8 sigma of the untrimmed offset at every corner
+UNTRIMMED_SLOPE = 4e6              # 4 mV per decision of each slicer
+UNTRIMMED_BAND  = 0.024            # about 3.5 sigma at typical
+UNTRIMMED_STEEP = 18e6
+TRIMMED         = 0.024            # twice the 12 mV row, so a missed trim is still measured
+TRIMMED_SLOPE   = 2e6
+TRIMMED_BAND    = 0.014            # one decision beyond the 12 mV row
+TRIMMED_STEEP   = 5e6              # two decisions of each slicer beyond the band
+RANGE_NEAR      = 0.016            # trim range searched from here
+RANGE_FAR       = 0.100            # to here on each side
+RANGE_SLOPE     = 4e6
+RANGE_SWITCH    = 4e-9             # from one range ramp to the next, codes switched 1 ns in
+ZERO_SPAN       = 0.006            # code 0 reference ramp, +-
 
 # Calibration timing, from offset_cosim.sv. Each of the five search steps
-# waits 64 core cycles at 4 GHz, then votes for at most three core cycles at
-# 125 MHz. The search must be done before the slicers restart for the
-# trimmed ramps, and the bench checks that it is.
-SWEEP_LEAD    = 6e-9             # slicer clocks run this long ahead of a ramp
+# waits 2 core cycles at 4 GHz, then runs the slicers for at most 7 cycles of
+# warm-up and votes. The search must be done before the slicers restart for
+# the trimmed ramps, and the bench checks that it is.
+SWEEP_LEAD    = 2e-9             # slicer clocks run this long ahead of a ramp
 SEARCH_STEPS  = 5
-SEARCH_STEP   = 64 * 0.25e-9 + 4 * 8e-9
-CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + 20e-9
+SEARCH_STEP   = 2 * 0.25e-9 + 7e-9
+CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + SWEEP_LEAD + 3e-9
 
 # Forced offsets, as extra load on one first-stage output of each slicer. The
 # full trim range is about 48 mV at typical on the extracted pair. On the
@@ -286,16 +293,27 @@ def simulate(run, name, body, stop, vectors):
 # ------------------------------------------------------------------------------
 
 class Ramp:
-    """One ramp segment of the input, from value to value over a time span."""
+    """One monotonic sweep of the input from value to value, starting at a given time.
 
-    def __init__(self, start_time, start, stop, slope):
+    Inside +-band the input moves at slope, and beyond it at steep."""
+
+    def __init__(self, start_time, start, stop, slope, band=None, steep=None):
+        if start == stop or slope <= 0 or (band is not None and (band <= 0 or not steep or steep <= 0)):
+            raise BenchError(f"a ramp from {start} to {stop} V needs a positive slope and band")
         self.start_time = start_time
         self.start = start
         self.stop = stop
-        self.stop_time = start_time + abs(stop - start) / slope
+        edges = [edge for edge in ((-band, band) if band is not None else ())
+                 if min(start, stop) < edge < max(start, stop)]
+        values = [start, *sorted(edges, reverse=stop < start), stop]
+        self.corners = [(start_time, start)]
+        for first, second in zip(values, values[1:]):
+            inside = band is None or abs(first + second) / 2 <= band
+            self.corners.append((self.corners[-1][0] + abs(second - first) / (slope if inside else steep), second))
+        self.stop_time = self.corners[-1][0]
 
     def points(self):
-        return [(self.start_time, self.start), (self.stop_time, self.stop)]
+        return list(self.corners)
 
 
 def ramp_points(ramps, rest=0.0):
@@ -308,7 +326,7 @@ def ramp_points(ramps, rest=0.0):
                 points.append((last_time + EDGE, rest))
             points.append((ramp.start_time - EDGE, rest))
             points.append((ramp.start_time, ramp.start))
-        points.append((ramp.stop_time, ramp.stop))
+        points += ramp.points()[1:]
     return points
 
 
@@ -327,17 +345,22 @@ def ramp_thresholds(wave, ramp, vdd, slicers=(0, 1)):
 # Sample run: untrimmed, calibration search, trimmed
 # ------------------------------------------------------------------------------
 
+def trimmed_ramps(start_time):
+    """Upward ramp for the threshold after a 0, then downward for the threshold after a 1."""
+    up = Ramp(start_time, -TRIMMED, TRIMMED, TRIMMED_SLOPE, TRIMMED_BAND, TRIMMED_STEEP)
+    return up, Ramp(up.stop_time, TRIMMED, -TRIMMED, TRIMMED_SLOPE, TRIMMED_BAND, TRIMMED_STEEP)
+
+
 def calibration_timeline():
-    untrimmed = Ramp(RESET_END + SWEEP_LEAD + 4e-9, UNTRIMMED[0], UNTRIMMED[1], UNTRIMMED_SLOPE)
-    start = untrimmed.stop_time + 4e-9
-    up = Ramp(start + CAL_ALLOWED, -TRIMMED, TRIMMED, TRIMMED_SLOPE)
-    down = Ramp(up.stop_time, TRIMMED, -TRIMMED, TRIMMED_SLOPE)
+    untrimmed = Ramp(RESET_END + SWEEP_LEAD + 1e-9, *UNTRIMMED, UNTRIMMED_SLOPE, UNTRIMMED_BAND, UNTRIMMED_STEEP)
+    start = untrimmed.stop_time + 2e-9
+    up, down = trimmed_ramps(start + CAL_ALLOWED)
     return untrimmed, start, up, down
 
 
 def sample_case(run, vdd):
     untrimmed, start, up, down = calibration_timeline()
-    stop = down.stop_time + 3e-9
+    stop = down.stop_time + 1.5e-9
     sweep = [(0, 0), (untrimmed.start_time - SWEEP_LEAD, 0), (untrimmed.start_time - SWEEP_LEAD + EDGE, 1),
              (untrimmed.stop_time + 1e-9, 1), (untrimmed.stop_time + 1e-9 + EDGE, 0),
              (up.start_time - SWEEP_LEAD, 0), (up.start_time - SWEEP_LEAD + EDGE, 1)]
@@ -491,8 +514,7 @@ def prbs_line(vdd):
 
 def tied_thresholds(run, vdd, name, codes, load):
     """Thresholds after a 0 and after a 1 with the codes on tie cells and CAL low."""
-    up = Ramp(4e-9, -TRIMMED, TRIMMED, TRIMMED_SLOPE)
-    down = Ramp(up.stop_time, TRIMMED, -TRIMMED, TRIMMED_SLOPE)
+    up, down = trimmed_ramps(4e-9)
     nodes, ties = tied(codes)
     body = "\n".join([
         rails(vdd), ties, bench_clocks(),
@@ -505,42 +527,34 @@ def tied_thresholds(run, vdd, name, codes, load):
 
 
 def trim_range(run, vdd):
-    """Thresholds at code 0, then at +15 and -15 on each slicer in turn, codes switched by the bench."""
+    """Thresholds at code 0, then with both slicers at +15 and at -15, codes switched by the bench."""
     zero = Ramp(4e-9, -ZERO_SPAN, ZERO_SPAN, TRIMMED_SLOPE)
-    segments = [zero]
-    for _ in range(2):
-        low = Ramp(segments[-1].stop_time + 6e-9, -RANGE_FAR, -RANGE_NEAR, RANGE_SLOPE)
-        high = Ramp(low.stop_time + 1e-9, RANGE_NEAR, RANGE_FAR, RANGE_SLOPE)
-        segments += [low, high]
-    first, second = segments[1].start_time - 5e-9, segments[3].start_time - 5e-9
+    high = Ramp(zero.stop_time + RANGE_SWITCH, RANGE_NEAR, RANGE_FAR, RANGE_SLOPE)
+    low = Ramp(high.stop_time + RANGE_SWITCH, -RANGE_FAR, -RANGE_NEAR, RANGE_SLOPE)
+    first, second = zero.stop_time + 1e-9, high.stop_time + 1e-9
 
-    # slicer 0 at +15 and slicer 1 at -15 from first, swapped from second
+    # magnitude bits high from first, sign bit high from first to second
     lines = []
     for side in (0, 1):
         for bit in range(5):
-            passes = [int(bit < 4 or side == index) for index in (0, 1)]
-            points = [(0, 0), (first, 0), (first + EDGE, passes[0]), (second, passes[0]),
-                      (second + EDGE, passes[1])]
+            points = [(0, 0), (first, 0), (first + EDGE, 1)]
+            if bit == 4:
+                points += [(second, 1), (second + EDGE, 0)]
             lines.append(levels(f"r{side}_{bit}", points, vdd))
             lines.append(f"Xbuf_r{side}_{bit} TRIM{side}_{bit} r{side}_{bit} vbench 0 sg13g2_buf_1")
-    stop = segments[-1].stop_time + 2e-9
+    stop = low.stop_time + 2e-9
     body = "\n".join([
         rails(vdd), *lines, bench_clocks(),
         "Xtie_lo lo vbench 0 sg13g2_tielo",
-        ramp_source(ramp_points(segments)),
+        ramp_source(ramp_points([zero, high, low])),
         slicer(TRIM_PINS, "lo"),
     ])
     wave = simulate(run, "range", body, stop, ["src", "cks", "cksb", "d0", "d1"])
     base = ramp_thresholds(wave, zero, vdd)
-
-    # the low segment of each pass finds the slicer at -15, the high one the slicer at +15
-    found = {}
-    for index, (plus, minus) in enumerate(((0, 1), (1, 0))):
-        low, high = segments[1 + 2 * index], segments[2 + 2 * index]
-        found[plus, 1] = ramp_thresholds(wave, high, vdd, (plus,))[0] - base[plus]
-        found[minus, -1] = ramp_thresholds(wave, low, vdd, (minus,))[0] - base[minus]
-    positive = min(found[0, 1], found[1, 1])
-    negative = min(-found[0, -1], -found[1, -1])
+    plus = ramp_thresholds(wave, high, vdd)
+    minus = ramp_thresholds(wave, low, vdd)
+    positive = min(plus[side] - base[side] for side in (0, 1))
+    negative = min(base[side] - minus[side] for side in (0, 1))
     return positive, negative
 
 

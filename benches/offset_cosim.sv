@@ -5,12 +5,14 @@
 
 // The slicer clocks run only while slicer_cal votes or the bench sweeps the
 // input, and word_valid stays low while they are stopped. The core clock
-// runs at 125 MHz with the slicers and at 4 GHz without them, so the 64-cycle
-// settling wait costs 16 ns and no slicer decisions. The trim lines settle in
-// a few hundred picoseconds through the kit buffers.
+// runs at 125 MHz with the slicers and at 4 GHz without them, so the settling
+// wait costs no slicer decisions. The trim lines settle in a few hundred
+// picoseconds through the kit buffers.
 //
-// The slicers stop again once the vote has its words, so the search costs
-// two core cycles of decisions for each step.
+// A vote stops the slicers as soon as its word holds the decisions that
+// slicer_cal counts, and a sweep as soon as the bench drops sweep, without
+// waiting for the end of the core cycle. Each search step then runs the
+// slicers for the warm-up decisions and the counted ones only.
 
 module offset_cosim (
   input  logic rst_n,
@@ -33,12 +35,18 @@ module offset_cosim (
   // Timing
   // ----------------------------------------------------------------------------
 
-  localparam realtime CORE_PERIOD  = 8.0;    // 125 MHz while the slicers run
-  localparam realtime IDLE_PERIOD  = 0.25;   // while they are stopped
-  localparam realtime SLICE_PERIOD = 1.0;    // 1 GHz, CKS and CKSB in antiphase
-  localparam int      WAIT_CYCLES  = 64;     // quiet core cycles before the slicers restart
-  localparam realtime SETTLE       = 0.01;   // lets the logic's outputs follow the clock edge
-  localparam int      VOTE_WORDS   = 1;
+  localparam realtime CORE_PERIOD    = 8.0;    // 125 MHz while the slicers run
+  localparam realtime IDLE_PERIOD    = 0.25;   // while they are stopped
+  localparam realtime SLICE_PERIOD   = 1.0;    // 1 GHz, CKS and CKSB in antiphase
+  localparam realtime SETTLE         = 0.01;   // lets the logic's outputs follow the clock edge
+
+  // ----------------------------------------------------------------------------
+  // Search settings
+  // ----------------------------------------------------------------------------
+
+  localparam int      SETTLE_CYCLES  = 2;      // 0.5 ns at the idle clock
+  localparam int      VOTE_WORDS     = 1;
+  localparam int      VOTE_DECISIONS = 3;
 
   // ----------------------------------------------------------------------------
   // Calibration logic
@@ -49,8 +57,13 @@ module offset_cosim (
   logic [15:0] word = '0;
   logic [4:0]  trim0, trim1;
 
-  // The transient carries no noise, so one vote word decides as four would.
-  slicer_cal #(.VOTE_WORDS(VOTE_WORDS)) calibration (
+  // The transient carries no noise, so three decisions after the warm-up
+  // stand in for the product's 32. Next to the threshold, where a decision
+  // still depends on the one before, a vote can end one code away from the
+  // product's, and the trimmed ramps measure the result either way.
+  slicer_cal #(
+    .SETTLE_CYCLES(SETTLE_CYCLES), .VOTE_WORDS(VOTE_WORDS), .VOTE_DECISIONS(VOTE_DECISIONS)
+  ) calibration (
     .clk(clk), .rst_n(rst_n), .start(start), .word_valid(word_valid), .word(word),
     .cal(cal), .trim0(trim0), .trim1(trim1), .done(done), .fail0(fail0), .fail1(fail1)
   );
@@ -79,7 +92,7 @@ module offset_cosim (
       sweep_sync <= sweep;
       controls   <= {cal, trim0, trim1};
       if ({cal, trim0, trim1} != controls) quiet <= 0;
-      else if (quiet < WAIT_CYCLES) quiet <= quiet + 1;
+      else if (quiet < SETTLE_CYCLES) quiet <= quiet + 1;
     end
   end
 
@@ -91,7 +104,7 @@ module offset_cosim (
   int   words_sent = 0;
 
   assign run_request = sweep_sync |
-                       (cal & quiet >= WAIT_CYCLES & {cal, trim0, trim1} == controls & words_sent < VOTE_WORDS);
+                       (cal & quiet >= SETTLE_CYCLES & {cal, trim0, trim1} == controls & words_sent < VOTE_WORDS);
 
   // ----------------------------------------------------------------------------
   // Decision words
@@ -107,11 +120,11 @@ module offset_cosim (
   logic        fired0 = 1'b0, fired1 = 1'b0;
   int          count = 0;
 
-  // At slow_cold a decision near the threshold reaches D only after several
-  // cycles, and with the clocks stopped between votes D still holds the last
-  // code's decision. The product clocks its slicers through the settling
-  // wait, so the first decisions after each restart are dropped here.
-  localparam int WARM_DECISIONS = 8;
+  // Next to the threshold the first decisions after a restart can still
+  // follow the last code's, two of them at most at slow_cold on the drawn
+  // pair. The product clocks its slicers through the settling wait, so two
+  // decisions of each slicer are dropped here after each restart.
+  localparam int WARM_DECISIONS = 4;
   int            warm = WARM_DECISIONS;
 
   task automatic take(input logic decision, input logic from_slicer1);
@@ -120,7 +133,7 @@ module offset_cosim (
     end else if (count != 0 || from_slicer1) begin
       assembly[count] = decision;
       count = count + 1;
-      if (count == 16) begin
+      if (count == 2 * VOTE_DECISIONS) begin
         finished   = assembly;
         ready      = 1'b1;
         count      = 0;
@@ -152,6 +165,7 @@ module offset_cosim (
           ready      = 1'b0;
         end
         if (fired0) take(d0, 1'b0);
+        if (!sweep && words_sent >= VOTE_WORDS) break;
         cks    = 1'b1;
         cksb   = 1'b0;
         fired0 = 1'b1;
@@ -161,6 +175,16 @@ module offset_cosim (
         cksb   = 1'b1;
         fired1 = 1'b1;
         #(SLICE_PERIOD / 2);
+      end
+
+      // vote ended before the core clock fell
+      if (clk) begin
+        #(IDLE_PERIOD / 2 - SETTLE);
+        clk        = 1'b0;
+        word       = finished;
+        word_valid = ready;
+        ready      = 1'b0;
+        #(IDLE_PERIOD / 2);
       end
     end else begin
       cks    = 1'b0;

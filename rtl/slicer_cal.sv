@@ -7,8 +7,13 @@
 // (slicer 0, rising edge of CKS) on its odd word bits. Pairing two des8 words
 // keeps that parity, so word[1], word[3] .. word[15] are slicer 0.
 
+// The settling wait also flushes des8, the FIFO and the pairing stage, so
+// every vote is taken on decisions made at the new trim code.
 module slicer_cal #(
-  parameter int VOTE_WORDS = 4
+  parameter int SETTLE_CYCLES  = 64,     // 1 to 1024
+  parameter int VOTE_WORDS     = 4,      // 1 to 7
+  parameter int VOTE_DECISIONS = 8,      // earliest decisions of each slicer counted in a word, 1 to 8
+  parameter int TIMEOUT_CYCLES = 1024    // 1 to 1024
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -27,11 +32,7 @@ module slicer_cal #(
   // Search settings
   // ----------------------------------------------------------------------------
 
-  // The settling wait also flushes des8, the FIFO and the pairing stage, so
-  // every vote is taken on decisions made at the new trim code.
-  localparam int SETTLE_CYCLES  = 64;
-  localparam int VOTE_HALF      = VOTE_WORDS * 8 / 2;
-  localparam int TIMEOUT_CYCLES = 1024;
+  localparam int VOTE_HALF = VOTE_WORDS * VOTE_DECISIONS / 2;
 
   typedef enum logic [1:0] {IDLE, SETTLE, VOTE, DECIDE} state_t;
 
@@ -47,7 +48,7 @@ module slicer_cal #(
 
   function automatic logic [3:0] count_ones(input logic [7:0] bits);
     count_ones = '0;
-    for (int i = 0; i < 8; i++) count_ones += 4'(bits[i]);
+    for (int i = 0; i < VOTE_DECISIONS; i++) count_ones += 4'(bits[i]);
   endfunction
 
   logic [7:0] slicer0_bits, slicer1_bits;

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -22,12 +23,13 @@ VDD = 1.2
 # Synthetic slicer pair
 # ------------------------------------------------------------------------------
 
-def slicer_wave(threshold0, threshold1, start=-0.015, slope=1e6, stop=30e-9, hysteresis=0.0):
+def slicer_wave(threshold0, threshold1, start=-0.015, slope=1e6, stop=30e-9, hysteresis=0.0, points=None):
     """Ramp at P - N, both clocks at 1 GHz and outputs that follow each clock edge by 350 ps.
 
-    Each slicer's threshold moves by hysteresis/2 away from its last decision."""
+    The ramp is linear, or the PWL of points where given. Each slicer's
+    threshold moves by hysteresis/2 away from its last decision."""
     time = np.arange(0, stop, 1e-12)
-    source = start + slope * time
+    source = start + slope * time if points is None else np.interp(time, *zip(*points))
     phase = time % 1e-9
     cks = np.clip((phase - 0.5e-9) / 20e-12, 0, 1) * VDD
     cks[phase > 0.98e-9] = 0
@@ -177,8 +179,8 @@ def test_search_result_both_slicers():
 
 
 def test_search_fits_its_allowance():
-    # five steps of a 16 ns wait and at most three 8 ns core cycles of votes
-    assert offset.SEARCH_STEPS * (64 * 0.25e-9 + 3 * 8e-9) < offset.CAL_ALLOWED
+    # five steps of a 0.5 ns wait and at most seven slicer cycles, then the lead
+    assert offset.SEARCH_STEPS * (2 * 0.25e-9 + 7e-9) + offset.SWEEP_LEAD + 1e-9 < offset.CAL_ALLOWED
     untrimmed, start, up, down = offset.calibration_timeline()
     assert untrimmed.stop_time < start
     assert start + offset.CAL_ALLOWED == pytest.approx(up.start_time)
@@ -188,3 +190,122 @@ def test_search_fits_its_allowance():
 def test_untrimmed_ramp_spans_both_signs():
     untrimmed = offset.calibration_timeline()[0]
     assert untrimmed.start < -0.04 and untrimmed.stop > 0.04
+
+
+# ------------------------------------------------------------------------------
+# Ramps with a band
+# ------------------------------------------------------------------------------
+
+def test_ramp_corners_upward_and_downward():
+    # 30 mV beyond the band at 15 mV/ns, 60 mV inside it at 4 mV/ns
+    ramp = offset.Ramp(1e-9, -0.060, 0.060, 4e6, 0.030, 15e6)
+    expected = [(1e-9, -0.060), (3e-9, -0.030), (18e-9, 0.030), (20e-9, 0.060)]
+    assert np.allclose(ramp.points(), expected, rtol=0, atol=1e-15)
+    assert ramp.stop_time == pytest.approx(20e-9)
+
+    ramp = offset.Ramp(0.0, 0.024, -0.024, 2e6, 0.014, 5e6)
+    expected = [(0.0, 0.024), (2e-9, 0.014), (16e-9, -0.014), (18e-9, -0.024)]
+    assert np.allclose(ramp.points(), expected, rtol=0, atol=1e-15)
+
+
+def test_ramp_inside_its_band_is_one_segment():
+    ramp = offset.Ramp(0.0, -0.006, 0.006, 2e6, 0.014, 5e6)
+    assert np.allclose(ramp.points(), [(0.0, -0.006), (6e-9, 0.006)], rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 0.010, 0.010, 1e6),                 # no span
+    (0.0, -0.010, 0.010, 0.0),                # no slope
+    (0.0, -0.010, 0.010, 1e6, 0.005),         # band without a steep slope
+    (0.0, -0.010, 0.010, 1e6, -0.005, 5e6),   # negative band
+])
+def test_ramp_garbled_input_fails(arguments):
+    with pytest.raises(BenchError):
+        offset.Ramp(*arguments)
+
+
+def test_ramp_points_keep_every_corner():
+    ramp = offset.Ramp(2e-9, -0.024, 0.024, 2e6, 0.014, 5e6)
+    expected = [(0.0, 0.0), (2e-9 - offset.EDGE, 0.0), (2e-9, -0.024), (4e-9, -0.014),
+                (18e-9, 0.014), (20e-9, 0.024)]
+    assert np.allclose(offset.ramp_points([ramp]), expected, rtol=0, atol=1e-15)
+
+
+def test_trimmed_band_holds_the_row():
+    # one decision of each slicer beyond 12 mV inside the band, two beyond the band
+    assert offset.TRIMMED_BAND >= 0.012 + offset.TRIMMED_SLOPE * 1e-9
+    assert (offset.TRIMMED - offset.TRIMMED_BAND) / offset.TRIMMED_STEEP >= 2e-9
+    up, down = offset.trimmed_ramps(0.0)
+    assert up.start == -offset.TRIMMED and up.stop == offset.TRIMMED
+    assert down.start == offset.TRIMMED and down.stop == -offset.TRIMMED
+
+
+def test_thresholds_on_a_banded_ramp():
+    # 1 mV/ns inside +-14 mV, 5 mV/ns beyond: 2.1 mV reads to half a millivolt,
+    # and 18 mV, beyond the band, still reads past the 12 mV row
+    ramp = offset.Ramp(2e-9, -0.024, 0.024, 1e6, 0.014, 5e6)
+    wave = slicer_wave(0.0021, 0.018, stop=38e-9, points=offset.ramp_points([ramp], rest=-0.024) + [(38e-9, 0.024)])
+    found = offset.ramp_thresholds(wave, ramp, VDD)
+    assert found[0] == pytest.approx(0.0021, abs=0.5e-3)
+    assert 0.014 < found[1] < 0.024
+
+
+# ------------------------------------------------------------------------------
+# Search logic in Icarus with ideal slicers
+# ------------------------------------------------------------------------------
+
+SEARCH_BENCH = """
+`timescale 1ns / 1ps
+module search_bench;
+  logic rst_n = 0, go = 0, sweep = 0, d0 = 0, d1 = 0;
+  logic cks, cksb, cal, done, fail0, fail1, word_valid;
+  logic trim0_0, trim0_1, trim0_2, trim0_3, trim0_4, trim1_0, trim1_1, trim1_2, trim1_3, trim1_4;
+  offset_cosim dut (.*);
+  real offset0, offset1, started;
+
+  function automatic int code(input logic [4:0] trim);
+    code = trim[4] ? int'(trim[3:0]) : -int'(trim[3:0]);
+  endfunction
+
+  // threshold in mV is the offset plus 3 mV per code, input at zero
+  always @(posedge cks)  d0 <= offset0 + 3.0 * code({trim0_4, trim0_3, trim0_2, trim0_1, trim0_0}) < 0;
+  always @(posedge cksb) d1 <= offset1 + 3.0 * code({trim1_4, trim1_3, trim1_2, trim1_1, trim1_0}) < 0;
+
+  initial begin
+    real offsets [6] = '{-21.7, 13.0, 13.3, -8.0, -49.7, 29.8};
+    for (int index = 0; index < 6; index += 2) begin
+      offset0 = offsets[index];
+      offset1 = offsets[index + 1];
+      rst_n = 0; go = 0;
+      #3 rst_n = 1;
+      #3 sweep = 1;
+      #20.3 sweep = 0;
+      #2 go = 1; started = $realtime;
+      @(posedge done) #1;
+      $display("result %0d %0d %0d %0d %0.2f", code({trim0_4, trim0_3, trim0_2, trim0_1, trim0_0}),
+               code({trim1_4, trim1_3, trim1_2, trim1_1, trim1_0}), fail0, fail1, $realtime - 1 - started);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_cosim_search_codes_and_time(tmp_path):
+    bench = tmp_path / "search_bench.sv"
+    bench.write_text(SEARCH_BENCH)
+    image = tmp_path / "search.vvp"
+    sources = [str(ROOT / path) for path in offset.LOGIC]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "search_bench", *sources, str(bench)],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    results = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("result ")]
+    assert len(results) == 3
+
+    # each code leaves the threshold just below zero, and -49.7 mV is beyond 15 codes
+    codes = [[int(value) for value in result[:4]] for result in results]
+    assert codes == [[7, -4, 0, 0], [-4, 2, 0, 0], [15, -9, 1, 0]]
+
+    # a sweep just ended, and the bridges add about 2 ns in the transient
+    for result in results:
+        assert float(result[4]) * 1e-9 + 2e-9 < offset.CAL_ALLOWED - offset.SWEEP_LEAD - 1e-9
