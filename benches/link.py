@@ -6,7 +6,7 @@
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 from typing import NamedTuple
 
@@ -55,16 +55,18 @@ TONES       = {"125m": 125e6, "1g": 1e9 + 1 / COMPARED}
 # loads of blocks that the bench does not instantiate, as in the lane bench
 DLY_INPUT     = 6e-15          # one dly_sc clock input
 SLICER_INPUT  = 12e-15         # one rx_slicer data input
-CAPTURE_INPUT = 2.5e-15        # D pin of the logic's capture flop
-CAPTURE_CLOCK = 2.5e-15        # its clock pin
+
+# des8 beyond the two flip-flops that take D0 and D1, on the sampling clocks
+DES_CLOCK     = 2.6e-15        # one des_dff clock pin, typical, by charge over a 0 to 1.2 V edge
+DES_CKS       = 3 * DES_CLOCK + 6e-15    # xin_b, xpr_a, xpr_b and the CKS route
+DES_CKSB      = 1 * DES_CLOCK + 3e-15    # xdiv2 and the CKSB route
 
 # leaf cells that the parents and the bench instantiate
 LEAF_CELLS = ("tx_drv", "ser_mux", "pad_esd", "rx_term", "clk_rx", "dly_sc", "rx_slicer", "des_dff",
               "sg13g2_buf_4", "sg13g2_buf_16", "sg13g2_tiehi", "sg13g2_tielo")
 
 PARENTS = ("circuits/clock_tx.sp", "circuits/interposer.sp", "circuits/interposer_flat.sp",
-           "circuits/lane_rx.sp", "circuits/clock_rx.sp", "circuits/des8.sp",
-           "channel/bundle.sp", "channel/bundle_flat.sp", "channel/pair.sp")
+           "circuits/clock_rx.sp", "channel/bundle.sp", "channel/bundle_flat.sp", "channel/pair.sp")
 
 
 class Case(NamedTuple):
@@ -184,14 +186,18 @@ def receiver():
         ties("code_lo", 0, "vdd_rx", "vss_rx"),
         ties("rx_lo", 0, "vdd_rx", "vss_rx"),
 
-        # des8 is held in reset, so its dividers stay still while its inputs
-        # still load the slicer outputs and the sampling clock.
-        f"Xrx rvp rvn vterm_v ck ckb {code} {' '.join(['rx_lo'] * 10)} rx_lo rx_lo "
-        "w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx vss_rx lane_rx",
-        slicer_nodeset("xrx.d0", "xrx.d1"),
+        # lane_rx's blocks, with des8 cut to the two flip-flops on the slicer
+        # outputs. Those are held in reset as the whole des8 was, so they load
+        # D0, D1 and the sampling clocks alike.
+        "Xterm_v rvp rvn vterm_v vss_rx rx_term",
         f"Vterm_v vterm_v 0 {VTERM}",
-        *(f"Xword_load{bit} w{bit} vss_rx cparasitic c={CAPTURE_INPUT:.4g}" for bit in range(8)),
-        f"Xckw_load ckw vss_rx cparasitic c={8 * CAPTURE_CLOCK:.4g}",
+        f"Xdly ck ckb {code} cks cksb vdd_rx vss_rx dly_sc",
+        f"Xslc rvp rvn vterm_v cks cksb {' '.join(['rx_lo'] * 10)} rx_lo d0 d1 vdd_rx vss_rx rx_slicer",
+        slicer_nodeset("d0", "d1"),
+        "Xin_a  d0 cks  rx_lo a0 a0n vdd_rx vss_rx des_dff",
+        "Xin_b1 d1 cksb rx_lo b1 b1n vdd_rx vss_rx des_dff",
+        f"Xdes_cks  cks  vss_rx cparasitic c={DES_CKS:.4g}",
+        f"Xdes_cksb cksb vss_rx cparasitic c={DES_CKSB:.4g}",
     ])
 
 
@@ -236,6 +242,9 @@ def link_deck(run, case, name):
         far_end("a2", "ra2p", "ra2n"),
         receiver(),
 
+        # Only the probed nodes are stored, which trims memory and a few
+        # percent of the run time against keeping every node of the deck.
+        ".save v(rvp) v(rvn) v(cks) v(cksb) v(vdd_rx) v(vss_rx) v(vdd_tx) v(vss_tx)",
         ".options klu",
         f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
@@ -243,8 +252,8 @@ def link_deck(run, case, name):
         "run",
         "let data = v(rvp) - v(rvn)",
         "let middle = (v(vdd_rx) + v(vss_rx)) / 2",
-        "let cks = v(xrx.cks) - middle",
-        "let cksb = v(xrx.cksb) - middle",
+        "let cks = v(cks) - middle",
+        "let cksb = v(cksb) - middle",
         "let rail_tx = v(vdd_tx) - v(vss_tx)",
         "let rail_rx = v(vdd_rx) - v(vss_rx)",
         "linearize data cks cksb rail_tx rail_rx",
@@ -362,6 +371,15 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {name: pool.submit(run_case, run, name) for name in CORNER_CASES[corner]}
+        finished, _ = wait(jobs.values(), return_when=FIRST_EXCEPTION)
+
+        # One failed case voids the bench, so the cases still queued are
+        # dropped instead of simulated to the end.
+        failed = [job for job in finished if job.exception() is not None]
+        if failed:
+            for job in jobs.values():
+                job.cancel()
+            raise failed[0].exception()
         results = {name: job.result() for name, job in jobs.items()}
 
     # eyes of every case

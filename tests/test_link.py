@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import time
 import tomllib
 from pathlib import Path
 
@@ -220,3 +221,55 @@ def test_corner_without_rows_prints_no_eye(monkeypatch, capsys, tmp_path):
     printed = capsys.readouterr().out.split("\n")
     names = [line.split("=")[0].strip() for line in printed if "=" in line]
     assert names == ["cases_run", "cpu_s"]
+
+
+# ------------------------------------------------------------------------------
+# Receiver loads
+# ------------------------------------------------------------------------------
+
+def instances(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line.strip() and line[0] in "XxVv"}
+
+
+def test_slicer_outputs_load_the_first_flip_flops_in_reset():
+    found = instances(link.receiver())
+    slicer = found["Xslc"]
+    assert slicer[-1] == "rx_slicer"
+    cks, cksb, d0, d1 = slicer[4], slicer[5], slicer[-5], slicer[-4]
+    flops = [fields for fields in found.values() if fields[-1] == "des_dff"]
+    assert sorted(tuple(fields[1:3]) for fields in flops) == sorted([(d0, cks), (d1, cksb)])
+    for fields in flops:
+        assert found[f"Xtie_{fields[3]}"][-1] == "sg13g2_tielo"
+    assert not any(fields[-1] in ("des8", "lane_rx") for fields in found.values())
+
+
+def test_probed_clocks_are_the_slicer_clock_pins():
+    body, _, _ = link.link_deck({"vdd": 1.2}, link.CASES["switching"], "switching")
+    slicer = instances(body)["Xslc"]
+    assert f"let cks = v({slicer[4]}) - middle" in body
+    assert f"let cksb = v({slicer[5]}) - middle" in body
+
+
+# ------------------------------------------------------------------------------
+# Failed case
+# ------------------------------------------------------------------------------
+
+def test_failed_case_drops_the_queued_ones(monkeypatch, tmp_path):
+    path = netlist(tmp_path, link.LEAF_CELLS)
+    started = []
+
+    def run_case(run, name):
+        started.append(name)
+        if name == "quiet":
+            raise link.BenchError("operating point failed")
+        time.sleep(0.2)
+        return None
+
+    monkeypatch.setattr(link, "WORKERS", 1)
+    monkeypatch.setattr(link, "environment", lambda: {"corner": "typical", "vdd": 1.2, "netlist": path})
+    monkeypatch.setattr(link, "run_case", run_case)
+    with pytest.raises(link.BenchError, match="operating point"):
+        link.main()
+    assert started[0] == "quiet"
+    assert len(started) <= 2
