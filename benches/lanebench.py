@@ -46,7 +46,7 @@ LAUNCH      = 0.8e-9           # RTL launch after the CK250 rising edge, with cl
 
 # compared window
 SKIP_WORDS     = 3             # des8 start-up, and the idle line before the first TX word
-COMPARED_WORDS = 33            # one word more than 254 bits need
+COMPARED_WORDS = 32            # 256 bits, the fewest whole words over 254
 MAX_SHIFT      = 64            # bit offsets searched between sent and received streams
 TAIL           = 0.5e-9        # run past the last CKW edge
 
@@ -57,6 +57,12 @@ VICTIM_LANE  = 1
 # The operating point of the whole lane does not converge at slow_cold without
 # a path to ground on every node, so each node gets 1 Tohm (1 pA per volt).
 SOLVER      = ".options klu rshunt=1e12"
+
+# The lane deck runs at its 20 ps step limit almost everywhere, and the
+# default truncation tolerance rejected one step in eight on top. Twice that
+# tolerance keeps the limit, drops nearly every rejection and cuts the CPU by
+# an eighth, with clock and data crossings moving by about 1 ps.
+LANE_STEPS  = ".options trtol=14"
 
 # loads of blocks that the bench does not instantiate (per instance, from their own benches)
 SER8_CLOCK_LOAD = {"ck1g": 10e-15, "ck1gb": 10e-15, "ck500": 6e-15, "ck500b": 6e-15, "ck250": 8e-15, "ck250b": 8e-15}
@@ -314,6 +320,7 @@ def lane_deck(run, code, trim0, trim1, first):
         lane_rx(code, trim0, trim1, "rstb_rx"),
 
         SOLVER,
+        LANE_STEPS,
         f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "save " + " ".join(dict.fromkeys(saved)),

@@ -33,8 +33,10 @@ SKEW_SPAN   = 2.5e-9           # settled span measured before the step and at th
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
 
 # delay bounds that set the length of the edge delay run
-DELAY_ZERO  = 4.0e-9
-DELAY_STEP  = 15e-12
+DELAY_ZERO  = 3.2e-9
+DELAY_STEP  = 17e-12
+LATE_ZERO   = 4.5e-9           # codes that outlast the first bound run again
+LATE_STEP   = 20e-12
 
 # slicer ladder runs
 # The drawn pair leaves inputs of up to about 23 mV unresolved at slow_cold,
@@ -228,6 +230,70 @@ def noise_total(text, name):
 # Clock-to-data skew
 # ------------------------------------------------------------------------------
 
+def subckt(path, name):
+    """Port names and element lines of one subcircuit, continuations joined and comments dropped."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        text = line.split(";")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.lstrip().startswith("+") and joined:
+            joined[-1] += " " + text.lstrip()[1:].strip()
+        else:
+            joined.append(text.strip())
+    inside, ports, body = False, None, []
+    for text in joined:
+        words = text.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside, ports = True, words[2:]
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(text)
+    raise BenchError(f"{path} holds no complete subcircuit {name}")
+
+
+def nodes(line):
+    """Nodes of an element line, without its name, model and parameters."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[1:-1] if words[0][0] in "xX" else words[1:3]
+
+
+def des8_clocks(path=ROOT / "circuits/des8.sp"):
+    """des8 cut down to the elements on CKS and CKSB, as subcircuit des8_clocks.
+
+    The skew run holds des8 in reset, so only the flip-flops on the two
+    clocks and their wires load dly_sc. Every other flip-flop is static
+    there, and dropping them takes a third of the devices out of the run."""
+    ports, body = subckt(path, "des8")
+    upper = [port.upper() for port in ports]
+    for needed in ("D0", "D1", "CKS", "CKSB", "RSTB", "VDD", "VSS"):
+        if needed not in upper:
+            raise BenchError(f"des8 has no port {needed}")
+    kept = [line for line in body if {"CKS", "CKSB"} & {node.upper() for node in nodes(line)}]
+    flops = [line for line in kept if line.split()[-1].lower() == "des_dff"]
+    if not flops:
+        raise BenchError("des8 has no flip-flop on CKS or CKSB")
+
+    # each kept flip-flop must be fed from a port or from another kept one
+    driven = set(upper) | {node.upper() for line in flops for node in nodes(line)[3:5]}
+    for line in flops:
+        if nodes(line)[0].upper() not in driven:
+            raise BenchError(f"des8 flip-flop {line.split()[0]} on a clock is fed from outside the clock front")
+    return "\n".join([f".subckt des8_clocks {' '.join(ports)}", *kept, ".ends des8_clocks"])
+
+
+def lane_rx_clocks(path=ROOT / "circuits/lane_rx.sp"):
+    """lane_rx with its des8 replaced by des8_clocks, same ports."""
+    ports, body = subckt(path, "lane_rx")
+    swapped = [line.rsplit(None, 1)[0] + " des8_clocks" if line.split()[-1].lower() == "des8" else line
+               for line in body]
+    if swapped == body:
+        raise BenchError("lane_rx holds no des8")
+    return "\n".join([des8_clocks(), f".subckt lane_rx_clocks {' '.join(ports)}", *swapped,
+                      ".ends lane_rx_clocks"])
+
+
 def skew_run(run):
     """Final mux and driver on the data pair, clock_tx on the clock pair, lane_rx at code 0.
 
@@ -237,7 +303,8 @@ def skew_run(run):
     half = CLOCK / 2
     body = "\n".join([
         include("circuits/interposer.sp", "circuits/clock_tx.sp", "circuits/clock_rx.sp",
-                "circuits/des8.sp", "circuits/lane_rx.sp", "channel/bundle.sp", "channel/pair.sp"),
+                "channel/bundle.sp", "channel/pair.sp"),
+        lane_rx_clocks(),
         f"vdd_tx vdd_tx 0 {vdd}",
         f"vdd_rx vdd_rx 0 PWL(0 {vdd} {SKEW_STEP:.6e} {vdd} {SKEW_STEP + EDGE:.6e} {vdd + SENSE_STEP})",
         f"vbench vbench 0 {vdd}",
@@ -269,10 +336,12 @@ def skew_run(run):
         f"xck_spine  ck  0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         "xlane rvp rvn vterm ck ckb " + " ".join(["lo_rx"] * 7) + " " + " ".join(["lo_rx"] * 10)
-        + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx",
+        + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx_clocks",
         slicer_nodeset("xlane.d0", "xlane.d1"),
 
-        ".options klu rshunt=1e12",
+        # Twice the default truncation tolerance, as in the lane deck, where it
+        # dropped nearly every rejected step and moved crossings by about 1 ps.
+        ".options klu rshunt=1e12 trtol=14",
         f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
         ".control",
         "set numdgt=15",
@@ -461,12 +530,30 @@ def slicer_figures(run):
 # ------------------------------------------------------------------------------
 
 def longest_delay(code):
-    """Bound of the dly_sc delay at a code for the edge delay run.
+    """Bound of the time from a bench clock edge through clk_rx and dly_sc at a code.
 
-    The run launches its first marker at this bound for code 0, and the
-    marker must come after the first output edge, so the bound holds the
-    slow corner's code 0 delay (about 2.2 ns) and more than a clock period."""
+    Each code holds the line for a clock period and this bound, so the bound
+    is kept about 0.55 ns above the times at slow_cold (2.65 ns at code 0 and
+    3.69 ns at code 64, of which clk_rx takes 0.57 ns)."""
     return DELAY_ZERO + code * DELAY_STEP
+
+
+def late_delay(code):
+    return LATE_ZERO + code * LATE_STEP
+
+
+def weight_delays(run):
+    """Edge delays of code 0 and each single-bit code.
+
+    A code still in the line when the next one was written is measured
+    again in a second run with the wider bound, so a slower corner costs one
+    more run rather than a failure."""
+    try:
+        return delayline.edge_delays(run, WEIGHT_CODES, reach=longest_delay)
+    except delayline.LateCodes as error:
+        found = dict(error.found)
+        found.update(delayline.edge_delays(run, error.late, reach=late_delay, name="edges_late"))
+        return found
 
 
 def clock_per_rail(skew, weights, code):
@@ -484,7 +571,7 @@ def measure(run):
     """Every block run at the corner, returned as the model's inputs."""
     pulses = {parity: pulse_run(run, parity) for parity in ("odd", "even")}
     skew = skew_run(run)
-    edges = delayline.edge_delays(run, WEIGHT_CODES, reach=longest_delay)
+    edges = weight_delays(run)
     slicer = slicer_figures(run)
     noise = data_noise(run)
     clock_rms = clock_noise(run)

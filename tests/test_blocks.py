@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lustrel import blocks
+from lustrel import blocks, delayline
 from lustrel.runs import BenchError, table
 
 CASES   = Path(__file__).resolve().parent / "cases" / "model"
@@ -103,6 +103,88 @@ def test_clock_per_rail_scales_dly_sc_with_its_delay(code, expected):
     weights = {single: 1.2e-9 + (single * 10e-12 if single else 0.0) for single in [0] + [1 << bit for bit in range(7)]}
     skew = {"clk_rx_per_rail": -1.0e-9, "dly_per_rail": -1.0e-9}
     assert blocks.clock_per_rail(skew, weights, code) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# des8 clock front of the skew run
+# ------------------------------------------------------------------------------
+
+DES8 = """* word slice
+.subckt des8 D0 D1 CKS CKSB RSTB W0 CKW VDD VSS
+xin_a  D0 CKS  RSTB a0 a0n VDD VSS des_dff
+xin_b1 D1 CKSB RSTB b1 b1n
++      VDD VSS des_dff
+xpr_a  a0 CKS  RSTB a1 a1n VDD VSS des_dff
+* word register
+xw0    a1 ckw_int RSTB W0 w0n VDD VSS des_dff
+xmn    CKW ckw_int VSS VSS sg13_lv_nmos w=2u l=0.13u
+xw_cks CKS VSS cparasitic c=6f
+.ends des8
+"""
+
+
+def test_des8_clocks_keeps_only_the_clock_front(tmp_path):
+    path = tmp_path / "des8.sp"
+    path.write_text(DES8)
+    text = blocks.des8_clocks(path)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["xin_a", "xin_b1", "xpr_a", "xw_cks"]
+    assert "xin_b1 D1 CKSB RSTB b1 b1n VDD VSS des_dff" in text
+    assert text.splitlines()[0] == ".subckt des8_clocks D0 D1 CKS CKSB RSTB W0 CKW VDD VSS"
+
+
+def test_des8_clocks_of_the_real_des8():
+    names = [line.split()[0] for line in blocks.des8_clocks().splitlines()[1:-1]]
+    assert {"xin_a", "xin_b1", "xin_b", "xpr_a", "xpr_b", "xdiv2", "xw_cks", "xw_cksb"} <= set(names)
+    assert not {"xm0", "xp0", "xw0", "xdiv4"} & set(names)
+
+
+def test_clock_flop_fed_from_outside_fails(tmp_path):
+    path = tmp_path / "des8.sp"
+    path.write_text(DES8.replace("xpr_a  a0 CKS", "xpr_a  m0 CKS"))
+    with pytest.raises(BenchError, match="xpr_a"):
+        blocks.des8_clocks(path)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "des8.sp"
+    path.write_text(DES8.replace(".ends des8", ""))
+    with pytest.raises(BenchError):
+        blocks.des8_clocks(path)
+
+
+def test_lane_rx_clocks_swaps_only_des8():
+    lines = blocks.lane_rx_clocks().splitlines()
+    models = [line.split()[-1] for line in lines if line[0] in "xX"]
+    assert models.count("des8_clocks") == 1 and "des8" not in models
+    assert "rx_slicer" in models and "dly_sc" in models and "rx_term" in models
+
+
+# ------------------------------------------------------------------------------
+# Weight delays, late codes run again
+# ------------------------------------------------------------------------------
+
+def test_late_codes_run_again_with_the_wide_bound(monkeypatch):
+    calls = []
+
+    def edge_delays(run, codes, reach, name="edges"):
+        calls.append((list(codes), reach(64), name))
+        if len(calls) == 1:
+            raise delayline.LateCodes({code: code for code in codes if code != 64}, [64])
+        return {64: "again"}
+
+    monkeypatch.setattr(delayline, "edge_delays", edge_delays)
+    found = blocks.weight_delays({})
+    assert calls[0] == (blocks.WEIGHT_CODES, blocks.longest_delay(64), "edges")
+    assert calls[1][0] == [64] and calls[1][1] > calls[0][1]
+    assert sorted(found) == sorted(blocks.WEIGHT_CODES) and found[64] == "again"
+
+
+def test_tight_bound_is_shorter_than_the_wide_one():
+    # slow_cold needs 2.65 ns at code 0 and 3.69 ns at code 64
+    for code in blocks.WEIGHT_CODES:
+        assert 2.65e-9 < blocks.longest_delay(code) < blocks.late_delay(code)
+    assert blocks.longest_delay(64) > 3.69e-9
 
 
 # ------------------------------------------------------------------------------

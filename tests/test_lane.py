@@ -99,7 +99,18 @@ def test_victim_marker_inside_the_first_words():
     # slot 63 is the fifth word sent, so its ones start at bit 64
     victim = lane.lane_streams(40)["tx"]
     assert list(victim[64:80]) == [1] * 8 + [0] * 8
-    assert lane.COMPARED_WORDS * 8 >= 254 + 8
+    assert lane.COMPARED_WORDS * 8 >= 254
+
+
+@pytest.mark.parametrize("phase", [0.05e-9, 1.3e-9, 2.6e-9, 3.95e-9])
+def test_window_captures_the_compared_words_at_any_word_phase(phase):
+    # the run ends TAIL after the window, and CKW may rise anywhere in a word
+    start, stop = lane.window()
+    period = lane.WORD
+    time = np.arange(0.0, stop, 5e-12)
+    clock = np.where(((time - phase) % period) < period / 2, 1.2, 0.0)
+    wave = {"time": time, "word": clock, **{f"bit{bit}": np.zeros_like(time) for bit in range(8)}}
+    assert len(lane.received_words(wave, 1.2, start)) * 8 >= 254
 
 
 # ------------------------------------------------------------------------------
