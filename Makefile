@@ -65,20 +65,26 @@ bench: venv
 logic: venv
 	signoff sim signoff/lustrel.toml logic --out build/signoff/logic
 
-# one bench at every crossed corner, as BENCH=delay, outside CI
-CROSSED := slow_cold_bcs slow_bcs fast_hot_low fast_hot_low_wcs fast_cold_wcs
+# both logic tops through the stock flow, with their slack and route figures,
+# outside CI until lustrel_rx routes within its budget
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/run.py build/flow/run
+
+# one bench at every corner that crossed.toml lists, as BENCH=delay, outside CI
+CROSSED = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossed.toml', 'rb'))['corner']))")
 crossed: venv
 	mkdir -p build/crossed
-	status=0; for corner in $(CROSSED); do \
-	    signoff sim benches/crossed.toml $(BENCH) --corner $$corner --out build/crossed/$(BENCH)_$$corner \
-	        > build/crossed/$(BENCH)_$$corner.log 2>&1 || { echo "crossed: $(BENCH) failed at $$corner"; status=1; }; \
-	done; exit $$status
+	test -n "$(CROSSED)"
+	signoff sim benches/crossed.toml $(BENCH) --corner $(CROSSED) -j 2 --out build/crossed/$(BENCH) \
+	    2>&1 | tee build/crossed/$(BENCH).log; exit $${PIPESTATUS[0]}
 
 # from the runs of make test (signoff run) at typical
 RUNS := build/signoff/lustrel/spec
 plots: venv
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/typical doc/img/lane_eye.png
+	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/slow doc/img/lane_eye_slow.png
 	$(PYTHON) benches/plot_margin.py $(RUNS)/model/typical doc/img/margin.png
 	$(PYTHON) tb/plot_trace.py
 	$(PYTHON) layout/plot_layout.py build/layout/rx_slicer.gds doc/img/rx_slicer_layout.png

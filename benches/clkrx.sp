@@ -1,24 +1,28 @@
-Lustrel clk_rx duty-cycle error against input amplitude
+Lustrel clk_rx duty cycle and edges under amplitude, rail steps and ripple
 * ------------------------------------------------------------------------------
-* clkrx.sp    clk_rx duty cycle and delay at 150 to 220 mVpp
-* ------------------------------------------------------------------------------
-
-.param swing = 150
-
-* ------------------------------------------------------------------------------
-* Options
+* clkrx.sp    clk_rx duty cycle, edges and delay
 * ------------------------------------------------------------------------------
 
-* dly_sc taps that are switched on hold their plates by leakage alone while
-* the chain node is high, and the operating point then fails for some codes.
-* A 10 GOhm shunt on every node lets it converge.
-.options rshunt=1e10
+* The figures are taken by benches/clkrx.py from the files written here. Its
+* SETTLE, STEP_SPAN, WINDOW, RAIL_STEP and RIPPLE must match the values below.
+
+.param swing  = 150
+.param step   = 0
+.param ripple = 0
+.param tone   = 125e6
+.param settle = 6n
+.param edge   = 50p
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
-vdd     vdd    0      {vdd}
+* The rail step and the tone sit in series between the bench supply and the
+* RX rail, so clk_rx and its dly_sc see exactly the stated disturbance.
+vsup    vsup   0      {vdd}
+vstep   vmid   vsup   PWL(0 0  {settle} 0  {settle + edge} {step})
+vtone   vrail  vmid   SIN(0 {ripple / 2} {tone} {settle} 0)
+vclkrx  vrail  vdd    0
 vterm   vterm  0      0.70
 
 * ------------------------------------------------------------------------------
@@ -27,8 +31,8 @@ vterm   vterm  0      0.70
 
 * Each side is a 50 ohm Thevenin source standing for the terminated pair.
 * swing is the differential peak-to-peak amplitude in mV.
-vclkp   clkp   vterm  sin(0  {swing/2000}   1g)
-vclkn   clkn   vterm  sin(0  {-swing/2000}  1g)
+vclkp   clkp   vterm  sin(0  {swing / 4000}   1g)
+vclkn   clkn   vterm  sin(0  {-swing / 4000}  1g)
 rclkp   clkp   p      50
 rclkn   clkn   n      50
 
@@ -38,11 +42,17 @@ xdut    p  n  ck  ckb  vdd  0  clk_rx
 * Load as in the lane
 * ------------------------------------------------------------------------------
 
-* This lane's delay line, code 0
-xtie    code   vdd    0      sg13g2_tielo
-xdly    ck  ckb  code  code  code  code  code  code  code  cko  ckob  vdd  0  dly_sc
-xslp    cko    0      cparasitic  c=15f
-xsln    ckob   0      cparasitic  c=15f
+* This lane's dly_sc input inverters (0.5u/0.75u, as in dly_sc.sp) on the
+* same rail, each into its first stage gate and wire. The rest of the line
+* draws its current from the ideal rail here and does not load CK or CKB, so
+* it is left out.
+xmnia   a0     ck     0      0      sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
+xmpia   a0     ck     vrail  vrail  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+xmnib   b0     ckb    0      0      sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
+xmpib   b0     ckb    vrail  vrail  sg13_lv_pmos  w=0.75u  l=0.13u  ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u
+* first stage gates (0.75u/1.5u) and 1 fF of wire
+xsta    a0     0      cparasitic  c=4f
+xstb    b0     0      cparasitic  c=4f
 
 * The other fifteen dly_sc inputs (about 2 fF each) and 1.1 mm of clock spine
 xspinep ck     0      cparasitic  c=250f
@@ -52,28 +62,61 @@ xspinen ckb    0      cparasitic  c=250f
 * Runs
 * ------------------------------------------------------------------------------
 
+* Each tone slides by one clock period against the clock over its 16 ns
+* window, so that it meets every clock phase: 1 GHz gains one cycle
+* (1.0625 GHz) and 125 MHz an eighth of one (132.8125 MHz).
+
 .control
-foreach mvpp 150 201 220
-  alterparam swing = $mvpp
-  reset
-  tran 10p 12n
-  let half = mean(v(vdd)) / 2
-  let din  = v(p) - v(n)
+set numdgt=15
+set wr_singlescale
 
-  * one period of CK after the coupling caps have settled
-  meas tran rise1 when v(ck)=$&half rise=1 td=9n
-  meas tran fall1 when v(ck)=$&half fall=1 td=$&rise1
-  meas tran rise2 when v(ck)=$&half rise=2 td=9n
-  let dcd = abs((fall1 - rise1) - (rise2 - fall1)) / 2 * 1e12
-  echo "dcd_ps_$mvpp = $&dcd"
+* amplitudes
+alterparam swing = 201
+reset
+tran 10p 6.2n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata amp201.txt din v(ck) v(ckb) v(vdd) supply
 
-  if $mvpp = 150
-    meas tran inedge when din=0 rise=1 td=9n
-    meas tran ckedge when v(ck)=$&half rise=1 td=$&inedge
-    let delay = (ckedge - inedge) * 1e12
-    echo "delay_ps = $&delay"
-  end
-end
+alterparam swing = 220
+reset
+tran 10p 6.2n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata amp220.txt din v(ck) v(ckb) v(vdd) supply
+
+* rail steps at 150 mVpp
+alterparam swing = 150
+alterparam step = -0.05
+reset
+tran 10p 17n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata step_down.txt din v(ck) v(ckb) v(vdd) supply
+
+alterparam step = 0.05
+reset
+tran 10p 17n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata step_up.txt din v(ck) v(ckb) v(vdd) supply
+
+* ripple at 150 mVpp
+alterparam step = 0
+alterparam ripple = 0.05
+alterparam tone = 132.8125e6
+reset
+tran 10p 23n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata tone_125m.txt din v(ck) v(ckb) v(vdd) supply
+
+alterparam tone = 1.0625e9
+reset
+tran 10p 23n
+let din = v(p) - v(n)
+let supply = i(vclkrx)
+wrdata tone_1g.txt din v(ck) v(ckb) v(vdd) supply
 .endc
 
 .end
