@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# common.mk    stock-flow settings shared by both tops
+# ------------------------------------------------------------------------------
+
+FLOW_FOLDER  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_FOLDER)/..)
+
+export PLATFORM           = ihp-sg13g2
+export DESIGN_NICKNAME    = $(DESIGN_NAME)
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(FLOW_FOLDER)/$(DESIGN_NAME)/$(DESIGN_NAME).sdc
+
+# synthesis aims at the 250 MHz clocks, the fastest of both tops
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# Both corners are repaired together, so hold is fixed at fast and setup at slow.
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+
+export OR_SEED            = 1
+export MAKE_TRACKS        = $(FLOW_FOLDER)/tracks.tcl
+export FASTROUTE_TCL      = $(FLOW_FOLDER)/fastroute.tcl
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+
+# Liberty limits every cell to a fanout of 8, which binds the tree too.
+export CTS_CLUSTER_SIZE   = 8
+export CTS_BUF_DISTANCE   = 100
+
+# ------------------------------------------------------------------------------
+# Route and fill
+# ------------------------------------------------------------------------------
+
+# Decap cells break rule M1.b in the kit's DRC deck, so only fill cells are used.
+export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+export POST_FINAL_REPORT_TCL = $(FLOW_FOLDER)/corner_slack.tcl

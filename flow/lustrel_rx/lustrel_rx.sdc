@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# lustrel_rx.sdc    clocks and port budgets of lustrel_rx
+# ------------------------------------------------------------------------------
+
+current_design lustrel_rx
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+
+set lanes       16
+set core_period 8.0
+set ckw_period  4.0
+
+create_clock -name clk -period $core_period [get_ports clk]
+for {set lane 0} {$lane < $lanes} {incr lane} {
+  create_clock -name ckw$lane -period $ckw_period [get_ports "ckw\[$lane\]"]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Core ports
+# ------------------------------------------------------------------------------
+
+set core_inputs  [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we}]
+set core_outputs [get_ports {code[*] trim0[*] trim1[*] cal[*] des_rstb[*] rx_data[*] rx_valid[*] reg_rdata[*]}]
+
+set_input_delay  -clock clk -max [expr {0.3 * $core_period}] $core_inputs
+set_input_delay  -clock clk -min 0.0                         $core_inputs
+set_output_delay -clock clk -max [expr {0.3 * $core_period}] $core_outputs
+set_output_delay -clock clk -min 0.0                         $core_outputs
+
+# ------------------------------------------------------------------------------
+# des8 words
+# ------------------------------------------------------------------------------
+
+# w changes after the falling edge of its lane's CKW and is taken on the
+# rising edge. The des8 bench gave 157 to 180 ps at fast and 324 to 376 ps at
+# slow, rounded outwards here.
+set word_min 0.15
+set word_max 0.38
+
+for {set lane 0} {$lane < $lanes} {incr lane} {
+  set word [list]
+  for {set bit 0} {$bit < 8} {incr bit} {
+    lappend word "w\[[expr {8 * $lane + $bit}]\]"
+  }
+  set_input_delay -clock ckw$lane -clock_fall -max $word_max [get_ports $word]
+  set_input_delay -clock ckw$lane -clock_fall -min $word_min [get_ports $word]
+}
+
+# ------------------------------------------------------------------------------
+# Crossings between CKW and clk
+# ------------------------------------------------------------------------------
+
+# Each lane's CKW has no known phase to clk. Only the Gray FIFO, its memory
+# read and the reset synchronisers cross, and each crossing path is held to
+# one CKW period without clock latency, so the pointer bits arrive within one
+# count of each other.
+for {set lane 0} {$lane < $lanes} {incr lane} {
+  foreach {launch capture} [list clk ckw$lane ckw$lane clk] {
+    set_max_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] $ckw_period
+    set_min_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] 0.0
+  }
+}

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# lustrel_tx.sdc    clocks and port budgets of lustrel_tx
+# ------------------------------------------------------------------------------
+
+current_design lustrel_tx
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+
+set core_period  8.0
+set ck250_period 4.0
+
+create_clock -name clk   -period $core_period  [get_ports clk]
+create_clock -name ck250 -period $ck250_period [get_ports ck250]
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Core ports
+# ------------------------------------------------------------------------------
+
+set core_inputs  [get_ports {rst_n tx_data[*] reg_addr[*] reg_wdata[*] reg_we}]
+set core_outputs [get_ports {tx_ready reg_rdata[*]}]
+
+set_input_delay  -clock clk -max [expr {0.3 * $core_period}] $core_inputs
+set_input_delay  -clock clk -min 0.0                         $core_inputs
+set_output_delay -clock clk -max [expr {0.3 * $core_period}] $core_outputs
+set_output_delay -clock clk -min 0.0                         $core_outputs
+
+# ------------------------------------------------------------------------------
+# ser8 word
+# ------------------------------------------------------------------------------
+
+# ser8 takes ser_word on the falling edge of CK250 at its own pins, so the
+# launch edge and this block's clock tree share half a period. The 0.3 ns
+# either side is an allowance, not a measured figure, for the setup and hold
+# of ser8's capture latches behind their two CK250 inverters.
+set ser_outputs [get_ports {ser_word[*]}]
+
+set_output_delay -clock ck250 -clock_fall -max  0.3 $ser_outputs
+set_output_delay -clock ck250 -clock_fall -min -0.3 $ser_outputs
+
+# ------------------------------------------------------------------------------
+# Crossing between clk and CK250
+# ------------------------------------------------------------------------------
+
+# The two clocks are frequency-locked with no known phase, and only the Gray
+# FIFO and the reset synchronisers cross. Each crossing path is held to one
+# CK250 period without clock latency, so the pointer bits arrive within one
+# count of each other.
+foreach {launch capture} {clk ck250 ck250 clk} {
+  set_max_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] $ck250_period
+  set_min_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] 0.0
+}

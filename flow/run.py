@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run.py    flow bench: both logic tops, slack and route figures
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+FLOW     = Path(__file__).resolve().parent
+ROOT     = FLOW.parent
+TOPS     = ("lustrel_tx", "lustrel_rx")
+SHORT    = {"lustrel_tx": "tx", "lustrel_rx": "rx"}
+PLATFORM = "ihp-sg13g2"
+CORNERS  = ("slow", "fast")
+CHECKS   = {"max": "setup", "min": "hold"}
+
+# rounding of the two-digit figures that the reports print
+TOLERANCE_NS = 0.011
+
+RULE      = re.compile(r"^={20,}$")
+DASHES    = re.compile(r"^-{20,}$")
+GROUP_ROW = re.compile(r"^(\S.*?)\s+(-?\d+\.\d+)$")
+PATH_END  = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
+WORST     = re.compile(r"^worst slack max (-?\d+\.\d+)$")
+VIOLATION = re.compile(r"^\s*violation type:", re.IGNORECASE)
+
+
+class FlowError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Report text
+# ------------------------------------------------------------------------------
+
+def sections(text):
+    """Body lines of each titled section, as the flow writes them between rules."""
+    lines = text.splitlines()
+    found, title = {}, None
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if RULE.match(line.strip()):
+            if index + 2 >= len(lines) or not DASHES.match(lines[index + 2].strip()):
+                raise FlowError(f"section rule without a title at line {index + 1}")
+            title = lines[index + 1].strip()
+            if title in found:
+                raise FlowError(f"section {title!r} appears twice")
+            found[title] = []
+            index += 3
+            continue
+        if title is not None:
+            found[title].append(line)
+        index += 1
+    return found
+
+
+def section(parts, title):
+    if title not in parts:
+        raise FlowError(f"section {title!r} is missing")
+    return parts[title]
+
+
+def group_slack(lines, title):
+    """Worst slack of a slack_only table, over every path group in it."""
+    rows, inside = [], False
+    for line in lines:
+        text = line.strip()
+        if not inside:
+            if text.split() == ["Group", "Slack"]:
+                inside = True
+            elif text:
+                raise FlowError(f"{title}: cannot parse {text!r}")
+            continue
+        if DASHES.match(text):
+            continue
+        if not text:
+            if rows:
+                break
+            continue
+        match = GROUP_ROW.match(text)
+        if not match:
+            raise FlowError(f"{title}: cannot parse {text!r}")
+        rows.append(float(match.group(2)))
+    if not rows:
+        raise FlowError(f"{title}: no path group")
+    return min(rows)
+
+
+def corner_slacks(text):
+    """Setup and hold slack of each corner from 6_corner_slack.rpt."""
+    parts = sections(text)
+    slacks = {}
+    for corner in CORNERS:
+        for delay, check in CHECKS.items():
+            title = f"finish {corner} report_checks -path_delay {delay}"
+            slacks[check, corner] = group_slack(section(parts, title), title)
+    return slacks
+
+
+def finish_slacks(text):
+    """Worst setup and hold slack over both corners from 6_finish.rpt."""
+    parts = sections(text)
+
+    title = "finish report_worst_slack"
+    values = [WORST.match(line.strip()) for line in section(parts, title) if line.strip()]
+    if len(values) != 1 or values[0] is None:
+        raise FlowError(f"{title}: cannot parse")
+    setup = float(values[0].group(1))
+
+    title = "finish report_checks -path_delay min"
+    holds = []
+    for line in section(parts, title):
+        if "slack (" not in line:
+            continue
+        match = PATH_END.match(line)
+        if not match:
+            raise FlowError(f"{title}: cannot parse {line.strip()!r}")
+        value = float(match.group(1))
+        if (value < 0) != (match.group(2) == "VIOLATED"):
+            raise FlowError(f"{title}: slack {value} marked {match.group(2)}")
+        holds.append(value)
+    if not holds:
+        raise FlowError(f"{title}: no path")
+    return {"setup": setup, "hold": min(holds)}
+
+
+def route_violations(metrics_text, drc_text):
+    """Detailed-route violations, counted by the router and in its report."""
+    try:
+        metrics = json.loads(metrics_text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"route metrics: {error}") from None
+    count = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(count, int) or count < 0:
+        raise FlowError(f"route metrics: violation count {count!r}")
+    listed = sum(bool(VIOLATION.match(line)) for line in drc_text.splitlines())
+    if listed != count:
+        raise FlowError(f"route report lists {listed} violations, the router counted {count}")
+    return count
+
+
+# ------------------------------------------------------------------------------
+# One top
+# ------------------------------------------------------------------------------
+
+def folders(work, top):
+    reports = work / "reports" / PLATFORM / top / "base"
+    logs = work / "logs" / PLATFORM / top / "base"
+    return reports, logs
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def read_top(work, top):
+    """Figures of one finished top; any missing or garbled report raises."""
+    reports, logs = folders(work, top)
+
+    slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
+    overall = finish_slacks(read(reports / "6_finish.rpt"))
+    for check in CHECKS.values():
+        worst = min(slacks[check, corner] for corner in CORNERS)
+        if abs(worst - overall[check]) > TOLERANCE_NS:
+            raise FlowError(f"{top}: worst {check} slack {worst} by corner, "
+                            f"{overall[check]} in the final report")
+
+    figures = {f"{check}_slack_{corner}_ns": value for (check, corner), value in slacks.items()}
+    figures["route_violations"] = route_violations(read(logs / "5_2_route.json"),
+                                                   read(reports / "5_route_drc.rpt"))
+
+    try:
+        final = json.loads(read(logs / "6_report.json"))
+        figures["cells"] = int(final["finish__design__instance__count__stdcell"])
+        figures["area_um2"] = float(final["finish__design__instance__area__stdcell"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise FlowError(f"{top}: final metrics: {error!r}") from None
+    return figures
+
+
+def worst(tops):
+    """Worst of each figure over the tops: least slack, most violations."""
+    if not tops:
+        raise FlowError("no top")
+    names = [f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS.values()]
+    combined = {name: min(top[name] for top in tops) for name in names}
+    combined["route_violations"] = max(top["route_violations"] for top in tops)
+    return combined
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def start(top, work, cores):
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={FLOW / top / 'config.mk'}",
+               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+    environment = dict(os.environ, TMPDIR="/tmp")
+    log = open(work / "flow.log", "w")
+    return subprocess.Popen(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                            env=environment)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--read", action="store_true",
+                        help="judge the finished runs in the folder without running")
+    parser.add_argument("folder", nargs="?",
+                        default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow" / "run")))
+    options = parser.parse_args()
+    folder = Path(options.folder).resolve()
+    cores = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
+
+    began = time.monotonic()
+    if not options.read:
+        runs = {top: start(top, folder / top, cores) for top in TOPS}
+        failed = [top for top, run in runs.items() if run.wait() != 0]
+        if failed:
+            raise FlowError(f"the flow failed on {', '.join(failed)} (see {folder}/TOP/flow.log)")
+
+    tops = {}
+    for top in TOPS:
+        tops[top] = read_top(folder / top, top)
+        figures = tops[top]
+        print(f"{top}: setup slow {figures['setup_slack_slow_ns']:.2f} fast "
+              f"{figures['setup_slack_fast_ns']:.2f} ns, hold slow {figures['hold_slack_slow_ns']:.2f} "
+              f"fast {figures['hold_slack_fast_ns']:.2f} ns, {figures['route_violations']} violations")
+        print(f"{SHORT[top]}_cells = {figures['cells']}")
+        print(f"{SHORT[top]}_area_um2 = {figures['area_um2']:.0f}")
+
+    for name, value in worst(list(tops.values())).items():
+        print(f"{name} = {value}")
+
+    if not options.read:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"wall_s = {time.monotonic() - began:.0f}")
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
