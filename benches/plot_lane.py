@@ -31,7 +31,7 @@ def main(folder, target):
 
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("differential voltage at the slicer input (mV)")
-    axes.set_title(f"Lane eye, schematic, {Path(folder).name} corner (dashed: sampling instants)")
+    axes.set_title(f"Lane eye, extracted slicer pair, {Path(folder).name} corner (dashed: sampling instants)")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -421,3 +421,174 @@ following table.
      - Not changed. The systematic offset is -2 mV at typical and +3 mV at
        slow_cold and is trimmed.
      - slicer.toml offset bench at typical and slow_cold.
+
+
+6 Review of the trained lane and the drawn slicer
+=================================================
+
+The trained lane with the extracted double-tail pair was reviewed from its
+netlists, benches and CI figures, with runs outside CI at typical, at the sf
+and fs crossed corners, with the codes of one temperature extreme run at the
+other, and with a step test of the slicer's sampling instant. Each finding is
+kept below with its fix and the run that covers it, or with the work still to
+come as its reason.
+
+The findings of the review of the trained lane are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - V1
+     - critical
+     - At ss, 1.14 V, -40 C with bcs passives a 20 mV step down of the RX
+       rail stopped the forwarded clock, because the AC-coupled, self-biased
+       conversion to CMOS with its cross-coupled pair latched.
+     - Not fixed. A conversion with no positive feedback (inputs biased at
+       the trip point of a shorted replica, outputs blended from both
+       phases) met the static duty cycle but left the model bench's large
+       decks without an operating point, so it was not kept. The clkrx
+       bench now steps the rail and carries both tones.
+     - clkrx bench at every locked corner, own rows clkrx_edges,
+       clkrx_duty and clkrx_duty_ripple, and make crossed BENCH=clkrx. At
+       slow_cold 40 edges are lost after the -50 mV step. Open, listed with
+       the three rows and crossed_clk_rx.
+   * - V2
+     - serious
+     - At sf, 1.14 V, 125 C with wcs passives the whole-lane deck found no
+       operating point.
+     - Not built yet. The lane deck is to start from a defined power-up and
+       lose its rshunt.
+     - Open, listed as lane_rshunt and lane_crossed in signoff/pending.
+   * - V3
+     - serious
+     - The slicer decides 106 to 183 ps after its clock edge, so a model and
+       a lane that time each slicer by its edge place the sample off centre.
+     - Not built yet. The sampling instant is to be measured at each corner
+       and placed by the model and the training.
+     - Open, listed as model_phase in signoff/pending.
+   * - V4
+     - serious
+     - The lane trained at slow_cold and run at slow made 36 errors in 272
+       bits.
+     - Not built yet. Drift is to be held by margin with a 50 ps budget
+       line, and the drift runs made both ways.
+     - Open, listed as review_drift in signoff/pending.
+   * - V5
+     - serious
+     - The ripple rows measure the eye at its best free phase, while the
+       slicer clock edges wander 185 ps peak to peak at typical under
+       125 MHz ripple.
+     - Not built yet. The link bench is to judge every case at the slicers'
+       own sampling instants with the trained code.
+     - Open, listed as clock_supply_jitter in signoff/pending.
+   * - V6
+     - serious
+     - CI took 114 of its 120 minutes and 716 CPU-minutes.
+     - Each bench cut where its CPU went: the mismatch rows judged once
+       (V7), a shorter calibration search, each delay code held for its
+       measured delay, the link slicer loaded by des8's first flip-flops,
+       shorter skew and edge block runs, 256 compared bits and a looser
+       truncation tolerance in the lane deck, and clk_rx loaded by the
+       dly_sc input inverters in its own bench.
+     - .ci/run prints its wall time and the CPU of every bench. The README (section 3) gives the last
+       run's figures, and ci_budget in signoff/pending what is still over.
+   * - V7
+     - minor
+     - The lane configuration's 30 offset samples repeated the drawn slicer
+       configuration's at typical.
+     - The mismatch rows are judged once, on the drawn pair at typical and
+       slow_cold. The lane configuration keeps the out-of-range case and
+       the calibration with PRBS7 on the line.
+     - Locked rows offset_trimmed_drawn, offset_untrimmed_drawn (slicer.toml)
+       and offset_trimmed_line, offset_out_of_range (lustrel.toml).
+   * - V8
+     - minor
+     - The model's eye width is 0.91 UI at typical against 0.67 UI on
+       transistors, because one linear pulse cannot show unequal edges.
+     - Not built yet. Rising and falling step responses are to replace the
+       pulse.
+     - Open, listed as model_eye_width in signoff/pending.
+
+
+7 Review of the plan for CI, the clock and the timing margins
+=============================================================
+
+The plan for CI, the clock and the timing margins was reviewed by reading and
+arithmetic against the specification, the lock and the design. Each finding is
+kept below with its fix and the run that covers it, or with the work still to
+come as its reason.
+
+The findings of that review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - W1
+     - serious
+     - A 380 CPU-minute budget with the flow cannot be reached with the
+       listed levers.
+     - Budget of 500 CPU-minutes and 75 minutes on 8 cores with the flow.
+       The flow is not in CI yet, because lustrel_tx
+       alone took 55 CPU-minutes and lustrel_rx has not been routed.
+     - .ci/run prints its wall time and each bench's CPU. Flow rows listed in
+       signoff/pending.
+   * - W2
+     - serious
+     - The model reads code 0 and each bit alone, and the bit-weight sum of
+       the line is 83 to 173 ps off, so the 16 ps phase line cannot be met.
+     - Not built yet. The next delay line is to be additive within 8 ps.
+     - Delay bench prints bitweight_error_ps at every corner. Open, listed
+       as dly_sc_bit_weights.
+   * - W3
+     - serious
+     - A sampling instant from a coarse step sweep is used by both the model
+       and the margin, so a wrong instant is never caught.
+     - Not built yet. The instant is to be found by bisection to 2 ps and the
+       margin measured on transistors.
+     - Open, listed as model_phase.
+   * - W4
+     - serious
+     - 2 ps/mV at the trained code names no code.
+     - Not built yet. 2 ps/mV at every code that training can select, by a
+       line set by resistors and switched capacitors or by a clean supply.
+     - Open, listed as clock_supply_jitter.
+   * - W5
+     - serious
+     - Tracking after lock does not exist, and drift has no budget line.
+     - Drift is held by margin, with 50 ps between -40 and 125 C at any
+       selectable code. The runs are not built yet.
+     - Open, listed as review_drift.
+   * - W6
+     - minor
+     - A 1 GHz tone locked to the clock meets one clock phase only.
+     - Each clkrx tone slides one clock period over its 16 ns window
+       (1.0625 GHz and 132.8 MHz), and the worst cycle is taken. The link
+       bench's 125 MHz tone is not offset yet.
+     - clkrx bench, dcd_ps_tone_125m and dcd_ps_tone_1g at every
+       locked corner.
+   * - W7
+     - minor
+     - make crossed named five corners in the Makefile and ran them one
+       after another.
+     - make crossed runs one signoff sim over every corner that
+       benches/crossed.toml lists, side by side, with sf and fs added.
+     - make crossed BENCH=clkrx and BENCH=model, recorded in the
+       README section 2.7.
+   * - W8
+     - minor
+     - A release check is a whole run of about two hours.
+     - One release check, at the end of the timing work.
+     - Not run yet. The README records it once it is.

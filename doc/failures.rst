@@ -360,3 +360,103 @@ The failures are listed in the following table.
        and a falling ramp of 2 mV/ns the thresholds at slow_cold moved from
        16 to 10 mV apart (extracted, ramp decks); the slicer bench gives
        7.5 mV of hysteresis there.
+   * - clkrx bench
+     - Every clk_rx duty-cycle figure labelled 150, 201 and 220 mVpp was
+       taken at 300, 402 and 440 mVpp.
+     - Each side's source was set to swing/2000 V, twice the stated
+       differential amplitude.
+     - swing/4000 a side. The post script checks the measured input
+       amplitude, and a test catches the factor of two.
+   * - clk_rx
+     - At a true 150 mVpp the AC-coupled, self-biased conversion does not
+       follow the clock at ss, 1.14 V, -40 C with bcs passives, and it stops
+       after a -50 mV step of its rail at slow_cold (40 edges lost) and at
+       ss, 125 C with bcs passives (32 edges lost).
+     - The self-biased inverters are too weak on a 150 mVpp clock at ss cold,
+       and only the weak cross-coupled pair holds them in antiphase, so the
+       pair latches once the bias moves.
+     - Not fixed. Listed as clkrx_edges and crossed_clk_rx.
+   * - clk_rx
+     - A conversion with no positive feedback (inputs biased at the trip
+       point of a shorted replica inverter, each output blended from both
+       phases) met the static duty cycle, but the model bench's skew and
+       edge decks found no operating point with it at slow_cold and at every
+       crossed corner.
+     - The weak, contending drivers of the blend nodes leave Newton no
+       single state to converge to in the large decks. Every blended variant
+       tried (1u/2u drivers, self-bias, a nodeset, a 5 mV input offset)
+       failed alike, while the committed circuit and variants with plain
+       drivers converged.
+     - Not kept. The circuit stays as it was, and the blend is recorded here
+       for the next attempt.
+   * - clk_rx
+     - Under 50 mVpp at 1 GHz on its rail the duty-cycle error is 22 ps at
+       typical and 77 ps at slow.
+     - Edges half a period apart see rails 50 mV apart, so the error is the
+       tone times the delay's rail sensitivity, the cause of
+       clock_supply_jitter.
+     - Not fixed. A quiet clock path is the fix, listed as
+       clkrx_duty_ripple.
+   * - link bench
+     - The link decks failed their operating point with the blended clk_rx.
+     - As for clk_rx above.
+     - The blended clk_rx was not kept.
+   * - link bench
+     - After one case failed, the queued cases still ran to the end.
+     - The thread pool waited for every job before the first error was
+       raised.
+     - The bench waits for the first exception and cancels the cases that
+       have not started.
+   * - offset bench
+     - The shortened calibration search was not done 47 ns after its start
+       in any sample.
+     - After the untrimmed ramp the bench wrapper kept clocking the slicers
+       to the end of its 8 ns core cycle, so go was seen 5.8 ns late.
+     - The wrapper stops within one slicer cycle of sweep falling, and a
+       known-answer test runs the search in Icarus right after a sweep.
+   * - delay bench
+     - With 0.3 ns from a code write to the launched edge, codes 126 and 127
+       came out up to 12 ps off at slow.
+     - Edges in flight during a large code change disturb the edges behind
+       them, and the bit-6 lines settle to 1 % only 0.61 ns after a write at
+       slow.
+     - 0.5 ns from write to launch, and code 127 measured in the sweep, not
+       after a 0 to 127 write.
+   * - delay bench
+     - KLU ran the delay deck more than 2.5 times slower per simulated ns
+       than the default solver.
+     - Not found.
+     - The delay deck keeps the default solver.
+   * - model bench
+     - The first shorter bound on the edge run made 7 of 8 codes late at
+       slow_cold, which cost a second run.
+     - The bound counts from the bench clock edge, which includes 0.57 ns of
+       clk_rx. slow_cold needs 2.65 ns at code 0 and 3.69 ns at code 64.
+     - 3.2 ns plus 17 ps a code, with any late code run again with a wider
+       bound.
+   * - model bench
+     - A 100 ps step limit in the slicer run cut its CPU by 28 % but moved
+       the slow_cold resolution from 6 to 3.5 mV and the model eye from
+       139.1 to 146.0 mV.
+     - The slow regeneration of small inputs depends on the step.
+     - The 20 ps limit stays.
+   * - lustrel_rx
+     - The latest-offset search of rx_align had -9.62 ns of setup slack at
+       slow after synthesis.
+     - A compare per lane synthesised as a chain of 16 stages, 17.4 ns at
+       slow against an 8 ns period.
+     - The latest offset is found by value (8 presence bits and a priority
+       encoder). +0.21 ns after synthesis, logic bench unchanged.
+   * - lustrel_rx
+     - Synthesis gave 128,376 cells, of which 47,916 were buf_1.
+     - Both of the flow's ABC scripts end in a buffering pass.
+     - ABC_AREA and REMOVE_ABC_BUFFERS for lustrel_rx. lustrel_tx keeps the
+       speed script, because the area script raised it from 5,430 to 8,924
+       cells.
+   * - stock flow
+     - lustrel_tx took 55 CPU-minutes through the flow against the 30 that
+       both tops may take in CI.
+     - Pin access costs about 6.5 CPU-minutes a pass for 7,400 instances
+       and runs three times, and detailed routing took 41 CPU-minutes.
+     - Not fixed. The flow runs by make target outside CI, listed in
+       signoff/pending.

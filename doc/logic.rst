@@ -389,10 +389,11 @@ and their crossings are listed in the following table.
      - 125 MHz
      - register port, sequencers and outputs
 
-des8 changes w 220 to 257 ps after the falling edge of CKW (des8 bench, typical,
-schematic). The flow must constrain w as an input delay of that range against
-the falling edge of CKW, which leaves the logic almost 1.75 ns of setup to the
-rising edge. ser_word must reach ser8 within half a CK250 period of the rising
+des8 changes w 220 to 257 ps after the falling edge of CKW at typical, 157 to
+180 ps at fast and 324 to 376 ps at slow (des8 bench, schematic). The flow
+constrains w as an input delay of 0.15 to 0.38 ns against the falling edge of
+CKW (flow/lustrel_rx/lustrel_rx.sdc), which leaves the logic about 1.6 ns of
+setup to the rising edge. ser_word must reach ser8 within half a CK250 period of the rising
 edge.
 
 6 Testbench
@@ -540,4 +541,9 @@ marker. errors counts bit errors, and S is the slip of the marker.
 ===========
 
 Both tops pass ``yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP;
-check -assert"`` with no latch and no error. The OpenROAD flow is not run yet.
+check -assert"`` with no latch and no error. Both are taken through the kit's
+stock OpenROAD flow by flow/run.py (``make flow``). lustrel_tx routes with no
+violation and positive setup and hold slack at the slow and fast corners with a
+5 % derate. lustrel_rx synthesises to about 128,000 cells and has not been
+routed yet. In rx_align the latest marker offset is found by value, because a
+compare per lane synthesised as a 16-stage chain of 17.4 ns at slow.

@@ -1,0 +1,675 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    Lustrel lane datasheet
+.. ------------------------------------------------------------------------------
+
+========================
+Lustrel die-to-die lane
+========================
+
+Lustrel carries sixteen 2 Gb/s NRZ data lanes and one forwarded half-rate clock
+from a packet-core die to a port chiplet over 4 mm twisted differential pairs
+on a silicon interposer. It is designed in IHP SG13G2 on sg13_lv devices at
+1.2 V. The transmitter drives each wire through a capacitor with a resistor in
+parallel into a low-ohmic termination, so the line swing is low and the edges
+are boosted. The receiver samples each lane with two half-rate double-tail
+slicers that carry capacitive offset trim, clocked by the forwarded clock
+through a per-lane switched-capacitor delay line. SystemVerilog logic trains
+every lane by itself.
+
+Every figure below is marked with its source. Schematic means an ngspice run
+of the hand-written netlists on the kit's models, extracted means the same with
+the slicer pair simulated from its drawn and extracted layout (capacitance
+only), model means the peak-distortion model built from block runs at the same
+corner, and logic means the SystemVerilog in Icarus or through the OpenROAD
+flow. The slicer pair is extracted in every bench of the lane. Each figure
+names the run that made it.
+
+1 Features
+==========
+
+The lane has the following features.
+
+- Sixteen data lanes and one forwarded 1 GHz clock lane a slice, 2 Gb/s NRZ
+  each, 4 mm of interposer pair with 3.0 dB of loss at 1 GHz and 150 fF of pad
+  and ESD at each end.
+- Capacitive pre-emphasis driver: an inverter, C_s = 93 fF (cap_cmim) in
+  parallel with R_s = 1.0 kOhm (rppd), into R_t = 100 Ohm (rppd) to VTERM. With
+  R_s C_s matched to R_t C_rx the network is a compensated divider, and the
+  DC level is 2 k VDD with k = 0.088 at both resistor corners.
+- Twisted pairs, one twist on even pairs and two on odd pairs, placed by the
+  channel model for the chosen terminations.
+- Two double-tail slicers a lane on the two edges of the half-rate clock,
+  each with a 5-bit capacitive trim DAC and input switches that isolate the
+  line during calibration.
+- dly_sc, a 7-bit switched-capacitor delay line per lane with more than one UI
+  plus the widest eye of range.
+- Training logic at 125 MHz on 16-bit words: offset calibration, delay sweep,
+  framing on a marker word, lane alignment and lock, with a time-out in every
+  state and a register block.
+- Peak-distortion model of all sixteen lanes at an estimated 1e-15, with
+  crosstalk, supply noise and the slicer's offset at both edges.
+
+2 Block diagram
+===============
+
+The lane data path and the forwarded clock are shown below.
+
+::
+
+   TX die                                     interposer               RX die
+   16:8 stage -> ser8 (8:4, 4:2, 2:1) -> tx_drv -> pad_esd -> 4 mm pair -> pad_esd -> rx_term
+     250 MHz      static latches        C_s || R_s   150 fF    twisted      150 fF     R_t to VTERM
+                    ^ tx_div                                                     |
+     CK1G ----------+-> 2:1 mux (1010) -> tx_drv -> clock pair -> clk_rx -> dly_sc (per lane)
+                                                                                 |
+                                           rx_slicer (2 double-tail + latch, trim) <-+
+                                                -> des8 (1:8) -> 8 bit at 250 MHz -> logic
+
+The blocks are given in the following table. Each is one SPICE subcircuit in
+circuits/, and the TX slice, the interposer and the RX slice are parent
+subcircuits that every bench includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Function
+     - Devices
+   * - tx_div
+     - divide by 2 and by 4 of CK1G, one a slice, reset released in the CK1G
+       domain
+     - static dividers
+   * - ser8
+     - 8:1 serialiser of static latches, 8:4 at 250 MHz, 4:2 at 500 MHz,
+       half-rate 2:1 at 1 GHz
+     - ser_latch, ser_mux
+   * - tx_drv
+     - pre-driver, final inverters, C_s and R_s on each side
+     - 4u/8u final inverters
+   * - pad_esd
+     - kit ESD diodes and pad metal, 150 fF
+     - diodevdd_2kv, diodevss_2kv
+   * - interposer
+     - bundle of three coupled pairs, aggressor, victim, aggressor, with twists
+     - RLGC ladder with skin and dielectric loss
+   * - rx_term
+     - R_t of 100 Ohm a side to VTERM
+     - rppd
+   * - clk_rx
+     - two resistively loaded differential stages and a conversion to CMOS
+     - one a slice
+   * - dly_sc
+     - delay stages with binary-weighted switched capacitors, 7-bit code
+     - one a lane
+   * - rx_slicer
+     - two double-tail slicers with output latches, trim DACs and CAL input
+       switches
+     - drawn and extracted
+   * - des8
+     - 1:8 deserialiser with its dividers, word clock CKW at 250 MHz
+     - des_dff
+
+3 Pins and registers
+====================
+
+The pins of the lane's analog parents are listed in the following table. Bus
+pins are separate ports (CODE0 to CODE6), and supplies are the last ports of
+every subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   * - Pin
+     - Parent
+     - Dir
+     - Function
+   * - D0 to D7
+     - lane_tx
+     - in
+     - serialiser word, bit 0 sent first, captured on the falling edge of
+       CK250
+   * - CK250, CK500, CK1G and complements
+     - lane_tx
+     - in
+     - clocks from tx_div
+   * - P, N
+     - lane_tx, lane_rx
+     - out, in
+     - line pair
+   * - VTERM
+     - lane_rx
+     - in
+     - termination and input common mode, 0.70 V
+   * - CK, CKB
+     - lane_rx
+     - in
+     - CMOS forwarded clock from clk_rx
+   * - CODE0 to CODE6
+     - lane_rx
+     - in
+     - delay code, static during a run
+   * - TRIM0_0 to TRIM1_4
+     - lane_rx
+     - in
+     - trim codes of slicer 0 and slicer 1, bit 4 the sign
+   * - CAL
+     - lane_rx
+     - in
+     - opens the input switches and ties both slicer inputs to VTERM
+   * - RSTB
+     - lane_rx
+     - in
+     - des8 reset, asserted while a delay code is written
+   * - W0 to W7, CKW
+     - lane_rx
+     - out
+     - received word and its 250 MHz word clock
+   * - VDD_SER, VDD_DRV, VDD_SLC, VDD_DLY, VDD_DES, VSS
+     - lane_tx, lane_rx
+     - supply
+     - separate pins so each block's energy can be read, all on the die rail
+
+The logic's pins and its registers are given in full in doc/logic.rst sections
+2 and 3. The receive registers are summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Address
+     - Name
+     - Use
+   * - 0x00
+     - CONTROL
+     - start training, skip calibration or sweep, select mission mode
+   * - 0x01
+     - ENABLE
+     - lane enable mask
+   * - 0x02
+     - LOCK
+     - lock per lane, lanes aligned, alignment failed
+   * - 0x03
+     - FAILURES
+     - calibration and training fail flags per lane
+   * - 0x10 + L
+     - STATUS
+     - state, delay code, trim codes, slip and deskew of lane L
+   * - 0x20 + L
+     - EYE
+     - lowest and highest code of the kept eye
+   * - 0x30 + L
+     - ERRORS
+     - word errors after lock, marker errors in mission mode
+   * - 0x40 + L
+     - OVERRIDE
+     - delay and trim codes used when the sweep or calibration is skipped
+
+4 Operating conditions
+======================
+
+The operating conditions are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD (V)
+     - 1.14
+     - 1.20
+     - 1.26
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 125
+   * - VTERM (V)
+     -
+     - 0.70
+     -
+   * - Data rate a lane (Gb/s)
+     -
+     - 2
+     -
+   * - Forwarded clock (GHz)
+     -
+     - 1
+     -
+   * - Logic core clock (MHz)
+     -
+     - 125
+     -
+
+The sign-off corners are given in the following table. The seven crossed
+corners in benches/crossed.toml are run outside CI by make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 24 24
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - typical
+     - tt
+     - 1.20
+     - 27
+     - typ
+   * - slow
+     - ss
+     - 1.14
+     - 125
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - fast
+     - ff
+     - 1.26
+     - -40
+     - bcs
+
+VTERM is a bench source that both sources and sinks current. Its sourced
+current is charged at VDD in the energy figures, as a push-pull regulator on
+the RX die would draw it. Each die is fed through a bump network of 0.11 Ohm
+and 0.21 nH a supply path with 1.6 nF of on-die MOS decap for a slice.
+
+5 Electrical characteristics
+============================
+
+The lane's figures over the locked corners are given in the following table.
+The lane rows come from the lane bench (`signoff sim signoff/lustrel.toml lane
+--corner C`) on the extracted double-tail pair, with both aggressor lanes
+switching and both dies' bump networks in place. The driver-to-slicer rows come
+from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 10 12
+
+   * - Parameter
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - Limit
+     - Source
+   * - PRBS7 errors at 2 Gb/s, bits compared
+     - 0 of 264
+     - 0 of 272
+     - 0 of 272
+     - 0 of 264
+     - 0, 254
+     - extracted
+   * - Eye height at the best phase (mV)
+     - 169
+     - 151
+     - 157
+     - 184
+     -
+     - extracted
+   * - Eye width at the best phase (ps)
+     - 341
+     - 373
+     - 365
+     - 322
+     -
+     - extracted
+   * - Model error on eye height (%)
+     - 1.18
+     - 3.44
+     - 2.44
+     - 1.12
+     - 20
+     - model, extracted
+   * - Link eye height, aggressors switching (mV)
+     - 170.6
+     - 150.3
+     - 158.7
+     -
+     - 60 (slow)
+     - extracted
+   * - Link eye width, aggressors switching (UI)
+     - 0.669
+     - 0.728
+     - 0.713
+     -
+     - 0.6 (slow)
+     - extracted
+   * - Eye-height loss, aggressors switching (%)
+     - 0.06
+     -
+     -
+     -
+     - 15
+     - extracted
+   * - Eye-height loss under 50 mVpp at 125 MHz / 1 GHz (%)
+     - 2.42 / 2.01
+     -
+     -
+     -
+     - 20
+     - extracted
+   * - Twist gain against an untwisted bundle (points)
+     - 1.35
+     -
+     -
+     -
+     - 1
+     - extracted
+
+The link figures at slow come from the CI run of the drawn StrongARM pair, the
+others from the double-tail pair. The ripple losses are taken at the best free
+phase of the eye. Taken at the slicers' own sampling instants they are not
+measured yet (section 10).
+
+The receiver's block figures are given in the following table. The slicer rows
+come from `signoff sim signoff/slicer.toml offset --corner C` (30 mismatch
+samples) and from the slicer bench, the offset-calibration rows from the lane
+configuration's offset bench at typical, the delay-line rows from the delay
+bench in CI, and the clk_rx rows from the clkrx bench
+(`signoff sim signoff/lustrel.toml clkrx --corner C`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 10 12
+
+   * - Parameter
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - Limit
+     - Source
+   * - Trimmed offset, worse slicer of 30 samples (mV)
+     - 5.29
+     -
+     - 7.74
+     -
+     - 12
+     - extracted
+   * - Untrimmed offset sigma (mV)
+     - 8.1
+     -
+     - 7.1
+     -
+     -
+     - extracted
+   * - Trim range up / down (mV)
+     - 47.8 / 49.7
+     -
+     - 26.5 / 29.2
+     -
+     - 4.5 sigma
+     - extracted
+   * - Offset after calibration with PRBS7 on the line (mV)
+     - 4.81
+     -
+     -
+     -
+     - 12
+     - extracted
+   * - Offset beyond the trim range flagged
+     - yes
+     -
+     -
+     -
+     - yes
+     - extracted, logic
+   * - Delay-line range (ps)
+     - 1494
+     - 2238
+     - 2161
+     - 999
+     - 520
+     - extracted load
+   * - Largest delay step (ps)
+     - 13.5
+     - 23.0
+     - 23.0
+     - 9.9
+     - 32
+     - extracted load
+   * - Narrowest CKO or CKOB pulse (ps)
+     - 473
+     - 456
+     - 458
+     - 484
+     - 400
+     - extracted load
+   * - clk_rx duty-cycle error at 150 mVpp (ps)
+     - 0.55
+     - 12.2
+     - 16.4
+     - 3.65
+     - 20
+     - schematic
+   * - clk_rx edges lost after a -50 mV rail step
+     - 0
+     - 0
+     - 40
+     - 0
+     - 0
+     - schematic
+   * - clk_rx duty-cycle error under 50 mVpp at 1 GHz (ps)
+     - 21.8
+     - 76.8
+     - 174
+     - 16.9
+     - 20
+     - schematic
+
+The trimmed offset at slow_cold comes from the offset bench with the shortened
+calibration search. The trim range comes from the slicer bench, which is not
+run in CI.
+
+6 Timing and training
+=====================
+
+ser8 takes each 8-bit word on the falling edge of CK250, so the logic's launch
+on the rising edge keeps half a period of margin, and bit 0 is sent first. One
+tx_div serves the slice, and its reset is released in the CK1G domain, so every
+lane's serialiser shares one phase. The forwarded clock is sent through the
+same final mux, driver and termination as the data.
+
+At the RX, slicer 0 samples on the rising edge of CKS and slicer 1 on the
+rising edge of CKSB. des8 retimes D1 onto D0, divides by 2 and by 4 from CKS,
+and presents each 8-bit word with its word clock CKW. The words change 157 to
+180 ps after the CKW falling edge at fast and 324 to 376 ps at slow (des8 bench,
+schematic), inside the half period before the logic's rising-edge capture.
+
+The logic trains each lane by itself in four states, each with a time-out:
+offset calibration by successive approximation with the slicer inputs tied to
+VTERM, a delay sweep that keeps the centre of the widest error-free run of
+codes, framing on the 0x00FF marker that replaces every 64th word, and lock.
+des8 is held in reset while a code is written, and the lane's FIFO is reset
+after the last write. The training trace of one lane, from the logic bench on
+the model's lane tables, is plotted below.
+
+.. image:: img/training_trace.png
+
+The delay and trim codes are taken from training on the model at the same
+corner, and the transistor lane's words are framed by lustrel_rx itself. The
+codes trained at typical, slow, slow_cold and fast are 40, 36, 42 and 64
+(lane bench on the extracted pair). Timing is judged at each slicer's clock
+edge. The phase of slicer 0 after the data crossing is 202, 177, 224 and 233 ps
+on transistors against 257, 265, 262 and 270 ps in the model, outside the 16 ps
+of the timing budget (section 10).
+
+7 Energy
+========
+
+The lane's energy per bit, with one sixteenth of the clock lane, tx_div and
+clk_rx, and the lane's own delay line, is 2.13, 1.87, 1.90 and 2.52 pJ/bit at
+typical, slow, slow_cold and fast (lane bench on the extracted pair). The limit
+is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
+at VDD.
+
+The split at typical is given in the following table, from the CI run of the
+lane bench before the slicer was drawn (schematic slicer, 1.88 pJ/bit in all).
+The drawn double-tail pair adds about 0.2 pJ/bit to the slicer row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Account
+     - Energy (pJ/bit)
+   * - ser8
+     - 0.18
+   * - tx_drv
+     - 0.25
+   * - rx_slicer
+     - 0.23
+   * - des8
+     - 0.25
+   * - dly_sc at code 41
+     - 0.77
+   * - VTERM of the lane
+     - 0.11
+   * - clock lane, tx_div and clk_rx, one sixteenth
+     - 0.09
+   * - Total
+     - 1.88
+
+8 Model
+=======
+
+The peak-distortion model (lustrel/model.py) reads the victim's pulse, both
+crosstalk pulses for the even and odd twist patterns, the clock-to-data skew
+from the final TX mux to each slicer's clock edge, the dly_sc delay of code 0
+and of each bit, the slicer's offset, trim step and resolution, and the noise of
+the slicer input and the clock path, all from block runs at the same corner
+(`signoff sim signoff/lustrel.toml model --corner C`). It evaluates all sixteen
+lanes, each with its twist pattern and two aggressors, and counts the trimmed
+offset and the resolution at both edges of the eye. The eye is estimated at
+1e-15 from the stated Gaussian noise and jitter, and a short transistor run
+proves no such rate.
+
+The model's assumptions and results are given in the following table, from the
+model bench in CI before the slicer was drawn, except the slow_cold eye, which
+is from the model bench on the double-tail pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - Eye height at an estimated 1e-15, worst lane (mV)
+     - 163.0
+     - 140.3
+     - 139.1
+     - 179.0
+   * - Eye width at an estimated 1e-15 (UI)
+     - 0.908
+     - 0.851
+     - 0.787
+     - 0.933
+   * - Assumed noise at the slicer input (mV rms)
+     - 0.126
+     - 0.146
+     - 0.113
+     - 0.110
+   * - Assumed clock jitter (ps rms)
+     - 0.348
+     - 0.566
+     - 0.361
+     - 0.241
+   * - Sixteen-lane rail noise (mVpp)
+     - 8.31
+     - 6.67
+     - 6.83
+     - 9.56
+   * - Clock path sensitivity at the trained code (ps/mV)
+     - 4.01
+     - 7.56
+     - 12.26
+     - 2.68
+
+The limits are 25 mV and 0.3 UI. The margin scan at typical, the eye height
+against sampling phase, is plotted below.
+
+.. image:: img/margin.png
+
+9 Layout
+========
+
+The slicer pair is drawn by layout/rx_slicer.py from the kit's PCells and
+standard cells, with slicer 1 a mirror of slicer 0 and each input pair split
+ABBA. It passes the kit's KLayout DRC and matches its schematic in LVS (192
+devices, 20 ports) on 3182 um², with 679 fF of extracted wiring capacitance
+(`signoff run signoff/slicer.toml`). Every bench of the lane simulates it
+extracted. The layout is plotted below.
+
+.. image:: img/rx_slicer_layout.png
+
+lustrel_tx is routed by the stock OpenROAD flow with no violation on
+188,456 um² (7,425 cells), with setup slack 0.36 and 1.11 ns and hold slack 0.22
+and 0.09 ns at the slow and fast corners with a 5 % derate (`make flow`). The
+routed top is plotted below. lustrel_rx is not routed yet (section 10).
+
+.. image:: img/lustrel_tx_routed.png
+
+The channel's differential insertion loss is 3.0 dB at 1 GHz between 100 Ohm
+ports, from the channel model, as plotted below.
+
+.. image:: img/channel_loss.png
+
+The lane eye at typical, at the slicer input, is plotted below (lane bench,
+schematic slicer).
+
+.. image:: img/lane_eye.png
+
+10 Limitations
+==============
+
+The following items are open, each listed in signoff/pending with its best
+figure.
+
+- The slicers are double-tail latches where the specification names StrongARM
+  slicers. The drawn StrongARM pair made 64 errors in 272 bits at slow_cold,
+  because at 0.70 V of input common mode its input pair has about 0.1 V of
+  overdrive at ss, 1.14 V, -40 C and it resolved 30 mV only 380 ps after its
+  clock edge. The double-tail latch keeps the StrongARM's clocked, dynamic
+  first stage and regenerates in a second stage from the full supply.
+- clk_rx stops after a -50 mV step of its rail at slow_cold and at one crossed
+  corner, and does not follow a 150 mVpp clock at ss, -40 C with bcs passives
+  (V1). Its duty-cycle error under 50 mVpp at 1 GHz exceeds 20 ps at typical
+  and the slow corners.
+- The RX clock path moves 4 to 12 ps per mV of rail, so 50 mVpp at 125 MHz
+  moves the slicer clock by 185 ps peak to peak at typical. The ripple and
+  crosstalk losses above are taken at the best free phase, not at the slicers'
+  sampling instants (V5).
+- The slicer decides 106 to 183 ps after its clock edge, and the model and the
+  training time it by the edge. The model's phase is 42 to 96 ps from the
+  transistors' against the 16 ps budget, and no transistor sampling margin is
+  measured yet (V3).
+- A lane trained at one temperature extreme and run at the other is not run
+  (V4), and drift is to be held by margin.
+- The whole-lane deck still uses a 1 Tohm rshunt and has not been run at the
+  crossed corners (V2).
+- The model's eye width (0.91 UI at typical) is wider than the transistors'
+  (0.67 UI), because one linear pulse cannot show unequal edges (V8).
+- The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
+  of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
+  differ by 7.5 mV there.
+- lustrel_rx has not been routed, and the flow of both tops does not yet fit the
+  CI budget.
+- The bit-weight sum of dly_sc is up to 173 ps short of the measured delay at
+  slow.
+
+A run of a few hundred bits shows only that the bits compared arrived without
+error, and ngspice's devices are silent in transient. The channel is the
+project's own model, and no compliance with a standard is claimed.

@@ -92,7 +92,7 @@ The table comes from the model bench runs of CI before the slicer was drawn. Wit
 
 ### 2.3 Driver to slicer
 
-The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into lane_rx, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. Eye height and width are taken at the slicer input by one measure in every case. Its figures from CI's `signoff run` are given in the following table, with the slicer pair extracted and the rest schematic.
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into rx_term and the slicer, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. The slicer outputs are loaded by des8's two input flip-flops held in reset, and the rest of des8 by its clock-pin and route capacitance on CKS and CKSB (13.8 and 5.6 fF), where the bench once held the whole des8 in reset. Against the whole des8 the eye heights at typical moved by less than 0.07 mV and the 1 GHz ripple eye width by one phase step (7 ps), and the bench took 2742 CPU s at typical against 3700 s before on the same loaded machine (link decks run by hand on the committed clk_rx). Eye height and width are taken at the slicer input by one measure in every case. Its figures from CI's `signoff run` are given in the following table, with the slicer pair extracted and the rest schematic.
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
@@ -126,7 +126,7 @@ The pair was first drawn as two StrongARM slicers. At slow_cold their input pair
 | Load of the pair on each line, AC at 1 GHz (fF) | 99.7 | 86.9 | slicer bench |
 | Power of the pair (uW) | 1032 | 895 | slicer bench |
 
-The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has no row and is not run in CI. The trim range at slow_cold is short of 4.5 sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by 7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and slicer_memory. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. A sample costs 95 to 134 CPU s.
+The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has no row and is not run in CI. The trim range at slow_cold is short of 4.5 sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by 7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and slicer_memory. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. The calibration search of the offset bench waits 0.5 ns after each code and votes on three decisions of each slicer after two warm-up decisions (parameters of slicer_cal, whose defaults the logic bench runs), so it ends 38 ns after its start and a sample simulates 104 ns. A sample takes 58 to 66 CPU s at slow_cold and 73 to 78 CPU s at typical on a loaded machine, half of what the long search took there. On 12 samples the codes equal the long search's, and 94 of their 96 thresholds agree within 0.04 mV (the others by one 2 mV ramp step). With this search the worst trimmed offset of 30 samples at slow_cold is 7.74 mV (`signoff sim signoff/slicer.toml offset --corner slow_cold --samples 30`).
 
 ### 2.5 Delay line
 
@@ -142,11 +142,20 @@ The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/d
 | Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
 | CPU (s) | 2481 | 2724 | 2737 | 2303 | |
 
-The figures come from the delay bench at each corner in CI's `signoff run`. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
+The figures come from the delay bench at each corner in CI's `signoff run`. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. At typical the bench took 2430 CPU s against 3365 s before on the same loaded machine, and of its 256 delays 250 moved by less than 0.1 ps. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
 ### 2.6 Logic
 
 The logic bench (`signoff sim signoff/lustrel.toml logic`, `tb/run.py`) runs lustrel_tx and lustrel_rx in Icarus around a behavioural lane driven by lane tables that `python3 -m lustrel.model tables tests/cases/logic` writes from stated parameters. It counts 56 checks with 0 failures and 0 unknown outputs after reset, in 138 CPU s. Its cases are all sixteen start offsets per lane with random lane skew, a CKW-to-core phase sweep, an eye at the end of the code range on a fast-corner table (chosen phase 8.5 ps from the centre), the TX in reset while the sweep starts, a late eye beside an early one, drift after lock with retraining, and a calibration that cannot succeed. The training trace of one lane is plotted in `doc/img/training_trace.png`, and the logic is described in `doc/logic.rst`.
+
+Both tops are taken through the kit's stock OpenROAD flow by `flow/run.py` (`make flow`), with CORNERS slow and fast, a 5 % derate and an SDC per top in `flow/` that states the 125 MHz core clock, CK250 and the sixteen CKW clocks, the ser8 word against the falling edge of CK250, the des8 words after the CKW falling edge (0.15 to 0.38 ns, from the des8 bench at fast and slow) and the Gray-pointer crossings as maximum delays of one 250 MHz period. The script reads the flow's own reports and prints the five flow figures, the worst over both tops, and it fails on a missing report or section. The results are given in the following table, from the logic through the flow.
+
+| Top | Cells (without fill) | Area (um²) | Setup slack slow / fast (ns) | Hold slack slow / fast (ns) | Route violations | CPU (min) |
+|---|---|---|---|---|---|---|
+| lustrel_tx | 7,425 | 188,456 | 0.36 / 1.11 | 0.22 / 0.09 | 0 | 55 |
+| lustrel_rx | 128,376 after synthesis, 75,259 after CTS | 1.15 mm² after CTS | +0.05 after CTS | +0.06 after CTS | not routed | 42 to CTS |
+
+lustrel_tx is routed clean, and its layout is plotted in `doc/img/lustrel_tx_routed.png`. lustrel_rx holds 10,290 flip-flops, about 640 a lane, and was stopped at global routing. The flow of lustrel_tx alone took 55 CPU-minutes against the 30 that both tops may take in CI, so the flow bench is not in signoff/lustrel.toml yet and the five flow rows stand in signoff/pending. In rx_align the latest marker offset is now found by value, because a compare per lane synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives the same 56 checks without failure after it.
 
 ### 2.7 Crossed corners
 
@@ -162,9 +171,24 @@ Each block's shortest bench was run once outside CI at five crossed corners of t
 
 The model bench, whose block runs cover tx_drv, the pads, both bundles, clock_tx, clk_rx, dly_sc at eight codes and the slicer, ran at the same corners. At slow_bcs, fast_hot_low, fast_hot_low_wcs and fast_cold_wcs it gave model eyes of 137, 148, 151 and 182 mV and 0.89 to 0.93 UI. At slow_cold_bcs it failed: once its skew run steps the RX rail from 1.14 to 1.12 V, clk_rx stops toggling for the remaining 5 ns of the run on a 158 mVpp forwarded clock. At a steady 1.12 V the clkrx bench at that corner gives 12.9 ps of duty-cycle error, so it is the recovery of clk_rx's AC-coupled, self-biased inputs from a supply step that fails there. That case is listed in signoff/pending as crossed_clk_rx and is not mended yet. The trim span of 21.6 mV at slow_cold_bcs matches the narrow span at slow_cold that the slicer's repair (L2) addresses. The clkrx runs loaded CKI with the delay line as it stood before its transmission-gate repair. dly_sc reaches its operating point at all 128 codes at ss 1.26 V 125 C and ff 1.14 V 125 C (delay bench operating points). The whole lane was not run at the crossed corners.
 
+### 2.8 Forwarded clock receiver
+
+The clkrx bench (`signoff sim signoff/lustrel.toml clkrx --corner C`, `benches/clkrx.sp` with `benches/clkrx.py`) drives clk_rx from 50 ohm sources at VTERM and loads CK and CKB with the dly_sc input inverters of its own lane and 250 fF of spine. A source in series with the RX rail steps it by -50 and +50 mV, or carries 50 mVpp at 125 MHz and at 1 GHz, each tone slid by one clock period over its 16 ns window so that it meets every clock phase. The post script counts CK and CKB edges lost or added in the 10 ns after each step and under each tone, and takes the worst cycle's duty-cycle error. Its figures at the locked corners are given in the following table, all schematic, from `signoff sim signoff/lustrel.toml clkrx --corner typical,slow,slow_cold,fast`.
+
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Duty-cycle error at 150 / 201 / 220 mVpp (ps) | 0.55 / 1.31 / 1.43 | 12.2 / 8.3 / 8.1 | 16.4 / 4.5 / 6.0 | 3.65 / 3.43 / 3.28 | 20 |
+| Edges lost or added after -50 / +50 mV steps | 0 / 0 | 0 / 0 | 40 / 0 | 0 / 0 | 0 |
+| Duty-cycle error from 1 ns after -50 / +50 mV steps (ps) | 1.73 / 1.43 | 39.9 / 7.5 | stopped / 12.4 | 3.86 / 3.55 | 20 |
+| Duty-cycle error under 125 MHz / 1 GHz tones (ps) | 2.20 / 21.8 | 15.5 / 76.8 | 21.5 / 174 | 3.80 / 16.9 | 20 |
+| Delay, input crossing to CK (ps) | 416 | 617 | 651 | 291 | |
+| Supply current (uA) | 1576 | 1369 | 1390 | 1781 | |
+
+At slow_cold clk_rx stops after the -50 mV step and does not recover within 10 ns. Its AC-coupled, self-biased inverters are too weak on a 150 mVpp clock at ss and -40 C, and only their weak cross-coupled pair holds them in antiphase, so the pair latches once the bias moves (V1). A conversion with no positive feedback met the static duty cycle but left the model bench's skew and edge decks without an operating point, so it was not kept (`doc/failures.rst`). Under the 1 GHz tone the duty-cycle error is the tone times the clock path's rail sensitivity, the cause of clock_supply_jitter. The three rows stand in `signoff/pending`. Every earlier clk_rx figure labelled 150, 201 and 220 mVpp was taken at twice that amplitude, because the old deck's sources were set to swing/2000 a side.
+
 ## 3 Set-up and use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3.11 with `venv`, GNU make, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3.11 with `venv`, GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for `make flow`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 Two commands do all the set-up on a fresh machine. The first runs the whole transistor lane at the typical corner and prints its figures, and the second runs the tests and `signoff run` whole.
 
@@ -175,7 +199,7 @@ make test
 
 On a clean clone with 8 cores and an empty HOME `.ci/run` took 114 minutes and 716 CPU-minutes (commit 76e369b, with nothing else running), over the 60 minutes and 300 CPU-minutes it aims at and close to the 120-minute limit of CI, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
 
-Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one bench at the crossed corners) and `make plots`.
+Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, side by side), `make flow` (both logic tops through the stock OpenROAD flow, outside CI) and `make plots`.
 
 ## 4 Files
 
@@ -193,4 +217,5 @@ The repository is laid out as given in the following table.
 | `layout/` | the slicer pair's gdstk drawing and its plot |
 | `signoff/` | sign-off configurations (lane and drawn slicer), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | review table, design failures, the logic's description and plots |
+| `flow/` | stock OpenROAD flow settings, SDC and bench script for lustrel_tx and lustrel_rx |
+| `doc/` | datasheet, review table, design failures, the logic's description and plots |
