@@ -179,7 +179,7 @@ def test_search_result_both_slicers():
 
 
 def test_search_fits_its_allowance():
-    # five steps of a 0.5 ns wait and at most seven slicer cycles, then the lead
+    # five steps of a 0.5 ns wait and at most seven slicer cycles, then the sweep lead-in
     assert offset.SEARCH_STEPS * (2 * 0.25e-9 + 7e-9) + offset.SWEEP_LEAD + 1e-9 < offset.CAL_ALLOWED
     untrimmed, start, up, down = offset.calibration_timeline()
     assert untrimmed.stop_time < start
