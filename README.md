@@ -159,17 +159,47 @@ lustrel_tx is routed clean, and its layout is plotted in `doc/img/lustrel_tx_rou
 
 ### 2.7 Crossed corners
 
-Each block's shortest bench was run once outside CI at five crossed corners of the specification's ranges (`benches/crossed.toml`, `make crossed BENCH=NAME`). No block stopped working at any of them. Their figures are given in the following table, all schematic.
+Seven crossed corners of the specification's ranges are listed in `benches/crossed.toml` and run outside CI. `make crossed BENCH=NAME` runs one `signoff sim` of a bench over all of them side by side. The corners are given in the following table.
 
-| Corner | Process, VDD, temperature, passives | driver eye (mV) | slicer clock to Q (ps), resolution (mV), trim span (mV) | clk_rx duty-cycle error at 150 mVpp (ps) | des8 word errors | startup word errors |
-|---|---|---|---|---|---|---|
-| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 157 | 472, 10, 21.6 | 12.2 | 0 | 0 |
-| slow_bcs | ss, 1.14 V, 125 C, bcs | 149 | 437, 3, 39.5 | 0.1 | 0 | 0 |
-| fast_hot_low | ff, 1.14 V, 125 C, bcs | 160 | 281, 10, 56.6 | 4.1 | 0 | 0 |
-| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 165 | 286, 10, 56.7 | 4.5 | 0 | 0 |
-| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 192 | 245, 3, 48.8 | 0.9 | 0 | 0 |
+| Corner | Process | VDD (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| slow_cold_bcs | ss | 1.14 | -40 | bcs |
+| slow_bcs | ss | 1.14 | 125 | bcs |
+| fast_hot_low | ff | 1.14 | 125 | bcs |
+| fast_hot_low_wcs | ff | 1.14 | 125 | wcs |
+| fast_cold_wcs | ff | 1.26 | -40 | wcs |
+| sf_hot_low_wcs | sf | 1.14 | 125 | wcs |
+| fs_cold_low_bcs | fs | 1.14 | -40 | bcs |
 
-The model bench, whose block runs cover tx_drv, the pads, both bundles, clock_tx, clk_rx, dly_sc at eight codes and the slicer, ran at the same corners. At slow_bcs, fast_hot_low, fast_hot_low_wcs and fast_cold_wcs it gave model eyes of 137, 148, 151 and 182 mV and 0.89 to 0.93 UI. At slow_cold_bcs it failed: once its skew run steps the RX rail from 1.14 to 1.12 V, clk_rx stops toggling for the remaining 5 ns of the run on a 158 mVpp forwarded clock. At a steady 1.12 V the clkrx bench at that corner gives 12.9 ps of duty-cycle error, so it is the recovery of clk_rx's AC-coupled, self-biased inputs from a supply step that fails there. That case is listed in signoff/pending as crossed_clk_rx and is not mended yet. The trim span of 21.6 mV at slow_cold_bcs matches the narrow span at slow_cold that the slicer's repair (L2) addresses. The clkrx runs loaded CKI with the delay line as it stood before its transmission-gate repair. dly_sc reaches its operating point at all 128 codes at ss 1.26 V 125 C and ff 1.14 V 125 C (delay bench operating points). The whole lane was not run at the crossed corners.
+The clkrx bench at the crossed corners gives the figures in the following table, all schematic, from `make crossed BENCH=clkrx`.
+
+| Corner | Duty-cycle error at 150 mVpp (ps) | Edges lost after -50 / +50 mV | Duty-cycle error after -50 / +50 mV (ps) | Under 125 MHz / 1 GHz tones (ps) | Delay (ps) |
+|---|---|---|---|---|---|
+| slow_cold_bcs | does not follow the clock | | | | |
+| slow_bcs | 19.0 | 32 / 0 | stopped / 6.5 | 13.5 / 139.0 | 601 |
+| fast_hot_low | 3.9 | 0 / 0 | 4.1 / 4.7 | 5.9 / 19.9 | 363 |
+| fast_hot_low_wcs | 5.6 | 0 / 0 | 5.7 / 5.7 | 6.9 / 20.1 | 399 |
+| fast_cold_wcs | 5.5 | 0 / 0 | 3.3 / 3.5 | 3.5 / 16.9 | 327 |
+| sf_hot_low_wcs | 18.3 | 0 / 0 | 22.0 / 18.8 | 22.0 / 39.5 | 494 |
+| fs_cold_low_bcs | 9.2 | 0 / 0 | 26.2 / 10.6 | 12.0 / 38.7 | 456 |
+
+At slow_cold_bcs clk_rx does not follow a 150 mVpp forwarded clock at all, and at slow_bcs it stops after the -50 mV step, as at slow_cold (section 2.8). These failures are listed as crossed_clk_rx in `signoff/pending`.
+
+The model bench at the crossed corners gives the figures in the following table, from the model on block runs at each corner (`make crossed BENCH=model`, the runs themselves `signoff sim benches/crossed.toml model --corner ...`).
+
+| Corner | Eye height (mV) | Eye width (UI) | Trained code | Clock path (ps/mV) | Result |
+|---|---|---|---|---|---|
+| slow_cold_bcs | | | | | fails: clk_rx stops after the skew run's 20 mV rail step |
+| slow_bcs | 133.7 | 0.887 | 42 | 6.15 | met |
+| fast_hot_low | | | | | fails: a slicer threshold lies outside the model's ladder |
+| fast_hot_low_wcs | | | | | fails: a slicer threshold lies outside the model's ladder |
+| fast_cold_wcs | 180.4 | 0.900 | 113 | 3.46 | met |
+| sf_hot_low_wcs | 146.0 | 0.894 | 12 | 3.85 | met |
+| fs_cold_low_bcs | 149.7 | 0.898 | 21 | 5.43 | met |
+
+At fast_hot_low and fast_hot_low_wcs the slicer run's ladder (thresholds within 40 mV, trim shift within 72 mV) did not bracket a threshold of the extracted double-tail pair. Those corners passed before the pair was drawn, and the cause is not found yet (crossed_model in `signoff/pending`).
+
+The whole lane was not run at the crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
 
 ### 2.8 Forwarded clock receiver
 
