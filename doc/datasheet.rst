@@ -303,10 +303,10 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - Limit
      - Source
    * - PRBS7 errors at 2 Gb/s, bits compared
+     - 0 of 256
      - 0 of 264
-     - 0 of 272
-     - 0 of 272
      - 0 of 264
+     - 0 of 256
      - 0, 254
      - extracted
    * - Eye height at the best phase (mV)
@@ -320,26 +320,26 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - 341
      - 373
      - 365
-     - 322
+     - 330
      -
      - extracted
    * - Model error on eye height (%)
-     - 1.18
-     - 3.44
-     - 2.44
-     - 1.12
+     - 1.21
+     - 3.42
+     - 2.43
+     - 0.93
      - 20
      - model, extracted
    * - Link eye height, aggressors switching (mV)
-     - 170.6
-     - 150.3
+     - 170.8
+     - 152.1
      - 158.7
      -
      - 60 (slow)
      - extracted
    * - Link eye width, aggressors switching (UI)
      - 0.669
-     - 0.728
+     - 0.729
      - 0.713
      -
      - 0.6 (slow)
@@ -352,22 +352,22 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - 15
      - extracted
    * - Eye-height loss under 50 mVpp at 125 MHz / 1 GHz (%)
-     - 2.42 / 2.01
+     - 2.65 / 2.02
      -
      -
      -
      - 20
      - extracted
    * - Twist gain against an untwisted bundle (points)
-     - 1.35
+     - 1.38
      -
      -
      -
      - 1
      - extracted
 
-The link figures at slow come from the CI run of the drawn StrongARM pair, the
-others from the double-tail pair. The ripple losses are taken at the best free
+Every figure of the table comes from CI's `signoff run` of this design on a
+clean clone. The ripple losses are taken at the best free
 phase of the eye. Taken at the slicers' own sampling instants they are not
 measured yet (section 10).
 
@@ -390,7 +390,7 @@ bench in CI, and the clk_rx rows from the clkrx bench
      - Limit
      - Source
    * - Trimmed offset, worse slicer of 30 samples (mV)
-     - 5.29
+     - 5.31
      -
      - 7.74
      -
@@ -425,24 +425,24 @@ bench in CI, and the clk_rx rows from the clkrx bench
      - yes
      - extracted, logic
    * - Delay-line range (ps)
-     - 1494
-     - 2238
-     - 2161
-     - 999
+     - 1495
+     - 2242
+     - 2165
+     - 1001
      - 520
      - extracted load
    * - Largest delay step (ps)
-     - 13.5
-     - 23.0
-     - 23.0
-     - 9.9
+     - 13.3
+     - 25.2
+     - 25.9
+     - 9.2
      - 32
      - extracted load
    * - Narrowest CKO or CKOB pulse (ps)
-     - 473
+     - 472
+     - 453
      - 456
-     - 458
-     - 484
+     - 483
      - 400
      - extracted load
    * - clk_rx duty-cycle error at 150 mVpp (ps)
@@ -467,8 +467,8 @@ bench in CI, and the clk_rx rows from the clkrx bench
      - 20
      - schematic
 
-The trimmed offset at slow_cold comes from the offset bench with the shortened
-calibration search. The trim range comes from the slicer bench, which is not
+The trimmed offsets come from CI's `signoff run signoff/slicer.toml` with the
+shortened calibration search. The trim range comes from the slicer bench, which is not
 run in CI.
 
 6 Timing and training
@@ -498,18 +498,18 @@ the model's lane tables, is plotted below.
 
 The delay and trim codes are taken from training on the model at the same
 corner, and the transistor lane's words are framed by lustrel_rx itself. The
-codes trained at typical, slow, slow_cold and fast are 40, 36, 42 and 64
-(lane bench on the extracted pair). Timing is judged at each slicer's clock
-edge. The phase of slicer 0 after the data crossing is 202, 177, 224 and 233 ps
-on transistors against 257, 265, 262 and 270 ps in the model, outside the 16 ps
-of the timing budget (section 10).
+codes trained at typical, slow, slow_cold and fast are 39, 36, 42 and 63
+(lane bench on the extracted pair in CI). Timing is judged at each slicer's
+clock edge. The phase of slicer 0 after the data crossing is 192, 177, 224 and
+226 ps on transistors against 247, 265, 262 and 230 ps in the model, outside the
+16 ps of the timing budget at all corners but fast (section 10).
 
 7 Energy
 ========
 
 The lane's energy per bit, with one sixteenth of the clock lane, tx_div and
-clk_rx, and the lane's own delay line, is 2.13, 1.87, 1.90 and 2.52 pJ/bit at
-typical, slow, slow_cold and fast (lane bench on the extracted pair). The limit
+clk_rx, and the lane's own delay line, is 2.12, 1.87, 1.89 and 2.52 pJ/bit at
+typical, slow, slow_cold and fast (lane bench on the extracted pair in CI). The limit
 is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
 at VDD.
 
@@ -555,8 +555,8 @@ offset and the resolution at both edges of the eye. The eye is estimated at
 proves no such rate.
 
 The model's assumptions and results are given in the following table, from the
-model bench in CI before the slicer was drawn, except the slow_cold eye, which
-is from the model bench on the double-tail pair.
+model bench in CI before the slicer was drawn, except the two eye rows, which
+are from CI's model bench on the double-tail pair.
 
 .. list-table::
    :header-rows: 1
@@ -568,15 +568,15 @@ is from the model bench on the double-tail pair.
      - slow_cold
      - fast
    * - Eye height at an estimated 1e-15, worst lane (mV)
-     - 163.0
-     - 140.3
-     - 139.1
-     - 179.0
+     - 161.6
+     - 137.8
+     - 140.8
+     - 178.6
    * - Eye width at an estimated 1e-15 (UI)
-     - 0.908
-     - 0.851
-     - 0.787
-     - 0.933
+     - 0.891
+     - 0.871
+     - 0.843
+     - 0.932
    * - Assumed noise at the slicer input (mV rms)
      - 0.126
      - 0.146
@@ -627,10 +627,12 @@ ports, from the channel model, as plotted below.
 
 .. image:: img/channel_loss.png
 
-The lane eye at typical, at the slicer input, is plotted below (lane bench,
-schematic slicer).
+The lane eyes at typical and at slow, at the slicer input, are plotted below
+(lane bench in CI, extracted slicer pair).
 
 .. image:: img/lane_eye.png
+
+.. image:: img/lane_eye_slow.png
 
 10 Limitations
 ==============
@@ -653,7 +655,7 @@ figure.
   crosstalk losses above are taken at the best free phase, not at the slicers'
   sampling instants (V5).
 - The slicer decides 106 to 183 ps after its clock edge, and the model and the
-  training time it by the edge. The model's phase is 42 to 96 ps from the
+  training time it by the edge. The model's phase is 4 to 88 ps from the
   transistors' against the 16 ps budget, and no transistor sampling margin is
   measured yet (V3).
 - A lane trained at one temperature extreme and run at the other is not run

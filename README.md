@@ -42,18 +42,18 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 | TX and RX die-rail noise | 6.2 and 4.3 mVpp | | schematic |
 | CPU per simulated bit of the lane deck, whole bench | 4.7 s, 1906 s | 1.5 s per bit | ngspice, one thread |
 
-The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn double-tail pair extracted, the same bench gives the figures in the following table, each from `signoff sim signoff/lustrel.toml lane --corner C` run alone on this commit's slicer. Codes and model error come from the model and the logic, and each corner trains its own codes.
+The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn double-tail pair extracted, the same bench in CI's `signoff run` on a clean clone gives the figures in the following table. Codes and model error come from the model and the logic, and each corner trains its own codes. The lane compares 32 words (256 or 264 bits after alignment) and its deck runs with a truncation tolerance of 14.
 
-| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU per bit (s) |
+| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench (s) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 / 264 | 40, 16, 16 | 7 | 1.18 | 202 / 257 | 169 / 341 | 2.13 | 5.4 |
-| slow | 0 / 272 | 36, 2, 2 | 9 | 3.44 | 177 / 265 | 151 / 373 | 1.87 | 4.3 |
-| slow_cold | 0 / 272 | 42, 16, 17 | 9 | 2.44 | 224 / 262 | 157 / 365 | 1.90 | 5.1 |
-| fast | 0 / 264 | 64, 16, 16 | 0 | 1.12 | 233 / 270 | 184 / 322 | 2.52 | 6.9 |
+| typical | 0 / 256 | 39, 16, 16 | 7 | 1.21 | 192 / 247 | 169 / 341 | 2.12 | 2104 |
+| slow | 0 / 264 | 36, 2, 2 | 9 | 3.42 | 177 / 265 | 151 / 373 | 1.87 | 1965 |
+| slow_cold | 0 / 264 | 42, 16, 17 | 9 | 2.43 | 224 / 262 | 157 / 365 | 1.89 | 2024 |
+| fast | 0 / 256 | 63, 16, 16 | 0 | 0.93 | 226 / 230 | 184 / 330 | 2.52 | 2440 |
 
 The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.90 at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
-The model's sampling phase is 42 to 96 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
+The model's sampling phase is 4 to 88 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
 The energy of the typical run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
@@ -88,7 +88,7 @@ The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/m
 | Offset after trim, trim step, resolution (mV) | 1.47, 2.93, 1 | 1.4, 2.8, 3 | 0.9, 1.8, 6 | 1.47, 2.93, 1 |
 | CPU (s) | 395 | 309 | 329 | 439 |
 
-The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. The margin scan at typical is plotted in `doc/img/margin.png`.
+The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. In CI's `signoff run` on the drawn pair the model gives 161.6, 137.8, 140.8 and 178.6 mV and 0.891, 0.871, 0.843 and 0.932 UI at typical, slow, slow_cold and fast, at trained codes 84, 4, 9 and 64; codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first. The margin scan at typical is plotted in `doc/img/margin.png`.
 
 ### 2.3 Driver to slicer
 
@@ -96,8 +96,8 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Eye height, aggressors switching (mV) | 170.6 | 150.3 | 158.7 | 60 at the slow corners |
-| Eye width, aggressors switching (UI) | 0.669 | 0.728 | 0.713 | 0.6 at the slow corners |
+| Eye height, aggressors switching (mV) | 170.8 | 152.1 | 158.7 | 60 at the slow corners |
+| Eye width, aggressors switching (UI) | 0.669 | 0.729 | 0.713 | 0.6 at the slow corners |
 | Eye-height loss with aggressors switching (%) | 0.06 | | | 15 |
 | Same with the untwisted bundle (%) | 1.41 | | | |
 | Twist gain (percentage points) | 1.35 | | | 1 |
@@ -106,7 +106,7 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 | Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.5 | | | |
 | Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
 
-The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 158.7 mV and 0.713 UI at slow_cold). The slow_cold column comes from `signoff sim signoff/lustrel.toml link --corner slow_cold` on the double-tail pair, and the typical and slow columns from the CI run of the drawn StrongARM pair before it. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
+The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 158.7 mV and 0.713 UI at slow_cold). The eye rows come from CI's `signoff run` on the double-tail pair, and the loss and ripple rows at typical from the hand runs of the link decks named above. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
 
 ### 2.4 Slicer pair
 
@@ -116,7 +116,7 @@ The pair was first drawn as two StrongARM slicers. At slow_cold their input pair
 
 | Figure | typical | slow_cold | Run |
 |---|---|---|---|
-| Trimmed offset, worse slicer of 30 samples (mV) | 5.29 | 7.76 | `signoff sim signoff/slicer.toml offset --corner C` |
+| Trimmed offset, worse slicer of 30 samples (mV) | 5.31 | 7.74 | `signoff sim signoff/slicer.toml offset --corner C` |
 | Untrimmed offset sigma, 60 thresholds (mV) | 8.1 | 7.1 | same runs |
 | Trim range up / down (mV) | 47.8 / 49.7 | 26.5 / 29.2 | slicer bench |
 | Trim step, code 0 to 1 (mV) | 3.9 | 4.0 | slicer bench |
@@ -130,17 +130,17 @@ The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer, in two parallel runs of one transient each with marker cycles that pair the edges. Its figures are given in the following table, all schematic.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer, in two parallel runs of one transient each with marker cycles that pair the edges. Its figures are given in the following table, with the extracted slicer pair as its load.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Range (ps) | 1494 | 2238 | 2161 | 999 | 520 |
-| Largest step (ps) | 13.5 | 23.0 | 23.0 | 9.9 | 32 |
+| Range (ps) | 1495 | 2242 | 2165 | 1001 | 520 |
+| Largest step (ps) | 13.3 | 25.2 | 25.9 | 9.2 | 32 |
 | Monotonic | yes | yes | yes | yes | yes (own row) |
-| Narrowest CKO or CKOB pulse (ps) | 473 | 456 | 458 | 484 | 400 (own row) |
-| Largest error of the bit-weight sum (ps) | 118 | 173 | 163 | 83 | |
+| Narrowest CKO or CKOB pulse (ps) | 472 | 453 | 456 | 483 | 400 (own row) |
+| Largest error of the bit-weight sum (ps) | 122 | 172 | 164 | 85 | |
 | Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
-| CPU (s) | 2481 | 2724 | 2737 | 2303 | |
+| CPU (s) | 2553 | 2956 | 2880 | 2098 | |
 
 The figures come from the delay bench at each corner in CI's `signoff run`. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. At typical the bench took 2430 CPU s against 3365 s before on the same loaded machine, and of its 256 delays 250 moved by less than 0.1 ps. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
@@ -227,7 +227,7 @@ make lane
 make test
 ```
 
-On a clean clone with 8 cores and an empty HOME `.ci/run` took 114 minutes and 716 CPU-minutes (commit 76e369b, with nothing else running), over the 60 minutes and 300 CPU-minutes it aims at and close to the 120-minute limit of CI, and prints its wall time and the CPU of every bench at its end (listed as ci_budget in `signoff/pending`).
+On a clean clone with an empty HOME on this 8-core machine, with nothing else running, `.ci/run` took 85 minutes and 518 CPU-minutes (510 by bench: delay 175, lane 142, slicer offset samples 65, link 51, model 26, the C_s fault's model runs 21, des8 9, startup 7, the ser8 fault 5, logic 3, offset 3, the logic fault 1, clkrx 1), against the 75 minutes and 500 CPU-minutes it aims at and inside the 120-minute limit of CI. It prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, side by side), `make flow` (both logic tops through the stock OpenROAD flow, outside CI) and `make plots`.
 
