@@ -42,7 +42,10 @@ LATE_STEP   = 20e-12
 # The drawn pair leaves inputs of up to about 23 mV unresolved at slow_cold,
 # so the ladder reaches 40 mV on each side.
 LADDER_MV   = (-40, -20, -10, -5, -2, 0, 2, 5, 10, 20, 40)
-TRIM_MV     = tuple(range(-72, 73, 18))
+# Full trim moves the threshold up by about 46 mV at typical and 66 mV at
+# fast_hot_low, where the untrimmed pair already sits at +15 mV, so the trim
+# ladder climbs to 144 mV. Levels up to 72 mV keep their places in the run.
+TRIM_MV     = tuple(range(-72, 145, 18))
 TRIM_FULL   = 15               # largest trim magnitude
 SETUP       = 0.25e-9          # level change ahead of a CKSB edge
 HOLD        = 2 * CLOCK        # each ladder level
@@ -514,15 +517,27 @@ def slicer_figures(run):
     The ladder climbs and then descends, so each test follows a decision of
     the opposite sign until the threshold is passed. The trim is then set to
     full scale and a coarse ladder climbs once."""
-    climb = list(LADDER_MV)
-    count = len(climb)
-    found = slicer_run(run, "slicer", climb + climb[::-1] + list(TRIM_MV), 2 * count)
+    count = len(LADDER_MV)
+    found = slicer_run(run, "slicer", list(LADDER_MV) + list(LADDER_MV[::-1]) + list(TRIM_MV), 2 * count)
+    return model.slicer_summary(slicer_ladders(found), TRIM_FULL)
+
+
+def slicer_ladders(found):
+    """Threshold brackets of each slicer from its decisions on the slicer run's sequence."""
+    count = len(LADDER_MV)
     rows = []
-    for decided in found:
-        rows.append({"after_zero": model.bracket(climb, decided[:count]),
-                     "after_one": model.bracket(climb, decided[count:2 * count][::-1]),
-                     "trimmed": model.bracket(TRIM_MV, decided[2 * count:])})
-    return model.slicer_summary(rows, TRIM_FULL)
+    for slicer, decided in enumerate(found):
+        ladders = {"after_zero": (LADDER_MV, decided[:count]),
+                   "after_one": (LADDER_MV, decided[count:2 * count][::-1]),
+                   "trimmed": (TRIM_MV, decided[2 * count:])}
+        row = {}
+        for name, (levels, decisions) in ladders.items():
+            try:
+                row[name] = model.bracket(levels, decisions)
+            except model.ModelError as error:
+                raise BenchError(f"slicer {slicer}, {name.replace('_', ' ')} ladder: {error}") from None
+        rows.append(row)
+    return rows
 
 
 # ------------------------------------------------------------------------------

@@ -348,7 +348,8 @@ def bracket(levels, decisions):
     if any(decision not in (0, 1) for decision in decisions):
         raise ModelError("decisions must be 0 or 1")
     if decisions[0] != 0 or decisions[-1] != 1:
-        raise ModelError("the threshold lies outside the ladder")
+        raise ModelError(f"the threshold lies outside the ladder of {levels[0]:g} to {levels[-1]:g} mV, "
+                         f"decisions {decisions}")
     first = decisions.index(1)
     if any(decision != 1 for decision in decisions[first:]):
         raise ModelError(f"decisions {decisions} do not switch once")

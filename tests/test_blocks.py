@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lustrel import blocks, delayline
+from lustrel import blocks, delayline, model
 from lustrel.runs import BenchError, table
 
 CASES   = Path(__file__).resolve().parent / "cases" / "model"
@@ -228,6 +228,44 @@ def test_decisions_with_missing_edges_fail():
     wave = slicer_wave([0, 1], 0.0)
     with pytest.raises(BenchError):
         blocks.decisions(wave, "cks", "d0", 1.2, 2e-9, 5)
+
+
+# ------------------------------------------------------------------------------
+# Slicer ladders
+# ------------------------------------------------------------------------------
+
+def ladder_decisions(untrimmed, trimmed):
+    """Decisions of one slicer without history or hysteresis, thresholds in mV."""
+    climb = [int(level > untrimmed) for level in blocks.LADDER_MV]
+    return climb + climb[::-1] + [int(level > trimmed) for level in blocks.TRIM_MV]
+
+
+def test_ladders_of_fast_hot_low():
+    # model bench at fast_hot_low: +15 mV untrimmed and 81 mV at full trim
+    rows = blocks.slicer_ladders([ladder_decisions(15, 81), ladder_decisions(15, 81)])
+    assert rows[0] == {"after_zero": (10, 20), "after_one": (10, 20), "trimmed": (72, 90)}
+    summary = model.slicer_summary(rows, blocks.TRIM_FULL)
+    assert summary["thresholds"] == pytest.approx((15e-3, 15e-3))
+    assert summary["trim_step"] == pytest.approx(66e-3 / blocks.TRIM_FULL)
+    assert summary["resolution"] == pytest.approx(5e-3)
+
+
+def test_trim_ladder_reaches_the_largest_threshold_and_shift():
+    # full-scale shift of 66 mV at fast_hot_low
+    assert blocks.TRIM_MV[0] < blocks.LADDER_MV[0]
+    assert blocks.TRIM_MV[-1] >= blocks.LADDER_MV[-1] + 66
+
+
+@pytest.mark.parametrize("slicer, untrimmed, trimmed, ladder", [
+    (1, 15, 150, "trimmed"),
+    (0, 50, 100, "after zero"),
+    (1, -45, 30, "after zero"),
+])
+def test_threshold_beyond_a_ladder_names_it(slicer, untrimmed, trimmed, ladder):
+    found = [ladder_decisions(0, 50), ladder_decisions(0, 50)]
+    found[slicer] = ladder_decisions(untrimmed, trimmed)
+    with pytest.raises(BenchError, match=f"slicer {slicer}, {ladder} ladder: the threshold lies outside"):
+        blocks.slicer_ladders(found)
 
 
 # ------------------------------------------------------------------------------

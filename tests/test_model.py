@@ -269,6 +269,11 @@ def test_bracket():
     assert model.bracket([-2, -1, 0, 1, 2], [0, 0, 0, 1, 1]) == (0, 1)
 
 
+def test_bracket_outside_names_the_ladder():
+    with pytest.raises(model.ModelError, match="ladder of -72 to 72 mV"):
+        model.bracket(range(-72, 73, 18), [0] * 9)
+
+
 def test_slicer_summary_worse_slicer():
     good = {"after_zero": (0, 1), "after_one": (-1, 0), "trimmed": (40, 48)}
     bad = {"after_zero": (3, 4), "after_one": (-4, -3), "trimmed": (56, 64)}
