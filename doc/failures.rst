@@ -460,3 +460,21 @@ The failures are listed in the following table.
        and runs three times, and detailed routing took 41 CPU-minutes.
      - Not fixed. The flow runs by make target outside CI, listed in
        signoff/pending.
+   * - model bench
+     - The slicer run failed at fast_hot_low and fast_hot_low_wcs with a
+       threshold outside its ladder.
+     - The trim ladder ended at 72 mV, and full trim puts the extracted
+       pair's threshold at 72 to 90 mV there (+15 mV untrimmed plus about
+       66 mV of shift, against about 46 mV of shift at typical).
+     - The trim ladder climbs to 144 mV, with the earlier levels in their
+       places. Figures at typical and slow_cold unchanged.
+   * - rx_slicer
+     - Both drawn slicers have an untrimmed threshold of +15 mV at
+       fast_hot_low and fast_hot_low_wcs (1 mV at typical, 4 mV at
+       slow_cold; model bench, extracted).
+     - Not confirmed. The extracted wiring is 24.0 fF on ra against 22.0 fF
+       on rb, and 17.6 fF on dp against 18.7 fF on dn, which counts most
+       where the first stage's gain is lowest (fast, hot, low supply).
+     - Not fixed. Calibration covers it with 15 mV of the upward trim range.
+       Balancing the ra and rb wiring in layout/rx_slicer.py is the
+       candidate.

@@ -191,13 +191,13 @@ The model bench at the crossed corners gives the figures in the following table,
 |---|---|---|---|---|---|
 | slow_cold_bcs | | | | | fails: clk_rx stops after the skew run's 20 mV rail step |
 | slow_bcs | 133.7 | 0.887 | 42 | 6.15 | met |
-| fast_hot_low | | | | | fails: a slicer threshold lies outside the model's ladder |
-| fast_hot_low_wcs | | | | | fails: a slicer threshold lies outside the model's ladder |
+| fast_hot_low | 140.7 | 0.917 | 11 | 2.66 | met |
+| fast_hot_low_wcs | 143.9 | 0.905 | 5 | 2.69 | met |
 | fast_cold_wcs | 180.4 | 0.900 | 113 | 3.46 | met |
 | sf_hot_low_wcs | 146.0 | 0.894 | 12 | 3.85 | met |
 | fs_cold_low_bcs | 149.7 | 0.898 | 21 | 5.43 | met |
 
-At fast_hot_low and fast_hot_low_wcs the slicer run's ladder (thresholds within 40 mV, trim shift within 72 mV) did not bracket a threshold of the extracted double-tail pair. Those corners passed before the pair was drawn, and the cause is not found yet (crossed_model in `signoff/pending`).
+At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold is +15 mV (1 mV at typical), and full trim moves it by about 66 mV, to 72 to 90 mV, beyond the 72 mV top of the slicer run's first trim ladder, so that run failed. The trim ladder now climbs to 144 mV, and the model's figures at typical and slow_cold are unchanged. The +15 mV offset is a systematic one of the drawn pair, not a mismatch, and it uses 15 mV of the upward trim range there (doc/failures.rst). The two fast_hot_low rows come from `signoff sim benches/crossed.toml model --corner fast_hot_low` and `--corner fast_hot_low_wcs` on the ladder to 144 mV, 462 and 459 CPU s.
 
 The whole lane was not run at the crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
 
