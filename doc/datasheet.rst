@@ -616,8 +616,8 @@ extracted. The layout is plotted below.
 .. image:: img/rx_slicer_layout.png
 
 lustrel_tx is routed by the stock OpenROAD flow with no violation on
-188,456 um² (7,425 cells), with setup slack 0.36 and 1.11 ns and hold slack 0.22
-and 0.09 ns at the slow and fast corners with a 5 % derate (`make flow`). The
+186,983 um² (7,390 cells), with setup slack 0.35 and 1.11 ns and hold slack 0.28
+and 0.12 ns at the slow and fast corners with a 5 % derate (`make flow`). The
 routed top is plotted below. lustrel_rx is not routed yet (section 10).
 
 .. image:: img/lustrel_tx_routed.png

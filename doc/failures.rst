@@ -478,3 +478,22 @@ The failures are listed in the following table.
      - Not fixed. Calibration covers it with 15 mV of the upward trim range.
        Balancing the ra and rb wiring in layout/rx_slicer.py is the
        candidate.
+   * - stock flow
+     - The floorplan's repair_timing on lustrel_tx ran 880 passes with the
+       worst slack held at -11.2 ns.
+     - It works on wire-load estimates with ABC's buffers in and the reset
+       net still unbuffered.
+     - REMOVE_ABC_BUFFERS for both tops. The floorplan takes 15 s.
+   * - lustrel_rx
+     - The die was sized for 55 % utilisation and placed the cells at 34 %.
+     - initialize_floorplan runs before remove_buffers, so the utilisation
+       counted ABC's buffers.
+     - ABC's speed script (49,132 cells, against 64,000 with the area
+       script) and CORE_UTILIZATION 72, which places them at 49 %.
+   * - lustrel_rx
+     - Setup slack -0.21 ns at the rx_data ports after global routing,
+       hold -2.2 ns on core_reset before repair.
+     - The port budgets ignore the latency of the 15-level core clock tree.
+     - Not fixed. The post-tree repair of the kit's closing notes
+       (SKIP_CTS_REPAIR_TIMING with the SDC sourced after the tree) is the
+       next step.

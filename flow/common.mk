@@ -30,6 +30,13 @@ export SETUP_SLACK_MARGIN = 0.05
 # ------------------------------------------------------------------------------
 
 export OR_SEED            = 1
+
+# The floorplan's repair_timing works on wire-load estimates with the reset
+# nets still unbuffered, and on lustrel_tx it ran 880 passes without moving
+# the worst slack. Taking out ABC's buffers skips it, and repair_design
+# buffers what the placed netlist needs.
+export REMOVE_ABC_BUFFERS = 1
+
 export MAKE_TRACKS        = $(FLOW_FOLDER)/tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_FOLDER)/fastroute.tcl
 
@@ -53,3 +60,7 @@ export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 # ------------------------------------------------------------------------------
 
 export POST_FINAL_REPORT_TCL = $(FLOW_FOLDER)/corner_slack.tcl
+
+# no figure reads the static IR drop, so the final step skips it
+export PWR_NETS_VOLTAGES  =
+export GND_NETS_VOLTAGES  =

@@ -203,17 +203,22 @@ def worst(tops):
 # Runs
 # ------------------------------------------------------------------------------
 
-def start(top, work, cores):
+def run(top, work, cores):
+    """One top through the stock flow up to its final report."""
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+
+    # The final report is the last target: no figure reads the merged GDS.
+    final_report = work / "logs" / PLATFORM / top / "base" / "6_report.log"
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={FLOW / top / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+               f"WORK_HOME={work}", f"NUM_CORES={cores}", str(final_report)]
     environment = dict(os.environ, TMPDIR="/tmp")
-    log = open(work / "flow.log", "w")
-    return subprocess.Popen(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                            env=environment)
+    with open(work / "flow.log", "w") as log:
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    return result.returncode == 0
 
 
 def main():
@@ -227,9 +232,10 @@ def main():
     cores = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
 
     began = time.monotonic()
+    # The tops run one after the other, so the flow never holds more threads
+    # than NUM_CORES.
     if not options.read:
-        runs = {top: start(top, folder / top, cores) for top in TOPS}
-        failed = [top for top, run in runs.items() if run.wait() != 0]
+        failed = [top for top in TOPS if not run(top, folder / top, cores)]
         if failed:
             raise FlowError(f"the flow failed on {', '.join(failed)} (see {folder}/TOP/flow.log)")
 
