@@ -18,9 +18,17 @@ from lustrel.delayline import (BITS, CLOCK, CODES, HALF, SETTLE, LateCodes, bit_
                                 circuit, edge_delays, schedule)
 from lustrel.runs import BenchError, bench_main, environment, spice, values  # noqa: E402
 
-PARTS  = 2                  # ngspice runs in parallel, each over its own block of codes
-GUARD  = 50e-12             # hold past the last output edge expected at a code
-SINGLE = [0] + [1 << bit for bit in range(BITS)]
+PARTS   = 2                 # ngspice runs in parallel, each over its own block of codes
+GUARD   = 50e-12            # hold past the last output edge expected at a code
+LOAD    = "clock"           # the slicer pair's clock pins on CKO and CKOB
+OPTIONS = ".options reltol=2e-3 trtol=14"
+SINGLE  = [0] + [1 << bit for bit in range(BITS)]
+
+# The whole extracted pair cost a quarter of every run and its clock pins
+# alone moved no delay by more than 0.09 ps (codes 0, 1, 2, 32, 63, 64, 96,
+# 126 and 127 at typical and slow). The looser Newton tolerance moved codes 0
+# and 127 by less than 0.01 ps at typical and cost a fifth less, while a
+# 50 ps step limit moved them by 66 ps, so MAX_STEP stays.
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +76,7 @@ def operating_points(run):
     plan = schedule([0], lambda code: 0.0)
     # The slicer's clock pins draw no DC current, and its bistable latches
     # would only test Newton, so the sweep holds dly_sc alone.
-    deck = circuit(run, [0], plan._replace(toggles=[]), slicer=False)
+    deck = circuit(run, [0], plan._replace(toggles=[]), load=None)
     for bit in range(BITS):
         source = f"vcode{bit}  s{bit}  0  PWL(0.000000e+00 0.0000)"
         if source not in deck:
@@ -116,7 +124,8 @@ def sweep(run, blocks, reach):
     again with the full reach in one more run."""
     delays, late = {}, []
     with ThreadPoolExecutor(len(blocks)) as pool:
-        jobs = [pool.submit(edge_delays, run, block, reach, f"codes{index}") for index, block in enumerate(blocks)]
+        jobs = [pool.submit(edge_delays, run, block, reach, f"codes{index}", LOAD, OPTIONS)
+                for index, block in enumerate(blocks)]
         for job in jobs:
             try:
                 delays.update(job.result())
@@ -125,7 +134,7 @@ def sweep(run, blocks, reach):
                 late += error.late
     if late:
         print(f"codes measured again with the full reach: {late}", file=sys.stderr)
-        delays.update(edge_delays(run, late, name="late"))
+        delays.update(edge_delays(run, late, name="late", load=LOAD, options=OPTIONS))
     return delays
 
 
@@ -137,7 +146,7 @@ def main():
 
     # Both ends first, with the full reach. Code 127 is measured again in the
     # sweep, because here it follows a write of the whole range.
-    ends = edge_delays(run, [0, CODES - 1], name="ends")
+    ends = edge_delays(run, [0, CODES - 1], name="ends", load=LOAD, options=OPTIONS)
     reach = chord(ends)
     delays = {0: ends[0]}
     delays.update(sweep(run, split(list(range(1, CODES)), reach, PARTS), reach))

@@ -40,7 +40,7 @@ UNTRIMMED_STEEP = 18e6
 TRIMMED         = 0.024            # twice the 12 mV row, so a missed trim is still measured
 TRIMMED_SLOPE   = 2e6
 TRIMMED_BAND    = 0.014            # one decision beyond the 12 mV row
-TRIMMED_STEEP   = 5e6              # two decisions of each slicer beyond the band
+TRIMMED_STEEP   = 10e6             # one decision of each slicer beyond the band
 RANGE_NEAR      = 0.016            # trim range searched from here
 RANGE_FAR       = 0.100            # to here on each side
 RANGE_SLOPE     = 4e6
@@ -52,9 +52,15 @@ ZERO_SPAN       = 0.006            # code 0 reference ramp, +-
 # warm-up and votes. The search must be done before the slicers restart for
 # the trimmed ramps, and the bench checks that it is.
 SWEEP_LEAD    = 2e-9             # slicer clocks run this long ahead of a ramp
+TRIMMED_LEAD  = 1e-9             # and ahead of the trimmed ramps, after a settled search
 SEARCH_STEPS  = 5
 SEARCH_STEP   = 2 * 0.25e-9 + 7e-9
 CAL_ALLOWED   = SEARCH_STEPS * SEARCH_STEP + SWEEP_LEAD + 3e-9
+LAST_READ     = 1e-9             # run past the last ramp edge, so its decision is read
+
+# The trimmed ramps follow the search, so nothing in them can move a trim
+# code. Their steep parts take whole nanoseconds, so the band keeps its phase
+# to the slicer clocks.
 
 # Forced offsets, as extra load on one first-stage output of each slicer. The
 # full trim range is about 48 mV at typical on the extracted pair. On the
@@ -352,18 +358,21 @@ def trimmed_ramps(start_time):
 
 
 def calibration_timeline():
+    """Untrimmed ramp, search start, and the trimmed ramps after the slicers restart."""
     untrimmed = Ramp(RESET_END + SWEEP_LEAD + 1e-9, *UNTRIMMED, UNTRIMMED_SLOPE, UNTRIMMED_BAND, UNTRIMMED_STEEP)
     start = untrimmed.stop_time + 2e-9
-    up, down = trimmed_ramps(start + CAL_ALLOWED)
+    restart = start + CAL_ALLOWED - SWEEP_LEAD
+    up, down = trimmed_ramps(restart + TRIMMED_LEAD)
     return untrimmed, start, up, down
 
 
 def sample_case(run, vdd):
     untrimmed, start, up, down = calibration_timeline()
-    stop = down.stop_time + 1.5e-9
+    stop = down.stop_time + LAST_READ
+    restart = up.start_time - TRIMMED_LEAD
     sweep = [(0, 0), (untrimmed.start_time - SWEEP_LEAD, 0), (untrimmed.start_time - SWEEP_LEAD + EDGE, 1),
              (untrimmed.stop_time + 1e-9, 1), (untrimmed.stop_time + 1e-9 + EDGE, 0),
-             (up.start_time - SWEEP_LEAD, 0), (up.start_time - SWEEP_LEAD + EDGE, 1)]
+             (restart, 0), (restart + EDGE, 1)]
     body = "\n".join([
         rails(vdd),
         levels("rst_a", [(0, 0), (RESET_END, 0), (RESET_END + EDGE, 1)], vdd),
@@ -377,7 +386,7 @@ def sample_case(run, vdd):
     wave = simulate(run, "sample", body, stop, vectors)
 
     # The search must end before the slicers restart, and its codes must hold to the end.
-    settled = up.start_time - SWEEP_LEAD - 1e-9
+    settled = restart - 1e-9
     allowed = settled - start
     end = wave["time"][-1]
     if logic_level(wave, "done", start, vdd):

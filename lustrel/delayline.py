@@ -2,6 +2,7 @@
 # delayline.py    dly_sc edge delays from launched clock edges
 # ------------------------------------------------------------------------------
 
+import re
 from collections import namedtuple
 
 import numpy as np
@@ -213,6 +214,70 @@ def measure(wave, codes, plan, level):
 
 
 # ------------------------------------------------------------------------------
+# Slicer clock load
+# ------------------------------------------------------------------------------
+
+# The clock pins of the pair drive one buffer chain per slicer (ckb, ck, ckn).
+# The clock load keeps those chains with every extracted capacitor on their
+# nets, and the gates that ck and ckn drive with their channels held at the
+# level each sits at while the pair runs. The latches behind them are left
+# out, because they reach the clock pins only through a few tens of aF.
+CHAIN_NETS = ("ckb", "ck", "ckn")
+HELD_NETS  = {"tail": "VSS", "dp": "VDD", "dn": "VDD", "ts": "VDD"}
+PORTS      = ("CKS", "CKSB", "VDD", "VSS")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subcircuit(text, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends\b", joined)
+    if not found:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return [line.split() for line in found.group(1).splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def clock_load(netlist, name="rx_slicer_clock"):
+    """Subcircuit NAME CKS CKSB VDD VSS, the clock-pin load of rx_slicer cut from its netlist."""
+    chain = {f"{net}{side}" for net in CHAIN_NETS for side in (0, 1)}
+    kept = chain | set(PORTS)
+    clocked = chain | {"CKS", "CKSB"}
+
+    def held(net):
+        stem, side = net[:-1], net[-1:]
+        if side not in ("0", "1") or stem not in HELD_NETS:
+            raise BenchError(f"rx_slicer net {net} is driven by a clock net and has no held level")
+        return HELD_NETS[stem]
+
+    lines, chains = [], 0
+    for words in subcircuit(netlist.read_text(errors="replace"), "rx_slicer"):
+        element = words[0][0].lower()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not clocked & set(nodes[:-1] if element == "x" else nodes):
+            continue
+        if element == "c" and len(nodes) == 3:
+            lines.append(" ".join([words[0]] + [net if net in kept else "VSS" for net in nodes[:2]] + words[3:]))
+        elif element == "x" and len(nodes) == 5 and nodes[4] in MOS_MODELS:
+            drain, gate, source, bulk = nodes[:4]
+            if drain in chain or source in chain:
+                if not {drain, gate, source, bulk} <= kept:
+                    raise BenchError(f"rx_slicer device {words[0]} joins the clock chain to other nets")
+                chains += 1
+                lines.append(" ".join(words))
+            elif gate in chain:
+                terminals = [net if net in kept else held(net) for net in (drain, source)]
+                lines.append(" ".join([words[0], terminals[0], gate, terminals[1], bulk] + words[5:]))
+            elif gate in ("CKS", "CKSB"):
+                raise BenchError(f"rx_slicer device {words[0]} on a clock pin is outside the chain")
+        else:
+            raise BenchError(f"rx_slicer element {words[0]} on the clock chain is not a capacitor or MOS")
+    if not chains:
+        raise BenchError("no clock buffer chain found in rx_slicer")
+    return "\n".join([f".subckt {name} {' '.join(PORTS)}", *lines, f".ends {name}"])
+
+
+# ------------------------------------------------------------------------------
 # Bench circuit
 # ------------------------------------------------------------------------------
 
@@ -223,18 +288,23 @@ def pwl(points):
 # Newton from the nodeset alone stalls on the drawn slicer's latches at
 # slow_cold, where gmin stepping from the start converges; at typical and fast
 # it is the other way round, so a deck that fails is run once more that way.
+# With the clock load alone, Newton first failed on half the typical decks and
+# took about 50 CPU s to give up, while gmin stepping first converged on every
+# one, so those decks start with gmin stepping.
 GMIN_FIRST = ".options noopiter"
 
 
-def spice_retried(run, name, body):
-    """Run a delay-line deck, and once more with gmin stepping first if it fails."""
+def spice_retried(run, name, body, gmin_first=False):
+    """Run a delay-line deck, and once more the other way if it fails."""
+    stepped = GMIN_FIRST + "\n" + body
+    first, second = (stepped, body) if gmin_first else (body, stepped)
     try:
-        return spice(run, name, body)
+        return spice(run, name, first)
     except BenchError:
-        return spice(run, name, GMIN_FIRST + "\n" + body)
+        return spice(run, name, second)
 
 
-def circuit(run, codes, plan, slicer=True):
+def circuit(run, codes, plan, load="pair"):
     vdd = run["vdd"]
     clock, sense = [(0.0, -SWING)], -1
     for time in plan.toggles:
@@ -271,8 +341,18 @@ def circuit(run, codes, plan, slicer=True):
         "",
         "xdut    cki  ckib  c0  c1  c2  c3  c4  c5  c6  cko  ckob  vddd  0  dly_sc",
     ]
-    if not slicer:
+    if load is None:
         return "\n".join(lines)
+    if load == "clock":
+        lines += [
+            "",
+            "* clock pins of the slicer pair on CKO and CKOB",
+            clock_load(run["netlist"]),
+            "xslicer cko  ckob  vdd  0  rx_slicer_clock",
+        ]
+        return "\n".join(lines)
+    if load != "pair":
+        raise BenchError(f"unknown dly_sc load {load!r}")
     lines += [
         "",
         "* slicer pair on CKO and CKOB, 20 mV at its inputs, trim and CAL tied low",
@@ -290,7 +370,7 @@ def circuit(run, codes, plan, slicer=True):
 # Runs
 # ------------------------------------------------------------------------------
 
-def edge_delays(run, codes, reach=REACH, name="edges"):
+def edge_delays(run, codes, reach=REACH, name="edges", load="pair", options=""):
     """Absolute delay from CKI to the CKO rise and from CKIB to the CKOB rise, per code.
 
     The codes are stepped in the order given on a running clock. reach is the
@@ -298,6 +378,8 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
     code, in seconds, or a function of the code. The result maps each code to
     an EdgeDelay (seconds, and joules per cycle), whose lag is that time as
     measured. Codes that outlast their reach raise LateCodes with the rest.
+    load is "pair" for the whole slicer pair on the outputs or "clock" for
+    its clock pins alone, and options are simulator option lines for the run.
     """
     codes = [check_code(code) for code in codes]
     if not codes or len(set(codes)) != len(codes):
@@ -305,7 +387,8 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
     estimate = reach if callable(reach) else (lambda code: reach)
     plan = schedule(codes, estimate)
     body = "\n".join([
-        circuit(run, codes, plan),
+        circuit(run, codes, plan, load),
+        *([options] if options else []),
         ".save v(cki) v(ckib) v(cko) v(ckob) v(vdd) vddline#branch",
         f".tran {STEP} {plan.stop:.6e} 0 {MAX_STEP}",
         ".control",
@@ -315,6 +398,6 @@ def edge_delays(run, codes, reach=REACH, name="edges"):
         f"wrdata {name}.txt v(cki) v(ckib) v(cko) v(ckob) power",
         ".endc",
     ])
-    spice_retried(run, name, body)
+    spice_retried(run, name, body, gmin_first=load == "clock")
     wave = table(run["folder"] / f"{name}.txt", ("cki", "ckib", "cko", "ckob", "power"))
     return measure(wave, codes, plan, run["vdd"] / 2)

@@ -104,8 +104,8 @@ def test_split_covers_every_code_once_in_order():
 def test_late_codes_measured_again_with_full_reach(monkeypatch):
     calls = []
 
-    def runs(run, codes, reach=REACH, name="edges"):
-        calls.append((list(codes), reach, name))
+    def runs(run, codes, reach=REACH, name="edges", load="pair", options=""):
+        calls.append((list(codes), reach, name, load, options))
         found = {code: EdgeDelay(2e-9 + code * 1e-11, 2e-9, 480e-12, 1e-12, 3e-9) for code in codes}
         if name == "codes1":
             raise LateCodes({code: found[code] for code in codes if code != 90}, [90])
@@ -116,11 +116,12 @@ def test_late_codes_measured_again_with_full_reach(monkeypatch):
     found = delay.sweep({}, [[1, 2, 3], [89, 90, 91]], reach)
     assert sorted(found) == [1, 2, 3, 89, 90, 91]
     assert found[90].cko == pytest.approx(2.9e-9)
-    assert calls[-1] == ([90], REACH, "late")
+    assert calls[-1] == ([90], REACH, "late", "clock", delay.OPTIONS)
+    assert {call[3:] for call in calls} == {("clock", delay.OPTIONS)}
 
 
 def test_failed_run_is_not_retried(monkeypatch):
-    def runs(run, codes, reach=REACH, name="edges"):
+    def runs(run, codes, reach=REACH, name="edges", load="pair", options=""):
         raise BenchError("ngspice failed")
 
     monkeypatch.setattr(delay, "edge_delays", runs)

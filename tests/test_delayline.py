@@ -193,6 +193,84 @@ def test_garbled_codes_fail():
 
 
 # ------------------------------------------------------------------------------
+# Slicer clock load
+# ------------------------------------------------------------------------------
+
+NMOS = "sg13_lv_nmos w=1u l=0.13u"
+PMOS = "sg13_lv_pmos w=1u l=0.13u"
+EXTRACTED = f"""* slicer cells
+.subckt rx_slicer P N VTERM CKS CKSB TRIM0_0 CAL D0 D1
++ VDD VSS
+X1 ckb0 CKS VSS VSS {NMOS}
+X2 ckb0 CKS VDD VDD {PMOS}
+X3 ck0 ckb0 VSS VSS {NMOS}
+X4 VDD ckb0 ck0 VDD {PMOS}
+X5 tail0 ck0 VSS VSS {NMOS}
+X6 dp0 ck0 dn0 VDD {PMOS}
+X7 ra0 rb0 VSS VSS {NMOS}
+X8 ckb1 CKSB VSS VSS {NMOS}
+Xinv calb CAL VDD VSS sg13g2_inv_1
+Cw1 CKS ckb0 4.5e-15
+Cw2 CKS dp0 6.5e-17
+Cw3 dp0 dn0 1e-15
+Cw4 VDD VSS 2e-15
+.ends rx_slicer
+.subckt other A B
+X9 A ck0 B B {NMOS}
+.ends other
+"""
+
+
+def load_of(tmp_path, text=EXTRACTED):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return delayline.clock_load(netlist).splitlines()
+
+
+def test_clock_load_keeps_the_buffer_chain(tmp_path):
+    lines = load_of(tmp_path)
+    assert lines[0] == ".subckt rx_slicer_clock CKS CKSB VDD VSS"
+    assert lines[-1] == ".ends rx_slicer_clock"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["X1", "X2", "X3", "X4", "X5", "X6", "X8", "Cw1", "Cw2"]
+    assert f"X3 ck0 ckb0 VSS VSS {NMOS}" in lines
+
+
+def test_clock_load_holds_the_gates_behind_ck(tmp_path):
+    lines = load_of(tmp_path)
+    assert f"X5 VSS ck0 VSS VSS {NMOS}" in lines
+    assert f"X6 VDD ck0 VDD VDD {PMOS}" in lines
+    # a capacitor to a net left out goes to ground
+    assert "Cw2 CKS VSS 6.5e-17" in lines
+
+
+def test_clock_load_refuses_what_it_cannot_place(tmp_path):
+    unknown = EXTRACTED.replace("X5 tail0 ck0", "X5 bias0 ck0")
+    with pytest.raises(BenchError):
+        load_of(tmp_path, unknown)
+    resistor = EXTRACTED.replace("Cw1 CKS ckb0 4.5e-15", "R1 CKS ckb0 10")
+    with pytest.raises(BenchError):
+        load_of(tmp_path, resistor)
+    with pytest.raises(BenchError):
+        load_of(tmp_path, EXTRACTED.replace("rx_slicer", "rx_other"))
+
+
+@pytest.mark.parametrize("gmin_first", [False, True])
+def test_failed_deck_is_run_the_other_way(monkeypatch, gmin_first):
+    decks = []
+
+    def spice(run, name, body):
+        decks.append(body.startswith(delayline.GMIN_FIRST))
+        if len(decks) == 1:
+            raise BenchError("no operating point")
+        return "log"
+
+    monkeypatch.setattr(delayline, "spice", spice)
+    assert delayline.spice_retried({}, "edges", "deck", gmin_first=gmin_first) == "log"
+    assert decks == [gmin_first, not gmin_first]
+
+
+# ------------------------------------------------------------------------------
 # Bit weights
 # ------------------------------------------------------------------------------
 

@@ -183,7 +183,8 @@ def test_search_fits_its_allowance():
     assert offset.SEARCH_STEPS * (2 * 0.25e-9 + 7e-9) + offset.SWEEP_LEAD + 1e-9 < offset.CAL_ALLOWED
     untrimmed, start, up, down = offset.calibration_timeline()
     assert untrimmed.stop_time < start
-    assert start + offset.CAL_ALLOWED == pytest.approx(up.start_time)
+    restart = start + offset.CAL_ALLOWED - offset.SWEEP_LEAD
+    assert restart + offset.TRIMMED_LEAD == pytest.approx(up.start_time)
     assert up.stop_time == pytest.approx(down.start_time)
 
 
@@ -234,7 +235,11 @@ def test_ramp_points_keep_every_corner():
 def test_trimmed_band_holds_the_row():
     # one decision of each slicer beyond 12 mV inside the band, two beyond the band
     assert offset.TRIMMED_BAND >= 0.012 + offset.TRIMMED_SLOPE * 1e-9
-    assert (offset.TRIMMED - offset.TRIMMED_BAND) / offset.TRIMMED_STEEP >= 2e-9
+    # one decision beyond the band, in whole nanoseconds so the band keeps its phase
+    beyond = (offset.TRIMMED - offset.TRIMMED_BAND) / offset.TRIMMED_STEEP
+    assert beyond >= 1e-9
+    assert beyond / 1e-9 == pytest.approx(round(beyond / 1e-9))
+    assert offset.LAST_READ > offset.DECISION_READ
     up, down = offset.trimmed_ramps(0.0)
     assert up.start == -offset.TRIMMED and up.stop == offset.TRIMMED
     assert down.start == offset.TRIMMED and down.stop == -offset.TRIMMED
