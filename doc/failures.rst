@@ -497,3 +497,30 @@ The failures are listed in the following table.
      - Not fixed. The post-tree repair of the kit's closing notes
        (SKIP_CTS_REPAIR_TIMING with the SDC sourced after the tree) is the
        next step.
+   * - delay bench
+     - With KLU the first time step of the dly_sc decks failed at the bias
+       node of clk_rx, with and without gmin stepping first.
+     - Not found.
+     - The decks keep the default sparse solver.
+   * - delay bench
+     - With the slicers' clock pins alone as the load, Newton from the
+       nodeset failed on two of three typical decks after about 50 CPU s.
+     - The held gates leave the clock chains' operating point without the
+       latches that steered it before.
+     - Those decks start with gmin stepping, and plain Newton is the retry.
+   * - delay bench
+     - A 50 ps step limit moved code 0 by 66 ps and code 127 by 17 to 27 ps.
+     - The line's edges are not resolved at that step.
+     - MAX_STEP stays at 20 ps. Convergence in the step at 10 ps has not
+       been checked.
+   * - offset bench
+     - reltol 2e-3 in a mismatch sample (typical, sample 2) moved slicer 0's
+       untrimmed threshold from -8.55 to -4.53 mV and both trim codes by
+       one.
+     - A marginal decision flipped.
+     - The offset decks keep the default tolerance.
+   * - delay bench
+     - At slow the CKOB delay of code 126 after code 96 was 2.83 ps lower
+       than after code 125 (0.01 ps at typical).
+     - A 0.5 ns settle after a large code write is short at slow.
+     - None needed by the bench, whose sweep steps one code at a time.

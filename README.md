@@ -110,7 +110,7 @@ The eye rows at the slow corners are met with the extracted slicer pair (150.3 m
 
 ### 2.4 Slicer pair
 
-The slicer pair is the one block that is drawn. Each slicer is a double-tail latch: a clocked first stage integrates the input on dp and dn, a second stage on its own PMOS tail regenerates from the full supply, and a push-pull output latch with keepers holds each decision for des8. The trim capacitors load dp or dn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges the pair alone. DRC in the kit's KLayout deck is clean and LVS matches its 192 devices and 20 ports, on an area of 3182 um² with 679 fF of extracted wiring capacitance (`signoff run signoff/slicer.toml --only drc,lvs,pex`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
+The slicer pair is the one block that is drawn. Each slicer is a double-tail latch: a clocked first stage integrates the input on dp and dn, a second stage on its own PMOS tail regenerates from the full supply, and a push-pull output latch with keepers holds each decision for des8. The trim capacitors load dp or dn. `layout/rx_slicer.py` (`make layout`) places the kit's devices as KLayout PCells and the kit's gates from its standard-cell GDS, and draws the wires by hand-written coordinates, with slicer 1 a mirror of slicer 0 and each input pair split ABBA. The GDS is written to `build/layout/` and is not committed. signoff/slicer.toml judges the pair alone. DRC in the kit's KLayout deck is clean and LVS matches its 192 devices and 20 ports, on an area of 3182 um² with 679 fF of extracted wiring capacitance (`signoff run signoff/slicer.toml --only drc,lvs,pex`). Every bench in signoff/lustrel.toml simulates the extracted pair (capacitance only), except the delay bench, which keeps only the pair's clock buffer chains from the same extracted netlist, and the schematic keeps no estimated wire loads. The layout is plotted in `doc/img/rx_slicer_layout.png`.
 
 The pair was first drawn as two StrongARM slicers. At slow_cold their input pair has about 0.1 V of overdrive at the 0.70 V common mode, and the outputs discharge through the cross-coupled NMOS stacked on it, so the extracted StrongARM resolved 30 mV only 380 ps after its clock edge and left inputs of up to about 23 mV unresolved before reset. The lane then made 64 errors in 272 bits at slow_cold. The first double-tail drawing resolved 30 mV 245 to 270 ps after its edge there (extracted, decks outside CI). The changes are kept in `doc/failures.rst`, and the change of architecture was reviewed (`doc/design_review.rst`, section 5). Figures of the drawn pair are given in the following table, all from the extracted pair.
 
@@ -130,7 +130,7 @@ The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into a real rx_slicer, in two parallel runs of one transient each with marker cycles that pair the edges. Its figures are given in the following table, with the extracted slicer pair as its load.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table; those in the table are from CI's run with the whole extracted pair as the load.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
