@@ -541,8 +541,9 @@ The findings of that review are given in the following table.
      - A 380 CPU-minute budget with the flow cannot be reached with the
        listed levers.
      - Budget of 500 CPU-minutes and 75 minutes on 8 cores with the flow.
-       The flow is not in CI yet, because lustrel_tx
-       alone took 55 CPU-minutes and lustrel_rx has not been routed.
+       The flow is not in CI yet, because lustrel_tx alone takes 48.7
+       CPU-minutes (37 of them detailed routing) and lustrel_rx, 59,941
+       cells, has not been routed.
      - .ci/run prints its wall time and each bench's CPU. Flow rows listed in
        signoff/pending.
    * - W2
