@@ -450,11 +450,15 @@ table.
      - At ss, 1.14 V, -40 C with bcs passives a 20 mV step down of the RX
        rail stopped the forwarded clock, because the AC-coupled, self-biased
        conversion to CMOS with its cross-coupled pair latched.
-     - Not fixed. A conversion with no positive feedback (inputs biased at
-       the trip point of a shorted replica, outputs blended from both
-       phases) met the static duty cycle but left the model bench's large
-       decks without an operating point, so it was not kept. The clkrx
-       bench now steps the rail and carries both tones.
+     - Not fixed in the lane. A candidate with no latch, each side
+       AC-coupled into a self-biased inverter and two drivers with the whole
+       block behind an RC filter of its rail, met the three clkrx rows at
+       every locked and crossed corner, but left the model and link decks
+       without an operating point. With a defined power-up of those decks
+       it met the model bench at typical, slow_cold and slow_cold_bcs and
+       the link bench at typical. The lane, delay and offset decks are not
+       powered up yet, so the candidate is not in the lane
+       (doc/failures.rst).
      - clkrx bench at every locked corner, own rows clkrx_edges,
        clkrx_duty and clkrx_duty_ripple, and make crossed BENCH=clkrx. At
        slow_cold 40 edges are lost after the -50 mV step. Open, listed with

@@ -524,3 +524,42 @@ The failures are listed in the following table.
        than after code 125 (0.01 ps at typical).
      - A 0.5 ns settle after a large code write is short at slow.
      - None needed by the bench, whose sweep steps one code at a time.
+   * - clk_rx
+     - Without the cross-coupled pair, the 1u/2u self-biased inverters lost
+       35 edges at slow_cold after the -50 mV step (clkrx bench).
+     - Biased at its trip point, Vtn + |Vtp| is close to the 1.09 V rail at
+       ss, -40 C, so the inverter's gain at 1 GHz is about 1 (it swings only
+       0.3 to 0.85 V).
+     - 6u/10.5u self-biased inverters in fingers, in the filtered candidate
+       below.
+   * - clk_rx
+     - A 36u/0.13u PMOS drawn as one finger took 82 ps into 255 fF, and 45
+       ps as four fingers. Widening one finger from 24u to 36u gained
+       nothing.
+     - The kit's model of a single wide finger is slow.
+     - Every switching device wider than 2.5 um is drawn in fingers in the
+       candidate.
+   * - clk_rx
+     - With only the CMOS part behind a supply filter, the duty-cycle error
+       under the 125 MHz tone was 25 ps at slow_cold.
+     - The CML common mode stayed on the raw rail while the inverters' trip
+       point followed the filtered one, shifted in phase.
+     - The whole block sits behind the filter in the candidate.
+   * - clk_rx
+     - A candidate with no latch (each side AC-coupled into a self-biased
+       6u/10.5u inverter and two drivers, the whole block behind a 10 ohm
+       rppd and a 4000 um² NMOS decap) met clkrx_edges, clkrx_duty and
+       clkrx_duty_ripple at the four locked and seven crossed corners (worst
+       duty 19.7 ps and under the tones 19.0 ps at sf_hot_low_wcs; 9.4 ps
+       under 1 GHz at slow_cold, against 174), but the model bench's edges
+       deck at slow_cold, its skew deck at slow_cold_bcs and three link
+       decks at typical found no operating point with it.
+     - Those decks hold many bistable nodes and find their operating point
+       by chance. A 5 % width change in one inverter, or a gate capacitor
+       across an ideal rail, flipped the result.
+     - The candidate is not in the lane yet. With a defined power-up
+       (supplies ramped from zero under initial conditions, stimuli 6 ns
+       later in the skew and edges decks and 20 ns later in the link decks)
+       the model bench met its rows at typical, slow_cold and slow_cold_bcs
+       with it, and the link bench at typical. The lane, delay and offset
+       decks have no power-up yet.
