@@ -130,19 +130,19 @@ The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table; those in the table are from CI's run with the whole extracted pair as the load.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table, from the delay bench at each corner in CI's `signoff run` on a clean clone of the commit that brought the clock-pin load.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Range (ps) | 1495 | 2242 | 2165 | 1001 | 520 |
-| Largest step (ps) | 13.3 | 25.2 | 25.9 | 9.2 | 32 |
+| Largest step (ps) | 13.3 | 25.3 | 26.0 | 9.3 | 32 |
 | Monotonic | yes | yes | yes | yes | yes (own row) |
 | Narrowest CKO or CKOB pulse (ps) | 472 | 453 | 456 | 483 | 400 (own row) |
-| Largest error of the bit-weight sum (ps) | 122 | 172 | 164 | 85 | |
+| Largest error of the bit-weight sum (ps) | 122 | 173 | 164 | 82 | |
 | Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
-| CPU (s) | 2553 | 2956 | 2880 | 2098 | |
+| CPU (s) | 1676 | 2117 | 2109 | 1539 | |
 
-The figures come from the delay bench at each corner in CI's `signoff run`. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. At typical the bench took 2430 CPU s against 3365 s before on the same loaded machine, and of its 256 delays 250 moved by less than 0.1 ps. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
+Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
 ### 2.6 Logic
 
@@ -227,7 +227,7 @@ make lane
 make test
 ```
 
-On a clean clone with an empty HOME on this 8-core machine, with nothing else running, `.ci/run` took 85 minutes and 518 CPU-minutes (510 by bench: delay 175, lane 142, slicer offset samples 65, link 51, model 26, the C_s fault's model runs 21, des8 9, startup 7, the ser8 fault 5, logic 3, offset 3, the logic fault 1, clkrx 1), against the 75 minutes and 500 CPU-minutes it aims at and inside the 120-minute limit of CI. It prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
+On a clean clone with an empty HOME on this 8-core machine, with nothing else running, `.ci/run` took 81 minutes and 457 CPU-minutes (449 by bench: lane 136, delay 124, slicer offset samples 58.5, link 45, model 29, the C_s fault's model runs 26, des8 10, startup 7, the ser8 fault 6, logic 3, offset 3, the logic fault 2, clkrx 1), without the flow, against the 75 minutes and 500 CPU-minutes it aims at with the flow in, and inside the 120-minute limit of CI. It prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, side by side), `make flow` (both logic tops through the stock OpenROAD flow, outside CI) and `make plots`.
 
