@@ -126,7 +126,7 @@ The pair was first drawn as two StrongARM slicers. At slow_cold their input pair
 | Load of the pair on each line, AC at 1 GHz (fF) | 99.7 | 86.9 | slicer bench |
 | Power of the pair (uW) | 1032 | 895 | slicer bench |
 
-The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has no row and is not run in CI. The trim range at slow_cold is short of 4.5 sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by 7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and slicer_memory. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. The calibration search of the offset bench waits 0.5 ns after each code and votes on three decisions of each slicer after two warm-up decisions (parameters of slicer_cal, whose defaults the logic bench runs), so it ends 38 ns after its start and a sample simulates 104 ns. A sample takes 58 to 66 CPU s at slow_cold and 73 to 78 CPU s at typical on a loaded machine, half of what the long search took there. On 12 samples the codes equal the long search's, and 94 of their 96 thresholds agree within 0.04 mV (the others by one 2 mV ramp step). With this search the worst trimmed offset of 30 samples at slow_cold is 7.74 mV (`signoff sim signoff/slicer.toml offset --corner slow_cold --samples 30`).
+The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has no row and is not run in CI. The trim range at slow_cold is short of 4.5 sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by 7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and slicer_memory. The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted pair through ngspice d_cosim with Icarus, and measures every threshold after a 0 and after a 1 by slow ramps through 100 ohm of rppd. The calibration search of the offset bench waits 0.5 ns after each code and votes on three decisions of each slicer after two warm-up decisions (parameters of slicer_cal, whose defaults the logic bench runs), so it ends 38 ns after its start. The trimmed ramps start 1 ns after the slicers restart and are steep outside their band, so a sample simulates 98.5 ns, and in CI's `signoff run` a sample took 45 to 60 CPU s at slow_cold and 45 to 68 CPU s at typical. On 12 samples the codes equal the long search's, and 94 of their 96 thresholds agree within 0.04 mV (the others by one 2 mV ramp step). With this search the worst trimmed offset of 30 samples at slow_cold is 7.74 mV (`signoff sim signoff/slicer.toml offset --corner slow_cold --samples 30`).
 
 ### 2.5 Delay line
 
