@@ -155,7 +155,7 @@ Both tops are taken through the kit's stock OpenROAD flow by `flow/run.py` (`mak
 | lustrel_tx | 7,390 | 186,983 | 0.35 / 1.11 | 0.28 / 0.12 | 0 | 48.7 |
 | lustrel_rx | 59,941 after global routing | 1,163,140 after global routing | -0.21 after global routing | +0.05 after global routing | not routed | 92.5 to global routing |
 
-lustrel_tx is routed clean (`flow/run.py` through `signoff sim signoff/lustrel.toml flow` on three threads), and its layout is plotted in `doc/img/lustrel_tx_routed.png`. Of its 48.7 CPU-minutes, detailed routing took 37, because pin access runs three times at about 5.5 CPU-minutes each and the placement is pulled out to pins on all four sides (286 mm of wire). lustrel_rx was stopped after global routing. Its 59,941 cells hold 617 flip-flops a lane (Yosys generic mapping of rx_lane: lane_train 160, word_fifo 178 of which 128 are the eight-word memory, the eight-word deskew line 128, prbs7_check 57, slicer_cal 46, rx_pair 26). After global routing its setup slack is -0.21 ns at the rx_data ports, because the port budgets ignore the 15-level core clock tree, and its estimated wire is 3.57 m, about 12 times that of lustrel_tx, so detailed routing would take CPU-hours. The earlier count of 128,376 cells was mostly ABC's buffers, which the floorplan now removes for both tops, and lustrel_rx is mapped by ABC's speed script at a core utilisation of 72 %. The flow bench is not in signoff/lustrel.toml, because both tops together are far over the 30 CPU-minutes they may take in CI, and the five flow rows stand in signoff/pending. In rx_align the latest marker offset is found by value, because a compare per lane synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives the same 56 checks without failure after it.
+lustrel_tx is routed clean (`flow/run.py` through `signoff sim signoff/lustrel.toml flow` on three threads), and its layout is plotted in `doc/img/lustrel_tx_routed.png`. Of its 48.7 CPU-minutes, detailed routing took 37, because pin access runs three times at about 5.5 CPU-minutes each and the placement is pulled out to pins on all four sides (286 mm of wire). lustrel_rx was stopped after global routing, in a run of the stock flow's make command with three threads and timing-driven global placement turned off, a setting the committed configuration does not keep, so its figures are those of that run. Its 59,941 cells hold 617 flip-flops a lane (Yosys generic mapping of rx_lane: lane_train 160, word_fifo 178 of which 128 are the eight-word memory, the eight-word deskew line 128, prbs7_check 57, slicer_cal 46, rx_pair 26). After global routing its setup slack is -0.21 ns at the rx_data ports, because the port budgets ignore the 15-level core clock tree, and its estimated wire is 3.57 m, about 12 times that of lustrel_tx, so detailed routing would take CPU-hours. The earlier count of 128,376 cells was mostly ABC's buffers, which the floorplan now removes for both tops, and lustrel_rx is mapped by ABC's speed script at a core utilisation of 72 %. The flow bench is not in signoff/lustrel.toml, because both tops together are far over the 30 CPU-minutes they may take in CI, and the five flow rows stand in signoff/pending. In rx_align the latest marker offset is found by value, because a compare per lane synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives the same 56 checks without failure after it.
 
 ### 2.7 Crossed corners
 
