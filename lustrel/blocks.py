@@ -2,6 +2,7 @@
 # blocks.py    block runs that feed the peak-distortion model
 # ------------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +65,7 @@ SLICER_INPUT = 98e-15          # rx_slicer input at 1 GHz, slicer bench at slow_
 BUNDLES     = {"odd": "bundle", "even": "bundle_even"}
 FIRST_STAGE = ("xclkrx.xrx.op1", "xclkrx.xrx.on1")
 WEIGHT_CODES = [0] + [1 << bit for bit in range(delayline.BITS)]
+WORKERS     = 4                # block runs side by side, one ngspice thread each
 
 
 def include(*paths):
@@ -584,12 +586,17 @@ def clock_per_rail(skew, weights, code):
 
 def measure(run):
     """Every block run at the corner, returned as the model's inputs."""
-    pulses = {parity: pulse_run(run, parity) for parity in ("odd", "even")}
-    skew = skew_run(run)
-    edges = weight_delays(run)
-    slicer = slicer_figures(run)
-    noise = data_noise(run)
-    clock_rms = clock_noise(run)
+    # The runs are independent and one ngspice thread each, so they go side
+    # by side, the longest (edge delays) first.
+    with ThreadPoolExecutor(WORKERS) as pool:
+        started = {"edges": pool.submit(weight_delays, run), "skew": pool.submit(skew_run, run),
+                   "odd": pool.submit(pulse_run, run, "odd"), "even": pool.submit(pulse_run, run, "even"),
+                   "slicer": pool.submit(slicer_figures, run), "noise": pool.submit(data_noise, run),
+                   "clock_rms": pool.submit(clock_noise, run)}
+        found = {name: future.result() for name, future in started.items()}
+    pulses = {parity: found[parity] for parity in ("odd", "even")}
+    skew, edges, slicer = found["skew"], found["edges"], found["slicer"]
+    noise, clock_rms = found["noise"], found["clock_rms"]
 
     inputs = model.Inputs(
         grid=GRID, lead=LEAD,

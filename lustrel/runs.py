@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +16,7 @@ ROOT     = Path(__file__).resolve().parent.parent
 CLOCK    = 1e-9            # forwarded half-rate clock
 STEP     = "5p"            # output grid of the written waveforms
 MAX_STEP = "20p"           # largest transient step; edges are resolved by the error control
+RAMP     = 1e-9            # supply rise from zero in a powered-up deck
 
 
 class BenchError(Exception):
@@ -34,6 +34,16 @@ def slicer_nodeset(d0, d1):
     slicer in reset, so the operating point can land between the two states
     or fail to converge at slow_cold. A guess of both outputs low picks one."""
     return f".nodeset v({d0})=0 v({d1})=0"
+
+
+def ramped(vdd, *points):
+    """PWL of a supply that rises from zero over RAMP, then follows (time, volts) points.
+
+    Decks with many bistable nodes (latches, keepers, self-biased inverters)
+    start under uic from all nodes at zero, so their state after power-up is
+    set by the circuit and not by where Newton happens to land."""
+    pairs = [(0.0, 0.0), (RAMP, vdd), *points]
+    return "PWL(" + " ".join(f"{time:.6e} {volts:.6g}" for time, volts in pairs) + ")"
 
 
 def environment():
@@ -70,17 +80,19 @@ def spice(run, name, body):
     log = run["folder"] / f"{name}.log"
     deck.write_text(f"* lustrel {name} at {run['corner']}\n"
                     f".include {run['header']}\n.include {run['netlist']}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = FATAL.search(text)
-    if done.returncode or bad:
-        why = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+    if child.returncode or bad:
+        why = bad.group(0).strip() if bad else f"exit code {child.returncode}"
         raise BenchError(f"ngspice failed on {deck.name}: {why}; see {log}")
-    run.setdefault("cpu", {})[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    # this deck's own child, so decks run side by side are not counted twice
+    run.setdefault("cpu", {})[name] = usage.ru_utime + usage.ru_stime
     return text
 
 
