@@ -7,6 +7,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -627,11 +628,15 @@ def main():
 
     write_inverter({corner: inverter_deck(corner) for corner in CORNERS})
 
-    latches = {}
-    for corner in CORNERS:
-        delays = latch_delays(corner)
-        latches[corner] = (delays, latch_setup(corner, delays))
-    write_latch(latches)
+    # The setup search is a minute a corner, so the corners run side by side.
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        started = {corner: pool.submit(latch_corner, corner) for corner in CORNERS}
+        write_latch({corner: future.result() for corner, future in started.items()})
+
+
+def latch_corner(corner):
+    delays = latch_delays(corner)
+    return delays, latch_setup(corner, delays)
 
 
 if __name__ == "__main__":
