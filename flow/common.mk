@@ -48,6 +48,12 @@ export FASTROUTE_TCL      = $(FLOW_FOLDER)/fastroute.tcl
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
+# The port budgets follow the tree, so the repair after the tree runs in
+# tree_timing.tcl on the SDC read again, under a name the flow keeps.
+export SKIP_CTS_REPAIR_TIMING = 1
+export SDC_AFTER_TREE     = $(SDC_FILE)
+export POST_CTS_TCL       = $(FLOW_FOLDER)/tree_timing.tcl
+
 # ------------------------------------------------------------------------------
 # Route and fill
 # ------------------------------------------------------------------------------

@@ -18,9 +18,16 @@ FLOW     = Path(__file__).resolve().parent
 ROOT     = FLOW.parent
 TOPS     = ("lustrel_tx", "lustrel_rx")
 SHORT    = {"lustrel_tx": "tx", "lustrel_rx": "rx"}
+
+# blocks hardened in a top's work folder before the top, and their copies
+BLOCKS   = {"lustrel_rx": {"rx_lane": 16}}
+CONFIGS  = {"lustrel_tx": FLOW / "lustrel_tx" / "config.mk",
+            "lustrel_rx": FLOW / "lustrel_rx" / "config.mk",
+            "rx_lane":    FLOW / "lustrel_rx" / "rx_lane" / "config.mk"}
 PLATFORM = "ihp-sg13g2"
 CORNERS  = ("slow", "fast")
 CHECKS   = {"max": "setup", "min": "hold"}
+SLACKS   = [f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS.values()]
 
 # rounding of the two-digit figures that the reports print
 TOLERANCE_NS = 0.011
@@ -31,6 +38,10 @@ GROUP_ROW = re.compile(r"^(\S.*?)\s+(-?\d+\.\d+)$")
 PATH_END  = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 WORST     = re.compile(r"^worst slack max (-?\d+\.\d+)$")
 VIOLATION = re.compile(r"^\s*violation type:", re.IGNORECASE)
+CPU_TIME  = re.compile(r"CPU time: user (\d+\.?\d*) sys (\d+\.?\d*)")
+STEPS     = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"),
+             ("grt", "5_1_"), ("route", "5_2_"), ("fill", "5_3_"), ("final", "6_"),
+             ("abstract", "generate_abstract"))
 
 
 class FlowError(Exception):
@@ -189,12 +200,36 @@ def read_top(work, top):
     return figures
 
 
+def read_design(work, top):
+    """Figures of a top with its hardened blocks: least slack, all violations."""
+    figures = read_top(work, top)
+    for block, copies in BLOCKS.get(top, {}).items():
+        part = read_top(work, block)
+        for name in SLACKS:
+            figures[name] = min(figures[name], part[name])
+        figures["route_violations"] += part["route_violations"]
+        figures["cells"] += copies * part["cells"]
+        figures["area_um2"] += copies * part["area_um2"]
+    return figures
+
+
+def step_cpu(text_by_log):
+    """CPU seconds by flow step from the logs' closing time lines."""
+    seconds = {}
+    for name, text in sorted(text_by_log.items()):
+        step = next((label for label, prefix in STEPS if name.startswith(prefix)), None)
+        if step is None:
+            continue
+        for match in CPU_TIME.finditer(text):
+            seconds[step] = seconds.get(step, 0.0) + float(match.group(1)) + float(match.group(2))
+    return seconds
+
+
 def worst(tops):
     """Worst of each figure over the tops: least slack, most violations."""
     if not tops:
         raise FlowError("no top")
-    names = [f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS.values()]
-    combined = {name: min(top[name] for top in tops) for name in names}
+    combined = {name: min(top[name] for top in tops) for name in SLACKS}
     combined["route_violations"] = max(top["route_violations"] for top in tops)
     return combined
 
@@ -203,22 +238,41 @@ def worst(tops):
 # Runs
 # ------------------------------------------------------------------------------
 
+def make(design, work, cores, targets):
+    command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIGS[design]}",
+               f"WORK_HOME={work}", f"NUM_CORES={cores}", *targets]
+    environment = dict(os.environ, TMPDIR="/tmp")
+    with open(work / "flow.log", "a") as log:
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    return result.returncode == 0
+
+
 def run(top, work, cores):
-    """One top through the stock flow up to its final report."""
+    """One top through the stock flow up to its final report, blocks first."""
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
     # The final report is the last target: no figure reads the merged GDS.
-    final_report = work / "logs" / PLATFORM / top / "base" / "6_report.log"
-    command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW / top / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}", str(final_report)]
-    environment = dict(os.environ, TMPDIR="/tmp")
-    with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
-    return result.returncode == 0
+    for block in BLOCKS.get(top, {}):
+        final_report = folders(work, block)[1] / "6_report.log"
+        if not make(block, work, cores, [str(final_report)]):
+            return False
+        if not make(block, work, cores, ["do-generate_abstract"]):
+            return False
+    final_report = folders(work, top)[1] / "6_report.log"
+    return make(top, work, cores, [str(final_report)])
+
+
+def cpu_by_step(work, top):
+    texts = {}
+    for design in (*BLOCKS.get(top, {}), top):
+        logs = folders(work, design)[1]
+        for path in sorted(logs.glob("*.log")):
+            texts[f"{path.name}:{design}"] = path.read_text(errors="replace")
+    return step_cpu(texts)
 
 
 def main():
@@ -241,13 +295,17 @@ def main():
 
     tops = {}
     for top in TOPS:
-        tops[top] = read_top(folder / top, top)
+        tops[top] = read_design(folder / top, top)
         figures = tops[top]
         print(f"{top}: setup slow {figures['setup_slack_slow_ns']:.2f} fast "
               f"{figures['setup_slack_fast_ns']:.2f} ns, hold slow {figures['hold_slack_slow_ns']:.2f} "
               f"fast {figures['hold_slack_fast_ns']:.2f} ns, {figures['route_violations']} violations")
         print(f"{SHORT[top]}_cells = {figures['cells']}")
         print(f"{SHORT[top]}_area_um2 = {figures['area_um2']:.0f}")
+        steps = cpu_by_step(folder / top, top)
+        print(f"{top} CPU by step: " + ", ".join(f"{step} {seconds:.0f} s"
+                                                 for step, seconds in steps.items()))
+        print(f"{SHORT[top]}_cpu_s = {sum(steps.values()):.0f}")
 
     for name, value in worst(list(tops.values())).items():
         print(f"{name} = {value}")

@@ -175,3 +175,43 @@ def test_worst_both_orders():
 def test_worst_needs_a_top():
     with pytest.raises(flow.FlowError):
         flow.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Top with a hardened block
+# ------------------------------------------------------------------------------
+
+def test_read_design_folds_block(tmp_path):
+    finished_top(tmp_path, "lustrel_rx")
+    reports, logs = finished_top(tmp_path, "rx_lane", route="route_two")
+    # both lane reports give 0.30 ns of setup slack
+    for name in ("6_corner_slack.rpt", "6_finish.rpt"):
+        report = reports / name
+        report.write_text(report.read_text().replace("0.42", "0.30"))
+    figures = flow.read_design(tmp_path, "lustrel_rx")
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.30)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(-0.03)
+    assert figures["route_violations"] == 2
+    assert figures["cells"] == 17 * 9612
+    assert figures["area_um2"] == pytest.approx(17 * 178302.4)
+
+
+def test_read_design_missing_block(tmp_path):
+    finished_top(tmp_path, "lustrel_rx")
+    with pytest.raises(flow.FlowError, match="rx_lane"):
+        flow.read_design(tmp_path, "lustrel_rx")
+
+
+# ------------------------------------------------------------------------------
+# CPU by step
+# ------------------------------------------------------------------------------
+
+def test_step_cpu():
+    logs = {
+        "3_3_place_gp.log:lustrel_tx": "Elapsed time: 0:19.10[h:]min:sec. "
+                                       "CPU time: user 18.50 sys 0.30 (99%).",
+        "3_5_place_dp.log:lustrel_tx": "CPU time: user 10.00 sys 1.00 (99%).",
+        "5_2_route.log:lustrel_tx":    "CPU time: user 300.00 sys 2.00 (99%).",
+        "flow.log:lustrel_tx":         "CPU time: user 999.00 sys 0.00 (99%).",
+    }
+    assert flow.step_cpu(logs) == pytest.approx({"place": 29.8, "route": 302.0})

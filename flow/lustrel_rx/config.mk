@@ -1,18 +1,59 @@
 # ------------------------------------------------------------------------------
-# config.mk    lustrel_rx on ihp-sg13g2
+# config.mk    lustrel_rx on ihp-sg13g2, with rx_lane hardened once
 # ------------------------------------------------------------------------------
 
 export DESIGN_NAME        = lustrel_rx
 
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
 
-# ABC's speed script maps this top to 49,000 cells once its buffers are
-# removed, the area script to 64,000 for 1 % less area, and the router's time
-# follows the cell count.
-export ABC_AREA           = 0
+# ------------------------------------------------------------------------------
+# Lane macro
+# ------------------------------------------------------------------------------
 
-# The floorplan is sized on the synthesised area, 32 % of which is ABC's
-# buffers that the floorplan then removes, so 72 % places the remaining cells
-# at about 49 %.
-export CORE_UTILIZATION   = 72
-export PLACE_DENSITY      = 0.65
+# rx_lane runs through the flow first, in the same work folder, and its
+# abstract stands for all sixteen lanes here. Synthesis takes the module
+# from the Liberty view as a black box.
+LANE_RESULTS             ?= $(WORK_HOME)/results/$(PLATFORM)/rx_lane/base
+export LANE_LEF           = $(LANE_RESULTS)/rx_lane.lef
+
+export ADDITIONAL_LEFS    = $(LANE_LEF)
+export ADDITIONAL_LIBS    = $(LANE_RESULTS)/rx_lane_slow.lib
+export ADDITIONAL_TYP_LIBS = $(LANE_RESULTS)/rx_lane_slow.lib
+export SLOW_LIB_FILES    += $(LANE_RESULTS)/rx_lane_slow.lib
+export FAST_LIB_FILES    += $(LANE_RESULTS)/rx_lane_fast.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# The lanes abut in one row, each under its slice on the north edge. The
+# band above holds the port buffers of the slice side, the band below
+# rx_regs, rx_align and the rx_data gating. Two rows of eight round a
+# central band of 200 um kept the same 1.5 m of global wire and left the
+# band congested in Metal3 and Metal5.
+export LANE_SPACE_TOP     = 30
+export LANE_SPACE_BOTTOM  = 130
+export LANE_SPACE_SIDE    = 10
+
+# Die and core follow the size of the lane's abstract.
+LANE_SIZE                := $(shell awk '$$1 == "SIZE" { print $$2, $$4; exit }' $(LANE_LEF) 2>/dev/null)
+ifneq ($(LANE_SIZE),)
+  CORE_WIDTH             := $(shell awk 'BEGIN { print 16 * $(word 1,$(LANE_SIZE)) + 2 * $(LANE_SPACE_SIDE) }')
+  CORE_HEIGHT            := $(shell awk 'BEGIN { print $(word 2,$(LANE_SIZE)) + $(LANE_SPACE_TOP) + $(LANE_SPACE_BOTTOM) }')
+  export CORE_AREA        = 17.5 17.5 $(shell awk 'BEGIN { print 17.5 + $(CORE_WIDTH), 17.5 + $(CORE_HEIGHT) }')
+  export DIE_AREA         = 0 0 $(shell awk 'BEGIN { print 35 + $(CORE_WIDTH), 35 + $(CORE_HEIGHT) }')
+endif
+
+export IO_CONSTRAINTS     = $(FLOW_FOLDER)/lustrel_rx/pins.tcl
+export MACRO_PLACEMENT_TCL = $(FLOW_FOLDER)/lustrel_rx/lanes.tcl
+export PDN_TCL            = $(FLOW_FOLDER)/lustrel_rx/pdn.tcl
+
+# The lanes abut, so the halo only keeps cells off their edges.
+export MACRO_PLACE_HALO   = 2 2
+export PLACE_DENSITY      = 0.60
+
+# The lanes block every routing layer of the core but the rows around them,
+# so the placer's congestion estimate saw two thirds of the tiles overflow
+# and its cell inflation diverged. The top's cells sit in the bands, where
+# the router has room, so placement here is not routability-driven.
+export GPL_ROUTABILITY_DRIVEN = 0

@@ -27,10 +27,16 @@ set_timing_derate -late  1.05
 set core_inputs  [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we}]
 set core_outputs [get_ports {code[*] trim0[*] trim1[*] cal[*] des_rstb[*] rx_data[*] rx_valid[*] reg_rdata[*]}]
 
-set_input_delay  -clock clk -max [expr {0.3 * $core_period}] $core_inputs
-set_input_delay  -clock clk -min 0.0                         $core_inputs
-set_output_delay -clock clk -max [expr {0.3 * $core_period}] $core_outputs
-set_output_delay -clock clk -min 0.0                         $core_outputs
+# The budgets count from the mean arrival of clk at the registers, so the
+# 15-level core tree is not charged to the ports. Before the tree this is
+# the clock edge itself.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+set_input_delay  {*}$outside -max [expr {0.3 * $core_period}] $core_inputs
+set_input_delay  {*}$outside -min 0.0                         $core_inputs
+set_output_delay {*}$outside -max [expr {0.3 * $core_period}] $core_outputs
+set_output_delay {*}$outside -min 0.0                         $core_outputs
 
 # ------------------------------------------------------------------------------
 # des8 words
