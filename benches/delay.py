@@ -28,7 +28,8 @@ SINGLE  = [0] + [1 << bit for bit in range(BITS)]
 # alone moved no delay by more than 0.09 ps (codes 0, 1, 2, 32, 63, 64, 96,
 # 126 and 127 at typical and slow). The looser Newton tolerance moved codes 0
 # and 127 by less than 0.01 ps at typical and cost a fifth less, while a
-# 50 ps step limit moved them by 66 ps, so MAX_STEP stays.
+# 50 ps step limit moved them by 66 ps, so MAX_STEP stays. It sets most time
+# steps, and even 25 ps moved codes 61 to 65 by 4 ps at typical.
 
 
 # ------------------------------------------------------------------------------
@@ -76,7 +77,7 @@ def operating_points(run):
     plan = schedule([0], lambda code: 0.0)
     # The slicer's clock pins draw no DC current, and its bistable latches
     # would only test Newton, so the sweep holds dly_sc alone.
-    deck = circuit(run, [0], plan._replace(toggles=[]), load=None)
+    deck = circuit(run, [0], plan._replace(toggles=[]), load=None, powerup=False)
     for bit in range(BITS):
         source = f"vcode{bit}  s{bit}  0  PWL(0.000000e+00 0.0000)"
         if source not in deck:
@@ -86,14 +87,29 @@ def operating_points(run):
     lines = [deck, "vcode   code   0      0", f".dc vcode 0 {CODES - 1} 1", ".control", "run",
              "let points = length(v(code))", 'echo "op_codes = $&points"',
              f"wrdata operating.txt v(xdut.a{CODES // 4}) v(xdut.b{CODES // 4})", ".endc"]
-    text = spice(run, "operating", "\n".join(lines))
-    # ngspice falls back on a transient to find a point that Newton steps
-    # cannot reach, which is exactly the missing DC path looked for here.
-    if re.search(r"stepping failed|transient op started", text, re.IGNORECASE):
-        raise BenchError("an operating point needed gmin, source or transient stepping; see operating.log")
+    try:
+        text = spice(run, "operating", "\n".join(lines))
+    except BenchError:
+        # A sweep that found no point at code 0 even by a transient counts no
+        # code; any other ngspice failure stops the bench.
+        log = (run["folder"] / "operating.log").read_text(errors="replace")
+        if not re.search(r"transient op failed", log, re.IGNORECASE):
+            raise
+        print("no operating point at code 0, even by gmin, source or transient stepping; see operating.log",
+              file=sys.stderr)
+        return 0
     found = values(text)
     if "op_codes" not in found:
         raise BenchError("the operating-point sweep printed no count")
+
+    # ngspice falls back on a transient to find a point that Newton steps
+    # cannot reach, which is exactly the missing DC path looked for here. A
+    # sweep that needed any help counts no code, and the delays are still
+    # measured.
+    if re.search(r"stepping failed|transient op started", text, re.IGNORECASE):
+        print("operating point at code 0 needed gmin, source or transient stepping; see operating.log",
+              file=sys.stderr)
+        return 0
     return int(found["op_codes"])
 
 

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import blocks, eye, model, prbs  # noqa: E402
-from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, slicer_nodeset,  # noqa: E402
-                          environment, rising_edges, spice, table, values)
+from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, environment,  # noqa: E402
+                          ramped, rising_edges, spice, table, values)
 
 sys.path.insert(0, str(ROOT / "tb"))
 import icarus  # noqa: E402
@@ -24,8 +24,16 @@ import icarus  # noqa: E402
 
 UI          = 500e-12          # 2 Gb/s
 WORD        = 4 * CLOCK        # one ser8 or des8 word
-RESET_TX    = 3.3e-9           # tx_div reset release, off the CK1G edges
-RESET_RX    = 14.3e-9          # des8 reset release, after the clock path settles
+
+# The deck starts under uic with its supply ramped from zero, and the clocks
+# start one nanosecond after the ramp. The die rails then ring up to about
+# 1.64 V and are within 15 mV of their level by the des8 reset release, and
+# within their switching noise 8 ns before the compared window, so no longer
+# wait is spent on them. The TX reset is released on a rail still ringing by
+# about 0.2 V, which the divider run sees alike.
+POWERUP     = 2e-9
+RESET_TX    = POWERUP + 3.3e-9   # tx_div reset release, off the CK1G edges
+RESET_RX    = POWERUP + 14.3e-9  # des8 reset release, after the clock path settles
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
 LANES_TX    = 3                # lanes that load the TX bench rail
@@ -54,9 +62,7 @@ TAIL           = 0.5e-9        # run past the last CKW edge
 # twists between two even ones, so it takes the codes of an odd lane.
 VICTIM_LANE  = 1
 
-# The operating point of the whole lane does not converge at slow_cold without
-# a path to ground on every node, so each node gets 1 Tohm (1 pA per volt).
-SOLVER      = ".options klu rshunt=1e12"
+SOLVER      = ".options klu"
 
 # The lane deck runs at its 20 ps step limit almost everywhere, and the
 # default truncation tolerance rejected one step in eight on top. Twice that
@@ -108,11 +114,12 @@ def clocks(vdd):
     """CK1G and CK1GB from two bench sources, each through the same kit buffer chain."""
     # Sine sources, squared by the buffers, set no breakpoints, so the solver
     # takes no short steps after every source corner. They cross mid-rail
-    # where a pulse with EDGE ramps would.
-    lead = -360 * (EDGE / 2) / CLOCK
+    # where a pulse with EDGE ramps started at POWERUP would. Each starts a
+    # quarter period earlier at a rail, where it rests through power-up.
+    start = POWERUP + EDGE / 2 - CLOCK / 4
     return "\n".join([
-        f"Vck1g  ck1g_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} 0 0 {lead:.4g})",
-        f"Vck1gb ck1gb_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} 0 0 {lead + 180:.4g})",
+        f"Vck1g  ck1g_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} {start:.6g} 0 -90)",
+        f"Vck1gb ck1gb_src vss_tx SIN({vdd / 2} {vdd / 2} {1 / CLOCK:.6g} {start:.6g} 0 90)",
         "Xckbuf0  ck1g_b  ck1g_src  vdd_clk vss_tx sg13g2_buf_4",
         "Xckbuf1  ck1g    ck1g_b    vdd_clk vss_tx sg13g2_buf_16",
         "Xckbbuf0 ck1gb_b ck1gb_src vdd_clk vss_tx sg13g2_buf_4",
@@ -156,14 +163,14 @@ def interposer():
         "vdd_tx vss_tx vdd_rx vss_rx interposer",
         far_end("a0", "ra0p", "ra0n", SLICER_INPUT),
         far_end("a2", "ra2p", "ra2n", SLICER_INPUT),
-        f"Vterm_v vterm_v 0 {VTERM}",
+        f"Vterm_v vterm_v 0 {ramped(VTERM)}",
     ])
 
 
 def far_end(pair, p, n, load):
     return "\n".join([
         f"Xterm_{pair} {p} {n} vterm_{pair} vss_rx rx_term",
-        f"Vterm_{pair} vterm_{pair} 0 {VTERM}",
+        f"Vterm_{pair} vterm_{pair} 0 {ramped(VTERM)}",
         f"Xslcload_{pair}p {p} vss_rx cparasitic c={load:.4g}",
         f"Xslcload_{pair}n {n} vss_rx cparasitic c={load:.4g}",
     ])
@@ -173,7 +180,7 @@ def receive_clock():
     """The clock lane's RX slice and the inputs of fifteen more delay lines."""
     return "\n".join([
         "Xclk_rx rcp rcn vterm_c ck ckb vdd_ckrx vss_rx clock_rx",
-        f"Vterm_c vterm_c 0 {VTERM}",
+        f"Vterm_c vterm_c 0 {ramped(VTERM)}",
         "Vmckrx vdd_rx vdd_ckrx 0",
         f"Xck_others  ck  vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         f"Xckb_others ckb vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
@@ -195,7 +202,6 @@ def lane_rx(code, trim0, trim1, reset):
         ties("rx_lo", 0, "vdd_rx", "vss_rx"),
         f"Xrx rvp rvn vterm_v ck ckb {pins} rx_lo {reset} "
         "w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_slc vdd_dly vdd_des vss_rx lane_rx",
-        slicer_nodeset("xrx.d0", "xrx.d1"),
         "Vmslc vdd_rx vdd_slc 0",
         "Vmdly vdd_rx vdd_dly 0",
         "Vmdes vdd_rx vdd_des 0",
@@ -228,7 +234,7 @@ def word_source(name, node, levels, rising, vdd):
 def common(vdd, serialisers):
     return "\n".join([
         include(*PARENTS),
-        "Vsup vdd_pcb 0 {vdd}",
+        f"Vsup vdd_pcb 0 {ramped(vdd)}",
         supply("tx", LANES_TX), supply("rx", LANES_RX),
         clocks(vdd), divider(serialisers),
     ])
@@ -244,7 +250,7 @@ def divider_run(run):
     body = "\n".join([
         common(run["vdd"], 0),
         SOLVER,
-        f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
         ".control",
         "save ck250 vss_tx",
         "run",
@@ -321,7 +327,7 @@ def lane_deck(run, code, trim0, trim1, first):
 
         SOLVER,
         LANE_STEPS,
-        f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
         ".control",
         "save " + " ".join(dict.fromkeys(saved)),
         "run",

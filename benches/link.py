@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, slicer_nodeset, spice, table  # noqa: E402
+from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, ramped, spice, table  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -33,6 +33,10 @@ VTERM       = 0.70
 VICTIM_SEED = 0x7F
 AGGRESSOR_PHASES = (37, 81)    # PRBS7 offsets of the two aggressor lanes, as in the lane bench
 MAX_LATENCY = 8                # bits searched between sent and received streams
+
+# The deck starts under uic with its supply ramped from zero, and the clocks,
+# data and ripple start this much later, once the bump networks have rung out.
+POWERUP     = 20e-9
 
 # The code the lane bench's block runs chose at typical. The eye is measured on
 # the data, so the code sets only the clock path length seen by the ripple.
@@ -112,7 +116,7 @@ def supply(die, lanes, tone):
     if tone is None:
         ripple = "0"
     else:
-        ripple = f"SIN(0 {RIPPLE / 2:.4g} {TONES[tone]:.8g})"
+        ripple = f"SIN(0 {RIPPLE / 2:.4g} {TONES[tone]:.8g} {POWERUP:.4g})"
     return "\n".join([
         f"R{die}p  vdd_pcb {die}_vdd_l {BUMP_R * scale:.4g}",
         f"L{die}p  {die}_vdd_l {die}_vdd_c {BUMP_L * scale:.4g}",
@@ -131,8 +135,8 @@ def clocks(vdd):
     """CK1G and CK1GB from bench sources, each through a kit buffer chain on the TX rail."""
     half = CLOCK / 2
     return "\n".join([
-        f"Vck1g  ck1g_src  vss_tx PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
-        f"Vck1gb ck1gb_src vss_tx PULSE({vdd} 0 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"Vck1g  ck1g_src  vss_tx PULSE(0 {vdd} {POWERUP:.4g} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"Vck1gb ck1gb_src vss_tx PULSE({vdd} 0 {POWERUP:.4g} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
         "Xckbuf0  ck1g_b  ck1g_src  vdd_tx vss_tx sg13g2_buf_4",
         "Xckbuf1  ck1g    ck1g_b    vdd_tx vss_tx sg13g2_buf_16",
         "Xckbbuf0 ck1gb_b ck1gb_src vdd_tx vss_tx sg13g2_buf_4",
@@ -167,7 +171,7 @@ def far_end(pair, p, n):
     """Termination of an aggressor pair, with a load standing for its slicer."""
     return "\n".join([
         f"Xterm_{pair} {p} {n} vterm_{pair} vss_rx rx_term",
-        f"Vterm_{pair} vterm_{pair} 0 {VTERM}",
+        f"Vterm_{pair} vterm_{pair} 0 {ramped(VTERM)}",
         f"Xslcload_{pair}p {p} vss_rx cparasitic c={SLICER_INPUT:.4g}",
         f"Xslcload_{pair}n {n} vss_rx cparasitic c={SLICER_INPUT:.4g}",
     ])
@@ -178,7 +182,7 @@ def receiver():
     code = " ".join("code_hi" if CODE >> bit & 1 else "code_lo" for bit in range(7))
     return "\n".join([
         "Xclkrx rcp rcn vterm_c ck ckb vdd_rx vss_rx clock_rx",
-        f"Vterm_c vterm_c 0 {VTERM}",
+        f"Vterm_c vterm_c 0 {ramped(VTERM)}",
         f"Xck_others  ck  vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         f"Xckb_others ckb vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
 
@@ -190,10 +194,9 @@ def receiver():
         # outputs. Those are held in reset as the whole des8 was, so they load
         # D0, D1 and the sampling clocks alike.
         "Xterm_v rvp rvn vterm_v vss_rx rx_term",
-        f"Vterm_v vterm_v 0 {VTERM}",
+        f"Vterm_v vterm_v 0 {ramped(VTERM)}",
         f"Xdly ck ckb {code} cks cksb vdd_rx vss_rx dly_sc",
         f"Xslc rvp rvn vterm_v cks cksb {' '.join(['rx_lo'] * 10)} rx_lo d0 d1 vdd_rx vss_rx rx_slicer",
-        slicer_nodeset("d0", "d1"),
         "Xin_a  d0 cks  rx_lo a0 a0n vdd_rx vss_rx des_dff",
         "Xin_b1 d1 cksb rx_lo b1 b1n vdd_rx vss_rx des_dff",
         f"Xdes_cks  cks  vss_rx cparasitic c={DES_CKS:.4g}",
@@ -216,7 +219,7 @@ def streams(count):
 def link_deck(run, case, name):
     vdd = run["vdd"]
     count = LEAD + BITS + TAIL
-    start = 2 * CLOCK
+    start = POWERUP + 2 * CLOCK
     stop = start + count * UI
     sent = streams(count)
 
@@ -226,7 +229,7 @@ def link_deck(run, case, name):
 
     body = "\n".join([
         include(*PARENTS),
-        f"Vsup vdd_pcb 0 {vdd}",
+        f"Vsup vdd_pcb 0 {ramped(vdd)}",
         supply("tx", LANES_TX, case.tone),
         supply("rx", LANES_RX, case.tone),
 
@@ -246,7 +249,7 @@ def link_deck(run, case, name):
         # percent of the run time against keeping every node of the deck.
         ".save v(rvp) v(rvn) v(cks) v(cksb) v(vdd_rx) v(vss_rx) v(vdd_tx) v(vss_tx)",
         ".options klu",
-        f".tran {STEP} {stop:.4e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
         ".control",
         "set num_threads=1",
         "run",

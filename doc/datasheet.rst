@@ -97,7 +97,8 @@ subcircuits that every bench includes.
      - R_t of 100 Ohm a side to VTERM
      - rppd
    * - clk_rx
-     - two resistively loaded differential stages and a conversion to CMOS
+     - two resistively loaded differential stages, AC-coupled self-biased
+       inverters and drivers, behind an RC filter of its rail
      - one a slice
    * - dly_sc
      - delay stages with binary-weighted switched capacitors, 7-bit code
@@ -446,24 +447,24 @@ bench in CI, and the clk_rx rows from the clkrx bench
      - 400
      - extracted load
    * - clk_rx duty-cycle error at 150 mVpp (ps)
-     - 0.55
-     - 12.2
-     - 16.4
-     - 3.65
+     - 1.60
+     - 1.24
+     - 3.01
+     - 1.21
      - 20
      - schematic
    * - clk_rx edges lost after a -50 mV rail step
      - 0
      - 0
-     - 40
+     - 0
      - 0
      - 0
      - schematic
    * - clk_rx duty-cycle error under 50 mVpp at 1 GHz (ps)
-     - 21.8
-     - 76.8
-     - 174
-     - 16.9
+     - 3.30
+     - 5.46
+     - 10.1
+     - 1.85
      - 20
      - schematic
 
@@ -646,10 +647,6 @@ figure.
   overdrive at ss, 1.14 V, -40 C and it resolved 30 mV only 380 ps after its
   clock edge. The double-tail latch keeps the StrongARM's clocked, dynamic
   first stage and regenerates in a second stage from the full supply.
-- clk_rx stops after a -50 mV step of its rail at slow_cold and at one crossed
-  corner, and does not follow a 150 mVpp clock at ss, -40 C with bcs passives
-  (V1). Its duty-cycle error under 50 mVpp at 1 GHz exceeds 20 ps at typical
-  and the slow corners.
 - The RX clock path moves 4 to 12 ps per mV of rail, so 50 mVpp at 125 MHz
   moves the slicer clock by 185 ps peak to peak at typical. The ripple and
   crosstalk losses above are taken at the best free phase, not at the slicers'
@@ -660,14 +657,15 @@ figure.
   measured yet (V3).
 - A lane trained at one temperature extreme and run at the other is not run
   (V4), and drift is to be held by margin.
-- The whole-lane deck still uses a 1 Tohm rshunt and has not been run at the
-  crossed corners (V2).
+- The whole lane has been run at one crossed corner (sf_hot_low_wcs) and not at
+  the other six (V2).
 - The model's eye width (0.91 UI at typical) is wider than the transistors'
   (0.67 UI), because one linear pulse cannot show unequal edges (V8).
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.
-- lustrel_rx has not been routed, and the flow of both tops does not yet fit the
+- lustrel_rx routes clean but misses setup at slow by 0.83 ns on its register
+  read path, and the flow of both tops (68.7 CPU-minutes) does not yet fit the
   CI budget.
 - The bit-weight sum of dly_sc is up to 173 ps short of the measured delay at
   slow.

@@ -272,9 +272,11 @@ The findings of the review of the first lane are given in the following table.
        high level, so the operating point fails at a crossed corner.
      - Transmission-gate taps, so every node of dly_sc has a DC path.
      - delay bench, row delay_op_codes of the project's own: 128 of 128
-       codes without shunt, initial condition or stepping at every corner,
-       also run at ss 1.26 V 125 C and ff 1.14 V 125 C. The whole lane still sets rshunt, listed as
-       lane_rshunt.
+       codes without shunt, initial condition or stepping at every corner
+       with the earlier clk_rx, also run at ss 1.26 V 125 C and ff 1.14 V
+       125 C. With the repaired clk_rx (V1) the sweep needs source stepping
+       at code 0, so the row is open in signoff/pending. The whole lane has
+       no shunt since its deck starts from a defined power-up (V2).
    * - L8
      - minor
      - The aggressor lanes drew only their drivers' current from the TX rail.
@@ -450,26 +452,30 @@ table.
      - At ss, 1.14 V, -40 C with bcs passives a 20 mV step down of the RX
        rail stopped the forwarded clock, because the AC-coupled, self-biased
        conversion to CMOS with its cross-coupled pair latched.
-     - Not fixed in the lane. A candidate with no latch, each side
-       AC-coupled into a self-biased inverter and two drivers with the whole
-       block behind an RC filter of its rail, met the three clkrx rows at
-       every locked and crossed corner, but left the model and link decks
-       without an operating point. With a defined power-up of those decks
-       it met the model bench at typical, slow_cold and slow_cold_bcs and
-       the link bench at typical. The lane, delay and offset decks are not
-       powered up yet, so the candidate is not in the lane
-       (doc/failures.rst).
-     - clkrx bench at every locked corner, own rows clkrx_edges,
-       clkrx_duty and clkrx_duty_ripple, and make crossed BENCH=clkrx. At
-       slow_cold 40 edges are lost after the -50 mV step. Open, listed with
-       the three rows and crossed_clk_rx.
+     - clk_rx has no positive feedback. Each side is AC-coupled into its own
+       8u/12.5u self-biased inverter, a predriver and a 16u/40u driver, and
+       the whole block sits behind a 10 ohm rppd with about 50 pF of NMOS
+       gate on its filtered rail. The model, lane, link and delay decks
+       start from a defined power-up, because with many bistable nodes their
+       operating point had been found by chance.
+     - clkrx bench at every locked corner in CI, own rows clkrx_edges,
+       clkrx_duty and clkrx_duty_ripple: no edge lost, worst 7.9 ps and
+       10.1 ps under the 1 GHz tone at slow_cold. make crossed BENCH=clkrx
+       at the seven crossed corners: no edge lost, worst 17.0 ps at
+       sf_hot_low_wcs. The model bench met its rows at slow_cold_bcs, where
+       the skew run's 20 mV step had stopped the clock.
    * - V2
      - serious
      - At sf, 1.14 V, 125 C with wcs passives the whole-lane deck found no
        operating point.
-     - Not built yet. The lane deck is to start from a defined power-up and
-       lose its rshunt.
-     - Open, listed as lane_rshunt and lane_crossed in signoff/pending.
+     - The lane deck starts from a defined power-up: its supplies rise from
+       zero over 1 ns under initial conditions, both resets are held through
+       it, and the bench clocks rest at a rail until they start. It has no
+       shunt.
+     - lane bench at the four locked corners in CI. Outside CI the lane ran
+       at sf_hot_low_wcs without a shunt (signoff sim benches/crossed.toml
+       lane, 0 errors in 256 bits, 1.875 pJ/bit, model error 0.95 %). The
+       other six crossed corners are not run, listed as lane_crossed.
    * - V3
      - serious
      - The slicer decides 106 to 183 ps after its clock edge, so a model and

@@ -557,9 +557,82 @@ The failures are listed in the following table.
      - Those decks hold many bistable nodes and find their operating point
        by chance. A 5 % width change in one inverter, or a gate capacitor
        across an ideal rail, flipped the result.
-     - The candidate is not in the lane yet. With a defined power-up
-       (supplies ramped from zero under initial conditions, stimuli 6 ns
-       later in the skew and edges decks and 20 ns later in the link decks)
-       the model bench met its rows at typical, slow_cold and slow_cold_bcs
-       with it, and the link bench at typical. The lane, delay and offset
-       decks have no power-up yet.
+     - Every deck that holds clk_rx with the lane's latches starts from a
+       defined power-up: supplies ramped from zero under initial
+       conditions, stimuli 6 ns later in the block runs, 2 ns in the lane
+       deck and 20 ns in the link decks. The model bench then met its rows
+       at typical, slow_cold and slow_cold_bcs, and the lane and link
+       benches at typical.
+   * - clk_rx
+     - The decap on the filtered rail left it unfiltered, 51.7 ps of
+       duty-cycle error under the 1 GHz tone at slow_cold.
+     - Its drain was wired to vf, and the kit's pin order is drain, gate,
+       source, bulk.
+     - The gate on vf and the rest on VSS. vf then carries 0.29 of the
+       1 GHz rail tone.
+   * - clk_rx
+     - With the CML tails drawn as six fingers of 2u, the duty-cycle error
+       settled at 125 ps after the -50 mV step at slow_cold, with no edge
+       lost.
+     - Six fingers of the 2u/0.5u reference carried two thirds of the
+       current of one 12u finger, and the CML swung 0.26 V a side.
+     - 18u tails as nine fingers of the reference.
+   * - clk_rx
+     - The recorded sizes (inverter 6u/10.5u, predriver 4u/10u, driver
+       12u/30u) gave 20.8 to 23.8 ps of duty-cycle error at sf_hot_low_wcs.
+     - The driver's own rise and fall skew is +22 to +26 ps at sf and about
+       zero at fs. A larger driver alone left slow_cold_bcs at -35 to -40 ps
+       after the -50 mV step, because the inverter swings only 0.2 to
+       0.88 V on a 1.09 V rail there.
+     - Inverter 8u/12.5u, predriver 5u/12u and driver 16u/40u together
+       (17.0 ps worst at sf_hot_low_wcs). A 40k feedback rppd settled too
+       slowly from power-up and a 10k one failed slow_cold_bcs, so 20k
+       stays.
+   * - stock flow
+     - lustrel_tx took 48.7 CPU-minutes, 37 of them in detailed routing,
+       with 482 hold buffers on its input ports.
+     - Pins on all four sides pulled the cells into a ring (286 mm of
+       wire), and the port budgets ignored the clock tree's latency.
+     - Pins grouped per lane, 60 % utilisation, port budgets from the mean
+       clock arrival with the timing repair after the tree. 19.5
+       CPU-minutes and no port buffers.
+   * - lustrel_rx
+     - Flat, its 59,941 cells held 3.57 m of wire after global routing and
+       were not routed.
+     - Sixteen copies of the lane's logic placed as one netlist.
+     - rx_lane hardened once and placed sixteen times, locked in one row.
+       The macro placer had found no valid tiling, and global placement
+       diverged with routability-driven placement on (67 % of tiles
+       overflowed), so it is off for the top.
+   * - lustrel_rx
+     - Setup misses by 0.83 ns at slow on the register read path, and two
+       rows of eight lanes around a 200 um band stopped global routing
+       with congestion.
+     - The rx_regs read multiplexer gathers about 66 status bits of every
+       lane across the 3.9 mm die (1.49 m of global wire in one row).
+     - Not fixed. The first level of that multiplexer belongs in rx_lane,
+       so that one status word a lane crosses the die.
+   * - delay bench
+     - With the repaired clk_rx the operating-point sweep of dly_sc needed
+       source stepping at code 0, so delay_op_codes counts no code.
+     - clk_rx is AC-coupled, so both its outputs sit low at DC. The sweep
+       had passed with the latched outputs of the earlier clk_rx, and ideal
+       static levels on CKI and CKIB need source stepping as well, so it had
+       passed by chance.
+     - Not fixed. The sweep now reports the failure in its own row and the
+       delays are still measured. A first attempt with the sweep's supplies
+       as one-point PWL sources failed outright, because source stepping
+       does not scale them, so they are plain DC sources.
+   * - offset bench
+     - One decision per slicer in the calibration vote moved slow_cold
+       sample 2's trim0 code from 1 to 0 (trimmed offset 5.735 to 7.743 mV),
+       and trtol 14 moved codes on all four typical samples compared.
+     - Both change which marginal decisions the search sees.
+     - Neither is taken. The mismatch samples keep their settings.
+   * - lane bench
+     - The die rails ring up to about 1.64 V at 3.2 ns after the supplies
+       ramp from zero in 1 ns.
+     - The bump inductance against the die decap.
+     - The TX reset is released at 5.3 ns and the RX reset at 16.3 ns, and
+       the rails are within the normal switching noise about 8 ns before
+       the compared window. The divider run sees the same power-up.

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lustrel import delayline, eye, model
-from lustrel.runs import BenchError, circular_mean, slicer_nodeset, spice, table, values
+from lustrel.runs import BenchError, circular_mean, ramped, slicer_nodeset, spice, table, values
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,16 +20,20 @@ STEP        = "5p"
 MAX_STEP    = "20p"
 GRID        = 5e-12            # pulse sampling grid
 
+# Every transient deck starts under uic with its supplies ramped from zero,
+# and its stimuli start this much later.
+POWERUP     = 6e-9
+
 # pulse run timeline
 LEAD        = 0.5e-9           # kept ahead of each launched bit
 WINDOW      = 3.0e-9           # pulse and its tail, per driven pair
-FIRST       = 1.5e-9           # first launch, after the operating point settles
+FIRST       = POWERUP + 1.5e-9
 RAIL_STEP   = 0.02             # victim TX rail step for the eye sensitivity
 RAIL_HOLD   = 1.5e-9
 
 # skew and clock sensitivity runs
-SKEW_STEP   = 9.0e-9           # RX rail step, after the clock path has settled at slow_cold
-SKEW_STOP   = 14.0e-9
+SKEW_STEP   = POWERUP + 9.0e-9 # RX rail step, after the clock path has settled at slow_cold
+SKEW_STOP   = POWERUP + 14.0e-9
 SKEW_SPAN   = 2.5e-9           # settled span measured before the step and at the end
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
 
@@ -97,13 +101,13 @@ def driver(name, ones, vdd, rail):
     ])
 
 
-def slicer_load(name, p, n):
+def slicer_load(name, p, n, powered=True):
     """rx_term and a real rx_slicer pair, clocks tied so that one slicer resets and one holds."""
     return "\n".join([
         f"x{name}_term {p} {n} vterm 0 rx_term",
         f"x{name}_slc {p} {n} vterm lo_rx hi_rx {' '.join(['lo_rx'] * 10)} lo_rx "
         f"{name}_d0 {name}_d1 vdd_rx 0 rx_slicer",
-        slicer_nodeset(f"{name}_d0", f"{name}_d1"),
+        *([] if powered else [slicer_nodeset(f"{name}_d0", f"{name}_d1")]),
     ])
 
 
@@ -127,15 +131,19 @@ def pads(nodes, rail):
 # Pulse and crosstalk
 # ------------------------------------------------------------------------------
 
-def pulse_circuit(run, bundle, rail, ones):
-    """Three drivers, pads, one bundle, a real slicer on the victim and loads on the aggressors, ideal rails."""
+def pulse_circuit(run, bundle, rail, ones, powered=True):
+    """Three drivers, pads, one bundle, a real slicer on the victim and loads on the aggressors, ideal rails.
+
+    The rails rise from zero unless powered is false, as a .noise run needs
+    its operating point."""
     vdd = run["vdd"]
+    supply = ramped if powered else str
     return "\n".join([
         include(f"channel/{bundle}.sp"),
-        f"vdd_tx vdd_tx 0 {vdd}",
-        f"vdd_rx vdd_rx 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        f"vterm vterm 0 {VTERM}",
+        f"vdd_tx vdd_tx 0 {supply(vdd)}",
+        f"vdd_rx vdd_rx 0 {supply(vdd)}",
+        f"vbench vbench 0 {supply(vdd)}",
+        f"vterm vterm 0 {supply(VTERM)}",
         rail,
         tie("lo_rx", 0, "vdd_rx"), tie("hi_rx", 1, "vdd_rx"),
 
@@ -145,7 +153,7 @@ def pulse_circuit(run, bundle, rail, ones):
         pads(["vp", "vn", "a0p", "a0n", "a2p", "a2n"], "vdd_tx"),
         f"xbundle a0p a0n vp vn a2p a2n ra0p ra0n rvp rvn ra2p ra2n {bundle}",
         pads(["rvp", "rvn", "ra0p", "ra0n", "ra2p", "ra2n"], "vdd_rx"),
-        slicer_load("v", "rvp", "rvn"),
+        slicer_load("v", "rvp", "rvn", powered),
         aggressor_load("a0", "ra0p", "ra0n"),
         aggressor_load("a2", "ra2p", "ra2n"),
     ])
@@ -161,7 +169,7 @@ def pulse_run(run, parity):
     body = "\n".join([
         pulse_circuit(run, BUNDLES[parity], rail, ones),
         ".options klu",
-        f".tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "set numdgt=15",
         "run",
@@ -211,7 +219,7 @@ def data_noise(run):
     """rms differential noise at the victim slicer input, driver at rest, odd bundle."""
     ones = {"v": [], "a0": [], "a2": []}
     body = "\n".join([
-        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones),
+        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones, powered=False),
         ".control",
         f"noise v(rvp,rvn) vrail dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
@@ -310,16 +318,16 @@ def skew_run(run):
         include("circuits/interposer.sp", "circuits/clock_tx.sp", "circuits/clock_rx.sp",
                 "channel/bundle.sp", "channel/pair.sp"),
         lane_rx_clocks(),
-        f"vdd_tx vdd_tx 0 {vdd}",
-        f"vdd_rx vdd_rx 0 PWL(0 {vdd} {SKEW_STEP:.6e} {vdd} {SKEW_STEP + EDGE:.6e} {vdd + SENSE_STEP})",
-        f"vbench vbench 0 {vdd}",
-        f"vterm vterm 0 {VTERM}",
+        f"vdd_tx vdd_tx 0 {ramped(vdd)}",
+        f"vdd_rx vdd_rx 0 {ramped(vdd, (SKEW_STEP, vdd), (SKEW_STEP + EDGE, vdd + SENSE_STEP))}",
+        f"vbench vbench 0 {ramped(vdd)}",
+        f"vterm vterm 0 {ramped(VTERM)}",
         tie("hi_tx", 1, "vdd_tx"), tie("lo_tx", 0, "vdd_tx"),
         tie("hi_rx", 1, "vdd_rx"), tie("lo_rx", 0, "vdd_rx"),
 
         # CK1G pair
-        f"vck1g  ck1g_src  0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
-        f"vck1gb ck1gb_src 0 PULSE({vdd} 0 0 {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"vck1g  ck1g_src  0 PULSE(0 {vdd} {POWERUP} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
+        f"vck1gb ck1gb_src 0 PULSE({vdd} 0 {POWERUP} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
         "xckbuf  ck1g  ck1g_src  vbench 0 sg13g2_buf_16",
         "xckbbuf ck1gb ck1gb_src vbench 0 sg13g2_buf_16",
 
@@ -342,12 +350,11 @@ def skew_run(run):
         f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         "xlane rvp rvn vterm ck ckb " + " ".join(["lo_rx"] * 7) + " " + " ".join(["lo_rx"] * 10)
         + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx_clocks",
-        slicer_nodeset("xlane.d0", "xlane.d1"),
 
         # Twice the default truncation tolerance, as in the lane deck, where it
         # dropped nearly every rejected step and moved crossings by about 1 ps.
         ".options klu rshunt=1e12 trtol=14",
-        f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP}",
+        f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP} uic",
         ".control",
         "set numdgt=15",
         "run",
@@ -459,7 +466,7 @@ def slicer_run(run, name, sequence, switch):
     trim codes go from 0 to +TRIM_FULL before level number switch."""
     vdd = run["vdd"]
     half = CLOCK / 2
-    start = 2 * CLOCK
+    start = POWERUP + 2 * CLOCK
     points = [(0.0, 0.0)]
     for index, level in enumerate(sequence):
         change = start + index * HOLD - SETUP
@@ -470,26 +477,25 @@ def slicer_run(run, name, sequence, switch):
     trim_at = start + switch * HOLD - HOLD / 2
     full = ["trim" if TRIM_FULL >> bit & 1 else "lo" for bit in range(4)] + ["trim"]
     lines = [
-        f"vdd_rx vdd_rx 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        f"vterm vterm 0 {VTERM}",
+        f"vdd_rx vdd_rx 0 {ramped(vdd)}",
+        f"vbench vbench 0 {ramped(vdd)}",
+        f"vterm vterm 0 {ramped(VTERM)}",
         f"vinp p_src vterm PWL({text})",
         f"vinn n_src vterm PWL({text_n})",
         "rinp p_src p 50",
         "rinn n_src n 50",
-        f"vcks  cks_src  0 PULSE(0 {vdd} {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
-        f"vcksb cksb_src 0 PULSE({vdd} 0 {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
+        f"vcks  cks_src  0 PULSE(0 {vdd} {POWERUP + half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
+        f"vcksb cksb_src 0 PULSE({vdd} 0 {POWERUP + half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {CLOCK})",
         "xbcks  cks  cks_src  vbench 0 sg13g2_buf_4",
         "xbcksb cksb cksb_src vbench 0 sg13g2_buf_4",
         f"vtrim trim_src 0 PWL(0 0 {trim_at:.6e} 0 {trim_at + EDGE:.6e} {vdd})",
         "xbtrim trim trim_src vbench 0 sg13g2_buf_1",
         tie("lo", 0, "vbench"),
         "xslc p n vterm cks cksb " + " ".join(full) + " " + " ".join(full) + " lo d0 d1 vdd_rx 0 rx_slicer",
-        slicer_nodeset("d0", "d1"),
         "xtie_rstb rstb vbench 0 sg13g2_tiehi",
         "xld0 d0 cks  rstb q0 q0b vbench 0 des_dff",
         "xld1 d1 cksb rstb q1 q1b vbench 0 des_dff",
-        f".tran {STEP} {stop:.6e} 0 {MAX_STEP}",
+        f".tran {STEP} {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "set numdgt=15",
         "run",

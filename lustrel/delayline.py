@@ -8,7 +8,7 @@ from collections import namedtuple
 import numpy as np
 
 from lustrel import eye
-from lustrel.runs import BenchError, slicer_nodeset, spice, table
+from lustrel.runs import BenchError, ramped, spice, table
 
 CLOCK      = 1e-9           # forwarded half-rate clock
 HALF       = CLOCK / 2
@@ -16,9 +16,12 @@ VTERM      = 0.70
 SWING      = 0.10           # per side, 200 mVpp differential at clk_rx
 CLOCK_RAMP = 100e-12        # bench clock edge, full swing
 CODE_RAMP  = 50e-12
+POWERUP    = 6e-9           # supplies up and clk_rx rail filter settled before the clock starts
 WARM       = 3e-9           # clk_rx coupling settles before the first marker
 RECOVER    = 2e-9           # clk_rx duty settles again after a marker
 SETTLE     = 0.5e-9         # code change to the launching bench edge, see below
+LOW_SETTLE = 0.1e-9         # the same when only the low bits change
+LOW_BITS   = 3
 WIDE       = 0.8e-9         # narrowest marker pulse at an output
 REACH      = 5.5e-9         # longest delay expected when no estimate is given
 STEP       = "5p"
@@ -29,7 +32,11 @@ CODES      = 1 << BITS
 # Edges in flight while a code is written carry the disturbance to the edges
 # behind them. At slow, code 127 written over code 1 and launched 0.5 ns later
 # measured 8.6 ps short, and 1.5 ns later within 0.3 ps. Codes are therefore
-# stepped one LSB at a time wherever the delay matters.
+# stepped one LSB at a time wherever the delay matters. A step that moves no
+# bit above bit 2 switches at most 7 of the 128 taps on each chain, and at
+# slow its codes measured within 0.04 ps when launched 0.1 ns after the
+# write, while the 63 to 64 carry launched 0.25 ns after it measured 0.6 ps
+# long, so only the low steps take LOW_SETTLE.
 
 EdgeDelay = namedtuple("EdgeDelay", "cko ckob pulse energy lag")
 Schedule  = namedtuple("Schedule", "toggles changes launches markers stop")
@@ -71,6 +78,11 @@ def bit_weight_delay(code, weights):
 # Clock schedule
 # ------------------------------------------------------------------------------
 
+def settle(before, after):
+    """Least time from a code change to its launching bench edge."""
+    return SETTLE if (before ^ after) >> LOW_BITS else LOW_SETTLE
+
+
 def schedule(codes, reach):
     """Bench clock toggles, code changes and launching edges for one run.
 
@@ -84,15 +96,17 @@ def schedule(codes, reach):
     levels, markers, changes, launches = [], [], [], []
 
     def time(slot):
-        return (slot + 0.5) * HALF
+        return POWERUP + (slot + 0.5) * HALF
 
+    # an edge within a femtosecond of a moment counts as at it, so that
+    # rounding never costs half a period
     def next_edge(moment):
-        while not levels or time(len(levels)) < moment:
+        while not levels or time(len(levels)) < moment - 1e-15:
             levels.append(not levels[-1] if levels else True)
         return time(len(levels))
 
     def next_rise(moment):
-        while levels and levels[-1] or time(len(levels)) < moment:
+        while levels and levels[-1] or time(len(levels)) < moment - 1e-15:
             levels.append(not levels[-1] if levels else True)
         return time(len(levels))
 
@@ -102,11 +116,11 @@ def schedule(codes, reach):
         markers.append(next_rise(moment))
         levels.extend([True, True, False, False])
 
-    marker(max(WARM, reach(codes[0])))
+    marker(POWERUP + max(WARM, reach(codes[0])))
     for index, code in enumerate(codes):
         if index:
             change = launches[-1] + CLOCK + reach(codes[index - 1])
-            launches.append(next_edge(change + SETTLE))
+            launches.append(next_edge(change + settle(codes[index - 1], code)))
         else:
             launches.append(next_edge(markers[0] + CLOCK + RECOVER))
             change = launches[-1] - SETTLE
@@ -175,7 +189,8 @@ def measure(wave, codes, plan, level):
 
     found, late = {}, []
     closes = plan.changes[1:] + [plan.stop]
-    for code, change, launch, close in zip(codes, plan.changes, plan.launches, closes):
+    settles = [SETTLE] + [settle(before, after) for before, after in zip(codes, codes[1:])]
+    for code, change, launch, close, least in zip(codes, plan.changes, plan.launches, closes, settles):
         delays, widths, arrivals, lasts = [], [], [], []
         # the bench clock rises on its even toggles, and CKIB moves against CKI
         rise = np.searchsorted(plan.toggles, launch - HALF / 2) % 2 == 0
@@ -186,7 +201,7 @@ def measure(wave, codes, plan, level):
             if last >= len(out[0]) or first + 2 >= len(into[0]):
                 raise BenchError(f"code {code}: the run ended before the {name} edges came out")
             outputs = out[0][first + offset:last + 1]
-            if outputs[0] <= change + SETTLE:
+            if outputs[0] <= change + least:
                 raise BenchError(f"code {code}: {name} edges came out before their code "
                                  f"({outputs[0] * 1e9:.3f} ns)")
 
@@ -274,7 +289,45 @@ def clock_load(netlist, name="rx_slicer_clock"):
             raise BenchError(f"rx_slicer element {words[0]} on the clock chain is not a capacitor or MOS")
     if not chains:
         raise BenchError("no clock buffer chain found in rx_slicer")
-    return "\n".join([f".subckt {name} {' '.join(PORTS)}", *lines, f".ends {name}"])
+    return "\n".join([f".subckt {name} {' '.join(PORTS)}", *merged(lines), f".ends {name}"])
+
+
+def merged(lines):
+    """Element lines with parallel copies joined, MOS of one size on the same nets as m and capacitors summed.
+
+    Every extracted finger and held gate costs a model evaluation at each
+    Newton step. Drain and source may swap with their own areas, because the
+    MOS is symmetric."""
+    groups, order = {}, []
+    for line in lines:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if words[0][0].lower() == "c" and len(words) == 4:
+            key = ("c", *sorted(nodes[:2]))
+            value = float(words[3])
+        elif words[0][0].lower() == "x" and len(nodes) == 5 and "m" not in params:
+            drain, gate, source, bulk, model = nodes
+            ends = sorted([(drain, params.pop("ad", ""), params.pop("pd", "")),
+                           (source, params.pop("as", ""), params.pop("ps", ""))])
+            key = ("x", *ends, gate, bulk, model, *sorted(params.items()))
+            value = 1
+        else:
+            key, value = ("line", line), 0
+        if key not in groups:
+            groups[key] = [words, 0]
+            order.append(key)
+        groups[key][1] += value
+
+    found = []
+    for key in order:
+        words, total = groups[key]
+        if key[0] == "c" and total != float(words[3]):
+            words = words[:3] + [f"{total:.9g}"]
+        elif key[0] == "x" and total > 1:
+            words = words + [f"m={total}"]
+        found.append(" ".join(words))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -285,36 +338,21 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
 
 
-# Newton from the nodeset alone stalls on the drawn slicer's latches at
-# slow_cold, where gmin stepping from the start converges; at typical and fast
-# it is the other way round, so a deck that fails is run once more that way.
-# With the clock load alone, Newton first failed on half the typical decks and
-# took about 50 CPU s to give up, while gmin stepping first converged on every
-# one, so those decks start with gmin stepping.
-GMIN_FIRST = ".options noopiter"
-
-
-def spice_retried(run, name, body, gmin_first=False):
-    """Run a delay-line deck, and once more the other way if it fails."""
-    stepped = GMIN_FIRST + "\n" + body
-    first, second = (stepped, body) if gmin_first else (body, stepped)
-    try:
-        return spice(run, name, first)
-    except BenchError:
-        return spice(run, name, second)
-
-
-def circuit(run, codes, plan, load="pair"):
+def circuit(run, codes, plan, load="pair", powerup=True):
     vdd = run["vdd"]
+
+    def source(value, *points):
+        return ramped(value, *points) if powerup else pwl([(0.0, value), *points])
+
     clock, sense = [(0.0, -SWING)], -1
     for time in plan.toggles:
         sense = -sense
         clock += [(time, -sense * SWING), (time + CLOCK_RAMP, sense * SWING)]
     lines = [
         "* supplies",
-        f"vdd     vdd    0      {vdd}",
+        f"vdd     vdd    0      {ramped(vdd) if powerup else vdd}",
         "vddline vdd    vddd   0",
-        f"vterm   vterm  0      {VTERM}",
+        f"vterm   vterm  0      {ramped(VTERM) if powerup else VTERM}",
         "",
         "* forwarded clock, each side through 50 ohm",
         f"vclkp   clkp   vterm  {pwl(clock)}",
@@ -330,12 +368,12 @@ def circuit(run, codes, plan, load="pair"):
         "* code bits through kit buffers",
     ]
     for bit in range(BITS):
-        level = [(0.0, vdd * (codes[0] >> bit & 1))]
-        for change, code in zip(plan.changes[1:], codes[1:]):
-            value = vdd * (code >> bit & 1)
-            if value != level[-1][1]:
-                level += [(change, level[-1][1]), (change + CODE_RAMP, value)]
-        lines += [f"vcode{bit}  s{bit}  0  {pwl(level)}",
+        levels = [vdd * (code >> bit & 1) for code in codes]
+        steps = []
+        for change, before, after in zip(plan.changes[1:], levels, levels[1:]):
+            if after != before:
+                steps += [(change, before), (change + CODE_RAMP, after)]
+        lines += [f"vcode{bit}  s{bit}  0  {source(levels[0], *steps)}",
                   f"xbuf{bit}   c{bit}  s{bit}  vdd  0  sg13g2_buf_1"]
     lines += [
         "",
@@ -361,7 +399,6 @@ def circuit(run, codes, plan, load="pair"):
         "rdatan  vterm  sln    50",
         "xlow    low    vdd    0      sg13g2_tielo",
         "xslicer slp  sln  vterm  cko  ckob  low low low low low  low low low low low  low  d0  d1  vdd  0  rx_slicer",
-        slicer_nodeset("d0", "d1"),
     ]
     return "\n".join(lines)
 
@@ -390,7 +427,7 @@ def edge_delays(run, codes, reach=REACH, name="edges", load="pair", options=""):
         circuit(run, codes, plan, load),
         *([options] if options else []),
         ".save v(cki) v(ckib) v(cko) v(ckob) v(vdd) vddline#branch",
-        f".tran {STEP} {plan.stop:.6e} 0 {MAX_STEP}",
+        f".tran {STEP} {plan.stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "set numdgt=15",
         "run",
@@ -398,6 +435,6 @@ def edge_delays(run, codes, reach=REACH, name="edges", load="pair", options=""):
         f"wrdata {name}.txt v(cki) v(ckib) v(cko) v(ckob) power",
         ".endc",
     ])
-    spice_retried(run, name, body, gmin_first=load == "clock")
+    spice(run, name, body)
     wave = table(run["folder"] / f"{name}.txt", ("cki", "ckib", "cko", "ckob", "power"))
     return measure(wave, codes, plan, run["vdd"] / 2)

@@ -127,3 +127,43 @@ def test_failed_run_is_not_retried(monkeypatch):
     monkeypatch.setattr(delay, "edge_delays", runs)
     with pytest.raises(BenchError):
         delay.sweep({}, [[1, 2], [3, 4]], lambda code: 3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point sweep
+# ------------------------------------------------------------------------------
+
+def operating(monkeypatch, tmp_path, log, fails):
+    def spice(run, name, body):
+        (tmp_path / f"{name}.log").write_text(log)
+        if fails:
+            raise BenchError(f"ngspice failed on {name}.sp")
+        return log
+
+    monkeypatch.setattr(delay, "spice", spice)
+    return delay.operating_points({"vdd": 1.2, "folder": tmp_path, "netlist": tmp_path / "none.spice"})
+
+
+def test_sweep_without_help_counts_every_code(monkeypatch, tmp_path):
+    assert operating(monkeypatch, tmp_path, "op_codes = 128\n", False) == 128
+
+
+def test_sweep_after_gmin_stepping_alone_counts(monkeypatch, tmp_path):
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nop_codes = 128\n"
+    assert operating(monkeypatch, tmp_path, log, False) == 128
+
+
+def test_sweep_after_source_stepping_counts_no_code(monkeypatch, tmp_path):
+    log = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+           "Note: Source stepping completed\nop_codes = 128\n")
+    assert operating(monkeypatch, tmp_path, log, False) == 0
+
+
+def test_sweep_without_any_point_counts_no_code(monkeypatch, tmp_path):
+    log = "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n"
+    assert operating(monkeypatch, tmp_path, log, True) == 0
+
+
+def test_other_ngspice_failure_stops_the_bench(monkeypatch, tmp_path):
+    with pytest.raises(BenchError):
+        operating(monkeypatch, tmp_path, "Error: unknown subckt dly_sc\n", True)

@@ -143,7 +143,19 @@ def test_each_code_held_for_its_reach():
     for index, code in enumerate([5, 6]):
         change = plan.changes[index + 1]
         assert change == pytest.approx(plan.launches[index] + delayline.CLOCK + reach[code])
-        assert -1e-18 < plan.launches[index + 1] - change - delayline.SETTLE < delayline.HALF
+        least = delayline.settle(code, code + 1)
+        assert -1e-15 < plan.launches[index + 1] - change - least < delayline.HALF
+
+
+def test_low_steps_settle_shorter():
+    assert delayline.settle(6, 7) == delayline.LOW_SETTLE
+    assert delayline.settle(3, 4) == delayline.LOW_SETTLE
+    for before, after in ((7, 8), (31, 32), (63, 64), (0, 127), (127, 0), (9, 8 + 16)):
+        assert delayline.settle(before, after) == delayline.SETTLE
+    plan = delayline.schedule([6, 7, 8], lambda code: 2.4e-9)
+    waits = [launch - change for change, launch in zip(plan.changes[1:], plan.launches[1:])]
+    assert delayline.LOW_SETTLE - 1e-15 < waits[0] < delayline.LOW_SETTLE + delayline.HALF
+    assert delayline.SETTLE - 1e-15 < waits[1] < delayline.SETTLE + delayline.HALF
 
 
 def test_energy_of_one_cycle():
@@ -255,19 +267,27 @@ def test_clock_load_refuses_what_it_cannot_place(tmp_path):
         load_of(tmp_path, EXTRACTED.replace("rx_slicer", "rx_other"))
 
 
-@pytest.mark.parametrize("gmin_first", [False, True])
-def test_failed_deck_is_run_the_other_way(monkeypatch, gmin_first):
+def test_deck_powers_up_before_the_clock(monkeypatch):
     decks = []
 
     def spice(run, name, body):
-        decks.append(body.startswith(delayline.GMIN_FIRST))
-        if len(decks) == 1:
-            raise BenchError("no operating point")
-        return "log"
+        decks.append(body)
+        raise BenchError("deck written")
 
     monkeypatch.setattr(delayline, "spice", spice)
-    assert delayline.spice_retried({}, "edges", "deck", gmin_first=gmin_first) == "log"
-    assert decks == [gmin_first, not gmin_first]
+    with pytest.raises(BenchError):
+        delayline.edge_delays({"vdd": 1.2}, [0, 127], reach=4e-9)
+    lines = decks[0].splitlines()
+    supplies = {line.split()[0]: line for line in lines if line.split()[:1] in (["vdd"], ["vterm"], ["vcode6"])}
+    assert "PWL(0.000000e+00 0 1.000000e-09 1.2)" in supplies["vdd"]
+    assert "PWL(0.000000e+00 0 1.000000e-09 0.7)" in supplies["vterm"]
+    assert "PWL(0.000000e+00 0 1.000000e-09 0 " in supplies["vcode6"]
+    assert [line for line in lines if line.startswith(".tran")][0].endswith(" uic")
+    assert not [line for line in lines if line.startswith(".nodeset")]
+
+    plan = delayline.schedule([0, 127], lambda code: 4e-9)
+    assert plan.toggles[0] == pytest.approx(delayline.POWERUP + delayline.HALF / 2)
+    assert min(plan.changes) > delayline.POWERUP
 
 
 # ------------------------------------------------------------------------------

@@ -114,6 +114,37 @@ def test_window_captures_the_compared_words_at_any_word_phase(phase):
 
 
 # ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+def sine(line, time):
+    """Value of an ngspice SIN source line at the given times."""
+    offset, amplitude, frequency, delay, _, phase = (float(field) for field in line.split("SIN(")[1][:-1].split())
+    angle = np.where(time < delay, 0.0, 2 * np.pi * frequency * (time - delay)) + np.radians(phase)
+    return offset + amplitude * np.sin(angle)
+
+
+def test_bench_clocks_rest_at_a_rail_until_power_up():
+    lines = {line.split()[0]: line for line in lane.clocks(1.2).splitlines()}
+    before = np.linspace(0.0, lane.POWERUP - lane.CLOCK / 4, 50)
+    assert sine(lines["Vck1g"], before) == pytest.approx(0.0, abs=1e-9)
+    assert sine(lines["Vck1gb"], before) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_bench_clocks_cross_mid_rail_half_an_edge_after_power_up():
+    time = np.arange(0.0, lane.POWERUP + 3 * lane.CLOCK, 0.1e-12)
+    lines = {line.split()[0]: line for line in lane.clocks(1.2).splitlines()}
+    for name, sense in (("Vck1g", 1), ("Vck1gb", -1)):
+        level = sine(lines[name], time) - 0.6
+        crossing = time[np.flatnonzero(np.diff(np.sign(level)) == 2 * sense)[0]]
+        assert crossing == pytest.approx(lane.POWERUP + lane.EDGE / 2, abs=0.2e-12)
+
+
+def test_resets_held_through_power_up():
+    assert lane.RESET_TX > lane.POWERUP and lane.RESET_RX > lane.RESET_TX
+
+
+# ------------------------------------------------------------------------------
 # Codes on tie cells
 # ------------------------------------------------------------------------------
 

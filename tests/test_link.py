@@ -18,7 +18,7 @@ link = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(link)
 
 UI        = link.UI
-START     = 2 * link.CLOCK
+START     = link.POWERUP + 2 * link.CLOCK
 AMPLITUDE = 0.080                 # V, each side of zero
 RAMP      = 0.2                   # UI, linear edge centred on each boundary
 
@@ -153,8 +153,9 @@ def test_ripple_sits_between_decap_node_and_rail():
         lines = {line.split()[0]: line.split() for line in link.supply(die, lanes, "125m").splitlines()}
         source = lines[f"Vripple_{die}"]
         assert source[1:3] == [f"vdd_{die}", f"{die}_vdd_c"]
-        offset, amplitude, frequency = (float(field) for field in " ".join(source[3:])[4:-1].split())
+        offset, amplitude, frequency, delay = (float(field) for field in " ".join(source[3:])[4:-1].split())
         assert (offset, amplitude, frequency) == (0.0, pytest.approx(0.025), pytest.approx(125e6))
+        assert delay == pytest.approx(link.POWERUP)
         assert lines[f"Xdcap_{die}"][2] == f"{die}_vdd_c"
         assert lines[f"L{die}p"][2] == f"{die}_vdd_c"
         quiet = {line.split()[0]: line.split() for line in link.supply(die, lanes, None).splitlines()}
@@ -167,6 +168,24 @@ def test_bump_network_scaled_to_the_lanes():
     assert float(lines["Ltxp"][3]) == pytest.approx(0.21e-9 * 16 / 3, rel=1e-3)
     units = int(lines["Xdcap_tx"][-1].split("=")[1])
     assert units * link.DECAP_UNIT == pytest.approx(1.6e-9 * 3 / 16, rel=0.01)
+
+
+def pwl_start(line):
+    """First two (time, volts) points of a PWL source line."""
+    fields = [float(field) for field in line.split("PWL(")[1].rstrip(")").split()]
+    return fields[:4]
+
+
+def test_deck_powers_up_before_its_stimuli():
+    body, _, start = link.link_deck({"vdd": 1.2}, link.CASES["ripple_1g"], "ripple_1g")
+    lines = {line.split()[0]: line for line in body.splitlines() if line.strip()}
+    assert lines[".tran"].split()[-1] == "uic"
+    assert ".nodeset" not in body
+    for name in ("Vsup", "Vterm_a0", "Vterm_a2", "Vterm_c", "Vterm_v"):
+        assert pwl_start(lines[name])[:3] == [0.0, 0.0, pytest.approx(1e-9)], name
+    for name in ("Vck1g", "Vck1gb"):
+        assert float(lines[name].split("PULSE(")[1].split()[2]) == pytest.approx(link.POWERUP)
+    assert start == pytest.approx(link.POWERUP + 2 * link.CLOCK)
 
 
 def test_one_gigahertz_tone_slips_one_cycle_over_the_compared_bits():

@@ -142,7 +142,7 @@ The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/d
 | Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
 | CPU (s) | 1676 | 2117 | 2109 | 1539 | |
 
-Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
+The supplies of every delay deck rise from zero in 1 ns under initial conditions, and the clock starts 6 ns later, once clk_rx's filtered rail has settled. The parallel copies of each device size in the clock-pin load are one device with m, and their capacitors one capacitor, which gave the same delays to 0.001 ps. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, or 0.1 ns after it where only bits 0 to 2 change (those codes moved by at most 0.03 ps at slow against 0.5 ns), and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
 ### 2.6 Logic
 
@@ -152,10 +152,12 @@ Both tops are taken through the kit's stock OpenROAD flow by `flow/run.py` (`mak
 
 | Top | Cells (without fill) | Area (um²) | Setup slack slow / fast (ns) | Hold slack slow / fast (ns) | Route violations | CPU (min) |
 |---|---|---|---|---|---|---|
-| lustrel_tx | 7,390 | 186,983 | 0.35 / 1.11 | 0.28 / 0.12 | 0 | 48.7 |
-| lustrel_rx | 59,941 after global routing | 1,163,140 after global routing | -0.21 after global routing | +0.05 after global routing | not routed | 92.5 to global routing |
+| lustrel_tx | 6,559 | 169,884 | 0.37 / 1.08 | 0.18 / 0.07 | 0 | 19.5 |
+| lustrel_rx, 16 rx_lane blocks and the top | 62,469 (16 × 3,577 and 5,237) | 1,166,022 | -0.83 / 1.05 | 0.27 / 0.11 | 0 | 49.2 (15.6 for rx_lane, 33.6 for the top) |
 
-lustrel_tx is routed clean (`flow/run.py` through `signoff sim signoff/lustrel.toml flow` on three threads), and its layout is plotted in `doc/img/lustrel_tx_routed.png`. Of its 48.7 CPU-minutes, detailed routing took 37, because pin access runs three times at about 5.5 CPU-minutes each and the placement is pulled out to pins on all four sides (286 mm of wire). lustrel_rx was stopped after global routing, in a run of the stock flow's make command with three threads and timing-driven global placement turned off, a setting the committed configuration does not keep, so its figures are those of that run. Its 59,941 cells hold 617 flip-flops a lane (Yosys generic mapping of rx_lane: lane_train 160, word_fifo 178 of which 128 are the eight-word memory, the eight-word deskew line 128, prbs7_check 57, slicer_cal 46, rx_pair 26). After global routing its setup slack is -0.21 ns at the rx_data ports, because the port budgets ignore the 15-level core clock tree, and its estimated wire is 3.57 m, about 12 times that of lustrel_tx, so detailed routing would take CPU-hours. The earlier count of 128,376 cells was mostly ABC's buffers, which the floorplan now removes for both tops, and lustrel_rx is mapped by ABC's speed script at a core utilisation of 72 %. The flow bench is not in signoff/lustrel.toml, because both tops together are far over the 30 CPU-minutes they may take in CI, and the five flow rows stand in signoff/pending. In rx_align the latest marker offset is found by value, because a compare per lane synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives the same 56 checks without failure after it.
+Both tops route clean in `make flow` runs on one thread a step (`python3 flow/run.py --read` on the two work folders prints the figures above). Port budgets follow the clock tree: the SDCs count the core port delays from the mean clock arrival, and the timing repair runs after the tree (SKIP_CTS_REPAIR_TIMING with `flow/tree_timing.tcl`), which took the 482 hold buffers off lustrel_tx's input ports. lustrel_tx has its pins grouped per lane (ser_word on the north edge, tx_data on the south edge in the lane's sixteenth, shared ports on the west), 60 % core utilisation, and its layout is plotted in `doc/img/lustrel_tx_routed.png`. Its figures come from a run with the committed settings. lustrel_rx is built hierarchically. `flow/run.py` hardens rx_lane once (`flow/lustrel_rx/rx_lane/`, slice ports on its top edge and core ports on its bottom edge) and the top places it sixteen times, locked in one row (`flow/lustrel_rx/lanes.tcl`), with its own grid joining the lanes' TopMetal1 stripes (`doc/img/lustrel_rx_routed.png`). Its figures come from a run before the global router's layer derating in `flow/fastroute.tcl` moved from 0.3 on every layer to 0.5 on Metal2 and Metal3, so the committed settings have not been run on lustrel_rx.
+
+lustrel_rx misses setup at slow by 0.83 ns, from `reg_addr[1]` through the rx_regs read multiplexer to `reg_rdata[5]`. That multiplexer gathers about 66 status bits of every lane across the 3.9 mm die, with slews up to 1.6 ns and fanouts of 13 against the limit of 8. A second path into the deskew line misses by 0.21 ns. Detailed routing takes most of the CPU (887 of 1,167 s on lustrel_tx, 2,469 of 2,954 s on lustrel_rx), because pin access runs at every routing pass and the antenna check afterwards starts a new one (twice on lustrel_tx, four times on the RX top). Both tops together take 68.7 CPU-minutes, against the 30 they may take in CI, so the flow bench is not in signoff/lustrel.toml and the five flow rows stand in signoff/pending. The antenna cells that the kit's closing notes ask for at the edges of a hardened block are not placed yet. In rx_align the latest marker offset is found by value, because a compare per lane synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives the same 56 checks without failure after it.
 
 ### 2.7 Crossed corners
 
@@ -171,35 +173,35 @@ Seven crossed corners of the specification's ranges are listed in `benches/cross
 | sf_hot_low_wcs | sf | 1.14 | 125 | wcs |
 | fs_cold_low_bcs | fs | 1.14 | -40 | bcs |
 
-The clkrx bench at the crossed corners gives the figures in the following table, all schematic, from `make crossed BENCH=clkrx`.
+The clkrx bench at the crossed corners gives the figures in the following table, all schematic, from `signoff sim benches/crossed.toml clkrx --corner NAME`, one run per corner, 6 to 9 CPU s each. No edge is lost or added after either step or under either tone at any of them.
 
-| Corner | Duty-cycle error at 150 mVpp (ps) | Edges lost after -50 / +50 mV | Duty-cycle error after -50 / +50 mV (ps) | Under 125 MHz / 1 GHz tones (ps) | Delay (ps) |
+| Corner | Duty-cycle error at 150 / 201 / 220 mVpp (ps) | Duty-cycle error after -50 / +50 mV (ps) | Under 125 MHz / 1 GHz tones (ps) | Delay (ps) | Supply (mA) |
 |---|---|---|---|---|---|
-| slow_cold_bcs | does not follow the clock | | | | |
-| slow_bcs | 19.0 | 32 / 0 | stopped / 6.5 | 13.5 / 139.0 | 601 |
-| fast_hot_low | 3.9 | 0 / 0 | 4.1 / 4.7 | 5.9 / 19.9 | 363 |
-| fast_hot_low_wcs | 5.6 | 0 / 0 | 5.7 / 5.7 | 6.9 / 20.1 | 399 |
-| fast_cold_wcs | 5.5 | 0 / 0 | 3.3 / 3.5 | 3.5 / 16.9 | 327 |
-| sf_hot_low_wcs | 18.3 | 0 / 0 | 22.0 / 18.8 | 22.0 / 39.5 | 494 |
-| fs_cold_low_bcs | 9.2 | 0 / 0 | 26.2 / 10.6 | 12.0 / 38.7 | 456 |
+| slow_cold_bcs | 1.3 / 1.3 / 1.9 | 12.3 / 1.6 | 3.4 / 9.9 | 408 | 1.58 |
+| slow_bcs | 4.5 / 2.3 / 2.1 | 7.2 / 4.2 | 7.1 / 9.9 | 357 | 1.71 |
+| fast_hot_low | 5.0 / 3.6 / 3.5 | 5.7 / 5.2 | 6.2 / 6.8 | 245 | 2.27 |
+| fast_hot_low_wcs | 3.4 / 3.0 / 2.9 | 3.1 / 2.7 | 3.9 / 4.0 | 282 | 2.24 |
+| fast_cold_wcs | 5.2 / 6.1 / 6.2 | 2.1 / 3.0 | 2.8 / 3.2 | 252 | 2.26 |
+| sf_hot_low_wcs | 13.4 / 16.5 / 17.0 | 13.3 / 13.2 | 15.1 / 15.3 | 335 | 1.94 |
+| fs_cold_low_bcs | 12.0 / 12.2 / 12.3 | 14.0 / 11.3 | 12.2 / 16.6 | 301 | 1.78 |
 
-At slow_cold_bcs clk_rx does not follow a 150 mVpp forwarded clock at all, and at slow_bcs it stops after the -50 mV step, as at slow_cold (section 2.8). These failures are listed as crossed_clk_rx in `signoff/pending`.
+The sf and fs corners part the driver's rise and fall delays the most, and the predriver's PMOS width sets the duty cycle between them. The worst figure, 17.0 ps at sf_hot_low_wcs, leaves 3 ps to the 20 ps limit.
 
-The model bench at the crossed corners gives the figures in the following table, from the model on block runs at each corner (`make crossed BENCH=model`, the runs themselves `signoff sim benches/crossed.toml model --corner ...`).
+The model bench at the crossed corners gives the figures in the following table, from the model on block runs at each corner with the repaired clk_rx and the powered-up decks (`signoff sim benches/crossed.toml model --corner NAME`, one corner at a time, 220 to 281 CPU s each). Both model rows are met at all seven.
 
-| Corner | Eye height (mV) | Eye width (UI) | Trained code | Clock path (ps/mV) | Result |
-|---|---|---|---|---|---|
-| slow_cold_bcs | | | | | fails: clk_rx stops after the skew run's 20 mV rail step |
-| slow_bcs | 133.7 | 0.887 | 42 | 6.15 | met |
-| fast_hot_low | 140.7 | 0.917 | 11 | 2.66 | met |
-| fast_hot_low_wcs | 143.9 | 0.905 | 5 | 2.69 | met |
-| fast_cold_wcs | 180.4 | 0.900 | 113 | 3.46 | met |
-| sf_hot_low_wcs | 146.0 | 0.894 | 12 | 3.85 | met |
-| fs_cold_low_bcs | 149.7 | 0.898 | 21 | 5.43 | met |
+| Corner | Eye height (mV) | Eye width (UI) | Trained code | Clock path (ps/mV) |
+|---|---|---|---|---|
+| slow_cold_bcs | 138.0 | 0.864 | 96 | 9.53 |
+| slow_bcs | 133.9 | 0.895 | 24 | 5.24 |
+| fast_hot_low | 140.5 | 0.909 | 73 | 3.24 |
+| fast_hot_low_wcs | 144.0 | 0.909 | 15 | 2.58 |
+| fast_cold_wcs | 180.4 | 0.900 | 121 | 3.45 |
+| sf_hot_low_wcs | 145.4 | 0.870 | 99 | 5.38 |
+| fs_cold_low_bcs | 149.8 | 0.902 | 33 | 5.09 |
 
-At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold is +15 mV (1 mV at typical), and full trim moves it by about 66 mV, to 72 to 90 mV, beyond the 72 mV top of the slicer run's first trim ladder, so that run failed. The trim ladder now climbs to 144 mV, and the model's figures at typical and slow_cold are unchanged. The +15 mV offset is a systematic one of the drawn pair, not a mismatch, and it uses 15 mV of the upward trim range there (doc/failures.rst). The two fast_hot_low rows come from `signoff sim benches/crossed.toml model --corner fast_hot_low` and `--corner fast_hot_low_wcs` on the ladder to 144 mV, 462 and 459 CPU s.
+At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold is +15 mV (1 mV at typical), and full trim moves it by about 66 mV, to 72 to 90 mV, beyond the 72 mV top of the slicer run's first trim ladder, so that run failed. The trim ladder now climbs to 144 mV, and the model's figures at typical and slow_cold are unchanged. The +15 mV offset is a systematic one of the drawn pair, not a mismatch, and it uses 15 mV of the upward trim range there (doc/failures.rst). 
 
-The whole lane was not run at the crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
+The whole lane ran at sf_hot_low_wcs without a shunt, from its defined power-up (`signoff sim benches/crossed.toml lane --corner sf_hot_low_wcs`, schematic with the extracted pair): 0 errors in 256 bits, 1.875 pJ/bit, codes 22, 2 and 2, and 0.95 % between model and transistors, in 1241 CPU s, in a run whose model edge-delay deck was powered up by a wrapper in lustrel/blocks.py that has since given way to the delay line's own powered-up deck. It was not run at the other six crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
 
 ### 2.8 Forwarded clock receiver
 
@@ -207,14 +209,16 @@ The clkrx bench (`signoff sim signoff/lustrel.toml clkrx --corner C`, `benches/c
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Duty-cycle error at 150 / 201 / 220 mVpp (ps) | 0.55 / 1.31 / 1.43 | 12.2 / 8.3 / 8.1 | 16.4 / 4.5 / 6.0 | 3.65 / 3.43 / 3.28 | 20 |
-| Edges lost or added after -50 / +50 mV steps | 0 / 0 | 0 / 0 | 40 / 0 | 0 / 0 | 0 |
-| Duty-cycle error from 1 ns after -50 / +50 mV steps (ps) | 1.73 / 1.43 | 39.9 / 7.5 | stopped / 12.4 | 3.86 / 3.55 | 20 |
-| Duty-cycle error under 125 MHz / 1 GHz tones (ps) | 2.20 / 21.8 | 15.5 / 76.8 | 21.5 / 174 | 3.80 / 16.9 | 20 |
-| Delay, input crossing to CK (ps) | 416 | 617 | 651 | 291 | |
-| Supply current (uA) | 1576 | 1369 | 1390 | 1781 | |
+| Duty-cycle error at 150 / 201 / 220 mVpp (ps) | 1.60 / 2.53 / 2.79 | 1.24 / 2.66 / 3.20 | 3.01 / 6.87 / 7.90 | 1.21 / 1.75 / 1.81 | 20 |
+| Edges lost or added after -50 / +50 mV steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Duty-cycle error from 1 ns after -50 / +50 mV steps (ps) | 0.96 / 1.70 | 3.07 / 1.28 | 4.36 / 4.62 | 1.00 / 1.26 | 20 |
+| Duty-cycle error under 125 MHz / 1 GHz tones (ps) | 1.84 / 3.30 | 3.82 / 5.46 | 4.31 / 10.1 | 0.94 / 1.85 | 20 |
+| Delay, input crossing to CK (ps) | 288 | 393 | 438 | 216 | |
+| Supply current (uA) | 1965 | 1740 | 1621 | 2301 | |
 
-At slow_cold clk_rx stops after the -50 mV step and does not recover within 10 ns. Its AC-coupled, self-biased inverters are too weak on a 150 mVpp clock at ss and -40 C, and only their weak cross-coupled pair holds them in antiphase, so the pair latches once the bias moves (V1). A conversion with no positive feedback met the static duty cycle but left the model bench's skew and edge decks without an operating point, so it was not kept (`doc/failures.rst`). Under the 1 GHz tone the duty-cycle error is the tone times the clock path's rail sensitivity, the cause of clock_supply_jitter. The three rows stand in `signoff/pending`. Every earlier clk_rx figure labelled 150, 201 and 220 mVpp was taken at twice that amplitude, because the old deck's sources were set to swing/2000 a side.
+clk_rx has no positive feedback. Each side of the second CML stage is AC-coupled into its own self-biased inverter (8u/12.5u, biased at its trip point by a 20k rppd), which drives a predriver and a 16u/40u driver onto the clock spine, so neither side can latch whatever the rail does. At ss, 1.09 V and -40 C the trip point lies close to Vtn + |Vtp|, and the inverter is wide enough to keep a gain well above one at 1 GHz there. The whole block, bias and CML included, is fed through a 10 ohm rppd with about 50 pF of NMOS gate on its filtered rail, so the CML common mode and the inverter trip points move together and only 0.29 of a 1 GHz rail tone reaches them. The filter drops 19.9 mV at typical. The earlier clk_rx, whose inverters were held in antiphase by a weak cross-coupled pair, stopped after the -50 mV step at slow_cold (40 edges lost) and had 174 ps of duty-cycle error under the 1 GHz tone there (V1, `doc/failures.rst`).
+
+Every deck that holds clk_rx with the lane's latches (model, lane, link and delay decks) starts from a defined power-up: its supplies rise from zero over 1 ns under initial conditions, and the stimuli start once the clock path has settled. Their operating point is then set by the circuit, not found by Newton among many bistable nodes.
 
 ## 3 Set-up and use
 
