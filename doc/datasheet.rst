@@ -305,8 +305,8 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - Source
    * - PRBS7 errors at 2 Gb/s, bits compared
      - 0 of 256
-     - 0 of 264
-     - 0 of 264
+     - 0 of 256
+     - 0 of 256
      - 0 of 256
      - 0, 254
      - extracted
@@ -319,56 +319,56 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - extracted
    * - Eye width at the best phase (ps)
      - 341
-     - 373
+     - 366
      - 365
      - 330
      -
      - extracted
    * - Model error on eye height (%)
-     - 1.21
-     - 3.42
-     - 2.43
-     - 0.93
+     - 1.18
+     - 5.02
+     - 2.79
+     - 1.01
      - 20
      - model, extracted
    * - Link eye height, aggressors switching (mV)
      - 170.8
-     - 152.1
-     - 158.7
+     - 152.2
+     - 158.3
      -
      - 60 (slow)
      - extracted
    * - Link eye width, aggressors switching (UI)
      - 0.669
-     - 0.729
-     - 0.713
+     - 0.730
+     - 0.714
      -
      - 0.6 (slow)
      - extracted
    * - Eye-height loss, aggressors switching (%)
-     - 0.06
+     - 0.09
      -
      -
      -
      - 15
      - extracted
    * - Eye-height loss under 50 mVpp at 125 MHz / 1 GHz (%)
-     - 2.65 / 2.02
+     - 2.39 / 1.95
      -
      -
      -
      - 20
      - extracted
    * - Twist gain against an untwisted bundle (points)
-     - 1.38
+     - 1.24
      -
      -
      -
      - 1
      - extracted
 
-Every figure of the table comes from CI's `signoff run` of this design on a
-clean clone. The ripple losses are taken at the best free
+Every figure of the table comes from CI's `signoff run` on a clean clone of
+the commit that repaired clk_rx. The ripple losses are taken at the best free
 phase of the eye. Taken at the slicers' own sampling instants they are not
 measured yet (section 10).
 
@@ -426,24 +426,24 @@ bench in CI, and the clk_rx rows from the clkrx bench
      - yes
      - extracted, logic
    * - Delay-line range (ps)
-     - 1495
-     - 2242
-     - 2165
+     - 1496
+     - 2235
+     - 2164
      - 1001
      - 520
      - extracted load
    * - Largest delay step (ps)
-     - 13.3
-     - 25.2
-     - 25.9
+     - 13.2
+     - 23.2
+     - 20.7
      - 9.2
      - 32
      - extracted load
    * - Narrowest CKO or CKOB pulse (ps)
+     - 480
      - 472
-     - 453
-     - 456
-     - 483
+     - 472
+     - 487
      - 400
      - extracted load
    * - clk_rx duty-cycle error at 150 mVpp (ps)
@@ -499,24 +499,23 @@ the model's lane tables, is plotted below.
 
 The delay and trim codes are taken from training on the model at the same
 corner, and the transistor lane's words are framed by lustrel_rx itself. The
-codes trained at typical, slow, slow_cold and fast are 39, 36, 42 and 63
+codes trained at typical, slow, slow_cold and fast are 49, 17, 21 and 71
 (lane bench on the extracted pair in CI). Timing is judged at each slicer's
-clock edge. The phase of slicer 0 after the data crossing is 192, 177, 224 and
-226 ps on transistors against 247, 265, 262 and 230 ps in the model, outside the
-16 ps of the timing budget at all corners but fast (section 10).
+clock edge. The phase of slicer 0 after the data crossing is 201, 138, 166 and
+234 ps on transistors against 242, 248, 246 and 260 ps in the model, outside the
+16 ps of the timing budget at every corner (section 10).
 
 7 Energy
 ========
 
 The lane's energy per bit, with one sixteenth of the clock lane, tx_div and
-clk_rx, and the lane's own delay line, is 2.12, 1.87, 1.89 and 2.52 pJ/bit at
+clk_rx, and the lane's own delay line, is 2.18, 1.79, 1.80 and 2.57 pJ/bit at
 typical, slow, slow_cold and fast (lane bench on the extracted pair in CI). The limit
 is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
 at VDD.
 
-The split at typical is given in the following table, from the CI run of the
-lane bench before the slicer was drawn (schematic slicer, 1.88 pJ/bit in all).
-The drawn double-tail pair adds about 0.2 pJ/bit to the slicer row.
+The split at typical is given in the following table, from the same CI run of
+the lane bench.
 
 .. list-table::
    :header-rows: 1
@@ -529,17 +528,17 @@ The drawn double-tail pair adds about 0.2 pJ/bit to the slicer row.
    * - tx_drv
      - 0.25
    * - rx_slicer
-     - 0.23
+     - 0.47
    * - des8
-     - 0.25
-   * - dly_sc at code 41
-     - 0.77
+     - 0.24
+   * - dly_sc at code 49
+     - 0.82
    * - VTERM of the lane
      - 0.11
    * - clock lane, tx_div and clk_rx, one sixteenth
-     - 0.09
+     - 0.10
    * - Total
-     - 1.88
+     - 2.18
 
 8 Model
 =======
@@ -555,9 +554,8 @@ offset and the resolution at both edges of the eye. The eye is estimated at
 1e-15 from the stated Gaussian noise and jitter, and a short transistor run
 proves no such rate.
 
-The model's assumptions and results are given in the following table, from the
-model bench in CI before the slicer was drawn, except the two eye rows, which
-are from CI's model bench on the double-tail pair.
+The model's assumptions and results are given in the following table, from
+CI's model bench on the double-tail pair with the repaired clk_rx.
 
 .. list-table::
    :header-rows: 1
@@ -569,35 +567,35 @@ are from CI's model bench on the double-tail pair.
      - slow_cold
      - fast
    * - Eye height at an estimated 1e-15, worst lane (mV)
-     - 161.6
-     - 137.8
+     - 162.4
+     - 137.7
      - 140.8
-     - 178.6
+     - 178.8
    * - Eye width at an estimated 1e-15 (UI)
-     - 0.891
-     - 0.871
+     - 0.923
+     - 0.867
      - 0.843
-     - 0.932
+     - 0.948
    * - Assumed noise at the slicer input (mV rms)
-     - 0.126
-     - 0.146
-     - 0.113
-     - 0.110
+     - 0.128
+     - 0.148
+     - 0.114
+     - 0.112
    * - Assumed clock jitter (ps rms)
-     - 0.348
-     - 0.566
-     - 0.361
-     - 0.241
+     - 0.318
+     - 0.575
+     - 0.396
+     - 0.204
    * - Sixteen-lane rail noise (mVpp)
      - 8.31
      - 6.67
      - 6.83
-     - 9.56
+     - 9.57
    * - Clock path sensitivity at the trained code (ps/mV)
-     - 4.01
-     - 7.56
-     - 12.26
-     - 2.68
+     - 3.11
+     - 6.00
+     - 8.14
+     - 1.89
 
 The limits are 25 mV and 0.3 UI. The margin scan at typical, the eye height
 against sampling phase, is plotted below.
@@ -617,11 +615,16 @@ extracted. The layout is plotted below.
 .. image:: img/rx_slicer_layout.png
 
 lustrel_tx is routed by the stock OpenROAD flow with no violation on
-186,983 um² (7,390 cells), with setup slack 0.35 and 1.11 ns and hold slack 0.28
-and 0.12 ns at the slow and fast corners with a 5 % derate (`make flow`). The
-routed top is plotted below. lustrel_rx is not routed yet (section 10).
+169,884 um² (6,559 cells), with setup slack 0.37 and 1.08 ns and hold slack 0.18
+and 0.07 ns at the slow and fast corners with a 5 % derate (`make flow`).
+lustrel_rx is built from sixteen copies of one hardened rx_lane in a row and
+routes with no violation on 1,166,022 um² (62,469 cells), but misses setup at
+slow by 0.83 ns on its register read path (section 10). Both routed tops are
+plotted below.
 
 .. image:: img/lustrel_tx_routed.png
+
+.. image:: img/lustrel_rx_routed.png
 
 The channel's differential insertion loss is 3.0 dB at 1 GHz between 100 Ohm
 ports, from the channel model, as plotted below.
@@ -647,16 +650,19 @@ figure.
   overdrive at ss, 1.14 V, -40 C and it resolved 30 mV only 380 ps after its
   clock edge. The double-tail latch keeps the StrongARM's clocked, dynamic
   first stage and regenerates in a second stage from the full supply.
-- The RX clock path moves 4 to 12 ps per mV of rail, so 50 mVpp at 125 MHz
-  moves the slicer clock by 185 ps peak to peak at typical. The ripple and
+- The RX clock path moves 1.9 to 8.1 ps per mV of rail, so 50 mVpp at 125 MHz
+  moves the slicer clock by 171 ps peak to peak at typical. The ripple and
   crosstalk losses above are taken at the best free phase, not at the slicers'
   sampling instants (V5).
 - The slicer decides 106 to 183 ps after its clock edge, and the model and the
-  training time it by the edge. The model's phase is 4 to 88 ps from the
+  training time it by the edge. The model's phase is 26 to 110 ps from the
   transistors' against the 16 ps budget, and no transistor sampling margin is
   measured yet (V3).
 - A lane trained at one temperature extreme and run at the other is not run
   (V4), and drift is to be held by margin.
+- The operating-point sweep of dly_sc needs source stepping at code 0,
+  because both outputs of the AC-coupled clk_rx sit low at DC, so the delay
+  bench's own operating-point row is not met.
 - The whole lane has been run at one crossed corner (sf_hot_low_wcs) and not at
   the other six (V2).
 - The model's eye width (0.91 UI at typical) is wider than the transistors'

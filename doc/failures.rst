@@ -527,7 +527,7 @@ The failures are listed in the following table.
    * - clk_rx
      - Without the cross-coupled pair, the 1u/2u self-biased inverters lost
        35 edges at slow_cold after the -50 mV step (clkrx bench).
-     - Biased at its trip point, Vtn + |Vtp| is close to the 1.09 V rail at
+     - Biased at its trip point, Vtn + \|Vtp\| is close to the 1.09 V rail at
        ss, -40 C, so the inverter's gain at 1 GHz is about 1 (it swings only
        0.3 to 0.85 V).
      - 6u/10.5u self-biased inverters in fingers, in the filtered candidate

@@ -46,27 +46,29 @@ The table above is from the CI run before the slicer was drawn (schematic slicer
 
 | Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench (s) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 / 256 | 39, 16, 16 | 7 | 1.21 | 192 / 247 | 169 / 341 | 2.12 | 2104 |
-| slow | 0 / 264 | 36, 2, 2 | 9 | 3.42 | 177 / 265 | 151 / 373 | 1.87 | 1965 |
-| slow_cold | 0 / 264 | 42, 16, 17 | 9 | 2.43 | 224 / 262 | 157 / 365 | 1.89 | 2024 |
-| fast | 0 / 256 | 63, 16, 16 | 0 | 0.93 | 226 / 230 | 184 / 330 | 2.52 | 2440 |
+| typical | 0 / 256 | 49, 16, 16 | 7 | 1.18 | 201 / 242 | 169 / 341 | 2.18 | 1359 |
+| slow | 0 / 256 | 17, 2, 2 | 8 | 5.02 | 138 / 248 | 151 / 366 | 1.79 | 1266 |
+| slow_cold | 0 / 256 | 21, 16, 17 | 8 | 2.79 | 166 / 246 | 157 / 365 | 1.80 | 1295 |
+| fast | 0 / 256 | 71, 16, 16 | 0 | 1.01 | 234 / 260 | 184 / 330 | 2.57 | 1638 |
 
-The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.90 at slow_cold), and the energy stays inside both the limit and the stretch goal.
+The table above comes from CI's `signoff run` on a clean clone of the commit that repaired clk_rx and gave the lane deck its defined power-up (schematic with the extracted pair). The lane deck took 3.2 to 4.3 CPU s per simulated bit there.
 
-The model's sampling phase is 4 to 88 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
+The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.80 at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
-The energy of the typical run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
+The model's sampling phase is 26 to 110 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
+
+The energy of the typical run in the same CI run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
 | Account | Energy (pJ/bit) |
 |---|---|
 | ser8 | 0.18 |
 | tx_drv | 0.25 |
-| rx_slicer | 0.23 |
-| des8 | 0.25 |
-| dly_sc at code 41 | 0.77 |
+| rx_slicer | 0.47 |
+| des8 | 0.24 |
+| dly_sc at code 49 | 0.82 |
 | VTERM of the lane | 0.11 |
-| clock lane, tx_div and clk_rx, one sixteenth | 0.09 |
-| Total | 1.88 |
+| clock lane, tx_div and clk_rx, one sixteenth | 0.10 |
+| Total | 2.18 |
 
 A run of a few hundred bits shows no low error rate. It only shows that the bits compared arrived without error, and ngspice's devices are silent in transient.
 
@@ -88,7 +90,7 @@ The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/m
 | Offset after trim, trim step, resolution (mV) | 1.47, 2.93, 1 | 1.4, 2.8, 3 | 0.9, 1.8, 6 | 1.47, 2.93, 1 |
 | CPU (s) | 395 | 309 | 329 | 439 |
 
-The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. In CI's `signoff run` on the drawn pair the model gives 161.6, 137.8, 140.8 and 178.6 mV and 0.891, 0.871, 0.843 and 0.932 UI at typical, slow, slow_cold and fast, at trained codes 84, 4, 9 and 64; codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first. The margin scan at typical is plotted in `doc/img/margin.png`.
+The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. In CI's `signoff run` on the drawn pair with the repaired clk_rx the model gives 162.4, 137.7, 140.8 and 178.8 mV and 0.923, 0.867, 0.843 and 0.948 UI at typical, slow, slow_cold and fast, at trained codes 3, 49, 54 and 3, with the clock path at 3.11, 6.00, 8.14 and 1.89 ps/mV and a supply-induced clock shift of 25.9, 40.1, 55.6 and 18.0 ps peak to peak, in 287, 252, 303 and 347 CPU s; codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first. The margin scan at typical is plotted in `doc/img/margin.png`.
 
 ### 2.3 Driver to slicer
 
@@ -96,17 +98,17 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Eye height, aggressors switching (mV) | 170.8 | 152.1 | 158.7 | 60 at the slow corners |
-| Eye width, aggressors switching (UI) | 0.669 | 0.729 | 0.713 | 0.6 at the slow corners |
-| Eye-height loss with aggressors switching (%) | 0.06 | | | 15 |
-| Same with the untwisted bundle (%) | 1.41 | | | |
-| Twist gain (percentage points) | 1.35 | | | 1 |
-| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.42 / 2.01 | | | 20 |
-| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 50.4 | | | |
-| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 51.5 | | | |
-| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 185 / 15 | | | |
+| Eye height, aggressors switching (mV) | 170.8 | 152.2 | 158.3 | 60 at the slow corners |
+| Eye width, aggressors switching (UI) | 0.669 | 0.730 | 0.714 | 0.6 at the slow corners |
+| Eye-height loss with aggressors switching (%) | 0.09 | | | 15 |
+| Same with the untwisted bundle (%) | 1.33 | | | |
+| Twist gain (percentage points) | 1.24 | | | 1 |
+| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.39 / 1.95 | | | 20 |
+| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 47.9 | | | |
+| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 48.6 | | | |
+| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 171 / 16 | | | |
 
-The eye rows at the slow corners are met with the extracted slicer pair (150.3 mV and 0.728 UI at slow, 158.7 mV and 0.713 UI at slow_cold). The eye rows come from CI's `signoff run` on the double-tail pair, and the loss and ripple rows at typical from the hand runs of the link decks named above. The ripple and clock-shift figures at typical were measured again on the bench's decks with the committed dly_sc. The clock shift of 185 ps under 125 MHz ripple is the largest open timing item.
+Every figure of the table comes from CI's `signoff run` on a clean clone of the commit that repaired clk_rx, whose link decks start 20 ns after a defined power-up; the bench took 1586, 234 and 235 CPU s at typical, slow and slow_cold. The clock shift of 171 ps under 125 MHz ripple is the largest open timing item.
 
 ### 2.4 Slicer pair
 
@@ -130,17 +132,17 @@ The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table, from the delay bench at each corner in CI's `signoff run` on a clean clone of the commit that brought the clock-pin load.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table, from the delay bench at each corner in CI's `signoff run` on a clean clone of the commit that repaired clk_rx. The operating-point sweep needs source stepping at code 0 since clk_rx is AC-coupled and both its outputs sit low at DC (delay_op_codes in `signoff/pending`), and the delays are measured all the same.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Range (ps) | 1495 | 2242 | 2165 | 1001 | 520 |
-| Largest step (ps) | 13.3 | 25.3 | 26.0 | 9.3 | 32 |
+| Range (ps) | 1496 | 2235 | 2164 | 1001 | 520 |
+| Largest step (ps) | 13.2 | 23.2 | 20.7 | 9.2 | 32 |
 | Monotonic | yes | yes | yes | yes | yes (own row) |
-| Narrowest CKO or CKOB pulse (ps) | 472 | 453 | 456 | 483 | 400 (own row) |
-| Largest error of the bit-weight sum (ps) | 122 | 173 | 164 | 82 | |
-| Codes whose operating point stands without help | 128 | 128 | 128 | 128 | 128 (own row) |
-| CPU (s) | 1676 | 2117 | 2109 | 1539 | |
+| Narrowest CKO or CKOB pulse (ps) | 480 | 472 | 472 | 487 | 400 (own row) |
+| Largest error of the bit-weight sum (ps) | 122 | 163 | 159 | 80 | |
+| Codes whose operating point stands without help | 0 | 0 | 0 | 0 | 128 (own row) |
+| CPU (s) | 988 | 1204 | 1474 | 831 | |
 
 The supplies of every delay deck rise from zero in 1 ns under initial conditions, and the clock starts 6 ns later, once clk_rx's filtered rail has settled. The parallel copies of each device size in the clock-pin load are one device with m, and their capacitors one capacitor, which gave the same delays to 0.001 ps. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, or 0.1 ns after it where only bits 0 to 2 change (those codes moved by at most 0.03 ps at slow against 0.5 ns), and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
 
@@ -231,7 +233,7 @@ make lane
 make test
 ```
 
-On a clean clone with an empty HOME on this 8-core machine, with nothing else running, `.ci/run` took 81 minutes and 457 CPU-minutes (449 by bench: lane 136, delay 124, slicer offset samples 58.5, link 45, model 29, the C_s fault's model runs 26, des8 10, startup 7, the ser8 fault 6, logic 3, offset 3, the logic fault 2, clkrx 1), without the flow, against the 75 minutes and 500 CPU-minutes it aims at with the flow in, and inside the 120-minute limit of CI. It prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
+On a clean clone of the commit that repaired clk_rx (4984ea7), with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 44.7 minutes and 294 CPU-minutes (289 by bench: lane 92.6, delay 74.9, link 34.2, slicer offset samples 32.4, model 19.8, the C_s fault's model runs 17.0, des8 6.1, startup 4.1, the ser8 fault 3.8, offset 1.8, logic 1.2, the logic fault 0.8, clkrx 0.4), without the flow, against the 75 minutes and 500 CPU-minutes it aims at with the flow in, and inside the 120-minute limit of CI. The commit after it adds the R_s fault, four more model runs of about 17 CPU-minutes. The run before it, on the earlier clk_rx, took 81 minutes and 457 CPU-minutes, and its slicer offset samples, whose bench has not changed since, took 58.5 CPU-minutes against 32.4 here, so the CPU figures move with the machine. `.ci/run` prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, side by side), `make flow` (both logic tops through the stock OpenROAD flow, outside CI) and `make plots`.
 
