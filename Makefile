@@ -9,7 +9,7 @@ CORNER  ?= typical
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables channel logic_tables generated layout lane bench logic crossed test signoff plots clean
+.PHONY: all venv tables channel logic_tables generated layout lane bench logic crossed drift ripple test signoff plots clean
 
 all: channel lane
 
@@ -70,13 +70,28 @@ logic: venv
 flow: venv
 	signoff sim signoff/lustrel.toml flow --out build/signoff/flow
 
-# one bench at every corner that crossed.toml lists, as BENCH=delay, outside CI
+# one bench at every corner that crossed.toml lists, as BENCH=delay, outside CI,
+# JOBS corners side by side (a lane corner takes one core, four during its block runs)
+JOBS    ?= 2
 CROSSED = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossed.toml', 'rb'))['corner']))")
 crossed: venv
 	mkdir -p build/crossed
 	test -n "$(CROSSED)"
-	signoff sim benches/crossed.toml $(BENCH) --corner $(CROSSED) -j 2 --out build/crossed/$(BENCH) \
+	signoff sim benches/crossed.toml $(BENCH) --corner $(CROSSED) -j $(JOBS) --out build/crossed/$(BENCH) \
 	    2>&1 | tee build/crossed/$(BENCH).log; exit $${PIPESTATUS[0]}
+
+# lane trained at one temperature extreme of slow and run at the other, both ways
+drift: venv
+	mkdir -p build/drift
+	signoff sim signoff/lustrel.toml lane_drift --corner slow,slow_cold -j 2 --out build/drift/lane_drift \
+	    2>&1 | tee build/drift/lane_drift.log; exit $${PIPESTATUS[0]}
+
+# link ripple cases on the sampled eye at the slow and fast corners, which no
+# row reads; each corner runs its cases side by side, so corners go in turn
+ripple: venv
+	mkdir -p build/ripple
+	signoff sim signoff/lustrel.toml link_ripple --corner slow,slow_cold,fast -j 1 --out build/ripple/link_ripple \
+	    2>&1 | tee build/ripple/link_ripple.log; exit $${PIPESTATUS[0]}
 
 # from the runs of make test (signoff run) at typical
 RUNS := build/signoff/lustrel/spec
@@ -84,6 +99,7 @@ plots: venv
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/typical doc/img/lane_eye.png
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/slow doc/img/lane_eye_slow.png
+	$(PYTHON) benches/plot_bathtub.py $(RUNS)/lane/typical $(RUNS)/lane/slow doc/img/bathtub.png
 	$(PYTHON) benches/plot_margin.py $(RUNS)/model/typical doc/img/margin.png
 	$(PYTHON) tb/plot_trace.py
 	$(PYTHON) layout/plot_layout.py build/layout/rx_slicer.gds doc/img/rx_slicer_layout.png

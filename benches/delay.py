@@ -24,6 +24,10 @@ LOAD    = "clock"           # the slicer pair's clock pins on CKO and CKOB
 OPTIONS = ".options reltol=2e-3 trtol=14"
 SINGLE  = [0] + [1 << bit for bit in range(BITS)]
 
+# Corner whose every code is measured again at the other temperature extreme,
+# with the same process, supply and passives, for the drift held by margin.
+DRIFT   = {"slow": -40}
+
 # The whole extracted pair cost a quarter of every run and its clock pins
 # alone moved no delay by more than 0.09 ps (codes 0, 1, 2, 32, 63, 64, 96,
 # 126 and 127 at typical and slow). The looser Newton tolerance moved codes 0
@@ -133,14 +137,14 @@ def split(codes, reach, parts):
     return [[int(code) for code in block] for block in np.split(np.array(codes), bounds) if len(block)]
 
 
-def sweep(run, blocks, reach):
+def sweep(run, blocks, reach, options=OPTIONS, prefix=""):
     """Delays of every code, each block in its own run, run side by side.
 
     A code whose edges came out after the next code was written is measured
     again with the full reach in one more run."""
     delays, late = {}, []
     with ThreadPoolExecutor(len(blocks)) as pool:
-        jobs = [pool.submit(edge_delays, run, block, reach, f"codes{index}", LOAD, OPTIONS)
+        jobs = [pool.submit(edge_delays, run, block, reach, f"{prefix}codes{index}", LOAD, options)
                 for index, block in enumerate(blocks)]
         for job in jobs:
             try:
@@ -150,7 +154,19 @@ def sweep(run, blocks, reach):
                 late += error.late
     if late:
         print(f"codes measured again with the full reach: {late}", file=sys.stderr)
-        delays.update(edge_delays(run, late, name="late", load=LOAD, options=OPTIONS))
+        delays.update(edge_delays(run, late, name=f"{prefix}late", load=LOAD, options=options))
+    return delays
+
+
+def every_code(run, options=OPTIONS, prefix=""):
+    """Delays of all 128 codes.
+
+    Both ends first, with the full reach. Code 127 is measured again in the
+    sweep, because here it follows a write of the whole range."""
+    ends = edge_delays(run, [0, CODES - 1], name=f"{prefix}ends", load=LOAD, options=options)
+    reach = chord(ends)
+    delays = {0: ends[0]}
+    delays.update(sweep(run, split(list(range(1, CODES)), reach, PARTS), reach, options, prefix))
     return delays
 
 
@@ -160,12 +176,7 @@ def main():
 
     converged = operating_points(run)
 
-    # Both ends first, with the full reach. Code 127 is measured again in the
-    # sweep, because here it follows a write of the whole range.
-    ends = edge_delays(run, [0, CODES - 1], name="ends", load=LOAD, options=OPTIONS)
-    reach = chord(ends)
-    delays = {0: ends[0]}
-    delays.update(sweep(run, split(list(range(1, CODES)), reach, PARTS), reach))
+    delays = every_code(run)
 
     for code in range(CODES):
         print(f"delay_cko_ps_{code} = {delays[code].cko * 1e12:.2f}")
@@ -174,6 +185,19 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"delay_code0_ps = {delays[0].cko * 1e12:.6g}")
     print(f"op_codes = {converged}")
+
+    # drift between the temperature extremes
+    if run["corner"] in DRIFT:
+        other = DRIFT[run["corner"]]
+        cold = every_code(run, f"{OPTIONS}\n.temp {other}", "cold_")
+        drifts = []
+        for code in range(CODES):
+            drift = [getattr(delays[code], side) - getattr(cold[code], side) for side in ("cko", "ckob")]
+            drifts += drift
+            print(f"drift_cko_ps_{code} = {drift[0] * 1e12:.2f}")
+            print(f"drift_ckob_ps_{code} = {drift[1] * 1e12:.2f}")
+        print(f"drift_temperature_c = {other}")
+        print(f"drift_max_ps = {max(abs(drift) for drift in drifts) * 1e12:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {(used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime):.1f}")
 

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel import blocks, eye, model, prbs  # noqa: E402
+from lustrel import blocks, eye, margin, model, prbs  # noqa: E402
 from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, environment,  # noqa: E402
                           ramped, rising_edges, spice, table, values)
 
@@ -61,6 +61,7 @@ TAIL           = 0.5e-9        # run past the last CKW edge
 # The bench's victim is the middle pair of the bundle, an odd pair with two
 # twists between two even ones, so it takes the codes of an odd lane.
 VICTIM_LANE  = 1
+DRIFT        = {"slow": -40, "slow_cold": 125}   # training temperature of each drift run
 
 SOLVER      = ".options klu"
 
@@ -306,7 +307,7 @@ def lane_deck(run, code, trim0, trim1, first):
         sources, pins = word_inputs(name, words, rising, vdd)
         lanes += [sources, lane_tx(name, pins, out_p, out_n, *rails)]
 
-    probes = ["data", "clock", "slicer0", "slicer1", "forwarded", "word", "rail_tx", "rail_rx",
+    probes = ["data", "clock", "slicer0", "slicer1", "forwarded", "word", "rail_tx", "rail_rx", "line_p", "line_n",
               *(f"bit{bit}" for bit in range(8))]
     saved = ["rvp", "rvn", "xrx.cks", "xrx.cksb", "rcp", "rcn", "ckw", "vdd_tx", "vss_tx", "vdd_rx", "vss_rx",
              *(f"w{bit}" for bit in range(8)), *(rail for _, _, rail, _, _ in ACCOUNTS),
@@ -341,6 +342,8 @@ def lane_deck(run, code, trim0, trim1, first):
         "let rail_tx = v(vdd_tx) - v(vss_tx)",
         "let rail_rx = v(vdd_rx) - v(vss_rx)",
         *(f"let bit{bit} = v(w{bit}) - v(vss_rx)" for bit in range(8)),
+        "let line_p = v(rvp) - v(vss_rx)",
+        "let line_n = v(rvn) - v(vss_rx)",
         "linearize " + " ".join(probes),
         "wrdata lane.txt " + " ".join(probes),
         ".endc",
@@ -491,6 +494,8 @@ def run_lane(run, code, trim0, trim1, first):
     np.savez_compressed(run["folder"] / "eye.npz", time=wave["time"], data=wave["data"], ui=UI,
                         first=first_bit, phase=phase)
     figures["window"] = (first_bit, count)
+    margin.record(run["folder"] / margin.RECORDING, wave, sent, first_bit, count,
+                  [value * 1e-12 for value in figures["slicer_phase_ps"]], (trim0, trim1), vdd)
     return figures, wave, streams
 
 
@@ -522,11 +527,15 @@ def frame(run):
 
 
 def model_against_lane(inputs, wave, streams, figures):
-    """Model and transistor eye heights at each slicer's transistor sampling phase, same bits, same measure."""
+    """Model and transistor eye heights where each slicer samples, same bits, same measure.
+
+    The slicer decides its measured sampling instant after its clock edge,
+    and training now sets that instant, not the edge, near the eye centre,
+    so the edge itself can sit at a data crossing."""
     first_bit, count = figures["window"]
     rows = []
     for slicer in range(2):
-        phase = figures["slicer_phase_ps"][slicer] * 1e-12
+        phase = (figures["slicer_phase_ps"][slicer] * 1e-12 + inputs.instant[slicer]) % UI
         lane = eye.eye_at(wave["time"], wave["data"], UI, phase, first_bit, count)
         predicted = model.sequence_eye(inputs, "odd", phase, streams["tx"],
                                        {"left": streams["a0"], "right": streams["a2"]})
@@ -540,11 +549,20 @@ def cpu_total():
     return own.ru_utime + own.ru_stime + icarus.cpu_seconds()
 
 
-def main():
+def main(drift=False):
     run = environment()
 
-    inputs, _ = blocks.measure(run)
-    lane, trained = train(run, inputs)
+    # Drift runs train at the other temperature extreme of the same process
+    # and supply, and run the lane at the corner's own.
+    trained_at = run
+    if drift:
+        if run["corner"] not in DRIFT:
+            raise BenchError(f"no drift run is set for {run['corner']}, only for {', '.join(DRIFT)}")
+        trained_at = {**run, "temp": DRIFT[run["corner"]]}
+        report("trained_temperature_c", DRIFT[run["corner"]])
+
+    inputs, _ = blocks.measure(trained_at)
+    lane, trained = train(trained_at, inputs)
     first = divider_run(run)
     figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
     framed = frame(run)
@@ -560,11 +578,18 @@ def main():
         report(f"energy_{name}_pj", value, "pJ/bit")
     report("model_error_pct", worst["error"], "% magnitude, worse slicer")
     report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
+    width = model.sequence_width(inputs, "odd", streams["tx"], {"left": streams["a0"], "right": streams["a2"]})
+    report("eye_width_model_ps", width * 1e12, "ps, model, same bits and measure as eye_width_ps")
+    report("width_error_pct", model.model_error(width * 1e12, figures["eye_width_ps"], "eye width")[1],
+           "% model wider than the transistors when positive")
     for slicer, row in enumerate(compared):
-        report(f"eye_lane_slicer{slicer}_mv", row["lane"] * 1e3, "mV, transistors, at that slicer's phase")
+        report(f"eye_lane_slicer{slicer}_mv", row["lane"] * 1e3, "mV, transistors, at that slicer's edge plus its instant")
         report(f"eye_model_slicer{slicer}_mv", row["model"] * 1e3, "mV, model, same bits and phase")
         report(f"phase_lane_slicer{slicer}_ps", figures["slicer_phase_ps"][slicer], "ps after the data crossing")
-        report(f"phase_model_slicer{slicer}_ps", phases[slicer][lane["code"]] * 1e12, "ps, model at the code")
+        report(f"phase_model_slicer{slicer}_ps", model.edge_phases(inputs)[slicer][lane["code"]] * 1e12,
+               "ps, model's clock edge at the code")
+        report(f"instant_model_slicer{slicer}_ps", phases[slicer][lane["code"]] * 1e12,
+               "ps, model's sampling instant at the code")
     report("delay_code", lane["code"], "trained by lustrel_rx on the model")
     report("trim0", lane["trim0"])
     report("trim1", lane["trim1"])
@@ -581,6 +606,35 @@ def main():
     report("rail_rx_mvpp", figures["rail_rx_mvpp"])
     report("cpu_s", cpu_total(), "s, every simulation of the bench and its own Python")
     report("cpu_s_per_bit", figures["cpu_s_per_bit"], "s per simulated bit of the lane deck")
+
+    # The margin decks run after every other figure is printed, so those stand
+    # in the log when an edge of a span is not reached and the bench fails.
+    sys.stdout.flush()
+    print_margin(run, margin.measure(run), [phases[slicer][lane["code"]] for slicer in range(2)], inputs.instant)
+
+
+def print_margin(run, measured, model_phases, instants):
+    """Margins of each slicer's trained phase inside its error-free span, and the model's phase against its centre.
+
+    The span is one of clock edges, so the model's own sampling instant is
+    added to its centre. The instant then drops out of the difference, which
+    leaves the model's clock edge at the trained code against the centre, so a
+    wrong instant shows in full. Where the lane's own clock edge at that code
+    misses the model's, the two margins show it and this figure does not.
+    """
+    spans, cpu = measured
+    centres = [found.centre + instant for found, instant in zip(spans, instants)]
+    for slicer, (found, centre, phase) in enumerate(zip(spans, centres, model_phases)):
+        report(f"margin_left_slicer{slicer}_ps", found.margin_left * 1e12,
+               "ps from the trained clock edge down to its span's edge, extracted pair")
+        report(f"margin_right_slicer{slicer}_ps", found.margin_right * 1e12, "ps up to the other edge")
+        report(f"span_centre_slicer{slicer}_ps", centre * 1e12,
+               "ps after the data crossing, span centre plus the model's sampling instant")
+        report(f"span_model_slicer{slicer}_ps", phase * 1e12, "ps, model's sampling phase at the trained code")
+    error, signed = margin.worst_phase_error(model_phases, centres)
+    report("model_phase_error_ps", error * 1e12, "ps magnitude, worse slicer, model against the span centre")
+    report("model_phase_error_signed_ps", signed * 1e12, "ps, model later than the span centre when positive")
+    report("margin_cpu_s", cpu, "s, the margin decks")
 
 
 if __name__ == "__main__":

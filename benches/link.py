@@ -13,10 +13,12 @@ from typing import NamedTuple
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from lustrel import eye, prbs  # noqa: E402
-from lustrel.runs import MAX_STEP, STEP, BenchError, bench_main, environment, ramped, spice, table  # noqa: E402
+import lanebench  # noqa: E402
+from lustrel import blocks, eye, prbs  # noqa: E402
+from lustrel.runs import (MAX_STEP, STEP, BenchError, bench_main, environment,  # noqa: E402
+                          ramped, rising_edges, spice, table)
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -27,7 +29,7 @@ CLOCK       = 2 * UI           # forwarded half-rate clock
 BITS        = 127              # compared bits per case, one whole PRBS7 period
 WORKERS     = 3                # cases run side by side
 LEAD        = 16               # bits ahead of the compared ones, while rails and clock path settle
-TAIL        = 6                # bits after them, for the channel latency
+TAIL        = 10               # bits after them, for the channel latency and the last captures
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
 VICTIM_SEED = 0x7F
@@ -37,10 +39,6 @@ MAX_LATENCY = 8                # bits searched between sent and received streams
 # The deck starts under uic with its supply ramped from zero, and the clocks,
 # data and ripple start this much later, once the bump networks have rung out.
 POWERUP     = 20e-9
-
-# The code the lane bench's block runs chose at typical. The eye is measured on
-# the data, so the code sets only the clock path length seen by the ripple.
-CODE        = 39
 
 LANES_TX    = 3                # victim and both aggressors load the TX bench rail
 LANES_RX    = 1                # victim loads the RX bench rail
@@ -52,9 +50,15 @@ BUMP_L      = 0.21e-9
 DECAP       = 1.6e-9
 DECAP_UNIT  = 0.633e-12        # sg13_lv_nmos 10 um x 5 um in inversion, typical
 
+# Each tone slides one clock period against the clock over the compared bits,
+# so the slicers meet it at every phase.
 RIPPLE      = 50e-3            # peak to peak, in series with each die rail
 COMPARED    = BITS * UI
-TONES       = {"125m": 125e6, "1g": 1e9 + 1 / COMPARED}
+TONES       = {name: frequency * (1 + CLOCK / COMPARED) for name, frequency in (("125m", 125e6), ("1g", 1e9))}
+
+# common shift of every sampling instant, for the width of the sampled eye
+SHIFT_STEP  = 2e-12
+SHIFT_REACH = UI
 
 # loads of blocks that the bench does not instantiate, as in the lane bench
 DLY_INPUT     = 6e-15          # one dly_sc clock input
@@ -66,11 +70,20 @@ DES_CKS       = 3 * DES_CLOCK + 6e-15    # xin_b, xpr_a, xpr_b and the CKS route
 DES_CKSB      = 1 * DES_CLOCK + 3e-15    # xdiv2 and the CKSB route
 
 # leaf cells that the parents and the bench instantiate
-LEAF_CELLS = ("tx_drv", "ser_mux", "pad_esd", "rx_term", "clk_rx", "dly_sc", "rx_slicer", "des_dff",
-              "sg13g2_buf_4", "sg13g2_buf_16", "sg13g2_tiehi", "sg13g2_tielo")
+LEAF_CELLS = ("ser_latch", "ser_mux", "tx_drv", "pad_esd", "rx_term", "clk_rx", "dly_sc", "rx_slicer",
+              "des_dff", "sg13g2_buf_4", "sg13g2_buf_16", "sg13g2_tiehi", "sg13g2_tielo")
+
+# ser8's 1 GHz 2:1 stage with its local CK1G buffers, the nets that it holds
+SER8_FINAL = ("ck1g_inv", "ck1gb_inv", "ck1g_local", "ck1gb_local", "s3_a", "s3_m", "s3_b", "s3_an", "s3_bn",
+              "y", "yb")
+SER8_INPUTS = ("s2_0246", "s2_1357")
 
 PARENTS = ("circuits/clock_tx.sp", "circuits/interposer.sp", "circuits/interposer_flat.sp",
            "circuits/clock_rx.sp", "channel/bundle.sp", "channel/bundle_flat.sp", "channel/pair.sp")
+
+# each slicer's clock and the first des8 flip-flop on its output, among the probes
+SLICERS = (("cks", "q0"), ("cksb", "q1"))
+PROBES  = ("data", "cks", "cksb", "q0", "q1", "rail_tx", "rail_rx")
 
 
 class Case(NamedTuple):
@@ -94,6 +107,9 @@ CORNER_CASES = {
     "slow":      ("switching",),
     "slow_cold": ("switching",),
 }
+
+# cases of the ripple run, at any corner it is given
+RIPPLE_CASES = ("switching", "ripple_125m", "ripple_1g")
 
 
 # ------------------------------------------------------------------------------
@@ -132,8 +148,12 @@ def ties(name, level, rail, ground):
 
 
 def clocks(vdd):
-    """CK1G and CK1GB from bench sources, each through a kit buffer chain on the TX rail."""
+    """CK1G and CK1GB from bench sources, each through a kit buffer chain on the TX rail.
+
+    The serialisers of the slice that the bench leaves out load both nets as
+    in the lane bench."""
     half = CLOCK / 2
+    others = lanebench.SER8_CLOCK_LOAD["ck1g"] * (SLICE_LANES + 1 - LANES_TX)
     return "\n".join([
         f"Vck1g  ck1g_src  vss_tx PULSE(0 {vdd} {POWERUP:.4g} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
         f"Vck1gb ck1gb_src vss_tx PULSE({vdd} 0 {POWERUP:.4g} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
@@ -141,29 +161,54 @@ def clocks(vdd):
         "Xckbuf1  ck1g    ck1g_b    vdd_tx vss_tx sg13g2_buf_16",
         "Xckbbuf0 ck1gb_b ck1gb_src vdd_tx vss_tx sg13g2_buf_4",
         "Xckbbuf1 ck1gb   ck1gb_b   vdd_tx vss_tx sg13g2_buf_16",
+        f"Xload_ck1g  ck1g  vss_tx cparasitic c={others:.4g}",
+        f"Xload_ck1gb ck1gb vss_tx cparasitic c={others:.4g}",
     ])
 
 
-def serial_source(name, node, bits, start, vdd):
+def final_stage(path=ROOT / "circuits/ser8.sp"):
+    """ser8 cut down to its 2:1 stage and local CK1G buffers, as subcircuit ser8_final.
+
+    The data then leave the TX die on the same CK1G edges, through the same
+    latches and muxes, as in the lane, so a code trained for the lane places
+    the sample alike here."""
+    ports, body = blocks.subckt(path, "ser8")
+    kept = [line for line in body if {node.lower() for node in blocks.nodes(line)} & set(SER8_FINAL)]
+    names = {line.split()[0].lower() for line in kept}
+    if not {"xs3_a", "xs3_m", "xs3_b", "xs3_mux", "xs3_muxb"} <= names:
+        raise BenchError(f"{path} holds no complete 2:1 stage")
+    outside = {node.lower() for line in kept for node in blocks.nodes(line)} - set(SER8_FINAL)
+    if outside != set(SER8_INPUTS) | {"ck1g", "ck1gb", "vdd", "vss"}:
+        raise BenchError(f"the 2:1 stage of ser8 reaches {', '.join(sorted(outside))}")
+    return "\n".join([f".subckt ser8_final {' '.join(SER8_INPUTS)} CK1G CK1GB Y YB VDD VSS", *kept,
+                      ".ends ser8_final"])
+
+
+def serial_source(name, node, bits, start, period, vdd):
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            when = start + index * UI
+            when = start + index * period
             points += [(when, bits[index - 1]), (when + EDGE, bits[index])]
-    points.append((start + len(bits) * UI, bits[-1]))
+    points.append((start + len(bits) * period, bits[-1]))
     text = " ".join(f"{time:.6e} {level * vdd:.3f}" for time, level in points)
     return f"V{name} {node} vss_tx PWL({text})"
 
 
 def driver(name, bits, start, vdd, p, n):
-    """A tx_drv fed its serial bits and their complement through kit buffers."""
-    inverse = [1 - bit for bit in bits]
+    """ser8's 2:1 stage and a tx_drv, fed the even and odd bits through kit buffers.
+
+    Both halves move half a UI after the CK1G rising edge two UI ahead of the
+    pair that they carry, as the 4:2 stage moves them, and the latches take
+    them on the next edge."""
+    launch = start - 1.5 * UI
     return "\n".join([
-        serial_source(f"{name}_s", f"{name}_src", bits, start, vdd),
-        serial_source(f"{name}_sb", f"{name}_srcb", inverse, start, vdd),
-        f"X{name}_buf  {name}_d  {name}_src  vdd_tx vss_tx sg13g2_buf_4",
-        f"X{name}_bufb {name}_db {name}_srcb vdd_tx vss_tx sg13g2_buf_4",
-        f"X{name}_drv {name}_d {name}_db {p} {n} vdd_tx vss_tx tx_drv",
+        serial_source(f"{name}_e", f"{name}_es", bits[0::2], launch, CLOCK, vdd),
+        serial_source(f"{name}_o", f"{name}_os", bits[1::2], launch, CLOCK, vdd),
+        f"X{name}_bufe {name}_e {name}_es vdd_tx vss_tx sg13g2_buf_4",
+        f"X{name}_bufo {name}_o {name}_os vdd_tx vss_tx sg13g2_buf_4",
+        f"X{name}_ser {name}_e {name}_o ck1g ck1gb {name}_y {name}_yb vdd_tx vss_tx ser8_final",
+        f"X{name}_drv {name}_y {name}_yb {p} {n} vdd_tx vss_tx tx_drv",
     ])
 
 
@@ -177,28 +222,30 @@ def far_end(pair, p, n):
     ])
 
 
-def receiver():
-    """Clock receiver, the victim's RX slice at the fixed code, and the loads of the rest of the slice."""
-    code = " ".join("code_hi" if CODE >> bit & 1 else "code_lo" for bit in range(7))
+def receiver(lane):
+    """Clock receiver, the victim's RX slice at its trained codes, and the loads of the rest of the slice."""
+    levels = (lanebench.code_bits(lane["code"], 7, "delay code") + lanebench.code_bits(lane["trim0"], 5, "trim0")
+              + lanebench.code_bits(lane["trim1"], 5, "trim1"))
+    pins = ["rx_hi" if level else "rx_lo" for level in levels]
+    code, trims = " ".join(pins[:7]), " ".join(pins[7:])
     return "\n".join([
         "Xclkrx rcp rcn vterm_c ck ckb vdd_rx vss_rx clock_rx",
         f"Vterm_c vterm_c 0 {ramped(VTERM)}",
         f"Xck_others  ck  vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
         f"Xckb_others ckb vss_rx cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
 
-        ties("code_hi", 1, "vdd_rx", "vss_rx"),
-        ties("code_lo", 0, "vdd_rx", "vss_rx"),
+        ties("rx_hi", 1, "vdd_rx", "vss_rx"),
         ties("rx_lo", 0, "vdd_rx", "vss_rx"),
 
-        # lane_rx's blocks, with des8 cut to the two flip-flops on the slicer
-        # outputs. Those are held in reset as the whole des8 was, so they load
-        # D0, D1 and the sampling clocks alike.
+        # lane_rx's blocks, with des8 cut to the two flip-flops that capture
+        # D0 and D1. They run, so their outputs are the slicers' decisions as
+        # des8 takes them.
         "Xterm_v rvp rvn vterm_v vss_rx rx_term",
         f"Vterm_v vterm_v 0 {ramped(VTERM)}",
         f"Xdly ck ckb {code} cks cksb vdd_rx vss_rx dly_sc",
-        f"Xslc rvp rvn vterm_v cks cksb {' '.join(['rx_lo'] * 10)} rx_lo d0 d1 vdd_rx vss_rx rx_slicer",
-        "Xin_a  d0 cks  rx_lo a0 a0n vdd_rx vss_rx des_dff",
-        "Xin_b1 d1 cksb rx_lo b1 b1n vdd_rx vss_rx des_dff",
+        f"Xslc rvp rvn vterm_v cks cksb {trims} rx_lo d0 d1 vdd_rx vss_rx rx_slicer",
+        "Xin_a  d0 cks  rx_hi a0 a0n vdd_rx vss_rx des_dff",
+        "Xin_b1 d1 cksb rx_hi b1 b1n vdd_rx vss_rx des_dff",
         f"Xdes_cks  cks  vss_rx cparasitic c={DES_CKS:.4g}",
         f"Xdes_cksb cksb vss_rx cparasitic c={DES_CKSB:.4g}",
     ])
@@ -216,7 +263,7 @@ def streams(count):
     return found
 
 
-def link_deck(run, case, name):
+def link_deck(run, case, name, lane):
     vdd = run["vdd"]
     count = LEAD + BITS + TAIL
     start = POWERUP + 2 * CLOCK
@@ -229,6 +276,7 @@ def link_deck(run, case, name):
 
     body = "\n".join([
         include(*PARENTS),
+        final_stage(),
         f"Vsup vdd_pcb 0 {ramped(vdd)}",
         supply("tx", LANES_TX, case.tone),
         supply("rx", LANES_RX, case.tone),
@@ -243,11 +291,11 @@ def link_deck(run, case, name):
         f"vdd_tx vss_tx vdd_rx vss_rx {case.channel}",
         far_end("a0", "ra0p", "ra0n"),
         far_end("a2", "ra2p", "ra2n"),
-        receiver(),
+        receiver(lane),
 
         # Only the probed nodes are stored, which trims memory and a few
         # percent of the run time against keeping every node of the deck.
-        ".save v(rvp) v(rvn) v(cks) v(cksb) v(vdd_rx) v(vss_rx) v(vdd_tx) v(vss_tx)",
+        ".save v(rvp) v(rvn) v(cks) v(cksb) v(a0) v(b1) v(vdd_rx) v(vss_rx) v(vdd_tx) v(vss_tx)",
         ".options klu",
         f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
         ".control",
@@ -257,24 +305,27 @@ def link_deck(run, case, name):
         "let middle = (v(vdd_rx) + v(vss_rx)) / 2",
         "let cks = v(cks) - middle",
         "let cksb = v(cksb) - middle",
+        "let q0 = v(a0) - middle",
+        "let q1 = v(b1) - middle",
         "let rail_tx = v(vdd_tx) - v(vss_tx)",
         "let rail_rx = v(vdd_rx) - v(vss_rx)",
-        "linearize data cks cksb rail_tx rail_rx",
+        "linearize " + " ".join(PROBES),
         "set numdgt=15",
-        f"wrdata link_{name}.txt data cks cksb rail_tx rail_rx",
+        f"wrdata link_{name}.txt " + " ".join(PROBES),
         ".endc",
     ])
     return body, sent["v"], start
 
 
 # ------------------------------------------------------------------------------
-# Measurement
+# Free-phase eye
 # ------------------------------------------------------------------------------
 
 class Result(NamedTuple):
-    height: float              # V, inner eye at the best phase, bits sent
+    height: float              # V, inner eye at the best free phase, bits sent
     width: float               # s
-    window: tuple              # s, compared span
+    window: tuple              # s, compared span, from the first data crossing
+    bits: np.ndarray           # bits sent, one for each UI of the compared span
     wave: dict
 
 
@@ -301,22 +352,139 @@ def received_eye(wave, sent, start):
     bits = sent[origin + found.shift:origin + found.shift + BITS]
 
     opening = eye.measure_eye(time, data, UI, first, BITS, bits=bits)
-    return Result(opening.height, opening.width, (first, first + BITS * UI), wave)
+    return Result(opening.height, opening.width, (first, first + BITS * UI), np.asarray(bits), wave)
 
 
-def run_case(run, name):
+def run_case(run, name, lane):
     case = CASES[name]
-    body, sent, start = link_deck(run, case, name)
+    body, sent, start = link_deck(run, case, name, lane)
     spice(run, f"link_{name}", body)
-    wave = table(run["folder"] / f"link_{name}.txt", ("data", "cks", "cksb", "rail_tx", "rail_rx"))
+    wave = table(run["folder"] / f"link_{name}.txt", PROBES)
     return received_eye(wave, sent, start)
 
 
+# ------------------------------------------------------------------------------
+# Eye at the sampling instants
+# ------------------------------------------------------------------------------
+
+class Slicer(NamedTuple):
+    instants: np.ndarray       # s, one per clock edge that takes a compared bit
+    index: np.ndarray          # compared bit that each instant takes
+    reads: np.ndarray          # s, where the first des8 flip-flop holds that decision
+    phase: float               # s after the data crossing, mean over the instants
+
+
+def slicer_instants(result, clock, instant):
+    """Instants of one slicer inside the compared bits, each with the bit that it takes.
+
+    Bits are counted by clock edges from the slicer's mean instant, so an
+    instant that wanders into a neighbouring bit is still judged against its
+    own one."""
+    wave = result.wave
+    edges = rising_edges(wave["time"], wave[clock])
+    first, last = result.window
+    near = edges[(edges + instant > first - CLOCK) & (edges + instant < last + CLOCK)]
+    if len(near) < BITS // 2:
+        raise BenchError(f"{clock} rose {len(near)} times over the compared bits")
+    gaps = np.diff(near)
+    if (gaps < CLOCK / 2).any() or (gaps > 3 * CLOCK / 2).any():
+        raise BenchError(f"{clock} lost or gained an edge over the compared bits "
+                         f"(periods from {gaps.min() * 1e12:.0f} to {gaps.max() * 1e12:.0f} ps)")
+
+    # The clock period is two bits exactly on average, so the mean instant
+    # less its edge count sets the bit of every edge.
+    steps = np.arange(len(near))
+    centre = np.mean(near + instant - first - CLOCK * steps)
+    origin = int(np.floor(centre / UI))
+    phase = centre - origin * UI
+    index = origin + 2 * steps
+    keep = (index >= 0) & (index < BITS)
+
+    # Each decision is captured on the next edge and read halfway to the one after.
+    later = np.concatenate([near, edges[edges > near[-1]]])
+    position = np.flatnonzero(keep)
+    if position[-1] + 2 >= len(later):
+        raise BenchError(f"the run ends before the capture of the last compared bit on {clock}")
+    reads = (later[position + 1] + later[position + 2]) / 2
+    return Slicer(near[keep] + instant, index[keep], reads, phase)
+
+
+def eye_at_instants(time, data, instants, bits):
+    """Inner eye (V) of the line sampled at the given instants, each taking its own bit.
+
+    eye.eye_at samples a uniform grid, so the samples are laid one clock
+    period apart and read back at phase zero, where it interpolates nothing."""
+    values = np.interp(instants, time, data)
+    grid = CLOCK * np.arange(len(values) + 1)
+    return eye.eye_at(grid, np.append(values, values[-1]), CLOCK, 0.0, 0.0, len(values), bits)
+
+
+def open_span(shifts, heights):
+    """Earliest and latest common shift of the instants, around none, at which the eye is still open."""
+    shifts, heights = np.asarray(shifts), np.asarray(heights)
+    centre = int(np.argmin(np.abs(shifts)))
+    if abs(shifts[centre]) > 1e-15:
+        raise ValueError("the shifts do not include zero")
+    if not heights[centre] > 0:
+        return 0.0, 0.0
+    edges = []
+    for direction in (-1, 1):
+        inner = centre
+        while 0 <= inner + direction < len(shifts) and heights[inner + direction] > 0:
+            inner += direction
+        outer = inner + direction
+        if not 0 <= outer < len(shifts):
+            edges.append(abs(shifts[inner]))
+            continue
+        fraction = heights[inner] / (heights[inner] - heights[outer])
+        edges.append(abs(shifts[inner] + fraction * (shifts[outer] - shifts[inner])))
+    return edges[0], edges[1]
+
+
+class Sampled(NamedTuple):
+    heights: tuple             # V, each slicer's inner eye at its own instants
+    early: tuple               # s, shift of every instant earlier that keeps that eye open
+    late: tuple                # s, same, later
+    phases: tuple              # s after the data crossing
+    errors: tuple              # each slicer's decisions that differ from the bits sent
+    decided: tuple             # decisions compared, each slicer
+
+    @property
+    def height(self):
+        return min(self.heights)
+
+    @property
+    def width(self):
+        return min(early + late for early, late in zip(self.early, self.late))
+
+
+def sampled_eye(result, instants):
+    """Eye and decisions of both slicers at their own sampling instants."""
+    wave = result.wave
+    shifts = np.arange(-SHIFT_REACH, SHIFT_REACH + SHIFT_STEP / 2, SHIFT_STEP)
+    found = {name: [] for name in Sampled._fields}
+    for (clock, output), instant in zip(SLICERS, instants):
+        slicer = slicer_instants(result, clock, instant)
+        bits = result.bits[slicer.index]
+        heights = [eye_at_instants(wave["time"], wave["data"], slicer.instants + shift, bits) for shift in shifts]
+        early, late = open_span(shifts, heights)
+        decisions = np.interp(slicer.reads, wave["time"], wave[output]) > 0
+        found["heights"].append(heights[int(np.argmin(np.abs(shifts)))])
+        found["early"].append(early)
+        found["late"].append(late)
+        found["phases"].append(slicer.phase)
+        found["errors"].append(int(np.count_nonzero(decisions != bits.astype(bool))))
+        found["decided"].append(len(bits))
+    return Sampled(**{name: tuple(values) for name, values in found.items()})
+
+
+# ------------------------------------------------------------------------------
+# Clock shift
+# ------------------------------------------------------------------------------
+
 def sampling_edges(result, name, window=True):
     """Rising edges of one slicer's clock at the mid-rail of the RX die, by default inside the compared window."""
-    time = result.wave["time"]
-    edges = eye.crossings(time, result.wave[name], 0.0)
-    rising = edges[0][edges[1] > 0]
+    rising = rising_edges(result.wave["time"], result.wave[name])
     if not window:
         return rising
     first, last = result.window
@@ -357,54 +525,102 @@ def rail_ripple(result, rail, tone):
     return total, eye.tone_peak_to_peak(time, value, TONES[tone], first, last)
 
 
-def main():
+def worst_loss(reference, degraded):
+    """Larger of the two slicers' eye-height losses, percent."""
+    return max(eye.height_loss_pct(before, after) for before, after in zip(reference.heights, degraded.heights))
+
+
+def run_cases(run, names, lane):
+    """Cases side by side, one ngspice thread each; one failed case voids the bench."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(run_case, run, name, lane) for name in names}
+        finished, _ = wait(jobs.values(), return_when=FIRST_EXCEPTION)
+
+        # The cases still queued are dropped instead of simulated to the end.
+        failed = [job for job in finished if job.exception() is not None]
+        if failed:
+            for job in jobs.values():
+                job.cancel()
+            raise failed[0].exception()
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=()):
+    if list(argv) not in ([], ["ripple"]):
+        raise BenchError(f"usage: link.py [ripple], got {' '.join(argv)}")
     run = environment()
     check_netlist(run["netlist"])
     corner = run["corner"]
-    if corner not in CORNER_CASES:
+    names = RIPPLE_CASES if argv else CORNER_CASES.get(corner)
+    if names is None:
         # Only typical, slow and slow_cold carry rows of this bench, so nothing
         # is simulated here and no eye or loss is printed.
         print(f"link: no row of this bench applies at {corner}, so no case is run", file=sys.stderr)
         report("cases_run", 0)
         report("cpu_s", 0.0, "s")
         return
+    begin = cpu_seconds()
 
-    # Cases are independent decks, so they run side by side, one ngspice
-    # thread each.
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(run_case, run, name) for name in CORNER_CASES[corner]}
-        finished, _ = wait(jobs.values(), return_when=FIRST_EXCEPTION)
+    # codes trained on the model of this corner
+    inputs, _ = blocks.measure(run)
+    lane, trained = lanebench.train(run, inputs)
+    instants = tuple(inputs.instant)
+    blocks_cpu = cpu_seconds() - begin
+    report("delay_code", lane["code"], "trained by lustrel_rx on the model")
+    report("trim0", lane["trim0"])
+    report("trim1", lane["trim1"])
+    report("lanes_trained", trained, "of 16 on the model")
+    for slicer, instant in enumerate(instants):
+        report(f"instant_slicer{slicer}_ps", instant * 1e12, "ps after its clock edge, as the model places it")
 
-        # One failed case voids the bench, so the cases still queued are
-        # dropped instead of simulated to the end.
-        failed = [job for job in finished if job.exception() is not None]
-        if failed:
-            for job in jobs.values():
-                job.cancel()
-            raise failed[0].exception()
-        results = {name: job.result() for name, job in jobs.items()}
+    results = run_cases(run, names, lane)
+    sampled = {name: sampled_eye(result, instants) for name, result in results.items()}
 
-    # eyes of every case
-    for name, result in results.items():
-        report(f"eye_height_mv_{name}", result.height * 1e3, "mV")
-        report(f"eye_width_ui_{name}", result.width / UI, "UI")
-    switching = results["switching"]
-    report("eye_height_mv", switching.height * 1e3, "mV, aggressors switching")
-    report("eye_width_ui", switching.width / UI, "UI, aggressors switching")
+    # eyes and decisions of every case
+    for name in names:
+        free, taken = results[name], sampled[name]
+        report(f"eye_height_mv_{name}", taken.height * 1e3, "mV, worse slicer at its instants")
+        report(f"eye_width_ui_{name}", taken.width / UI, "UI, worse slicer, instants shifted together")
+        for slicer in range(2):
+            report(f"eye_height_slicer{slicer}_mv_{name}", taken.heights[slicer] * 1e3, "mV")
+        report(f"eye_height_free_mv_{name}", free.height * 1e3, "mV at the best free phase")
+        report(f"eye_width_free_ui_{name}", free.width / UI, "UI at the best free phase")
+        report(f"errors_{name}", sum(taken.errors), "decisions of both slicers against the bits sent")
+        report(f"bits_{name}", sum(taken.decided), "decisions compared")
+
+    switching, free = sampled["switching"], results["switching"]
+    report("eye_height_mv", switching.height * 1e3, "mV, aggressors switching, worse slicer at its instants")
+    report("eye_width_ui", switching.width / UI, "UI, aggressors switching, worse slicer")
+    report("eye_height_free_mv", free.height * 1e3, "mV, aggressors switching, best free phase")
+    report("eye_width_free_ui", free.width / UI, "UI, aggressors switching, best free phase")
+    for slicer in range(2):
+        report(f"sample_phase_slicer{slicer}_ps", switching.phases[slicer] * 1e12, "ps after the data crossing")
+        report(f"margin_early_slicer{slicer}_ps", switching.early[slicer] * 1e12, "ps, aggressors switching")
+        report(f"margin_late_slicer{slicer}_ps", switching.late[slicer] * 1e12, "ps, aggressors switching")
     report("bits_per_case", BITS, "bits")
-    time = switching.wave["time"]
-    report("rail_tx_mvpp", eye.peak_to_peak(time, switching.wave["rail_tx"], *switching.window) * 1e3, "mV")
-    report("rail_rx_mvpp", eye.peak_to_peak(time, switching.wave["rail_rx"], *switching.window) * 1e3, "mV")
+    time = free.wave["time"]
+    report("rail_tx_mvpp", eye.peak_to_peak(time, free.wave["rail_tx"], *free.window) * 1e3, "mV")
+    report("rail_rx_mvpp", eye.peak_to_peak(time, free.wave["rail_rx"], *free.window) * 1e3, "mV")
 
     # crosstalk and twists
     if "quiet" in results:
-        twisted = eye.height_loss_pct(results["quiet"].height, switching.height)
-        report("xtalk_loss_pct", twisted, "%")
+        twisted = worst_loss(sampled["quiet"], switching)
+        report("xtalk_loss_pct", twisted, "%, worse slicer")
+        free_twisted = eye.height_loss_pct(results["quiet"].height, free.height)
+        report("xtalk_loss_free_pct", free_twisted, "%, best free phase")
     if "flat_quiet" in results:
-        untwisted = eye.height_loss_pct(results["flat_quiet"].height, results["flat_switching"].height)
-        report("xtalk_loss_flat_pct", untwisted, "%")
+        untwisted = worst_loss(sampled["flat_quiet"], sampled["flat_switching"])
+        report("xtalk_loss_flat_pct", untwisted, "%, worse slicer")
         report("twist_gain_pct", eye.loss_gain(untwisted, twisted), "percentage points")
+        free_untwisted = eye.height_loss_pct(results["flat_quiet"].height, results["flat_switching"].height)
+        report("xtalk_loss_flat_free_pct", free_untwisted, "%, best free phase")
+        report("twist_gain_free_pct", eye.loss_gain(free_untwisted, free_twisted), "percentage points")
 
     # ripple
     for tone in TONES:
@@ -412,16 +628,21 @@ def main():
         if name not in results:
             continue
         rippled = results[name]
-        report(f"ripple_loss_{tone}_pct", eye.height_loss_pct(switching.height, rippled.height), "%")
+        report(f"ripple_loss_{tone}_pct", worst_loss(switching, sampled[name]), "%, worse slicer")
+        report(f"ripple_loss_{tone}_free_pct", eye.height_loss_pct(free.height, rippled.height),
+               "%, best free phase")
         for die in ("tx", "rx"):
             total, fitted = rail_ripple(rippled, f"rail_{die}", tone)
             report(f"ripple_{die}_mvpp_{tone}", total * 1e3, "mV peak to peak on the die rail")
             report(f"ripple_{die}_tone_mvpp_{tone}", fitted * 1e3, "mV peak to peak of the tone alone")
-        report(f"clock_shift_ps_{tone}", clock_shift(rippled, switching) * 1e12, "ps peak to peak at the slicer")
+        report(f"clock_shift_ps_{tone}", clock_shift(rippled, free) * 1e12, "ps peak to peak at the slicer")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("cpu_s", (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime), "s, every case")
+    for name in names:
+        report(f"cpu_s_{name}", run["cpu"][f"link_{name}"], "s, that case's deck")
+    report("cpu_blocks_s", blocks_cpu, "s, block runs and training")
+    report("cpu_cases_s", sum(run["cpu"][f"link_{name}"] for name in names), "s, every case")
+    report("cpu_s", cpu_seconds() - begin, "s, the whole bench")
 
 
 if __name__ == "__main__":
-    bench_main("link", main)
+    bench_main("link", lambda: main(sys.argv[1:]))

@@ -33,6 +33,9 @@ def main():
     report("trained_code", code)
     report("eye_trained_mv", min(margins) * 1e3, "mV at the trained code, worse slicer")
     report("worst_slicer", margins.index(min(margins)))
+    for parity in ("odd", "even"):
+        report(f"edge_skew_{parity}_ps", model.edge_skew(inputs, inputs.steps[parity]["victim"]) * 1e12,
+               "ps, victim's falling half-swing crossing after its rising one")
 
     # assumed noise, jitter and supply
     report("noise_mv_rms", inputs.noise * 1e3, "mV rms at the slicer input, .noise")
@@ -47,6 +50,13 @@ def main():
     report("offset_trimmed_mv", inputs.offset * 1e3, "mV, half a trim step")
     report("trim_step_mv", inputs.trim_step * 1e3)
     report("resolution_mv", inputs.resolution * 1e3, "mV after either history")
+    for slicer in range(2):
+        report(f"instant_slicer{slicer}_ps", inputs.instant[slicer] * 1e12,
+               "ps after its clock edge, mean of its four steps")
+        report(f"edge_slicer{slicer}_trained_ps", model.edge_phases(inputs)[slicer][code] * 1e12,
+               "ps, clock edge after the data crossing at the trained code")
+        report(f"instant_slicer{slicer}_trained_ps", phases[slicer][code] * 1e12,
+               "ps, sampling instant after the data crossing at the trained code")
     for name, value in extra.items():
         report(name, value)
 

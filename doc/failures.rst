@@ -692,3 +692,54 @@ The failures are listed in the following table.
      - The TX reset is released at 5.3 ns and the RX reset at 16.3 ns, and
        the rails are within the normal switching noise about 8 ns before
        the compared window. The divider run sees the same power-up.
+   * - dly_sc, delay bench
+     - Third attempt at delay_op_codes. The operating-point sweep still
+       needs source stepping at code 0 at slow and fast (dynamic gmin at
+       typical with reversed plates) and finds no point at slow_cold
+       (operating decks of the delay bench run by hand at the four locked
+       corners, with current and with reversed cap_cmim plates).
+     - Neither kit model limits its junction voltages during Newton (no
+       limiting in the PSP or r3_cmc model code), so a chain of four or
+       more sg13_lv inverters behind a fixed source goes NaN on the first
+       Newton step from zero, and every CMOS line then needs stepping.
+       Whether dynamic gmin stepping completes depends on the plate
+       orientation (7 of 16 static decks with ideal code levels complete,
+       16 of 16 with reversed plates) and on the depth of the code path (2
+       of 15 behind the two-stage kit buffer, 3 of 3 behind one inverter).
+       The node that ngspice names first as NaN is only the first in its
+       node list, so the kit code buffer named before was not the cause.
+     - Not fixed, and no circuit was changed. Reversed plates still fail
+       at slow, fast and slow_cold, and the code path cannot lose a stage
+       inside dly_sc without loading one buffer with every switch gate of a
+       bit. After three attempts the row stays open for the line of CML
+       stages. The bench still counts a sweep that completed dynamic gmin
+       stepping, although the row's text asks for none.
+   * - eye measure
+     - The lane bench printed transistor eye widths of 330 to 366 ps over
+       the four corners, while the eye was open 481 to 491 ps.
+     - The width search looked only half a UI to either side of the best
+       phase, which sits about 400 ps after the data crossing, so the
+       span was cut there.
+     - The search reaches one UI to either side, with a known-answer test
+       (the old search gives 258 ps on a 500 ps eye).
+   * - model
+     - The model's rail noise and supply-induced clock jitter were about
+       twice what the driver draws (8.31 against 4.28 mVpp at typical).
+     - One linear pulse response added two current edges on every run of
+       ones, where the driver draws none.
+     - Rising and falling step responses, each bit adding its own edge
+       current only when it changes.
+   * - model block runs
+     - A source altered while the instant transient was paused was passed
+       over by 100 ps time steps, and a 50 ps step limit did not converge in
+       nine bisection passes.
+     - ngspice keeps no breakpoint of an altered source after a resume.
+     - The input step ramps over 100 ps (five of the 20 ps steps) and the
+       crossing is taken from the pin waveform, and each case's landing
+       error is corrected on its next pass.
+   * - model block runs
+     - The sampling instant came out 141.7 and 141.5 ps at typical with one
+       flip-flop on each slicer output.
+     - Clock pins lighter than in the lane gave a faster pin edge.
+     - des8's clock-side flip-flops on CKS and CKSB, as in the skew run:
+       152.0 and 146.5 ps.

@@ -2,13 +2,16 @@
 # blocks.py    block runs that feed the peak-distortion model
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from lustrel import delayline, eye, model
-from lustrel.runs import BenchError, circular_mean, ramped, slicer_nodeset, spice, table, values
+from lustrel.runs import (FATAL, BenchError, circular_mean, ramped, rising_edges, slicer_nodeset, spice,
+                         table, values)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,16 +21,24 @@ EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
 STEP        = "5p"
 MAX_STEP    = "20p"
-GRID        = 5e-12            # pulse sampling grid
+GRID        = 5e-12            # step response sampling grid
 
 # Every transient deck starts under uic with its supplies ramped from zero,
 # and its stimuli start this much later.
 POWERUP     = 6e-9
 
-# pulse run timeline
-LEAD        = 0.5e-9           # kept ahead of each launched bit
-WINDOW      = 3.0e-9           # pulse and its tail, per driven pair
+# step run timeline
+# Each edge is kept from LEAD ahead of it to LEAD ahead of the next edge. The
+# victim's steps are within 0.03 mV of their level 1.3 ns after launch at
+# typical, so 1.6 ns of window keeps margin for the slow corners, and the
+# crosstalk, under a millivolt, needs less.
+LEAD        = 0.2e-9           # kept ahead of each launched edge
+STEP_EDGES  = (("v", "rise", 1.8e-9), ("v", "fall", 1.8e-9),
+               ("a0", "rise", 1.35e-9), ("a0", "fall", 1.35e-9),
+               ("a2", "rise", 1.35e-9), ("a2", "fall", 1.35e-9))
+STEP_SIDES  = {"v": "victim", "a0": "left", "a2": "right"}
 FIRST       = POWERUP + 1.5e-9
+SETTLED     = 0.01             # largest move of a victim step over its last 100 ps, of its swing
 RAIL_STEP   = 0.02             # victim TX rail step for the eye sensitivity
 RAIL_HOLD   = 1.5e-9
 
@@ -58,6 +69,30 @@ HOLD        = 2 * CLOCK        # each ladder level
 # edge at slow_cold, and smaller inputs later, so a level read here near the
 # threshold can still show the last decision and widens the resolution.
 READ        = 0.95e-9          # output read after its edge
+
+# sampling instant runs
+# Each case steps the pins from one level to its opposite after its slicer
+# decided the old level one period before, and in every pass each case
+# starts at the level where the one before it ended. Every case is bisected
+# over the whole bracket, because rising and falling steps and the two
+# amplitudes part by up to 60 ps at slow (164 against 225 ps on slicer 0).
+INSTANT_CASES = ((0, -20, 20), (1, 20, -20), (1, -20, 20), (0, 20, -20),
+                 (0, -40, 40), (1, 40, -40), (1, -40, 40), (0, 40, -40))
+INSTANT_EARLY = 0.0            # bisection bracket, step after the clock edge
+INSTANT_LATE  = 240e-12        # 7 halvings, with room for a first probe 8 ps off
+INSTANT_TOLERANCE = 2e-12      # bracket width
+INSTANT_PASSES = 12            # 7 halvings, and room for probes that land off their aim
+INSTANT_WARM  = POWERUP + 6.5e-9   # clk_rx settled and dly_sc delay passed
+# A resumed transient keeps no breakpoint of an altered source, so the ramp
+# spans five of the largest time steps, and the pins' crossing falls between
+# two points on it wherever the steps land.
+INSTANT_RAMP  = 100e-12
+CASE_SPAN     = 2 * CLOCK      # longest time from one case's edge to the next
+LEVEL_LEAD    = 0.2e-9         # a level settles ahead of the decision on it
+AHEAD         = 20e-12         # least time from a pause to a change
+LINE_R        = 50             # per wire, the channel's port impedance
+TERM_R        = 100            # rx_term per wire
+CROSS_REACH   = 100e-12        # pin crossing searched around the source step
 
 # noise runs
 NOISE_START = 1e6
@@ -128,10 +163,10 @@ def pads(nodes, rail):
 
 
 # ------------------------------------------------------------------------------
-# Pulse and crosstalk
+# Steps and crosstalk
 # ------------------------------------------------------------------------------
 
-def pulse_circuit(run, bundle, rail, ones, powered=True):
+def bundle_circuit(run, bundle, rail, ones, powered=True):
     """Three drivers, pads, one bundle, a real slicer on the victim and loads on the aggressors, ideal rails.
 
     The rails rise from zero unless powered is false, as a .noise run needs
@@ -159,15 +194,23 @@ def pulse_circuit(run, bundle, rail, ones, powered=True):
     ])
 
 
-def pulse_run(run, parity):
-    """Victim pulse, both crosstalk pulses, victim driver current and eye sensitivity to its rail."""
-    launches = {name: FIRST + index * WINDOW for index, name in enumerate(("v", "a0", "a2"))}
-    ones = {name: [(start, start + UI)] for name, start in launches.items()}
-    step_at = FIRST + 3 * WINDOW
+def step_edges():
+    """Launch and window of every edge of the step run, by (driver, edge), and the rail step after them."""
+    edges, time = {}, FIRST
+    for driver_name, edge, window in STEP_EDGES:
+        edges[(driver_name, edge)] = (time, window)
+        time += window
+    return edges, time
+
+
+def step_run(run, parity):
+    """Rising and falling steps of the victim and both crosstalks, victim driver current, eye per rail volt."""
+    edges, step_at = step_edges()
+    ones = {name: [(edges[(name, "rise")][0], edges[(name, "fall")][0])] for name in STEP_SIDES}
     stop = step_at + RAIL_HOLD
     rail = f"vrail vdd_v vdd_tx PWL(0 0 {step_at:.6e} 0 {step_at + EDGE:.6e} {RAIL_STEP})"
     body = "\n".join([
-        pulse_circuit(run, BUNDLES[parity], rail, ones),
+        bundle_circuit(run, BUNDLES[parity], rail, ones),
         ".options klu",
         f".tran {STEP} {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
@@ -176,12 +219,12 @@ def pulse_run(run, parity):
         "let data = v(rvp) - v(rvn)",
         "let supply = i(vrail)",
         "linearize data supply",
-        f"wrdata pulse_{parity}.txt data supply",
+        f"wrdata steps_{parity}.txt data supply",
         ".endc",
     ])
-    spice(run, f"pulse_{parity}", body)
-    wave = table(run["folder"] / f"pulse_{parity}.txt", ("data", "supply"))
-    return pulse_figures(wave, launches, step_at)
+    spice(run, f"steps_{parity}", body)
+    wave = table(run["folder"] / f"steps_{parity}.txt", ("data", "supply"))
+    return step_figures(wave, edges, step_at)
 
 
 def window_mean(wave, name, start, stop):
@@ -191,35 +234,46 @@ def window_mean(wave, name, start, stop):
     return float(np.mean(wave[name][inside]))
 
 
-def pulse_figures(wave, launches, step_at):
-    """Pulses on the GRID from LEAD ahead of each launch, each less its quiet level before the launch."""
-    grid = np.arange(0.0, WINDOW, GRID)
-    found = {}
-    for name, launch in launches.items():
+def step_figures(wave, edges, step_at):
+    """Steps on the GRID from LEAD ahead of each edge, each less its level over that lead."""
+    found = {name: {} for name in (*STEP_SIDES.values(), "current")}
+    for (name, edge), (launch, window) in edges.items():
         start = launch - LEAD
-        base = window_mean(wave, "data", start - 0.3e-9, start)
-        found[name] = np.interp(start + grid, wave["time"], wave["data"]) - base
+        grid = start + np.arange(0.0, window, GRID)
+        base = window_mean(wave, "data", start, launch)
+        found[STEP_SIDES[name]][edge] = np.interp(grid, wave["time"], wave["data"]) - base
         if name == "v":
-            quiet = window_mean(wave, "supply", start - 0.3e-9, start)
-            found["current"] = np.interp(start + grid, wave["time"], wave["supply"]) - quiet
-    tail = np.abs(found["v"][-20:]).max()
-    if tail > 0.05 * np.abs(found["v"]).max():
-        raise BenchError(f"the victim pulse has not settled at the end of its window ({tail * 1e3:.2f} mV)")
+            quiet = window_mean(wave, "supply", start, launch)
+            found["current"][edge] = np.interp(grid, wave["time"], wave["supply"]) - quiet
+
+    # settled victim steps
+    victim = found["victim"]
+    swing = (victim["rise"][-1] - victim["fall"][-1]) / 2
+    if not swing > 0:
+        raise BenchError(f"the victim's steps swing by {swing * 1e3:.3g} mV, not from low to high and back")
+    last = int(round(100e-12 / GRID))
+    for edge, response in victim.items():
+        moved = np.ptp(response[-last:])
+        if moved > SETTLED * swing:
+            raise BenchError(f"the victim's {edge} step has not settled at the end of its window "
+                             f"({moved * 1e3:.2f} mV in its last 100 ps)")
+    if abs(victim["rise"][-1] + victim["fall"][-1]) > SETTLED * swing:
+        raise BenchError(f"the victim's rising and falling steps settle {victim['rise'][-1] * 1e3:.2f} and "
+                         f"{-victim['fall'][-1] * 1e3:.2f} mV apart from their starts")
 
     # The victim holds a zero through the rail step, so a higher rail moves its
     # level down and opens the eye.
     before = window_mean(wave, "data", step_at - 0.5e-9, step_at)
     after = window_mean(wave, "data", step_at + RAIL_HOLD - 0.5e-9, step_at + RAIL_HOLD)
-    sensitivity = 2 * (before - after) / RAIL_STEP
-    return {"victim": found["v"], "left": found["a0"], "right": found["a2"],
-            "current": found["current"], "eye_per_rail": sensitivity}
+    found["eye_per_rail"] = 2 * (before - after) / RAIL_STEP
+    return found
 
 
 def data_noise(run):
     """rms differential noise at the victim slicer input, driver at rest, odd bundle."""
     ones = {"v": [], "a0": [], "a2": []}
     body = "\n".join([
-        pulse_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones, powered=False),
+        bundle_circuit(run, BUNDLES["odd"], "vrail vdd_v vdd_tx dc 0 ac 1", ones, powered=False),
         ".control",
         f"noise v(rvp,rvn) vrail dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
@@ -549,6 +603,315 @@ def slicer_ladders(found):
 
 
 # ------------------------------------------------------------------------------
+# Sampling instant
+# ------------------------------------------------------------------------------
+
+def deck_text(run, title, body):
+    """A deck as runs.spice writes it, with the run's own temperature where it has one."""
+    other = f".temp {run['temp']}\n" if run.get("temp") is not None else ""
+    return f"* lustrel {title}\n.include {run['header']}\n.include {run['netlist']}\n{body}\n{other}.end\n"
+
+
+class SpicePipe:
+    """ngspice in pipe mode on one deck, so that a transient can pause and resume."""
+
+    def __init__(self, run, name, body):
+        self.run, self.name, self.count = run, name, 0
+        deck = run["folder"] / f"{name}.sp"
+        deck.write_text(deck_text(run, f"{name} at {run['corner']}", body))
+        self.path = run["folder"] / f"{name}.log"
+        self.log = open(self.path, "w")
+        self.child = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run["folder"], text=True,
+                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed for them; an error stops the bench."""
+        self.count += 1
+        marker = f"@@{self.name}_{self.count}"
+        self.child.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.child.stdin.flush()
+        text = []
+        for line in self.child.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        else:
+            raise BenchError(f"ngspice stopped during {self.name}; see {self.path}")
+        text = "".join(text)
+        bad = FATAL.search(text)
+        if bad:
+            raise BenchError(f"ngspice failed on {self.name}: {bad.group(0).strip()}; see {self.path}")
+        return text
+
+    def close(self):
+        """End ngspice and book its CPU time, or stop it if the bench failed."""
+        if self.child.poll() is None:
+            try:
+                self.child.stdin.write("quit\n")
+                self.child.stdin.close()
+            except OSError:
+                self.child.kill()
+        self.log.write(self.child.stdout.read())
+        _, status, usage = os.wait4(self.child.pid, 0)
+        self.log.close()
+        self.run.setdefault("cpu", {})[self.name] = usage.ru_utime + usage.ru_stime
+        if os.waitstatus_to_exitcode(status):
+            raise BenchError(f"ngspice ended {self.name} with exit code "
+                             f"{os.waitstatus_to_exitcode(status)}; see {self.path}")
+
+
+def pins_points(changes, scale):
+    """PWL points of one side of the pins' drive, ramped over INSTANT_RAMP centred on each (time, mV)."""
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        points += [(time - INSTANT_RAMP / 2, points[-1][1]), (time + INSTANT_RAMP / 2, level)]
+    return " ".join(f"{time:.6e} {level * scale * 1e-3:.6f}" for time, level in points)
+
+
+def drive_scale():
+    """Source volts per volt across the pins, each side taking half."""
+    return (LINE_R + TERM_R) / TERM_R / 2
+
+
+def instant_circuit(run, changes):
+    """clk_rx and dly_sc at code 0 clock the extracted pair, whose pins see the line through rx_term.
+
+    changes holds (time, mV) of the differential level at the pins. Each wire
+    is driven through the line's 50 ohm, and rx_term puts 100 ohm to VTERM on
+    each pin, so the pins see 33 ohm per wire, as from the lane's line."""
+    vdd = run["vdd"]
+    half = CLOCK / 2
+    swing, ramp = delayline.SWING, delayline.CLOCK_RAMP
+    negative = [(time, -level) for time, level in changes]
+    return "\n".join([
+        f"vdd_rx vdd_rx 0 {ramped(vdd)}",
+        f"vbench vbench 0 {ramped(vdd)}",
+        f"vterm vterm 0 {ramped(VTERM)}",
+        tie("lo", 0, "vbench"), tie("rstb", 1, "vbench"),
+
+        # forwarded clock into clk_rx, the spine and dly_sc
+        f"vclkp clkp vterm PULSE({-swing} {swing} {POWERUP:.4e} {ramp:.4e} {ramp:.4e} {half - ramp:.4e} {CLOCK})",
+        f"vclkn clkn vterm PULSE({swing} {-swing} {POWERUP:.4e} {ramp:.4e} {ramp:.4e} {half - ramp:.4e} {CLOCK})",
+        "rclkp clkp cp 50",
+        "rclkn clkn cn 50",
+        "xclkrx cp cn ck ckb vdd_rx 0 clk_rx",
+        f"xck_spine  ck  0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        "xdly ck ckb " + " ".join(["lo"] * delayline.BITS) + " cks cksb vdd_rx 0 dly_sc",
+
+        # line and termination
+        f"vinp p_src vterm PWL({pins_points(changes, drive_scale())})",
+        f"vinn n_src vterm PWL({pins_points(negative, drive_scale())})",
+        f"rinp p_src p {LINE_R}",
+        f"rinn n_src n {LINE_R}",
+        "xterm p n vterm 0 rx_term",
+
+        # pair with trim and CAL low, and des8's flip-flops on the clocks, as in the skew run
+        "xslc p n vterm cks cksb " + " ".join(["lo"] * 10) + " lo d0 d1 vdd_rx 0 rx_slicer",
+        des8_clocks(),
+        "xdes d0 d1 cks cksb rstb " + " ".join(f"w{bit}" for bit in range(8)) + " ckw vdd_rx 0 des8_clocks",
+        ".options klu",
+    ])
+
+
+def instant_pass(grid, now, level, last, cases, steps, lags):
+    """Expected edges, level changes and stop time of one pass over the given cases.
+
+    grid holds a recent rising edge of CKS and of CKSB, level is the pins'
+    level at now and last the time of the latest change. Each case waits for
+    the first edge of its slicer whose previous edge comes LEVEL_LEAD or more
+    after the latest change, so that the slicer decided the old level, and
+    is stepped steps[i] after that edge less lags[i], the time from the
+    source's change to the crossing at the pins and the drift of the edge
+    from the grid, as the last pass found them. The pass returns to the
+    level of its first case half a period after its last edge."""
+    expected, changes = [], []
+    for (slicer, old, new), step, lag in zip(cases, steps, lags):
+        if level != old:
+            last = max(expected[-1] + CLOCK / 2 if expected else now, now + AHEAD)
+            changes.append((last, old))
+        earliest = max(last + LEVEL_LEAD + CLOCK, now + AHEAD + INSTANT_RAMP / 2 + lag - step)
+        edge = grid[slicer] + np.ceil((earliest - grid[slicer]) / CLOCK - 1e-6) * CLOCK
+        expected.append(float(edge))
+        last = edge + step - lag
+        changes.append((last, new))
+        level = new
+    if level != cases[0][1]:
+        level, last = cases[0][1], expected[-1] + CLOCK / 2
+        changes.append((last, level))
+    return expected, changes, expected[-1] + CLOCK, level, last
+
+
+def nearest(times, moment, reach, what):
+    near = times[np.abs(times - moment) <= reach]
+    if not len(near):
+        raise BenchError(f"no {what} within {reach * 1e12:.0f} ps of {moment * 1e9:.4f} ns")
+    return float(near[np.argmin(np.abs(near - moment))])
+
+
+def instant_case(wave, case, expected, source, vdd):
+    """Step time after the edge and the decision of one case, whose edge and source step were expected.
+
+    The slicer must have decided the old level at its edge one period
+    before, which is the history every case states."""
+    slicer, old, new = case
+    clock, output = (("cks", "d0"), ("cksb", "d1"))[slicer]
+    label = f"slicer {slicer}, step {old:+d} to {new:+d} mV"
+    edges, directions = eye.crossings(wave["time"], wave[clock], vdd / 2)
+    edge = nearest(edges[directions > 0], expected, CLOCK / 4, f"{clock.upper()} rising edge for {label}")
+    crossings, directions = eye.crossings(wave["time"], wave["p"] - wave["n"], 0.0)
+    cross = nearest(crossings[directions == np.sign(new - old)], source, CROSS_REACH, f"pin crossing for {label}")
+    before, after = (np.interp(edge + shift + READ, wave["time"], wave[output]) > vdd / 2
+                     for shift in (-CLOCK, 0.0))
+    if before != (old > 0):
+        raise BenchError(f"{label}: the decision before the step was {int(before)}, not the old level")
+    return {"step": cross - edge, "new": bool(after) == (new > 0)}
+
+
+def instant_bracket(probes):
+    """Latest step decided new and earliest decided old, None where no probe has decided so yet.
+
+    probes holds (step after the edge, decided new) of one case. A step
+    decided new later than one decided old has no single flip to find."""
+    fresh = [step for step, decided in probes if decided]
+    stale = [step for step, decided in probes if not decided]
+    early = max(fresh) if fresh else None
+    late = min(stale) if stale else None
+    if early is not None and late is not None and early >= late:
+        raise BenchError(f"a step {early * 1e12:.1f} ps after the edge was decided new and one "
+                         f"{late * 1e12:.1f} ps after it old")
+    return early, late
+
+
+def next_step(probes, bounds=(INSTANT_EARLY, INSTANT_LATE)):
+    """Step to probe next for one case, or None once it is bracketed within INSTANT_TOLERANCE.
+
+    bounds is where the flip is expected, and the first probe is its middle."""
+    early, late = instant_bracket(probes)
+    if early is not None and late is not None:
+        if late - early <= INSTANT_TOLERANCE * (1 + 1e-9):
+            return None
+        return (early + late) / 2
+    low, high = bounds
+    if early is None and late is None:
+        return (low + high) / 2
+    low = low if early is None else early
+    high = high if late is None else late
+    if high - low <= INSTANT_TOLERANCE * (1 + 1e-9):
+        side = "old" if early is None else "new"
+        raise BenchError(f"every step from {INSTANT_EARLY * 1e12:.0f} to {INSTANT_LATE * 1e12:.0f} ps "
+                         f"after the edge was decided {side}")
+    return (low + high) / 2
+
+
+def instant_of(probes):
+    early, late = instant_bracket(probes)
+    if early is None or late is None or late - early > INSTANT_TOLERANCE * (1 + 1e-9):
+        raise BenchError(f"the instant is not bracketed within {INSTANT_TOLERANCE * 1e12:.0f} ps "
+                         f"({early} to {late} s)")
+    return (early + late) / 2
+
+
+def instant_summary(probes):
+    """Instant of every case, and the mean and the spread of each slicer's own cases."""
+    cases = [(*case, instant_of(found)) for case, found in zip(INSTANT_CASES, probes)]
+    instants, spread = [], []
+    for slicer in range(2):
+        own = [instant for number, _, _, instant in cases if number == slicer]
+        instants.append(float(np.mean(own)))
+        spread.append(float(max(own) - min(own)))
+    return {"cases": cases, "instants": tuple(instants), "spread": tuple(spread)}
+
+
+def last_edges(wave, vdd):
+    """Latest rising edge of CKS and of CKSB."""
+    found = []
+    for clock in ("cks", "cksb"):
+        edges = rising_edges(wave["time"], wave[clock], vdd / 2)
+        if not len(edges):
+            raise BenchError(f"the instant run has no {clock.upper()} rising edge by "
+                             f"{wave['time'][-1] * 1e9:.2f} ns")
+        found.append(float(edges[-1]))
+    return found
+
+
+def instant_run(run):
+    """Time from each slicer's clock edge to the latest input step that it still decides, by bisection.
+
+    One transient holds every pass. It pauses once clk_rx and dly_sc have
+    settled and after each pass, and the steps of the next pass, one for
+    each open case, are put on the pins' sources from the decisions so far.
+    Every probe is listed in instant_probes.txt, and the whole stimulus is
+    written to instant_replay.sp, a batch deck of the same transient."""
+    vdd, name = run["vdd"], "instant"
+    vectors = ("cks", "cksb", "d0", "d1", "p", "n")
+    level, last = INSTANT_CASES[0][1], 0.0
+    history = [(0.0, level)]
+    probes = [[] for _ in INSTANT_CASES]
+    lags = [0.0] * len(INSTANT_CASES)
+    record = ["# pass slicer  old  new  aimed_ps  step_ps  new"]
+    length = INSTANT_WARM + INSTANT_PASSES * len(INSTANT_CASES) * CASE_SPAN
+    pipe = SpicePipe(run, name, instant_circuit(run, history))
+
+    def paused(moment):
+        pipe.command(f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors))
+        wave = table(run["folder"] / f"{name}.txt", vectors)
+        if wave["time"][-1] < moment:
+            raise BenchError(f"the instant run ended at {wave['time'][-1] * 1e9:.3f} ns, "
+                             f"before {moment * 1e9:.3f} ns")
+        return wave, float(wave["time"][-1])
+
+    try:
+        pipe.command("set numdgt=15", f"stop when time > {INSTANT_WARM:.6e}",
+                        f"tran {STEP} {length:.6e} 0 {MAX_STEP} uic")
+        wave, now = paused(INSTANT_WARM)
+        active, expected, steps = [], [], []
+        for number in range(INSTANT_PASSES + 1):
+            for index, edge, step in zip(active, expected, steps):
+                case = INSTANT_CASES[index]
+                found = instant_case(wave, case, edge, edge + step - lags[index], vdd)
+                lags[index] += found["step"] - step
+                probes[index].append((found["step"], found["new"]))
+                record.append(f"{number:4d} {case[0]:6d} {case[1]:+4d} {case[2]:+4d} {step * 1e12:9.3f} "
+                              f"{found['step'] * 1e12:9.3f} {int(found['new']):4d}")
+            (run["folder"] / f"{name}_probes.txt").write_text("\n".join(record) + "\n")
+
+            wanted = {index: next_step(found) for index, found in enumerate(probes)}
+            active = [index for index in sorted(wanted) if wanted[index] is not None]
+            if not active:
+                break
+            if number == INSTANT_PASSES:
+                raise BenchError(f"the sampling instant was not bracketed within "
+                                 f"{INSTANT_TOLERANCE * 1e12:.0f} ps in {INSTANT_PASSES} passes")
+            measured = [lags[index] for index in range(len(lags)) if probes[index]]
+            for index in active:
+                if not probes[index] and measured:
+                    lags[index] = float(np.mean(measured))
+
+            steps = [wanted[index] for index in active]
+            expected, changes, stop, level, last = instant_pass(
+                last_edges(wave, vdd), now, level, last, [INSTANT_CASES[index] for index in active],
+                steps, [lags[index] for index in active])
+            current = [(0.0, history[-1][1]), *changes]
+            history += changes
+            negative = [(time, -level) for time, level in current]
+            pipe.command(f"alter @vinp[pwl] = [ {pins_points(current, drive_scale())} ]",
+                            f"alter @vinn[pwl] = [ {pins_points(negative, drive_scale())} ]",
+                            "delete all", f"stop when time > {stop:.6e}", "resume")
+            wave, now = paused(stop)
+    finally:
+        pipe.close()
+
+    replay = "\n".join([instant_circuit(run, history), f".tran {STEP} {now:.6e} 0 {MAX_STEP} uic",
+                        ".control", "set numdgt=15", "run",
+                        f"wrdata {name}_replay.txt " + " ".join(f"v({vector})" for vector in vectors), ".endc"])
+    title = f"{name} at {run['corner']}, every pass in one run"
+    (run["folder"] / f"{name}_replay.sp").write_text(deck_text(run, title, replay))
+    return instant_summary(probes)
+
+
+# ------------------------------------------------------------------------------
 # All runs at the corner
 # ------------------------------------------------------------------------------
 
@@ -593,25 +956,26 @@ def clock_per_rail(skew, weights, code):
 def measure(run):
     """Every block run at the corner, returned as the model's inputs."""
     # The runs are independent and one ngspice thread each, so they go side
-    # by side, the longest (edge delays) first.
+    # by side, the longest (sampling instant, edge delays) first.
     with ThreadPoolExecutor(WORKERS) as pool:
-        started = {"edges": pool.submit(weight_delays, run), "skew": pool.submit(skew_run, run),
-                   "odd": pool.submit(pulse_run, run, "odd"), "even": pool.submit(pulse_run, run, "even"),
+        started = {"instant": pool.submit(instant_run, run),
+                   "edges": pool.submit(weight_delays, run), "skew": pool.submit(skew_run, run),
+                   "odd": pool.submit(step_run, run, "odd"), "even": pool.submit(step_run, run, "even"),
                    "slicer": pool.submit(slicer_figures, run), "noise": pool.submit(data_noise, run),
                    "clock_rms": pool.submit(clock_noise, run)}
         found = {name: future.result() for name, future in started.items()}
-    pulses = {parity: found[parity] for parity in ("odd", "even")}
+    steps = {parity: found[parity] for parity in ("odd", "even")}
     skew, edges, slicer = found["skew"], found["edges"], found["slicer"]
     noise, clock_rms = found["noise"], found["clock_rms"]
 
     inputs = model.Inputs(
         grid=GRID, lead=LEAD,
-        pulses={parity: {name: found[name] for name in ("victim", "left", "right")}
-                for parity, found in pulses.items()},
-        current=pulses["odd"]["current"],
-        eye_per_rail=min(found["eye_per_rail"] for found in pulses.values()),
+        steps={parity: {name: found[name] for name in STEP_SIDES.values()} for parity, found in steps.items()},
+        currents=steps["odd"]["current"],
+        eye_per_rail=min(found["eye_per_rail"] for found in steps.values()),
         clock_per_rail=0.0,
         skew=(skew["phase0"], skew["phase1"]),
+        instant=found["instant"]["instants"],
         weights=({code: edges[code].cko for code in WEIGHT_CODES},
                  {code: edges[code].ckob for code in WEIGHT_CODES}),
         thresholds=slicer["thresholds"],
@@ -623,4 +987,9 @@ def measure(run):
     extra = {"clock_slew_v_per_ns": skew["clock_slew"] * 1e-9, "clock_noise_mv": clock_rms * 1e3,
              "narrowest_pulse_ps": min(edge.pulse for edge in edges.values()) * 1e12,
              "offset_untrimmed_mv": slicer["untrimmed"] * 1e3, "hysteresis_mv": slicer["hysteresis"] * 1e3}
+    for slicer_number, old, new, instant in found["instant"]["cases"]:
+        sense = "rise" if new > old else "fall"
+        extra[f"instant_slicer{slicer_number}_{sense}{abs(new)}_ps"] = instant * 1e12
+    for slicer_number, spread in enumerate(found["instant"]["spread"]):
+        extra[f"instant_spread_slicer{slicer_number}_ps"] = spread * 1e12
     return inputs, extra

@@ -218,23 +218,24 @@ def _sign_decision(samples):
 
 
 def _width(t, v, ui, start, count, best, phases, ones, threshold):
-    # Unfold one UI centred on the best phase, so an eye that straddles a bit
-    # boundary is not cut at the edge of the folded UI.
+    # Unfold one UI on each side of the best phase. A settling level puts the
+    # best phase near the end of the open span, and half a UI each side would
+    # cut the span there. Past a crossing each bit meets its neighbour, so the
+    # span still closes within about a UI.
     step = ui / phases
-    half = phases // 2
-    offsets = np.arange(-half, half + 1)
+    offsets = np.arange(-phases, phases + 1)
     times = (start + ui * np.arange(count)[:, None]
              + step * (best + offsets)[None, :])
     valid = (times >= t[0]) & (times <= t[-1])
     unfolded = _openings(np.interp(times, t, v), ones, valid)
-    if not unfolded[half] > threshold:
+    if not unfolded[phases] > threshold:
         return 0.0
 
     # contiguous open run
-    left = right = half
+    left = right = phases
     while left > 0 and unfolded[left - 1] > threshold:
         left -= 1
-    while right < 2 * half and unfolded[right + 1] > threshold:
+    while right < 2 * phases and unfolded[right + 1] > threshold:
         right += 1
 
     # interpolated edges
@@ -243,7 +244,7 @@ def _width(t, v, ui, start, count, best, phases, ones, threshold):
         inner, outer = unfolded[left], unfolded[left - 1]
         left_edge -= (inner - threshold) / (inner - outer)
     right_edge = float(right)
-    if right < 2 * half:
+    if right < 2 * phases:
         inner, outer = unfolded[right], unfolded[right + 1]
         right_edge += (inner - threshold) / (inner - outer)
     return (right_edge - left_edge) * step

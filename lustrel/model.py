@@ -14,6 +14,7 @@ Q_1E15      = 7.94             # Gaussian tail at an error rate of 1e-15
 LANES       = 16
 CODES       = 128
 PHASE_STEP  = 1e-12
+EDGES       = ("rise", "fall")
 
 # TX rail of the whole slice, per supply path
 BUMP_R      = 0.11
@@ -27,13 +28,14 @@ class ModelError(ValueError):
 
 
 class Inputs(NamedTuple):
-    grid: float                # s, pulse sampling step
-    lead: float                # s, kept ahead of the launched bit
-    pulses: dict               # parity -> victim, left, right pulse responses (V)
-    current: np.ndarray        # A, victim driver's supply current for its pulse
+    grid: float                # s, step response sampling step
+    lead: float                # s, kept ahead of each launched edge
+    steps: dict                # parity -> victim, left, right -> rise, fall step responses (V)
+    currents: dict             # rise, fall -> A, victim driver's supply current for that edge
     eye_per_rail: float        # V of eye height per V of TX rail
     clock_per_rail: float      # s of clock path delay per V of RX rail, trained code
     skew: tuple                # s, CKS and CKSB rising edge after a data crossing at code 0
+    instant: tuple             # s, sampling instant of each slicer after its own clock edge
     thresholds: tuple          # V, untrimmed threshold of each slicer
     weights: tuple             # s, absolute CKO and CKOB delays of code 0 and each single bit
     offset: float              # V, slicer offset after trim
@@ -75,6 +77,13 @@ def wave(name, value):
     return value
 
 
+def edge_pair(name, edges):
+    """Rising and falling responses of one driver, each a sampled waveform."""
+    if not isinstance(edges, dict) or set(edges) != set(EDGES):
+        raise ModelError(f"{name} needs exactly a rise and a fall response")
+    return {edge: wave(f"{name} {edge}", edges[edge]) for edge in EDGES}
+
+
 def check(inputs):
     """Inputs with every field present, finite and of the right sign."""
     if not isinstance(inputs, Inputs):
@@ -89,73 +98,137 @@ def check(inputs):
         if getattr(inputs, name) < 0:
             raise ModelError(f"{name} must not be negative")
     for parity in ("odd", "even"):
-        if parity not in inputs.pulses:
-            raise ModelError(f"no {parity} pulses")
+        if parity not in inputs.steps:
+            raise ModelError(f"no {parity} step responses")
         for name in ("victim", "left", "right"):
-            if name not in inputs.pulses[parity]:
-                raise ModelError(f"no {name} pulse for the {parity} victim")
-            wave(f"{parity} {name} pulse", inputs.pulses[parity][name])
-        if not np.max(inputs.pulses[parity]["victim"]) > 0:
-            raise ModelError(f"the {parity} victim pulse never rises")
-    wave("supply current", inputs.current)
-    if len(inputs.skew) != 2 or len(inputs.weights) != 2:
-        raise ModelError("skew and weights need one entry per slicer")
+            if name not in inputs.steps[parity]:
+                raise ModelError(f"no {name} step responses for the {parity} victim")
+            edge_pair(f"{parity} {name}", inputs.steps[parity][name])
+        victim = inputs.steps[parity]["victim"]
+        if not (victim["rise"][-1] > 0 and victim["fall"][-1] < 0):
+            raise ModelError(f"the {parity} victim's rising step does not settle high "
+                             "or its falling step does not settle low")
+    edge_pair("supply current", inputs.currents)
+    if len(inputs.skew) != 2 or len(inputs.weights) != 2 or len(inputs.instant) != 2:
+        raise ModelError("skew, weights and instant need one entry per slicer")
     for slicer in range(2):
         finite(f"skew of slicer {slicer}", inputs.skew[slicer])
+        if finite(f"sampling instant of slicer {slicer}", inputs.instant[slicer]) < 0:
+            raise ModelError(f"the sampling instant of slicer {slicer} must not be negative")
     return inputs
 
 
 # ------------------------------------------------------------------------------
-# Pulse cursors
+# Edge responses
 # ------------------------------------------------------------------------------
 
-def sample(inputs, pulse, times):
-    """Pulse value at times after the launch, zero outside the measured window."""
-    axis = np.arange(len(pulse)) * inputs.grid - inputs.lead
-    return np.interp(times, axis, pulse, left=0.0, right=0.0)
+def sample(inputs, response, times):
+    """Step response at times after its launch, zero ahead of its window and settled after it."""
+    axis = np.arange(len(response)) * inputs.grid - inputs.lead
+    return np.interp(times, axis, response, left=0.0, right=response[-1])
 
 
-def crossing(inputs, pulse):
-    """Rising crossing of the 1010 pattern that opens the eye of the launched bit.
+def settled(edges):
+    """Swing from the settled low level to the settled high one, from both steps."""
+    return (edges["rise"][-1] - edges["fall"][-1]) / 2
 
-    The pattern is the pulse less itself one UI later, and so on, so it crosses
-    exactly once per UI. The crossing taken is the last rising one before the
-    pulse peak."""
-    span = len(pulse) * inputs.grid
-    count = int(np.ceil(span / UI)) + 2
-    peak = np.argmax(pulse) * inputs.grid - inputs.lead
-    times = np.arange(peak - 2 * UI, peak + inputs.grid / 2, inputs.grid / 4)
-    pattern = sum((-1) ** abs(k) * sample(inputs, pulse, times - k * UI) for k in range(-count, count + 1))
+
+def reach(inputs, edges):
+    """Whole UIs that the longer of the two responses spans."""
+    return int(np.ceil(max(len(edges[edge]) for edge in EDGES) * inputs.grid / UI))
+
+
+def edge_wave(inputs, edges, bits, times):
+    """Waveform of bits launched one UI apart from 0, each transition adding its own step response."""
+    bits = np.asarray(bits)
+    total = np.full(np.shape(times), settled(edges) if bits[0] else 0.0)
+    for index in np.flatnonzero(np.diff(bits)) + 1:
+        total = total + sample(inputs, edges["rise" if bits[index] else "fall"], times - index * UI)
+    return total
+
+
+def half_crossing(inputs, edges, edge):
+    """First time after its launch at which a step has covered half the swing, s."""
+    sign = 1 if edge == "rise" else -1
+    axis = np.arange(len(edges[edge])) * inputs.grid - inputs.lead
+    found, directions = eye.crossings(axis, sign * edges[edge] - settled(edges) / 2, 0.0)
+    if not (directions > 0).any():
+        raise ModelError(f"the {edge} step never covers half its swing")
+    return float(found[directions > 0][0])
+
+
+def edge_skew(inputs, edges):
+    """Half-swing crossing of the falling step less that of the rising one, s."""
+    return half_crossing(inputs, edges, "fall") - half_crossing(inputs, edges, "rise")
+
+
+def crossing(inputs, edges):
+    """Rising crossing of the 1010 pattern that opens the eye of a bit launched at 0.
+
+    The pattern runs long enough for every earlier edge to settle and is
+    taken about the middle of the swing. Of its rising crossings, the one
+    nearest the rising step's own is kept."""
+    half = settled(edges) / 2
+    own = half_crossing(inputs, edges, "rise")
+
+    history = reach(inputs, edges) + 1
+    bits = (np.arange(history + 4) + history + 1) % 2
+    times = np.arange(-inputs.lead, 2 * UI, inputs.grid / 4)
+    pattern = edge_wave(inputs, edges, bits, times + history * UI) - half
     found, directions = eye.crossings(times, pattern, 0.0)
     rising = found[directions > 0]
     if not len(rising):
-        raise ModelError("the 1010 pattern of the pulse never crosses upward")
-    return float(rising[-1])
+        raise ModelError("the 1010 pattern of the step responses never crosses upward")
+    return float(rising[np.argmin(np.abs(rising - own))])
 
 
-def cursors(inputs, pulse, start, phase):
-    """Pulse samples one UI apart, cursor 0 at start + phase."""
-    span = len(pulse) * inputs.grid
-    count = int(np.ceil(span / UI)) + 1
-    k = np.arange(-count, count + 1)
-    return k, sample(inputs, pulse, start + phase + k * UI)
+def cursors(inputs, edges, times):
+    """Rise and fall responses at times after bit 0's launch, one row a bit, oldest first.
+
+    Rows run from bits that have settled to bits not yet launched, and the
+    row of bit 0 is returned with them."""
+    count = reach(inputs, edges) + 1
+    ago = np.arange(count, -count - 1, -1) * UI
+    at = np.asarray(times, dtype=float)[None, :] + ago[:, None]
+    return sample(inputs, edges["rise"], at), sample(inputs, edges["fall"], at), count
 
 
-def peak_distortion(main, others, aggressors):
-    """Worst inner eye: main cursor less every other victim cursor and every crosstalk cursor."""
-    return main - np.sum(np.abs(others)) - sum(np.sum(np.abs(x)) for x in aggressors)
+def chain(rise, fall, high, pick, fixed=None):
+    """Lowest or highest level over every bit sequence, column by column.
+
+    pick is np.minimum or np.maximum. Rows are bits, oldest first. A bit that
+    differs from the one before adds its row of rise or fall, and a repeated
+    bit adds nothing, so each sequence is followed through its own edges.
+    Sequences start from the settled low level (0) or high level, and fixed
+    holds one bit as (row, bit)."""
+    barred = np.inf if pick is np.minimum else -np.inf
+    low = np.zeros(np.shape(rise)[1])
+    up = np.full(np.shape(rise)[1], float(high))
+    for row in range(np.shape(rise)[0]):
+        low, up = pick(low, up + fall[row]), pick(up, low + rise[row])
+        if fixed is not None and row == fixed[0]:
+            if fixed[1]:
+                low = np.full_like(low, barred)
+            else:
+                up = np.full_like(up, barred)
+    return pick(low, up)
 
 
 def raw_eye(inputs, parity, aggressors, phases):
-    """Peak-distortion eye at each phase after the data crossing, bit 0 as the main cursor."""
-    pulses = inputs.pulses[parity]
-    start = crossing(inputs, pulses["victim"])
-    heights = []
-    for phase in phases:
-        k, victim = cursors(inputs, pulses["victim"], start, phase)
-        crosstalk = [cursors(inputs, pulses[side], start, phase)[1] for side in aggressors]
-        heights.append(peak_distortion(victim[k == 0][0], victim[k != 0], crosstalk))
-    return np.array(heights)
+    """Inner eye at each phase after the data crossing, bit 0 as the main cursor.
+
+    The lowest one and the highest zero are taken over every victim sequence,
+    and each aggressor takes off the whole spread of its own sequences."""
+    steps = inputs.steps[parity]
+    times = crossing(inputs, steps["victim"]) + np.asarray(phases, dtype=float)
+    rise, fall, main = cursors(inputs, steps["victim"], times)
+    high = settled(steps["victim"])
+    heights = chain(rise, fall, high, np.minimum, (main, 1)) - chain(rise, fall, high, np.maximum, (main, 0))
+    for side in aggressors:
+        rise, fall, _ = cursors(inputs, steps[side], times)
+        high = settled(steps[side])
+        heights -= chain(rise, fall, high, np.maximum) - chain(rise, fall, high, np.minimum)
+    return heights
 
 
 # ------------------------------------------------------------------------------
@@ -171,7 +244,7 @@ def rail_impedance(freq):
 
 
 def rail_pulse(current, grid):
-    """Rail voltage after one lane's pulse of supply current."""
+    """Rail voltage after one lane's edge of supply current, the current zero after its window."""
     count = int(2 ** np.ceil(np.log2(max(len(current), RAIL_SPAN / grid))))
     spectrum = np.fft.rfft(current, count)
     freq = np.fft.rfftfreq(count, grid)
@@ -179,13 +252,16 @@ def rail_pulse(current, grid):
 
 
 def rail_noise(inputs):
-    """Worst peak-to-peak rail noise of sixteen lanes sending one pattern, V."""
-    response = rail_pulse(inputs.current, inputs.grid)
+    """Worst peak-to-peak rail noise of sixteen lanes sending one pattern, V.
+
+    Every transition draws its own edge current and a repeated bit draws
+    none, so the spread is taken over every bit sequence at each phase."""
     per_ui = int(round(UI / inputs.grid))
-    worst = 0.0
-    for phase in range(per_ui):
-        worst = max(worst, np.sum(np.abs(response[phase::per_ui])))
-    return LANES * worst
+    responses = [rail_pulse(inputs.currents[edge], inputs.grid) for edge in EDGES]
+    bits = min(len(response) for response in responses) // per_ui
+    rise, fall = (response[:bits * per_ui].reshape(bits, per_ui)[::-1] for response in responses)
+    spread = chain(rise, fall, 0.0, np.maximum) - chain(rise, fall, 0.0, np.minimum)
+    return LANES * float(spread.max())
 
 
 def supply_terms(inputs):
@@ -301,8 +377,8 @@ def worst_lane(results):
 # Sampling phase of every code
 # ------------------------------------------------------------------------------
 
-def code_phases(inputs, folded=True):
-    """Sampling phase of each slicer at every code after a data crossing, in one UI when folded."""
+def edge_phases(inputs, folded=True):
+    """Clock edge of each slicer at every code after a data crossing, in one UI when folded."""
     table = []
     for slicer in range(2):
         weights = inputs.weights[slicer]
@@ -310,6 +386,13 @@ def code_phases(inputs, folded=True):
         phases = [inputs.skew[slicer] + delayline.bit_weight_delay(code, weights) - base for code in range(CODES)]
         table.append([phase % UI for phase in phases] if folded else phases)
     return table
+
+
+def code_phases(inputs, folded=True):
+    """Sampling instant of each slicer at every code after a data crossing, its edge plus its instant."""
+    edges = edge_phases(inputs, folded=False)
+    table = [[edge + inputs.instant[slicer] for edge in edges[slicer]] for slicer in range(2)]
+    return [[phase % UI for phase in row] for row in table] if folded else table
 
 
 def trained_code(inputs, results=None):
@@ -387,52 +470,59 @@ def slicer_summary(found, full_scale):
 # Comparison with the transistor lane
 # ------------------------------------------------------------------------------
 
-def model_error(model_height, transistor_height):
-    """Magnitude and signed error of the model's eye height against the transistors, percent."""
-    model_height = finite("model eye height", model_height)
-    transistor_height = finite("transistor eye height", transistor_height)
-    if not transistor_height > 0:
-        raise ModelError("the transistor eye is closed, so no model error can be taken")
-    signed = 100 * (model_height - transistor_height) / transistor_height
+def model_error(model_value, transistor_value, quantity="eye height"):
+    """Magnitude and signed error of a model figure against the transistors', percent."""
+    model_value = finite(f"model {quantity}", model_value)
+    transistor_value = finite(f"transistor {quantity}", transistor_value)
+    if not transistor_value > 0:
+        raise ModelError(f"the transistor {quantity} is not positive, so no model error can be taken")
+    signed = 100 * (model_value - transistor_value) / transistor_value
     return abs(signed), signed
 
 
-def sequence_eye(inputs, parity, phase, victim_bits, aggressor_bits):
-    """Eye opening (V) of superposed pulses for given bits, measured as the lane bench measures.
+def sequence_wave(inputs, parity, victim_bits, aggressor_bits):
+    """Waveform of the victim's bits and its neighbours', about the middle of the victim's swing.
 
     aggressor_bits maps 'left' and 'right' to the neighbours' bits, launched on
-    the same UI boundaries as the victim. The result is eye.eye_at on the
-    synthesised waveform, sampled at phase after each data crossing."""
+    the same UI boundaries as the victim. Returns the time axis, the waveform,
+    the data crossing that opens the first compared bit, the number of bits
+    compared and those bits."""
     check(inputs)
     victim_bits = np.asarray(victim_bits)
     if victim_bits.ndim != 1 or not np.isin(victim_bits, (0, 1)).all():
         raise ModelError("victim bits must be a sequence of 0 and 1")
-    pulses = inputs.pulses[parity]
+    steps = inputs.steps[parity]
     count = len(victim_bits)
-    span = len(pulses["victim"]) * inputs.grid
-    history = int(np.ceil(span / UI))
+    history = reach(inputs, steps["victim"])
     if count < history + eye.MIN_BITS + 1:
         raise ModelError(f"need at least {history + eye.MIN_BITS + 1} bits, got {count}")
-    time = np.arange(0.0, count * UI + span, inputs.grid)
-    waveform = superpose(inputs, pulses["victim"], victim_bits, time)
+    time = np.arange(0.0, (count + history) * UI, inputs.grid)
+    waveform = edge_wave(inputs, steps["victim"], victim_bits, time) - settled(steps["victim"]) / 2
     for side, bits in aggressor_bits.items():
         if side not in ("left", "right"):
             raise ModelError(f"aggressor side {side!r} is neither left nor right")
         bits = np.asarray(bits)
         if bits.shape != victim_bits.shape or not np.isin(bits, (0, 1)).all():
             raise ModelError(f"{side} aggressor bits must match the victim's length and be 0 or 1")
-        waveform = waveform + superpose(inputs, pulses[side], bits, time)
-    start = crossing(inputs, pulses["victim"]) + history * UI
+        waveform = waveform + edge_wave(inputs, steps[side], bits, time)
+    start = crossing(inputs, steps["victim"]) + history * UI
     compared = count - history - 1
-    return eye.eye_at(time, waveform, UI, phase % UI, start, compared, victim_bits[history:history + compared])
+    return time, waveform, start, compared, victim_bits[history:history + compared]
 
 
-def superpose(inputs, pulse, bits, time):
-    """Differential waveform of a bit stream, each bit adding half its pulse with its sign."""
-    total = np.zeros_like(time)
-    for index, bit in enumerate(bits):
-        total += (1 if bit else -1) * sample(inputs, pulse, time - index * UI) / 2
-    return total
+def sequence_eye(inputs, parity, phase, victim_bits, aggressor_bits):
+    """Eye opening (V) for given bits at phase after each data crossing, measured as the lane bench measures."""
+    time, waveform, start, compared, bits = sequence_wave(inputs, parity, victim_bits, aggressor_bits)
+    return eye.eye_at(time, waveform, UI, phase % UI, start, compared, bits)
+
+
+def sequence_width(inputs, parity, victim_bits, aggressor_bits):
+    """Eye width (s) for given bits, measured as the lane bench measures the transistor eye.
+
+    No noise, offset, supply or jitter term enters, as none enters the
+    transistor figure."""
+    time, waveform, start, compared, bits = sequence_wave(inputs, parity, victim_bits, aggressor_bits)
+    return eye.measure_eye(time, waveform, UI, start, compared, bits).width
 
 
 # ------------------------------------------------------------------------------

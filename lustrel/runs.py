@@ -78,8 +78,11 @@ def spice(run, name, body):
     """Run one deck in the run folder and return its log; any ngspice error stops the bench."""
     deck = run["folder"] / f"{name}.sp"
     log = run["folder"] / f"{name}.log"
+    # A run dict with a temperature holds the corner's process and supply at
+    # that temperature instead, and the last .temp card is the one ngspice takes.
+    other = f".temp {run['temp']}\n" if run.get("temp") is not None else ""
     deck.write_text(f"* lustrel {name} at {run['corner']}\n"
-                    f".include {run['header']}\n.include {run['netlist']}\n{body}\n.end\n")
+                    f".include {run['header']}\n.include {run['netlist']}\n{body}\n{other}.end\n")
     with open(log, "w") as out:
         child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

@@ -12,46 +12,66 @@ from lustrel.runs import BenchError, table
 
 CASES   = Path(__file__).resolve().parent / "cases" / "model"
 UI      = blocks.UI
-LAUNCH  = {name: blocks.FIRST + index * blocks.WINDOW for index, name in enumerate(("v", "a0", "a2"))}
-STEP_AT = blocks.FIRST + 3 * blocks.WINDOW
+EDGES, STEP_AT = blocks.step_edges()
 
 
-def pulse_case(name="pulse.txt"):
-    return blocks.pulse_figures(table(CASES / name, ("data", "supply")), LAUNCH, STEP_AT)
+def step_case(name="steps.txt"):
+    return blocks.step_figures(table(CASES / name, ("data", "supply")), EDGES, STEP_AT)
 
 
 # ------------------------------------------------------------------------------
-# Pulse run
+# Step run
 # ------------------------------------------------------------------------------
 
-def test_victim_pulse_height_and_timing():
-    found = pulse_case()
-    assert found["victim"].max() == pytest.approx(0.170, abs=1e-6)
-    rising = np.flatnonzero(found["victim"] > 0.085)[0] * blocks.GRID
-    assert rising == pytest.approx(blocks.LEAD + 25e-12, abs=blocks.GRID)
+def test_step_timeline():
+    # the run's CPU is set by its length
+    assert STEP_AT == pytest.approx(blocks.FIRST + 9e-9)
+    assert [edge for _, edge, _ in blocks.STEP_EDGES] == ["rise", "fall"] * 3
 
 
-def test_crosstalk_sides_and_signs():
-    found = pulse_case()
-    assert found["left"].max() == pytest.approx(0.002, abs=1e-7)
-    assert found["left"].min() == pytest.approx(0.0, abs=1e-7)
-    assert found["right"].min() == pytest.approx(-0.001, abs=1e-7)
-    assert found["right"].max() == pytest.approx(0.0, abs=1e-7)
+def test_victim_steps_height_and_timing():
+    found = step_case()
+    rise, fall = found["victim"]["rise"], found["victim"]["fall"]
+    assert rise[-1] == pytest.approx(0.170, abs=1e-6)
+    assert fall[-1] == pytest.approx(-0.170, abs=1e-6)
+    for response in (rise, -fall):
+        crossing = np.flatnonzero(response > 0.085)[0] * blocks.GRID
+        assert crossing == pytest.approx(blocks.LEAD + 25e-12, abs=blocks.GRID)
 
 
-def test_current_less_its_quiet_level():
-    found = pulse_case()
-    assert found["current"].max() == pytest.approx(5e-4, rel=1e-4)
-    assert found["current"][0] == pytest.approx(0.0, abs=1e-9)
+def test_crosstalk_sides_and_signs_on_each_edge():
+    found = step_case()
+    assert found["left"]["rise"].max() == pytest.approx(0.002, abs=1e-7)
+    assert found["left"]["rise"].min() == pytest.approx(0.0, abs=1e-7)
+    assert found["left"]["fall"].min() == pytest.approx(-0.002, abs=1e-7)
+    assert found["right"]["rise"].min() == pytest.approx(-0.001, abs=1e-7)
+    assert found["right"]["fall"].max() == pytest.approx(0.001, abs=1e-7)
+    assert found["right"]["fall"].min() == pytest.approx(0.0, abs=1e-7)
+
+
+def test_current_of_each_edge_less_its_quiet_level():
+    found = step_case()
+    assert found["current"]["rise"].max() == pytest.approx(5e-4, rel=1e-4)
+    assert found["current"]["fall"].max() == pytest.approx(3e-4, rel=1e-4)
+    assert found["current"]["rise"][0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_eye_per_rail():
-    assert pulse_case()["eye_per_rail"] == pytest.approx(2 * 0.00175 / blocks.RAIL_STEP, rel=1e-3)
+    assert step_case()["eye_per_rail"] == pytest.approx(2 * 0.00175 / blocks.RAIL_STEP, rel=1e-3)
 
 
-def test_unsettled_pulse_fails():
-    with pytest.raises(BenchError, match="settled"):
-        pulse_case("pulse_unsettled.txt")
+def test_unsettled_step_fails():
+    with pytest.raises(BenchError, match="rise step has not settled"):
+        step_case("steps_unsettled.txt")
+
+
+def test_steps_that_do_not_return_fail():
+    # the low level after the fall sits 10 mV above the one before the rise
+    wave = table(CASES / "steps.txt", ("data", "supply"))
+    fall = EDGES[("v", "fall")][0]
+    wave["data"] = wave["data"] + 0.010 * ((wave["time"] > fall + 0.5e-9) & (wave["time"] < STEP_AT - 1e-9))
+    with pytest.raises(BenchError, match="settle"):
+        blocks.step_figures(wave, EDGES, STEP_AT)
 
 
 def test_garbled_waveform_fails():
@@ -279,3 +299,170 @@ def test_noise_total():
 def test_noise_missing_fails():
     with pytest.raises(BenchError):
         blocks.noise_total((CASES / "noise_missing.log").read_text(), "case")
+
+
+# ------------------------------------------------------------------------------
+# Sampling instant
+# ------------------------------------------------------------------------------
+
+def bisect(instant, offsets=None, limit=blocks.INSTANT_PASSES, bounds=(blocks.INSTANT_EARLY, blocks.INSTANT_LATE)):
+    """Probes of a slicer that decides new for every step before instant, each landing offsets[k] off target."""
+    probes = []
+    for number in range(limit):
+        step = blocks.next_step(probes, bounds)
+        if step is None:
+            return probes
+        step += offsets[number] if offsets else 0.0
+        probes.append((step, step < instant))
+    return probes
+
+
+@pytest.mark.parametrize("instant", [3e-12, 106e-12, 133.3e-12, 183e-12, 236e-12])
+def test_bisection_brackets_the_flip_within_tolerance(instant):
+    probes = bisect(instant)
+    assert blocks.next_step(probes) is None
+    assert len(probes) <= 7
+    early, late = blocks.instant_bracket(probes)
+    assert early < instant <= late and late - early == pytest.approx(blocks.INSTANT_TOLERANCE, rel=1e-6)
+    assert blocks.instant_of(probes) == pytest.approx(instant, abs=blocks.INSTANT_TOLERANCE / 2)
+
+
+def test_bisection_uses_where_each_probe_landed():
+    offsets = [3e-12, -2e-12, 1.5e-12, -0.7e-12, 0.4e-12, -0.3e-12, 0.2e-12, 0.1e-12, 0.0]
+    probes = bisect(150.2e-12, offsets)
+    assert blocks.next_step(probes) is None
+    assert blocks.instant_of(probes) == pytest.approx(150.2e-12, abs=blocks.INSTANT_TOLERANCE / 2)
+
+
+def test_first_probe_is_the_middle_of_the_bracket():
+    assert blocks.next_step([]) == pytest.approx((blocks.INSTANT_EARLY + blocks.INSTANT_LATE) / 2)
+
+
+def test_new_after_old_has_no_single_flip():
+    with pytest.raises(BenchError, match="decided new"):
+        blocks.instant_bracket([(100e-12, False), (120e-12, True)])
+
+
+@pytest.mark.parametrize("instant, side", [(300e-12, "new"), (-5e-12, "old")])
+def test_flip_outside_the_bracket_fails(instant, side):
+    with pytest.raises(BenchError, match=f"decided {side}"):
+        bisect(instant, limit=20)
+
+
+def test_open_bracket_has_no_instant():
+    with pytest.raises(BenchError, match="not bracketed"):
+        blocks.instant_of([(100e-12, True), (110e-12, False)])
+    with pytest.raises(BenchError, match="not bracketed"):
+        blocks.instant_of([(100e-12, True)])
+
+
+def test_summary_takes_the_mean_and_spread_of_each_slicer():
+    truth = [120e-12, 130e-12, 140e-12, 150e-12, 160e-12, 110e-12, 126e-12, 104e-12]
+    truth = {case: value for case, value in zip(blocks.INSTANT_CASES, truth)}
+    found = blocks.instant_summary([bisect(truth[case]) for case in blocks.INSTANT_CASES])
+    own = [[truth[case] for case in blocks.INSTANT_CASES if case[0] == slicer] for slicer in range(2)]
+    for slicer in range(2):
+        assert found["instants"][slicer] == pytest.approx(np.mean(own[slicer]), abs=1e-12)
+        assert found["spread"][slicer] == pytest.approx(max(own[slicer]) - min(own[slicer]), abs=2e-12)
+    assert [case[:3] for case in found["cases"]] == list(blocks.INSTANT_CASES)
+
+
+def test_cases_cover_both_slicers_polarities_and_levels_in_a_chain():
+    cases = blocks.INSTANT_CASES
+    assert sorted(cases) == sorted((slicer, sign * -level, sign * level)
+                                   for slicer in range(2) for level in (20, 40) for sign in (1, -1))
+    assert all(old == -new for _, old, new in cases)
+    assert all(cases[index][1] == cases[index - 1][2] or cases[index][1] * cases[index - 1][2] > 0
+               for index in range(1, len(cases)))
+
+
+def check_pass(grid, now, level, last):
+    """One scheduled pass, checked against the history every case states."""
+    count = len(blocks.INSTANT_CASES)
+    steps, lags = [150e-12] * count, [3e-12] * count
+    expected, changes, stop, level, last = blocks.instant_pass(grid, now, level, last, blocks.INSTANT_CASES,
+                                                               steps, lags)
+    assert all(time > now for time, _ in changes)
+    assert [time for time, _ in changes] == sorted(time for time, _ in changes)
+    for (slicer, old, new), edge, step in zip(blocks.INSTANT_CASES, expected, steps):
+        assert (edge - grid[slicer]) / 1e-9 == pytest.approx(round((edge - grid[slicer]) / 1e-9), abs=1e-6)
+        # the level the slicer decided one period before, held to the step
+        before = [mv for time, mv in changes if time <= edge - 1e-9 - blocks.LEVEL_LEAD]
+        moving = [mv for time, mv in changes if edge - 1e-9 - blocks.LEVEL_LEAD < time < edge + step - 3e-12]
+        assert (before[-1] if before else None) in (old, None) and moving == []
+        assert (edge + step - 3e-12, new) in changes
+    assert level == blocks.INSTANT_CASES[0][1] and stop == expected[-1] + 1e-9
+    return expected, stop, level, last
+
+
+def test_pass_schedule_keeps_every_case_history():
+    grid = (12.0e-9, 12.5e-9)
+    expected, stop, level, last = check_pass(grid, 12.6e-9, blocks.INSTANT_CASES[0][1], 0.0)
+    assert expected[0] == pytest.approx(13.0e-9)
+    assert np.diff(expected) == pytest.approx([1.5e-9, 2e-9, 1.5e-9, 2e-9, 1.5e-9, 2e-9, 1.5e-9])
+    following, _, _, _ = check_pass(grid, stop + 1e-12, level, last)
+    assert following[0] == pytest.approx(expected[-1] + 2e-9)
+
+
+def test_pins_points_centre_each_ramp():
+    text = blocks.pins_points([(0.0, -20), (10e-9, 20)], 0.75)
+    values = [float(word) for word in text.split()]
+    assert values == pytest.approx([0.0, -0.015, 10e-9 - blocks.INSTANT_RAMP / 2, -0.015,
+                                    10e-9 + blocks.INSTANT_RAMP / 2, 0.015])
+
+
+def instant_wave(instant, step_at, old=-20, new=20, slicer=0, history=None):
+    """Clocks, outputs and pins of one case, the slicer deciding the pins' sign instant after each edge."""
+    time = np.arange(0.0, 8e-9, 2e-12)
+    edges = {"cks": [1e-9, 2e-9, 3e-9, 4e-9, 5e-9], "cksb": [1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9, 5.5e-9]}
+    wave = {"time": time}
+    for name, rising in edges.items():
+        wave[name] = np.where(((time - rising[0]) % 1e-9) < 0.5e-9, 1.2, 0.0) * (time >= rising[0])
+    level = np.where(time < step_at, old, new) * 1e-3
+    wave["p"], wave["n"] = level / 2, -level / 2
+    for name, clock in (("d0", "cks"), ("d1", "cksb")):
+        output = np.zeros_like(time)
+        for edge in edges[clock]:
+            seen = np.interp(edge + instant, time, level)
+            output[time >= edge + 0.3e-9] = 1.2 * (seen > 0)
+        if history is not None and name == f"d{slicer}":
+            output[(time >= 2.3e-9) & (time < 3.3e-9)] = 1.2 * history
+        wave[name] = output
+    return wave
+
+
+@pytest.mark.parametrize("step_at, fresh", [(3.1e-9, True), (3.2e-9, False)])
+def test_case_reads_step_edge_and_decision(step_at, fresh):
+    wave = instant_wave(150e-12, step_at)
+    found = blocks.instant_case(wave, (0, -20, 20), 3.0e-9 + 3e-12, step_at - 4e-12, 1.2)
+    assert found["step"] == pytest.approx(step_at - 3.0e-9, abs=2e-12)
+    assert found["new"] is fresh
+
+
+def test_case_with_a_wrong_history_fails():
+    wave = instant_wave(150e-12, 3.1e-9, history=1)
+    with pytest.raises(BenchError, match="before the step was 1"):
+        blocks.instant_case(wave, (0, -20, 20), 3.0e-9, 3.1e-9, 1.2)
+
+
+def test_case_without_its_edge_fails():
+    wave = instant_wave(150e-12, 3.1e-9)
+    with pytest.raises(BenchError, match="CKSB rising edge"):
+        blocks.instant_case(wave, (1, -20, 20), 3.1e-9, 3.1e-9, 1.2)
+
+
+def test_every_case_is_bisected_over_the_whole_bracket():
+    truth = [164e-12, 218e-12, 160e-12, 225e-12, 192e-12, 214e-12, 186e-12, 221e-12]
+    probes = [bisect(instant) for instant in truth]
+    for found, instant in zip(probes, truth):
+        assert len(found) <= 7 and blocks.next_step(found) is None
+        assert blocks.instant_of(found) == pytest.approx(instant, abs=blocks.INSTANT_TOLERANCE / 2)
+
+
+def test_pass_of_some_cases_returns_to_its_first_level():
+    cases = [blocks.INSTANT_CASES[index] for index in (3, 5)]
+    expected, changes, stop, level, last = blocks.instant_pass((12.0e-9, 12.5e-9), 12.6e-9, -20, 12.1e-9, cases,
+                                                               [150e-12] * 2, [3e-12] * 2)
+    assert changes[0] == (pytest.approx(12.62e-9), 20)
+    assert expected[0] - 1e-9 >= changes[0][0] + blocks.LEVEL_LEAD
+    assert level == cases[0][1] and changes[-1][1] == cases[0][1]

@@ -90,6 +90,19 @@ def test_width_at_threshold(plain):
     assert abs(eye.width - WIDTH_AT_HALF) <= STEP
 
 
+def test_width_of_a_settling_level_is_not_cut_at_half_a_ui():
+    # Each bit jumps to a fifth of its level and settles linearly to the full
+    # level by the next crossing, so the opening grows through the UI, the
+    # best phase is its last one and the eye is open over the whole UI.
+    levels = levels_of([1, 0, 1] + PATTERN + [0, 1, 0])
+    t = np.arange(0.0, len(levels) * UI, 0.5e-12)
+    index = np.minimum((t // UI).astype(int), len(levels) - 1)
+    v = np.asarray(levels)[index] * (0.2 + 0.8 * (t - index * UI) / UI)
+    eye = measure_eye(t, v, UI, GUARD * UI, COUNT, PATTERN)
+    assert eye.phase == pytest.approx(UI - STEP, abs=1e-15)
+    assert abs(eye.width - UI) <= STEP
+
+
 def test_doubled_waveform_is_not_the_plain_answer(plain):
     t, v, start = plain
     eye = measure_eye(t, 2 * v, UI, start, COUNT, PATTERN, threshold=AMPLITUDE)

@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from lustrel import margin, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lanebench.py")
@@ -259,3 +262,330 @@ def test_slicer_phase_needs_edges():
     wave["slicer0"] = np.zeros_like(wave["time"])
     with pytest.raises(lane.BenchError):
         lane.slicer_phase(wave, "slicer0", 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Sampling margin on the recorded line
+# ------------------------------------------------------------------------------
+
+PS = 1e-12
+FIRST = 6e-9
+SLOTS = 400
+
+
+def line_bits(count=SLOTS + 40):
+    return prbs.prbs7(count, 0x7F)
+
+
+def line_level(time, bits, first=FIRST):
+    """+-0.1 V NRZ of bits from first, -0.1 V ahead of it."""
+    slot = np.floor((np.asarray(time) - first) / margin.UI).astype(int)
+    inside = (slot >= 0) & (slot < len(bits))
+    return np.where(inside & (bits[np.clip(slot, 0, len(bits) - 1)] == 1), 0.1, -0.1)
+
+
+def recording(trained=100 * PS):
+    start = FIRST - margin.RECORD_LEAD
+    time = np.arange(start, FIRST + (SLOTS + 1) * margin.UI, 1 * PS)
+    data = line_level(time, line_bits())
+    edges = FIRST + trained + margin.CLOCK * np.arange(SLOTS // 2)
+    return {"time": time, "line_p": 0.7 + data / 2, "line_n": 0.7 - data / 2, "first": FIRST, "count": SLOTS,
+            "bits": line_bits()[:SLOTS], "shift": 0, "errors": 0, "edges0": edges, "edges1": edges + margin.UI,
+            "phases": np.array([trained, trained + margin.UI]), "trims": np.array([0, 0]), "vdd": 1.2}
+
+
+def deck_wave(found, direction, instant=150 * PS, lag=0.0, trained=100 * PS):
+    """A sampler standing for slicer 0: it reads the replayed line instant after each sliding clock edge."""
+    start = found["time"][0]
+    time = np.arange(0.0, found["time"][-1] - start, 1 * PS)
+    period = margin.CLOCK + 2 * direction * margin.SLIDE
+    edges = FIRST + trained - start + period * np.arange(-2, SLOTS // 2 - 2)
+    data = line_level(time + start - lag, line_bits())
+    corners = (edges[:, None] + np.array([-10, 10, 490, 510]) * PS).ravel()
+    clock = np.interp(time, corners, np.tile([0.0, 1.2, 1.2, 0.0], len(edges)))
+    decided = line_level(edges + instant + start - lag, line_bits()) > 0
+    settle = np.searchsorted(edges + 200 * PS, time, side="right") - 1
+    out = np.where(settle >= 0, decided[np.clip(settle, 0, None)] * 1.2, 0.0)
+    return {"time": time, "data": data, "clock0": clock, "out0": out}
+
+
+def test_margin_decisions_map_the_slide_to_phase_and_slot():
+    found = recording()
+    phases, slots, outputs = margin.decisions(deck_wave(found, 1), found, 0, 1.2)
+    steps = np.diff(phases)
+    assert phases[0] == pytest.approx(100 * PS, abs=0.5 * PS)
+    assert steps == pytest.approx(np.full(len(steps), 2 * margin.SLIDE), abs=0.05 * PS)
+    assert (np.diff(slots) == 2).all()
+
+
+def test_margin_left_deck_slides_down():
+    found = recording()
+    phases, _, _ = margin.decisions(deck_wave(found, -1), found, 0, 1.2)
+    assert np.diff(phases) == pytest.approx(np.full(len(phases) - 1, -2 * margin.SLIDE), abs=0.05 * PS)
+    # past half a clock period the phase keeps sliding, not folding back
+    assert phases[-1] < -margin.CLOCK / 2 + 100 * PS
+
+
+def measured_span(instant=150 * PS, lag=0.0):
+    found = recording()
+    parts = [margin.decisions(deck_wave(found, direction, instant, lag), found, 0, 1.2) for direction in (-1, 1)]
+    phases, slots, outputs = (np.concatenate(column) for column in zip(*parts))
+    index = margin.decided_slots(phases, slots, outputs, found["bits"], 100 * PS)
+    valid, wrong, before, after = margin.judge(index, outputs, found["bits"])
+    return margin.span(phases[valid], wrong, 100 * PS, "slicer 0", before, after)
+
+
+def edge_near(found, true):
+    """An edge from single decisions lies within half the gap between decisions that can go wrong there."""
+    return abs(found - true) <= 10 * PS
+
+
+def test_margin_span_of_a_sampler_with_a_known_instant():
+    # sampling 150 ps after the edge, the slot is left at -150 ps and at 350 ps
+    found = measured_span()
+    assert edge_near(found.left, -150 * PS)
+    assert edge_near(found.right, 350 * PS)
+    assert edge_near(found.margin_left, 250 * PS)
+    assert edge_near(found.margin_right, 250 * PS)
+
+
+def test_margin_span_moves_with_the_instant():
+    found = measured_span(instant=250 * PS)
+    assert edge_near(found.left, -250 * PS)
+    assert edge_near(found.right, 250 * PS)
+    assert found.centre == pytest.approx(0.0, abs=15 * PS)
+
+
+def test_margin_replay_lag_is_taken_out():
+    # the line reaching the deck's pins 20 ps late must not move the span
+    found = measured_span(lag=20 * PS)
+    assert edge_near(found.left, -150 * PS)
+    assert edge_near(found.right, 350 * PS)
+
+
+def test_margin_decided_slot_follows_the_instant():
+    found = recording()
+    phases, slots, outputs = margin.decisions(deck_wave(found, 1, instant=450 * PS), found, 0, 1.2)
+    index = margin.decided_slots(phases, slots, outputs, found["bits"], 100 * PS)
+    assert (index == slots + 1).all()
+    near = np.abs(phases - 100 * PS) < 20 * PS
+    assert (outputs[near] == found["bits"][index[near]]).all()
+
+
+def test_margin_decided_slot_tie_fails():
+    # alternating bits cannot tell the slot before from the slot after
+    bits = np.tile([0, 1], 40).astype(np.uint8)
+    slots = np.arange(0, 60, 2)
+    phases = 100 * PS + 2 * PS * np.arange(30)
+    with pytest.raises(margin.BenchError, match="equally well"):
+        margin.decided_slots(phases, slots, bits[slots], bits, 100 * PS)
+
+
+def span_case(trained):
+    phases = np.arange(-200, 400, 2) * PS
+    wrong = (phases < -150 * PS) | (phases > 350 * PS)
+    return phases, wrong, trained
+
+
+def test_margin_span_known_edges_unequal_sides():
+    found = margin.span(*span_case(150 * PS))
+    assert found.left == pytest.approx(-151 * PS)
+    assert found.right == pytest.approx(351 * PS)
+    assert found.margin_left == pytest.approx(301 * PS)
+    assert found.margin_right == pytest.approx(201 * PS)
+    assert found.centre == pytest.approx(100 * PS)
+
+
+def test_margin_span_edge_ends_at_a_decision_that_could_err():
+    # On the right, decisions at 360 and 362 ps keep their bit in the next
+    # slot, so the edge lies between 358 ps and the first error at 364 ps.
+    phases = np.arange(300, 372, 2) * PS
+    wrong = phases >= 364 * PS
+    after = np.ones(len(phases), dtype=bool)
+    after[(phases == 360 * PS) | (phases == 362 * PS)] = False
+    left = np.array([-100 * PS, -98 * PS])
+    found = margin.span(np.concatenate([left, phases]), np.concatenate([[True, False], wrong]), 330 * PS,
+                        after=np.concatenate([[True, True], after]))
+    assert found.right == pytest.approx(361 * PS)
+    assert found.left == pytest.approx(-99 * PS)
+
+
+def test_margin_judge_marks_the_bits_that_can_go_wrong():
+    bits = np.array([0, 1, 1, 0, 0], dtype=np.uint8)
+    valid, wrong, before, after = margin.judge(np.array([0, 1, 2, 3, 4]), np.array([0, 1, 0, 0, 0]), bits)
+    assert valid.tolist() == [False, True, True, True, False]
+    assert wrong.tolist() == [False, True, False]
+    assert before.tolist() == [True, False, True]
+    assert after.tolist() == [False, True, False]
+
+
+def test_margin_span_ignores_decision_order():
+    phases, wrong, trained = span_case(150 * PS)
+    order = np.random.default_rng(3).permutation(len(phases))
+    assert margin.span(phases[order], wrong[order], trained) == margin.span(phases, wrong, trained)
+
+
+def test_margin_span_without_left_error_fails():
+    phases, wrong, trained = span_case(150 * PS)
+    with pytest.raises(margin.BenchError, match="left edge"):
+        margin.span(phases, wrong & (phases > 0), trained)
+
+
+def test_margin_span_without_right_error_fails():
+    phases, wrong, trained = span_case(150 * PS)
+    with pytest.raises(margin.BenchError, match="right edge"):
+        margin.span(phases, wrong & (phases < 0), trained)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty"])
+def test_margin_span_garbled_input_fails(garble):
+    phases, wrong, trained = span_case(150 * PS)
+    if garble == "nan":
+        phases = phases.copy()
+        phases[10] = np.nan
+    elif garble == "short":
+        wrong = wrong[:-1]
+    else:
+        phases, wrong = phases[:0], wrong[:0]
+    with pytest.raises(margin.BenchError):
+        margin.span(phases, wrong, trained)
+
+
+def test_margin_phase_error_sign_and_fold():
+    assert margin.phase_error(260 * PS, 240 * PS) == pytest.approx((20 * PS, 20 * PS))
+    assert margin.phase_error(240 * PS, 260 * PS) == pytest.approx((20 * PS, -20 * PS))
+    # 490 ps and 10 ps are 20 ps apart across the fold, the model earlier
+    assert margin.phase_error(490 * PS, 10 * PS) == pytest.approx((20 * PS, -20 * PS))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_worst_phase_error_either_order(order):
+    models = [210 * PS, 230 * PS][::order]
+    centres = [200 * PS, 200 * PS]
+    assert margin.worst_phase_error(models, centres) == pytest.approx((30 * PS, 30 * PS))
+
+
+def test_margin_worst_phase_error_needs_both():
+    with pytest.raises(margin.BenchError):
+        margin.worst_phase_error([200 * PS], [])
+
+
+def test_margin_slot_bits_finds_the_alignment():
+    sent = line_bits()
+    time = np.arange(FIRST - 2e-9, FIRST + 101 * margin.UI, 5 * PS)
+    data = line_level(time, sent[7:])
+    bits, shift, errors = margin.slot_bits(time, data, FIRST, 100, sent)
+    assert (shift, errors) == (7, 0)
+    assert (bits == sent[7:107]).all()
+
+
+def test_margin_slot_bits_inverted_line_errs():
+    sent = line_bits()
+    time = np.arange(FIRST - 2e-9, FIRST + 101 * margin.UI, 5 * PS)
+    _, _, errors = margin.slot_bits(time, -line_level(time, sent[7:]), FIRST, 100, sent)
+    assert errors > 50
+
+
+def test_margin_clock_reference_across_the_fold():
+    edges = FIRST + 995 * PS + margin.CLOCK * np.arange(40) + np.tile([-3, 3], 20) * PS
+    reference = margin.clock_reference(edges, FIRST)
+    assert reference == pytest.approx(FIRST + 995 * PS, abs=0.1 * PS)
+
+
+def test_margin_clock_reference_needs_edges():
+    with pytest.raises(margin.BenchError):
+        margin.clock_reference(FIRST + margin.CLOCK * np.arange(4), FIRST)
+
+
+def test_margin_sine_start_lands_on_the_edge():
+    delay = margin.sine_start(4.1e-9, 1.002e-9)
+    assert margin.CLOCK_START <= delay < margin.CLOCK_START + 1.002e-9
+    cycles = (4.1e-9 - delay - 1.002e-9 / 4) / 1.002e-9
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    with pytest.raises(margin.BenchError):
+        margin.sine_start(2.1e-9, 1e-9)
+
+
+def test_margin_recording_round_trip(tmp_path):
+    found = recording()
+    path = tmp_path / margin.RECORDING
+    np.savez_compressed(path, **found)
+    loaded = margin.load(path)
+    assert loaded["count"] == SLOTS and (loaded["bits"] == found["bits"]).all()
+
+
+def test_margin_recording_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(margin.BenchError, match="no margin recording"):
+        margin.load(tmp_path / "absent.npz")
+    found = recording()
+    del found["edges1"]
+    np.savez_compressed(tmp_path / "short.npz", **found)
+    with pytest.raises(margin.BenchError, match="edges1"):
+        margin.load(tmp_path / "short.npz")
+    found = recording()
+    found["errors"] = 3
+    np.savez_compressed(tmp_path / "closed.npz", **found)
+    with pytest.raises(margin.BenchError, match="3 slots"):
+        margin.load(tmp_path / "closed.npz")
+
+
+def test_margin_print_takes_the_model_edge_against_the_centre(capsys):
+    # centre 120 ps, model edge 150 ps, instant 130 ps on slicer 1; slicer 0 agrees
+    spans = [margin.Span(-100 * PS, 300 * PS, 200 * PS), margin.Span(-130 * PS, 370 * PS, 190 * PS)]
+    lane.print_margin({"corner": "typical"}, (spans, 90.0), [230 * PS, 280 * PS], (130 * PS, 130 * PS))
+    printed = lane.values(capsys.readouterr().out)
+    assert printed["margin_left_slicer0_ps"] == pytest.approx(300)
+    assert printed["margin_right_slicer0_ps"] == pytest.approx(100)
+    assert printed["span_centre_slicer1_ps"] == pytest.approx(250)
+    assert printed["model_phase_error_ps"] == pytest.approx(30)
+    assert printed["model_phase_error_signed_ps"] == pytest.approx(30)
+
+
+def test_margin_deck_clock_slides_from_the_trained_edge():
+    found = recording()
+    found["trims"] = np.array([16, 3])
+    text = margin.deck(found, "left", -1, 1.2, chain=150 * PS)
+    source = re.search(r"^Vck\s+ck_src\s+0 SIN\(([^)]*)\)", text, re.MULTILINE).group(1).split()
+    frequency, delay, phase = float(source[2]), float(source[3]), float(source[5])
+    period = margin.CLOCK - 2 * margin.SLIDE
+    assert frequency == pytest.approx(1 / period)
+    assert phase == -90
+    # a rising crossing of the sine falls the chain's delay ahead of the trained edge
+    target = FIRST + 100 * PS - found["time"][0] - 150 * PS
+    cycles = (target - delay - period / 4) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_margin_deck_trims_lsb_first():
+    found = recording()
+    found["trims"] = np.array([16, 3])
+    pins = re.search(r"^Xslc p n vterm cks cksb (.*) d0 d1 vdd 0 rx_slicer$", margin.deck(found, "right", 1, 1.2),
+                     re.MULTILINE).group(1).split()
+    assert pins == ["lo", "lo", "lo", "lo", "hi", "hi", "hi", "lo", "lo", "lo", "lo"]
+
+
+def test_margin_record_keeps_the_lines_bits_and_edges(tmp_path):
+    sent = line_bits()
+    time = np.arange(0.0, FIRST + 105 * margin.UI, 5 * PS)
+    data = line_level(time, sent[7:])
+    corners = (FIRST + 100 * PS + margin.CLOCK * np.arange(-6, 54))[:, None] + np.array([-10, 10, 490, 510]) * PS
+    clock = np.interp(time, corners.ravel(), np.tile([0.0, 1.2, 1.2, 0.0], len(corners)))
+    wave = {"time": time, "data": data, "line_p": 0.7 + data / 2, "line_n": 0.7 - data / 2,
+            "slicer0": clock, "slicer1": 1.2 - clock}
+    path = tmp_path / margin.RECORDING
+    margin.record(path, wave, sent, FIRST, 100, (100 * PS, 95 * PS), (16, 3), 1.2)
+    found = margin.load(path)
+    assert (found["shift"], found["errors"]) == (7, 0)
+    assert (found["bits"] == sent[7:107]).all()
+    assert found["time"][0] == pytest.approx(FIRST - margin.RECORD_LEAD, abs=5 * PS)
+    assert margin.clock_reference(found["edges0"], FIRST) == pytest.approx(FIRST + 100 * PS, abs=0.5 * PS)
+    assert margin.clock_reference(found["edges1"], FIRST) == pytest.approx(FIRST + 600 * PS, abs=0.5 * PS)
+    assert found["trims"].tolist() == [16, 3]
+
+
+def test_margin_record_without_lead_fails(tmp_path):
+    time = np.arange(FIRST - 1e-9, FIRST + 105 * margin.UI, 5 * PS)
+    wave = {name: np.zeros_like(time) for name in ("data", "line_p", "line_n", "slicer0", "slicer1")}
+    wave["time"] = time
+    with pytest.raises(margin.BenchError, match="lead"):
+        margin.record(tmp_path / "line.npz", wave, line_bits(), FIRST, 100, (0, 0), (0, 0), 1.2)

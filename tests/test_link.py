@@ -6,6 +6,7 @@ import importlib.util
 import time
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -19,8 +20,13 @@ SPEC.loader.exec_module(link)
 
 UI        = link.UI
 START     = link.POWERUP + 2 * link.CLOCK
+LANE      = {"code": 39, "trim0": 16, "trim1": 17}
 AMPLITUDE = 0.080                 # V, each side of zero
 RAMP      = 0.2                   # UI, linear edge centred on each boundary
+
+
+class ModelInputs(NamedTuple):
+    instant: tuple                # s, each slicer's sampling instant after its clock edge
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +69,7 @@ def clock_wave(time, rising):
 def clock_result(cks, cksb):
     time = np.arange(0.0, 60e-9, 2e-12)
     wave = {"time": time, "cks": clock_wave(time, cks), "cksb": clock_wave(time, cksb)}
-    return link.Result(0.1, 0.4e-9, (5e-9, 55e-9), wave)
+    return link.Result(0.1, 0.4e-9, (5e-9, 55e-9), np.zeros(link.BITS, dtype=np.uint8), wave)
 
 
 # ------------------------------------------------------------------------------
@@ -154,7 +160,7 @@ def test_ripple_sits_between_decap_node_and_rail():
         source = lines[f"Vripple_{die}"]
         assert source[1:3] == [f"vdd_{die}", f"{die}_vdd_c"]
         offset, amplitude, frequency, delay = (float(field) for field in " ".join(source[3:])[4:-1].split())
-        assert (offset, amplitude, frequency) == (0.0, pytest.approx(0.025), pytest.approx(125e6))
+        assert (offset, amplitude, frequency) == (0.0, pytest.approx(0.025), pytest.approx(link.TONES["125m"]))
         assert delay == pytest.approx(link.POWERUP)
         assert lines[f"Xdcap_{die}"][2] == f"{die}_vdd_c"
         assert lines[f"L{die}p"][2] == f"{die}_vdd_c"
@@ -177,7 +183,7 @@ def pwl_start(line):
 
 
 def test_deck_powers_up_before_its_stimuli():
-    body, _, start = link.link_deck({"vdd": 1.2}, link.CASES["ripple_1g"], "ripple_1g")
+    body, _, start = link.link_deck({"vdd": 1.2}, link.CASES["ripple_1g"], "ripple_1g", LANE)
     lines = {line.split()[0]: line for line in body.splitlines() if line.strip()}
     assert lines[".tran"].split()[-1] == "uic"
     assert ".nodeset" not in body
@@ -188,9 +194,11 @@ def test_deck_powers_up_before_its_stimuli():
     assert start == pytest.approx(link.POWERUP + 2 * link.CLOCK)
 
 
-def test_one_gigahertz_tone_slips_one_cycle_over_the_compared_bits():
-    cycles = (link.TONES["1g"] - 1e9) * link.BITS * UI
-    assert cycles == pytest.approx(1.0, abs=1e-9)
+@pytest.mark.parametrize("tone, nominal", [("125m", 125e6), ("1g", 1e9)])
+def test_each_tone_slides_one_clock_period_over_the_compared_bits(tone, nominal):
+    # phase gained on the nominal tone, in its own periods, then in time
+    cycles = (link.TONES[tone] - nominal) * link.BITS * UI
+    assert cycles / nominal == pytest.approx(link.CLOCK, rel=1e-9)
 
 
 def test_aggressors_send_their_own_phases():
@@ -251,23 +259,42 @@ def instances(text):
             if line.strip() and line[0] in "XxVv"}
 
 
-def test_slicer_outputs_load_the_first_flip_flops_in_reset():
-    found = instances(link.receiver())
+def test_slicer_outputs_feed_the_first_flip_flops_out_of_reset():
+    found = instances(link.receiver(LANE))
     slicer = found["Xslc"]
     assert slicer[-1] == "rx_slicer"
     cks, cksb, d0, d1 = slicer[4], slicer[5], slicer[-5], slicer[-4]
     flops = [fields for fields in found.values() if fields[-1] == "des_dff"]
     assert sorted(tuple(fields[1:3]) for fields in flops) == sorted([(d0, cks), (d1, cksb)])
     for fields in flops:
-        assert found[f"Xtie_{fields[3]}"][-1] == "sg13g2_tielo"
+        assert found[f"Xtie_{fields[3]}"][-1] == "sg13g2_tiehi"
     assert not any(fields[-1] in ("des8", "lane_rx") for fields in found.values())
 
 
-def test_probed_clocks_are_the_slicer_clock_pins():
-    body, _, _ = link.link_deck({"vdd": 1.2}, link.CASES["switching"], "switching")
-    slicer = instances(body)["Xslc"]
+def tie_levels(found, pins):
+    return [1 if found[f"Xtie_{pin}"][-1] == "sg13g2_tiehi" else 0 for pin in pins]
+
+
+def test_trained_codes_reach_the_delay_line_and_trims_lsb_first():
+    lane = {"code": 0b1000110, "trim0": 0b10011, "trim1": 0b00110}
+    found = instances(link.receiver(lane))
+    assert tie_levels(found, found["Xdly"][3:10]) == [0, 1, 1, 0, 0, 0, 1]
+    trims = found["Xslc"][6:16]
+    assert tie_levels(found, trims[:5]) == [1, 1, 0, 0, 1]
+    assert tie_levels(found, trims[5:]) == [0, 1, 1, 0, 0]
+    assert tie_levels(found, [found["Xslc"][16]]) == [0]
+    with pytest.raises(link.BenchError):
+        link.receiver({**lane, "code": 128})
+
+
+def test_probed_clocks_and_decisions_are_the_slicer_and_flip_flop_pins():
+    body, _, _ = link.link_deck({"vdd": 1.2}, link.CASES["switching"], "switching", LANE)
+    found = instances(body)
+    slicer = found["Xslc"]
     assert f"let cks = v({slicer[4]}) - middle" in body
     assert f"let cksb = v({slicer[5]}) - middle" in body
+    assert f"let q0 = v({found['Xin_a'][4]}) - middle" in body
+    assert f"let q1 = v({found['Xin_b1'][4]}) - middle" in body
 
 
 # ------------------------------------------------------------------------------
@@ -278,7 +305,7 @@ def test_failed_case_drops_the_queued_ones(monkeypatch, tmp_path):
     path = netlist(tmp_path, link.LEAF_CELLS)
     started = []
 
-    def run_case(run, name):
+    def run_case(run, name, lane):
         started.append(name)
         if name == "quiet":
             raise link.BenchError("operating point failed")
@@ -287,8 +314,276 @@ def test_failed_case_drops_the_queued_ones(monkeypatch, tmp_path):
 
     monkeypatch.setattr(link, "WORKERS", 1)
     monkeypatch.setattr(link, "environment", lambda: {"corner": "typical", "vdd": 1.2, "netlist": path})
+    monkeypatch.setattr(link.blocks, "measure", lambda run: (ModelInputs((INSTANT, INSTANT)), {}))
+    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16))
     monkeypatch.setattr(link, "run_case", run_case)
     with pytest.raises(link.BenchError, match="operating point"):
         link.main()
     assert started[0] == "quiet"
     assert len(started) <= 2
+
+
+# ------------------------------------------------------------------------------
+# Eye and decisions at the sampling instants
+# ------------------------------------------------------------------------------
+
+LATENCY = 1.3 * UI
+INSTANT = 150e-12
+HIGH    = 0.6                     # V, flip-flop output about mid-rail
+CLOCK_TO_Q = 80e-12
+
+
+def boundaries(count):
+    return START + LATENCY + UI * np.arange(count)
+
+
+def slicer_edges(count, phase, wander=None):
+    """Rising edges of CKS and CKSB that put each slicer's instant phase after the bits it takes."""
+    bounds = boundaries(count)
+    edges = [bounds[slicer::2] + phase - INSTANT for slicer in range(2)]
+    if wander is not None:
+        edges = [times + wander(times) for times in edges]
+    return edges
+
+
+def captured(time, edges, decided):
+    """Flip-flop output that takes each decision on the next edge after its own."""
+    points = [(0.0, -HIGH)]
+    for index in range(len(edges) - 1):
+        level = HIGH if decided[index] else -HIGH
+        points += [(edges[index + 1] + CLOCK_TO_Q, points[-1][1]), (edges[index + 1] + CLOCK_TO_Q + 10e-12, level)]
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+def case(phase=0.3 * UI, levels=None, flips=(), wander=None):
+    """Result of a synthetic case: clean NRZ, both slicer clocks and their captured decisions.
+
+    flips lists (slicer, edge) decisions that the flip-flop takes wrong."""
+    sent = sent_bits()
+    wave = data_wave(sent, LATENCY, levels)
+    edges = slicer_edges(len(sent), phase, wander)
+    for slicer, (clock, output) in enumerate(link.SLICERS):
+        wave[clock] = clock_wave(wave["time"], edges[slicer])
+        decided = np.interp(edges[slicer] + INSTANT, wave["time"], wave["data"]) > 0
+        for which, index in flips:
+            if which == slicer:
+                decided[index] = not decided[index]
+        wave[output] = captured(wave["time"], edges[slicer], decided)
+    wave["rail_tx"] = wave["rail_rx"] = np.full_like(wave["time"], 1.2)
+    return link.received_eye(wave, sent, START)
+
+
+def test_sampled_eye_of_clean_nrz_and_its_margins():
+    taken = link.sampled_eye(case(), (INSTANT, INSTANT))
+    assert taken.heights == (pytest.approx(2 * AMPLITUDE, abs=1e-4),) * 2
+    # Instants 0.3 UI after each crossing may move 0.3 UI earlier and 0.7 UI later.
+    assert taken.early == (pytest.approx(0.3 * UI, abs=3e-12),) * 2
+    assert taken.late == (pytest.approx(0.7 * UI, abs=3e-12),) * 2
+    assert taken.width / UI == pytest.approx(1.0, abs=0.01)
+    assert [phase / UI for phase in taken.phases] == [pytest.approx(0.3, abs=1e-3)] * 2
+    assert taken.errors == (0, 0)
+    assert sum(taken.decided) in (link.BITS - 1, link.BITS, link.BITS + 1)
+    assert all(abs(count - link.BITS / 2) <= 1 for count in taken.decided)
+
+
+def test_instant_is_added_to_the_clock_edge():
+    # Read as if the slicers sampled on their edges, every instant sits
+    # 0.3 UI - 150 ps = 0 ps after a crossing, where clean NRZ has no eye.
+    taken = link.sampled_eye(case(), (0.0, 0.0))
+    assert taken.height < 0.01
+    later = link.sampled_eye(case(), (INSTANT + 0.2 * UI, INSTANT))
+    assert later.early[0] == pytest.approx(0.5 * UI, abs=3e-12)
+    assert later.early[1] == pytest.approx(0.3 * UI, abs=3e-12)
+
+
+@pytest.mark.parametrize("slicer", [0, 1])
+def test_weak_bit_closes_only_the_slicer_that_takes_it(slicer):
+    sent = sent_bits()
+    result = case()
+    first_index = int(round((result.window[0] - START - LATENCY) / UI))
+    levels = np.where(sent == 1, AMPLITUDE, -AMPLITUDE)
+    weak = next(index for index in range(first_index + 10, first_index + 100)
+                if index % 2 == slicer and sent[index] == 1)
+    levels[weak] = 0.030
+    taken = link.sampled_eye(case(levels=levels), (INSTANT, INSTANT))
+    assert taken.heights[slicer] == pytest.approx(0.030 + AMPLITUDE, abs=1e-4)
+    assert taken.heights[1 - slicer] == pytest.approx(2 * AMPLITUDE, abs=1e-4)
+    assert taken.height == pytest.approx(0.030 + AMPLITUDE, abs=1e-4)
+
+
+@pytest.mark.parametrize("slicer", [0, 1])
+def test_wrong_capture_counts_on_its_own_slicer(slicer):
+    edge = 40
+    taken = link.sampled_eye(case(flips=[(slicer, edge), (slicer, edge + 5)]), (INSTANT, INSTANT))
+    assert taken.errors[slicer] == 2
+    assert taken.errors[1 - slicer] == 0
+
+
+def test_inverted_captures_count_every_decision_wrong():
+    result = case()
+    result.wave["q0"] = -result.wave["q0"]
+    taken = link.sampled_eye(result, (INSTANT, INSTANT))
+    assert taken.errors[0] == taken.decided[0]
+    assert taken.errors[1] == 0
+
+
+def test_instants_that_wander_into_the_next_bit_are_judged_on_their_own():
+    # A slow sine moves the edges 0.7 UI either way, so at its crests the
+    # instants cross into the neighbouring bits, and those decisions are wrong.
+    def wander(times):
+        return 0.7 * UI * np.sin(2 * np.pi * times / 40e-9)
+
+    taken = link.sampled_eye(case(phase=0.5 * UI, wander=wander), (INSTANT, INSTANT))
+    assert max(taken.heights) < 0
+    assert taken.width == 0.0
+    assert min(taken.errors) > 5
+    assert [phase / UI for phase in taken.phases] == [pytest.approx(0.5, abs=0.1)] * 2
+    assert all(abs(count - link.BITS / 2) <= 1 for count in taken.decided)
+
+
+def test_lost_clock_edge_fails():
+    result = case()
+    time, cks = result.wave["time"], result.wave["cks"]
+    hole = (time > result.window[0] + 20e-9) & (time < result.window[0] + 21.6e-9)
+    cks[hole] = -0.6
+    with pytest.raises(link.BenchError, match="lost or gained"):
+        link.sampled_eye(result, (INSTANT, INSTANT))
+
+
+def test_run_that_ends_before_the_last_capture_fails():
+    result = case()
+    keep = result.wave["time"] < result.window[1] + 1.2 * link.CLOCK
+    short = result._replace(wave={name: value[keep] for name, value in result.wave.items()})
+    with pytest.raises(link.BenchError, match="capture"):
+        link.sampled_eye(short, (INSTANT, INSTANT))
+
+
+def test_open_span_interpolates_both_edges():
+    shifts = np.arange(-5, 6) * 1e-12
+    heights = np.array([-3, -2, -1, 1, 2, 3, 3, 2, 1, -1, -2], dtype=float)
+    early, late = link.open_span(shifts, heights)
+    assert early == pytest.approx(2.5e-12)
+    assert late == pytest.approx(3.5e-12)
+    assert link.open_span(shifts, heights[::-1]) == (pytest.approx(3.5e-12), pytest.approx(2.5e-12))
+
+
+def test_open_span_of_a_closed_centre_is_zero():
+    shifts = np.arange(-5, 6) * 1e-12
+    heights = np.array([1, 2, 3, 2, 1, -1, 1, 2, 3, 2, 1], dtype=float)
+    assert link.open_span(shifts, heights) == (0.0, 0.0)
+    with pytest.raises(ValueError):
+        link.open_span(shifts + 0.5e-12, heights)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_loss_takes_the_worse_slicer(worse):
+    reference = link.Sampled((0.2, 0.1), (0, 0), (0, 0), (0, 0), (0, 0), (60, 60))
+    heights = [0.19, 0.09]
+    heights[worse] -= 0.02
+    degraded = reference._replace(heights=tuple(heights))
+    losses = [100 * (1 - heights[0] / 0.2), 100 * (1 - heights[1] / 0.1)]
+    assert link.worst_loss(reference, degraded) == pytest.approx(max(losses))
+
+
+def test_closed_reference_fails():
+    reference = link.Sampled((0.2, -0.01), (0, 0), (0, 0), (0, 0), (0, 0), (60, 60))
+    with pytest.raises(ValueError):
+        link.worst_loss(reference, reference)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench on synthetic cases
+# ------------------------------------------------------------------------------
+
+
+def bench(monkeypatch, tmp_path, corner, argv, names):
+    path = netlist(tmp_path, link.LEAF_CELLS)
+    ran = []
+
+    def run_case(run, name, lane):
+        assert lane == LANE
+        ran.append(name)
+        run.setdefault("cpu", {})[f"link_{name}"] = 1.0
+        return case()
+
+    monkeypatch.setattr(link, "environment", lambda: {"corner": corner, "vdd": 1.2, "netlist": path})
+    monkeypatch.setattr(link.blocks, "measure", lambda run: (ModelInputs((INSTANT, INSTANT)), {}))
+    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16))
+    monkeypatch.setattr(link, "run_case", run_case)
+    link.main(argv)
+    assert sorted(ran) == sorted(names)
+
+
+def printed(capsys):
+    lines = capsys.readouterr().out.split("\n")
+    return {line.split("=")[0].strip(): float(line.split("=")[1].split()[0]) for line in lines if "=" in line}
+
+
+def test_typical_prints_every_row_figure_from_the_sampled_eye(monkeypatch, capsys, tmp_path):
+    bench(monkeypatch, tmp_path, "typical", [], link.CASES)
+    found = printed(capsys)
+    for name in ("eye_height_mv", "eye_width_ui", "xtalk_loss_pct", "ripple_loss_125m_pct",
+                 "ripple_loss_1g_pct", "twist_gain_pct", "eye_height_free_mv", "eye_width_free_ui",
+                 "xtalk_loss_free_pct", "twist_gain_free_pct", "delay_code", "cpu_s"):
+        assert name in found, name
+    for name in link.CASES:
+        assert found[f"errors_{name}"] == 0
+        assert found[f"bits_{name}"] >= link.BITS - 1
+    assert found["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, abs=0.1)
+    assert found["delay_code"] == LANE["code"]
+
+
+def test_ripple_run_takes_its_three_cases_at_any_corner(monkeypatch, capsys, tmp_path):
+    bench(monkeypatch, tmp_path, "fast", ["ripple"], link.RIPPLE_CASES)
+    found = printed(capsys)
+    assert {"ripple_loss_125m_pct", "ripple_loss_1g_pct", "errors_ripple_125m"} <= set(found)
+    assert "xtalk_loss_pct" not in found
+
+
+def test_unknown_mode_fails(monkeypatch, tmp_path):
+    with pytest.raises(link.BenchError, match="usage"):
+        link.main(["crossed"])
+
+
+# ------------------------------------------------------------------------------
+# Serialiser stage
+# ------------------------------------------------------------------------------
+
+def test_final_stage_is_the_two_to_one_stage_of_ser8():
+    lines = link.final_stage().splitlines()
+    assert lines[0].split()[1:] == ["ser8_final", "s2_0246", "s2_1357", "CK1G", "CK1GB", "Y", "YB", "VDD", "VSS"]
+    cells = {line.split()[0]: line.split()[-1] for line in lines[1:-1]}
+    assert [cells[name] for name in ("xs3_a", "xs3_m", "xs3_b")] == ["ser_latch"] * 3
+    assert [cells[name] for name in ("xs3_mux", "xs3_muxb")] == ["ser_mux"] * 2
+    assert not any(name.startswith(("xcap", "xs1", "xs2")) for name in cells)
+
+
+def test_final_stage_fed_from_elsewhere_fails(tmp_path):
+    text = (ROOT / "circuits" / "ser8.sp").read_text()
+    garbled = tmp_path / "ser8.sp"
+    garbled.write_text(text.replace("xs3_b            s3_m ", "xs3_b            cap0 "))
+    with pytest.raises(link.BenchError, match="cap0"):
+        link.final_stage(garbled)
+    garbled.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xs3_muxb")))
+    with pytest.raises(link.BenchError, match="2:1 stage"):
+        link.final_stage(garbled)
+
+
+def pwl_steps(line):
+    """(time, level) after each change of a PWL bit source."""
+    fields = [float(field) for field in line.split("PWL(")[1].rstrip(")").split()]
+    points = list(zip(fields[0::2], fields[1::2]))
+    return [(later[0], later[1]) for earlier, later in zip(points, points[1:]) if later[1] != earlier[1]]
+
+
+def test_each_half_carries_its_bits_half_a_ui_after_a_clock_edge():
+    bits = link.streams(40)["v"]
+    start = START
+    lines = {line.split()[0]: line for line in link.driver("v", bits, start, 1.2, "p", "n").splitlines()}
+    for name, first in (("Vv_e", 0), ("Vv_o", 1)):
+        for when, level in pwl_steps(lines[name]):
+            pair = round((when - link.EDGE - start + 1.5 * UI) / link.CLOCK)
+            assert when - link.EDGE == pytest.approx(start - 1.5 * UI + pair * link.CLOCK)
+            assert level == pytest.approx(1.2 * bits[2 * pair + first])
+    assert lines["Xv_ser"].split()[1:3] == ["v_e", "v_o"]

@@ -15,23 +15,37 @@ MAIN = 0.200
 POST = 0.030
 
 
-def ramp_pulse(main=MAIN, post=POST, length=3e-9):
-    """A one-UI pulse with 50 ps ramps centred on the UI edges and one post-cursor.
+def ramp_step(main=MAIN, post=POST, length=3e-9, delay=0.0):
+    """A rising step with 50 ps ramps centred on the first two UI edges, to main and then to main + post.
 
-    Its 1010 pattern crosses exactly at the launch, so the eye of bit 0 is
-    main - |post| from 25 ps to 475 ps after the crossing."""
+    A one of these edges is a pulse of main and then post, whose 1010 pattern
+    crosses exactly at the launch, so the eye of bit 0 is main - |post| from
+    25 ps to 475 ps after the crossing. delay moves the whole step later."""
+    time = np.arange(0.0, length, GRID) - LEAD - delay
+    return np.interp(time, [-RAMP / 2, RAMP / 2, UI - RAMP / 2, UI + RAMP / 2],
+                     [0.0, main, main, main + post])
+
+
+def exponential(tau, delay=0.0, swing=MAIN, length=3e-9):
+    """A first-order rising step of time constant tau from delay after the launch."""
     time = np.arange(0.0, length, GRID) - LEAD
-    points = ([-RAMP / 2, RAMP / 2, UI - RAMP / 2, UI + RAMP / 2, 2 * UI - RAMP / 2, 2 * UI + RAMP / 2],
-              [0.0, main, main, post, post, 0.0])
-    return np.interp(time, *points, left=0.0, right=0.0)
+    return swing * (1 - np.exp(-np.clip(time - delay, 0.0, None) / tau))
+
+
+def mirrored(rise):
+    return {"rise": rise, "fall": -rise}
 
 
 def single_cursor(value, cursor, length=3e-9):
-    """Crosstalk that is value through one UI after the launch, with 10 ps ramps, zero elsewhere."""
+    """Crosstalk of a rising aggressor edge that is value through one UI from cursor UIs after it, 10 ps ramps."""
     time = np.arange(0.0, length, GRID) - LEAD
     start = cursor * UI
     return np.interp(time, [start, start + 10e-12, start + UI - 10e-12, start + UI],
                      [0.0, value, value, 0.0], left=0.0, right=0.0)
+
+
+def quiet():
+    return mirrored(np.zeros_like(ramp_step()))
 
 
 def weights(base, unit):
@@ -39,12 +53,11 @@ def weights(base, unit):
 
 
 def inputs(**changes):
-    quiet = np.zeros_like(ramp_pulse())
-    pulses = {parity: {"victim": ramp_pulse(), "left": quiet.copy(), "right": quiet.copy()}
-              for parity in ("odd", "even")}
-    fields = dict(grid=GRID, lead=LEAD, pulses=pulses, current=np.zeros(200), eye_per_rail=0.0,
-                  clock_per_rail=0.0, skew=(100e-12, 100e-12), weights=(weights(1.5e-9, 10e-12),
-                                                                         weights(1.5e-9, 10e-12)),
+    steps = {parity: {"victim": mirrored(ramp_step()), "left": quiet(), "right": quiet()}
+             for parity in ("odd", "even")}
+    fields = dict(grid=GRID, lead=LEAD, steps=steps, currents=mirrored(np.zeros(200)), eye_per_rail=0.0,
+                  clock_per_rail=0.0, skew=(100e-12, 100e-12), instant=(0.0, 0.0),
+                  weights=(weights(1.5e-9, 10e-12), weights(1.5e-9, 10e-12)),
                   thresholds=(0.0, 0.0), offset=0.0, trim_step=2e-3, resolution=0.0, noise=0.0, jitter=0.0)
     fields.update(changes)
     return model.Inputs(**fields)
@@ -54,11 +67,51 @@ def eye_of(record, parity="odd", sides=("left", "right")):
     return model.lane_eye(record, parity, list(sides))
 
 
+def with_steps(record, parity="odd", **edges):
+    return record._replace(steps={**record.steps, parity: {**record.steps[parity], **edges}})
+
+
+def linear_eye(rise, fall):
+    """Width and height of the linear model on the one pulse that these edges make, as the model once took them.
+
+    The pulse is the rising step and the falling step one UI later. Its 1010
+    pattern opens bit 0 at its last rising crossing before the pulse peak,
+    and every other cursor closes the eye by its magnitude."""
+    time = np.arange(len(rise)) * GRID - LEAD
+    pulse = rise + np.interp(time - UI, time, fall, left=0.0)
+    count = int(np.ceil(len(pulse) * GRID / UI)) + 2
+    cursors = np.arange(-count, count + 1)
+
+    def sample(at):
+        return np.interp(at, time, pulse, left=0.0, right=0.0)
+
+    peak = time[np.argmax(pulse)]
+    span = np.arange(peak - 2 * UI, peak, GRID / 4)
+    pattern = sum((-1) ** abs(k) * sample(span - k * UI) for k in cursors)
+    rising = span[1:][(pattern[1:] >= 0) & (pattern[:-1] < 0)]
+    phases = np.arange(-UI / 2, 3 * UI / 2, model.PHASE_STEP)
+    heights = []
+    for phase in phases:
+        values = sample(rising[-1] + phase + cursors * UI)
+        heights.append(values[cursors == 0][0] - np.abs(values[cursors != 0]).sum())
+    return model.open_span(phases, np.array(heights))[2], max(heights)
+
+
+def linear_wave(record, rise, fall, bits):
+    """The same bits as model.sequence_wave, each adding half the pulse of these edges with its sign."""
+    time, _, start, compared, kept = model.sequence_wave(record, "odd", bits, {})
+    axis = np.arange(len(rise)) * GRID - LEAD
+    pulse = rise + np.interp(axis - UI, axis, fall, left=0.0)
+    wave = sum((1 if bit else -1) * np.interp(time - index * UI, axis, pulse, left=0.0, right=0.0) / 2
+               for index, bit in enumerate(bits))
+    return time, wave, start, compared, kept
+
+
 # ------------------------------------------------------------------------------
 # Peak distortion
 # ------------------------------------------------------------------------------
 
-def test_pulse_eye_is_main_less_post_cursor():
+def test_eye_is_main_less_post_cursor():
     result = eye_of(inputs())
     assert result.height == pytest.approx(MAIN - POST, abs=1e-6)
     assert 25e-12 <= result.phase <= 475e-12
@@ -66,7 +119,21 @@ def test_pulse_eye_is_main_less_post_cursor():
 
 def test_crossing_opens_the_launched_bit():
     record = inputs()
-    assert model.crossing(record, record.pulses["odd"]["victim"]) == pytest.approx(0.0, abs=2e-12)
+    assert model.crossing(record, record.steps["odd"]["victim"]) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_crossing_follows_the_rising_edge():
+    late, prompt = ramp_step(post=0.0, delay=60e-12), ramp_step(post=0.0)
+    record = inputs()
+    assert model.crossing(record, {"rise": prompt, "fall": -late}) == pytest.approx(0.0, abs=2e-12)
+    assert model.crossing(record, {"rise": late, "fall": -prompt}) == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_edge_skew_of_a_late_fall():
+    late, prompt = ramp_step(post=0.0, delay=60e-12), ramp_step(post=0.0)
+    record = inputs()
+    assert model.edge_skew(record, {"rise": prompt, "fall": -late}) == pytest.approx(60e-12, abs=1e-12)
+    assert model.edge_skew(record, {"rise": late, "fall": -prompt}) == pytest.approx(-60e-12, abs=1e-12)
 
 
 def test_width_from_both_edges():
@@ -76,25 +143,69 @@ def test_width_from_both_edges():
 
 
 def test_post_cursor_sign_does_not_matter():
-    record = inputs()
-    flipped = {"victim": ramp_pulse(post=-POST), "left": record.pulses["odd"]["left"],
-               "right": record.pulses["odd"]["right"]}
-    result = eye_of(record._replace(pulses={**record.pulses, "odd": flipped}))
-    assert result.height == pytest.approx(MAIN - POST, abs=1e-6)
+    record = with_steps(inputs(), victim=mirrored(ramp_step(post=-POST)))
+    assert eye_of(record).height == pytest.approx(MAIN - POST, abs=1e-6)
 
 
-def test_crosstalk_counts_every_cursor_by_magnitude():
+def test_crosstalk_takes_both_edges_of_every_cursor():
+    # A rising edge one UI back puts -3 mV on bit 0 and a falling one +3 mV,
+    # so with the cursor of bit 0's own edge the spread is 2 (5 + 3) mV.
     crosstalk = single_cursor(0.005, 0) + single_cursor(-0.003, 1)
-    record = inputs()
-    pulses = {"victim": ramp_pulse(), "left": crosstalk, "right": np.zeros_like(crosstalk)}
-    record = record._replace(pulses={**record.pulses, "odd": pulses})
-    assert eye_of(record).height == pytest.approx(MAIN - POST - 0.008, abs=1e-6)
+    record = with_steps(inputs(), left=mirrored(crosstalk))
+    assert eye_of(record).height == pytest.approx(MAIN - POST - 0.016, abs=1e-6)
     assert eye_of(record, sides=("right",)).height == pytest.approx(MAIN - POST, abs=1e-6)
 
 
-def test_peak_distortion_formula():
-    assert model.peak_distortion(0.2, np.array([0.01, -0.02]), [np.array([0.003, -0.001])]) \
-        == pytest.approx(0.166)
+def test_mirrored_edges_give_the_linear_pulse():
+    rise = exponential(100e-12)
+    result = eye_of(with_steps(inputs(), victim=mirrored(rise)))
+    width, height = linear_eye(rise, -rise)
+    assert result.width == pytest.approx(width, abs=1.5e-12)
+    assert result.height == pytest.approx(height, abs=1e-5)
+
+
+@pytest.mark.parametrize("slow, fast", [(300e-12, 150e-12), (150e-12, 300e-12)], ids=["slow-rise", "slow-fall"])
+def test_unequal_edges_close_the_eye_by_their_own_transitions(slow, fast):
+    # A slow rise after a fast fall: the linear pulse puts a fall and a rise
+    # on every pair of ones, which hides how low a one sits after a zero. The
+    # same edges swapped give the same eye by symmetry.
+    rise, fall = exponential(slow), -exponential(fast)
+    result = eye_of(with_steps(inputs(), victim={"rise": rise, "fall": fall}))
+    mirror = eye_of(with_steps(inputs(), victim={"rise": exponential(fast), "fall": -exponential(slow)}))
+    assert result.width == pytest.approx(mirror.width, abs=1e-12)
+    assert result.height == pytest.approx(mirror.height, abs=5e-5)
+    width, _ = linear_eye(rise, fall)
+    if slow > fast:
+        assert result.width < width - 20e-12
+    else:
+        assert result.width > width + 20e-12
+
+
+def test_chain_against_every_sequence():
+    generator = np.random.default_rng(11)
+    rise, fall = generator.normal(size=(2, 6, 3))
+    high = 0.7
+    every = []
+    for code in range(1 << 7):
+        bits = [code >> index & 1 for index in range(7)]
+        level = np.full(3, high * bits[0])
+        for row in range(6):
+            step = bits[row + 1] - bits[row]
+            level = level + (rise[row] if step > 0 else fall[row] if step < 0 else 0.0)
+        every.append((bits, level))
+    levels = np.array([level for _, level in every])
+    assert np.allclose(model.chain(rise, fall, high, np.minimum), levels.min(axis=0))
+    assert np.allclose(model.chain(rise, fall, high, np.maximum), levels.max(axis=0))
+    ones = np.array([level for bits, level in every if bits[4]])
+    zeros = np.array([level for bits, level in every if not bits[4]])
+    assert np.allclose(model.chain(rise, fall, high, np.minimum, (3, 1)), ones.min(axis=0))
+    assert np.allclose(model.chain(rise, fall, high, np.maximum, (3, 0)), zeros.max(axis=0))
+
+
+def test_chain_never_takes_two_rises_in_a_row():
+    rise = np.array([[0.005], [0.003]])
+    assert model.chain(rise, -rise, 0.0, np.maximum)[0] == pytest.approx(0.005)
+    assert model.chain(rise, rise, 0.0, np.maximum)[0] == pytest.approx(0.008)
 
 
 # ------------------------------------------------------------------------------
@@ -145,9 +256,9 @@ def test_rail_settles_at_both_bump_resistances():
 def test_supply_terms_scale_with_sixteen_lanes():
     current = np.zeros(400)
     current[100] = 1e-3
-    record = inputs(current=current, eye_per_rail=0.2, clock_per_rail=1e-9)
+    record = inputs(currents=mirrored(current), eye_per_rail=0.2, clock_per_rail=1e-9)
     loss, shift, noise = model.supply_terms(record)
-    one_lane = model.rail_noise(record._replace(current=current)) / model.LANES
+    one_lane = model.rail_noise(record) / model.LANES
     assert noise == pytest.approx(16 * one_lane)
     assert loss == pytest.approx(0.2 * noise / 2)
     assert shift == pytest.approx(1e-9 * noise)
@@ -157,10 +268,24 @@ def test_supply_reduces_the_eye():
     current = np.zeros(400)
     current[100:110] = 1e-3
     clean = eye_of(inputs()).height
-    record = inputs(current=current, eye_per_rail=-0.2)
+    record = inputs(currents=mirrored(current), eye_per_rail=-0.2)
     loss, _, _ = model.supply_terms(record)
     assert loss > 0
     assert eye_of(record).height == pytest.approx(clean - loss, abs=1e-6)
+
+
+def test_mirrored_edge_currents_give_the_linear_rail_noise():
+    # A fall that returns exactly the rise's charge makes the rail linear in
+    # the bits, so the spread is the sum of the pulse's cursors by magnitude.
+    per_ui = int(round(UI / GRID))
+    current = np.zeros(400)
+    current[100:110] = 1e-3
+    pulse = np.concatenate([current, np.zeros(per_ui)]) - np.concatenate([np.zeros(per_ui), current])
+    response = model.rail_pulse(pulse, GRID)
+    linear = max(np.abs(response[phase::per_ui]).sum() for phase in range(per_ui))
+    noise = model.rail_noise(inputs(currents=mirrored(current)))
+    assert noise == pytest.approx(model.LANES * linear, rel=1e-4)
+    assert model.rail_noise(inputs(currents={"rise": current, "fall": current})) != pytest.approx(noise, rel=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -169,10 +294,10 @@ def test_supply_reduces_the_eye():
 
 def with_victims(odd, even):
     record = inputs()
-    crosstalk = single_cursor(0.002, 0)
-    pulses = {"odd": {"victim": ramp_pulse(main=odd), "left": crosstalk, "right": crosstalk},
-              "even": {"victim": ramp_pulse(main=even), "left": crosstalk, "right": crosstalk}}
-    return record._replace(pulses=pulses)
+    crosstalk = mirrored(single_cursor(0.001, 0))
+    steps = {"odd": {"victim": mirrored(ramp_step(main=odd)), "left": crosstalk, "right": crosstalk},
+             "even": {"victim": mirrored(ramp_step(main=even)), "left": crosstalk, "right": crosstalk}}
+    return record._replace(steps=steps)
 
 
 def test_worst_lane_even():
@@ -222,6 +347,46 @@ def test_worst_slicer_in_either_order():
     assert first[1] == pytest.approx(second[0])
 
 
+def test_sampling_instant_follows_each_slicer_edge():
+    record = inputs(skew=(100e-12, 120e-12), instant=(140e-12, 150e-12),
+                    weights=(weights(1.5e-9, 10e-12), weights(1.6e-9, 11e-12)))
+    edges, table = model.edge_phases(record), model.code_phases(record)
+    assert edges[0][3] == pytest.approx(130e-12) and edges[1][3] == pytest.approx(153e-12)
+    assert table[0][3] == pytest.approx(270e-12) and table[1][3] == pytest.approx(303e-12)
+    assert table[0][64] == pytest.approx((100e-12 + 640e-12 + 140e-12) % UI)
+    unfolded = model.code_phases(record, folded=False)
+    assert unfolded[1][127] == pytest.approx(120e-12 + 127 * 11e-12 + 150e-12)
+
+
+def test_training_centres_the_sampling_instant_not_the_edge():
+    late = inputs(instant=(140e-12, 140e-12))
+    code, plain = model.trained_code(late), model.trained_code(inputs())
+    result = model.worst_lane(model.lanes(late))["eye"]
+    centre = (result.start + result.width / 2) % UI
+    assert abs(model.code_phases(late)[0][code] - centre) <= 5e-12
+    assert abs((model.edge_phases(late)[0][code] - centre + UI / 2) % UI - UI / 2 + 140e-12) <= 5e-12
+    assert (plain - code) % 50 == 14
+
+
+def test_margins_are_taken_at_the_sampling_instant():
+    edge_only = inputs(skew=(460e-12, 100e-12))
+    sampled = inputs(skew=(100e-12, 100e-12), instant=(360e-12, 0.0))
+    assert model.slicer_margins(sampled, 0) == pytest.approx(model.slicer_margins(edge_only, 0))
+
+
+def test_inputs_without_an_instant_are_refused():
+    fields = inputs()._asdict()
+    del fields["instant"]
+    with pytest.raises(TypeError):
+        model.Inputs(**fields)
+
+
+@pytest.mark.parametrize("instant", [(150e-12,), (150e-12, float("nan")), (-1e-12, 150e-12), (None, 1e-10)])
+def test_bad_instant_fails(instant):
+    with pytest.raises(model.ModelError):
+        model.lanes(inputs(instant=instant))
+
+
 # ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
@@ -252,13 +417,41 @@ def test_sequence_eye_matches_peak_distortion():
 
 def test_sequence_eye_with_aggressors():
     bits = prbs.prbs7(127, 0x7F)
-    crosstalk = single_cursor(0.004, 0)
-    record = inputs()
-    record = record._replace(pulses={**record.pulses, "odd": {"victim": ramp_pulse(), "left": crosstalk,
-                                                             "right": crosstalk}})
+    crosstalk = mirrored(single_cursor(0.002, 0))
+    record = with_steps(inputs(), left=crosstalk, right=crosstalk)
     quiet = model.sequence_eye(record, "odd", 250e-12, bits, {})
     noisy = model.sequence_eye(record, "odd", 250e-12, bits, {"left": np.roll(bits, 37)})
     assert 0 < quiet - noisy <= 0.004 + 1e-6
+
+
+def test_sequence_width_from_both_edges():
+    left = RAMP * MAIN / (2 * MAIN - POST) - RAMP / 2
+    width = model.sequence_width(inputs(), "odd", prbs.prbs7(127, 0x7F), {})
+    assert width == pytest.approx(UI - left, abs=3e-12)
+
+
+def test_sequence_width_of_unequal_edges_below_the_linear_pulse():
+    from lustrel import eye
+    bits = prbs.prbs7(127, 0x7F)
+    rise, fall = exponential(300e-12), -exponential(150e-12)
+    record = with_steps(inputs(), victim={"rise": rise, "fall": fall})
+    width = model.sequence_width(record, "odd", bits, {})
+    time, wave, start, compared, kept = linear_wave(record, rise, fall, bits)
+    linear = eye.measure_eye(time, wave, UI, start, compared, kept).width
+    assert width < linear - 20e-12
+    assert width == pytest.approx(eye_of(record).width, abs=3e-12)
+
+
+def test_sequence_width_needs_whole_bits():
+    with pytest.raises(model.ModelError):
+        model.sequence_width(inputs(), "odd", [0, 1, 2] * 20, {})
+
+
+def test_model_error_names_its_quantity():
+    magnitude, signed = model.model_error(0.480e-9, 0.500e-9, "eye width")
+    assert signed == pytest.approx(-4.0)
+    with pytest.raises(model.ModelError, match="transistor eye width"):
+        model.model_error(0.480e-9, 0.0, "eye width")
 
 
 # ------------------------------------------------------------------------------
@@ -301,17 +494,34 @@ def test_garbled_ladder_fails(levels, decisions):
         model.bracket(levels, decisions)
 
 
-def test_missing_pulse_fails():
+def test_missing_steps_fail():
     record = inputs()
     with pytest.raises(model.ModelError):
-        model.lanes(record._replace(pulses={"odd": record.pulses["odd"]}))
+        model.lanes(record._replace(steps={"odd": record.steps["odd"]}))
 
 
-def test_garbled_pulse_fails():
-    record = inputs()
-    broken = dict(record.pulses["even"], left=np.array([0.0, np.nan, 0.0, 0.0, 0.0]))
+def test_missing_falling_step_fails():
+    record = with_steps(inputs(), "even", left={"rise": single_cursor(0.001, 0)})
+    with pytest.raises(model.ModelError, match="rise and a fall"):
+        model.lanes(record)
+
+
+def test_garbled_step_fails():
+    broken = {"rise": np.array([0.0, np.nan, 0.0, 0.0, 0.0]), "fall": np.zeros(5)}
     with pytest.raises(model.ModelError):
-        model.lanes(record._replace(pulses={**record.pulses, "even": broken}))
+        model.lanes(with_steps(inputs(), "even", left=broken))
+
+
+@pytest.mark.parametrize("edges", [{"rise": -ramp_step(), "fall": ramp_step()},
+                                   {"rise": ramp_step(), "fall": ramp_step()}], ids=["swapped", "no-fall"])
+def test_victim_steps_that_do_not_swing_fail(edges):
+    with pytest.raises(model.ModelError, match="settle"):
+        model.lanes(with_steps(inputs(), victim=edges))
+
+
+def test_garbled_current_fails():
+    with pytest.raises(model.ModelError):
+        model.lanes(inputs(currents={"rise": np.zeros(200)}))
 
 
 @pytest.mark.parametrize("name, value", [("noise", float("nan")), ("offset", -1e-3), ("grid", 0.0),
@@ -345,3 +555,13 @@ def test_lane_table_round_trip(tmp_path):
     assert lane["threshold0_mv"][16] == pytest.approx(4.0, abs=1e-3)
     assert lane["threshold1_mv"][16] == pytest.approx(-3.0, abs=1e-3)
     assert lane["eye_start_ps"] == pytest.approx(eye_of(record).start * 1e12, abs=0.01)
+
+
+def test_lane_table_holds_sampling_instants(tmp_path):
+    from lustrel import lanetable
+    record = inputs(skew=(100e-12, 610e-12), instant=(140e-12, 150e-12))
+    path = tmp_path / "lanes.txt"
+    model.lane_table(record, path, "Made by the model known-answer test.")
+    lane = lanetable.read_table(path)["lanes"][5]
+    assert lane["phase0_ps"][0] == pytest.approx(240.0, abs=0.01)
+    assert lane["phase1_ps"][0] == pytest.approx(760.0, abs=0.01)
