@@ -319,50 +319,57 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - 184
      -
      - extracted
-   * - Eye width at the best phase (ps)
-     - 341
-     - 366
-     - 365
-     - 330
+   * - Eye width (ps)
+     - 489
+     - 482
+     - 484
+     - 492
      -
      - extracted
-   * - Model error on eye height (%)
-     - 1.18
-     - 5.02
-     - 2.79
-     - 1.01
-     - 20
+   * - Model error on eye height / width (%)
+     - 1.32 / 2.04
+     - 4.31 / 3.21
+     - 1.93 / 2.85
+     - 1.17 / 1.42
+     - 20 (height)
      - model, extracted
-   * - Link eye height, aggressors switching (mV)
-     - 170.8
-     - 152.2
-     - 158.3
+   * - Energy per bit (pJ/bit)
+     - 2.12
+     - 1.88
+     - 1.90
+     - 2.50
+     - 8 (stretch 4)
+     - extracted
+   * - Link eye height at the sampling instants, aggressors switching (mV)
+     - 144.0
+     - 122.4
+     - 140.7
      -
      - 60 (slow)
      - extracted
-   * - Link eye width, aggressors switching (UI)
-     - 0.669
-     - 0.730
-     - 0.714
+   * - Link eye width at the sampling instants, aggressors switching (UI)
+     - 0.978
+     - 0.965
+     - 0.969
      -
      - 0.6 (slow)
      - extracted
    * - Eye-height loss, aggressors switching (%)
-     - 0.09
+     - 0.07
      -
      -
      -
      - 15
      - extracted
    * - Eye-height loss under 50 mVpp at 125 MHz / 1 GHz (%)
-     - 2.39 / 1.95
-     -
-     -
-     -
-     - 20
+     - 13.9 / 2.39
+     - 54.9 / 3.15
+     - 41.9 / 2.34
+     - 7.74 / 1.22
+     - 20 (typical)
      - extracted
    * - Twist gain against an untwisted bundle (points)
-     - 1.24
+     - 5.35
      -
      -
      -
@@ -370,9 +377,11 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - extracted
 
 Every figure of the table comes from CI's `signoff run` on a clean clone of
-the commit that repaired clk_rx. The ripple losses are taken at the best free
-phase of the eye. Taken at the slicers' own sampling instants they are not
-measured yet (section 10).
+commit 0a7aa71, except the ripple losses at slow, slow_cold and fast, which
+come from make ripple on the same tree. The link figures are taken on the eye
+sampled at each slicer's clock edges plus its sampling instant, at the code
+trained on the model at the corner, and no decision of the slicers was wrong
+in any case.
 
 The receiver's block figures are given in the following table. The slicer rows
 come from `signoff sim signoff/slicer.toml offset --corner C` (30 mismatch
@@ -501,17 +510,53 @@ the model's lane tables, is plotted below.
 
 The delay and trim codes are taken from training on the model at the same
 corner, and the transistor lane's words are framed by lustrel_rx itself. The
-codes trained at typical, slow, slow_cold and fast are 49, 17, 21 and 71
-(lane bench on the extracted pair in CI). Timing is judged at each slicer's
-clock edge. The phase of slicer 0 after the data crossing is 201, 138, 166 and
-234 ps on transistors against 242, 248, 246 and 260 ps in the model, outside the
-16 ps of the timing budget at every corner (section 10).
+slicer decides at its sampling instant, 146 to 152 ps after its clock edge at
+typical, 186 to 200 ps at the slow corners and 110 to 112 ps at fast (model
+block runs in CI, extracted pair), and training centres that instant in the
+model's eye. The codes trained at typical, slow, slow_cold and fast are 36,
+36, 42 and 57 (lane bench on the extracted pair in CI's run of commit
+0a7aa71).
+
+The sampling margins on transistors are given in the following table, from
+the same lane runs. Each is the distance from the trained clock edge to the
+edge of the error-free span of clock phases, found by replaying the lane's
+recorded line into the extracted pair with a sliding clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - Slicer 0, early / late margin (ps)
+     - 194 / 305
+     - 160 / 312
+     - 207 / 258
+     - 228 / 263
+   * - Slicer 1, early / late margin (ps)
+     - 179 / 322
+     - 172 / 333
+     - 207 / 269
+     - 231 / 270
+   * - Model's phase against the span centre, worse slicer (ps)
+     - 9.2
+     - 14.3
+     - 21.1
+     - 4.5
+
+The limit on the model's phase is 16 ps, missed at slow_cold (section 10).
+Drift with temperature is held by margin: the lane trained at one extreme of
+the slow corner and run at the other made no error in 256 bits either way,
+with early margins down to 90 ps (make drift, extracted pair).
 
 7 Energy
 ========
 
 The lane's energy per bit, with one sixteenth of the clock lane, tx_div and
-clk_rx, and the lane's own delay line, is 2.18, 1.79, 1.80 and 2.57 pJ/bit at
+clk_rx, and the lane's own delay line, is 2.12, 1.88, 1.90 and 2.50 pJ/bit at
 typical, slow, slow_cold and fast (lane bench on the extracted pair in CI). The limit
 is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
 at VDD.
@@ -533,23 +578,25 @@ the lane bench.
      - 0.47
    * - des8
      - 0.24
-   * - dly_sc at code 49
-     - 0.82
+   * - dly_sc at code 36
+     - 0.76
    * - VTERM of the lane
-     - 0.11
+     - 0.12
    * - clock lane, tx_div and clk_rx, one sixteenth
      - 0.10
    * - Total
-     - 2.18
+     - 2.12
 
 8 Model
 =======
 
-The peak-distortion model (lustrel/model.py) reads the victim's pulse, both
-crosstalk pulses for the even and odd twist patterns, the clock-to-data skew
-from the final TX mux to each slicer's clock edge, the dly_sc delay of code 0
-and of each bit, the slicer's offset, trim step and resolution, and the noise of
-the slicer input and the clock path, all from block runs at the same corner
+The peak-distortion model (lustrel/model.py) reads the victim's rising and
+falling step responses, both crosstalk step responses for the even and odd
+twist patterns, the clock-to-data skew from the final TX mux to each slicer's
+clock edge, each slicer's sampling instant after its edge, the dly_sc delay of
+code 0 and of each bit, the slicer's offset, trim step and resolution, and the
+noise of the slicer input and the clock path, all from block runs at the same
+corner
 (`signoff sim signoff/lustrel.toml model --corner C`). It evaluates all sixteen
 lanes, each with its twist pattern and two aggressors, and counts the trimmed
 offset and the resolution at both edges of the eye. The eye is estimated at
@@ -557,7 +604,7 @@ offset and the resolution at both edges of the eye. The eye is estimated at
 proves no such rate.
 
 The model's assumptions and results are given in the following table, from
-CI's model bench on the double-tail pair with the repaired clk_rx.
+CI's model bench in the run of commit 0a7aa71.
 
 .. list-table::
    :header-rows: 1
@@ -569,15 +616,20 @@ CI's model bench on the double-tail pair with the repaired clk_rx.
      - slow_cold
      - fast
    * - Eye height at an estimated 1e-15, worst lane (mV)
-     - 162.4
-     - 137.7
-     - 140.8
-     - 178.8
+     - 163.0
+     - 139.0
+     - 142.9
+     - 179.4
    * - Eye width at an estimated 1e-15 (UI)
-     - 0.923
-     - 0.867
-     - 0.843
-     - 0.948
+     - 0.936
+     - 0.907
+     - 0.907
+     - 0.961
+   * - Sampling instant after the clock edge, slicer 0 / 1 (ps)
+     - 152 / 146
+     - 200 / 194
+     - 194 / 186
+     - 112 / 110
    * - Assumed noise at the slicer input (mV rms)
      - 0.128
      - 0.148
@@ -589,15 +641,15 @@ CI's model bench on the double-tail pair with the repaired clk_rx.
      - 0.396
      - 0.204
    * - Sixteen-lane rail noise (mVpp)
-     - 8.31
-     - 6.67
-     - 6.83
-     - 9.57
+     - 4.28
+     - 3.44
+     - 3.52
+     - 4.92
    * - Clock path sensitivity at the trained code (ps/mV)
-     - 3.11
-     - 6.00
-     - 8.14
-     - 1.89
+     - 4.65
+     - 5.63
+     - 6.45
+     - 2.48
 
 The limits are 25 mV and 0.3 UI. The margin scan at typical, the eye height
 against sampling phase, is plotted below.
@@ -653,24 +705,27 @@ figure.
   overdrive at ss, 1.14 V, -40 C and it resolved 30 mV only 380 ps after its
   clock edge. The double-tail latch keeps the StrongARM's clocked, dynamic
   first stage and regenerates in a second stage from the full supply.
-- The RX clock path moves 1.9 to 8.1 ps per mV of rail, so 50 mVpp at 125 MHz
-  moves the slicer clock by 171 ps peak to peak at typical. The ripple and
-  crosstalk losses above are taken at the best free phase, not at the slicers'
-  sampling instants (V5).
-- The slicer decides 106 to 183 ps after its clock edge, and the model and the
-  training time it by the edge. The model's phase is 26 to 110 ps from the
-  transistors' against the 16 ps budget, and no transistor sampling margin is
-  measured yet (V3).
-- A lane trained at one temperature extreme and run at the other is not run
-  (V4), and drift is to be held by margin.
+- The RX clock path turns rail noise into sampling jitter. On the eye sampled
+  at the slicers' own instants, 50 mVpp at 125 MHz costs 54.9 % at slow and
+  41.9 % at slow_cold (make ripple), where the slicer edges move 216 and
+  276 ps peak to peak, against 20 % at typical, the only corner with a limit.
+- The model places each slicer's sample at its clock edge plus its measured
+  sampling instant, but its clock edge at the trained code still misses the
+  lane's, so the model's phase lies up to 21 ps from the centre of the
+  transistor span (slow_cold) against 16 ps, and the trained edge lands 17 to
+  81 ps early of that centre (V3).
+- Drift is held by margin and has been run both ways at the slow process and
+  supply without error, but the codes trained hot leave the cold lane 90 ps
+  from the early edge of its span (V4).
 - The operating-point sweep of dly_sc needs source stepping at code 0 at
   typical, slow and fast and finds no point at slow_cold, so the delay bench's
-  own operating-point row is not met. No node lacks a DC path, and Newton
-  fails numerically in the default sparse solver.
-- The whole lane has been run at one crossed corner (sf_hot_low_wcs) and not at
-  the other six (V2).
-- The model's eye width (0.91 UI at typical) is wider than the transistors'
-  (0.67 UI), because one linear pulse cannot show unequal edges (V8).
+  own operating-point row is not met after three attempts. The kit's device
+  models have no voltage limiting, and Newton from zero fails behind four or
+  more CMOS stages.
+- The whole lane has not been run at the crossed corners since the sampling
+  instant entered the training (V2).
+- lane_2g5, the 2.5 Gb/s stretch, is not built, and no release check has been
+  run.
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.

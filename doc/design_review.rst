@@ -480,24 +480,39 @@ table.
      - serious
      - The slicer decides 106 to 183 ps after its clock edge, so a model and
        a lane that time each slicer by its edge place the sample off centre.
-     - Not built yet. The sampling instant is to be measured at each corner
-       and placed by the model and the training.
-     - Open, listed as model_phase in signoff/pending.
+     - A block run finds each slicer's sampling instant after its own clock
+       edge by bisection to 2 ps, with steps of 20 and 40 mV of both
+       polarities into the extracted pair through the line's impedance,
+       clocked by clk_rx and dly_sc at code 0. The model places every code's
+       sample at edge plus instant, and training centres it. The lane bench
+       replays its recorded line into the extracted pair with a sliding
+       clock and prints the margin on each side of the trained sample.
+     - Own row model_phase in the lane bench. Outside CI the lane gave
+       9.2, 14.3, 21.1 and 4.5 ps at typical, slow, slow_cold and fast
+       against 16, so the row is open in signoff/pending with its figures.
    * - V4
      - serious
      - The lane trained at slow_cold and run at slow made 36 errors in 272
        bits.
-     - Not built yet. Drift is to be held by margin with a 50 ps budget
-       line, and the drift runs made both ways.
-     - Open, listed as review_drift in signoff/pending.
+     - Drift is held by margin. make drift trains the lane at one
+       temperature extreme of the slow process and supply and runs it at
+       the other, and the delay bench prints every code's delay difference
+       between 125 and -40 C at slow.
+     - make drift outside CI: 0 errors in 256 bits both ways, margins of
+       202 to 279 ps (trained cold, run hot) and 90 to 375 ps (trained hot,
+       run cold). The drift figures of the delay bench come from CI.
    * - V5
      - serious
      - The ripple rows measure the eye at its best free phase, while the
        slicer clock edges wander 185 ps peak to peak at typical under
        125 MHz ripple.
-     - Not built yet. The link bench is to judge every case at the slicers'
-       own sampling instants with the trained code.
-     - Open, listed as clock_supply_jitter in signoff/pending.
+     - The link bench trains its codes on the model at each corner, judges
+       every case at each slicer's clock edges plus its sampling instant,
+       prints the free-phase eye beside it and counts the decisions against
+       the bits sent.
+     - Locked ripple and crosstalk rows at typical on the sampled eye. make
+       ripple at slow, slow_cold and fast gives 54.9, 41.9 and 7.7 % at
+       125 MHz, listed as ripple_sampled_slow until the quiet clock path.
    * - V6
      - serious
      - CI took 114 of its 120 minutes and 716 CPU-minutes.
@@ -522,9 +537,11 @@ table.
      - minor
      - The model's eye width is 0.91 UI at typical against 0.67 UI on
        transistors, because one linear pulse cannot show unequal edges.
-     - Not built yet. Rising and falling step responses are to replace the
-       pulse.
-     - Open, listed as model_eye_width in signoff/pending.
+     - Rising and falling step responses replace the pulse. The width gap
+       itself came from the eye measure, which searched only half a UI
+       from its best phase and cut the transistor eye at about 340 ps.
+     - Lane bench prints the model's width beside the transistors' at
+       every corner: 1.4 to 3.3 % apart in the lane runs outside CI.
 
 
 7 Review of the plan for CI, the clock and the timing margins
@@ -567,9 +584,10 @@ The findings of that review are given in the following table.
      - serious
      - A sampling instant from a coarse step sweep is used by both the model
        and the margin, so a wrong instant is never caught.
-     - Not built yet. The instant is to be found by bisection to 2 ps and the
-       margin measured on transistors.
-     - Open, listed as model_phase.
+     - The instant is found by bisection to 2 ps, and the margin is measured
+       on transistors by the replayed line and a sliding clock, so the
+       model's phase is judged against a span that the instant does not set.
+     - Own row model_phase, open in signoff/pending.
    * - W4
      - serious
      - 2 ps/mV at the trained code names no code.
@@ -580,16 +598,19 @@ The findings of that review are given in the following table.
      - serious
      - Tracking after lock does not exist, and drift has no budget line.
      - Drift is held by margin, with 50 ps between -40 and 125 C at any
-       selectable code. The runs are not built yet.
-     - Open, listed as review_drift.
+       selectable code. The delay bench prints the drift of every code at
+       slow, and make drift runs the lane both ways.
+     - make drift, recorded in the README section 2.7. The 50 ps line is
+       judged with the quiet clock path.
    * - W6
      - minor
      - A 1 GHz tone locked to the clock meets one clock phase only.
      - Each clkrx tone slides one clock period over its 16 ns window
-       (1.0625 GHz and 132.8 MHz), and the worst cycle is taken. The link
-       bench's 125 MHz tone is not offset yet.
+       (1.0625 GHz and 132.8 MHz), and the worst cycle is taken. Each link
+       tone slides one clock period over the 127 compared bits (126.97 MHz
+       and 1015.7 MHz).
      - clkrx bench, dcd_ps_tone_125m and dcd_ps_tone_1g at every
-       locked corner.
+       locked corner; link bench ripple cases.
    * - W7
      - minor
      - make crossed named five corners in the Makefile and ran them one

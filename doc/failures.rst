@@ -743,3 +743,51 @@ The failures are listed in the following table.
      - Clock pins lighter than in the lane gave a faster pin edge.
      - des8's clock-side flip-flops on CKS and CKSB, as in the skew run:
        152.0 and 146.5 ps.
+   * - link bench
+     - At the lane's trained code 49 the slicer edge sat 16 ps before the
+       next data crossing, and the samples landed 107 and 115 ps after it.
+     - The data were launched from bench sources through a buf_4, about
+       250 ps ahead of ser8's 2:1 stage in the lane.
+     - The data leave through ser8's own 2:1 stage and its local CK1G
+       inverters, with the CK1G load of the serialisers left out.
+   * - margin decks
+     - The early edge of slicer 0's error-free span was not reached at
+       typical.
+     - The span of the extracted pair is about one UI wide, and 256 bits at
+       1 ps a bit reach only about 250 ps each side.
+     - The clock slides 2 ps a bit, about 500 ps each side.
+   * - margin decks
+     - The replayed line as a PWL source took 112,707 time points against
+       6,416 on an RC test deck, and the XSPICE file source then took 1.8
+       times the CPU.
+     - A PWL sets a breakpoint at every 5 ps point, and the XSPICE source
+       sets the truncation tolerance to 1.
+     - An XSPICE file source with xtrtol and trtol of 14.
+   * - margin decks
+     - Slicer 0's span centre came out 20 ps late, and the slide started
+       142 ps off the trained phase.
+     - A buf_4 drove CKS in 49 ps against the lane's 75 ps, and the delay
+       from the bench sine to the CKS pin is about 200 ps, not the 60 ps
+       first assumed.
+     - buf_2 drivers with 5 fF on CKSB (75 and 68 ps as in the lane), and a
+       three-cycle probe deck that measures the delay at the corner.
+   * - margin span
+     - Slicer 1's early edge moved 32 ps between two deck set-ups.
+     - Edges were taken against decisions whose bit could not be wrong at
+       that phase.
+     - Each edge is taken against the decisions whose bit differs from its
+       neighbour on that side.
+   * - sampling instant
+     - At slow the instant run was not bracketed in 16 passes.
+     - Rising and falling steps and the two amplitudes part by up to 60 ps
+       there (164 against 225 ps on slicer 0), and the cases after the
+       first were searched within 6 ps of it.
+     - Every case is bisected over the whole 0 to 240 ps bracket, done in
+       eight passes at slow (305 CPU s) and typical (344 CPU s).
+   * - lane bench
+     - The model error on eye height read 574 % at slow_cold.
+     - It compared model and transistors at each slicer's clock edge, which
+       training now places near a data crossing (4.3 mV of eye there)
+       because it centres the sampling instant.
+     - Both are compared at the clock edge plus the slicer's sampling
+       instant, 143.5 mV on transistors at slow_cold.

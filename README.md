@@ -44,18 +44,27 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 
 The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn double-tail pair extracted, the same bench in CI's `signoff run` on a clean clone gives the figures in the following table. Codes and model error come from the model and the logic, and each corner trains its own codes. The lane compares 32 words (256 or 264 bits after alignment) and its deck runs with a truncation tolerance of 14.
 
-| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error (%) | Phase of slicer 0, transistors / model (ps) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench (s) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0 / 256 | 49, 16, 16 | 7 | 1.18 | 201 / 242 | 169 / 341 | 2.18 | 1359 |
-| slow | 0 / 256 | 17, 2, 2 | 8 | 5.02 | 138 / 248 | 151 / 366 | 1.79 | 1266 |
-| slow_cold | 0 / 256 | 21, 16, 17 | 8 | 2.79 | 166 / 246 | 157 / 365 | 1.80 | 1295 |
-| fast | 0 / 256 | 71, 16, 16 | 0 | 1.01 | 234 / 260 | 184 / 330 | 2.57 | 1638 |
+| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error, height / width (%) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench (s) |
+|---|---|---|---|---|---|---|---|
+| typical | 0 / 256 | 36, 16, 16 | 7 | 1.32 / 2.04 | 169 / 489 | 2.12 | 2259 |
+| slow | 0 / 256 | 36, 2, 2 | 7 | 4.31 / 3.21 | 151 / 482 | 1.88 | 2026 |
+| slow_cold | 0 / 256 | 42, 16, 17 | 7 | 1.93 / 2.85 | 157 / 484 | 1.90 | 2109 |
+| fast | 0 / 256 | 57, 16, 16 | 0 | 1.17 / 1.42 | 184 / 492 | 2.50 | 2589 |
 
-The table above comes from CI's `signoff run` on a clean clone of the commit that repaired clk_rx and gave the lane deck its defined power-up (schematic with the extracted pair). The lane deck took 3.2 to 4.3 CPU s per simulated bit there.
+The table above comes from CI's `signoff run` on a clean clone of commit 0a7aa71 (schematic with the extracted pair). Training now centres each slicer's sampling instant rather than its clock edge (section 2.2), and the model and the transistors are compared at the lane's clock edge plus that instant. The eye width is taken over one UI on either side of the best phase; the earlier measure looked half a UI each way and cut the transistor eye at 330 to 366 ps. The lane deck took 4.1 to 4.5 CPU s per simulated bit.
+
+The sampling margin is measured on transistors. The lane run records the victim's two lines at the slicer pins, and short decks (`lustrel/margin.py`) replay them through rx_term into the extracted pair, with the trained trims, while a bench clock slides 2 ps a bit across about 500 ps on either side of the trained phase. The error-free span of clock phases gives the margin on each side of the trained edge, and the span's centre plus the slicer's sampling instant is compared with the model's sampling phase at the trained code (own row model_phase, at most 16 ps). The figures are given in the following table, from the same CI run (extracted pair).
+
+| Corner | Slicer 0, early / late margin (ps) | Slicer 1, early / late margin (ps) | Model's phase / span centre, slicer 0 (ps after the crossing) | Same, slicer 1 (ps) | Model phase error (ps) | CPU of the margin decks (s) |
+|---|---|---|---|---|---|---|
+| typical | 194 / 305 | 179 / 322 | 258 / 253 | 246 / 255 | 9.2 | 171 |
+| slow | 160 / 312 | 172 / 333 | 258 / 244 | 244 / 232 | 14.3 | 170 |
+| slow_cold | 207 / 258 | 207 / 269 | 266 / 245 | 248 / 232 | 21.1 | 184 |
+| fast | 228 / 263 | 231 / 270 | 245 / 246 | 237 / 242 | 4.5 | 178 |
+
+The error-free span is about one UI wide at every corner (481 to 509 ps), and the trained edge sits early in it, by half the difference of its margins, 17 to 81 ps. The model's clock edge at the trained code is 15 to 92 ps later than the lane's own edge (fast and slow), the bit-weight error of the line and the skew run's launch among the causes, so the model's phase lies close to the span centre while the lane samples early. model_phase is open in `signoff/pending` at slow_cold. The bathtubs of typical and slow, from the margin decks of the same CI run, are plotted in `doc/img/bathtub.png` (`make plots`).
 
 The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.80 at slow_cold), and the energy stays inside both the limit and the stretch goal.
-
-The model's sampling phase is 26 to 110 ps later than the transistors' over the corners, against the 16 ps of the timing budget, while the trained code still centres the transistor sample well inside the 341 ps eye. The difference is listed in signoff/pending as model_phase.
 
 The energy of the typical run in the same CI run is split as given in the following table. VTERM current is charged at VDD, and the clock lane, tx_div and clk_rx are charged at one sixteenth.
 
@@ -65,50 +74,55 @@ The energy of the typical run in the same CI run is split as given in the follow
 | tx_drv | 0.25 |
 | rx_slicer | 0.47 |
 | des8 | 0.24 |
-| dly_sc at code 49 | 0.82 |
-| VTERM of the lane | 0.11 |
+| dly_sc at code 36 | 0.76 |
+| VTERM of the lane | 0.12 |
 | clock lane, tx_div and clk_rx, one sixteenth | 0.10 |
-| Total | 2.18 |
+| Total | 2.12 |
 
 A run of a few hundred bits shows no low error rate. It only shows that the bits compared arrived without error, and ngspice's devices are silent in transient.
 
 ### 2.2 Model
 
-The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/model.py` and `lustrel/blocks.py`) measures the victim pulse and both crosstalk pulses for the even and odd twist patterns, the clock-to-data skew, the dly_sc delay of code 0 and of each bit alone, the slicer's offset, trim step and resolution, and the noise of the slicer input and of the clock path, all at the corner. It evaluates all sixteen lanes and prints the worst. Its figures are given in the following table, all from the model.
+The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/model.py` and `lustrel/blocks.py`) measures the victim's rising and falling step responses and both crosstalk step responses for the even and odd twist patterns, the clock-to-data skew, the dly_sc delay of code 0 and of each bit alone, each slicer's sampling instant, the slicer's offset, trim step and resolution, and the noise of the slicer input and of the clock path, all at the corner. Each bit adds its own rising or falling step only when it changes, so unequal edges and the driver's current per edge enter the eye and the rail noise. The sampling instant is found by bisection to 2 ps: the extracted pair, clocked by clk_rx and dly_sc at code 0, takes input steps of 20 and 40 mV of both polarities through the line's impedance after deciding the old level, and the instant is the latest step after its own clock edge that the slicer still decides. The model places every code's sample at the clock edge plus the slicer's mean instant, and training centres that sample. It evaluates all sixteen lanes and prints the worst. Its figures are given in the following table, all from the model, from CI's `signoff run` on a clean clone of commit 0a7aa71.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 140.3 | 141.1 | 179.0 |
-| Eye width at an estimated 1e-15 (UI) | 0.908 | 0.851 | 0.788 | 0.933 |
-| Assumed noise at the slicer input (mV rms) | 0.126 | 0.146 | 0.113 | 0.110 |
-| Assumed clock jitter (ps rms) | 0.348 | 0.566 | 0.361 | 0.241 |
-| Sixteen-lane rail noise (mVpp) | 8.31 | 6.67 | 6.83 | 9.56 |
-| Supply term on the eye (mV) | 0.73 | 0.61 | 0.65 | 0.83 |
-| Supply-induced clock shift at the trained code (ps pp) | 33.4 | 50.4 | 83.7 | 25.7 |
-| Clock path sensitivity at the trained code (ps/mV) | 4.01 | 7.56 | 12.26 | 2.68 |
-| Trained code | 40 | 64 | 104 | 64 |
-| Offset after trim, trim step, resolution (mV) | 1.47, 2.93, 1 | 1.4, 2.8, 3 | 0.9, 1.8, 6 | 1.47, 2.93, 1 |
-| CPU (s) | 395 | 309 | 329 | 439 |
+| Eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 139.0 | 142.9 | 179.4 |
+| Eye width at an estimated 1e-15 (UI) | 0.936 | 0.907 | 0.907 | 0.961 |
+| Sampling instant after the clock edge, slicer 0 / 1 (ps) | 152.1 / 146.2 | 200.4 / 193.6 | 194.1 / 185.6 | 112.1 / 109.7 |
+| Spread of the four cases of a slicer (ps) | 2.5 | 60.7 | 23.4 | 10.9 |
+| Assumed noise at the slicer input (mV rms) | 0.128 | 0.148 | 0.114 | 0.112 |
+| Assumed clock jitter (ps rms) | 0.318 | 0.575 | 0.396 | 0.204 |
+| Sixteen-lane rail noise (mVpp) | 4.28 | 3.44 | 3.52 | 4.92 |
+| Supply-induced clock shift at the trained code (ps pp) | 19.9 | 19.4 | 22.7 | 12.2 |
+| Clock path sensitivity at the trained code (ps/mV) | 4.65 | 5.63 | 6.45 | 2.48 |
+| Trained code | 80 | 36 | 9 | 58 |
+| Slicer resolution, hysteresis (mV) | 1, 0 | 4, 4 | 6, 8.5 | 1, 0 |
+| CPU (s) | 818 | 739 | 802 | 826 |
 
-The table comes from the model bench runs of CI before the slicer was drawn. With the drawn double-tail pair, `signoff sim signoff/lustrel.toml model --corner slow_cold` gives an eye of 139.1 mV and 0.787 UI at trained code 103, with 6 mV of resolution and 8.5 mV of hysteresis in the model's slicer ladder, which reads each level 0.95 ns after its edge. The eye width of the model is wider than the transistor lane's (0.91 against 0.67 UI at typical), because one linear pulse cannot show unequal rising and falling edges. The supply-induced clock shift is over the 30 ps of the timing budget except at fast. In CI's `signoff run` on the drawn pair with the repaired clk_rx the model gives 162.4, 137.7, 140.8 and 178.8 mV and 0.923, 0.867, 0.843 and 0.948 UI at typical, slow, slow_cold and fast, at trained codes 3, 49, 54 and 3, with the clock path at 3.11, 6.00, 8.14 and 1.89 ps/mV and a supply-induced clock shift of 25.9, 40.1, 55.6 and 18.0 ps peak to peak, in 287, 252, 303 and 347 CPU s; codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first. The margin scan at typical is plotted in `doc/img/margin.png`.
+At slow the rising and falling steps part by about 60 ps, as the slicer's hysteresis there would suggest, and the mean of the four cases is taken. The supply-induced clock shift is now within the 30 ps of the timing budget at every corner, because the linear pulse had counted two current edges on every run of ones where the driver draws none, which doubled the rail noise. The sampling-instant run takes most of the growth in CPU (275 to 345 CPU s a corner in runs of their own). Codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first, so its trained code differs from the code that lustrel_rx trains on the model's lane table (section 2.1). The margin scan at typical is plotted in `doc/img/margin.png`.
 
 ### 2.3 Driver to slicer
 
-The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into rx_term and the slicer, with the slicer clocked through the forwarded clock lane at code 39, both dies' bump networks, and 127 compared bits a case. The slicer outputs are loaded by des8's two input flip-flops held in reset, and the rest of des8 by its clock-pin and route capacitance on CKS and CKSB (13.8 and 5.6 fF), where the bench once held the whole des8 in reset. Against the whole des8 the eye heights at typical moved by less than 0.07 mV and the 1 GHz ripple eye width by one phase step (7 ps), and the bench took 2742 CPU s at typical against 3700 s before on the same loaded machine (link decks run by hand on the committed clk_rx). Eye height and width are taken at the slicer input by one measure in every case. Its figures from CI's `signoff run` are given in the following table, with the slicer pair extracted and the rest schematic.
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into rx_term and the slicer pair, with 127 compared bits a case and both dies' bump networks. It measures the blocks and trains the lane on the model at its corner as the lane bench does, and clocks the slicers through the forwarded clock lane at that code and trims. The data leave through ser8's own 2:1 stage, so they reach the slicer with the lane's timing. The slicer outputs load des8's first two flip-flops, which run, and their decisions are counted against the bits sent in every case. Each case is judged on the eye sampled at each slicer's clock edges plus its sampling instant, the worse slicer taken, and the eye at its best free phase is printed beside it. Each ripple tone slides one clock period over the compared bits (126.97 MHz and 1015.7 MHz). Its figures from CI's `signoff run` on a clean clone of commit 0a7aa71 are given in the following table, with the slicer pair extracted and the rest schematic.
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Eye height, aggressors switching (mV) | 170.8 | 152.2 | 158.3 | 60 at the slow corners |
-| Eye width, aggressors switching (UI) | 0.669 | 0.730 | 0.714 | 0.6 at the slow corners |
-| Eye-height loss with aggressors switching (%) | 0.09 | | | 15 |
-| Same with the untwisted bundle (%) | 1.33 | | | |
-| Twist gain (percentage points) | 1.24 | | | 1 |
-| Eye-height loss with 50 mVpp at 125 MHz / 1 GHz (%) | 2.39 / 1.95 | | | 20 |
-| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 51.1 / 47.9 | | | |
-| Ripple on the TX / RX die rail, 1 GHz (mVpp) | 51.9 / 48.6 | | | |
-| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 171 / 16 | | | |
+| Trained code | 36 | 36 | 42 | |
+| Eye height at the sampling instants, aggressors switching (mV) | 144.0 | 122.4 | 140.7 | 60 at the slow corners |
+| Same at the best free phase (mV) | 169.1 | 150.8 | 157.7 | |
+| Eye width at the sampling instants, aggressors switching (UI) | 0.978 | 0.965 | 0.969 | 0.6 at the slow corners |
+| Eye-height loss with aggressors switching, sampled / free (%) | 0.07 / 0.09 | | | 15 |
+| Same with the untwisted bundle (%) | 5.42 / 1.10 | | | |
+| Twist gain, sampled / free (percentage points) | 5.35 / 1.00 | | | 1 |
+| Eye-height loss with 50 mVpp at 125 MHz, sampled / free (%) | 13.9 / 2.56 | | | 20 |
+| Eye-height loss with 50 mVpp at 1 GHz, sampled / free (%) | 2.39 / 1.59 | | | 20 |
+| Ripple on the TX / RX die rail, 125 MHz (mVpp) | 50.9 / 47.7 | | | |
+| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 168 / 19 | | | |
+| Wrong decisions in every case | 0 of 127 | 0 of 127 | 0 of 127 | |
+| CPU of the bench, of it the block runs (s) | 3564, 875 | 1153, 768 | 1265, 826 | |
 
-Every figure of the table comes from CI's `signoff run` on a clean clone of the commit that repaired clk_rx, whose link decks start 20 ns after a defined power-up; the bench took 1586, 234 and 235 CPU s at typical, slow and slow_cold. The clock shift of 171 ps under 125 MHz ripple is the largest open timing item.
+The eye width at the sampling instants is the span over which every instant of a slicer can move together with the eye still open. Under 125 MHz ripple the sampled eye loses 13.9 % at typical against 2.6 % at its best free phase, because the slicer edges move 168 ps peak to peak while the data crossings stay put. The slow and fast corners under ripple are in section 2.7. The twist gain on the sampled eye is larger than on the free eye, because the untwisted bundle's crosstalk falls closer to the sampling instants.
 
 ### 2.4 Slicer pair
 
@@ -132,7 +146,7 @@ The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It has
 
 ### 2.5 Delay line
 
-The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table, from the delay bench at each corner in CI's `signoff run` on a clean clone of the commit that registered the RX status read (3824512), whose delays equal those of the commit that repaired clk_rx. The operating-point sweep needs source stepping at code 0 at typical, slow and fast, and finds no point at slow_cold, where the rppd self-heating nodes of clk_rx go NaN during Newton (operating decks of the delay bench run by hand at the four corners, delay_op_codes in `signoff/pending`). No node of dly_sc lacks a DC path, and the earlier clk_rx passed the sweep only with dynamic gmin stepping, which the bench accepts, so no design has met the row without help. The delays are measured all the same.
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/delay.py`) measures the absolute delay of every one of the 128 codes into the clock pins of the slicer pair, in two parallel runs of one transient each with marker cycles that pair the edges. The load is cut from the extracted pair's netlist: the clock buffer chains of both slicers with every extracted capacitor on their nets, and the gates they drive with their channels held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63, 64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628 with the whole pair, on the same machine. Its figures are given in the following table, from the delay bench at each corner in CI's `signoff run` on a clean clone of commit 0a7aa71, whose delays equal those of the commit that repaired clk_rx. The operating-point sweep needs source stepping at code 0 at typical, slow and fast, and finds no point at slow_cold, where the rppd self-heating nodes of clk_rx go NaN during Newton (operating decks of the delay bench run by hand at the four corners, delay_op_codes in `signoff/pending`). No node of dly_sc lacks a DC path, and the earlier clk_rx passed the sweep only with dynamic gmin stepping, which the bench accepts, so no design has met the row without help. The delays are measured all the same.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -142,9 +156,11 @@ The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`, `benches/d
 | Narrowest CKO or CKOB pulse (ps) | 480 | 472 | 472 | 487 | 400 (own row) |
 | Largest error of the bit-weight sum (ps) | 122 | 163 | 159 | 80 | |
 | Codes whose operating point stands without help | 0 | 0 | 0 | 0 | 128 (own row) |
-| CPU (s) | 1162 | 1443 | 1735 | 1040 | |
+| CPU (s), slow with its drift sweep | 1348 | 3076 | 1911 | 1145 | |
 
 The supplies of every delay deck rise from zero in 1 ns under initial conditions, and the clock starts 6 ns later, once clk_rx's filtered rail has settled. The parallel copies of each device size in the clock-pin load are one device with m, and their capacitors one capacitor, which gave the same delays to 0.001 ps. Each code is launched on the first clock edge of either sense at least 0.5 ns after its write, or 0.1 ns after it where only bits 0 to 2 change (those codes moved by at most 0.03 ps at slow against 0.5 ns), and held for one period plus the delay from the bench edge to its last output edge, interpolated between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one instance with m=2, which gave the same delays to 0.001 ps on four codes and to 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven single-bit codes falls short of the measured delay at high codes, because the line is superlinear, so the model's phase of a high code is off by up to that figure.
+
+At slow the bench measures every code again at -40 C with the same process, supply and passives, and prints each code's delay difference. The line is slower hot by 91 ps at code 0, 109 ps at code 36 (the code trained at slow), 128 ps at code 64 and 161 ps at code 127 (delay bench in CI's run of commit 0a7aa71, schematic), against the 50 ps of the timing budget's drift line, which the quiet clock path must meet (clock_drift in `signoff/pending`). The lane held it by margin in both drift runs (section 2.7).
 
 ### 2.6 Logic
 
@@ -205,6 +221,27 @@ At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold is
 
 The whole lane ran at sf_hot_low_wcs without a shunt, from its defined power-up (`signoff sim benches/crossed.toml lane --corner sf_hot_low_wcs`, schematic with the extracted pair): 0 errors in 256 bits, 1.875 pJ/bit, codes 22, 2 and 2, and 0.95 % between model and transistors, in 1241 CPU s, in a run whose model edge-delay deck was powered up by a wrapper in lustrel/blocks.py that has since given way to the delay line's own powered-up deck. It was not run at the other six crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
 
+The whole-lane run at sf_hot_low_wcs above came before the sampling instant entered the model and the training, and the lane has not been run at any crossed corner since.
+
+The lane trained at one temperature extreme of the slow process and supply and run at the other is given in the following table, from `make drift` (`signoff sim signoff/lustrel.toml lane_drift --corner slow,slow_cold`, schematic with the extracted pair, on the tree of commit 0a7aa71 before its model comparison was moved to the sampling instant). Each run measures the blocks and trains at the other temperature, then runs the transistor lane at its own corner. Margins are those of the trained clock edge inside the error-free span of the replayed line (section 2.1).
+
+| Run at | Trained at | Codes (delay, trim0, trim1) | Errors / bits | Margin slicer 0, early / late (ps) | Margin slicer 1, early / late (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow (125 C) | -40 C | 42, 16, 17 | 0 / 256 | 279 / 202 | 270 / 223 | 2048 |
+| slow_cold (-40 C) | 125 C | 36, 2, 2 | 0 / 256 | 90 / 375 | 97 / 372 | 2110 |
+
+The codes trained cold leave the hot lane centred within about 40 ps, while the codes trained hot leave the cold lane 90 ps from the early edge of its span. The delay bench prints the drift of every code between 125 and -40 C at slow (section 2.5).
+
+The link bench's ripple cases on the eye sampled at the slicers' own instants, at the code trained on the model at each corner, are given in the following table, from `make ripple` (`signoff sim signoff/lustrel.toml link_ripple --corner slow,slow_cold,fast`, schematic with the extracted pair, on the working tree of commit 0a7aa71). No row reads them, and no decision was wrong in the 127 of any case.
+
+| Corner | Code | Loss at 125 MHz / 1 GHz, sampled eye (%) | Same, free-phase eye (%) | Slicer clock shift at 125 MHz / 1 GHz (ps pp) | Sampled eye under 125 MHz (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow | 36 | 54.9 / 3.15 | 3.21 / 2.32 | 216 / 26 | 55.2 | 1929 |
+| slow_cold | 42 | 41.9 / 2.34 | 3.88 / 2.67 | 276 / 34 | 81.7 | 1707 |
+| fast | 57 | 7.74 / 1.22 | 2.23 / 1.50 | 122 / 18 | 152.1 | 2747 |
+
+The 125 MHz losses at slow and slow_cold are those of a clock path that moves its edges by more than 200 ps under the tone, and they are listed as ripple_sampled_slow in `signoff/pending` for the quiet clock path.
+
 ### 2.8 Forwarded clock receiver
 
 The clkrx bench (`signoff sim signoff/lustrel.toml clkrx --corner C`, `benches/clkrx.sp` with `benches/clkrx.py`) drives clk_rx from 50 ohm sources at VTERM and loads CK and CKB with the dly_sc input inverters of its own lane and 250 fF of spine. A source in series with the RX rail steps it by -50 and +50 mV, or carries 50 mVpp at 125 MHz and at 1 GHz, each tone slid by one clock period over its 16 ns window so that it meets every clock phase. The post script counts CK and CKB edges lost or added in the 10 ns after each step and under each tone, and takes the worst cycle's duty-cycle error. Its figures at the locked corners are given in the following table, all schematic, from `signoff sim signoff/lustrel.toml clkrx --corner typical,slow,slow_cold,fast`.
@@ -235,7 +272,7 @@ make test
 
 On a clean clone of the commit that registered the RX status read and put the flow bench into `signoff/lustrel.toml` (3824512), with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 65.7 minutes and 446 CPU-minutes, inside the 75 minutes and 500 CPU-minutes it aims at with the flow in and inside the 120-minute limit of CI. By bench it took lane 110.0, delay 89.7, flow 54.2, slicer offset samples 45.5, link 43.8, the C_s and R_s faults' model runs 25.1 each, model 22.9, des8 9.0, the ser8 fault 8.0, startup 5.5, offset 2.5, logic 2.0, the logic fault 1.8 and clkrx 0.6 CPU-minutes. The signoff run of the lane configuration ended SIGNOFF OPEN, with 33 of 34 rows met and delay_op_codes open, and faults 3 of 4 caught with the C_s fault open as a listed miss, and the slicer configuration ended SIGNOFF PASS. The flow bench ran on eight threads beside the ngspice benches and took 54.2 CPU-minutes and 16.8 minutes there, against 38.0 and 13.7 on five threads alone, and every ngspice bench took 16 to 48 % more CPU than in the CI run before it (model 16, lane 19, delay 20, link 28, slicer offset samples 40, des8 48) (44.7 minutes and 294 CPU-minutes without the flow), so these figures move with the load and the machine. `.ci/run` prints its wall time and the CPU of every bench at its end (ci_budget in `signoff/pending`).
 
-Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, side by side), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
+Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
 ## 4 Files
 
