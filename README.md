@@ -122,7 +122,7 @@ The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/lin
 | Wrong decisions in every case | 0 of 127 | 0 of 127 | 0 of 127 | |
 | CPU of the bench, of it the block runs (s) | 3564, 875 | 1153, 768 | 1265, 826 | |
 
-The eye width at the sampling instants is the span over which every instant of a slicer can move together with the eye still open. Under 125 MHz ripple the sampled eye loses 13.9 % at typical against 2.6 % at its best free phase, because the slicer edges move 168 ps peak to peak while the data crossings stay put. The slow and fast corners under ripple are in section 2.7. The twist gain on the sampled eye is larger than on the free eye, because the untwisted bundle's crosstalk falls closer to the sampling instants.
+The eye width at the sampling instants is the span over which every instant of a slicer can move together with the eye still open. Under 125 MHz ripple the sampled eye loses 13.9 % at typical against 2.6 % at its best free phase, because the slicer edges move 168 ps peak to peak while the data crossings stay put. The slow and fast corners under ripple are in section 2.7. The untwisted bundle costs 5.4 % on the sampled eye against 1.1 % on the free eye, so the twist gain is larger on the sampled eye.
 
 ### 2.4 Slicer pair
 
