@@ -270,7 +270,7 @@ make lane
 make test
 ```
 
-On a clean clone of commit 0a7aa71, with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 97.2 minutes and 681 CPU-minutes, inside the 120-minute limit of CI and over the 80 minutes and 530 CPU-minutes it aims at (ci_budget in `signoff/pending`). By bench it took lane 149.7, delay 124.7 (the slow corner's drift sweep in it), link 99.7, flow 56.1, model 53.1, the R_s and C_s faults' model runs 52.5 and 39.8, the slicer offset samples 50.4, the ser8 fault 10.1, des8 9.7, startup 7.4, offset 2.5, logic 2.2, the logic fault 1.9 and clkrx 0.7 CPU-minutes. The sampling-instant run in every bench that trains and the link bench's own training took most of the growth. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), and the slicer configuration ended SIGNOFF PASS. The run ended SIGNOFF FAIL on its faults group, because the C_s fault, which the model bench's step run now stops at three corners, was no longer listed as a miss, and a bench that stops gives no row a failing figure. The pending row was restored in the commit after it, and that change was checked by `signoff run signoff/lustrel.toml --only faults` on the same clone, not by a whole run. `.ci/run` prints its wall time and the CPU of every bench at its end.
+On a clean clone of commit 0a7aa71, with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 97.2 minutes and 681 CPU-minutes, inside the 120-minute limit of CI and over the 80 minutes and 530 CPU-minutes it aims at (ci_budget in `signoff/pending`). By bench it took lane 149.7, delay 124.7 (the slow corner's drift sweep in it), link 99.7, flow 56.1, model 53.1, the R_s and C_s faults' model runs 52.5 and 39.8, the slicer offset samples 50.4, the ser8 fault 10.1, des8 9.7, startup 7.4, offset 2.5, logic 2.2, the logic fault 1.9 and clkrx 0.7 CPU-minutes. The sampling-instant run in every bench that trains and the link bench's own training took most of the growth. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), and the slicer configuration ended SIGNOFF PASS. The run ended SIGNOFF FAIL on its faults group, because the C_s fault, which the model bench's step run now stops at three corners, was no longer listed as a miss, and a bench that stops gives no row a failing figure. The pending row was restored in the commit after it. That change has not been checked by a run: `signoff run signoff/lustrel.toml --only faults` on the same clone also reruns the unpatched benches and was stopped before it ended, and no whole `.ci/run` has been made since. `.ci/run` prints its wall time and the CPU of every bench at its end.
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
