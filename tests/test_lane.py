@@ -589,3 +589,43 @@ def test_margin_record_without_lead_fails(tmp_path):
     wave["time"] = time
     with pytest.raises(margin.BenchError, match="lead"):
         margin.record(tmp_path / "line.npz", wave, line_bits(), FIRST, 100, (0, 0), (0, 0), 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Model against the lane
+# ------------------------------------------------------------------------------
+
+def settling_line(count=40, seed=7):
+    """Random bits whose level settles over 80 ps after each crossing."""
+    bits = np.random.default_rng(seed).integers(0, 2, count)
+    time = np.arange(0.0, count * UI, 1e-12)
+    slot = np.minimum((time // UI).astype(int), count - 1)
+    level = np.where(bits[slot] == 1, 0.1, -0.1)
+    previous = np.where(bits[np.maximum(slot - 1, 0)] == 1, 0.1, -0.1)
+    settled = np.clip((time - slot * UI) / 80e-12, 0.0, 1.0)
+    return time, previous + (level - previous) * settled
+
+
+def test_model_against_lane_compares_at_edge_plus_instant(monkeypatch):
+    # Slicer 0's edge sits 20 ps into the bit, where the line is still
+    # crossing, and its instant of 150 ps brings the sample to 170 ps.
+    # Slicer 1's edge at 460 ps and instant of 140 ps fold to 100 ps.
+    time, data = settling_line()
+    asked = []
+
+    def sequence_eye(inputs, parity, phase, sent, aggressors):
+        asked.append(phase)
+        return 0.05
+
+    monkeypatch.setattr(lane.model, "sequence_eye", sequence_eye)
+    inputs = type("Inputs", (), {"instant": (150e-12, 140e-12)})()
+    figures = {"window": (0.0, 36), "slicer_phase_ps": [20.0, 460.0]}
+    streams = {"tx": None, "a0": None, "a2": None}
+    rows = lane.model_against_lane(inputs, {"time": time, "data": data}, streams, figures)
+
+    assert asked == pytest.approx([170e-12, 100e-12], abs=1e-15)
+    at_edge = lane.eye.eye_at(time, data, UI, 20e-12, 0.0, 36)
+    sampled = lane.eye.eye_at(time, data, UI, 170e-12, 0.0, 36)
+    assert rows[0]["lane"] == pytest.approx(sampled)
+    assert sampled > at_edge
+    assert rows[1]["lane"] == pytest.approx(lane.eye.eye_at(time, data, UI, 100e-12, 0.0, 36))
