@@ -722,10 +722,12 @@ figure.
   own operating-point row is not met after three attempts. The kit's device
   models have no voltage limiting, and Newton from zero fails behind four or
   more CMOS stages.
-- The whole lane has not been run at the crossed corners since the sampling
-  instant entered the training (V2).
-- lane_2g5, the 2.5 Gb/s stretch, is not built, and no release check has been
-  run.
+- The whole lane ran at the seven crossed corners with no error, but the
+  model's sampling phase lies up to 46.6 ps from the centre of the transistor
+  span there (fs_cold_low_bcs, lane bench, schematic with the extracted pair).
+- lane_2g5, the 2.5 Gb/s stretch, is not built. The drawn slicer's
+  configuration passed its release check, and the lane configuration's has not
+  been run.
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.

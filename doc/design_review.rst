@@ -474,8 +474,10 @@ table.
        shunt.
      - lane bench at the four locked corners in CI. Outside CI the lane ran
        at sf_hot_low_wcs without a shunt (signoff sim benches/crossed.toml
-       lane, 0 errors in 256 bits, 1.875 pJ/bit, model error 0.95 %). The
-       other six crossed corners are not run, listed as lane_crossed.
+       lane, 0 errors in 256 bits, 1.875 pJ/bit, model error 0.95 %). With
+       the sampling instant in the training, make crossed BENCH=lane ran all
+       seven crossed corners with 0 errors in 256 to 264 bits each (README
+       section 2.7).
    * - V3
      - serious
      - The slicer decides 106 to 183 ps after its clock edge, so a model and
@@ -623,7 +625,9 @@ The findings of that review are given in the following table.
      - minor
      - A release check is a whole run of about two hours.
      - One release check, at the end of the timing work.
-     - Not run yet. The README records it once it is.
+     - signoff run signoff/slicer.toml --release ended SIGNOFF PASS on
+       the tree of commit d4fe4de. The lane configuration's release check is
+       not run yet (release_check in signoff/pending).
 
 8 Review of the repaired clock receiver and the logic through the flow
 ======================================================================

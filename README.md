@@ -219,9 +219,19 @@ The model bench at the crossed corners gives the figures in the following table,
 
 At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold is +15 mV (1 mV at typical), and full trim moves it by about 66 mV, to 72 to 90 mV, beyond the 72 mV top of the slicer run's first trim ladder, so that run failed. The trim ladder now climbs to 144 mV, and the model's figures at typical and slow_cold are unchanged. The +15 mV offset is a systematic one of the drawn pair, not a mismatch, and it uses 15 mV of the upward trim range there (doc/failures.rst). 
 
-The whole lane ran at sf_hot_low_wcs without a shunt, from its defined power-up (`signoff sim benches/crossed.toml lane --corner sf_hot_low_wcs`, schematic with the extracted pair): 0 errors in 256 bits, 1.875 pJ/bit, codes 22, 2 and 2, and 0.95 % between model and transistors, in 1241 CPU s, in a run whose model edge-delay deck was powered up by a wrapper in lustrel/blocks.py that has since given way to the delay line's own powered-up deck. It was not run at the other six crossed corners (lane_crossed in `signoff/pending`). The figures of each block's shortest bench at five of these corners in the earlier work (driver eye 149 to 192 mV, des8 and startup without word errors, slicer trim span 21.6 to 56.7 mV) were taken before the slicer was drawn and are not repeated here.
+The whole lane at the seven crossed corners is given in the following table, from `make crossed BENCH=lane JOBS=4` (`signoff sim benches/crossed.toml lane --corner NAME`, schematic with the extracted pair, on the tree of commit 84e7a87). Each corner measures its own blocks, trains on the model with lustrel_rx and runs the transistor lane from its defined power-up, without a shunt. Margins are those of the trained clock edge inside the error-free span of the replayed line (section 2.1), and the model's phase is its sampling instant at the trained code against the span centre, positive when the model is later.
 
-The whole-lane run at sf_hot_low_wcs above came before the sampling instant entered the model and the training, and the lane has not been run at any crossed corner since.
+| Corner | Codes (delay, trim0, trim1) | Errors / bits | Margin slicer 0, early / late (ps) | Margin slicer 1, early / late (ps) | Model phase (ps) | Model error (%) | Energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_bcs | 49, 16, 17 | 0 / 256 | 205 / 260 | 205 / 277 | -2.9 | 2.23 | 1.914 | 1720 |
+| slow_bcs | 45, 2, 2 | 0 / 256 | 206 / 275 | 207 / 287 | +31.1 | 3.50 | 1.904 | 1683 |
+| fast_hot_low | 60, 3, 3 | 0 / 264 | 205 / 286 | 196 / 279 | -20.5 | 0.94 | 2.094 | 1753 |
+| fast_hot_low_wcs | 49, 3, 3 | 0 / 264 | 185 / 302 | 183 / 294 | -12.6 | 1.00 | 2.061 | 1760 |
+| fast_cold_wcs | 44, 16, 16 | 0 / 256 | 190 / 293 | 186 / 304 | -19.7 | 1.27 | 2.444 | 1608 |
+| sf_hot_low_wcs | 47, 2, 2 | 0 / 264 | 181 / 323 | 178 / 314 | -21.4 | 1.01 | 1.992 | 1284 |
+| fs_cold_low_bcs | 62, 16, 16 | 0 / 264 | 209 / 282 | 203 / 296 | -46.6 | 1.45 | 2.013 | 1409 |
+
+No bit was wrong at any crossed corner, and every trained edge keeps at least 178 ps to the early edge of its span and 260 ps to the late one. The model's phase misses the 16 ps of model_phase at five of the seven corners, by up to 46.6 ps at fs_cold_low_bcs, where the bit-weight sum of dly_sc is furthest from the measured line (model_phase and dly_sc_bit_weights in `signoff/pending`). The row is judged at the locked corners only.
 
 The lane trained at one temperature extreme of the slow process and supply and run at the other is given in the following table, from `make drift` (`signoff sim signoff/lustrel.toml lane_drift --corner slow,slow_cold`, schematic with the extracted pair, on the tree of commit 0a7aa71 before its model comparison was moved to the sampling instant). Each run measures the blocks and trains at the other temperature, then runs the transistor lane at its own corner. Margins are those of the trained clock edge inside the error-free span of the replayed line (section 2.1).
 
@@ -271,6 +281,8 @@ make test
 ```
 
 On a clean clone of commit 0a7aa71, with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 97.2 minutes and 681 CPU-minutes, inside the 120-minute limit of CI and over the 80 minutes and 530 CPU-minutes it aims at (ci_budget in `signoff/pending`). By bench it took lane 149.7, delay 124.7 (the slow corner's drift sweep in it), link 99.7, flow 56.1, model 53.1, the R_s and C_s faults' model runs 52.5 and 39.8, the slicer offset samples 50.4, the ser8 fault 10.1, des8 9.7, startup 7.4, offset 2.5, logic 2.2, the logic fault 1.9 and clkrx 0.7 CPU-minutes. The sampling-instant run in every bench that trains and the link bench's own training took most of the growth. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), and the slicer configuration ended SIGNOFF PASS. The run ended SIGNOFF FAIL on its faults group, because the C_s fault, which the model bench's step run now stops at three corners, was no longer listed as a miss, and a bench that stops gives no row a failing figure. The pending row was restored in the commit after it. That change has not been checked by a run: `signoff run signoff/lustrel.toml --only faults` on the same clone also reruns the unpatched benches and was stopped before it ended, and no whole `.ci/run` has been made since. `.ci/run` prints its wall time and the CPU of every bench at its end.
+
+The drawn slicer's configuration passed its release check: `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS on the tree of commit d4fe4de, with 6 checks passed. The lane configuration's release check has not been run (release_check in `signoff/pending`).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
