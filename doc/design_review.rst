@@ -211,9 +211,9 @@ The findings of the review of the first lane are given in the following table.
        bench, the logic fault at the logic bench; the model fault is a listed
        miss, fault_model_row). Every command bench prints cpu_s, and .ci/run prints the CPU by
        bench. The lane's clock sources are sines, which set no breakpoints.
-     - .ci/run prints its wall time and CPU by bench. The lane is at 4.8 CPU s
-       per simulated bit at typical and CI is over its budget, both listed in
-       signoff/pending (lane_cpu, ci_budget).
+     - .ci/run prints its wall time and CPU by bench. The lane deck is at 2.4
+       CPU s per simulated bit at typical on this machine (CI run of commit
+       72be3e6), over its 1.5, listed as lane_cpu in signoff/pending.
    * - L2
      - serious
      - The trim span at slow_cold (+25/-20 mV) leaves about one slicer in 3,000
@@ -333,8 +333,10 @@ table.
      - serious
      - The CPU budget did not close.
      - CPU printed by every bench and by .ci/run, block runs shortened.
-     - .ci/run prints CPU by bench. Over budget, listed as ci_budget with each
-       bench's own row.
+     - .ci/run prints CPU by bench. The CI run of commit 72be3e6 took 47.7
+       minutes and 331 CPU-minutes on this machine, inside 80 and 530, with
+       the benches over the quiet clock path's column listed by their own
+       rows.
    * - T4
      - serious
      - A signed model error meets its limit by being negative.
@@ -524,8 +526,9 @@ table.
        shorter skew and edge block runs, 256 compared bits and a looser
        truncation tolerance in the lane deck, and clk_rx loaded by the
        dly_sc input inverters in its own bench.
-     - .ci/run prints its wall time and the CPU of every bench. The README (section 3) gives the last
-       run's figures, and ci_budget in signoff/pending what is still over.
+     - .ci/run prints its wall time and the CPU of every bench. The README
+       (section 3) gives the last run's figures, inside the budget of the
+       timing work on this machine.
    * - V7
      - minor
      - The lane configuration's 30 offset samples repeated the drawn slicer

@@ -280,7 +280,7 @@ make lane
 make test
 ```
 
-On a clean clone of commit 0a7aa71, with an empty HOME on this 8-core machine and nothing else running, `.ci/run` took 97.2 minutes and 681 CPU-minutes, inside the 120-minute limit of CI and over the 80 minutes and 530 CPU-minutes it aims at (ci_budget in `signoff/pending`). By bench it took lane 149.7, delay 124.7 (the slow corner's drift sweep in it), link 99.7, flow 56.1, model 53.1, the R_s and C_s faults' model runs 52.5 and 39.8, the slicer offset samples 50.4, the ser8 fault 10.1, des8 9.7, startup 7.4, offset 2.5, logic 2.2, the logic fault 1.9 and clkrx 0.7 CPU-minutes. The sampling-instant run in every bench that trains and the link bench's own training took most of the growth. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), and the slicer configuration ended SIGNOFF PASS. The run ended SIGNOFF FAIL on its faults group, because the C_s fault, which the model bench's step run now stops at three corners, was no longer listed as a miss, and a bench that stops gives no row a failing figure. The pending row was restored in the commit after it. That change has not been checked by a run: `signoff run signoff/lustrel.toml --only faults` on the same clone also reruns the unpatched benches and was stopped before it ended, and no whole `.ci/run` has been made since. `.ci/run` prints its wall time and the CPU of every bench at its end.
+On a clean clone of commit 72be3e6, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, `.ci/run` took 47.7 minutes and 331 CPU-minutes, inside the 80 minutes and 530 CPU-minutes of the timing work and inside CI's 120 minutes. By bench it took lane 77.4, delay 57.5, link 49.8, flow 29.5, model 25.8, the R_s and C_s faults' model runs 24.7 and 18.9, the slicer offset samples 20.7, des8 5.0, startup 4.7, the ser8 fault 4.5, offset 1.2, logic 0.7, the logic fault 0.5 and clkrx 0.3 CPU-minutes. The same decks gave the same figures as the run of commit 0a7aa71 (lane codes 36, 36, 42 and 57, model errors 1.32, 4.31, 1.93 and 1.17 %), which took 97.2 minutes and 681 CPU-minutes on the machine of that day, so the CPU figures are those of the machine and halve on this one. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS. `.ci/run` prints its wall time and the CPU of every bench at its end.
 
 The drawn slicer's configuration passed its release check: `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS on the tree of commit d4fe4de, with 6 checks passed. The lane configuration's release check has not been run (release_check in `signoff/pending`).
 
