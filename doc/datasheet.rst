@@ -726,8 +726,8 @@ figure.
   model's sampling phase lies up to 46.6 ps from the centre of the transistor
   span there (fs_cold_low_bcs, lane bench, schematic with the extracted pair).
 - lane_2g5, the 2.5 Gb/s stretch, is not built. The drawn slicer's
-  configuration passed its release check, and the lane configuration's has not
-  been run.
+  configuration passed its release check, and the lane configuration's failed
+  on its three open items (delay_op_codes, model_phase and the C_s fault).
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.

@@ -629,8 +629,8 @@ The findings of that review are given in the following table.
      - A release check is a whole run of about two hours.
      - One release check, at the end of the timing work.
      - signoff run signoff/slicer.toml --release ended SIGNOFF PASS on
-       the tree of commit d4fe4de. The lane configuration's release check is
-       not run yet (release_check in signoff/pending).
+       the tree of commit d4fe4de. The lane configuration's ended SIGNOFF
+       FAIL on commit e7e13ea on its three open items (README section 3).
 
 8 Review of the repaired clock receiver and the logic through the flow
 ======================================================================
