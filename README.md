@@ -282,7 +282,7 @@ make test
 
 On a clean clone of commit 72be3e6, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, `.ci/run` took 47.7 minutes and 331 CPU-minutes, inside the 80 minutes and 530 CPU-minutes of the timing work and inside CI's 120 minutes. By bench it took lane 77.4, delay 57.5, link 49.8, flow 29.5, model 25.8, the R_s and C_s faults' model runs 24.7 and 18.9, the slicer offset samples 20.7, des8 5.0, startup 4.7, the ser8 fault 4.5, offset 1.2, logic 0.7, the logic fault 0.5 and clkrx 0.3 CPU-minutes. The same decks gave the same figures as the run of commit 0a7aa71 (lane codes 36, 36, 42 and 57, model errors 1.32, 4.31, 1.93 and 1.17 %), which took 97.2 minutes and 681 CPU-minutes on the machine of that day, so the CPU figures are those of the machine and halve on this one. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS. `.ci/run` prints its wall time and the CPU of every bench at its end.
 
-The drawn slicer's configuration passed its release check: `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS on the tree of commit d4fe4de, with 6 checks passed. The lane configuration's release check, `signoff run signoff/lustrel.toml --release` on a clean clone of commit e7e13ea, ended SIGNOFF FAIL with spec failed at 33 of 35 rows and faults failed at 3 of 4, because a release admits no open item. Its open items are the three that CI lists: delay_op_codes (best figure 0 codes after three attempts), model_phase (21.1 ps at slow_cold against 16, one attempt) and the C_s fault, a listed miss whose model bench stops at three corners. Each stands in `signoff/pending` with its best figure and its attempts. The stretch row prbs_2g5 was not measured, because lane_2g5 is not built.
+The drawn slicer's configuration passed its release check: `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS on the tree of commit d4fe4de, with 6 checks passed. The lane configuration's release check, `signoff run signoff/lustrel.toml --release` in the clone of the CI run above, brought to commit e7e13ea with its build kept, ended SIGNOFF FAIL with spec failed at 33 of 35 rows and faults failed at 3 of 4, because a release admits no open item. Its open items are the three that CI lists: delay_op_codes (best figure 0 codes after three attempts), model_phase (21.1 ps at slow_cold against 16, one attempt) and the C_s fault, a listed miss whose model bench stops at three corners. Each stands in `signoff/pending` with its best figure and its attempts. The stretch row prbs_2g5 was not measured, because lane_2g5 is not built.
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
