@@ -65,6 +65,9 @@ DRIFT        = {"slow": -40, "slow_cold": 125}   # training temperature of each 
 
 SOLVER      = ".options klu"
 
+# trainings on the model, the trained code's edges measured between them
+TRAIN_PASSES = 3
+
 # The lane deck runs at its 20 ps step limit almost everywhere, and the
 # default truncation tolerance rejected one step in eight on top. Twice that
 # tolerance keeps the limit, drops nearly every rejection and cuts the CPU by
@@ -503,19 +506,48 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"    * {unit}" if unit else ""))
 
 
-def train(run, inputs):
+def train_once(run, inputs, name):
     """Codes of the victim lane, found by lustrel_rx in Icarus on the model's lane table of this corner."""
-    path = run["folder"] / "lanes.txt"
+    path = run["folder"] / f"{name}.txt"
     model.lane_table(inputs, path, f"the peak-distortion model at the {run['corner']} corner, "
                                    "from the block runs of this lane bench run")
     try:
-        trained = icarus.train(path, run["folder"] / "train")
+        trained = icarus.train(path, run["folder"] / name)
     except icarus.IcarusError as error:
         raise BenchError(f"training in Icarus failed: {error}") from None
     lane = trained["lanes"][VICTIM_LANE]
     if lane["fail"]:
         raise BenchError(f"lane {VICTIM_LANE} did not train on the model (fail {lane['fail']})")
     return lane, trained["trained"]
+
+
+def train(run, inputs, measure=None):
+    """Codes trained on the model, with the clock edge at the trained code measured whole.
+
+    The model places each code's edge by the bit-weight sum of dly_sc from
+    the skew run at code 0 on ideal rails. After each training the trained
+    code's edges are measured in the placed run, with both dies on their bump
+    networks, the model is moved onto them and training runs again, until
+    the code trained was one already measured, or TRAIN_PASSES trainings are
+    done. Returns the lane's codes, the lanes trained, the model's inputs
+    with the measured edges, and the code of every pass."""
+    measure = measure or placed
+    codes = []
+    for attempt in range(TRAIN_PASSES):
+        lane, trained = train_once(run, inputs, "lanes" if not attempt else f"lanes_pass{attempt + 1}")
+        codes.append(lane["code"])
+        if lane["code"] in inputs.measured[0] or attempt == TRAIN_PASSES - 1:
+            break
+        edges = measure(run, lane["code"])
+        inputs = inputs._replace(measured=tuple({**inputs.measured[slicer], lane["code"]: edges[slicer]}
+                                                for slicer in range(2)))
+    return lane, trained, inputs, codes
+
+
+def placed(run, code):
+    edges, rail = blocks.placed_edges(run, code)
+    report(f"placed_rail_rx_code{code:03d}_v", rail, "V, RX die rail in the placed run")
+    return edges
 
 
 def frame(run):
@@ -562,7 +594,8 @@ def main(drift=False):
         report("trained_temperature_c", DRIFT[run["corner"]])
 
     inputs, _ = blocks.measure(trained_at)
-    lane, trained = train(trained_at, inputs)
+    summed = model.edge_phases(inputs)
+    lane, trained, inputs, passes = train(trained_at, inputs)
     first = divider_run(run)
     figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
     framed = frame(run)
@@ -588,12 +621,16 @@ def main(drift=False):
         report(f"phase_lane_slicer{slicer}_ps", figures["slicer_phase_ps"][slicer], "ps after the data crossing")
         report(f"phase_model_slicer{slicer}_ps", model.edge_phases(inputs)[slicer][lane["code"]] * 1e12,
                "ps, model's clock edge at the code")
+        report(f"phase_summed_slicer{slicer}_ps", summed[slicer][lane["code"]] * 1e12,
+               "ps, the same from the skew run and the bit-weight sum alone")
         report(f"instant_model_slicer{slicer}_ps", phases[slicer][lane["code"]] * 1e12,
                "ps, model's sampling instant at the code")
     report("delay_code", lane["code"], "trained by lustrel_rx on the model")
     report("trim0", lane["trim0"])
     report("trim1", lane["trim1"])
     report("lanes_trained", trained, "of 16 on the model")
+    for attempt, code in enumerate(passes):
+        report(f"code_pass{attempt + 1}", code, "trained, its edges measured in the placed run before the next pass")
     report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
     report("framed_words", framed["words_checked"], "16-bit words checked after framing")
     report("framed_errors", framed["errors"], "word errors after framing")
@@ -614,26 +651,47 @@ def main(drift=False):
 
 
 def print_margin(run, measured, model_phases, instants):
-    """Margins of each slicer's trained phase inside its error-free span, and the model's phase against its centre.
+    """Margins of each slicer's trained phase inside its error-free span, and the model's phase against the lane.
 
-    The span is one of clock edges, so the model's own sampling instant is
-    added to its centre. The instant then drops out of the difference, which
-    leaves the model's clock edge at the trained code against the centre, so a
-    wrong instant shows in full. Where the lane's own clock edge at that code
-    misses the model's, the two margins show it and this figure does not.
+    The model's sampling phase at the trained code is held against two
+    phases of the lane, each its own clock edge measured on transistors plus
+    the sampling instant: the trained edge itself, and the centre of the
+    error-free span of edges. The instant drops out of the first, which
+    leaves the model's clock edge against the lane's own, and out of the
+    second, which leaves the model's edge against the span centre. The worse
+    of the two on the worse slicer is the figure. The centring error, the
+    trained edge against the span centre, is the lane's own.
     """
     spans, cpu = measured
-    centres = [found.centre + instant for found, instant in zip(spans, instants)]
-    for slicer, (found, centre, phase) in enumerate(zip(spans, centres, model_phases)):
+    if len(spans) != len(model_phases) or len(spans) != len(instants):
+        raise BenchError("a span, a model phase and an instant are needed for every slicer")
+    worst = None
+    for slicer, (found, phase, instant) in enumerate(zip(spans, model_phases, instants)):
+        own = found.trained + instant
+        centre = found.centre + instant
         report(f"margin_left_slicer{slicer}_ps", found.margin_left * 1e12,
                "ps from the trained clock edge down to its span's edge, extracted pair")
         report(f"margin_right_slicer{slicer}_ps", found.margin_right * 1e12, "ps up to the other edge")
         report(f"span_centre_slicer{slicer}_ps", centre * 1e12,
                "ps after the data crossing, span centre plus the model's sampling instant")
+        report(f"span_own_slicer{slicer}_ps", own * 1e12,
+               "ps after the data crossing, the lane's own edge plus the model's sampling instant")
         report(f"span_model_slicer{slicer}_ps", phase * 1e12, "ps, model's sampling phase at the trained code")
-    error, signed = margin.worst_phase_error(model_phases, centres)
-    report("model_phase_error_ps", error * 1e12, "ps magnitude, worse slicer, model against the span centre")
-    report("model_phase_error_signed_ps", signed * 1e12, "ps, model later than the span centre when positive")
+        against_own = margin.phase_error(phase, own)
+        against_centre = margin.phase_error(phase, centre)
+        centring = margin.phase_error(own, centre)
+        report(f"model_against_own_slicer{slicer}_ps", against_own[1] * 1e12,
+               "ps, model later than the lane's own phase when positive")
+        report(f"model_against_centre_slicer{slicer}_ps", against_centre[1] * 1e12,
+               "ps, model later than the span centre when positive")
+        report(f"centring_error_slicer{slicer}_ps", centring[1] * 1e12,
+               "ps, the lane's trained edge later than its span centre when positive")
+        for pair in (against_own, against_centre):
+            if worst is None or pair[0] > worst[0]:
+                worst = pair
+    report("model_phase_error_ps", worst[0] * 1e12,
+           "ps magnitude, worse slicer, model against the lane's own phase or its span centre, the worse")
+    report("model_phase_error_signed_ps", worst[1] * 1e12, "ps, model later when positive")
     report("margin_cpu_s", cpu, "s, the margin decks")
 
 

@@ -569,13 +569,14 @@ def main(argv=()):
 
     # codes trained on the model of this corner
     inputs, _ = blocks.measure(run)
-    lane, trained = lanebench.train(run, inputs)
+    lane, trained, inputs, passes = lanebench.train(run, inputs)
     instants = tuple(inputs.instant)
     blocks_cpu = cpu_seconds() - begin
     report("delay_code", lane["code"], "trained by lustrel_rx on the model")
     report("trim0", lane["trim0"])
     report("trim1", lane["trim1"])
     report("lanes_trained", trained, "of 16 on the model")
+    report("training_passes", len(passes), "trainings, the trained code's edges measured between them")
     for slicer, instant in enumerate(instants):
         report(f"instant_slicer{slicer}_ps", instant * 1e12, "ps after its clock edge, as the model places it")
 

@@ -725,3 +725,128 @@ The findings of that review are given in the following table.
      - Not built yet. The quiet clock path removes the CMOS conversion from
        clk_rx.
      - Open.
+
+9 Review of the plan for the quiet clock path
+=============================================
+
+The plan for the quiet clock path (clk_rx driving a CML spine, dly_sc as a line
+of CML stages with switched cap_cmim, one conversion to CMOS) was reviewed by
+reading, arithmetic, a one-pole model of a limiting CML stage at 1 GHz and
+short operating-point runs of a switch and a pair. The path is not built yet,
+so every finding below stands open with that work as its reason.
+
+The findings of that review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - Y1
+     - critical
+     - Nodes whose time constant nears the 500 ps half-period do not
+       settle, so eight stages sized for 950 ps at fast miss the bit-weight
+       sum by 141 to 508 ps.
+     - Not built yet. Each stage carries the taps of one bit only, at most
+       8 LSB, with every node under about 170 ps at slow.
+     - Open, listed as dly_sc_bit_weights.
+   * - Y2
+     - serious
+     - A PMOS switch conducts well only near the top of the swing, and a
+       plate parked at VSS pulls its node below conduction at a code write.
+     - Not built yet. PMOS switches, plates parked at VDD and a swing near
+       0.3 to 0.35 V.
+     - Open.
+   * - Y3
+     - serious
+     - rppd drifts 3 % between -40 and 125 C, 46 to 73 ps with the CMOS
+       conversion, against the 50 ps drift line.
+     - Not built yet. About 7 % of each load is rhigh.
+     - Open, listed as clock_drift.
+   * - Y4
+     - minor
+     - The low-code steps of an eight-stage line reach 16.6 ps at slow.
+     - Not built yet. One-bit stages give about 11.8 ps.
+     - Open.
+   * - Y5
+     - minor
+     - 355 CPU-minutes in 50 minutes needs 7.1 of 8 cores busy.
+     - The budget with the quiet clock path is 343 CPU-minutes and 54
+       minutes. .ci/run prints its wall time and the CPU of every bench.
+     - Open until the path is built.
+
+10 Review of the timing work at the sampler
+===========================================
+
+The sampling instant, the transistor margins, the link bench at the sampler,
+the registered status read and the flow bench were reviewed from their code,
+RTL and CI figures, with runs outside CI on a clean clone. Each finding is
+kept below with its fix and the test or run that covers it, or with the work
+still to come as its reason.
+
+The findings of that review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - Z1
+     - serious
+     - The lane trained at typical and run at 1.26 V makes 3 errors in 264
+       bits, and at 1.14 V its late margin falls to 51 ps.
+     - Not built yet. The supply runs (make supply) and the quiet clock
+       path are to come.
+     - Open.
+   * - Z2
+     - serious
+     - The model_phase figure held the model's edge against the centre of
+       the span of the lane's edges, so the model's error on the edge
+       dropped out, and a lane edge 100 ps off the model printed 0.
+     - The figure is the worse of the model's phase against the lane's own
+       edge plus the sampling instant and against the span centre, per
+       slicer, with the centring error printed. The skew run launches
+       through ser8's own 2:1 stage and CK1G inverters, and the trained
+       code's edges are measured with both dies on their bump networks
+       (doc/failures.rst).
+     - Unit test with the 100 ps case; model_phase at every locked corner
+       in CI, still open in signoff/pending where missed.
+   * - Z3
+     - serious
+     - At tt, 1.26 V, 27 C the model bench stops before training, because
+       slicer 1's first decision after both trims switch to full scale is
+       wrong.
+     - Not built yet.
+     - Open.
+   * - Z4
+     - medium
+     - The link bench does not check that the two slicers decide bits of
+       opposite parity covering every compared bit.
+     - Not built yet.
+     - Open.
+   * - Z5
+     - minor
+     - A span edge of the margin decks is set by any wrong decision, and a
+       wrong decision inside the span passes.
+     - Not built yet.
+     - Open.
+   * - Z6
+     - minor
+     - rx_regs returns an unknown word while the address is unknown after
+       reset, and START's latency is not stated.
+     - Not built yet.
+     - Open.
+   * - Z7
+     - medium
+     - make lane on a fresh clone stops because the drawn slicer's layout
+       is not built first.
+     - Not built yet.
+     - Open.

@@ -791,3 +791,31 @@ The failures are listed in the following table.
        because it centres the sampling instant.
      - Both are compared at the clock edge plus the slicer's sampling
        instant, 143.5 mV on transistors at slow_cold.
+   * - lane bench
+     - The model's phase printed 4.5 to 21.1 ps from the span centre while
+       the trained clock edge sat 17 to 81 ps early of that centre.
+     - The figure held the model's edge against the centre of the span of
+       the lane's clock edges, and training on the model centres the
+       model's own phase there, so the model's error on the edge dropped
+       out of the difference.
+     - The figure is the worse of the model's phase against the lane's own
+       edge plus the sampling instant and against the span centre, each
+       printed per slicer with the lane's centring error. A unit test holds
+       a lane edge 100 ps off a model that sits on the span centre.
+   * - model skew run
+     - With the honest figure the model's edge came out 50 to 60 ps off the
+       lane's at typical, first late, then early.
+     - The skew run launched its 1010 through a bare ser_mux clocked from the
+       CK1G buffer, while the lane's data leave through ser8's local CK1G
+       inverters, 89 ps at typical, and a mux with a slower select (109 ps
+       later in all). The skew run's RX rail was also an ideal source, while
+       the lane's sits 14.3 mV low behind its bump network at typical, which
+       delays the clock path by about 50 ps at 4 to 5 ps/mV. A delay-bench
+       run of the trained code (code 44) gave the skew deck's own edge there
+       within 0.04 ps, so the bit-weight sum was not the cause at typical.
+     - The skew run launches through ser8's own 2:1 stage and its CK1G
+       inverters (ser8_last, cut from ser8.sp). After each training the
+       trained code's edges are measured in the placed run, the skew deck
+       at that code with both dies on the lane's bump networks, and the
+       model is moved onto them. At code 44 at typical the placed run put
+       the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.

@@ -47,6 +47,13 @@ SKEW_STEP   = POWERUP + 9.0e-9 # RX rail step, after the clock path has settled 
 SKEW_STOP   = POWERUP + 14.0e-9
 SKEW_SPAN   = 2.5e-9           # settled span measured before the step and at the end
 SENSE_STEP  = -0.02            # RX rail step for the clock sensitivity
+# The die networks ring at about 194 MHz with a decay time of about 4 ns
+# after power-up and after the clocks start, so the placed run measures
+# 20 ns after the clocks start, where the rails have settled as the lane
+# deck's have by its compared window.
+PLACED_STOP = POWERUP + 22.0e-9
+PLACED_LANES = {"tx": 3, "rx": 1}  # lanes on each die's network in the lane deck
+DECAP_UNIT  = 0.633e-12        # sg13_lv_nmos 10 um x 5 um in inversion, typical
 
 # delay bounds that set the length of the edge delay run
 DELAY_ZERO  = 3.2e-9
@@ -361,54 +368,109 @@ def lane_rx_clocks(path=ROOT / "circuits/lane_rx.sp"):
                       ".ends lane_rx_clocks"])
 
 
-def skew_run(run):
-    """Final mux and driver on the data pair, clock_tx on the clock pair, lane_rx at code 0.
+# ser8 nets of the 2:1 stage and its CK1G buffers, with the stage's inputs as ports
+SER8_LAST_PORTS = ("S2_0246", "S2_1357", "CK1G", "CK1GB", "Y", "YB", "VDD", "VSS")
+SER8_LAST_NETS  = {"CK1G", "CK1GB", "CK1G_INV", "CK1GB_INV", "CK1G_LOCAL", "CK1GB_LOCAL",
+                   "S3_A", "S3_M", "S3_B", "S3_AN", "S3_BN", "Y", "YB"}
 
-    Returns the phase of the CKS and CKSB rising edges after the data crossing,
-    folded into one UI, and the slew of the first clk_rx stage at its crossing."""
+
+def ser8_last(path=ROOT / "circuits/ser8.sp"):
+    """ser8 cut down to its CK1G buffers and 2:1 stage, as subcircuit ser8_last.
+
+    The data leave every lane through these, so the skew run launches its
+    1010 through them, with the 4:2 stage's outputs held as the mux inputs."""
+    ports, body = subckt(path, "ser8")
+    missing = [port for port in SER8_LAST_PORTS[2:] if port not in {name.upper() for name in ports}]
+    if missing:
+        raise BenchError(f"ser8 has no port {', '.join(missing)}")
+    kept = [line for line in body if SER8_LAST_NETS & {node.upper() for node in nodes(line)}]
+    names = {line.split()[0].lower() for line in kept}
+    for needed in ("xs3_a", "xs3_m", "xs3_b", "xs3_mux", "xs3_muxb", "xmp_ck1g_local", "xmp_ck1gb_local"):
+        if needed not in names:
+            raise BenchError(f"ser8 has no element {needed} in its 2:1 stage")
+    inputs = {node.upper() for line in kept for node in nodes(line)}
+    if not {"S2_0246", "S2_1357"} <= inputs:
+        raise BenchError("the 2:1 stage of ser8 is not fed from s2_0246 and s2_1357")
+    return "\n".join([f".subckt ser8_last {' '.join(SER8_LAST_PORTS)}", *kept, ".ends ser8_last"])
+
+
+def decap(name, plus, minus, farads):
+    """On-die MOS decap, sg13_lv_nmos gates in inversion."""
+    count = max(1, round(farads / DECAP_UNIT))
+    return (f"X{name} {minus} {plus} {minus} {minus} sg13_lv_nmos w=10u l=5u "
+            f"ad=3.4p as=3.4p pd=20.68u ps=20.68u m={count}")
+
+
+def die_supply(die, lanes):
+    """Bump R-L on both supply paths and on-die MOS decap, scaled to the lanes on that die."""
+    scale = SLICE_LANES / lanes
+    return "\n".join([
+        f"R{die}p  vdd_pcb {die}_vdd_l {model.BUMP_R * scale:.4g}",
+        f"L{die}p  {die}_vdd_l vdd_{die} {model.BUMP_L * scale:.4g}",
+        f"R{die}n  0 {die}_vss_l {model.BUMP_R * scale:.4g}",
+        f"L{die}n  {die}_vss_l vss_{die} {model.BUMP_L * scale:.4g}",
+        decap(f"dcap_{die}", f"vdd_{die}", f"vss_{die}", model.DECAP / scale),
+    ])
+
+
+def skew_deck(run, code=0, placed=False):
+    """Body of the skew run at a delay code.
+
+    Unplaced, both dies sit on ideal rails and the RX rail steps for the
+    clock path's sensitivity. Placed, each die is fed through its bump
+    network scaled to the lanes that the lane deck puts on it, so the RX
+    rail sits as far below VDD as in the lane (about 14 mV at typical,
+    which moves the clock edge by about 50 ps), and nothing steps."""
     vdd = run["vdd"]
     half = CLOCK / 2
-    body = "\n".join([
+    pins = " ".join("hi_rx" if code >> bit & 1 else "lo_rx" for bit in range(delayline.BITS))
+    if placed:
+        tx, rx, source = "vss_tx", "vss_rx", "vbench"
+        rails = [f"vsup vdd_pcb 0 {ramped(vdd)}", die_supply("tx", PLACED_LANES["tx"]),
+                 die_supply("rx", PLACED_LANES["rx"])]
+    else:
+        tx, rx, source = "0", "0", "vbench"
+        rails = [f"vdd_tx vdd_tx 0 {ramped(vdd)}",
+                 f"vdd_rx vdd_rx 0 {ramped(vdd, (SKEW_STEP, vdd), (SKEW_STEP + EDGE, vdd + SENSE_STEP))}"]
+    return "\n".join([
         include("circuits/interposer.sp", "circuits/clock_tx.sp", "circuits/clock_rx.sp",
                 "channel/bundle.sp", "channel/pair.sp"),
-        lane_rx_clocks(),
-        f"vdd_tx vdd_tx 0 {ramped(vdd)}",
-        f"vdd_rx vdd_rx 0 {ramped(vdd, (SKEW_STEP, vdd), (SKEW_STEP + EDGE, vdd + SENSE_STEP))}",
+        lane_rx_clocks(), ser8_last(),
+        *rails,
         f"vbench vbench 0 {ramped(vdd)}",
         f"vterm vterm 0 {ramped(VTERM)}",
-        tie("hi_tx", 1, "vdd_tx"), tie("lo_tx", 0, "vdd_tx"),
-        tie("hi_rx", 1, "vdd_rx"), tie("lo_rx", 0, "vdd_rx"),
+        tie("hi_tx", 1, "vdd_tx", tx), tie("lo_tx", 0, "vdd_tx", tx),
+        tie("hi_rx", 1, "vdd_rx", rx), tie("lo_rx", 0, "vdd_rx", rx),
 
         # CK1G pair
         f"vck1g  ck1g_src  0 PULSE(0 {vdd} {POWERUP} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
         f"vck1gb ck1gb_src 0 PULSE({vdd} 0 {POWERUP} {EDGE} {EDGE} {half - EDGE} {CLOCK})",
-        "xckbuf  ck1g  ck1g_src  vbench 0 sg13g2_buf_16",
-        "xckbbuf ck1gb ck1gb_src vbench 0 sg13g2_buf_16",
+        f"xckbuf  ck1g  ck1g_src  {source} 0 sg13g2_buf_16",
+        f"xckbbuf ck1gb ck1gb_src {source} 0 sg13g2_buf_16",
 
-        # data lane final stage, 1010 at 2 Gb/s
-        "xmux  hi_tx lo_tx ck1g ck1gb y  vdd_tx 0 ser_mux",
-        "xmuxb lo_tx hi_tx ck1g ck1gb yb vdd_tx 0 ser_mux",
-        "xdrv  y yb tvp tvn vdd_tx 0 tx_drv",
-        "xagg0 hi_tx lo_tx ta0p ta0n vdd_tx 0 tx_drv",
-        "xagg2 lo_tx hi_tx ta2p ta2n vdd_tx 0 tx_drv",
-        "xclktx ck1g ck1gb tcp tcn vdd_tx 0 clock_tx",
+        # data lane's last ser8 stage with its local clock buffers, 1010 at 2 Gb/s
+        f"xser hi_tx lo_tx ck1g ck1gb y yb vdd_tx {tx} ser8_last",
+        f"xdrv  y yb tvp tvn vdd_tx {tx} tx_drv",
+        f"xagg0 hi_tx lo_tx ta0p ta0n vdd_tx {tx} tx_drv",
+        f"xagg2 lo_tx hi_tx ta2p ta2n vdd_tx {tx} tx_drv",
+        f"xclktx ck1g ck1gb tcp tcn vdd_tx {tx} clock_tx",
 
         "xint ta0p ta0n tvp tvn ta2p ta2n tcp tcn ra0p ra0n rvp rvn ra2p ra2n rcp rcn "
-        "vdd_tx 0 vdd_rx 0 interposer",
+        f"vdd_tx {tx} vdd_rx {rx} interposer",
 
         # receivers
-        "xa0_term ra0p ra0n vterm 0 rx_term",
-        "xa2_term ra2p ra2n vterm 0 rx_term",
-        "xclkrx rcp rcn vterm ck ckb vdd_rx 0 clock_rx",
-        f"xck_spine  ck  0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
-        f"xckb_spine ckb 0 cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
-        "xlane rvp rvn vterm ck ckb " + " ".join(["lo_rx"] * 7) + " " + " ".join(["lo_rx"] * 10)
-        + " lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx 0 lane_rx_clocks",
+        f"xa0_term ra0p ra0n vterm {rx} rx_term",
+        f"xa2_term ra2p ra2n vterm {rx} rx_term",
+        f"xclkrx rcp rcn vterm ck ckb vdd_rx {rx} clock_rx",
+        f"xck_spine  ck  {rx} cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        f"xckb_spine ckb {rx} cparasitic c={DLY_INPUT * (SLICE_LANES - 1):.4g}",
+        f"xlane rvp rvn vterm ck ckb {pins} " + " ".join(["lo_rx"] * 10)
+        + f" lo_rx lo_rx w0 w1 w2 w3 w4 w5 w6 w7 ckw vdd_rx vdd_rx vdd_rx {rx} lane_rx_clocks",
 
         # Twice the default truncation tolerance, as in the lane deck, where it
         # dropped nearly every rejected step and moved crossings by about 1 ps.
         ".options klu rshunt=1e12 trtol=14",
-        f".tran {STEP} {SKEW_STOP:.4e} 0 {MAX_STEP} uic",
+        f".tran {STEP} {(PLACED_STOP if placed else SKEW_STOP):.4e} 0 {MAX_STEP} uic",
         ".control",
         "set numdgt=15",
         "run",
@@ -416,13 +478,25 @@ def skew_run(run):
         f"let clock = v({FIRST_STAGE[0]}) - v({FIRST_STAGE[1]})",
         "let received = v(rcp) - v(rcn)",
         "let ck = v(ck) - v(ckb)",
-        "let cks = v(xlane.cks) - v(vdd_rx) / 2",
-        "let cksb = v(xlane.cksb) - v(vdd_rx) / 2",
-        "linearize data clock received ck cks cksb",
-        "wrdata skew.txt data clock received ck cks cksb",
+        *((f"let cks = v(xlane.cks) - (v(vdd_rx) + v({rx})) / 2",
+           f"let cksb = v(xlane.cksb) - (v(vdd_rx) + v({rx})) / 2",
+           f"let rail = v(vdd_rx) - v({rx})",
+           "linearize data clock received ck cks cksb rail",
+           "wrdata skew.txt data clock received ck cks cksb rail") if placed else
+          ("let cks = v(xlane.cks) - v(vdd_rx) / 2",
+           "let cksb = v(xlane.cksb) - v(vdd_rx) / 2",
+           "linearize data clock received ck cks cksb",
+           "wrdata skew.txt data clock received ck cks cksb")),
         ".endc",
     ])
-    spice(run, "skew", body)
+
+
+def skew_run(run):
+    """ser8's last stage and driver on the data pair, clock_tx on the clock pair, lane_rx at code 0.
+
+    Returns the phase of the CKS and CKSB rising edges after the data crossing,
+    folded into one UI, and the slew of the first clk_rx stage at its crossing."""
+    spice(run, "skew", skew_deck(run))
     wave = table(run["folder"] / "skew.txt", ("data", "clock", "received", "ck", "cks", "cksb"))
     found = skew_figures(wave)
     found["clk_rx_per_rail"] = rail_shift(wave, "received", "ck")
@@ -430,11 +504,22 @@ def skew_run(run):
     return found
 
 
-def skew_figures(wave):
-    """Phases and slew in the settled span before the RX rail step."""
-    late = (wave["time"] > SKEW_STEP - SKEW_SPAN) & (wave["time"] <= SKEW_STEP)
+def placed_edges(run, code):
+    """Phase of each slicer's clock edge after the data crossing at a code, both dies on their bump networks.
+
+    Returns the two phases folded into one UI and the RX die rail's mean."""
+    name = f"placed{code:03d}"
+    spice(run, name, skew_deck(run, code, placed=True).replace("wrdata skew.txt", f"wrdata {name}.txt"))
+    wave = table(run["folder"] / f"{name}.txt", ("data", "clock", "received", "ck", "cks", "cksb", "rail"))
+    found = skew_figures(wave, PLACED_STOP)
+    return (found["phase0"], found["phase1"]), window_mean(wave, "rail", PLACED_STOP - SKEW_SPAN, PLACED_STOP)
+
+
+def skew_figures(wave, end=SKEW_STEP):
+    """Phases and slew in the settled span before end, the RX rail step unless given."""
+    late = (wave["time"] > end - SKEW_SPAN) & (wave["time"] <= end)
     time = wave["time"][late]
-    earlier = (wave["time"] > SKEW_STEP - SKEW_SPAN - CLOCK) & (wave["time"] <= SKEW_STEP)
+    earlier = (wave["time"] > end - SKEW_SPAN - CLOCK) & (wave["time"] <= end)
     data, _ = eye.crossings(wave["time"][earlier], wave["data"][earlier], 0.0)
     if len(data) < 3:
         raise BenchError(f"the skew run found {len(data)} data crossings")

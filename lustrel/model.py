@@ -43,6 +43,7 @@ class Inputs(NamedTuple):
     resolution: float          # V, input needed for a right decision after either history
     noise: float               # V rms at the slicer input
     jitter: float              # s rms of the clock path
+    measured: tuple = ({}, {})  # s, per slicer, clock edge after a data crossing at codes run whole
 
 
 class Eye(NamedTuple):
@@ -378,13 +379,30 @@ def worst_lane(results):
 # ------------------------------------------------------------------------------
 
 def edge_phases(inputs, folded=True):
-    """Clock edge of each slicer at every code after a data crossing, in one UI when folded."""
+    """Clock edge of each slicer at every code after a data crossing, in one UI when folded.
+
+    Each code's edge is the skew run's edge at code 0 plus the bit-weight sum
+    of the code. Where a code's edge was measured whole, in the placed run
+    with both dies on their bump networks, the model is moved onto it, and
+    other codes take that move interpolated over the bit-weight sum, held
+    beyond the measured codes. The placed run carries what the bit-weight
+    sum and the ideal rails of the skew run leave out (the line's
+    superlinear delay, the RX rail's IR drop)."""
     table = []
     for slicer in range(2):
         weights = inputs.weights[slicer]
         base = delayline.bit_weight_delay(0, weights)
-        phases = [inputs.skew[slicer] + delayline.bit_weight_delay(code, weights) - base for code in range(CODES)]
-        table.append([phase % UI for phase in phases] if folded else phases)
+        summed = np.array([delayline.bit_weight_delay(code, weights) - base for code in range(CODES)])
+        phases = inputs.skew[slicer] + summed
+        points = []
+        for code, edge in sorted(inputs.measured[slicer].items()):
+            delayline.check_code(code)
+            edge = finite(f"measured edge of code {code}", edge)
+            points.append((summed[code], (edge - phases[code] + UI / 2) % UI - UI / 2))
+        if points:
+            points.sort()
+            phases = phases + np.interp(summed, [point[0] for point in points], [point[1] for point in points])
+        table.append([phase % UI for phase in phases] if folded else list(phases))
     return table
 
 

@@ -2,6 +2,7 @@
 # test_blocks.py    known answers of the block-run measurements
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from lustrel import blocks, delayline, model
 from lustrel.runs import BenchError, table
 
 CASES   = Path(__file__).resolve().parent / "cases" / "model"
+ROOT    = Path(__file__).resolve().parent.parent
 UI      = blocks.UI
 EDGES, STEP_AT = blocks.step_edges()
 
@@ -178,6 +180,23 @@ def test_lane_rx_clocks_swaps_only_des8():
     models = [line.split()[-1] for line in lines if line[0] in "xX"]
     assert models.count("des8_clocks") == 1 and "des8" not in models
     assert "rx_slicer" in models and "dly_sc" in models and "rx_term" in models
+
+
+def test_ser8_last_keeps_the_last_stage_and_its_buffers():
+    text = blocks.ser8_last()
+    names = {line.split()[0] for line in text.splitlines()[1:-1]}
+    assert text.splitlines()[0] == ".subckt ser8_last S2_0246 S2_1357 CK1G CK1GB Y YB VDD VSS"
+    assert {"xmp_ck1g_in", "xmn_ck1gb_local", "xs3_a", "xs3_m", "xs3_b", "xs3_mux", "xs3_muxb",
+            "xw_ck1g_local"} <= names
+    assert not {"xs2_mux0246", "xs2_a0246", "xcap0_m", "xmp_ck500_in", "xmp_ck250_local"} & names
+
+
+def test_ser8_last_without_its_local_buffer_fails(tmp_path):
+    path = tmp_path / "ser8.sp"
+    text = (ROOT / "circuits/ser8.sp").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xmp_ck1g_local")))
+    with pytest.raises(BenchError, match="xmp_ck1g_local"):
+        blocks.ser8_last(path)
 
 
 # ------------------------------------------------------------------------------
@@ -466,3 +485,20 @@ def test_pass_of_some_cases_returns_to_its_first_level():
     assert changes[0] == (pytest.approx(12.62e-9), 20)
     assert expected[0] - 1e-9 >= changes[0][0] + blocks.LEVEL_LEAD
     assert level == cases[0][1] and changes[-1][1] == cases[0][1]
+
+
+def test_placed_deck_feeds_both_dies_through_their_networks():
+    run = {"vdd": 1.2, "corner": "typical"}
+    text = blocks.skew_deck(run, 44, placed=True)
+    assert "Rrxp  vdd_pcb rx_vdd_l 1.76" in text and "Rtxp  vdd_pcb tx_vdd_l 0.5867" in text
+    assert "vdd_rx vdd_rx 0" not in text and "1.18)" not in text
+    pins = re.search(r"^xlane rvp rvn vterm ck ckb (.*) w0 ", text, re.MULTILINE).group(1).split()
+    assert pins[:7] == ["lo_rx", "lo_rx", "hi_rx", "hi_rx", "lo_rx", "hi_rx", "lo_rx"]
+    assert pins[7:] == ["lo_rx"] * 12
+    assert text.count(" vss_rx lane_rx_clocks") == 1
+
+
+def test_skew_deck_steps_the_ideal_rx_rail_at_code_zero():
+    text = blocks.skew_deck({"vdd": 1.2, "corner": "typical"})
+    assert re.search(r"^vdd_rx vdd_rx 0 PWL\(.* 1\.18\)$", text, re.MULTILINE)
+    assert "Rrxp" not in text and "hi_rx lo_rx" not in text.split("xlane")[1].split("w0")[0]

@@ -4,6 +4,7 @@
 
 import importlib.util
 import re
+from typing import NamedTuple
 from pathlib import Path
 
 import numpy as np
@@ -529,16 +530,42 @@ def test_margin_recording_missing_or_garbled_fails(tmp_path):
         margin.load(tmp_path / "closed.npz")
 
 
-def test_margin_print_takes_the_model_edge_against_the_centre(capsys):
-    # centre 120 ps, model edge 150 ps, instant 130 ps on slicer 1; slicer 0 agrees
-    spans = [margin.Span(-100 * PS, 300 * PS, 200 * PS), margin.Span(-130 * PS, 370 * PS, 190 * PS)]
+def test_margin_print_model_against_the_lane_own_edge(capsys):
+    # slicer 0: edge 200 ps in a span from -100 to 300 ps, the model's edge at 100 ps
+    # (230 ps phase less its 130 ps instant); slicer 1: model 30 ps late on both
+    spans = [margin.Span(-100 * PS, 300 * PS, 200 * PS), margin.Span(-130 * PS, 370 * PS, 120 * PS)]
     lane.print_margin({"corner": "typical"}, (spans, 90.0), [230 * PS, 280 * PS], (130 * PS, 130 * PS))
     printed = lane.values(capsys.readouterr().out)
     assert printed["margin_left_slicer0_ps"] == pytest.approx(300)
     assert printed["margin_right_slicer0_ps"] == pytest.approx(100)
     assert printed["span_centre_slicer1_ps"] == pytest.approx(250)
-    assert printed["model_phase_error_ps"] == pytest.approx(30)
-    assert printed["model_phase_error_signed_ps"] == pytest.approx(30)
+    assert printed["span_own_slicer0_ps"] == pytest.approx(330)
+    assert printed["model_against_centre_slicer0_ps"] == pytest.approx(0)
+    assert printed["model_against_own_slicer0_ps"] == pytest.approx(-100)
+    assert printed["model_against_own_slicer1_ps"] == pytest.approx(30)
+    assert printed["centring_error_slicer0_ps"] == pytest.approx(100)
+    assert printed["centring_error_slicer1_ps"] == pytest.approx(0)
+    assert printed["model_phase_error_ps"] == pytest.approx(100)
+    assert printed["model_phase_error_signed_ps"] == pytest.approx(-100)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margin_print_takes_the_worse_of_both_differences(capsys, order):
+    # model on the lane's own edge, which sits 40 ps early of its centre, against
+    # a slicer whose model is 25 ps late of both
+    spans = [margin.Span(-100 * PS, 380 * PS, 100 * PS), margin.Span(-100 * PS, 300 * PS, 100 * PS)]
+    models = [230 * PS, 255 * PS]
+    picked = [spans[index] for index in order], [models[index] for index in order]
+    lane.print_margin({"corner": "typical"}, (picked[0], 90.0), picked[1], (130 * PS, 130 * PS))
+    printed = lane.values(capsys.readouterr().out)
+    assert printed["model_phase_error_ps"] == pytest.approx(40)
+    assert printed["model_phase_error_signed_ps"] == pytest.approx(-40)
+
+
+def test_margin_print_needs_every_slicer():
+    spans = [margin.Span(-100 * PS, 300 * PS, 100 * PS)]
+    with pytest.raises(lane.BenchError):
+        lane.print_margin({"corner": "typical"}, (spans, 90.0), [230 * PS, 230 * PS], (130 * PS, 130 * PS))
 
 
 def test_margin_deck_clock_slides_from_the_trained_edge():
@@ -629,3 +656,45 @@ def test_model_against_lane_compares_at_edge_plus_instant(monkeypatch):
     assert rows[0]["lane"] == pytest.approx(sampled)
     assert sampled > at_edge
     assert rows[1]["lane"] == pytest.approx(lane.eye.eye_at(time, data, UI, 100e-12, 0.0, 36))
+
+
+# ------------------------------------------------------------------------------
+# Training passes with the line run whole at the trained code
+# ------------------------------------------------------------------------------
+
+class Measured(NamedTuple):
+    measured: tuple = ({}, {})
+
+
+def passes(monkeypatch, trained_codes):
+    codes = iter(trained_codes)
+    seen = []
+    monkeypatch.setattr(lane, "train_once", lambda run, inputs, name: (
+        seen.append(dict(inputs.measured[0])) or {"code": next(codes), "trim0": 16, "trim1": 16, "fail": 0}, 16))
+    runs = []
+
+    def measure(run, code):
+        runs.append(code)
+        return code * 12e-12, code * 13e-12
+
+    return lane.train({"corner": "typical"}, Measured(), measure), runs, seen
+
+
+def test_train_stops_on_a_code_already_run(monkeypatch):
+    (found, trained, record, codes), runs, seen = passes(monkeypatch, [40, 44, 44])
+    assert codes == [40, 44, 44] and runs == [40, 44] and found["code"] == 44 and trained == 16
+    assert record.measured[0] == {40: pytest.approx(480e-12), 44: pytest.approx(528e-12)}
+    assert record.measured[1][44] == pytest.approx(572e-12)
+    assert seen == [{}, {40: pytest.approx(480e-12)}, {40: pytest.approx(480e-12), 44: pytest.approx(528e-12)}]
+
+
+def test_train_passes_are_counted(monkeypatch):
+    (found, _, record, codes), runs, _ = passes(monkeypatch, [40, 44, 48, 52])
+    assert len(codes) == lane.TRAIN_PASSES == 3
+    assert codes == [40, 44, 48] and runs == [40, 44] and found["code"] == 48
+    assert 48 not in record.measured[0]
+
+
+def test_train_measures_code_zero_like_any_other(monkeypatch):
+    (found, _, record, codes), runs, _ = passes(monkeypatch, [0, 0, 5])
+    assert codes == [0, 0] and runs == [0] and record.measured[0] == {0: 0.0}

@@ -315,7 +315,7 @@ def test_failed_case_drops_the_queued_ones(monkeypatch, tmp_path):
     monkeypatch.setattr(link, "WORKERS", 1)
     monkeypatch.setattr(link, "environment", lambda: {"corner": "typical", "vdd": 1.2, "netlist": path})
     monkeypatch.setattr(link.blocks, "measure", lambda run: (ModelInputs((INSTANT, INSTANT)), {}))
-    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16))
+    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16, inputs, [LANE["code"]]))
     monkeypatch.setattr(link, "run_case", run_case)
     with pytest.raises(link.BenchError, match="operating point"):
         link.main()
@@ -509,7 +509,7 @@ def bench(monkeypatch, tmp_path, corner, argv, names):
 
     monkeypatch.setattr(link, "environment", lambda: {"corner": corner, "vdd": 1.2, "netlist": path})
     monkeypatch.setattr(link.blocks, "measure", lambda run: (ModelInputs((INSTANT, INSTANT)), {}))
-    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16))
+    monkeypatch.setattr(link.lanebench, "train", lambda run, inputs: (LANE, 16, inputs, [LANE["code"]]))
     monkeypatch.setattr(link, "run_case", run_case)
     link.main(argv)
     assert sorted(ran) == sorted(names)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from lustrel import model, prbs
+from lustrel.runs import BenchError
 
 UI   = model.UI
 GRID = 5e-12
@@ -328,6 +329,33 @@ def test_code_phases_use_each_slicer_own_edge():
     assert table[0][3] == pytest.approx(130e-12)
     assert table[1][3] == pytest.approx(153e-12)
     assert table[0][64] == pytest.approx((100e-12 + 640e-12) % UI)
+
+
+def test_measured_edge_moves_the_model_onto_it():
+    # 10 ps a code by bit weights from 100 ps; code 40 measured 30 ps later, folded
+    record = inputs(skew=(100e-12, 100e-12), measured=({40: (530e-12) % UI}, {}))
+    table = model.edge_phases(record, folded=False)
+    assert table[0][40] == pytest.approx(530e-12)
+    assert table[0][0] == pytest.approx(130e-12)
+    assert table[0][127] == pytest.approx(100e-12 + 1270e-12 + 30e-12)
+    assert table[1][40] == pytest.approx(500e-12)
+
+
+def test_measured_edges_interpolate_between_them():
+    record = inputs(measured=({20: 310e-12, 60: 670e-12 % UI}, {60: 670e-12 % UI, 20: 310e-12}))
+    table = model.edge_phases(record, folded=False)
+    assert table[0][20] == pytest.approx(310e-12)
+    assert table[0][60] == pytest.approx(670e-12)
+    assert table[0][40] == pytest.approx(100e-12 + 400e-12 - 10e-12)
+    assert table[1][40] == pytest.approx(table[0][40])
+    assert table[0][10] == pytest.approx(210e-12)
+    assert table[0][100] == pytest.approx(1100e-12 - 30e-12)
+
+
+@pytest.mark.parametrize("measured", [{40: float("nan")}, {200: 1e-10}, {-1: 1e-10}, {40: "late"}])
+def test_measured_edge_garbled_fails(measured):
+    with pytest.raises((model.ModelError, BenchError)):
+        model.edge_phases(inputs(measured=(measured, {})))
 
 
 def test_trained_code_centres_both_slicers():
