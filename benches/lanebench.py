@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel import blocks, eye, margin, model, prbs  # noqa: E402
+from lustrel import blocks, eye, margin, model, prbs, rate  # noqa: E402
 from lustrel.runs import (CLOCK, MAX_STEP, STEP, BenchError, bench_main, circular_mean, environment,  # noqa: E402
                           ramped, rising_edges, spice, table, values)
 
@@ -22,8 +22,8 @@ import icarus  # noqa: E402
 # Lane settings
 # ------------------------------------------------------------------------------
 
-UI          = 500e-12          # 2 Gb/s
-WORD        = 4 * CLOCK        # one ser8 or des8 word
+UI          = rate.UI
+WORD        = rate.WORD
 
 # The deck starts under uic with its supply ramped from zero, and the clocks
 # start one nanosecond after the ramp. The die rails then ring up to about
@@ -32,7 +32,7 @@ WORD        = 4 * CLOCK        # one ser8 or des8 word
 # wait is spent on them. The TX reset is released on a rail still ringing by
 # about 0.2 V, which the divider run sees alike.
 POWERUP     = 2e-9
-RESET_TX    = POWERUP + 3.3e-9   # tx_div reset release, off the CK1G edges
+RESET_TX    = POWERUP + 3.3 * CLOCK   # tx_div reset release, off the CK1G edges
 RESET_RX    = POWERUP + 14.3e-9  # des8 reset release, after the clock path settles
 EDGE        = 40e-12           # bench source edges, ahead of the kit buffers
 VTERM       = 0.70
@@ -56,7 +56,7 @@ LAUNCH      = 0.8e-9           # RTL launch after the CK250 rising edge, with cl
 SKIP_WORDS     = 3             # des8 start-up, and the idle line before the first TX word
 COMPARED_WORDS = 32            # 256 bits, the fewest whole words over 254
 MAX_SHIFT      = 64            # bit offsets searched between sent and received streams
-TAIL           = 0.5e-9        # run past the last CKW edge
+TAIL           = CLOCK / 2     # run past the last CKW edge
 
 # The bench's victim is the middle pair of the bundle, an odd pair with two
 # twists between two even ones, so it takes the codes of an odd lane.

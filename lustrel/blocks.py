@@ -63,12 +63,13 @@ LADDER_MV   = (-40, -20, -10, -5, -2, 0, 2, 5, 10, 20, 40)
 # ladder climbs to 144 mV. Levels up to 72 mV keep their places in the run.
 TRIM_MV     = tuple(range(-72, 145, 18))
 TRIM_FULL   = 15               # largest trim magnitude
-SETUP       = 0.25e-9          # level change ahead of a CKSB edge
+SETUP       = CLOCK / 4        # level change ahead of a CKSB edge
 HOLD        = 2 * CLOCK        # each ladder level
 # The drawn pair's outputs follow a 30 mV input 0.74 to 0.84 ns after the
 # edge at slow_cold, and smaller inputs later, so a level read here near the
-# threshold can still show the last decision and widens the resolution.
-READ        = 0.95e-9          # output read after its edge
+# threshold can still show the last decision and widens the resolution. The
+# read stays inside the period, ahead of the slicer's next edge.
+READ        = 0.95 * CLOCK     # output read after its edge
 
 # sampling instant runs
 # Each case steps the pins from one level to its opposite after its slicer
@@ -515,8 +516,9 @@ def rail_shift(wave, name_in, name_out):
 def slicer_run(run, name, sequence, switch):
     """Both slicers see each level for two periods and decide it once, each at its own edge.
 
-    A level is held from 250 ps ahead of a CKSB edge to 250 ps after the second
-    CKS edge, so no input moves while either slicer regenerates on it. Both
+    A level is held from a quarter period ahead of a CKSB edge to a quarter
+    period after the second CKS edge, so no input moves while either slicer
+    regenerates on it. Both
     trim codes go from 0 to +TRIM_FULL before level number switch."""
     vdd = run["vdd"]
     half = CLOCK / 2

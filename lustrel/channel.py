@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lustrel import rate
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------------------
@@ -44,7 +46,7 @@ C_S         = 93e-15
 R_T         = 100.0
 C_PAD       = 150e-15          # pad metal and ESD at each end of a line
 R_PORT      = 50.0             # per wire, so 100 ohm differential
-UI          = 500e-12
+UI          = rate.UI
 EDGE        = 40e-12           # driver edge, 0 to 100 %
 PULSE_START = 100e-12
 

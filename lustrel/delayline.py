@@ -7,10 +7,10 @@ from collections import namedtuple
 
 import numpy as np
 
-from lustrel import eye
+from lustrel import eye, rate
 from lustrel.runs import BenchError, ramped, spice, table
 
-CLOCK      = 1e-9           # forwarded half-rate clock
+CLOCK      = rate.CLOCK
 HALF       = CLOCK / 2
 VTERM      = 0.70
 SWING      = 0.10           # per side, 200 mVpp differential at clk_rx
@@ -22,7 +22,7 @@ RECOVER    = 2e-9           # clk_rx duty settles again after a marker
 SETTLE     = 0.5e-9         # code change to the launching bench edge, see below
 LOW_SETTLE = 0.1e-9         # the same when only the low bits change
 LOW_BITS   = 3
-WIDE       = 0.8e-9         # narrowest marker pulse at an output
+WIDE       = 0.8 * CLOCK    # narrowest marker pulse at an output
 REACH      = 5.5e-9         # longest delay expected when no estimate is given
 STEP       = "5p"
 MAX_STEP   = "20p"

@@ -10,15 +10,15 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lustrel import eye, prbs
+from lustrel import eye, prbs, rate
 from lustrel.runs import RAMP, STEP, BenchError, circular_mean, ramped, rising_edges, spice, table
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
 
-UI          = 500e-12
-CLOCK       = 2 * UI
+UI          = rate.UI
+CLOCK       = rate.CLOCK
 # The clock slides 2 ps per bit, so the 256 recorded bits reach 500 ps on
 # either side of the trained phase. At 1 ps per bit the left edge of the
 # extracted pair's span lay beyond reach at typical.

@@ -7,9 +7,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lustrel import delayline, eye
+from lustrel import delayline, eye, rate
 
-UI          = 500e-12
+UI          = rate.UI
 Q_1E15      = 7.94             # Gaussian tail at an error rate of 1e-15
 LANES       = 16
 CODES       = 128

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lustrel import eye
+from lustrel import eye, rate
 
 ROOT     = Path(__file__).resolve().parent.parent
-CLOCK    = 1e-9            # forwarded half-rate clock
+CLOCK    = rate.CLOCK
 STEP     = "5p"            # output grid of the written waveforms
 MAX_STEP = "20p"           # largest transient step; edges are resolved by the error control
 RAMP     = 1e-9            # supply rise from zero in a powered-up deck

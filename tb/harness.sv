@@ -12,9 +12,24 @@ module harness;
   logic tx_clk = 1'b0, ck250 = 1'b0, rx_clk = 1'b0;
   logic tx_rst_n = 1'b0, rx_rst_n = 1'b0;
 
-  always #4.0 tx_clk = ~tx_clk;
-  initial begin #1.0; forever #2.0 ck250 = ~ck250; end
-  initial begin #3.3; forever #4.0 rx_clk = ~rx_clk; end
+  // Every clock is timed in UI of the line, 500 ps unless +ui_ps= is given.
+  // Each process that needs the UI at time 0 reads it itself, so that none
+  // depends on the order in which the initial blocks start.
+  function automatic real line_ui_ns();
+    real ui_ps;
+    line_ui_ns = $value$plusargs("ui_ps=%f", ui_ps) ? ui_ps / 1000.0 : 0.5;
+  endfunction
+
+  real ui_ns;
+
+  initial begin
+    ui_ns = line_ui_ns();
+    fork
+      forever #(8.0 * ui_ns) tx_clk = ~tx_clk;
+      begin #(2.0 * ui_ns); forever #(4.0 * ui_ns) ck250 = ~ck250; end
+      begin #(6.6 * ui_ns); forever #(8.0 * ui_ns) rx_clk = ~rx_clk; end
+    join_none
+  end
 
   // ----------------------------------------------------------------------------
   // Transmit side
@@ -106,7 +121,7 @@ module harness;
     for (int i = 0; i < 16; i++) begin
       skew_bits[i]     = $urandom(draw) % 40;
       divider_phase[i] = -1;
-      ckw_phase_ns[i]  = 0.5 * ($urandom(draw) % 8);
+      ckw_phase_ns[i]  = line_ui_ns() * ($urandom(draw) % 8);
     end
   end
 

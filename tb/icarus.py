@@ -20,6 +20,7 @@ TOPS = {
 TRAIN_LINE = re.compile(r"^lane (\d+) code (\d+) trim0 (\d+) trim1 (\d+) fail (\d+)$")
 TRAINED    = re.compile(r"^trained lanes (\d+)$")
 FRAME_LINE = re.compile(r"^(slip|words_checked|errors) (\d+)$")
+TABLE_UI   = re.compile(r"^ui_ps (\S+)$", re.MULTILINE)
 
 
 class IcarusError(Exception):
@@ -76,8 +77,12 @@ def train(table, folder):
     table = Path(table).resolve()
     if not table.is_file():
         raise IcarusError(f"no lane table {table}")
+    # the harness clocks run at the table's own UI
+    found = TABLE_UI.search(table.read_text())
+    if not found:
+        raise IcarusError(f"lane table {table} gives no ui_ps")
     vvp = build("train_tb", folder)
-    lines = simulate(vvp, [f"+table={table}"], Path(folder) / "train.log")
+    lines = simulate(vvp, [f"+table={table}", f"+ui_ps={found.group(1)}"], Path(folder) / "train.log")
     lanes = [dict(zip(("lane", "code", "trim0", "trim1", "fail"), map(int, match.groups())))
              for match in map(TRAIN_LINE.match, lines) if match]
     trained = [int(match.group(1)) for match in map(TRAINED.match, lines) if match]

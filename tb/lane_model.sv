@@ -38,7 +38,6 @@ module lane_model #(
   output real        trim_step1_mv
 );
 
-  localparam real UI_PS     = 500.0;
   localparam int  LINE_BITS = 4096;
   localparam int  LAG_BITS  = 96;
 
@@ -48,16 +47,18 @@ module lane_model #(
 
   real phase0 [128], phase1 [128], threshold0 [32], threshold1 [32];
   real eye_start, eye_width, noise_mv, table_drift_ps, table_drift_far_ps;
+  real ui_ps = 500.0;
   int          seed;
 
   initial begin
     string path, text;
     int    file, lane, index, rows;
-    real   first, second, extra [6];
+    real   first, second, extra [6], clock_ui;
 
     seed = 1000 + 7919 * LANE;
     if (!$value$plusargs("table=%s", path)) $fatal(1, "no +table=PATH given");
     if ($value$plusargs("seed=%d", index)) seed = seed + index;
+    if (!$value$plusargs("ui_ps=%f", clock_ui)) clock_ui = 500.0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open lane table %s", path);
     rows = 0;
@@ -69,6 +70,8 @@ module lane_model #(
         if (lane == LANE) begin phase0[index] = first; phase1[index] = second; rows++; end
       end else if ($sscanf(text, "trim %d %d %f %f", lane, index, first, second) == 4) begin
         if (lane == LANE) begin threshold0[index] = first; threshold1[index] = second; rows++; end
+      end else if ($sscanf(text, "ui_ps %f", first) == 1) begin
+        ui_ps = first;
       end else if ($sscanf(text, "lane %d eye_start_ps %f eye_width_ps %f noise_mv %f drift_ps %f drift_far_ps %f",
                            lane, extra[0], extra[1], extra[2], extra[3], extra[4]) == 6) begin
         if (lane == LANE) begin
@@ -83,6 +86,7 @@ module lane_model #(
     end
     $fclose(file);
     if (rows != 1 + 128 + 32) $fatal(1, "lane table %s holds %0d of 161 records for lane %0d", path, rows, LANE);
+    if (ui_ps != clock_ui) $fatal(1, "lane table %s is for a %0.1f ps UI, the clocks run at %0.1f ps", path, ui_ps, clock_ui);
   end
 
   // ----------------------------------------------------------------------------
@@ -90,7 +94,7 @@ module lane_model #(
   // ----------------------------------------------------------------------------
 
   function real fold(input real phase);
-    fold = phase - UI_PS * $floor(phase / UI_PS);
+    fold = phase - ui_ps * $floor(phase / ui_ps);
   endfunction
 
   function bit open_at(input real phase);
@@ -99,7 +103,7 @@ module lane_model #(
 
   // distance from the eye centre, folded into -UI/2 .. UI/2
   function real centre_distance(input real phase);
-    centre_distance = fold(phase - eye_start - eye_width / 2.0 + UI_PS / 2.0) - UI_PS / 2.0;
+    centre_distance = fold(phase - eye_start - eye_width / 2.0 + ui_ps / 2.0) - ui_ps / 2.0;
   endfunction
 
   always @* begin
@@ -172,13 +176,13 @@ module lane_model #(
   bit  open0, open1;
   real bit_start;
 
-  assign bit_start = eye_start - (UI_PS - eye_width) / 2.0;
+  assign bit_start = eye_start - (ui_ps - eye_width) / 2.0;
 
   always @(code or drift_ps or bit_start) begin
     open0 = open_at(phase0[code] + drift_ps);
     open1 = open_at(phase1[code] + drift_ps);
-    lead0 = $rtoi($floor((phase0[code] + drift_ps - bit_start) / UI_PS)) - 1;
-    lead1 = $rtoi($floor((phase1[code] + drift_ps - bit_start) / UI_PS)) - 2;
+    lead0 = $rtoi($floor((phase0[code] + drift_ps - bit_start) / ui_ps)) - 1;
+    lead1 = $rtoi($floor((phase1[code] + drift_ps - bit_start) / ui_ps)) - 2;
   end
 
   // With CAL high a slicer returns 1 with the probability that its noise
@@ -240,6 +244,7 @@ module lane_model #(
     runts         = 0;
   end
 
+  // CKS cycles take two UI and CKW words eight
   always begin
     ckw = 1'b0;
     wait (des_rstb === 1'b1);
@@ -247,16 +252,16 @@ module lane_model #(
     pointer       = sent - LAG_BITS - skew_bits + 64 * LINE_BITS;
     pointer       = pointer - (pointer & 1) + 2 * start_phase;
     applied_phase = ckw_phase_ns;
-    #(1.0 * (start_phase + 1) + ckw_phase_ns);
+    #(ui_ps / 500.0 * (start_phase + 1) + ckw_phase_ns);
     while (des_rstb === 1'b1) begin
       logic [7:0] word;
       ckw = 1'b1;
-      #2.0;
+      #(ui_ps / 250.0);
       ckw  = 1'b0;
       word = next_word(pointer);
       pointer = pointer + 8;
       w <= #(0.22 + 0.04 * ($random(seed) & 255) / 255.0) word;
-      #2.0;
+      #(ui_ps / 250.0);
       if (ckw_phase_ns > applied_phase) begin
         #(ckw_phase_ns - applied_phase);
         applied_phase = ckw_phase_ns;
