@@ -518,8 +518,8 @@ def slicer_run(run, name, sequence, switch):
 
     A level is held from a quarter period ahead of a CKSB edge to a quarter
     period after the second CKS edge, so no input moves while either slicer
-    regenerates on it. Both
-    trim codes go from 0 to +TRIM_FULL before level number switch."""
+    regenerates on it. Both trim codes go from 0 to +TRIM_FULL before level
+    number switch."""
     vdd = run["vdd"]
     half = CLOCK / 2
     start = POWERUP + 2 * CLOCK
