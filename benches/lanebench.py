@@ -40,12 +40,6 @@ LANES_TX    = 3                # lanes that load the TX bench rail
 LANES_RX    = 1                # lanes that load the RX bench rail
 SLICE_LANES = 16
 
-# bump network of one slice, per supply path
-BUMP_R      = 0.11
-BUMP_L      = 0.21e-9
-DECAP       = 1.6e-12 * 1000
-DECAP_UNIT  = 0.633e-12        # sg13_lv_nmos 10 um x 5 um in inversion, typical
-
 # patterns
 VICTIM_SEED      = 0x7F
 PATTERN_START    = 59          # first training word sent, so the marker of slot 63 is the fifth
@@ -95,24 +89,6 @@ def include(*paths):
 # ------------------------------------------------------------------------------
 # Bench pieces
 # ------------------------------------------------------------------------------
-
-def decap(name, plus, minus, farads):
-    count = max(1, round(farads / DECAP_UNIT))
-    return (f"X{name} {minus} {plus} {minus} {minus} sg13_lv_nmos w=10u l=5u "
-            f"ad=3.4p as=3.4p pd=20.68u ps=20.68u m={count}")
-
-
-def supply(die, lanes):
-    """Bump R-L on both supply paths and on-die MOS decap, scaled to the lanes on that die."""
-    scale = SLICE_LANES / lanes
-    return "\n".join([
-        f"R{die}p  vdd_pcb {die}_vdd_l {BUMP_R * scale:.4g}",
-        f"L{die}p  {die}_vdd_l vdd_{die} {BUMP_L * scale:.4g}",
-        f"R{die}n  0 {die}_vss_l {BUMP_R * scale:.4g}",
-        f"L{die}n  {die}_vss_l vss_{die} {BUMP_L * scale:.4g}",
-        decap(f"dcap_{die}", f"vdd_{die}", f"vss_{die}", DECAP / scale),
-    ])
-
 
 def clocks(vdd):
     """CK1G and CK1GB from two bench sources, each through the same kit buffer chain."""
@@ -239,7 +215,7 @@ def common(vdd, serialisers):
     return "\n".join([
         include(*PARENTS),
         f"Vsup vdd_pcb 0 {ramped(vdd)}",
-        supply("tx", LANES_TX), supply("rx", LANES_RX),
+        blocks.die_supply("tx", LANES_TX), blocks.die_supply("rx", LANES_RX),
         clocks(vdd), divider(serialisers),
     ])
 
