@@ -327,23 +327,23 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      -
      - extracted
    * - Model error on eye height / width (%)
-     - 1.32 / 2.04
-     - 4.31 / 3.21
-     - 1.93 / 2.85
-     - 1.17 / 1.42
+     - 1.35 / 2.04
+     - 2.20 / 3.22
+     - 1.79 / 2.84
+     - 1.23 / 1.47
      - 20 (height)
      - model, extracted
    * - Energy per bit (pJ/bit)
-     - 2.12
-     - 1.88
-     - 1.90
-     - 2.50
+     - 2.15
+     - 1.91
+     - 1.77
+     - 2.51
      - 8 (stretch 4)
      - extracted
    * - Link eye height at the sampling instants, aggressors switching (mV)
-     - 144.0
-     - 122.4
-     - 140.7
+     - 154.6
+     - 141.4
+     - 144.4
      -
      - 60 (slow)
      - extracted
@@ -355,21 +355,21 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - 0.6 (slow)
      - extracted
    * - Eye-height loss, aggressors switching (%)
-     - 0.07
+     - 0.08
      -
      -
      -
      - 15
      - extracted
    * - Eye-height loss under 50 mVpp at 125 MHz / 1 GHz (%)
-     - 13.9 / 2.39
+     - 8.94 / 1.72
      - 54.9 / 3.15
      - 41.9 / 2.34
      - 7.74 / 1.22
      - 20 (typical)
      - extracted
    * - Twist gain against an untwisted bundle (points)
-     - 5.35
+     - 3.60
      -
      -
      -
@@ -377,8 +377,11 @@ from the link bench (`signoff sim signoff/lustrel.toml link --corner C`).
      - extracted
 
 Every figure of the table comes from CI's `signoff run` on a clean clone of
-commit 0a7aa71, except the ripple losses at slow, slow_cold and fast, which
-come from make ripple on the same tree. The link figures are taken on the eye
+commit 8d84d8a, except the ripple losses at slow, slow_cold and fast, which
+come from make ripple on the tree of commit 0a7aa71, before training measured
+the trained code's edges, and have not been run since. At 2.5 Gb/s the lane
+(stretch bench lane_2g5, typical, same CI run) made no error in 256 bits, with
+181 to 205 ps of margin on each side of both slicers (README section 2.9). The link figures are taken on the eye
 sampled at each slicer's clock edges plus its sampling instant, at the code
 trained on the model at the corner, and no decision of the slicers was wrong
 in any case.
@@ -513,14 +516,19 @@ corner, and the transistor lane's words are framed by lustrel_rx itself. The
 slicer decides at its sampling instant, 146 to 152 ps after its clock edge at
 typical, 186 to 200 ps at the slow corners and 110 to 112 ps at fast (model
 block runs in CI, extracted pair), and training centres that instant in the
-model's eye. The codes trained at typical, slow, slow_cold and fast are 36,
-36, 42 and 57 (lane bench on the extracted pair in CI's run of commit
-0a7aa71).
+model's eye. The model places each code's clock edge from the skew run at code
+0 and the bit-weight sum of dly_sc, and after each training it measures the
+trained code's edges in the placed run, with both dies on the lane's bump
+networks, and moves onto them before training again. The codes trained at
+typical, slow, slow_cold and fast are 41, 42, 14 and 60 (lane bench on the
+extracted pair, commit c847456 outside CI and CI's run of commit 8d84d8a).
 
 The sampling margins on transistors are given in the following table, from
 the same lane runs. Each is the distance from the trained clock edge to the
 edge of the error-free span of clock phases, found by replaying the lane's
-recorded line into the extracted pair with a sliding clock.
+recorded line into the extracted pair with a sliding clock. The model's phase
+is held against the lane's own edge and against the span centre, each plus
+the sampling instant, and the worse is the figure.
 
 .. list-table::
    :header-rows: 1
@@ -532,22 +540,27 @@ recorded line into the extracted pair with a sliding clock.
      - slow_cold
      - fast
    * - Slicer 0, early / late margin (ps)
-     - 194 / 305
-     - 160 / 312
-     - 207 / 258
-     - 228 / 263
+     - 255 / 245
+     - 282 / 206
+     - 253 / 252
+     - 251 / 250
    * - Slicer 1, early / late margin (ps)
-     - 179 / 322
-     - 172 / 333
-     - 207 / 269
-     - 231 / 270
-   * - Model's phase against the span centre, worse slicer (ps)
-     - 9.2
-     - 14.3
-     - 21.1
-     - 4.5
+     - 243 / 263
+     - 251 / 197
+     - 232 / 249
+     - 236 / 253
+   * - Model against the lane's own edge, worse slicer (ps)
+     - 2.7
+     - 1.9
+     - 0.8
+     - 1.2
+   * - Model against the span centre, worse slicer (ps)
+     - 10.8
+     - 39.5
+     - 8.5
+     - 7.0
 
-The limit on the model's phase is 16 ps, missed at slow_cold (section 10).
+The limit on the model's phase is 16 ps, missed at slow (section 10).
 Drift with temperature is held by margin: the lane trained at one extreme of
 the slow corner and run at the other made no error in 256 bits either way,
 with early margins down to 90 ps (make drift, extracted pair).
@@ -556,7 +569,7 @@ with early margins down to 90 ps (make drift, extracted pair).
 ========
 
 The lane's energy per bit, with one sixteenth of the clock lane, tx_div and
-clk_rx, and the lane's own delay line, is 2.12, 1.88, 1.90 and 2.50 pJ/bit at
+clk_rx, and the lane's own delay line, is 2.15, 1.91, 1.77 and 2.51 pJ/bit at
 typical, slow, slow_cold and fast (lane bench on the extracted pair in CI). The limit
 is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
 at VDD.
@@ -578,14 +591,14 @@ the lane bench.
      - 0.47
    * - des8
      - 0.24
-   * - dly_sc at code 36
-     - 0.76
+   * - dly_sc at code 41
+     - 0.78
    * - VTERM of the lane
-     - 0.12
+     - 0.11
    * - clock lane, tx_div and clk_rx, one sixteenth
      - 0.10
    * - Total
-     - 2.12
+     - 2.15
 
 8 Model
 =======
@@ -604,7 +617,9 @@ offset and the resolution at both edges of the eye. The eye is estimated at
 proves no such rate.
 
 The model's assumptions and results are given in the following table, from
-CI's model bench in the run of commit 0a7aa71.
+CI's model bench in the run of commit 8d84d8a. The clock path's sensitivity is
+taken at the model bench's own trained code, which can lie one UI from the
+lane's (113 against 14 at slow_cold).
 
 .. list-table::
    :header-rows: 1
@@ -617,13 +632,13 @@ CI's model bench in the run of commit 0a7aa71.
      - fast
    * - Eye height at an estimated 1e-15, worst lane (mV)
      - 163.0
-     - 139.0
-     - 142.9
+     - 138.8
+     - 142.1
      - 179.4
    * - Eye width at an estimated 1e-15 (UI)
      - 0.936
-     - 0.907
-     - 0.907
+     - 0.899
+     - 0.879
      - 0.961
    * - Sampling instant after the clock edge, slicer 0 / 1 (ps)
      - 152 / 146
@@ -636,8 +651,8 @@ CI's model bench in the run of commit 0a7aa71.
      - 0.114
      - 0.112
    * - Assumed clock jitter (ps rms)
-     - 0.318
-     - 0.575
+     - 0.328
+     - 0.581
      - 0.396
      - 0.204
    * - Sixteen-lane rail noise (mVpp)
@@ -646,10 +661,10 @@ CI's model bench in the run of commit 0a7aa71.
      - 3.52
      - 4.92
    * - Clock path sensitivity at the trained code (ps/mV)
-     - 4.65
-     - 5.63
-     - 6.45
-     - 2.48
+     - 4.78
+     - 6.84
+     - 10.50
+     - 2.55
 
 The limits are 25 mV and 0.3 UI. The margin scan at typical, the eye height
 against sampling phase, is plotted below.
@@ -709,11 +724,11 @@ figure.
   at the slicers' own instants, 50 mVpp at 125 MHz costs 54.9 % at slow and
   41.9 % at slow_cold (make ripple), where the slicer edges move 216 and
   276 ps peak to peak, against 20 % at typical, the only corner with a limit.
-- The model places each slicer's sample at its clock edge plus its measured
-  sampling instant, but its clock edge at the trained code still misses the
-  lane's, so the model's phase lies up to 21 ps from the centre of the
-  transistor span (slow_cold) against 16 ps, and the trained edge lands 17 to
-  81 ps early of that centre (V3).
+- The model places each slicer's clock edge within 2.7 ps of the lane's own
+  at every locked corner, but at slow its eye centre lies 27 to 38 ps later
+  than the centre of the transistor span, so the model's phase misses its
+  16 ps there (39.5 ps, lane bench outside CI), where the slicer's rising and
+  falling sampling instants part by about 60 ps.
 - Drift is held by margin and has been run both ways at the slow process and
   supply without error, but the codes trained hot leave the cold lane 90 ps
   from the early edge of its span (V4).
@@ -722,12 +737,17 @@ figure.
   own operating-point row is not met after three attempts. The kit's device
   models have no voltage limiting, and Newton from zero fails behind four or
   more CMOS stages.
-- The whole lane ran at the seven crossed corners with no error, but the
-  model's sampling phase lies up to 46.6 ps from the centre of the transistor
-  span there (fs_cold_low_bcs, lane bench, schematic with the extracted pair).
-- lane_2g5, the 2.5 Gb/s stretch, is not built. The drawn slicer's
-  configuration passed its release check, and the lane configuration's failed
-  on its three open items (delay_op_codes, model_phase and the C_s fault).
+- The whole lane ran at the seven crossed corners with no error, with the
+  model's sampling phase up to 46.6 ps from the centre of the transistor
+  span (fs_cold_low_bcs, lane bench on commit 84e7a87, schematic with the
+  extracted pair). Those runs came before the skew run's launch through ser8
+  and the placed run, and have not been repeated since.
+- lane_2g5, the 2.5 Gb/s stretch, made no error in 256 bits at typical
+  (CI run of commit 8d84d8a), but dly_sc's narrowest output pulse is about
+  387 ps there against the 400 ps half-period, and the logic's timing has
+  not been checked at the 2.5 Gb/s clocks. The drawn slicer's configuration
+  passed its release check, and the lane configuration's failed on its open
+  items (README section 3).
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.

@@ -44,25 +44,25 @@ The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`, `benches/lan
 
 The table above is from the CI run before the slicer was drawn (schematic slicer). With the drawn double-tail pair extracted, the same bench in CI's `signoff run` on a clean clone gives the figures in the following table. Codes and model error come from the model and the logic, and each corner trains its own codes. The lane compares 32 words (256 or 264 bits after alignment) and its deck runs with a truncation tolerance of 14.
 
-| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error, height / width (%) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench (s) |
+| Corner | Errors / bits | Codes (delay, trim0, trim1) | Slip | Model error, height / width (%) | Eye height / width (mV, ps) | Energy (pJ/bit) | CPU of the bench before its margin decks (s) |
 |---|---|---|---|---|---|---|---|
-| typical | 0 / 256 | 36, 16, 16 | 7 | 1.32 / 2.04 | 169 / 489 | 2.12 | 2259 |
-| slow | 0 / 256 | 36, 2, 2 | 7 | 4.31 / 3.21 | 151 / 482 | 1.88 | 2026 |
-| slow_cold | 0 / 256 | 42, 16, 17 | 7 | 1.93 / 2.85 | 157 / 484 | 1.90 | 2109 |
-| fast | 0 / 256 | 57, 16, 16 | 0 | 1.17 / 1.42 | 184 / 492 | 2.50 | 2589 |
+| typical | 0 / 256 | 41, 16, 16 | 7 | 1.35 / 2.04 | 169 / 489 | 2.15 | 1574 |
+| slow | 0 / 256 | 42, 2, 2 | 7 | 2.20 / 3.22 | 151 / 482 | 1.91 | 1443 |
+| slow_cold | 0 / 256 | 14, 16, 17 | 8 | 1.79 / 2.84 | 157 / 484 | 1.77 | 1499 |
+| fast | 0 / 256 | 60, 16, 16 | 0 | 1.23 / 1.47 | 184 / 492 | 2.51 | 1823 |
 
-The table above comes from CI's `signoff run` on a clean clone of commit 0a7aa71 (schematic with the extracted pair). Training now centres each slicer's sampling instant rather than its clock edge (section 2.2), and the model and the transistors are compared at the lane's clock edge plus that instant. The eye width is taken over one UI on either side of the best phase; the earlier measure looked half a UI each way and cut the transistor eye at 330 to 366 ps. The lane deck took 4.1 to 4.5 CPU s per simulated bit.
+The table above comes from CI's `signoff run` on a clean clone of commit 8d84d8a (schematic with the extracted pair). Training centres each slicer's sampling instant rather than its clock edge (section 2.2), and the model and the transistors are compared at the lane's clock edge plus that instant. The eye width is taken over one UI on either side of the best phase. The lane deck took 2.6 to 3.4 CPU s per simulated bit.
 
-The sampling margin is measured on transistors. The lane run records the victim's two lines at the slicer pins, and short decks (`lustrel/margin.py`) replay them through rx_term into the extracted pair, with the trained trims, while a bench clock slides 2 ps a bit across about 500 ps on either side of the trained phase. The error-free span of clock phases gives the margin on each side of the trained edge, and the span's centre plus the slicer's sampling instant is compared with the model's sampling phase at the trained code (own row model_phase, at most 16 ps). The figures are given in the following table, from the same CI run (extracted pair).
+The sampling margin is measured on transistors. The lane run records the victim's two lines at the slicer pins, and short decks (`lustrel/margin.py`) replay them through rx_term into the extracted pair, with the trained trims, while a bench clock slides 2 ps a bit across about 500 ps on either side of the trained phase. The error-free span of clock phases gives the margin on each side of the trained edge. The model's sampling phase at the trained code is held against two phases of the lane, each its own clock edge plus the slicer's sampling instant: the trained edge as measured in the lane run, and the centre of the span. The worse of the two differences on the worse slicer is the figure of own row model_phase (at most 16 ps). The figures are given in the following table, from `signoff sim signoff/lustrel.toml lane --corner C` on the tree of commit c847456 (extracted pair, the rest schematic), outside CI, and CI's run of commit 8d84d8a gave the same figures.
 
-| Corner | Slicer 0, early / late margin (ps) | Slicer 1, early / late margin (ps) | Model's phase / span centre, slicer 0 (ps after the crossing) | Same, slicer 1 (ps) | Model phase error (ps) | CPU of the margin decks (s) |
-|---|---|---|---|---|---|---|
-| typical | 194 / 305 | 179 / 322 | 258 / 253 | 246 / 255 | 9.2 | 171 |
-| slow | 160 / 312 | 172 / 333 | 258 / 244 | 244 / 232 | 14.3 | 170 |
-| slow_cold | 207 / 258 | 207 / 269 | 266 / 245 | 248 / 232 | 21.1 | 184 |
-| fast | 228 / 263 | 231 / 270 | 245 / 246 | 237 / 242 | 4.5 | 178 |
+| Corner | Code | Errors / bits | Slicer 0, early / late margin (ps) | Slicer 1, early / late margin (ps) | Model against the lane's edge, slicer 0 / 1 (ps) | Model against the span centre, slicer 0 / 1 (ps) | model_phase (ps) |
+|---|---|---|---|---|---|---|---|
+| typical | 41 | 0 / 256 | 255 / 245 | 243 / 263 | -2.7 / -0.9 | +2.5 / -10.8 | 10.8 |
+| slow | 42 | 0 / 256 | 282 / 206 | 251 / 197 | +1.2 / +1.9 | +39.5 / +28.9 | 39.5 |
+| slow_cold | 14 | 0 / 256 | 253 / 252 | 232 / 249 | +0.8 / +0.1 | +1.0 / -8.5 | 8.5 |
+| fast | 60 | 0 / 256 | 251 / 250 | 236 / 253 | +0.9 / +1.2 | +1.6 / -7.0 | 7.0 |
 
-The error-free span is about one UI wide at every corner (481 to 509 ps), and the trained edge sits early in it, by half the difference of its margins, 17 to 81 ps. The model's clock edge at the trained code is 15 to 92 ps later than the lane's own edge (fast and slow), the bit-weight error of the line and the skew run's launch among the causes, so the model's phase lies close to the span centre while the lane samples early. model_phase is open in `signoff/pending` at slow_cold. The bathtubs of typical and slow, from the margin decks of the same CI run, are plotted in `doc/img/bathtub.png` (`make plots`).
+The model places each slicer's clock edge within 2.7 ps of the lane's own at every locked corner. Two block runs place it. The skew run launches a 1010 through ser8's own 2:1 stage and its local CK1G inverters, which delay the data by 109 ps at typical against a bare mux, and measures the clock edges after the data crossing at code 0 on ideal rails. Other codes add the bit-weight sum of dly_sc. After each training on the model, the placed run, the same deck at the trained code with both dies fed through the lane's bump networks, measures that code's edges, and the model is moved onto them before training runs again (at most three trainings). The RX rail sits 13 to 15 mV below VDD there as in the lane, which delays the clock path by about 50 ps at typical. The trained codes were 45, 41, 41 (typical), 15, 43, 42 (slow), 19, 14, 14 (slow_cold) and 67, 62, 60 (fast). Training now centres the lane within 10 ps at typical, slow_cold and fast, where the span is 480 to 506 ps wide (448 to 488 ps at slow). At slow the model's eye centre lies 27 to 38 ps later than the transistor span's, and model_phase is open in `signoff/pending` there. The bathtubs of typical and slow are plotted in `doc/img/bathtub.png` (`make plots`).
 
 The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.80 at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
@@ -74,55 +74,55 @@ The energy of the typical run in the same CI run is split as given in the follow
 | tx_drv | 0.25 |
 | rx_slicer | 0.47 |
 | des8 | 0.24 |
-| dly_sc at code 36 | 0.76 |
-| VTERM of the lane | 0.12 |
+| dly_sc at code 41 | 0.78 |
+| VTERM of the lane | 0.11 |
 | clock lane, tx_div and clk_rx, one sixteenth | 0.10 |
-| Total | 2.12 |
+| Total | 2.15 |
 
 A run of a few hundred bits shows no low error rate. It only shows that the bits compared arrived without error, and ngspice's devices are silent in transient.
 
 ### 2.2 Model
 
-The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/model.py` and `lustrel/blocks.py`) measures the victim's rising and falling step responses and both crosstalk step responses for the even and odd twist patterns, the clock-to-data skew, the dly_sc delay of code 0 and of each bit alone, each slicer's sampling instant, the slicer's offset, trim step and resolution, and the noise of the slicer input and of the clock path, all at the corner. Each bit adds its own rising or falling step only when it changes, so unequal edges and the driver's current per edge enter the eye and the rail noise. The sampling instant is found by bisection to 2 ps: the extracted pair, clocked by clk_rx and dly_sc at code 0, takes input steps of 20 and 40 mV of both polarities through the line's impedance after deciding the old level, and the instant is the latest step after its own clock edge that the slicer still decides. The model places every code's sample at the clock edge plus the slicer's mean instant, and training centres that sample. It evaluates all sixteen lanes and prints the worst. Its figures are given in the following table, all from the model, from CI's `signoff run` on a clean clone of commit 0a7aa71.
+The model bench (`signoff sim signoff/lustrel.toml model --corner C`, `lustrel/model.py` and `lustrel/blocks.py`) measures the victim's rising and falling step responses and both crosstalk step responses for the even and odd twist patterns, the clock-to-data skew (data launched through ser8's own 2:1 stage and its local CK1G inverters, as in the lane), the dly_sc delay of code 0 and of each bit alone, each slicer's sampling instant, the slicer's offset, trim step and resolution, and the noise of the slicer input and of the clock path, all at the corner. Each bit adds its own rising or falling step only when it changes, so unequal edges and the driver's current per edge enter the eye and the rail noise. The sampling instant is found by bisection to 2 ps: the extracted pair, clocked by clk_rx and dly_sc at code 0, takes input steps of 20 and 40 mV of both polarities through the line's impedance after deciding the old level, and the instant is the latest step after its own clock edge that the slicer still decides. The model places every code's sample at the clock edge plus the slicer's mean instant, and training centres that sample. The lane and link benches also measure the edges of each code that training picks in the placed run (section 2.1) and train again on the moved model, which the model bench does not. It evaluates all sixteen lanes and prints the worst. Its figures are given in the following table, all from the model, from CI's `signoff run` on a clean clone of commit 8d84d8a.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 139.0 | 142.9 | 179.4 |
-| Eye width at an estimated 1e-15 (UI) | 0.936 | 0.907 | 0.907 | 0.961 |
+| Eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 138.8 | 142.1 | 179.4 |
+| Eye width at an estimated 1e-15 (UI) | 0.936 | 0.899 | 0.879 | 0.961 |
 | Sampling instant after the clock edge, slicer 0 / 1 (ps) | 152.1 / 146.2 | 200.4 / 193.6 | 194.1 / 185.6 | 112.1 / 109.7 |
-| Spread of the four cases of a slicer (ps) | 2.5 | 60.7 | 23.4 | 10.9 |
+| Spread of the four cases of a slicer (ps) | 2.5 | 60.7 | 23.4 | 10.3 |
 | Assumed noise at the slicer input (mV rms) | 0.128 | 0.148 | 0.114 | 0.112 |
-| Assumed clock jitter (ps rms) | 0.318 | 0.575 | 0.396 | 0.204 |
+| Assumed clock jitter (ps rms) | 0.328 | 0.581 | 0.396 | 0.204 |
 | Sixteen-lane rail noise (mVpp) | 4.28 | 3.44 | 3.52 | 4.92 |
-| Supply-induced clock shift at the trained code (ps pp) | 19.9 | 19.4 | 22.7 | 12.2 |
-| Clock path sensitivity at the trained code (ps/mV) | 4.65 | 5.63 | 6.45 | 2.48 |
-| Trained code | 80 | 36 | 9 | 58 |
+| Supply-induced clock shift at the trained code (ps pp) | 20.5 | 23.6 | 37.0 | 12.6 |
+| Clock path sensitivity at the trained code (ps/mV) | 4.78 | 6.84 | 10.50 | 2.55 |
+| Trained code | 91 | 74 | 113 | 65 |
 | Slicer resolution, hysteresis (mV) | 1, 0 | 4, 4 | 6, 8.5 | 1, 0 |
-| CPU (s) | 818 | 739 | 802 | 826 |
+| CPU (s) | 466 | 399 | 427 | 487 |
 
-At slow the rising and falling steps part by about 60 ps, as the slicer's hysteresis there would suggest, and the mean of the four cases is taken. The supply-induced clock shift is now within the 30 ps of the timing budget at every corner, because the linear pulse had counted two current edges on every run of ones where the driver draws none, which doubled the rail noise. The sampling-instant run takes most of the growth in CPU (275 to 345 CPU s a corner in runs of their own). Codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first, so its trained code differs from the code that lustrel_rx trains on the model's lane table (section 2.1). The margin scan at typical is plotted in `doc/img/margin.png`.
+At slow the rising and falling steps part by about 60 ps, as the slicer's hysteresis there would suggest, and the mean of the four cases is taken. The supply-induced clock shift is taken at the model bench's own trained code. Since the skew run launches through ser8's last stage, that code lies about one UI later than the lane's at slow_cold (113 against 14), where the path moves 10.5 ps/mV and the shift, 37.0 ps, exceeds the 30 ps of the timing budget (clock_supply_jitter in `signoff/pending`). The step responses stopped double-counting the rail noise, which had doubled it. The sampling-instant run takes most of the growth in CPU (275 to 345 CPU s a corner in runs of their own). Codes a whole UI apart give the same phase, and the model keeps whichever its phase table puts first, so its trained code differs from the code that lustrel_rx trains on the model's lane table (section 2.1). The margin scan at typical is plotted in `doc/img/margin.png`.
 
 ### 2.3 Driver to slicer
 
-The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into rx_term and the slicer pair, with 127 compared bits a case and both dies' bump networks. It measures the blocks and trains the lane on the model at its corner as the lane bench does, and clocks the slicers through the forwarded clock lane at that code and trims. The data leave through ser8's own 2:1 stage, so they reach the slicer with the lane's timing. The slicer outputs load des8's first two flip-flops, which run, and their decisions are counted against the bits sent in every case. Each case is judged on the eye sampled at each slicer's clock edges plus its sampling instant, the worse slicer taken, and the eye at its best free phase is printed beside it. Each ripple tone slides one clock period over the compared bits (126.97 MHz and 1015.7 MHz). Its figures from CI's `signoff run` on a clean clone of commit 0a7aa71 are given in the following table, with the slicer pair extracted and the rest schematic.
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`, `benches/link.py`) drives the victim and both aggressor tx_drv through the interposer into rx_term and the slicer pair, with 127 compared bits a case and both dies' bump networks. It measures the blocks and trains the lane on the model at its corner as the lane bench does, and clocks the slicers through the forwarded clock lane at that code and trims. The data leave through ser8's own 2:1 stage, so they reach the slicer with the lane's timing. The slicer outputs load des8's first two flip-flops, which run, and their decisions are counted against the bits sent in every case. Each case is judged on the eye sampled at each slicer's clock edges plus its sampling instant, the worse slicer taken, and the eye at its best free phase is printed beside it. Each ripple tone slides one clock period over the compared bits (126.97 MHz and 1015.7 MHz). Its figures from CI's `signoff run` on a clean clone of commit 8d84d8a are given in the following table, with the slicer pair extracted and the rest schematic.
 
 | Figure | typical | slow | slow_cold | Limit |
 |---|---|---|---|---|
-| Trained code | 36 | 36 | 42 | |
-| Eye height at the sampling instants, aggressors switching (mV) | 144.0 | 122.4 | 140.7 | 60 at the slow corners |
-| Same at the best free phase (mV) | 169.1 | 150.8 | 157.7 | |
+| Trained code | 41 | 42 | 14 | |
+| Eye height at the sampling instants, aggressors switching (mV) | 154.6 | 141.4 | 144.4 | 60 at the slow corners |
+| Same at the best free phase (mV) | 169.0 | 150.8 | 157.8 | |
 | Eye width at the sampling instants, aggressors switching (UI) | 0.978 | 0.965 | 0.969 | 0.6 at the slow corners |
-| Eye-height loss with aggressors switching, sampled / free (%) | 0.07 / 0.09 | | | 15 |
-| Same with the untwisted bundle (%) | 5.42 / 1.10 | | | |
-| Twist gain, sampled / free (percentage points) | 5.35 / 1.00 | | | 1 |
-| Eye-height loss with 50 mVpp at 125 MHz, sampled / free (%) | 13.9 / 2.56 | | | 20 |
-| Eye-height loss with 50 mVpp at 1 GHz, sampled / free (%) | 2.39 / 1.59 | | | 20 |
+| Eye-height loss with aggressors switching, sampled / free (%) | 0.08 / 0.08 | | | 15 |
+| Same with the untwisted bundle (%) | 3.68 / 1.15 | | | |
+| Twist gain, sampled / free (percentage points) | 3.60 / 1.07 | | | 1 |
+| Eye-height loss with 50 mVpp at 125 MHz, sampled / free (%) | 8.94 / 2.54 | | | 20 |
+| Eye-height loss with 50 mVpp at 1 GHz, sampled / free (%) | 1.72 / 1.64 | | | 20 |
 | Ripple on the TX / RX die rail, 125 MHz (mVpp) | 50.9 / 47.7 | | | |
-| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 168 / 19 | | | |
+| Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp) | 172 / 15 | | | |
 | Wrong decisions in every case | 0 of 127 | 0 of 127 | 0 of 127 | |
-| CPU of the bench, of it the block runs (s) | 3564, 875 | 1153, 768 | 1265, 826 | |
+| CPU of the bench, of it the block runs and training (s) | 2346, 725 | 894, 655 | 938, 674 | |
 
-The eye width at the sampling instants is the span over which every instant of a slicer can move together with the eye still open. Under 125 MHz ripple the sampled eye loses 13.9 % at typical against 2.6 % at its best free phase, because the slicer edges move 168 ps peak to peak while the data crossings stay put. The slow and fast corners under ripple are in section 2.7. The untwisted bundle costs 5.4 % on the sampled eye against 1.1 % on the free eye, so the twist gain is larger on the sampled eye.
+The eye width at the sampling instants is the span over which every instant of a slicer can move together with the eye still open. Under 125 MHz ripple the sampled eye loses 8.9 % at typical against 2.5 % at its best free phase, because the slicer edges move 172 ps peak to peak while the data crossings stay put. The loss was 13.9 % before training measured the trained code's edges, which now centres the sample. The slow and fast corners under ripple are in section 2.7. The untwisted bundle costs 3.7 % on the sampled eye against 1.1 % on the free eye, so the twist gain is larger on the sampled eye.
 
 ### 2.4 Slicer pair
 
@@ -231,7 +231,7 @@ The whole lane at the seven crossed corners is given in the following table, fro
 | sf_hot_low_wcs | 47, 2, 2 | 0 / 264 | 181 / 323 | 178 / 314 | -21.4 | 1.01 | 1.992 | 1284 |
 | fs_cold_low_bcs | 62, 16, 16 | 0 / 264 | 209 / 282 | 203 / 296 | -46.6 | 1.45 | 2.013 | 1409 |
 
-No bit was wrong at any crossed corner, and every trained edge keeps at least 178 ps to the early edge of its span and 260 ps to the late one. The model's phase misses the 16 ps of model_phase at five of the seven corners, by up to 46.6 ps at fs_cold_low_bcs, where the bit-weight sum of dly_sc is furthest from the measured line (model_phase and dly_sc_bit_weights in `signoff/pending`). The row is judged at the locked corners only.
+No bit was wrong at any crossed corner, and every trained edge keeps at least 178 ps to the early edge of its span and 260 ps to the late one. The model's phase missed the 16 ps of model_phase at five of the seven corners, by up to 46.6 ps at fs_cold_low_bcs. These runs came before the skew run launched through ser8's last stage and before training measured the trained code's edges in the placed run (section 2.1), and the crossed corners have not been run since. The row is judged at the locked corners only.
 
 The lane trained at one temperature extreme of the slow process and supply and run at the other is given in the following table, from `make drift` (`signoff sim signoff/lustrel.toml lane_drift --corner slow,slow_cold`, schematic with the extracted pair, on the tree of commit 0a7aa71 before its model comparison was moved to the sampling instant). Each run measures the blocks and trains at the other temperature, then runs the transistor lane at its own corner. Margins are those of the trained clock edge inside the error-free span of the replayed line (section 2.1).
 
@@ -269,6 +269,24 @@ clk_rx has no positive feedback. Each side of the second CML stage is AC-coupled
 
 Every deck that holds clk_rx with the lane's latches (model, lane, link and delay decks) starts from a defined power-up: its supplies rise from zero over 1 ns under initial conditions, and the stimuli start once the clock path has settled. Their operating point is then set by the circuit, not found by Newton among many bistable nodes.
 
+### 2.9 Lane at 2.5 Gb/s
+
+The stretch bench lane_2g5 (`signoff sim signoff/lustrel.toml lane_2g5 --corner typical`) runs the lane bench's script at a 400 ps UI with the forwarded clock at 1.25 GHz. The line rate is set once for the bench process (`lustrel/rate.py`), so its block runs, the model, the Icarus training on the model and the transistor lane all run at that rate, and the 500 ps decks are unchanged. Its figures at typical are given in the following table, from CI's `signoff run` on a clean clone of commit 8d84d8a (schematic with the extracted pair).
+
+| Figure | Value |
+|---|---|
+| PRBS7 errors at 2.5 Gb/s, bits compared | 0 of 256 (stretch row prbs_2g5, at most 0) |
+| Codes trained on the model: delay, trim0, trim1 (passes) | 35, 16, 16 (42, 35, 35) |
+| Slicer 0, early / late margin (ps) | 196 / 190 |
+| Slicer 1, early / late margin (ps) | 181 / 205 |
+| Model's phase against the lane's edge / the span centre, worse slicer (ps) | 2.8 / 14.8 |
+| Eye height / width at the best phase (mV, ps) | 162 / 388 |
+| Model error on eye height (%) | 2.62 |
+| Energy (pJ/bit) | 2.03 |
+| CPU of the bench before its margin decks (s) | 1442 |
+
+The row gates nothing. At 1.25 GHz the narrowest dly_sc output pulse over code 0 and the single-bit codes is about 387 ps at typical, 13 ps short of the 400 ps half-period, and the logic's flow constraints are still those of the 2 Gb/s clocks (250 MHz CKW, 125 MHz core), so nothing yet checks the logic's timing at 312.5 and 156.25 MHz.
+
 ## 3 Set-up and use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3.11 with `venv`, GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for `make flow`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
@@ -280,11 +298,11 @@ make lane
 make test
 ```
 
-On a clean clone of commit 72be3e6, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, `.ci/run` took 47.7 minutes and 331 CPU-minutes, inside the 80 minutes and 530 CPU-minutes of the timing work and inside CI's 120 minutes. By bench it took lane 77.4, delay 57.5, link 49.8, flow 29.5, model 25.8, the R_s and C_s faults' model runs 24.7 and 18.9, the slicer offset samples 20.7, des8 5.0, startup 4.7, the ser8 fault 4.5, offset 1.2, logic 0.7, the logic fault 0.5 and clkrx 0.3 CPU-minutes. The same decks gave the same figures as the run of commit 0a7aa71 (lane codes 36, 36, 42 and 57, model errors 1.32, 4.31, 1.93 and 1.17 %), which took 97.2 minutes and 681 CPU-minutes on the machine of that day, so the CPU figures are those of the machine and halve on this one. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes and model_phase open), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS. `.ci/run` prints its wall time and the CPU of every bench at its end.
+On a clean clone of commit 8d84d8a, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, `.ci/run` took 64.3 minutes and 448 CPU-minutes (445 user, 3 system), inside the 80 minutes and 530 CPU-minutes of the timing work with lane_2g5 and inside CI's 120 minutes. By bench it took lane 105.6, delay 74.1, link 69.7, flow 33.9, model 29.7, the R_s and C_s faults' model runs 28.3 and 21.8, the slicer offset samples 24.6, lane_2g5 24.0, des8 7.3, the ser8 fault 5.9, startup 5.5, offset 1.2, logic 0.8, the logic fault 0.8 and clkrx 0.5 CPU-minutes, 433.6 in all. The lane, link and model benches grew against the run of commit 72be3e6 (77.4, 49.8 and 25.8), from the placed runs between trainings and a trained code that moved. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes, and model_phase missed at slow), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS. `.ci/run` prints its wall time and the CPU of every bench at its end.
 
 The drawn slicer's configuration passed its release check: `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS on the tree of commit d4fe4de, with 6 checks passed. The lane configuration's release check, `signoff run signoff/lustrel.toml --release` in the clone of the CI run above, brought to commit e7e13ea with its build kept, ended SIGNOFF FAIL with spec failed at 33 of 35 rows and faults failed at 3 of 4, because a release admits no open item. Its open items are the three that CI lists: delay_op_codes (best figure 0 codes after three attempts), model_phase (21.1 ps at slow_cold against 16, one attempt) and the C_s fault, a listed miss whose model bench stops at three corners. Each stands in `signoff/pending` with its best figure and its attempts. The stretch row prbs_2g5 was not measured, because lane_2g5 is not built.
 
-Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
+Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner, `BENCH=lane_2g5` for the 2.5 Gb/s stretch), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
 ## 4 Files
 
