@@ -804,7 +804,8 @@ The failures are listed in the following table.
        a lane edge 100 ps off a model that sits on the span centre.
    * - model skew run
      - With the honest figure the model's edge came out 50 to 60 ps off the
-       lane's at typical, first late, then early.
+       lane's at typical, first late, then early (lane bench at typical,
+       skew decks run by hand from its run folder).
      - The skew run launched its 1010 through a bare ser_mux clocked from the
        CK1G buffer, while the lane's data leave through ser8's local CK1G
        inverters, 89 ps at typical, and a mux with a slower select (109 ps

@@ -62,7 +62,7 @@ The sampling margin is measured on transistors. The lane run records the victim'
 | slow_cold | 14 | 0 / 256 | 253 / 252 | 232 / 249 | +0.8 / +0.1 | +1.0 / -8.5 | 8.5 |
 | fast | 60 | 0 / 256 | 251 / 250 | 236 / 253 | +0.9 / +1.2 | +1.6 / -7.0 | 7.0 |
 
-The model places each slicer's clock edge within 2.7 ps of the lane's own at every locked corner. Two block runs place it. The skew run launches a 1010 through ser8's own 2:1 stage and its local CK1G inverters, which delay the data by 109 ps at typical against a bare mux, and measures the clock edges after the data crossing at code 0 on ideal rails. Other codes add the bit-weight sum of dly_sc. After each training on the model, the placed run, the same deck at the trained code with both dies fed through the lane's bump networks, measures that code's edges, and the model is moved onto them before training runs again (at most three trainings). The RX rail sits 13 to 15 mV below VDD there as in the lane, which delays the clock path by about 50 ps at typical. The trained codes were 45, 41, 41 (typical), 15, 43, 42 (slow), 19, 14, 14 (slow_cold) and 67, 62, 60 (fast). Training now centres the lane within 10 ps at typical, slow_cold and fast, where the span is 480 to 506 ps wide (448 to 488 ps at slow). At slow the model's eye centre lies 27 to 38 ps later than the transistor span's, and model_phase is open in `signoff/pending` there. The bathtubs of typical and slow are plotted in `doc/img/bathtub.png` (`make plots`).
+The model places each slicer's clock edge within 2.7 ps of the lane's own at every locked corner. Two block runs place it. The skew run launches a 1010 through ser8's own 2:1 stage and its local CK1G inverters, which delay the data by 109 ps at typical against a bare mux (skew decks run by hand at typical), and measures the clock edges after the data crossing at code 0 on ideal rails. Other codes add the bit-weight sum of dly_sc. After each training on the model, the placed run, the same deck at the trained code with both dies fed through the lane's bump networks, measures that code's edges, and the model is moved onto them before training runs again (at most three trainings). The RX rail sits 11 to 15 mV below VDD there (the placed runs of the CI run), as in the lane, which delays the clock path by about 50 ps at typical. The trained codes were 45, 41, 41 (typical), 15, 43, 42 (slow), 19, 14, 14 (slow_cold) and 67, 62, 60 (fast). Training now centres the lane within 10 ps at typical, slow_cold and fast, where the span is 480 to 506 ps wide (448 to 488 ps at slow). At slow the model's eye centre lies 27 to 38 ps later than the transistor span's, and model_phase is open in `signoff/pending` there. The bathtubs of typical and slow are plotted in `doc/img/bathtub.png` (`make plots`).
 
 The drawn StrongARM pair before it made 64 errors in 272 bits at slow_cold, because it delivered small decisions to des8 0.74 to 0.84 ns after its clock edge. lustrel_rx framed the transistor words at every corner with no word error after framing. The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.80 at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
