@@ -300,7 +300,7 @@ make test
 
 On a clean clone of commit 8d84d8a, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, `.ci/run` took 64.3 minutes and 448 CPU-minutes (445 user, 3 system), inside the 80 minutes and 530 CPU-minutes of the timing work with lane_2g5 and inside CI's 120 minutes. By bench it took lane 105.6, delay 74.1, link 69.7, flow 33.9, model 29.7, the R_s and C_s faults' model runs 28.3 and 21.8, the slicer offset samples 24.6, lane_2g5 24.0, des8 7.3, the ser8 fault 5.9, startup 5.5, offset 1.2, logic 0.8, the logic fault 0.8 and clkrx 0.5 CPU-minutes, 433.6 in all. The lane, link and model benches grew against the run of commit 72be3e6 (77.4, 49.8 and 25.8), from the placed runs between trainings and a trained code that moved. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes, and model_phase missed at slow), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS. `.ci/run` prints its wall time and the CPU of every bench at its end.
 
-The release checks ran on a clean clone of commit 8fc4526 with nothing else beside them. `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS with 6 checks passed. `signoff run signoff/lustrel.toml --release` ended with its spec group FAIL, spec failed at 33 of 35 rows and the faults group still running when this was written (the CI run of commit 8d84d8a gave 3 of 4 caught, the C_s fault a listed miss), because a release admits no open item. Its open items are those that CI lists, each in `signoff/pending` with its best figure and its attempts: delay_op_codes (best figure 0 codes after three attempts), model_phase (39.5 ps at slow against 16, two attempts) and the C_s fault, a listed miss whose model bench stops at three corners. The stretch row prbs_2g5 was met at typical (0 errors in 256 bits).
+The release checks ran on a clean clone of commit 8fc4526 with nothing else beside them. `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS with 6 checks passed. `signoff run signoff/lustrel.toml --release` ended SIGNOFF FAIL, with spec failed at 33 of 35 rows and faults failed at 3 of 4 caught, because a release admits no open item. Its open items are those that CI lists, each in `signoff/pending` with its best figure and its attempts: delay_op_codes (best figure 0 codes after three attempts), model_phase (39.5 ps at slow against 16, two attempts) and the C_s fault, a listed miss whose model bench stops at three corners. The stretch row prbs_2g5 was met at typical (0 errors in 256 bits).
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make bench BENCH=delay CORNER=slow` (one bench at one corner, `BENCH=lane_2g5` for the 2.5 Gb/s stretch), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
 
