@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lustrel.delayline import (BITS, CLOCK, CODES, HALF, SETTLE, LateCodes, bit_weight_delay,  # noqa: E402
-                                circuit, edge_delays, schedule)
+from lustrel.delayline import (BITS, CLOCK, CODES, FIT_CODES, HALF, SETTLE, LateCodes,  # noqa: E402
+                                bit_weight_delay, circuit, edge_delays, fitted_delay, schedule)
 from lustrel.runs import BenchError, bench_main, environment, spice, values  # noqa: E402
 
 PARTS   = 2                 # ngspice runs in parallel, each over its own block of codes
@@ -45,7 +45,7 @@ def figures(delays):
     missing = [code for code in range(CODES) if code not in delays]
     if missing:
         raise BenchError(f"no delay measured at codes {missing}")
-    ranges, steps, errors = [], [], []
+    ranges, steps, errors, misfits = [], [], [], []
     for side in ("cko", "ckob"):
         line = np.array([getattr(delays[code], side) for code in range(CODES)], dtype=float)
         if not np.isfinite(line).all():
@@ -54,6 +54,8 @@ def figures(delays):
         steps.extend(np.diff(line))
         weights = {code: line[code] for code in SINGLE}
         errors.extend(abs(bit_weight_delay(code, weights) - line[code]) for code in range(CODES))
+        fitted = {code: line[code] for code in FIT_CODES}
+        misfits.extend(abs(fitted_delay(code, fitted) - line[code]) for code in range(CODES))
     pulses = [delays[code].pulse for code in range(CODES)]
     energies = [delays[code].energy for code in range(CODES)]
     return {
@@ -63,6 +65,7 @@ def figures(delays):
         "monotonic":             int(min(steps) > 0),
         "min_pulse_ps":          min(pulses) * 1e12,
         "bitweight_error_ps":    max(errors) * 1e12,
+        "fit_error_ps":          max(misfits) * 1e12,
         # two bits per cycle of the half-rate clock
         "energy_pj_per_bit_max": max(energies) / 2 * 1e12,
     }

@@ -500,7 +500,7 @@ def train_once(run, inputs, name):
 def train(run, inputs, measure=None):
     """Codes trained on the model, with the clock edge at the trained code measured whole.
 
-    The model places each code's edge by the bit-weight sum of dly_sc from
+    The model places each code's edge by the fitted delay of dly_sc from
     the skew run at code 0 on ideal rails. After each training the trained
     code's edges are measured in the placed run, with both dies on their bump
     networks, the model is moved onto them and training runs again, until
@@ -598,7 +598,7 @@ def main(drift=False):
         report(f"phase_model_slicer{slicer}_ps", model.edge_phases(inputs)[slicer][lane["code"]] * 1e12,
                "ps, model's clock edge at the code")
         report(f"phase_summed_slicer{slicer}_ps", summed[slicer][lane["code"]] * 1e12,
-               "ps, the same from the skew run and the bit-weight sum alone")
+               "ps, the same from the skew run and the fitted delay alone")
         report(f"instant_model_slicer{slicer}_ps", phases[slicer][lane["code"]] * 1e12,
                "ps, model's sampling instant at the code")
     report("delay_code", lane["code"], "trained by lustrel_rx on the model")

@@ -52,7 +52,7 @@ def main():
     report("resolution_mv", inputs.resolution * 1e3, "mV after either history")
     for slicer in range(2):
         report(f"instant_slicer{slicer}_ps", inputs.instant[slicer] * 1e12,
-               "ps after its clock edge, mean of its four steps")
+               "ps after its clock edge, mean of its two 40 mV steps")
         report(f"edge_slicer{slicer}_trained_ps", model.edge_phases(inputs)[slicer][code] * 1e12,
                "ps, clock edge after the data crossing at the trained code")
         report(f"instant_slicer{slicer}_trained_ps", phases[slicer][code] * 1e12,

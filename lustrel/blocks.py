@@ -86,6 +86,11 @@ READ        = 0.95 * CLOCK     # output read after its edge
 # amplitudes part by up to 60 ps at slow (164 against 225 ps on slicer 0).
 INSTANT_CASES = ((0, -20, 20), (1, 20, -20), (1, -20, 20), (0, 20, -20),
                  (0, -40, 40), (1, 40, -40), (1, -40, 40), (0, 40, -40))
+# The model samples at the mean of the 40 mV steps. The line swings about
+# 80 mV each way at the pins with 0.9 to 1.5 V/ns at its crossing, and steps
+# of that swing and slope put the instant within 1.5 ps of the 40 mV mean at
+# typical and slow, where the 20 mV steps sit up to 12 ps earlier at slow.
+LINE_STEP     = 40
 INSTANT_EARLY = 0.0            # bisection bracket, step after the clock edge
 INSTANT_LATE  = 240e-12        # 7 halvings, with room for a first probe 8 ps off
 INSTANT_TOLERANCE = 2e-12      # bracket width
@@ -111,7 +116,7 @@ DLY_INPUT   = 6e-15            # one dly_sc clock input on the clock spine
 SLICER_INPUT = 98e-15          # rx_slicer input at 1 GHz, slicer bench at slow_cold
 BUNDLES     = {"odd": "bundle", "even": "bundle_even"}
 FIRST_STAGE = ("xclkrx.xrx.op1", "xclkrx.xrx.on1")
-WEIGHT_CODES = [0] + [1 << bit for bit in range(delayline.BITS)]
+WEIGHT_CODES = delayline.FIT_CODES
 WORKERS     = 4                # block runs side by side, one ngspice thread each
 
 
@@ -901,12 +906,13 @@ def instant_of(probes):
 
 
 def instant_summary(probes):
-    """Instant of every case, and the mean and the spread of each slicer's own cases."""
+    """Instant of every case, each slicer's mean over its LINE_STEP cases, and the spread of all its cases."""
     cases = [(*case, instant_of(found)) for case, found in zip(INSTANT_CASES, probes)]
     instants, spread = [], []
     for slicer in range(2):
         own = [instant for number, _, _, instant in cases if number == slicer]
-        instants.append(float(np.mean(own)))
+        line = [instant for number, old, _, instant in cases if number == slicer and abs(old) == LINE_STEP]
+        instants.append(float(np.mean(line)))
         spread.append(float(max(own) - min(own)))
     return {"cases": cases, "instants": tuple(instants), "spread": tuple(spread)}
 
@@ -1035,8 +1041,7 @@ def clock_per_rail(skew, weights, code):
     The skew run measures clk_rx and dly_sc at code 0. Every dly_sc stage has
     the same relative supply sensitivity to first order, so the dly_sc part is
     scaled by the delay of the code over that of code 0."""
-    base = delayline.bit_weight_delay(0, weights)
-    scale = delayline.bit_weight_delay(code, weights) / base
+    scale = delayline.fitted_delay(code, weights) / delayline.fitted_delay(0, weights)
     return abs(skew["clk_rx_per_rail"] + skew["dly_per_rail"] * scale)
 
 

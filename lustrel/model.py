@@ -381,18 +381,17 @@ def worst_lane(results):
 def edge_phases(inputs, folded=True):
     """Clock edge of each slicer at every code after a data crossing, in one UI when folded.
 
-    Each code's edge is the skew run's edge at code 0 plus the bit-weight sum
-    of the code. Where a code's edge was measured whole, in the placed run
-    with both dies on their bump networks, the model is moved onto it, and
-    other codes take that move interpolated over the bit-weight sum, held
-    beyond the measured codes. The placed run carries what the bit-weight
-    sum and the ideal rails of the skew run leave out (the line's
-    superlinear delay, the RX rail's IR drop)."""
+    Each code's edge is the skew run's edge at code 0 plus the code's delay
+    over code 0's, from the cubic fitted to the measured codes. Where a
+    code's edge was measured whole, in the placed run with both dies on
+    their bump networks, the model is moved onto it, and other codes take
+    that move interpolated over the fitted delay, held beyond the measured
+    codes. The placed run carries what the ideal rails of the skew run leave
+    out (the RX rail's IR drop)."""
     table = []
     for slicer in range(2):
-        weights = inputs.weights[slicer]
-        base = delayline.bit_weight_delay(0, weights)
-        summed = np.array([delayline.bit_weight_delay(code, weights) - base for code in range(CODES)])
+        fit = delayline.delay_fit(inputs.weights[slicer])
+        summed = np.polyval(fit, np.arange(CODES, dtype=float)) - np.polyval(fit, 0.0)
         phases = inputs.skew[slicer] + summed
         points = []
         for code, edge in sorted(inputs.measured[slicer].items()):

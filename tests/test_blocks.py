@@ -122,7 +122,7 @@ def test_rail_shift_of_each_stage():
 
 @pytest.mark.parametrize("code, expected", [(0, 2.0e-9), (64, 2.0e-9 + 1.0e-9 * 0.64 / 1.2)])
 def test_clock_per_rail_scales_dly_sc_with_its_delay(code, expected):
-    weights = {single: 1.2e-9 + (single * 10e-12 if single else 0.0) for single in [0] + [1 << bit for bit in range(7)]}
+    weights = {single: 1.2e-9 + single * 10e-12 for single in blocks.WEIGHT_CODES}
     skew = {"clk_rx_per_rail": -1.0e-9, "dly_per_rail": -1.0e-9}
     assert blocks.clock_per_rail(skew, weights, code) == pytest.approx(expected)
 
@@ -375,13 +375,15 @@ def test_open_bracket_has_no_instant():
         blocks.instant_of([(100e-12, True)])
 
 
-def test_summary_takes_the_mean_and_spread_of_each_slicer():
+def test_summary_takes_the_line_step_mean_and_the_spread_of_each_slicer():
     truth = [120e-12, 130e-12, 140e-12, 150e-12, 160e-12, 110e-12, 126e-12, 104e-12]
     truth = {case: value for case, value in zip(blocks.INSTANT_CASES, truth)}
     found = blocks.instant_summary([bisect(truth[case]) for case in blocks.INSTANT_CASES])
     own = [[truth[case] for case in blocks.INSTANT_CASES if case[0] == slicer] for slicer in range(2)]
+    line = [[truth[case] for case in blocks.INSTANT_CASES if case[0] == slicer and abs(case[1]) == 40]
+            for slicer in range(2)]
     for slicer in range(2):
-        assert found["instants"][slicer] == pytest.approx(np.mean(own[slicer]), abs=1e-12)
+        assert found["instants"][slicer] == pytest.approx(np.mean(line[slicer]), abs=1e-12)
         assert found["spread"][slicer] == pytest.approx(max(own[slicer]) - min(own[slicer]), abs=2e-12)
     assert [case[:3] for case in found["cases"]] == list(blocks.INSTANT_CASES)
 

@@ -321,3 +321,30 @@ def test_bit_weights_missing_or_garbled_fail():
         delayline.bit_weight_delay(3, garbled)
     with pytest.raises(BenchError):
         delayline.bit_weight_delay(128, WEIGHTS)
+
+
+# ------------------------------------------------------------------------------
+# Fitted delay
+# ------------------------------------------------------------------------------
+
+def superlinear(code):
+    return 2.0e-9 + 14e-12 * code + 0.02e-12 * code ** 2 + 1e-16 * code ** 3
+
+
+def test_fit_follows_a_smooth_line_through_its_carries():
+    delays = {code: superlinear(code) for code in delayline.FIT_CODES}
+    for code in range(delayline.CODES):
+        assert delayline.fitted_delay(code, delays) == pytest.approx(superlinear(code), abs=1e-15)
+    step = delayline.fitted_delay(64, delays) - delayline.fitted_delay(63, delays)
+    assert step == pytest.approx(superlinear(64) - superlinear(63), abs=1e-15)
+    assert delayline.bit_weight_delay(64, delays) - delayline.bit_weight_delay(63, delays) > 2 * step
+
+
+def test_fit_without_code_127_or_with_a_bad_delay_fails():
+    delays = {code: superlinear(code) for code in delayline.FIT_CODES}
+    with pytest.raises(BenchError, match="127"):
+        delayline.fitted_delay(3, {code: value for code, value in delays.items() if code != 127})
+    with pytest.raises(BenchError, match="not finite"):
+        delayline.fitted_delay(3, {**delays, 32: float("inf")})
+    with pytest.raises(BenchError):
+        delayline.fitted_delay(128, delays)

@@ -50,7 +50,7 @@ def quiet():
 
 
 def weights(base, unit):
-    return {code: base + (code * unit if code else 0.0) for code in [0] + [1 << bit for bit in range(7)]}
+    return {code: base + code * unit for code in [0] + [1 << bit for bit in range(7)] + [127]}
 
 
 def inputs(**changes):
@@ -332,7 +332,7 @@ def test_code_phases_use_each_slicer_own_edge():
 
 
 def test_measured_edge_moves_the_model_onto_it():
-    # 10 ps a code by bit weights from 100 ps; code 40 measured 30 ps later, folded
+    # 10 ps a code from 100 ps; code 40 measured 30 ps later, folded
     record = inputs(skew=(100e-12, 100e-12), measured=({40: (530e-12) % UI}, {}))
     table = model.edge_phases(record, folded=False)
     assert table[0][40] == pytest.approx(530e-12)
@@ -561,7 +561,7 @@ def test_bad_number_fails(name, value):
 
 def test_missing_weight_fails():
     record = inputs(weights=({0: 1e-9}, weights(1.5e-9, 1e-11)))
-    with pytest.raises(Exception, match="bit weights"):
+    with pytest.raises(Exception, match="delay fit needs"):
         model.code_phases(record)
 
 
