@@ -458,13 +458,28 @@ class Sampled(NamedTuple):
         return min(early + late for early, late in zip(self.early, self.late))
 
 
+def check_coverage(indices):
+    """Fail unless the two slicers take bits of opposite parity that together are every compared bit."""
+    parities = [{int(index) % 2 for index in taken} for taken in indices]
+    missing = BITS - len(set(np.concatenate(indices).tolist()) & set(range(BITS)))
+    if any(len(parity) != 1 for parity in parities):
+        raise BenchError("a slicer takes both even and odd bits of the compared ones")
+    if parities[0] == parities[1]:
+        kind = "even" if parities[0] == {0} else "odd"
+        raise BenchError(f"both slicers take the {kind} bits, so {missing} of the {BITS} compared bits "
+                         "are decided by neither")
+    if missing:
+        raise BenchError(f"{missing} of the {BITS} compared bits are decided by neither slicer")
+
+
 def sampled_eye(result, instants):
     """Eye and decisions of both slicers at their own sampling instants."""
     wave = result.wave
     shifts = np.arange(-SHIFT_REACH, SHIFT_REACH + SHIFT_STEP / 2, SHIFT_STEP)
     found = {name: [] for name in Sampled._fields}
-    for (clock, output), instant in zip(SLICERS, instants):
-        slicer = slicer_instants(result, clock, instant)
+    taken = [slicer_instants(result, clock, instant) for (clock, _), instant in zip(SLICERS, instants)]
+    check_coverage([slicer.index for slicer in taken])
+    for (clock, output), slicer in zip(SLICERS, taken):
         bits = result.bits[slicer.index]
         heights = [eye_at_instants(wave["time"], wave["data"], slicer.instants + shift, bits) for shift in shifts]
         early, late = open_span(shifts, heights)

@@ -337,10 +337,12 @@ def boundaries(count):
     return START + LATENCY + UI * np.arange(count)
 
 
-def slicer_edges(count, phase, wander=None):
-    """Rising edges of CKS and CKSB that put each slicer's instant phase after the bits it takes."""
+def slicer_edges(count, phase, wander=None, in_phase=False):
+    """Rising edges of CKS and CKSB that put each slicer's instant phase after the bits it takes.
+
+    in_phase puts CKSB on CKS, so both slicers take the even bits."""
     bounds = boundaries(count)
-    edges = [bounds[slicer::2] + phase - INSTANT for slicer in range(2)]
+    edges = [bounds[0 if in_phase else slicer::2] + phase - INSTANT for slicer in range(2)]
     if wander is not None:
         edges = [times + wander(times) for times in edges]
     return edges
@@ -356,13 +358,13 @@ def captured(time, edges, decided):
     return np.interp(time, times, levels)
 
 
-def case(phase=0.3 * UI, levels=None, flips=(), wander=None):
+def case(phase=0.3 * UI, levels=None, flips=(), wander=None, in_phase=False):
     """Result of a synthetic case: clean NRZ, both slicer clocks and their captured decisions.
 
     flips lists (slicer, edge) decisions that the flip-flop takes wrong."""
     sent = sent_bits()
     wave = data_wave(sent, LATENCY, levels)
-    edges = slicer_edges(len(sent), phase, wander)
+    edges = slicer_edges(len(sent), phase, wander, in_phase)
     for slicer, (clock, output) in enumerate(link.SLICERS):
         wave[clock] = clock_wave(wave["time"], edges[slicer])
         decided = np.interp(edges[slicer] + INSTANT, wave["time"], wave["data"]) > 0
@@ -388,9 +390,10 @@ def test_sampled_eye_of_clean_nrz_and_its_margins():
 
 
 def test_instant_is_added_to_the_clock_edge():
-    # Read as if the slicers sampled on their edges, every instant sits
-    # 0.3 UI - 150 ps = 0 ps after a crossing, where clean NRZ has no eye.
-    taken = link.sampled_eye(case(), (0.0, 0.0))
+    # Read as if the slicers sampled 1 ps after their edges, every instant
+    # sits 0.3 UI - 150 ps + 1 ps = 1 ps after a crossing, where clean NRZ has
+    # no eye. Exactly on the crossing neither slicer's bit is defined.
+    taken = link.sampled_eye(case(), (1e-12, 1e-12))
     assert taken.height < 0.01
     later = link.sampled_eye(case(), (INSTANT + 0.2 * UI, INSTANT))
     assert later.early[0] == pytest.approx(0.5 * UI, abs=3e-12)
@@ -440,6 +443,31 @@ def test_instants_that_wander_into_the_next_bit_are_judged_on_their_own():
     assert min(taken.errors) > 5
     assert [phase / UI for phase in taken.phases] == [pytest.approx(0.5, abs=0.1)] * 2
     assert all(abs(count - link.BITS / 2) <= 1 for count in taken.decided)
+
+
+def test_half_rate_slicers_take_every_compared_bit_once():
+    result = case()
+    taken = [link.slicer_instants(result, clock, INSTANT) for clock, _ in link.SLICERS]
+    assert sorted(np.concatenate([slicer.index for slicer in taken]).tolist()) == list(range(link.BITS))
+    assert {int(index) % 2 for index in taken[0].index} != {int(index) % 2 for index in taken[1].index}
+    link.check_coverage([slicer.index for slicer in taken])
+    assert sum(link.sampled_eye(result, (INSTANT, INSTANT)).decided) == link.BITS
+
+
+def test_slicer_clocks_in_phase_fail():
+    # Both slicers take the even bits, with full eyes and no wrong decision.
+    with pytest.raises(link.BenchError, match="both slicers take the even bits, so 63 of the 127"):
+        link.sampled_eye(case(in_phase=True), (INSTANT, INSTANT))
+
+
+def test_bits_decided_by_neither_slicer_fail():
+    even = np.arange(0, link.BITS, 2)
+    odd = np.arange(1, link.BITS, 2)
+    link.check_coverage([even, odd])
+    with pytest.raises(link.BenchError, match="2 of the 127 compared bits"):
+        link.check_coverage([even, odd[:-2]])
+    with pytest.raises(link.BenchError, match="both even and odd"):
+        link.check_coverage([np.arange(link.BITS), odd])
 
 
 def test_lost_clock_edge_fails():
@@ -497,7 +525,7 @@ def test_closed_reference_fails():
 # ------------------------------------------------------------------------------
 
 
-def bench(monkeypatch, tmp_path, corner, argv, names):
+def bench(monkeypatch, tmp_path, corner, argv, names, in_phase=False):
     path = netlist(tmp_path, link.LEAF_CELLS)
     ran = []
 
@@ -505,7 +533,7 @@ def bench(monkeypatch, tmp_path, corner, argv, names):
         assert lane == LANE
         ran.append(name)
         run.setdefault("cpu", {})[f"link_{name}"] = 1.0
-        return case()
+        return case(in_phase=in_phase)
 
     monkeypatch.setattr(link, "environment", lambda: {"corner": corner, "vdd": 1.2, "netlist": path})
     monkeypatch.setattr(link.blocks, "measure", lambda run: (ModelInputs((INSTANT, INSTANT)), {}))
@@ -532,6 +560,12 @@ def test_typical_prints_every_row_figure_from_the_sampled_eye(monkeypatch, capsy
         assert found[f"bits_{name}"] >= link.BITS - 1
     assert found["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, abs=0.1)
     assert found["delay_code"] == LANE["code"]
+
+
+def test_bench_with_slicer_clocks_in_phase_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(link.BenchError, match="decided by neither"):
+        bench(monkeypatch, tmp_path, "slow", [], ["switching"], in_phase=True)
+    assert "errors_switching" not in printed(capsys)
 
 
 def test_ripple_run_takes_its_three_cases_at_any_corner(monkeypatch, capsys, tmp_path):
