@@ -316,11 +316,14 @@ def judge(index, outputs, bits):
 def span(phases, wrong, trained, name="slicer", before=None, after=None):
     """Error-free span of clock phases around the trained one.
 
-    Each edge lies halfway between its first wrong decision and the nearest
-    right one inside it that could have gone wrong there, whose bit differs
-    from the neighbour that a sample beyond the edge takes (before on the
-    left, after on the right). Without before and after, every right decision
-    counts.
+    A sample slid below the trained phase can only take the bit before its
+    own, and one slid above it the bit after, so only a wrong decision whose
+    bit differs from that neighbour (before on the left, after on the right)
+    places an edge. Any other wrong decision is the slicer's own error and
+    fails the span. Each edge lies halfway between the nearest wrong decision
+    that places it and the nearest right one inside it that could have gone
+    wrong there. Without before and after, every decision counts as one that
+    could.
     """
     phases = np.asarray(phases, dtype=float)
     wrong = np.asarray(wrong, dtype=bool)
@@ -333,8 +336,23 @@ def span(phases, wrong, trained, name="slicer", before=None, after=None):
     order = np.argsort(phases, kind="stable")
     phases, wrong, before, after = phases[order], wrong[order], before[order], after[order]
 
-    below = np.flatnonzero(wrong & (phases <= trained))
-    above = np.flatnonzero(wrong & (phases > trained))
+    # decisions that a slide over the data crossing can get wrong
+    lower = phases <= trained
+    reached = np.where(lower, before, after)
+    slid = wrong & reached
+
+    # A sample more than a UI from the trained phase may sit two bits away
+    # from its own, so only the decisions within a UI are judged for strays.
+    near = np.abs(phases - trained) <= UI
+    below = np.flatnonzero(slid & lower)
+    above = np.flatnonzero(slid & ~lower)
+    stray = np.flatnonzero(wrong & ~reached & near)
+    if len(stray):
+        listed = ", ".join(f"{phases[position] * 1e12:.1f}" for position in stray[:6])
+        count = "a wrong decision" if len(stray) == 1 else f"{len(stray)} wrong decisions"
+        raise BenchError(f"{name}: {count} at {listed}{' ps and more' if len(stray) > 6 else ' ps'} took neither "
+                         f"its own bit nor the neighbouring one that the slide from the trained phase at "
+                         f"{trained * 1e12:.1f} ps reaches, so no span is given")
     if not len(below):
         raise BenchError(f"{name}: no wrong decision from {phases[0] * 1e12:.1f} ps up to the trained phase at "
                          f"{trained * 1e12:.1f} ps, so the left edge of its error-free span was not reached")

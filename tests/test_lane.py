@@ -382,6 +382,98 @@ def test_margin_decided_slot_tie_fails():
         margin.decided_slots(phases, slots, bits[slots], bits, 100 * PS)
 
 
+def slide():
+    """Phases, decided slots, outputs and bits of a clean slide both ways."""
+    found = recording()
+    parts = [margin.decisions(deck_wave(found, direction), found, 0, 1.2) for direction in (-1, 1)]
+    phases, slots, outputs = (np.concatenate(column) for column in zip(*parts))
+    index = margin.decided_slots(phases, slots, outputs, found["bits"], 100 * PS)
+    return phases, index, outputs, found["bits"]
+
+
+def slide_span(phases, index, outputs, bits):
+    valid, wrong, before, after = margin.judge(index, outputs, bits)
+    return margin.span(phases[valid], wrong, 100 * PS, "slicer 0", before, after)
+
+
+def flipped(outputs, chosen):
+    outputs = outputs.copy()
+    outputs[chosen] ^= 1
+    return outputs
+
+
+def test_margin_clean_slide_gives_the_known_span():
+    phases, index, outputs, bits = slide()
+    found = slide_span(phases, index, outputs, bits)
+    assert edge_near(found.left, -150 * PS)
+    assert edge_near(found.right, 350 * PS)
+
+
+@pytest.mark.parametrize("where", [-60, 40, 160, 280])
+def test_margin_flip_of_a_bit_between_equal_neighbours_fails(where):
+    # No slide can get a bit wrong whose neighbours both carry its value.
+    phases, index, outputs, bits = slide()
+    inner = (index >= 1) & (index < len(bits) - 1)
+    steady = inner & (bits[index] == bits[np.clip(index - 1, 0, None)]) & \
+        (bits[index] == bits[np.clip(index + 1, None, len(bits) - 1)])
+    chosen = np.flatnonzero(steady & (np.abs(phases - where * PS) < 20 * PS))[0]
+    with pytest.raises(margin.BenchError, match="took neither its own bit nor the neighbouring one"):
+        slide_span(phases, index, flipped(outputs, chosen), bits)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_margin_flip_to_the_neighbour_the_slide_does_not_reach_fails(side):
+    # Below the trained phase a wrong decision that only the next bit
+    # explains lies between the edges, and above it one that only the bit
+    # before explains.
+    phases, index, outputs, bits = slide()
+    inner = (index >= 1) & (index < len(bits) - 1)
+    before = inner & (bits[index] != bits[np.clip(index - 1, 0, None)])
+    after = inner & (bits[index] != bits[np.clip(index + 1, None, len(bits) - 1)])
+    if side == "left":
+        candidates = after & ~before & (phases < 100 * PS) & (phases > -100 * PS)
+    else:
+        candidates = before & ~after & (phases > 100 * PS) & (phases < 300 * PS)
+    chosen = np.flatnonzero(candidates)[0]
+    with pytest.raises(margin.BenchError, match=f"at {phases[chosen] / PS:.1f} ps took neither"):
+        slide_span(phases, index, flipped(outputs, chosen), bits)
+
+
+def test_margin_flip_beyond_an_edge_fails():
+    # Past the left edge the sample sits on the bit before, and a bit equal
+    # to that one can still not be wrong.
+    phases, index, outputs, bits = slide()
+    inner = (index >= 1) & (index < len(bits) - 1)
+    same = inner & (bits[index] == bits[np.clip(index - 1, 0, None)])
+    chosen = np.flatnonzero(same & (phases < -250 * PS) & (phases > -350 * PS))[0]
+    with pytest.raises(margin.BenchError, match="took neither"):
+        slide_span(phases, index, flipped(outputs, chosen), bits)
+
+
+# Seeds of the random flips below whose every flip within a UI of the
+# trained phase took the neighbouring bit that the slide reaches, so the
+# flips cannot be told from the data-dependent spread of an edge and the
+# span reads narrower without a message (seed 13: left edge 74 ps against
+# -154 ps). Listed misses.
+RANDOM_FLIP_MISSES = {13}
+
+
+def test_margin_random_flips_fail():
+    # 2 % of the decisions flipped at random, one case for each seed
+    phases, index, outputs, bits = slide()
+    clean = slide_span(phases, index, outputs, bits)
+    moved = set()
+    for seed in range(20):
+        flips = np.random.default_rng(seed).random(len(outputs)) < 0.02
+        try:
+            found = slide_span(phases, index, outputs ^ flips.astype(np.uint8), bits)
+        except margin.BenchError:
+            continue
+        if found != clean:
+            moved.add(seed)
+    assert moved == RANDOM_FLIP_MISSES
+
+
 def span_case(trained):
     phases = np.arange(-200, 400, 2) * PS
     wrong = (phases < -150 * PS) | (phases > 350 * PS)
