@@ -384,7 +384,10 @@ the trained code's edges, and have not been run since. At 2.5 Gb/s the lane
 181 to 205 ps of margin on each side of both slicers (README section 2.9). The link figures are taken on the eye
 sampled at each slicer's clock edges plus its sampling instant, at the code
 trained on the model at the corner, and no decision of the slicers was wrong
-in any case.
+in any case. The bench fails unless the two slicers take bits of opposite
+parity that together cover every compared bit, and in every case of that CI
+run they took 64 and 63 of the 127 (that run's link waveforms read again by
+the check outside CI).
 
 The receiver's block figures are given in the following table. The slicer rows
 come from `signoff sim signoff/slicer.toml offset --corner C` (30 mismatch
@@ -528,7 +531,12 @@ the same lane runs. Each is the distance from the trained clock edge to the
 edge of the error-free span of clock phases, found by replaying the lane's
 recorded line into the extracted pair with a sliding clock. The model's phase
 is held against the lane's own edge and against the span centre, each plus
-the sampling instant, and the worse is the figure.
+the sampling instant, and the worse is the figure. An edge is placed only by a
+wrong decision that took the neighbouring bit which the slide reaches (the bit
+before below the trained phase, the bit after above it), and any other wrong
+decision within a UI of the trained phase fails the bench. Every wrong
+decision of the CI run of commit 8d84d8a was of the first kind, so its margins
+stand (that run's margin deck waveforms read again by the new span outside CI).
 
 .. list-table::
    :header-rows: 1

@@ -820,3 +820,26 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - link bench
+     - On the unit tests' synthetic case with CKSB in phase with CKS the
+       bench gave full eyes (160 mV), no wrong decision and 128 decisions
+       compared, although both slicers took the even bits and 63 of the 127
+       bits were never decided.
+     - Each slicer's decisions were counted against its own bits, and
+       nothing held the two slicers to different bits.
+     - The bench fails unless the two slicers take bits of opposite parity
+       that together cover every compared bit. Unit tests with both clocks
+       in phase (fails) and with the half-rate clocks (passes).
+   * - margin span
+     - On the unit test's synthetic slide, an ideal sampler with a span of
+       -154 to 344 ps, 2 % of the decisions flipped at random moved the span
+       without a message in 929 of 1000 seeded cases.
+     - The nearest wrong decision of any kind placed each edge.
+     - Only a wrong decision whose bit differs from the neighbour that the
+       slide reaches (the bit before below the trained phase, the bit after
+       above it) places an edge, and any other wrong decision within a UI of
+       the trained phase fails the bench. Of the same 1000 cases 916 now
+       fail and 20 keep the span. In the other 64 every flip within a UI
+       that made a decision wrong took that neighbour's value, which cannot
+       be told from the spread of an edge, and the span still moves (seed 13
+       of the unit test's 20 is kept as a listed miss).
