@@ -396,6 +396,13 @@ def slide_span(phases, index, outputs, bits):
     return margin.span(phases[valid], wrong, 100 * PS, "slicer 0", before, after)
 
 
+def differs(index, bits):
+    """Whether each decision's bit differs from the one before and from the one after, never at either end."""
+    inner = (index >= 1) & (index < len(bits) - 1)
+    kept = np.clip(index, 1, len(bits) - 2)
+    return inner & (bits[kept] != bits[kept - 1]), inner & (bits[kept] != bits[kept + 1]), inner
+
+
 def flipped(outputs, chosen):
     outputs = outputs.copy()
     outputs[chosen] ^= 1
@@ -413,10 +420,8 @@ def test_margin_clean_slide_gives_the_known_span():
 def test_margin_flip_of_a_bit_between_equal_neighbours_fails(where):
     # No slide can get a bit wrong whose neighbours both carry its value.
     phases, index, outputs, bits = slide()
-    inner = (index >= 1) & (index < len(bits) - 1)
-    steady = inner & (bits[index] == bits[np.clip(index - 1, 0, None)]) & \
-        (bits[index] == bits[np.clip(index + 1, None, len(bits) - 1)])
-    chosen = np.flatnonzero(steady & (np.abs(phases - where * PS) < 20 * PS))[0]
+    before, after, inner = differs(index, bits)
+    chosen = np.flatnonzero(inner & ~before & ~after & (np.abs(phases - where * PS) < 20 * PS))[0]
     with pytest.raises(margin.BenchError, match="took neither its own bit nor the neighbouring one"):
         slide_span(phases, index, flipped(outputs, chosen), bits)
 
@@ -427,9 +432,7 @@ def test_margin_flip_to_the_neighbour_the_slide_does_not_reach_fails(side):
     # explains lies between the edges, and above it one that only the bit
     # before explains.
     phases, index, outputs, bits = slide()
-    inner = (index >= 1) & (index < len(bits) - 1)
-    before = inner & (bits[index] != bits[np.clip(index - 1, 0, None)])
-    after = inner & (bits[index] != bits[np.clip(index + 1, None, len(bits) - 1)])
+    before, after, _ = differs(index, bits)
     if side == "left":
         candidates = after & ~before & (phases < 100 * PS) & (phases > -100 * PS)
     else:
@@ -440,12 +443,11 @@ def test_margin_flip_to_the_neighbour_the_slide_does_not_reach_fails(side):
 
 
 def test_margin_flip_beyond_an_edge_fails():
-    # Past the left edge the sample sits on the bit before, and a bit equal
-    # to that one can still not be wrong.
+    # Past the left edge the sample sits on the bit before, so a decision
+    # whose bit equals that one cannot go wrong there.
     phases, index, outputs, bits = slide()
-    inner = (index >= 1) & (index < len(bits) - 1)
-    same = inner & (bits[index] == bits[np.clip(index - 1, 0, None)])
-    chosen = np.flatnonzero(same & (phases < -250 * PS) & (phases > -350 * PS))[0]
+    before, _, inner = differs(index, bits)
+    chosen = np.flatnonzero(inner & ~before & (phases < -250 * PS) & (phases > -350 * PS))[0]
     with pytest.raises(margin.BenchError, match="took neither"):
         slide_span(phases, index, flipped(outputs, chosen), bits)
 
