@@ -280,6 +280,55 @@ corners in benches/crossed.toml are run outside CI by make target.
      - -40
      - bcs
 
+The crossed corners of the specification's ranges are given in the following
+table. `make crossed BENCH=NAME` runs one `signoff sim` of a bench over all of
+them side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 22 22
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - slow_cold_bcs
+     - ss
+     - 1.14
+     - -40
+     - bcs
+   * - slow_bcs
+     - ss
+     - 1.14
+     - 125
+     - bcs
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 125
+     - bcs
+   * - fast_hot_low_wcs
+     - ff
+     - 1.14
+     - 125
+     - wcs
+   * - fast_cold_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs
+   * - sf_hot_low_wcs
+     - sf
+     - 1.14
+     - 125
+     - wcs
+   * - fs_cold_low_bcs
+     - fs
+     - 1.14
+     - -40
+     - bcs
+
 VTERM is a bench source that both sources and sinks current. Its sourced
 current is charged at VDD in the energy figures, as a push-pull regulator on
 the RX die would draw it. Each die is fed through a bump network of 0.11 Ohm
@@ -381,7 +430,7 @@ commit 8d84d8a, except the ripple losses at slow, slow_cold and fast, which
 come from make ripple on the tree of commit 0a7aa71, before training measured
 the trained code's edges, and have not been run since. At 2.5 Gb/s the lane
 (stretch bench lane_2g5, typical, same CI run) made no error in 256 bits, with
-181 to 205 ps of margin on each side of both slicers (README section 2.9). The link figures are taken on the eye
+181 to 205 ps of margin on each side of both slicers (section 5.6). The link figures are taken on the eye
 sampled at each slicer's clock edges plus its sampling instant, at the code
 trained on the model at the corner, and no decision of the slicers was wrong
 in any case. The bench fails unless the two slicers take bits of opposite
@@ -489,6 +538,744 @@ The trimmed offsets come from CI's `signoff run signoff/slicer.toml` with the
 shortened calibration search. The trim range comes from the slicer bench, which is not
 run in CI.
 
+
+5.1 Lane
+--------
+
+The lane bench (`signoff sim signoff/lustrel.toml lane --corner C`,
+benches/lanebench.py) runs the model's block runs at the corner, writes a lane
+table from the model, trains sixteen lanes of lustrel_rx on it in Icarus, and
+runs the whole transistor lane with the delay and trim codes found for an odd
+lane, CAL released. The victim sends the training pattern with a marker inside
+the compared window, both aggressor lanes send their own PRBS7 phases through
+their own ser8s, and both dies' bump networks and the forwarded clock are in
+place. lustrel_rx then frames the captured des8 words in Icarus. It framed the
+transistor words at every corner with no word error after framing.
+
+The lane compares 32 words (256 or 264 bits after alignment), and its deck runs
+with a truncation tolerance of 14. Each corner trains its own codes. Training
+centres each slicer's sampling instant rather than its clock edge (section 8),
+and the model and the transistors are compared at the lane's clock edge plus
+that instant. The eye width is taken over one UI on either side of the best
+phase. The lane's errors, eyes, model error and energy at the locked corners
+stand in the first table of this section. Its codes, bit slip and CPU are given
+in the following table, from the same CI `signoff run` on a clean clone of
+commit 8d84d8a (schematic with the extracted pair, codes from the model and the
+logic). The lane deck took 2.6 to 3.4 CPU s per simulated bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 12 38
+
+   * - Corner
+     - Codes (delay, trim0, trim1)
+     - Slip
+     - CPU of the bench before its margin decks (s)
+   * - typical
+     - 41, 16, 16
+     - 7
+     - 1574
+   * - slow
+     - 42, 2, 2
+     - 7
+     - 1443
+   * - slow_cold
+     - 14, 16, 17
+     - 8
+     - 1499
+   * - fast
+     - 60, 16, 16
+     - 0
+     - 1823
+
+Before the slicer pair was drawn, the lane ran with the schematic slicer. Its
+figures at typical from the CI run of that time are given in the following
+table, from `signoff sim signoff/lustrel.toml lane --corner typical`
+(schematic, with the model's figures marked model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 14 26
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - PRBS7 errors at 2 Gb/s, bits compared
+     - 0 of 264
+     - 0, at least 254
+     - schematic
+   * - Codes trained by lustrel_rx on the model: delay, trim0, trim1
+     - 41, 0, 0
+     -
+     - model, logic
+   * - Lanes trained on the model
+     - 16 of 16
+     -
+     - model, logic
+   * - Bit slip found by lustrel_rx on the transistor words, words checked, errors
+     - 7, 8, 0
+     -
+     - schematic, logic
+   * - Eye height at slicer 0's and slicer 1's phase, transistors
+     - 151.5, 150.1 mV
+     -
+     - schematic
+   * - Same, model with the same bits and phases
+     - 152.3, 150.9 mV
+     -
+     - model
+   * - Model error on eye height (magnitude)
+     - 0.51 %
+     - 20
+     - both
+   * - Phase of slicer 0 and slicer 1 after the data crossing, transistors
+     - 199, 192 ps
+     -
+     - schematic
+   * - Same, model at the trained code
+     - 260, 259 ps
+     -
+     - model
+   * - Eye height at the best phase, eye width
+     - 171.3 mV, 341 ps
+     -
+     - schematic
+   * - Energy per bit
+     - 1.88 pJ/bit
+     - 8 (stretch 4)
+     - schematic
+   * - Forwarded clock at clk_rx
+     - 174 mVpp
+     - sized for 150
+     - schematic
+   * - TX and RX die-rail noise
+     - 6.2 and 4.3 mVpp
+     -
+     - schematic
+   * - CPU per simulated bit of the lane deck, whole bench
+     - 4.7 s, 1906 s
+     - 1.5 s per bit
+     - ngspice, one thread
+
+5.2 Driver to slicer
+--------------------
+
+The link bench (`signoff sim signoff/lustrel.toml link --corner C`,
+benches/link.py) drives the victim and both aggressor tx_drv through the
+interposer into rx_term and the slicer pair, with 127 compared bits a case and
+both dies' bump networks. It measures the blocks and trains the lane on the
+model at its corner as the lane bench does, and clocks the slicers through the
+forwarded clock lane at that code and trims. The data leave through ser8's own
+2:1 stage, so they reach the slicer with the lane's timing. The slicer outputs
+load des8's first two flip-flops, which run, and their decisions are counted
+against the bits sent in every case. Each case is judged on the eye sampled at
+each slicer's clock edges plus its sampling instant, the worse slicer taken,
+and the eye at its best free phase is printed beside it. Each ripple tone
+slides one clock period over the compared bits (126.97 MHz and 1015.7 MHz). Its
+figures are given in the following table, from CI's `signoff run` on a clean
+clone of commit 8d84d8a, with the slicer pair extracted and the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 13 13 19
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - Limit
+   * - Trained code
+     - 41
+     - 42
+     - 14
+     -
+   * - Eye height at the sampling instants, aggressors switching (mV)
+     - 154.6
+     - 141.4
+     - 144.4
+     - 60 at the slow corners
+   * - Same at the best free phase (mV)
+     - 169.0
+     - 150.8
+     - 157.8
+     -
+   * - Eye width at the sampling instants, aggressors switching (UI)
+     - 0.978
+     - 0.965
+     - 0.969
+     - 0.6 at the slow corners
+   * - Eye-height loss with aggressors switching, sampled / free (%)
+     - 0.08 / 0.08
+     -
+     -
+     - 15
+   * - Same with the untwisted bundle (%)
+     - 3.68 / 1.15
+     -
+     -
+     -
+   * - Twist gain, sampled / free (percentage points)
+     - 3.60 / 1.07
+     -
+     -
+     - 1
+   * - Eye-height loss with 50 mVpp at 125 MHz, sampled / free (%)
+     - 8.94 / 2.54
+     -
+     -
+     - 20
+   * - Eye-height loss with 50 mVpp at 1 GHz, sampled / free (%)
+     - 1.72 / 1.64
+     -
+     -
+     - 20
+   * - Ripple on the TX / RX die rail, 125 MHz (mVpp)
+     - 50.9 / 47.7
+     -
+     -
+     -
+   * - Sampling clock shift under ripple, 125 MHz / 1 GHz (ps pp)
+     - 172 / 15
+     -
+     -
+     -
+   * - Wrong decisions in every case
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     -
+   * - CPU of the bench, of it the block runs and training (s)
+     - 2346, 725
+     - 894, 655
+     - 938, 674
+     -
+
+The eye width at the sampling instants is the span over which every instant of
+a slicer can move together with the eye still open. Under 125 MHz ripple the
+sampled eye loses 8.9 % at typical against 2.5 % at its best free phase,
+because the slicer edges move 172 ps peak to peak while the data crossings stay
+put. The loss was 13.9 % before training measured the trained code's edges,
+which now centres the sample. The untwisted bundle costs 3.7 % on the sampled
+eye against 1.1 % on the free eye, so the twist gain is larger on the sampled
+eye.
+
+The ripple cases at slow, slow_cold and fast, on the eye sampled at the
+slicers' own instants at the code trained on the model at each corner, are
+given in the following table, from `make ripple` (`signoff sim
+signoff/lustrel.toml link_ripple --corner slow,slow_cold,fast`, schematic with
+the extracted pair, on the working tree of commit 0a7aa71). No row reads them,
+and no decision was wrong in the 127 of any case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 16 18 16 12
+
+   * - Corner
+     - Code
+     - Loss at 125 MHz / 1 GHz, sampled eye (%)
+     - Same, free-phase eye (%)
+     - Slicer clock shift at 125 MHz / 1 GHz (ps pp)
+     - Sampled eye under 125 MHz (mV)
+     - CPU (s)
+   * - slow
+     - 36
+     - 54.9 / 3.15
+     - 3.21 / 2.32
+     - 216 / 26
+     - 55.2
+     - 1929
+   * - slow_cold
+     - 42
+     - 41.9 / 2.34
+     - 3.88 / 2.67
+     - 276 / 34
+     - 81.7
+     - 1707
+   * - fast
+     - 57
+     - 7.74 / 1.22
+     - 2.23 / 1.50
+     - 122 / 18
+     - 152.1
+     - 2747
+
+The 125 MHz losses at slow and slow_cold are those of a clock path that moves
+its edges by more than 200 ps under the tone, and they are listed as
+ripple_sampled_slow in signoff/pending for the quiet clock path.
+
+5.3 Slicer pair
+---------------
+
+The slicer pair is the one block that is drawn (section 9). Each slicer is a
+double-tail latch. A clocked first stage integrates the input on dp and dn, a
+second stage on its own PMOS tail regenerates from the full supply, and a
+push-pull output latch with keepers holds each decision for des8. The trim
+capacitors load dp or dn.
+
+The pair was first drawn as two StrongARM slicers. At slow_cold their input
+pair has about 0.1 V of overdrive at the 0.70 V common mode, and the outputs
+discharge through the cross-coupled NMOS stacked on it, so the extracted
+StrongARM resolved 30 mV only 380 ps after its clock edge and left inputs of up
+to about 23 mV unresolved before reset. The lane then made 64 errors in
+272 bits at slow_cold, because the pair delivered small decisions to des8 0.74
+to 0.84 ns after its clock edge. The first double-tail drawing resolved 30 mV
+245 to 270 ps after its edge there (extracted, decks outside CI). The changes
+are kept in Lustrel design failures (section 1), and the change of architecture
+was reviewed (Lustrel plan review table, section 5). Figures of the drawn pair
+are given in the following table, all from the extracted pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Figure
+     - typical
+     - slow_cold
+     - Run
+   * - Trimmed offset, worse slicer of 30 samples (mV)
+     - 5.31
+     - 7.74
+     - signoff sim signoff/slicer.toml offset --corner C
+   * - Untrimmed offset sigma, 60 thresholds (mV)
+     - 8.1
+     - 7.1
+     - same runs
+   * - Trim range up / down (mV)
+     - 47.8 / 49.7
+     - 26.5 / 29.2
+     - slicer bench
+   * - Trim step, code 0 to 1 (mV)
+     - 3.9
+     - 4.0
+     - slicer bench
+   * - Threshold after a 1 / after a 0 (mV)
+     - -0.59 / -0.27
+     - -3.79 / +3.71
+     - slicer bench
+   * - Resolution (mV)
+     - 1
+     - 10
+     - slicer bench
+   * - Clock to output, 200 mVpp input (ps)
+     - 440
+     - 600
+     - slicer bench
+   * - Load of the pair on each line, AC at 1 GHz (fF)
+     - 99.7
+     - 86.9
+     - slicer bench
+   * - Power of the pair (uW)
+     - 1032
+     - 895
+     - slicer bench
+
+The slicer bench is `signoff sim signoff/lustrel.toml slicer --corner C`. It
+has no row and is not run in CI. The trim range at slow_cold is short of 4.5
+sigma (32 mV), and the thresholds after a 1 and after a 0 still differ by
+7.5 mV there, so L2 and L9 stand in signoff/pending as slicer_trim_cold and
+slicer_memory.
+
+The offset bench runs the RTL calibration (rtl/slicer_cal.sv) on the extracted
+pair through ngspice d_cosim with Icarus, and measures every threshold after a
+0 and after a 1 by slow ramps through 100 ohm of rppd. The calibration search
+of the offset bench waits 0.5 ns after each code and votes on three decisions
+of each slicer after two warm-up decisions (parameters of slicer_cal, whose
+defaults the logic bench runs), so it ends 38 ns after its start. The trimmed
+ramps start 1 ns after the slicers restart and are steep outside their band, so
+a sample simulates 98.5 ns, and in CI's `signoff run` a sample took 45 to
+60 CPU s at slow_cold and 45 to 68 CPU s at typical. On 12 samples the codes
+equal the long search's, and 94 of their 96 thresholds agree within 0.04 mV
+(the others by one 2 mV ramp step). With this search the worst trimmed offset
+of 30 samples at slow_cold is 7.74 mV (`signoff sim signoff/slicer.toml offset
+--corner slow_cold --samples 30`).
+
+5.4 Delay line
+--------------
+
+The delay bench (`signoff sim signoff/lustrel.toml delay --corner C`,
+benches/delay.py) measures the absolute delay of every one of the 128 codes
+into the clock pins of the slicer pair, in two parallel runs of one transient
+each with marker cycles that pair the edges. The load is cut from the extracted
+pair's netlist. It holds the clock buffer chains of both slicers with every
+extracted capacitor on their nets, and the gates they drive with their channels
+held at the level each sits at while the pair runs. On codes 0, 1, 2, 32, 63,
+64, 96, 126 and 127 at typical and slow it gave delays within 0.09 ps of the
+whole pair, and with reltol 2e-3 and trtol 14 the full sweep at typical moved
+no delay by more than 0.15 ps (codes 9 and 54) and took 1833 CPU s against 2628
+with the whole pair, on the same machine.
+
+The delay bench's figures are given in the following table, from the delay
+bench at each corner in CI's `signoff run` on a clean clone of commit 0a7aa71,
+whose delays equal those of the commit that repaired clk_rx. The
+operating-point sweep needs source stepping at code 0 at typical, slow and
+fast, and finds no point at slow_cold, where the rppd self-heating nodes of
+clk_rx go NaN during Newton (operating decks of the delay bench run outside CI
+at the four corners, delay_op_codes in signoff/pending). No node of dly_sc
+lacks a DC path, and the earlier clk_rx passed the sweep only with dynamic gmin
+stepping, which the bench accepts, so no design has met the row without help.
+The delays are measured all the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 11 11 11 20
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - Limit
+   * - Range (ps)
+     - 1496
+     - 2235
+     - 2164
+     - 1001
+     - 520
+   * - Largest step (ps)
+     - 13.2
+     - 23.2
+     - 20.7
+     - 9.2
+     - 32
+   * - Monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes (own row)
+   * - Narrowest CKO or CKOB pulse (ps)
+     - 480
+     - 472
+     - 472
+     - 487
+     - 400 (own row)
+   * - Largest error of the bit-weight sum (ps)
+     - 122
+     - 163
+     - 159
+     - 80
+     -
+   * - Codes whose operating point stands without help
+     - 0
+     - 0
+     - 0
+     - 0
+     - 128 (own row)
+   * - CPU (s), slow with its drift sweep
+     - 1348
+     - 3076
+     - 1911
+     - 1145
+     -
+
+The supplies of every delay deck rise from zero in 1 ns under initial
+conditions, and the clock starts 6 ns later, once clk_rx's filtered rail has
+settled. The parallel copies of each device size in the clock-pin load are one
+device with m, and their capacitors one capacitor, which gave the same delays
+to 0.001 ps. Each code is launched on the first clock edge of either sense at
+least 0.5 ns after its write, or 0.1 ns after it where only bits 0 to 2 change
+(those codes moved by at most 0.03 ps at slow against 0.5 ns), and held for one
+period plus the delay from the bench edge to its last output edge, interpolated
+between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one
+instance with m=2, which gave the same delays to 0.001 ps on four codes and to
+0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven
+single-bit codes falls short of the measured delay at high codes, because the
+line is superlinear, so the model's phase of a high code is off by up to that
+figure.
+
+At slow the bench measures every code again at -40 C with the same process,
+supply and passives, and prints each code's delay difference. The line is
+slower hot by 91 ps at code 0, 109 ps at code 36 (the code trained at slow),
+128 ps at code 64 and 161 ps at code 127 (delay bench in CI's run of commit
+0a7aa71, schematic), against the 50 ps of the timing budget's drift line, which
+the quiet clock path must meet (clock_drift in signoff/pending). The lane held
+it by margin in both drift runs (section 6).
+
+5.5 Forwarded clock receiver
+----------------------------
+
+The clkrx bench (`signoff sim signoff/lustrel.toml clkrx --corner C`,
+benches/clkrx.sp with benches/clkrx.py) drives clk_rx from 50 ohm sources at
+VTERM and loads CK and CKB with the dly_sc input inverters of its own lane and
+250 fF of spine. A source in series with the RX rail steps it by -50 and
++50 mV, or carries 50 mVpp at 125 MHz and at 1 GHz, each tone slid by one clock
+period over its 16 ns window so that it meets every clock phase. The post
+script counts CK and CKB edges lost or added in the 10 ns after each step and
+under each tone, and takes the worst cycle's duty-cycle error. Its figures at
+the locked corners are given in the following table, all schematic, from
+`signoff sim signoff/lustrel.toml clkrx --corner typical,slow,slow_cold,fast`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - Limit
+   * - Duty-cycle error at 150 / 201 / 220 mVpp (ps)
+     - 1.60 / 2.53 / 2.79
+     - 1.24 / 2.66 / 3.20
+     - 3.01 / 6.87 / 7.90
+     - 1.21 / 1.75 / 1.81
+     - 20
+   * - Edges lost or added after -50 / +50 mV steps
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - Duty-cycle error from 1 ns after -50 / +50 mV steps (ps)
+     - 0.96 / 1.70
+     - 3.07 / 1.28
+     - 4.36 / 4.62
+     - 1.00 / 1.26
+     - 20
+   * - Duty-cycle error under 125 MHz / 1 GHz tones (ps)
+     - 1.84 / 3.30
+     - 3.82 / 5.46
+     - 4.31 / 10.1
+     - 0.94 / 1.85
+     - 20
+   * - Delay, input crossing to CK (ps)
+     - 288
+     - 393
+     - 438
+     - 216
+     -
+   * - Supply current (uA)
+     - 1965
+     - 1740
+     - 1621
+     - 2301
+     -
+
+clk_rx has no positive feedback. Each side of the second CML stage is
+AC-coupled into its own self-biased inverter (8u/12.5u, biased at its trip
+point by a 20k rppd), which drives a predriver and a 16u/40u driver onto the
+clock spine, so neither side can latch whatever the rail does. At ss, 1.09 V
+and -40 C the trip point lies close to Vtn + \|Vtp\|, and the inverter is wide
+enough to keep a gain well above one at 1 GHz there. The whole block, bias and
+CML included, is fed through a 10 ohm rppd with about 50 pF of NMOS gate on its
+filtered rail, so the CML common mode and the inverter trip points move
+together and only 0.29 of a 1 GHz rail tone reaches them. The filter drops
+19.9 mV at typical. The earlier clk_rx, whose inverters were held in antiphase
+by a weak cross-coupled pair, stopped after the -50 mV step at slow_cold (40
+edges lost) and had 174 ps of duty-cycle error under the 1 GHz tone there (V1,
+Lustrel design failures, section 1).
+
+Every deck that holds clk_rx with the lane's latches (model, lane, link and
+delay decks) starts from a defined power-up: its supplies rise from zero over
+1 ns under initial conditions, and the stimuli start once the clock path has
+settled. Their operating point is then set by the circuit, not found by Newton
+among many bistable nodes.
+
+5.6 Lane at 2.5 Gb/s
+--------------------
+
+The stretch bench lane_2g5 (`signoff sim signoff/lustrel.toml lane_2g5 --corner
+typical`) runs the lane bench's script at a 400 ps UI with the forwarded clock
+at 1.25 GHz. The line rate is set once for the bench process (lustrel/rate.py),
+so its block runs, the model, the Icarus training on the model and the
+transistor lane all run at that rate, and the 500 ps decks are unchanged. Its
+figures at typical are given in the following table, from CI's `signoff run` on
+a clean clone of commit 8d84d8a (schematic with the extracted pair).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - PRBS7 errors at 2.5 Gb/s, bits compared
+     - 0 of 256 (stretch row prbs_2g5, at most 0)
+   * - Codes trained on the model: delay, trim0, trim1 (passes)
+     - 35, 16, 16 (42, 35, 35)
+   * - Slicer 0, early / late margin (ps)
+     - 196 / 190
+   * - Slicer 1, early / late margin (ps)
+     - 181 / 205
+   * - Model's phase against the lane's edge / the span centre, worse slicer (ps)
+     - 2.8 / 14.8
+   * - Eye height / width at the best phase (mV, ps)
+     - 162 / 388
+   * - Model error on eye height (%)
+     - 2.62
+   * - Energy (pJ/bit)
+     - 2.03
+   * - CPU of the bench before its margin decks (s)
+     - 1442
+
+The row gates nothing. At 1.25 GHz the narrowest dly_sc output pulse over code
+0 and the single-bit codes is about 387 ps at typical, 13 ps short of the
+400 ps half-period, and the logic's flow constraints are still those of the
+2 Gb/s clocks (250 MHz CKW, 125 MHz core), so nothing yet checks the logic's
+timing at 312.5 and 156.25 MHz.
+
+5.7 Crossed corners
+-------------------
+
+The clkrx bench at the crossed corners gives the figures in the following
+table, all schematic, from `signoff sim benches/crossed.toml clkrx --corner
+NAME`, one run per corner, 6 to 9 CPU s each. No edge is lost or added after
+either step or under either tone at any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 20 18 8 12
+
+   * - Corner
+     - Duty-cycle error at 150 / 201 / 220 mVpp (ps)
+     - Duty-cycle error after -50 / +50 mV (ps)
+     - Under 125 MHz / 1 GHz tones (ps)
+     - Delay (ps)
+     - Supply (mA)
+   * - slow_cold_bcs
+     - 1.3 / 1.3 / 1.9
+     - 12.3 / 1.6
+     - 3.4 / 9.9
+     - 408
+     - 1.58
+   * - slow_bcs
+     - 4.5 / 2.3 / 2.1
+     - 7.2 / 4.2
+     - 7.1 / 9.9
+     - 357
+     - 1.71
+   * - fast_hot_low
+     - 5.0 / 3.6 / 3.5
+     - 5.7 / 5.2
+     - 6.2 / 6.8
+     - 245
+     - 2.27
+   * - fast_hot_low_wcs
+     - 3.4 / 3.0 / 2.9
+     - 3.1 / 2.7
+     - 3.9 / 4.0
+     - 282
+     - 2.24
+   * - fast_cold_wcs
+     - 5.2 / 6.1 / 6.2
+     - 2.1 / 3.0
+     - 2.8 / 3.2
+     - 252
+     - 2.26
+   * - sf_hot_low_wcs
+     - 13.4 / 16.5 / 17.0
+     - 13.3 / 13.2
+     - 15.1 / 15.3
+     - 335
+     - 1.94
+   * - fs_cold_low_bcs
+     - 12.0 / 12.2 / 12.3
+     - 14.0 / 11.3
+     - 12.2 / 16.6
+     - 301
+     - 1.78
+
+The sf and fs corners part the driver's rise and fall delays the most, and the
+predriver's PMOS width sets the duty cycle between them. The worst figure,
+17.0 ps at sf_hot_low_wcs, leaves 3 ps to the 20 ps limit.
+
+The whole lane at the seven crossed corners is given in the following table,
+from `make crossed BENCH=lane JOBS=4` (`signoff sim benches/crossed.toml lane
+--corner NAME`, schematic with the extracted pair, on the tree of commit
+84e7a87). Each corner measures its own blocks, trains on the model with
+lustrel_rx and runs the transistor lane from its defined power-up, without a
+shunt. Margins are those of the trained clock edge inside the error-free span
+of the replayed line (section 6), and the model's phase is its sampling instant
+at the trained code against the span centre, positive when the model is later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 9 12 12 9 9 9 8
+
+   * - Corner
+     - Codes (delay, trim0, trim1)
+     - Errors / bits
+     - Margin slicer 0, early / late (ps)
+     - Margin slicer 1, early / late (ps)
+     - Model phase (ps)
+     - Model error (%)
+     - Energy (pJ/bit)
+     - CPU (s)
+   * - slow_cold_bcs
+     - 49, 16, 17
+     - 0 / 256
+     - 205 / 260
+     - 205 / 277
+     - -2.9
+     - 2.23
+     - 1.914
+     - 1720
+   * - slow_bcs
+     - 45, 2, 2
+     - 0 / 256
+     - 206 / 275
+     - 207 / 287
+     - +31.1
+     - 3.50
+     - 1.904
+     - 1683
+   * - fast_hot_low
+     - 60, 3, 3
+     - 0 / 264
+     - 205 / 286
+     - 196 / 279
+     - -20.5
+     - 0.94
+     - 2.094
+     - 1753
+   * - fast_hot_low_wcs
+     - 49, 3, 3
+     - 0 / 264
+     - 185 / 302
+     - 183 / 294
+     - -12.6
+     - 1.00
+     - 2.061
+     - 1760
+   * - fast_cold_wcs
+     - 44, 16, 16
+     - 0 / 256
+     - 190 / 293
+     - 186 / 304
+     - -19.7
+     - 1.27
+     - 2.444
+     - 1608
+   * - sf_hot_low_wcs
+     - 47, 2, 2
+     - 0 / 264
+     - 181 / 323
+     - 178 / 314
+     - -21.4
+     - 1.01
+     - 1.992
+     - 1284
+   * - fs_cold_low_bcs
+     - 62, 16, 16
+     - 0 / 264
+     - 209 / 282
+     - 203 / 296
+     - -46.6
+     - 1.45
+     - 2.013
+     - 1409
+
+No bit was wrong at any crossed corner, and every trained edge keeps at least
+178 ps to the early edge of its span and 260 ps to the late one. The model's
+phase missed the 16 ps of model_phase at five of the seven corners, by up to
+46.6 ps at fs_cold_low_bcs. These runs came before the skew run launched
+through ser8's last stage and before training measured the trained code's edges
+in the placed run (section 6), and the crossed corners have not been run since.
+The row is judged at the locked corners only.
+
+The model bench at the crossed corners is given in section 8.
+
 6 Timing and training
 =====================
 
@@ -513,6 +1300,19 @@ after the last write. The training trace of one lane, from the logic bench on
 the model's lane tables, is plotted below.
 
 .. image:: img/training_trace.png
+
+The logic bench (`signoff sim signoff/lustrel.toml logic`, tb/run.py) runs
+lustrel_tx and lustrel_rx in Icarus around a behavioural lane driven by lane
+tables that `python3 -m lustrel.model tables tests/cases/logic` writes from
+stated parameters. It counts 56 checks with 0 failures and 0 unknown outputs
+after reset, in 118 CPU s in CI's run of 3824512 (84 CPU s in a run of its
+own). Every register read of lustrel_rx presents its address for one cycle and
+then its inverse, and takes the data two cycles after the address. Its cases
+are all sixteen start offsets per lane with random lane skew, a CKW-to-core
+phase sweep, an eye at the end of the code range on a fast-corner table (chosen
+phase 8.5 ps from the centre), the TX in reset while the sweep starts, a late
+eye beside an early one, drift after lock with retraining, and a calibration
+that cannot succeed. The logic is described in Lustrel logic.
 
 The delay and trim codes are taken from training on the model at the same
 corner, and the transistor lane's words are framed by lustrel_rx itself. The
@@ -567,11 +1367,86 @@ stand (that run's margin deck waveforms read again by the new span outside CI).
      - 39.5
      - 8.5
      - 7.0
+   * - Model against the lane's own edge, slicer 0 / 1 (ps)
+     - -2.7 / -0.9
+     - +1.2 / +1.9
+     - +0.8 / +0.1
+     - +0.9 / +1.2
+   * - Model against the span centre, slicer 0 / 1 (ps)
+     - +2.5 / -10.8
+     - +39.5 / +28.9
+     - +1.0 / -8.5
+     - +1.6 / -7.0
+
+The margin decks (lustrel/margin.py) replay the victim's two lines, recorded at
+the slicer pins in the lane run, through rx_term into the extracted pair with
+the trained trims, while a bench clock slides 2 ps a bit across about 500 ps on
+either side of the trained phase.
+
+The model places each slicer's clock edge within 2.7 ps of the lane's own at
+every locked corner. Two block runs place it. The skew run launches a 1010
+through ser8's own 2:1 stage and its local CK1G inverters, which delay the data
+by 109 ps at typical against a bare mux (skew decks run outside CI at typical),
+and measures the clock edges after the data crossing at code 0 on ideal rails.
+Other codes add the bit-weight sum of dly_sc. After each training on the model,
+the placed run, the same deck at the trained code with both dies fed through
+the lane's bump networks, measures that code's edges, and the model is moved
+onto them before training runs again (at most three trainings). The RX rail
+sits 11 to 15 mV below VDD there (the placed runs of CI's run of commit
+8d84d8a), as in the lane, which delays the clock path by about 50 ps at
+typical. The trained codes were 45, 41, 41 (typical), 15, 43, 42 (slow), 19,
+14, 14 (slow_cold) and 67, 62, 60 (fast). Training centres the lane within
+10 ps at typical, slow_cold and fast, where the span is 480 to 506 ps wide (448
+to 488 ps at slow). At slow the model's eye centre lies 27 to 38 ps later than
+the transistor span's, and model_phase is open in signoff/pending there. The
+bathtubs of typical and slow (make plots) are plotted below.
+
+.. image:: img/bathtub.png
 
 The limit on the model's phase is 16 ps, missed at slow (section 10).
 Drift with temperature is held by margin: the lane trained at one extreme of
 the slow corner and run at the other made no error in 256 bits either way,
 with early margins down to 90 ps (make drift, extracted pair).
+
+The lane trained at one temperature extreme of the slow process and supply and
+run at the other is given in the following table, from `make drift` (`signoff
+sim signoff/lustrel.toml lane_drift --corner slow,slow_cold`, schematic with
+the extracted pair, on the tree of commit 0a7aa71 before its model comparison
+was moved to the sampling instant). Each run measures the blocks and trains at
+the other temperature, then runs the transistor lane at its own corner. Margins
+are those of the trained clock edge inside the error-free span of the replayed
+line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 10 16 16 14
+
+   * - Run at
+     - Trained at
+     - Codes (delay, trim0, trim1)
+     - Errors / bits
+     - Margin slicer 0, early / late (ps)
+     - Margin slicer 1, early / late (ps)
+     - CPU (s)
+   * - slow (125 C)
+     - -40 C
+     - 42, 16, 17
+     - 0 / 256
+     - 279 / 202
+     - 270 / 223
+     - 2048
+   * - slow_cold (-40 C)
+     - 125 C
+     - 36, 2, 2
+     - 0 / 256
+     - 90 / 375
+     - 97 / 372
+     - 2110
+
+The codes trained cold leave the hot lane centred within about 40 ps, while the
+codes trained hot leave the cold lane 90 ps from the early edge of its span.
+The delay bench prints the drift of every code between 125 and -40 C at slow
+(section 5.4).
 
 7 Energy
 ========
@@ -581,6 +1456,9 @@ clk_rx, and the lane's own delay line, is 2.15, 1.91, 1.77 and 2.51 pJ/bit at
 typical, slow, slow_cold and fast (lane bench on the extracted pair in CI). The limit
 is 8 pJ/bit at typical and the stretch goal 4 pJ/bit. VTERM current is charged
 at VDD.
+
+The double-tail pair draws more than the StrongARM did (0.40 pJ/bit of the 1.80
+at slow_cold), and the energy stays inside both the limit and the stretch goal.
 
 The split at typical is given in the following table, from the same CI run of
 the lane bench.
@@ -624,6 +1502,19 @@ offset and the resolution at both edges of the eye. The eye is estimated at
 1e-15 from the stated Gaussian noise and jitter, and a short transistor run
 proves no such rate.
 
+Each bit adds its own rising or falling step only when it changes, so unequal
+edges and the driver's current per edge enter the eye and the rail noise. The
+skew run launches the data through ser8's own 2:1 stage and its local CK1G
+inverters, as in the lane. The sampling instant is found by bisection to 2 ps.
+The extracted pair, clocked by clk_rx and dly_sc at code 0, takes input steps
+of 20 and 40 mV of both polarities through the line's impedance after deciding
+the old level, and the instant is the latest step after its own clock edge that
+the slicer still decides. The model places every code's sample at the clock
+edge plus the slicer's mean instant, and training centres that sample. The lane
+and link benches also measure the edges of each code that training picks in the
+placed run (section 6) and train again on the moved model, which the model
+bench does not. The model bench prints the worst of the sixteen lanes.
+
 The model's assumptions and results are given in the following table, from
 CI's model bench in the run of commit 8d84d8a. The clock path's sensitivity is
 taken at the model bench's own trained code, which can lie one UI from the
@@ -649,10 +1540,15 @@ lane's (113 against 14 at slow_cold).
      - 0.879
      - 0.961
    * - Sampling instant after the clock edge, slicer 0 / 1 (ps)
-     - 152 / 146
-     - 200 / 194
-     - 194 / 186
-     - 112 / 110
+     - 152.1 / 146.2
+     - 200.4 / 193.6
+     - 194.1 / 185.6
+     - 112.1 / 109.7
+   * - Spread of the four cases of a slicer (ps)
+     - 2.5
+     - 60.7
+     - 23.4
+     - 10.3
    * - Assumed noise at the slicer input (mV rms)
      - 0.128
      - 0.148
@@ -668,16 +1564,108 @@ lane's (113 against 14 at slow_cold).
      - 3.44
      - 3.52
      - 4.92
+   * - Supply-induced clock shift at the trained code (ps pp)
+     - 20.5
+     - 23.6
+     - 37.0
+     - 12.6
    * - Clock path sensitivity at the trained code (ps/mV)
      - 4.78
      - 6.84
      - 10.50
      - 2.55
+   * - Trained code
+     - 91
+     - 74
+     - 113
+     - 65
+   * - Slicer resolution, hysteresis (mV)
+     - 1, 0
+     - 4, 4
+     - 6, 8.5
+     - 1, 0
+   * - CPU (s)
+     - 466
+     - 399
+     - 427
+     - 487
+
+At slow the rising and falling steps part by about 60 ps, as the slicer's
+hysteresis there would suggest, and the mean of the four cases is taken. The
+supply-induced clock shift is taken at the model bench's own trained code as
+well. Since the skew run launches through ser8's last stage, that code lies
+about one UI later than the lane's at slow_cold, where the path moves
+10.5 ps/mV and the shift, 37.0 ps, exceeds the 30 ps of the timing budget
+(clock_supply_jitter in signoff/pending). The step responses stopped
+double-counting the rail noise, which had doubled it. The sampling-instant run
+takes most of the growth in CPU (275 to 345 CPU s a corner in runs of their
+own). Codes a whole UI apart give the same phase, and the model keeps whichever
+its phase table puts first, so its trained code differs from the code that
+lustrel_rx trains on the model's lane table (section 5.1).
 
 The limits are 25 mV and 0.3 UI. The margin scan at typical, the eye height
 against sampling phase, is plotted below.
 
 .. image:: img/margin.png
+
+The model bench at the crossed corners gives the figures in the following
+table, from the model on block runs at each corner with the repaired clk_rx and
+the powered-up decks (`signoff sim benches/crossed.toml model --corner NAME`,
+one corner at a time, 220 to 281 CPU s each). Both model rows are met at all
+seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 18 22
+
+   * - Corner
+     - Eye height (mV)
+     - Eye width (UI)
+     - Trained code
+     - Clock path (ps/mV)
+   * - slow_cold_bcs
+     - 138.0
+     - 0.864
+     - 96
+     - 9.53
+   * - slow_bcs
+     - 133.9
+     - 0.895
+     - 24
+     - 5.24
+   * - fast_hot_low
+     - 140.5
+     - 0.909
+     - 73
+     - 3.24
+   * - fast_hot_low_wcs
+     - 144.0
+     - 0.909
+     - 15
+     - 2.58
+   * - fast_cold_wcs
+     - 180.4
+     - 0.900
+     - 121
+     - 3.45
+   * - sf_hot_low_wcs
+     - 145.4
+     - 0.870
+     - 99
+     - 5.38
+   * - fs_cold_low_bcs
+     - 149.8
+     - 0.902
+     - 33
+     - 5.09
+
+At fast_hot_low and fast_hot_low_wcs the extracted pair's untrimmed threshold
+is +15 mV (1 mV at typical), and full trim moves it by about 66 mV, to 72 to
+90 mV, beyond the 72 mV top of the slicer run's first trim ladder, so that run
+failed. The trim ladder now climbs to 144 mV, and the model's figures at
+typical and slow_cold are unchanged. The +15 mV offset is a systematic one of
+the drawn pair, not a mismatch, and it uses 15 mV of the upward trim range
+there (Lustrel design failures, section 1).
 
 9 Layout
 ========
@@ -691,6 +1679,15 @@ extracted. The layout is plotted below.
 
 .. image:: img/rx_slicer_layout.png
 
+signoff/slicer.toml judges the pair alone. `make layout` places the kit's
+devices as KLayout PCells and the kit's gates from its standard-cell GDS, draws
+the wires by hand-written coordinates and writes the GDS to build/layout/,
+which is not committed. DRC, LVS and extraction alone are run by `signoff run
+signoff/slicer.toml --only drc,lvs,pex`. Every bench in signoff/lustrel.toml
+simulates the extracted pair (capacitance only), except the delay bench, which
+keeps only the pair's clock buffer chains from the same extracted netlist, and
+the schematic keeps no estimated wire loads.
+
 Both logic tops are routed by the stock OpenROAD flow with no violation, and
 both meet setup and hold at the slow and fast corners with a 5 % derate (flow
 bench in CI's `signoff run` on a clean clone of 3824512, routed layout). lustrel_tx
@@ -703,6 +1700,80 @@ bench runs in CI. Both routed tops are plotted below.
 .. image:: img/lustrel_tx_routed.png
 
 .. image:: img/lustrel_rx_routed.png
+
+The flow bench of signoff/lustrel.toml (flow/run.py, make flow) takes both tops
+through the kit's stock OpenROAD flow, so CI judges the five flow rows on every
+landing. The flow runs with CORNERS slow and fast, a 5 % derate and an SDC per
+top in flow/ that states the 125 MHz core clock, CK250 and the sixteen CKW
+clocks, the ser8 word against the falling edge of CK250, the des8 words after
+the CKW falling edge (0.15 to 0.38 ns, from the des8 bench at fast and slow)
+and the Gray-pointer crossings as maximum delays of one 250 MHz period. The
+script reads the flow's own reports and prints the five flow figures, the worst
+over both tops, and it fails on a missing report or section. The results are
+given in the following table, from the flow bench in CI's `signoff run` on
+a clean clone of 3824512 (routed layout). A run of the same bench alone on
+five threads gave the same slack, cells and area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 12 14 14 12 14
+
+   * - Top
+     - Cells (without fill)
+     - Area (um²)
+     - Setup slack slow / fast (ns)
+     - Hold slack slow / fast (ns)
+     - Route violations
+     - CPU (s)
+   * - lustrel_tx
+     - 6,559
+     - 169,884
+     - 0.37 / 1.08
+     - 0.19 / 0.07
+     - 0
+     - 1,430
+   * - lustrel_rx, 16 rx_lane blocks and the top
+     - 64,037 (16 × 3,745 and 4,117)
+     - 1,194,482
+     - 0.15 / 1.07
+     - 0.25 / 0.09
+     - 0
+     - 1,740
+
+The bench took 54.2 CPU-minutes and 16.8 minutes in CI on eight threads beside
+the ngspice benches, and 38.0 CPU-minutes and 13.7 minutes alone on five
+threads, where detailed routing took most of it (604 of 842 s on lustrel_tx,
+960 of 1,362 s on lustrel_rx). In CI placement grew from 77 to 470 CPU s on
+lustrel_tx. Pin access looks for one access point per pin (flow/access.tcl and
+DETAILED_ROUTE_ARGS in flow/common.mk), which took the same logic from 70.3 to
+38.0 CPU-minutes with lustrel_tx's slack unchanged. Port budgets follow the
+clock tree: the SDCs count the core port delays from the mean clock arrival,
+and the timing repair runs after the tree (SKIP_CTS_REPAIR_TIMING with
+flow/tree_timing.tcl). lustrel_tx has its pins grouped per lane (ser_word on
+the north edge, tx_data on the south edge in the lane's sixteenth, shared ports
+on the west) and 60 % core utilisation. lustrel_rx is built hierarchically.
+flow/run.py hardens rx_lane once (flow/lustrel_rx/rx_lane/, slice ports on its
+top edge and core ports on its bottom edge) and the top places it sixteen
+times, locked in one row (flow/lustrel_rx/lanes.tcl), with its own grid joining
+the lanes' TopMetal1 stripes.
+
+Each rx_lane registers its own read word for the page being read, and rx_regs
+selects among the sixteen registered words one cycle later, so every read of
+lustrel_rx takes two cycles (Lustrel logic, section 3) and the read multiplexer
+that missed setup at slow by 0.83 ns across the 3.9 mm row of lanes is gone.
+The page 0 word is still taken from the live address over flags of every lane,
+and its slack fell by 0.12 ns between the global and the detailed route, so the
+top's repair aims 0.3 ns past zero (SETUP_SLACK_MARGIN). The worst setup path
+at slow is now lane[14] to aligner.deskew[29] at 0.15 ns. The final reports
+list no slew, capacitance or antenna violation after routing, but they list
+fanout violations, which no row judges yet: one of 10 against 8 on lustrel_tx,
+two of 16 against 8 at the first CKW tree buffers in rx_lane, and four of 9 to
+10 against 8 at top buffers of lustrel_rx. The antenna cells that the kit's
+closing notes ask for at the edges of a hardened block are not placed yet, and
+the route's antenna check cannot see inside the lane's abstract. In rx_align
+the latest marker offset is found by value, because a compare per lane
+synthesised as a 16-stage chain of 17.4 ns at slow, and the logic bench gives
+the same 56 checks without failure after it.
 
 The channel's differential insertion loss is 3.0 dB at 1 GHz between 100 Ohm
 ports, from the channel model, as plotted below.
@@ -755,7 +1826,7 @@ figure.
   387 ps there against the 400 ps half-period, and the logic's timing has
   not been checked at the 2.5 Gb/s clocks. The drawn slicer's configuration
   passed its release check, and the lane configuration's failed on its open
-  items (README section 3).
+  items (below).
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.
@@ -764,6 +1835,26 @@ figure.
   antenna cell is placed at the edges of the hardened rx_lane.
 - The bit-weight sum of dly_sc is up to 173 ps short of the measured delay at
   slow.
+
+By bench, `.ci/run` on a clean clone of commit 8d84d8a (the run whose wall time
+the README gives) took lane 105.6, delay 74.1, link 69.7, flow 33.9, model
+29.7, the R_s and C_s faults' model runs 28.3 and 21.8, the slicer offset
+samples 24.6, lane_2g5 24.0, des8 7.3, the ser8 fault 5.9, startup 5.5, offset
+1.2, logic 0.8, the logic fault 0.8 and clkrx 0.5 CPU-minutes, 433.6 in all.
+The lane, link and model benches grew against the run of commit 72be3e6 (77.4,
+49.8 and 25.8), from the placed runs between trainings and a trained code that
+moved.
+
+The release checks ran on a clean clone of commit 8fc4526 with nothing else
+beside them. `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS
+with 6 checks passed. `signoff run signoff/lustrel.toml --release` ended
+SIGNOFF FAIL, with spec failed at 33 of 35 rows and faults failed at 3 of 4
+caught, because a release admits no open item. Its open items are those that CI
+lists, each in signoff/pending with its best figure and its attempts:
+delay_op_codes (best figure 0 codes after three attempts), model_phase (39.5 ps
+at slow against 16, two attempts) and the C_s fault, a listed miss whose model
+bench stops at three corners. The stretch row prbs_2g5 was met at typical (0
+errors in 256 bits).
 
 A run of a few hundred bits shows only that the bits compared arrived without
 error, and ngspice's devices are silent in transient. The channel is the

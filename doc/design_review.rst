@@ -478,8 +478,8 @@ table.
        at sf_hot_low_wcs without a shunt (signoff sim benches/crossed.toml
        lane, 0 errors in 256 bits, 1.875 pJ/bit, model error 0.95 %). With
        the sampling instant in the training, make crossed BENCH=lane ran all
-       seven crossed corners with 0 errors in 256 to 264 bits each (README
-       section 2.7).
+       seven crossed corners with 0 errors in 256 to 264 bits each (datasheet
+       section 5.7).
    * - V3
      - serious
      - The slicer decides 106 to 183 ps after its clock edge, so a model and
@@ -605,7 +605,7 @@ The findings of that review are given in the following table.
      - Drift is held by margin, with 50 ps between -40 and 125 C at any
        selectable code. The delay bench prints the drift of every code at
        slow, and make drift runs the lane both ways.
-     - make drift, recorded in the README section 2.7. The 50 ps line is
+     - make drift, recorded in the datasheet section 6. The 50 ps line is
        judged with the quiet clock path.
    * - W6
      - minor
@@ -623,14 +623,14 @@ The findings of that review are given in the following table.
      - make crossed runs one signoff sim over every corner that
        benches/crossed.toml lists, side by side, with sf and fs added.
      - make crossed BENCH=clkrx and BENCH=model, recorded in the
-       README section 2.7.
+       datasheet sections 5.7 and 8.
    * - W8
      - minor
      - A release check is a whole run of about two hours.
      - One release check, at the end of the timing work.
      - signoff run signoff/slicer.toml --release ended SIGNOFF PASS on
        the tree of commit d4fe4de. The lane configuration's ended SIGNOFF
-       FAIL on commit e7e13ea on its three open items (README section 3).
+       FAIL on commit e7e13ea on its three open items (datasheet section 10).
 
 8 Review of the repaired clock receiver and the logic through the flow
 ======================================================================
@@ -711,7 +711,7 @@ The findings of that review are given in the following table.
        fanout, slew, capacitance and antenna violations.
      - Not built yet. The final reports of the flow bench's run list no
        slew, capacitance or antenna violation and seven fanout violations
-       (README section 2.6).
+       (datasheet section 9).
      - Open.
    * - X9
      - minor
