@@ -150,9 +150,15 @@ module lane_train (
     endcase
   end
 
-  // the timer reads zero on the first cycle of every state
+  // The timer reads zero on the first cycle of every state, except between
+  // LOCK_SEED and LOCK_CHECK. Every error reseeds the reference, so the lock
+  // phase is timed as a whole, or a lane with steady errors would never leave it.
+  logic        lock_phase, was_lock_phase;
   logic [15:0] elapsed;
-  assign elapsed = state != previous ? 16'd0 : timer;
+
+  assign lock_phase     = state == LOCK_SEED || state == LOCK_CHECK;
+  assign was_lock_phase = previous == LOCK_SEED || previous == LOCK_CHECK;
+  assign elapsed        = state != previous && !(lock_phase && was_lock_phase) ? 16'd0 : timer;
 
   logic timed_out;
   assign timed_out = elapsed == limit && state != IDLE && state != LOCKED && state != FAIL;

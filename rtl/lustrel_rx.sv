@@ -38,6 +38,7 @@ module lustrel_rx (
   logic [LANES-1:0][15:0]  lane_data;
 
   logic [LANES-1:0]        framed, locked, failed, cal_fail0, cal_fail1, retrain_request;
+  logic [LANES-1:0]        fifo_overflow, fifo_underflow;
   logic [LANES-1:0][31:0]  lane_words;
 
   reset_sync core_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(core_rst_n));
@@ -79,6 +80,8 @@ module lustrel_rx (
       .cal_fail0       (cal_fail0[i]),
       .cal_fail1       (cal_fail1[i]),
       .retrain_request (retrain_request[i]),
+      .fifo_overflow   (fifo_overflow[i]),
+      .fifo_underflow  (fifo_underflow[i]),
       .page            (reg_addr[7:4]),
       .read_word       (lane_words[i])
     );
@@ -128,6 +131,8 @@ module lustrel_rx (
     .cal_fail1       (cal_fail1),
     .failed          (failed),
     .retrain_request (retrain_request),
+    .fifo_overflow   (fifo_overflow),
+    .fifo_underflow  (fifo_underflow),
     .lane_words      (lane_words)
   );
 

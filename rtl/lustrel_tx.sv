@@ -35,7 +35,7 @@ module lustrel_tx (
   // Registers
   // ----------------------------------------------------------------------------
 
-  logic overflow, underflow;
+  logic overflow, underflow, underflow_seen;
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
@@ -45,7 +45,7 @@ module lustrel_tx (
       if (reg_we && reg_addr == 4'h0) pattern <= reg_wdata[1:0];
       case (reg_addr)
         4'h0:    reg_rdata <= {30'd0, pattern};
-        4'h1:    reg_rdata <= {30'd0, underflow, overflow};
+        4'h1:    reg_rdata <= {30'd0, underflow_seen, overflow};
         default: reg_rdata <= '0;
       endcase
     end
@@ -106,7 +106,7 @@ module lustrel_tx (
 
   reset_sync ser_reset (.clk(ck250), .rst_n(rst_n), .rst_n_sync(ser_rst_n));
 
-  word_fifo #(.WIDTH(LANES * 16), .ADDR_BITS(2)) crossing (
+  word_fifo #(.WIDTH(LANES * 16), .ADDR_BITS(3)) crossing (
     .wclk      (clk),
     .wrst_n    (core_rst_n),
     .wen       (1'b1),
@@ -120,6 +120,9 @@ module lustrel_tx (
     .running   (fifo_running),
     .underflow (underflow)
   );
+
+  // the underflow flag is set on CK250, the overflow flag on clk
+  flag_sync underflow_sync (.clk(clk), .rst_n(core_rst_n), .flag(underflow), .synced(underflow_seen));
 
   // ----------------------------------------------------------------------------
   // 16:8 stage

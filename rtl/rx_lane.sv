@@ -40,6 +40,8 @@ module rx_lane (
   output logic        cal_fail0,
   output logic        cal_fail1,
   output logic        retrain_request,
+  output logic        fifo_overflow,
+  output logic        fifo_underflow,
 
   input  logic [3:0]  page,
   output logic [31:0] read_word
@@ -93,6 +95,26 @@ module rx_lane (
     .running   (fifo_running),
     .underflow (underflow)
   );
+
+  // FIFO slips, held until START
+  logic overflow_seen;
+
+  flag_sync overflow_sync (.clk(clk), .rst_n(rst_n), .flag(overflow), .synced(overflow_seen));
+
+  // The synchroniser still holds an overflow flag for two cycles after a code
+  // write has reset the FIFO, so slips are taken only while the FIFO runs.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fifo_overflow  <= 1'b0;
+      fifo_underflow <= 1'b0;
+    end else if (start) begin
+      fifo_overflow  <= 1'b0;
+      fifo_underflow <= 1'b0;
+    end else if (!fifo_reset) begin
+      if (overflow_seen) fifo_overflow  <= 1'b1;
+      if (underflow)     fifo_underflow <= 1'b1;
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Check and marker search

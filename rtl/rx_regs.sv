@@ -29,6 +29,8 @@ module rx_regs #(
   input  logic [LANES-1:0]       cal_fail1,
   input  logic [LANES-1:0]       failed,
   input  logic [LANES-1:0]       retrain_request,
+  input  logic [LANES-1:0]       fifo_overflow,
+  input  logic [LANES-1:0]       fifo_underflow,
   input  logic [LANES-1:0][31:0] lane_words
 );
 
@@ -41,6 +43,7 @@ module rx_regs #(
   localparam logic [7:0] LOCK     = 8'h02;
   localparam logic [7:0] FAILURES = 8'h03;
   localparam logic [7:0] RETRAIN  = 8'h04;
+  localparam logic [7:0] SLIPS    = 8'h05;
 
   // Pages 0x1 to 0x4 (STATUS, EYE, ERRORS, OVERRIDE) hold one word per lane,
   // and rx_lane registers the word of the page being read.
@@ -112,16 +115,24 @@ module rx_regs #(
         LOCK:     common_word <= {14'd0, align_fail, align_done, locked};
         FAILURES: common_word <= {failed, cal_fail0 | cal_fail1};
         RETRAIN:  common_word <= 32'(retrain_request);
+        SLIPS:    common_word <= {fifo_underflow, fifo_overflow};
         default:  common_word <= '0;
       endcase
     end
   end
 
-  // lanes return zero on pages past OVERRIDE
+  // An address left undriven after reset gives an unknown page, which must
+  // read as zero like every unmapped page.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                 reg_rdata <= '0;
-    else if (read_page == 4'h0) reg_rdata <= common_word;
-    else                        reg_rdata <= lane_words[read_lane];
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (read_page)
+        4'h0:                   reg_rdata <= common_word;
+        4'h1, 4'h2, 4'h3, 4'h4: reg_rdata <= lane_words[read_lane];
+        default:                reg_rdata <= '0;
+      endcase
+    end
   end
 
 endmodule
