@@ -12,6 +12,9 @@ module harness;
   logic tx_clk = 1'b0, ck250 = 1'b0, rx_clk = 1'b0;
   logic tx_rst_n = 1'b0, rx_rst_n = 1'b0;
 
+  // one low half of the TX core clock stretched by this much, once
+  real tx_clk_stall_ns = 0.0;
+
   // Every clock is timed in UI of the line, 500 ps unless +ui_ps= is given.
   // Each process that needs the UI at time 0 reads it itself, so that none
   // depends on the order in which the initial blocks start.
@@ -25,7 +28,14 @@ module harness;
   initial begin
     ui_ns = line_ui_ns();
     fork
-      forever #(8.0 * ui_ns) tx_clk = ~tx_clk;
+      forever begin
+        #(8.0 * ui_ns);
+        if (tx_clk == 1'b0 && tx_clk_stall_ns > 0.0) begin
+          #(tx_clk_stall_ns);
+          tx_clk_stall_ns = 0.0;
+        end
+        tx_clk = ~tx_clk;
+      end
       begin #(2.0 * ui_ns); forever #(4.0 * ui_ns) ck250 = ~ck250; end
       begin #(6.6 * ui_ns); forever #(8.0 * ui_ns) rx_clk = ~rx_clk; end
     join_none
@@ -104,6 +114,7 @@ module harness;
   int   skew_bits [16];
   int   divider_phase [16];
   real  ckw_phase_ns [16];
+  int   error_every [16];
   real  drift_ps = 0.0;
   logic monitor  = 1'b0;
 
@@ -122,6 +133,7 @@ module harness;
       skew_bits[i]     = $urandom(draw) % 40;
       divider_phase[i] = -1;
       ckw_phase_ns[i]  = line_ui_ns() * ($urandom(draw) % 8);
+      error_every[i]   = 0;
     end
   end
 
@@ -142,6 +154,7 @@ module harness;
       .skew_bits       (skew_bits[i]),
       .divider_phase   (divider_phase[i]),
       .ckw_phase_ns    (ckw_phase_ns[i]),
+      .error_every     (error_every[i]),
       .drift_ps        (drift_ps),
       .monitor         (monitor),
       .outside_words   (outside),
@@ -200,6 +213,14 @@ module harness;
     rx_addr = ~address;
     @(negedge rx_clk);
     data = rx_rdata;
+  endtask
+
+  // TX read data comes one cycle after the address
+  task automatic tx_read(input logic [3:0] address, output logic [31:0] data);
+    @(negedge tx_clk);
+    tx_addr = address;
+    @(negedge tx_clk);
+    data = tx_rdata;
   endtask
 
   task automatic tx_write(input logic [3:0] address, input logic [31:0] data);

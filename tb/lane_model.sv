@@ -24,6 +24,7 @@ module lane_model #(
   input  int         skew_bits,
   input  int         divider_phase,    // 0 .. 3, or -1 for a random start
   input  real        ckw_phase_ns,
+  input  int         error_every,      // one bit flipped in every Nth word, 0 for none
   input  real        drift_ps,
   input  logic       monitor,
   output int         outside_words,
@@ -234,8 +235,9 @@ module lane_model #(
   // The divider starts in one of four CKS cycles after release, which moves
   // the word boundary by two line bits. Odd offsets come from skew and code.
   int     pointer;
-  real    applied_phase;
+  real    applied_phase, advance;
   int     start_phase;
+  int     word_number;
 
   initial begin
     ckw = 1'b0;
@@ -244,7 +246,9 @@ module lane_model #(
     runts         = 0;
   end
 
-  // CKS cycles take two UI and CKW words eight
+  // CKS cycles take two UI and CKW words eight. A later CKW phase stretches
+  // one low half, and an earlier one shortens each low half by up to one UI
+  // until it is taken up, so the word clock stalls or runs fast for a while.
   always begin
     ckw = 1'b0;
     wait (des_rstb === 1'b1);
@@ -252,6 +256,7 @@ module lane_model #(
     pointer       = sent - LAG_BITS - skew_bits + 64 * LINE_BITS;
     pointer       = pointer - (pointer & 1) + 2 * start_phase;
     applied_phase = ckw_phase_ns;
+    word_number   = 0;
     #(ui_ps / 500.0 * (start_phase + 1) + ckw_phase_ns);
     while (des_rstb === 1'b1) begin
       logic [7:0] word;
@@ -260,8 +265,13 @@ module lane_model #(
       ckw  = 1'b0;
       word = next_word(pointer);
       pointer = pointer + 8;
+      word_number++;
+      if (error_every > 0 && word_number % error_every == 0) word[0] = ~word[0];
       w <= #(0.22 + 0.04 * ($random(seed) & 255) / 255.0) word;
-      #(ui_ps / 250.0);
+      advance = applied_phase - ckw_phase_ns > ui_ps / 1000.0 ? ui_ps / 1000.0 : applied_phase - ckw_phase_ns;
+      if (advance < 0.0) advance = 0.0;
+      applied_phase = applied_phase - advance;
+      #(ui_ps / 250.0 - advance);
       if (ckw_phase_ns > applied_phase) begin
         #(ckw_phase_ns - applied_phase);
         applied_phase = ckw_phase_ns;

@@ -12,6 +12,7 @@ module lustrel_tb;
   localparam logic [7:0] LOCK     = 8'h02;
   localparam logic [7:0] FAILURES = 8'h03;
   localparam logic [7:0] RETRAIN  = 8'h04;
+  localparam logic [7:0] SLIPS    = 8'h05;
 
   localparam logic [31:0] START      = 32'h1;
   localparam logic [31:0] SKIP_CAL   = 32'h2;
@@ -19,6 +20,10 @@ module lustrel_tb;
   localparam logic [31:0] MISSION    = 32'h8;
 
   localparam int FRAME_SEARCH = 8;
+  localparam int LOCK_SEED    = 11;
+  localparam int LOCK_CHECK   = 12;
+  localparam int FAIL         = 31;
+  localparam int LOCK_LIMIT   = 512;
 
   // ----------------------------------------------------------------------------
   // Steps shared by the cases
@@ -49,10 +54,11 @@ module lustrel_tb;
     if ((lock[15:0] & enable[15:0]) != enable[15:0]) h.report_lanes();
   endtask
 
+  // the wait covers the training words still on their way from the TX
   task automatic mission(input bit on, input logic [31:0] control);
     h.tx_write(4'h0, on ? 32'd1 : 32'd0);
     h.rx_write(CONTROL, on ? control | MISSION : control);
-    #200.0;
+    #400.0;
   endtask
 
   task automatic check_centred(input string name, input real limit_ps);
@@ -81,21 +87,37 @@ module lustrel_tb;
     for (int i = 0; i < width; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) unknowns++;
   endfunction
 
-  task automatic reset_case();
-    int count;
+  function automatic int output_unknowns();
+    output_unknowns = unknowns(256'(h.ser_word), 128) + unknowns(256'(h.tx_ready), 1)
+                    + unknowns(256'(h.tx_rdata), 32)
+                    + unknowns(256'(h.code), 112) + unknowns(256'(h.trim0), 80) + unknowns(256'(h.trim1), 80)
+                    + unknowns(256'(h.cal), 16) + unknowns(256'(h.des_rstb), 16)
+                    + unknowns(h.rx_data, 256) + unknowns(256'(h.rx_valid), 16)
+                    + unknowns(256'(h.rx_rdata), 32);
+  endfunction
+
+  task automatic count_unknowns(output int count);
     count = 0;
-    power_up(1'b1);
     repeat (400) begin
       @(posedge h.ck250);
       #0.5;
-      count += unknowns(256'(h.ser_word), 128) + unknowns(256'(h.tx_ready), 1)
-             + unknowns(256'(h.tx_rdata), 32);
-      count += unknowns(256'(h.code), 112) + unknowns(256'(h.trim0), 80) + unknowns(256'(h.trim1), 80)
-             + unknowns(256'(h.cal), 16) + unknowns(256'(h.des_rstb), 16)
-             + unknowns(h.rx_data, 256) + unknowns(256'(h.rx_valid), 16)
-             + unknowns(256'(h.rx_rdata), 32);
+      count += output_unknowns();
     end
-    $display("reset_unknowns %0d", count);
+  endtask
+
+  // once with both register addresses at zero, once with them undriven
+  task automatic reset_case();
+    int driven, undriven;
+    power_up(1'b1);
+    count_unknowns(driven);
+    h.check("reset_address_zero", driven == 0, $sformatf("unknown output bits %0d", driven));
+
+    h.rx_addr = 'z;
+    h.tx_addr = 'z;
+    power_up(1'b1);
+    count_unknowns(undriven);
+    h.check("reset_address_undriven", undriven == 0, $sformatf("unknown output bits %0d", undriven));
+    $display("reset_unknowns %0d", driven + undriven);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -163,7 +185,7 @@ module lustrel_tb;
   task automatic typical_case();
     int          released_code [16];
     int          early;
-    logic [31:0] eye;
+    logic [31:0] eye, slips, tx_status;
     power_up(1'b0);
     fork
       begin
@@ -189,6 +211,10 @@ module lustrel_tb;
     early = 0;
     for (int i = 0; i < 16; i++) early += h.runts[i];
     h.check("typical_codes_under_reset", early == 0, $sformatf("codes written with des8 running %0d", early));
+    h.rx_read(SLIPS, slips);
+    h.tx_read(4'h1, tx_status);
+    h.check("typical_no_slip", slips == '0 && tx_status[1:0] == 2'b00,
+            $sformatf("rx slips %08h, tx status %0d after training", slips, tx_status[1:0]));
     mission(1'b1, 0);
     h.check_data("typical_data", 200);
   endtask
@@ -288,6 +314,103 @@ module lustrel_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // FIFO slips seen in the registers
+  // ----------------------------------------------------------------------------
+
+  // Lane 2's word clock stalls for five words and lane 9's runs five words
+  // ahead, then the TX core clock stalls for eight cycles. Lane 9 trains at
+  // a CKW phase 40 ns late, so that its step back ends at its own phase.
+  task automatic slip_case();
+    logic [31:0] slips, tx_status;
+    power_up(1'b1);
+    #1000.0;
+    force_centre_codes();
+    h.ckw_phase_ns[9] += 40.0;
+    train("slip", SKIP_CAL | SKIP_SWEEP, 40.0);
+    mission(1'b1, SKIP_CAL | SKIP_SWEEP);
+    h.check_data("slip_before_data", 100);
+    h.rx_read(SLIPS, slips);
+    h.tx_read(4'h1, tx_status);
+    h.check("slip_none_before", slips == '0 && tx_status[1:0] == 2'b00,
+            $sformatf("rx slips %08h, tx status %0d", slips, tx_status[1:0]));
+
+    h.ckw_phase_ns[2] += 40.0;
+    h.ckw_phase_ns[9] -= 40.0;
+    #1000.0;
+    h.rx_read(SLIPS, slips);
+    h.check("slip_rx_lanes", slips == 32'h0004_0200,
+            $sformatf("rx underflow %04h overflow %04h, expected 0004 and 0200", slips[31:16], slips[15:0]));
+
+    mission(1'b0, SKIP_CAL | SKIP_SWEEP);
+    train("slip_retrain", SKIP_CAL | SKIP_SWEEP, 40.0);
+    h.rx_read(SLIPS, slips);
+    h.check("slip_rx_cleared", slips == '0, $sformatf("rx slips after START %08h", slips));
+
+    h.tx_clk_stall_ns = 64.0;
+    #500.0;
+    h.tx_read(4'h1, tx_status);
+    h.check("slip_tx_underflow", tx_status[1:0] == 2'b10,
+            $sformatf("tx underflow %0d overflow %0d", tx_status[1], tx_status[0]));
+  endtask
+
+  // The TX core clock moves 0.5 ns later against CK250 while the TX is in
+  // reset, sixteen times over one period, and no start may slip the FIFO.
+  task automatic tx_phase_case();
+    logic [31:0] tx_status;
+    int          slipped;
+    power_up(1'b1);
+    slipped = 0;
+    for (int step = 0; step < 16; step++) begin
+      h.tx_rst_n = 1'b0;
+      h.tx_clk_stall_ns = 0.5;
+      #50.0;
+      h.tx_rst_n = 1'b1;
+      #1000.0;
+      h.tx_read(4'h1, tx_status);
+      if (tx_status[1:0] != 2'b00) slipped++;
+    end
+    h.check("tx_phase_slips", slipped == 0, $sformatf("clk phases with a TX FIFO slip %0d of 16", slipped));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Lock phase with steady errors
+  // ----------------------------------------------------------------------------
+
+  real align_time = 0.0, fail_time = 0.0;
+  always @(posedge h.rx.align_done) align_time = $realtime;
+  always @(posedge h.rx.failed[6])  fail_time  = $realtime;
+
+  // From alignment on, lane 6 flips one bit in every 96 des8 words, so it
+  // never sees 128 clean words in a row and must time out in the lock phase.
+  task automatic lock_fail_case();
+    bit          finished;
+    logic [31:0] lock, failed, status, eye, errors;
+    real         cycles;
+    power_up(1'b1);
+    #1000.0;
+    force_centre_codes();
+    h.rx_write(CONTROL, SKIP_CAL | SKIP_SWEEP | START);
+    @(posedge h.rx.align_done);
+    h.error_every[6] = 96;
+    h.wait_trained(40.0, finished);
+    h.rx_read(LOCK, lock);
+    h.rx_read(FAILURES, failed);
+    h.rx_read(8'h16, status);
+    h.rx_read(8'h26, eye);
+    h.rx_read(8'h36, errors);
+    h.check("lock_fail_others", finished && lock[15:0] == 16'hFFBF && lock[16],
+            $sformatf("locked %04h, expected FFBF, at %0.1f us", lock[15:0], $realtime / 1000.0));
+    h.check("lock_fail_flags", failed == 32'h0040_0000 && status[31] && status[4:0] == 5'(FAIL)
+            && (eye[20:16] == 5'(LOCK_SEED) || eye[20:16] == 5'(LOCK_CHECK)) && errors[15:0] != '0,
+            $sformatf("failures %08h, lane 6 state %0d time-out %0d in state %0d, lock errors %0d",
+                      failed, status[4:0], status[31], eye[20:16], errors[15:0]));
+    cycles = fail_time > align_time ? (fail_time - align_time) / 8.0 : -1.0;
+    h.check("lock_fail_time", cycles >= LOCK_LIMIT && cycles <= LOCK_LIMIT + 2,
+            $sformatf("failed %0.0f cycles after alignment, time-out %0d", cycles, LOCK_LIMIT));
+    if (!finished || lock[15:0] != 16'hFFBF) h.report_lanes();
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Case selection
   // ----------------------------------------------------------------------------
 
@@ -302,6 +425,9 @@ module lustrel_tb;
     else if (name == "late_eye") late_eye_case();
     else if (name == "drift")    drift_case();
     else if (name == "cal_fail") cal_fail_case();
+    else if (name == "slip")      slip_case();
+    else if (name == "tx_phase")  tx_phase_case();
+    else if (name == "lock_fail") lock_fail_case();
     else $fatal(1, "unknown case %s", name);
     $display("verdict %s checks %0d failures %0d", name, h.checks, h.failures);
     $finish;

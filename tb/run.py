@@ -26,6 +26,9 @@ CASES = [
     ("late_eye", "late_eye"),
     ("drift",    "drift"),
     ("cal_fail", "cal_fail"),
+    ("slip",      "typical"),
+    ("tx_phase",  "typical"),
+    ("lock_fail", "typical"),
 ]
 
 CHECK   = re.compile(r"^check (pass|FAIL) (\S+) (.*)$")
