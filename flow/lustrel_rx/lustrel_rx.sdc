@@ -61,13 +61,15 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 # Crossings between CKW and clk
 # ------------------------------------------------------------------------------
 
-# Each lane's CKW has no known phase to clk. Only the Gray FIFO, its memory
-# read and the reset synchronisers cross, and each crossing path is held to
-# one CKW period without clock latency, so the pointer bits arrive within one
-# count of each other.
+# Each lane's CKW has no known phase to clk. The lanes keep their own
+# crossings inside (rx_lane.sdc), so here only the core reset crosses, into
+# each lane's CKW synchroniser. It is held to one CKW period without clock
+# latency. Any other path between the clocks is timed as a synchronous one.
+set reset_stages [get_cells core_reset.stages*]
+if {[llength $reset_stages] == 0} {
+  error "the reset crossing of lustrel_rx.sdc names no cell"
+}
 for {set lane 0} {$lane < $lanes} {incr lane} {
-  foreach {launch capture} [list clk ckw$lane ckw$lane clk] {
-    set_max_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] $ckw_period
-    set_min_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] 0.0
-  }
+  set_max_delay -ignore_clock_latency -from $reset_stages -to [get_clocks ckw$lane] $ckw_period
+  set_min_delay -ignore_clock_latency -from $reset_stages -to [get_clocks ckw$lane] 0.0
 }

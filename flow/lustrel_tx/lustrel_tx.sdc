@@ -52,11 +52,26 @@ set_output_delay -clock ck250 -clock_fall -min -0.3 $ser_outputs
 # Crossing between clk and CK250
 # ------------------------------------------------------------------------------
 
-# The two clocks are frequency-locked with no known phase, and only the Gray
-# FIFO and the reset synchronisers cross. Each crossing path is held to one
-# CK250 period without clock latency, so the pointer bits arrive within one
-# count of each other.
-foreach {launch capture} {clk ck250 ck250 clk} {
-  set_max_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] $ck250_period
-  set_min_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] 0.0
+# The two clocks are frequency-locked with no known phase. Only the paths
+# named here cross: the Gray pointers, the FIFO memory read, the reset of the
+# CK250 synchroniser and the FIFO underflow flag into its synchroniser. Each
+# is held to one CK250 period without clock latency, so the pointer bits
+# arrive within one count of each other. Any other path between the clocks is
+# timed as a synchronous one. A name that finds no cell stops the flow.
+proc bound_crossing {from to limit} {
+  if {[llength $from] == 0 || [llength $to] == 0} {
+    error "a crossing path of lustrel_tx.sdc names no cell"
+  }
+  set_max_delay -ignore_clock_latency -from $from -to $to $limit
+  set_min_delay -ignore_clock_latency -from $from -to $to 0.0
 }
+
+foreach {launch capture} {
+  crossing.write_gray*   crossing.write_gray_r1*
+  crossing.memory*       crossing.rdata*
+  crossing.read_gray*    crossing.read_gray_w1*
+  crossing.underflow*    underflow_sync.stages*
+} {
+  bound_crossing [get_cells $launch] [get_cells $capture] $ck250_period
+}
+bound_crossing [get_ports rst_n] [get_cells ser_reset.stages*] $ck250_period

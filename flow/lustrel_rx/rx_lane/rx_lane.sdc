@@ -53,11 +53,28 @@ set_input_delay -clock ckw -clock_fall -min 0.15 [get_ports {w[*]}]
 # Crossing between CKW and clk
 # ------------------------------------------------------------------------------
 
-# CKW has no known phase to clk. Only the Gray FIFO, its memory read and the
-# reset synchronisers cross, and each crossing path is held to one CKW period
-# without clock latency, so the pointer bits arrive within one count of each
-# other.
-foreach {launch capture} {clk ckw ckw clk} {
-  set_max_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] $ckw_period
-  set_min_delay -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture] 0.0
+# CKW has no known phase to clk. Only the paths named here cross: the Gray
+# pointers, the FIFO memory read, the reset of the CKW synchroniser from the
+# lane's reset and its FIFO reset, and the FIFO overflow flag into its
+# synchroniser. Each is held to one CKW period without clock latency, so the
+# pointer bits arrive within one count of each other. Any other path between
+# the clocks is timed as a synchronous one. A name that finds no cell stops
+# the flow.
+proc bound_crossing {from to limit} {
+  if {[llength $from] == 0 || [llength $to] == 0} {
+    error "a crossing path of rx_lane.sdc names no cell"
+  }
+  set_max_delay -ignore_clock_latency -from $from -to $to $limit
+  set_min_delay -ignore_clock_latency -from $from -to $to 0.0
 }
+
+foreach {launch capture} {
+  crossing.write_gray*    crossing.write_gray_r1*
+  crossing.memory*        crossing.rdata*
+  crossing.read_gray*     crossing.read_gray_w1*
+  crossing.overflow*      overflow_sync.stages*
+  sequencer.fifo_reset*   ckw_reset.stages*
+} {
+  bound_crossing [get_cells $launch] [get_cells $capture] $ckw_period
+}
+bound_crossing [get_ports rst_n] [get_cells ckw_reset.stages*] $ckw_period
