@@ -196,6 +196,9 @@ summarised in the following table.
    * - 0x03
      - FAILURES
      - calibration and training fail flags per lane
+   * - 0x05
+     - SLIPS
+     - RX FIFO overflow and underflow per lane, held until START
    * - 0x10 + L
      - STATUS
      - state, delay code, trim codes, slip and deskew of lane L

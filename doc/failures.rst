@@ -820,3 +820,33 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - lustrel_tx
+     - The TX FIFO overflowed and dropped a word after every reset, at each
+       of sixteen clk phases against CK250 (tx_phase case of the logic bench
+       on the earlier RTL).
+     - Four entries were too few. Each pointer synchroniser delays one
+       side's view of the other, about three words in all, so the write
+       side saw a full FIFO before the read side had started.
+     - Eight entries, read from half full, with no slip at any phase.
+   * - lustrel_tx, rx_lane
+     - The TX FIFO underflow flag was read from CK250 into the clk register
+       read with no synchroniser, and the RX FIFO flags were left
+       unconnected, so no RX slip could be seen.
+     - The SDC bounded every path between two clocks to 4 ns, which hid the
+       unsynchronised flag.
+     - Two-flop synchronisers for every crossing flag, per-lane RX flags in
+       SLIPS held until START, and SDC bounds on the named crossing paths
+       only.
+   * - lane_train
+     - A lane that framed but never saw 128 clean words in a row stayed in
+       the lock phase for ever (lock_fail case of the logic bench on the
+       earlier RTL, still in LOCK_CHECK when the case stopped at 43.6 us).
+     - Every word error returned the lane to LOCK_SEED, and every state
+       change cleared the time-out timer.
+     - One 512-cycle time-out over LOCK_SEED and LOCK_CHECK together.
+   * - rx_regs
+     - With the register address undriven after reset, reg_rdata carried
+       12,800 unknown bits over 400 CK250 edges (reset case of the logic
+       bench on the earlier RTL).
+     - The second read stage indexed the lane words with an unknown page.
+     - The second stage is a case on the page with a default of zero.

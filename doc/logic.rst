@@ -21,7 +21,7 @@ occurs in PRBS7, so the marker is found at any bit offset. The training pattern
 is sent from reset until the pattern register selects mission data. Mission
 words are taken from tx_data whenever tx_ready is high, which it is in every
 slot but the marker slot, so the marker stays in place during traffic. A
-dual-clock FIFO of four entries moves the words to CK250, where the 16:8 stage
+dual-clock FIFO of eight entries moves the words to CK250, where the 16:8 stage
 presents the low byte and then the high byte to ser8.
 
 Each lane of lustrel_rx takes the des8 word on the rising edge of its own CKW,
@@ -148,7 +148,11 @@ rising edge of clk after it is presented and may change after it, and reg_rdata
 holds the word after the second edge. At the first edge each rx_lane registers
 its own word of the page being read and rx_regs registers the page 0 word with
 the lane and page, and at the second edge rx_regs selects among these
-registered words. A write is seen by a read presented in the next cycle.
+registered words. A write is seen by a read presented in the next cycle,
+except for START. The lanes take START one cycle after the write, so its effect
+(cleared LOCK, FAILURES, RETRAIN and SLIPS bits, the new state in STATUS) is
+seen by a read presented two cycles after the write. An address left undriven
+or unknown reads as zero, as an unmapped address does.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +183,11 @@ registered words. A write is seen by a read presented in the next cycle.
      - RETRAIN
      - RO
      - [15:0] retrain request per lane, cleared by START
+   * - 0x05
+     - SLIPS
+     - RO
+     - [15:0] RX FIFO overflow per lane, [31:16] RX FIFO underflow per lane,
+       each set by a slip while the lane's FIFO runs and held until START
    * - 0x10 + L
      - STATUS
      - RO
@@ -217,7 +226,7 @@ The transmit registers are listed in the following table.
    * - 0x1
      - STATUS
      - RO
-     - [0] FIFO overflow, [1] FIFO underflow
+     - [0] FIFO overflow, [1] FIFO underflow, each held until reset
 
 4 Training
 ==========
@@ -226,7 +235,9 @@ Each lane runs the states below in order. Every code write holds des8 in reset,
 writes the code, releases des8 and then resets the FIFO, so a runt on the
 delay line can never advance a des8 divider and the FIFO starts from a known
 fill. A state that runs past its time-out ends the lane in FAIL with its
-time-out flag set and the state recorded in EYE.
+time-out flag set and the state recorded in EYE. LOCK_SEED and LOCK_CHECK
+share one time-out, counted from the first entry into LOCK_SEED, because
+every word error returns the lane to LOCK_SEED.
 
 The states and their time-outs are listed in the following table. Times are in
 core cycles of 8 ns.
@@ -282,7 +293,7 @@ core cycles of 8 ns.
    * - 11, 12
      - LOCK_SEED, LOCK_CHECK
      - reference seeded from the lane, clean words counted
-     - 512
+     - 512, both states together
    * - 13
      - LOCKED
      - training words checked, or marker slots in mission mode
@@ -385,7 +396,7 @@ and their crossings are listed in the following table.
      - Crossing
    * - lustrel_tx clk
      - 125 MHz
-     - to CK250 through a four-entry Gray FIFO, read every other cycle
+     - to CK250 through an eight-entry Gray FIFO, read every other cycle
    * - CK250
      - 250 MHz
      - ser_word launched on the rising edge, captured by ser8 on the falling edge
@@ -402,6 +413,48 @@ constrains w as an input delay of 0.15 to 0.38 ns against the falling edge of
 CKW (flow/lustrel_rx/lustrel_rx.sdc), which leaves the logic about 1.6 ns of
 setup to the rising edge. ser_word must reach ser8 within half a CK250 period of the rising
 edge.
+
+Every flag that crosses is taken through a two-flop synchroniser
+(rtl/flag_sync.sv). The TX FIFO's underflow flag is set on CK250 and read in
+the clk domain, and each RX FIFO's overflow flag is set on CKW and held per
+lane in the clk domain. The SDC files bound only the named crossing paths to
+one 4 ns period without clock latency, as listed in the following table. Any
+other path between two clocks is timed as a synchronous path, so a crossing
+added without a synchroniser shows up as a timing path. A name in the list
+that finds no cell stops the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - SDC
+     - From
+     - To
+   * - lustrel_tx.sdc
+     - crossing.write_gray, crossing.memory, crossing.read_gray,
+       crossing.underflow, port rst_n
+     - crossing.write_gray_r1, crossing.rdata, crossing.read_gray_w1,
+       underflow_sync.stages, ser_reset.stages
+   * - rx_lane.sdc
+     - crossing.write_gray, crossing.memory, crossing.read_gray,
+       crossing.overflow, sequencer.fifo_reset and port rst_n
+     - crossing.write_gray_r1, crossing.rdata, crossing.read_gray_w1,
+       overflow_sync.stages, ckw_reset.stages
+   * - lustrel_rx.sdc
+     - core_reset.stages
+     - each lane's CKW (the rst_n pin of the lane block)
+
+Static timing at the slow Liberty corner on the flow's synthesised netlists
+of lustrel_tx and rx_lane (commit 5aab71f, OpenROAD report_checks between each
+pair of clocks with these SDC files) found no path between two clocks outside
+the named ones. lustrel_rx was not checked this way, because its lane blocks
+exist only after the flow has hardened them.
+
+The TX FIFO holds eight entries. The two pointer synchronisers delay each
+side's view of the other by about three words in all, and with four entries
+the FIFO overflowed and dropped a word after every reset, at each of the
+sixteen clk phases of the tx_phase case of the logic bench. With eight
+entries, read from half full, that case finds no slip at any phase.
 
 6 Testbench
 ===========
@@ -421,7 +474,10 @@ above its threshold at the present trim code. Every random draw is seeded.
 Every register read of lustrel_rx presents its address for one cycle and then
 its inverse, which names an unmapped page and another lane, and takes the data
 two cycles after the address, so a read that still depends on the address in
-its second cycle returns a wrong word.
+its second cycle returns a wrong word. A later CKW phase stalls the lane's word
+clock once, and an earlier one shortens each low half of CKW by up to one UI
+until it is taken up. The model can flip one bit in every Nth des8 word, and
+the harness can stretch one low half of the TX core clock.
 
 Lane tables are written by lustrel/lanetable.py and read by the model through
 +table=PATH. A table holds, for each lane and each delay code, the absolute
@@ -460,7 +516,8 @@ The cases are listed in the following table.
      - whole training from reset with the TX in reset for the first 12 us and
        the CKW phase stepped through the sweep, trims within one trim step of
        zero, sample within 16 ps of the eye centre, eye opened after the TX
-       release, no code written while des8 runs, counter data
+       release, no code written while des8 runs, no FIFO slip in SLIPS or the
+       TX STATUS, counter data
    * - fast_end
      - R7
      - fast_end
@@ -481,10 +538,30 @@ The cases are listed in the following table.
      - cal_fail
      - offsets beyond the trim range on lanes 3 and 12, exactly their fail
        flags set
-   * - reset
-     - 
+   * - slip
+     - X6
      - typical
-     - X or Z on any output bit of both tops at 400 CK250 edges after reset
+     - after lock and under traffic, lane 2's CKW stalled for 40 ns and lane 9's
+       run 40 ns ahead, exactly underflow on lane 2 and overflow on lane 9
+       in SLIPS, no slip before, SLIPS clear after a retrain, then the TX core
+       clock stalled for 64 ns and the TX FIFO underflow seen in its STATUS
+   * - tx_phase
+     - X6
+     - typical
+     - TX core clock moved 0.5 ns against CK250 sixteen times (8 ns) with
+       the TX reset at each step, no overflow or underflow in the TX STATUS
+   * - lock_fail
+     - X7
+     - typical
+     - one bit flipped in every 96 des8 words of lane 6 from alignment on,
+       so it never sees 128 clean words in a row, lane 6 in FAIL with its
+       time-out flag and LOCK_SEED or LOCK_CHECK in EYE 512 to 514 cycles
+       after alignment, every other lane locked
+   * - reset
+     - Z6
+     - typical
+     - X or Z on any output bit of both tops at 400 CK250 edges after reset,
+       once with both register addresses at zero and once with them undriven
 
 tb/run.py runs every case and two framing checks of tb/frame_tb.sv on a word
 file generated with the marker at slip 5, one clean and one with a single bit
@@ -492,9 +569,12 @@ flipped. It prints ``failures`` over all checks, ``reset_unknowns`` and
 ``cpu_s``, and exits non-zero when a compile or simulation fails or a line
 cannot be parsed.
 
-The results of ``signoff sim signoff/lustrel.toml logic`` are given in the
-following table. They come from Icarus with the lane tables, not from the
-schematic, and the CPU time was taken with the machine shared by other runs.
+The results of ``signoff sim signoff/lustrel.toml logic`` on the tree of
+commit 5aab71f are given in the following table. They come from Icarus with
+the lane tables, not from the schematic, and the CPU time was taken with the
+machine shared by other runs. With tests/faults/logic_range_start_edge.patch
+applied to a copy of that tree, the same bench fails 2 of its 70 checks
+(fast_end_centre at 117.9 ps, drift_retrain_centre at 135.0 ps).
 
 .. list-table::
    :header-rows: 1
@@ -503,17 +583,19 @@ schematic, and the CPU time was taken with the machine shared by other runs.
    * - Figure
      - Value
    * - checks
-     - 56
+     - 70
    * - failures
      - 0
-   * - reset_unknowns
+   * - reset_unknowns, address at zero and undriven
      - 0
    * - worst centre error, typical / fast_end / drift retrain
      - 12.3 / 8.5 / 10.9 ps
    * - training time, typical table with the TX released at 12 us
      - 66.8 us
+   * - lock_fail, lane 6 in FAIL after alignment
+     - 514 cycles
    * - CPU time of the bench (cpu_s)
-     - 84 s
+     - 65.5 s
 
 7 Bench tops for the lane bench
 ===============================
@@ -552,13 +634,20 @@ marker. errors counts bit errors, and S is the slip of the marker.
 ===========
 
 Both tops pass ``yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP;
-check -assert"`` with no latch and no error. Both are taken through the kit's
-stock OpenROAD flow by flow/run.py, which is the flow bench of
-signoff/lustrel.toml (``make flow``). lustrel_rx is built from one hardened
-rx_lane placed sixteen times in a row. Both tops route with no violation and
-positive setup and hold slack at the slow and fast corners with a 5 % derate
-(flow bench, routed layout). The two-cycle read keeps the selection among the
-sixteen lane words off the live address, so only the page bits and the page 0
-flags cross the row of lanes within the first cycle. In rx_align the latest
-marker offset is found by value, because a compare per lane synthesised as a
-16-stage chain of 17.4 ns at slow.
+check -assert"`` with no latch and no error (run on commit 5aab71f). The
+flow's own synthesis of that commit maps lustrel_tx to 8,775 cells with 2,979
+flip-flops and rx_lane to 3,521 cells with 653 flip-flops. Before the TX FIFO
+grew to eight entries, lustrel_tx had 5,430 cells with 1,945 flip-flops (flow
+bench of the release check on commit 8fc4526).
+
+Both tops are taken through the kit's stock OpenROAD flow by flow/run.py,
+which is the flow bench of signoff/lustrel.toml (``make flow``). lustrel_rx is
+built from one hardened rx_lane placed sixteen times in a row. Both tops
+routed with no violation and positive setup and hold slack at the slow and
+fast corners with a 5 % derate (flow bench, routed layout) before the
+eight-entry TX FIFO, the SLIPS register and the named crossing bounds, which
+have not been through the flow yet. The two-cycle read keeps the selection
+among the sixteen lane words off the live address, so only the page bits and
+the page 0 flags cross the row of lanes within the first cycle. In rx_align
+the latest marker offset is found by value, because a compare per lane
+synthesised as a 16-stage chain of 17.4 ns at slow.
