@@ -390,7 +390,11 @@ module lustrel_tb;
     #1000.0;
     force_centre_codes();
     h.rx_write(CONTROL, SKIP_CAL | SKIP_SWEEP | START);
-    @(posedge h.rx.align_done);
+    fork
+      @(posedge h.rx.align_done);
+      #40000.0;
+    join_any
+    disable fork;
     h.error_every[6] = 96;
     h.wait_trained(40.0, finished);
     h.rx_read(LOCK, lock);
