@@ -445,7 +445,7 @@ that finds no cell stops the flow.
      - each lane's CKW (the rst_n pin of the lane block)
 
 Static timing at the slow Liberty corner on the flow's synthesised netlists
-of lustrel_tx and rx_lane (commit 5aab71f, OpenROAD report_checks between each
+of lustrel_tx and rx_lane (commit 5ccae7f, OpenROAD report_checks between each
 pair of clocks with these SDC files) found no path between two clocks outside
 the named ones. lustrel_rx was not checked this way, because its lane blocks
 exist only after the flow has hardened them.
@@ -570,7 +570,7 @@ flipped. It prints ``failures`` over all checks, ``reset_unknowns`` and
 cannot be parsed.
 
 The results of ``signoff sim signoff/lustrel.toml logic`` on the tree of
-commit 5aab71f are given in the following table. They come from Icarus with
+commit 5ccae7f are given in the following table. They come from Icarus with
 the lane tables, not from the schematic, and the CPU time was taken with the
 machine shared by other runs. With tests/faults/logic_range_start_edge.patch
 applied to a copy of that tree, the same bench fails 2 of its 70 checks
@@ -595,7 +595,7 @@ applied to a copy of that tree, the same bench fails 2 of its 70 checks
    * - lock_fail, lane 6 in FAIL after alignment
      - 514 cycles
    * - CPU time of the bench (cpu_s)
-     - 65.5 s
+     - 55 s
 
 7 Bench tops for the lane bench
 ===============================
@@ -634,8 +634,9 @@ marker. errors counts bit errors, and S is the slip of the marker.
 ===========
 
 Both tops pass ``yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP;
-check -assert"`` with no latch and no error (run on commit 5aab71f). The
-flow's own synthesis of that commit maps lustrel_tx to 8,775 cells with 2,979
+check -assert"`` with no latch and no error (run on commit 5aab71f, whose RTL
+is that of commit 5ccae7f). The flow's own synthesis of commit 5ccae7f maps
+lustrel_tx to 8,775 cells with 2,979
 flip-flops and rx_lane to 3,521 cells with 653 flip-flops. Before the TX FIFO
 grew to eight entries, lustrel_tx had 5,430 cells with 1,945 flip-flops (flow
 bench of the release check on commit 8fc4526).
