@@ -636,10 +636,10 @@ marker. errors counts bit errors, and S is the slip of the marker.
 Both tops pass ``yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP;
 check -assert"`` with no latch and no error (run on commit 5aab71f, whose RTL
 is that of commit 5ccae7f). The flow's own synthesis of commit 5ccae7f maps
-lustrel_tx to 8,775 cells with 2,979
-flip-flops and rx_lane to 3,521 cells with 653 flip-flops. Before the TX FIFO
-grew to eight entries, lustrel_tx had 5,430 cells with 1,945 flip-flops (flow
-bench of the release check on commit 8fc4526).
+lustrel_tx to 8,775 cells with 2,979 flip-flops and rx_lane to 3,521 cells
+with 653 flip-flops. Before the TX FIFO grew to eight entries, lustrel_tx had
+5,430 cells with 1,945 flip-flops (flow bench of the release check on commit
+8fc4526).
 
 Both tops are taken through the kit's stock OpenROAD flow by flow/run.py,
 which is the flow bench of signoff/lustrel.toml (``make flow``). lustrel_rx is
