@@ -70,6 +70,12 @@ LADDER_MV   = (-40, -20, -10, -5, -2, 0, 2, 5, 10, 20, 40)
 # ladder climbs to 144 mV. Levels up to 72 mV keep their places in the run.
 TRIM_MV     = tuple(range(-72, 145, 18))
 TRIM_FULL   = 15               # largest trim magnitude
+# One kit buffer drives all ten trim pins of both slicers, so the select
+# lines still move 1.5 ns after the trim write, and their channel charge put
+# dp1 36 to 100 mV under dn1 around slicer 1's next edge at tt, 1.26 V (a 1
+# at -72 mV). The trimmed ladder's first level is held once more ahead of
+# it, and the two decisions of each slicer on that warm-up level are dropped.
+WARM_LEVELS = 1
 SETUP       = CLOCK / 4        # level change ahead of a CKSB edge
 HOLD        = 2 * CLOCK        # each ladder level
 # The drawn pair's outputs follow a 30 mV input 0.74 to 0.84 ns after the
@@ -665,20 +671,30 @@ def slicer_figures(run):
 
     The ladder climbs and then descends, so each test follows a decision of
     the opposite sign until the threshold is passed. The trim is then set to
-    full scale and a coarse ladder climbs once."""
+    full scale and a coarse ladder climbs once. Its first level is held
+    WARM_LEVELS more times ahead of it, and the decisions on those warm-up
+    levels are dropped, as the calibration drops those of its settling wait."""
     count = len(LADDER_MV)
-    found = slicer_run(run, "slicer", list(LADDER_MV) + list(LADDER_MV[::-1]) + list(TRIM_MV), 2 * count)
+    warm_up = [TRIM_MV[0]] * WARM_LEVELS
+    sequence = list(LADDER_MV) + list(LADDER_MV[::-1]) + warm_up + list(TRIM_MV)
+    found = slicer_run(run, "slicer", sequence, 2 * count)
     return model.slicer_summary(slicer_ladders(found), TRIM_FULL)
 
 
 def slicer_ladders(found):
-    """Threshold brackets of each slicer from its decisions on the slicer run's sequence."""
+    """Threshold brackets of each slicer from its decisions on the slicer run's sequence.
+
+    The warm-up decisions after the trim write are skipped."""
     count = len(LADDER_MV)
+    trimmed = 2 * count + WARM_LEVELS
     rows = []
     for slicer, decided in enumerate(found):
+        if len(decided) != trimmed + len(TRIM_MV):
+            raise BenchError(f"slicer {slicer} made {len(decided)} decisions, "
+                             f"{trimmed + len(TRIM_MV)} expected")
         ladders = {"after_zero": (LADDER_MV, decided[:count]),
                    "after_one": (LADDER_MV, decided[count:2 * count][::-1]),
-                   "trimmed": (TRIM_MV, decided[2 * count:])}
+                   "trimmed": (TRIM_MV, decided[trimmed:])}
         row = {}
         for name, (levels, decisions) in ladders.items():
             try:

@@ -273,10 +273,12 @@ def test_decisions_with_missing_edges_fail():
 # Slicer ladders
 # ------------------------------------------------------------------------------
 
-def ladder_decisions(untrimmed, trimmed):
+def ladder_decisions(untrimmed, trimmed, warm_up=None):
     """Decisions of one slicer without history or hysteresis, thresholds in mV."""
     climb = [int(level > untrimmed) for level in blocks.LADDER_MV]
-    return climb + climb[::-1] + [int(level > trimmed) for level in blocks.TRIM_MV]
+    if warm_up is None:
+        warm_up = [int(blocks.TRIM_MV[0] > trimmed)] * blocks.WARM_LEVELS
+    return climb + climb[::-1] + warm_up + [int(level > trimmed) for level in blocks.TRIM_MV]
 
 
 def test_ladders_of_fast_hot_low():
@@ -287,6 +289,20 @@ def test_ladders_of_fast_hot_low():
     assert summary["thresholds"] == pytest.approx((15e-3, 15e-3))
     assert summary["trim_step"] == pytest.approx(66e-3 / blocks.TRIM_FULL)
     assert summary["resolution"] == pytest.approx(5e-3)
+
+
+def test_warm_up_decision_after_the_trim_write_is_dropped():
+    # model bench at tt, 1.26 V, 27 C: slicer 1 decided a 1 at -72 mV just after the write
+    found = [ladder_decisions(-2, 44), ladder_decisions(3, 50, warm_up=[1] * blocks.WARM_LEVELS)]
+    rows = blocks.slicer_ladders(found)
+    assert rows[1]["trimmed"] == (36, 54)
+    assert blocks.WARM_LEVELS >= 1
+
+
+def test_ladder_with_a_missing_decision_fails():
+    found = [ladder_decisions(0, 50), ladder_decisions(0, 50)[:-1]]
+    with pytest.raises(BenchError, match="slicer 1 made"):
+        blocks.slicer_ladders(found)
 
 
 def test_trim_ladder_reaches_the_largest_threshold_and_shift():
