@@ -247,8 +247,9 @@ The operating conditions are given in the following table.
      - 125
      -
 
-The sign-off corners are given in the following table. The seven crossed
-corners in benches/crossed.toml are run outside CI by make target.
+The sign-off corners are given in the following table. The nine crossed
+corners in benches/crossed.toml are run outside CI by make target (section
+4.1).
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +285,168 @@ VTERM is a bench source that both sources and sinks current. Its sourced
 current is charged at VDD in the energy figures, as a push-pull regulator on
 the RX die would draw it. Each die is fed through a bump network of 0.11 Ohm
 and 0.21 nH a supply path with 1.6 nF of on-die MOS decap for a slice.
+
+4.1 Crossed corners
+-------------------
+
+The crossed corners cross process, supply, temperature and passives inside
+the ranges of section 4 and are given in the following table. No row is
+judged at them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 24 24
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - slow_cold_bcs
+     - ss
+     - 1.14
+     - -40
+     - bcs
+   * - slow_bcs
+     - ss
+     - 1.14
+     - 125
+     - bcs
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 125
+     - bcs
+   * - fast_hot_low_wcs
+     - ff
+     - 1.14
+     - 125
+     - wcs
+   * - fast_cold_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs
+   * - sf_hot_low_wcs
+     - sf
+     - 1.14
+     - 125
+     - wcs
+   * - fs_cold_low_bcs
+     - fs
+     - 1.14
+     - -40
+     - bcs
+   * - typical_low
+     - tt
+     - 1.14
+     - 27
+     - typ
+   * - typical_high
+     - tt
+     - 1.26
+     - 27
+     - typ
+
+The model bench at the crossed corners gives the figures in the following
+table, from `make crossed BENCH=model JOBS=1` on the tree of commit 33082b1
+(`signoff sim benches/crossed.toml model`, one corner at a time). They come
+from the model on block runs of the schematic with the extracted slicer pair
+at each corner. The trim step and the full-trim shift (15 steps) are those of
+the slicer whose threshold moves more, and the untrimmed offset is that of
+the worse slicer. The nine corners took 3914 CPU s and 37 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 11 11 12 12 10
+
+   * - Corner
+     - Trained code
+     - Eye height (mV)
+     - Eye width (UI)
+     - Trim step (mV)
+     - Full-trim shift (mV)
+     - Untrimmed offset (mV)
+     - CPU (s)
+   * - slow_cold_bcs
+     - 61
+     - 139.1
+     - 0.912
+     - 2.07
+     - 31.0
+     - 4.0
+     - 478
+   * - slow_bcs
+     - 87
+     - 134.5
+     - 0.911
+     - 2.60
+     - 39.0
+     - 6.0
+     - 452
+   * - fast_hot_low
+     - 19
+     - 141.4
+     - 0.942
+     - 4.40
+     - 66.0
+     - 15.0
+     - 432
+   * - fast_hot_low_wcs
+     - 12
+     - 144.9
+     - 0.934
+     - 4.40
+     - 66.0
+     - 15.0
+     - 415
+   * - fast_cold_wcs
+     - 117
+     - 181.8
+     - 0.941
+     - 3.07
+     - 46.0
+     - 1.0
+     - 497
+   * - sf_hot_low_wcs
+     - 60
+     - 147.0
+     - 0.924
+     - 3.70
+     - 55.5
+     - 7.5
+     - 420
+   * - fs_cold_low_bcs
+     - 72
+     - 150.5
+     - 0.927
+     - 3.00
+     - 45.0
+     - 0.0
+     - 412
+   * - typical_low
+     - 64
+     - 149.7
+     - 0.925
+     - 2.83
+     - 42.5
+     - 2.5
+     - 419
+   * - typical_high
+     - 16
+     - 173.8
+     - 0.954
+     - 3.07
+     - 46.0
+     - 1.0
+     - 389
+
+No corner stopped, and both model rows' limits (25 mV and 0.3 UI) hold at all
+nine. At typical_high slicer 1 still decided a 1 at -72 mV on the level after
+the trim write, which the slicer run now drops as a warm-up level
+(doc/failures.rst), and its trimmed ladder then turned between 36 and 54 mV.
+The trained code is the model bench's own delay code. The lane was not run at
+these corners in this run.
 
 5 Electrical characteristics
 ============================

@@ -820,3 +820,47 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - slicer run (extracted)
+     - At tt, 1.26 V, 27 C the model bench stopped before training. Slicer 1
+       decided a 1 at -72 mV, the first level after both trims went to full
+       scale, so the trimmed ladder could not bracket its threshold.
+     - The deck writes both trim codes through one sg13g2_buf_1 on all ten
+       trim pins, so the trim node takes about 2 ns to rise. Slicer 1's next
+       edge came 1.0 ns after the write, while its select lines were still
+       falling (tp1_3 from 0.77 to 0.05 V over that evaluation). Their
+       channel charge pulled dp1 down, and the tn1 lines, which dip to
+       0.49 V while the slow edge has a magnitude bit high and the inverted
+       sign not yet low, pushed dn1 up on their way back. So dp1 sat 36 mV
+       under dn1 as the clock rose and 102 mV under it 50 ps later. At
+       1.2 V the two sides were 3 mV apart and the decision was right (slicer deck run by hand from the model bench's run folder
+       at both supplies). In the lane the code is static after training, and
+       slicer_cal waits 64 cycles after each trim write, so the circuit is
+       not at fault.
+     - The trimmed ladder's first level is held for one more level ahead of
+       it, and the two decisions of each slicer on that level are dropped
+       (blocks.WARM_LEVELS), as the calibration drops those of its settling
+       wait. In make crossed BENCH=model on commit 33082b1 every one of the
+       nine crossed corners trained. At typical_high slicer 1's warm-up
+       decision was still a 1, and its trimmed ladder then turned between 36
+       and 54 mV.
+   * - rx_slicer output latch (extracted)
+     - Both outputs sat up to 76 mV above VDD, more than 20 mV above it for
+       17 % of the slicer run at tt, 1.26 V, 27 C, and fell to 288 mV under
+       VSS while switching from 0 to 1.
+     - D and DB are driven only in evaluation. In reset both drivers are off
+       and each output is held by its 0.3u/0.3u keeper alone. When ra falls
+       at reset, opd rises from VSS to VDD and the gate charge of the 3u
+       pull-up lands on D (1.25 to 1.333 V), and the keeper pulls it back
+       only slowly. In evaluation opd falls before the pull-up conducts and
+       takes a low D under VSS. The rails are ideal sources, and the same
+       deck gave 74 mV at 1.2 V, 84 mV with each des_dff replaced by 1.5 fF
+       and 136 mV on the schematic pair, so neither the supply nor the
+       bench's load is the cause. The excursions stay far from mid-rail,
+       and no decision changed.
+     - Not built. D and DB need a stiff hold in reset: a 1u/0.13u keeper cut
+       the time more than 20 mV above VDD from 13.4 to 2.7 % and the peak
+       from 136 to 75 mV on the schematic pair, and a static NAND latch
+       would remove the excursion. Either moves the output timing on which
+       the drawn pair's resolution, memory (L9, open) and sampling instant
+       were measured and changes its layout, so it needs a redrawn pair and
+       its sign-off repeated.
