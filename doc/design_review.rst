@@ -697,14 +697,21 @@ The findings of that review are given in the following table.
      - The crossing bounds cover every path between two clocks, the TX FIFO
        underflow flag reaches reg_rdata with no synchroniser, and the RX
        FIFO flags are unconnected.
-     - Not built yet.
-     - Open.
+     - Two-flop synchronisers on every flag that crosses (flag_sync), per
+       lane RX overflow and underflow flags held until START in the SLIPS
+       register, and SDC bounds on the named crossing paths only. The TX
+       FIFO went from four to eight entries, because four slipped after
+       every reset (doc/failures.rst).
+     - Logic bench cases slip and tx_phase, and the typical case's check of
+       no slip; flow rows after the change.
    * - X7
      - serious
      - The lock phase never times out when errors keep arriving after
        framing.
-     - Not built yet.
-     - Open.
+     - One 512-cycle time-out over LOCK_SEED and LOCK_CHECK together, ending
+       in the failed state with its flag.
+     - Logic bench case lock_fail (lane 6 fails 514 cycles after alignment,
+       every other lane locks).
    * - X8
      - medium
      - The flow bench reads slack and route violations only, and ignores
@@ -824,26 +831,40 @@ The findings of that review are given in the following table.
      - At tt, 1.26 V, 27 C the model bench stops before training, because
        slicer 1's first decision after both trims switch to full scale is
        wrong.
-     - Not built yet.
-     - Open.
+     - The bench drove every trim pin from one buffer, so the select lines
+       were still moving at the next edge. The trimmed ladder now starts
+       after two warm-up decisions, as the calibration discards its settling
+       decisions. The outputs above the rail come from the output latch's
+       keepers, and their fix is recorded but not built (doc/failures.rst).
+     - Unit test of the dropped warm-up decision; make crossed BENCH=model
+       at all nine crossed corners, the two typical-process supply corners
+       among them, with no stop (datasheet section 4.1).
    * - Z4
      - medium
      - The link bench does not check that the two slicers decide bits of
        opposite parity covering every compared bit.
-     - Not built yet.
-     - Open.
+     - The bench fails unless the two slicers' bits have opposite parity
+       and together cover every compared bit.
+     - Unit tests with both clocks in phase (fails) and half-rate (passes);
+       the CI link runs of 8d84d8a read again cover 127 of 127 bits.
    * - Z5
      - minor
      - A span edge of the margin decks is set by any wrong decision, and a
        wrong decision inside the span passes.
-     - Not built yet.
-     - Open.
+     - Only a wrong decision that took the neighbouring bit which the slide
+       reaches places an edge, and any other within a UI fails the bench. A
+       flip that takes that neighbour's value still moves the span, and is
+       kept as a listed miss of the unit test.
+     - Unit tests with flips inside the span (fail) and a clean slide; the
+       CI margin runs of 8d84d8a read again give the same spans.
    * - Z6
      - minor
      - rx_regs returns an unknown word while the address is unknown after
        reset, and START's latency is not stated.
-     - Not built yet.
-     - Open.
+     - The second read stage is a case on the page with a default of zero.
+       doc/logic.rst states that START is seen by a read presented two
+       cycles after its write.
+     - Reset test with both register addresses undriven.
    * - Z7
      - medium
      - make lane on a fresh clone stops because the drawn slicer's layout
