@@ -48,6 +48,15 @@ export FASTROUTE_TCL      = $(FLOW_FOLDER)/fastroute.tcl
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
+# Branches shorter than the buffer distance got no buffer at their end, so in
+# rx_lane the first CKW buffers drove the sixteen buffers five levels down.
+# A buffer is placed at every branch end of 10 um or more. These are the
+# stock arguments with that distance added.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                            -branching_point_buffers_distance 10
+
 # The port budgets follow the tree, so the repair after the tree runs in
 # tree_timing.tcl on the SDC read again, under a name the flow keeps.
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -70,6 +79,12 @@ export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_FOLDER)/access.tcl
 export DETAILED_ROUTE_ARGS  = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
                               -drc_report_iter_step 5 -min_access_points 1
+
+# The antenna repair of the global route places a diode beside each gate pin
+# that it protects, and each diode counts against the fanout limit of 8, so
+# nets of 6 to 8 loads ended with 9 to 10. The design is repaired once more
+# after the diodes and rerouted where it changed (fanout.tcl).
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_FOLDER)/fanout.tcl
 
 # ------------------------------------------------------------------------------
 # Reports

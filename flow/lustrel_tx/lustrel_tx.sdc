@@ -18,6 +18,39 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ------------------------------------------------------------------------------
+# Clock uncertainty and port environment
+# ------------------------------------------------------------------------------
+
+# The model bench puts 12.6 to 37.0 ps peak to peak of supply-induced shift on
+# the forwarded clock over the locked corners (CI run of commit 8d84d8a, 37.0
+# at slow_cold). That worst figure with a margin of 1.5 is 55.5 ps, set as
+# 60 ps on every clock for setup and for hold.
+set clock_jitter 0.060
+
+set_clock_uncertainty -setup $clock_jitter [all_clocks]
+set_clock_uncertainty -hold  $clock_jitter [all_clocks]
+
+# Loads in pF from the slow Liberty and the kit's gates (sg13g2_inv_1 gives
+# 2.70 fF for 1.86 um of gate, so 1.45 fF/um), each with the 15 fF route
+# from the logic to the slice of the startup bench.
+#   core ports    sg13g2_dfrbpq_1 D, 1.35 fF
+#   ser_word      ser8's capture latch, 1.6u/0.8u of gate, 3.5 fF
+set core_load 0.016
+set ser_load  0.019
+
+set_load $core_load [get_ports {tx_ready reg_rdata[*]}]
+set_load $ser_load  [get_ports {ser_word[*]}]
+
+# The core's own cells are not part of this design, so the kit's weakest
+# buffer drives its data ports and sg13g2_buf_4 its clock, which the flow's
+# own trees build from sg13g2_buf_16. tx_div drives CK250 with 12u/24u, about
+# sg13g2_buf_16, but shares it with the slice route and 17 ser8 inputs
+# (about 0.3 pF), so sg13g2_buf_8 stands in.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n tx_data[*] reg_addr[*] reg_wdata[*] reg_we}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports ck250]
+
+# ------------------------------------------------------------------------------
 # Core ports
 # ------------------------------------------------------------------------------
 

@@ -10,6 +10,10 @@ export SDC_FILE           = $(FLOW_FOLDER)/lustrel_rx/rx_lane/rx_lane.sdc
 export IO_CONSTRAINTS     = $(FLOW_FOLDER)/lustrel_rx/rx_lane/pins.tcl
 export PDN_TCL            = $(FLOW_FOLDER)/lustrel_rx/rx_lane/pdn.tcl
 
+# Each data input gets a diode at the lane's edge, because lustrel_rx routes
+# up to its pins with no view of the gates inside (port_diodes.tcl).
+export PRE_RESIZE_TCL     = $(FLOW_FOLDER)/lustrel_rx/rx_lane/port_diodes.tcl
+
 # same mapping as the flat top
 export ABC_AREA           = 0
 

@@ -18,6 +18,50 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ------------------------------------------------------------------------------
+# Clock uncertainty and port environment
+# ------------------------------------------------------------------------------
+
+# The model bench puts 12.6 to 37.0 ps peak to peak of supply-induced shift on
+# the forwarded clock over the locked corners (CI run of commit 8d84d8a, 37.0
+# at slow_cold). That worst figure with a margin of 1.5 is 55.5 ps, set as
+# 60 ps on every clock for setup and for hold.
+set clock_jitter 0.060
+
+set_clock_uncertainty -setup $clock_jitter [all_clocks]
+set_clock_uncertainty -hold  $clock_jitter [all_clocks]
+
+# Loads in pF from the slow Liberty and the kit's gates (sg13g2_inv_1 gives
+# 2.70 fF for 1.86 um of gate, so 1.45 fF/um), each with the 15 fF route
+# from the logic to the slice of the startup bench.
+#   core ports    sg13g2_dfrbpq_1 D, 1.35 fF
+#   slice ports   as lustrel_rx.sdc, where these pins reach the slice
+set core_load 0.016
+set code_load 0.028
+set trim_load 0.039
+set cal_load  0.076
+set rstb_load 0.077
+
+set lane_outputs [list]
+foreach port [all_outputs] {
+  if {![regexp {^(code|trim0|trim1)\[|^(cal|des_rstb)$} [get_full_name $port]]} { lappend lane_outputs $port }
+}
+set_load $core_load $lane_outputs
+set_load $code_load [get_ports {code[*]}]
+set_load $trim_load [get_ports {trim0[*] trim1[*]}]
+set_load $cal_load  [get_ports cal]
+set_load $rstb_load [get_ports des_rstb]
+
+# Drivers as in lustrel_rx.sdc: the kit's weakest buffer for data and the
+# des8 word, sg13g2_buf_4 for clk and sg13g2_buf_2 for CKW.
+set lane_inputs [list]
+foreach port [all_inputs] {
+  if {[get_full_name $port] ni {clk ckw}} { lappend lane_inputs $port }
+}
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $lane_inputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports ckw]
+
+# ------------------------------------------------------------------------------
 # Core ports
 # ------------------------------------------------------------------------------
 
