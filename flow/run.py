@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run.py    flow bench: both logic tops, slack and route figures
+# run.py    flow bench: both logic tops, slack and violations
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -29,6 +29,17 @@ CORNERS  = ("slow", "fast")
 CHECKS   = {"max": "setup", "min": "hold"}
 SLACKS   = [f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS.values()]
 
+# design rule counts of the final report: figure, section, line and the
+# heading of the same check in the list of violators
+DESIGN_RULES = (("slew_violations",   "max_slew_violation_count",   "max slew violation count",
+                 "max slew"),
+                ("cap_violations",    "max_cap_violation_count",    "max cap violation count",
+                 "max capacitance"),
+                ("fanout_violations", "max_fanout_violation_count", "max fanout violation count",
+                 "max fanout"))
+VIOLATORS = "finish report_check_types -max_slew -max_cap -max_fanout -violators"
+COUNTS    = ["route_violations", *(rule[0] for rule in DESIGN_RULES), "antenna_violations"]
+
 # rounding of the two-digit figures that the reports print
 TOLERANCE_NS = 0.011
 
@@ -39,6 +50,8 @@ PATH_END  = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 WORST     = re.compile(r"^worst slack max (-?\d+\.\d+)$")
 VIOLATION = re.compile(r"^\s*violation type:", re.IGNORECASE)
 CPU_TIME  = re.compile(r"CPU time: user (\d+\.?\d*) sys (\d+\.?\d*)")
+ANTENNA   = {"nets": re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$"),
+             "pins": re.compile(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.$")}
 STEPS     = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"),
              ("grt", "5_1_"), ("route", "5_2_"), ("fill", "5_3_"), ("final", "6_"),
              ("abstract", "generate_abstract"))
@@ -159,6 +172,49 @@ def route_violations(metrics_text, drc_text):
     return count
 
 
+def design_rules(text):
+    """Slew, capacitance and fanout violation counts from 6_finish.rpt."""
+    parts = sections(text)
+    counts = {}
+    for figure, title, label, _ in DESIGN_RULES:
+        lines = [line.strip() for line in section(parts, f"finish {title}") if line.strip()]
+        match = re.fullmatch(re.escape(label) + r" (\d+)", lines[0]) if len(lines) == 1 else None
+        if match is None:
+            raise FlowError(f"finish {title}: cannot parse")
+        counts[figure] = int(match.group(1))
+
+    # The list of violators must name exactly the checks that count some.
+    listed = {line.strip() for line in section(parts, VIOLATORS)}
+    for figure, title, _, heading in DESIGN_RULES:
+        if (heading in listed) != (counts[figure] > 0):
+            raise FlowError(f"{VIOLATORS}: {heading!r} against a count of {counts[figure]}")
+    return counts
+
+
+def antenna_violations(log_text, metrics_text, report_present):
+    """Antenna violations after routing, from the last check in the route log."""
+    found = {}
+    for line in log_text.splitlines():
+        for kind, pattern in ANTENNA.items():
+            match = pattern.match(line.strip())
+            if match:
+                found[kind] = int(match.group(1))
+    if set(found) != set(ANTENNA):
+        raise FlowError("route log: no antenna check after routing")
+    if (found["nets"] > 0) != (found["pins"] > 0):
+        raise FlowError(f"route log: {found['nets']} antenna nets with {found['pins']} pins")
+    try:
+        metrics = json.loads(metrics_text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"route metrics: {error}") from None
+    counted = metrics.get("detailedroute__antenna__violating__nets")
+    if counted != found["nets"]:
+        raise FlowError(f"route metrics count {counted!r} antenna nets, the route log {found['nets']}")
+    if not report_present:
+        raise FlowError("antenna report after routing is missing")
+    return found["nets"]
+
+
 # ------------------------------------------------------------------------------
 # One top
 # ------------------------------------------------------------------------------
@@ -188,8 +244,11 @@ def read_top(work, top):
                             f"{overall[check]} in the final report")
 
     figures = {f"{check}_slack_{corner}_ns": value for (check, corner), value in slacks.items()}
-    figures["route_violations"] = route_violations(read(logs / "5_2_route.json"),
-                                                   read(reports / "5_route_drc.rpt"))
+    route_metrics = read(logs / "5_2_route.json")
+    figures["route_violations"] = route_violations(route_metrics, read(reports / "5_route_drc.rpt"))
+    figures.update(design_rules(read(reports / "6_finish.rpt")))
+    figures["antenna_violations"] = antenna_violations(read(logs / "5_2_route.log"), route_metrics,
+                                                       (reports / "drt_antennas.log").is_file())
 
     try:
         final = json.loads(read(logs / "6_report.json"))
@@ -200,14 +259,19 @@ def read_top(work, top):
     return figures
 
 
-def read_design(work, top):
-    """Figures of a top with its hardened blocks: least slack, all violations."""
+def read_design(work, top, parts=None):
+    """Figures of a top with its hardened blocks: least slack, all violations.
+
+    Each block's own figures go into parts when it is given."""
     figures = read_top(work, top)
     for block, copies in BLOCKS.get(top, {}).items():
         part = read_top(work, block)
+        if parts is not None:
+            parts[block] = part
         for name in SLACKS:
             figures[name] = min(figures[name], part[name])
-        figures["route_violations"] += part["route_violations"]
+        for name in COUNTS:
+            figures[name] += part[name]
         figures["cells"] += copies * part["cells"]
         figures["area_um2"] += copies * part["area_um2"]
     return figures
@@ -230,7 +294,8 @@ def worst(tops):
     if not tops:
         raise FlowError("no top")
     combined = {name: min(top[name] for top in tops) for name in SLACKS}
-    combined["route_violations"] = max(top["route_violations"] for top in tops)
+    for name in COUNTS:
+        combined[name] = max(top[name] for top in tops)
     return combined
 
 
@@ -295,11 +360,19 @@ def main():
 
     tops = {}
     for top in TOPS:
-        tops[top] = read_design(folder / top, top)
+        parts = {}
+        tops[top] = read_design(folder / top, top, parts)
         figures = tops[top]
         print(f"{top}: setup slow {figures['setup_slack_slow_ns']:.2f} fast "
               f"{figures['setup_slack_fast_ns']:.2f} ns, hold slow {figures['hold_slack_slow_ns']:.2f} "
               f"fast {figures['hold_slack_fast_ns']:.2f} ns, {figures['route_violations']} violations")
+        for design, part in ((top, figures), *parts.items()):
+            name = SHORT.get(design, design)
+            print(f"{design} violations" + (" with its blocks" if design == top and parts else "")
+                  + ": " + ", ".join(f"{count.removesuffix('_violations')} {part[count]}"
+                                     for count in COUNTS))
+            for count in COUNTS[1:]:
+                print(f"{name}_{count} = {part[count]}")
         print(f"{SHORT[top]}_cells = {figures['cells']}")
         print(f"{SHORT[top]}_area_um2 = {figures['area_um2']:.0f}")
         steps = cpu_by_step(folder / top, top)

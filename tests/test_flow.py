@@ -35,6 +35,8 @@ def finished_top(folder, top="lustrel_tx", route="route_clean"):
     shutil.copy(CASES / "finish.rpt", reports / "6_finish.rpt")
     shutil.copy(CASES / f"{route}_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / f"{route}.json", logs / "5_2_route.json")
+    shutil.copy(CASES / "route_antenna_clean.log", logs / "5_2_route.log")
+    (reports / "drt_antennas.log").write_text("")
     shutil.copy(CASES / "final.json", logs / "6_report.json")
     return reports, logs
 
@@ -133,6 +135,83 @@ def test_route_garbled_metrics():
 
 
 # ------------------------------------------------------------------------------
+# Slew, capacitance and fanout
+# ------------------------------------------------------------------------------
+
+def test_design_rules_known():
+    assert flow.design_rules(case("finish.rpt")) == {
+        "slew_violations": 0, "cap_violations": 0, "fanout_violations": 1}
+
+
+def test_design_rules_missing_section():
+    text = case("finish.rpt")
+    start = text.index("==========================================================================\n"
+                       "finish max_fanout_violation_count")
+    end = text.index("==========================================================================\n"
+                     "finish max_cap_violation_count")
+    with pytest.raises(flow.FlowError, match="max_fanout_violation_count' is missing"):
+        flow.design_rules(text[:start] + text[end:])
+
+
+def test_design_rules_garbled_count():
+    text = case("finish.rpt").replace("max slew violation count 0", "max slew violation count none")
+    with pytest.raises(flow.FlowError, match="max_slew_violation_count: cannot parse"):
+        flow.design_rules(text)
+
+
+def test_design_rules_count_without_violator():
+    text = case("finish.rpt").replace("max cap violation count 0", "max cap violation count 3")
+    with pytest.raises(flow.FlowError, match="'max capacitance' against a count of 3"):
+        flow.design_rules(text)
+
+
+def test_design_rules_violator_without_count():
+    text = case("finish.rpt").replace("max fanout violation count 1", "max fanout violation count 0")
+    with pytest.raises(flow.FlowError, match="'max fanout' against a count of 0"):
+        flow.design_rules(text)
+
+
+# ------------------------------------------------------------------------------
+# Antennas after routing
+# ------------------------------------------------------------------------------
+
+def antenna_metrics(nets):
+    return f'{{"detailedroute__antenna__violating__nets": {nets}}}'
+
+
+def test_antenna_clean():
+    assert flow.antenna_violations(case("route_antenna_clean.log"), antenna_metrics(0), True) == 0
+
+
+def test_antenna_two():
+    assert flow.antenna_violations(case("route_antenna_two.log"), antenna_metrics(2), True) == 2
+
+
+def test_antenna_repair_lines_not_counted():
+    # the repair loop's own count (1 violation, 4 diodes) comes before the final check
+    assert flow.antenna_violations(case("route_antenna_clean.log"), antenna_metrics(0), True) == 0
+    with pytest.raises(flow.FlowError, match="count 1 antenna nets"):
+        flow.antenna_violations(case("route_antenna_clean.log"), antenna_metrics(1), True)
+
+
+def test_antenna_missing_check():
+    text = "\n".join(line for line in case("route_antenna_two.log").splitlines()
+                     if "ANT-0001" not in line)
+    with pytest.raises(flow.FlowError, match="no antenna check"):
+        flow.antenna_violations(text, antenna_metrics(2), True)
+
+
+def test_antenna_missing_report():
+    with pytest.raises(flow.FlowError, match="antenna report after routing is missing"):
+        flow.antenna_violations(case("route_antenna_clean.log"), antenna_metrics(0), False)
+
+
+def test_antenna_garbled_metrics():
+    with pytest.raises(flow.FlowError, match="route metrics"):
+        flow.antenna_violations(case("route_antenna_two.log"), antenna_metrics(2)[:-3], True)
+
+
+# ------------------------------------------------------------------------------
 # Whole top and worst over tops
 # ------------------------------------------------------------------------------
 
@@ -142,6 +221,9 @@ def test_read_top(tmp_path):
     assert figures["setup_slack_slow_ns"] == pytest.approx(0.42)
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.03)
     assert figures["route_violations"] == 0
+    assert figures["fanout_violations"] == 1
+    assert figures["slew_violations"] == 0
+    assert figures["antenna_violations"] == 0
     assert figures["cells"] == 9612
     assert figures["area_um2"] == pytest.approx(178302.4)
 
@@ -150,6 +232,22 @@ def test_read_top_missing_report(tmp_path):
     reports, _ = finished_top(tmp_path)
     (reports / "6_corner_slack.rpt").unlink()
     with pytest.raises(flow.FlowError, match="6_corner_slack.rpt is missing"):
+        flow.read_top(tmp_path, "lustrel_tx")
+
+
+def test_read_top_missing_design_rule_section(tmp_path):
+    reports, _ = finished_top(tmp_path)
+    final = reports / "6_finish.rpt"
+    final.write_text(final.read_text().replace("finish max_cap_violation_count",
+                                               "finish max_cap_violation_total"))
+    with pytest.raises(flow.FlowError, match="max_cap_violation_count' is missing"):
+        flow.read_top(tmp_path, "lustrel_tx")
+
+
+def test_read_top_missing_antenna_report(tmp_path):
+    reports, _ = finished_top(tmp_path)
+    (reports / "drt_antennas.log").unlink()
+    with pytest.raises(flow.FlowError, match="antenna report"):
         flow.read_top(tmp_path, "lustrel_tx")
 
 
@@ -163,11 +261,17 @@ def test_read_top_reports_disagree(tmp_path):
 
 def test_worst_both_orders():
     first = {"setup_slack_slow_ns": 0.42, "hold_slack_slow_ns": 0.12,
-             "setup_slack_fast_ns": 1.05, "hold_slack_fast_ns": -0.03, "route_violations": 0}
+             "setup_slack_fast_ns": 1.05, "hold_slack_fast_ns": -0.03, "route_violations": 0,
+             "slew_violations": 2, "cap_violations": 0, "fanout_violations": 1,
+             "antenna_violations": 0}
     second = {"setup_slack_slow_ns": -0.25, "hold_slack_slow_ns": 0.30,
-              "setup_slack_fast_ns": 2.10, "hold_slack_fast_ns": 0.04, "route_violations": 3}
+              "setup_slack_fast_ns": 2.10, "hold_slack_fast_ns": 0.04, "route_violations": 3,
+              "slew_violations": 0, "cap_violations": 0, "fanout_violations": 4,
+              "antenna_violations": 1}
     expected = {"setup_slack_slow_ns": -0.25, "hold_slack_slow_ns": 0.12,
-                "setup_slack_fast_ns": 1.05, "hold_slack_fast_ns": -0.03, "route_violations": 3}
+                "setup_slack_fast_ns": 1.05, "hold_slack_fast_ns": -0.03, "route_violations": 3,
+                "slew_violations": 2, "cap_violations": 0, "fanout_violations": 4,
+                "antenna_violations": 1}
     assert flow.worst([first, second]) == pytest.approx(expected)
     assert flow.worst([second, first]) == pytest.approx(expected)
 
@@ -188,10 +292,14 @@ def test_read_design_folds_block(tmp_path):
     for name in ("6_corner_slack.rpt", "6_finish.rpt"):
         report = reports / name
         report.write_text(report.read_text().replace("0.42", "0.30"))
-    figures = flow.read_design(tmp_path, "lustrel_rx")
+    parts = {}
+    figures = flow.read_design(tmp_path, "lustrel_rx", parts)
     assert figures["setup_slack_slow_ns"] == pytest.approx(0.30)
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.03)
     assert figures["route_violations"] == 2
+    assert figures["fanout_violations"] == 2
+    assert parts["rx_lane"]["fanout_violations"] == 1
+    assert parts["rx_lane"]["route_violations"] == 2
     assert figures["cells"] == 17 * 9612
     assert figures["area_um2"] == pytest.approx(17 * 178302.4)
 
