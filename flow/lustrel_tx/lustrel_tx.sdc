@@ -73,13 +73,17 @@ set_output_delay {*}$outside -min 0.0                         $core_outputs
 # ------------------------------------------------------------------------------
 
 # ser8 takes ser_word on the falling edge of CK250 at its own pins, so the
-# launch edge and this block's clock tree share half a period. The 0.3 ns
-# either side is an allowance, not a measured figure, for the setup and hold
-# of ser8's capture latches behind their two CK250 inverters.
+# launch edge and this block's clock tree share half a period. Behind their
+# two CK250 inverters the capture latches take a data edge that reaches the
+# pin up to 16 to 22 ps (rising) and 28 to 63 ps (falling) after that edge
+# (ser8 bench at fast and slow, schematic). The window is rounded outwards
+# to end at the edge and open 70 ps after it.
 set ser_outputs [get_ports {ser_word[*]}]
+set ser_setup   0.0
+set ser_hold    0.07
 
-set_output_delay -clock ck250 -clock_fall -max  0.3 $ser_outputs
-set_output_delay -clock ck250 -clock_fall -min -0.3 $ser_outputs
+set_output_delay -clock ck250 -clock_fall -max $ser_setup         $ser_outputs
+set_output_delay -clock ck250 -clock_fall -min [expr {-$ser_hold}] $ser_outputs
 
 # ------------------------------------------------------------------------------
 # Crossing between clk and CK250
