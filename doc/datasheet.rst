@@ -684,13 +684,51 @@ extracted. The layout is plotted below.
 .. image:: img/rx_slicer_layout.png
 
 Both logic tops are routed by the stock OpenROAD flow with no violation, and
-both meet setup and hold at the slow and fast corners with a 5 % derate (flow
-bench in CI's `signoff run` on a clean clone of 3824512, routed layout). lustrel_tx
-takes 169,884 um² (6,559 cells), with setup slack 0.37 and 1.08 ns and hold
-slack 0.19 and 0.07 ns at slow and fast. lustrel_rx is built from sixteen
-copies of one hardened rx_lane in a row and takes 1,194,482 um² (64,037 cells),
-with setup slack 0.15 and 1.07 ns and hold slack 0.25 and 0.09 ns. The flow
-bench runs in CI. Both routed tops are plotted below.
+both meet setup and hold at the slow and fast corners with a 5 % derate. The
+SDC files carry 60 ps of clock uncertainty on every clock for setup and hold
+(the model's supply-induced clock shift of at most 37.0 ps peak to peak with a
+margin of 1.5), port loads and driving cells from the kit cells at each port,
+and ser8's capture window from the ser8 bench at slow and fast, which takes a
+data edge up to 16 to 63 ps after the CK250 falling edge. lustrel_rx is built
+from sixteen copies of one hardened rx_lane in a row. The flow bench runs in
+CI. Its figures from the final reports are given in the following table
+(`signoff sim signoff/lustrel.toml flow` on commit 5ee3fe5 with three threads,
+routed layout, 18.0 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - lustrel_tx
+     - lustrel_rx
+     - rx_lane
+   * - setup slack, slow and fast (ns)
+     - 0.15, 0.99
+     - 0.12, 0.99
+     - in lustrel_rx
+   * - hold slack, slow and fast (ns)
+     - 0.18, 0.04
+     - 0.13, 0.06
+     - in lustrel_rx
+   * - route violations
+     - 0
+     - 0
+     - 0
+   * - maximum slew, capacitance and fanout violations
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - antenna violations after routing (nets)
+     - 0
+     - 0
+     - 0
+   * - area (um²) and cells
+     - 173,284 and 6,744
+     - 1,228,795 and 65,341 with the lanes
+     - in lustrel_rx
+
+Both routed tops are plotted below.
 
 .. image:: img/lustrel_tx_routed.png
 

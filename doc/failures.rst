@@ -820,3 +820,33 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - stock flow
+     - The final report of rx_lane listed two fanout violations of 16
+       against 8, at the first two CKW tree buffers, while the flow bench
+       printed 0 violations.
+     - The clock tree left no buffer at the end of a branch shorter than
+       its buffer distance of 100 um, so in the narrow lane three levels of
+       the CKW tree collapsed into the first. The flow bench read slack and
+       route violations only.
+     - A buffer is placed at every branch end of 10 um or more
+       (`-branching_point_buffers_distance 10` in flow/common.mk). The flow
+       bench prints the slew, capacitance, fanout and antenna counts of
+       every top and of rx_lane, and own rows hold each at 0.
+   * - stock flow
+     - lustrel_tx ended with one fanout violation of 10 and lustrel_rx with
+       four of 9 to 10, all on nets that repair_design had left at 8 or
+       fewer loads.
+     - The antenna repair of the global route places sg13g2_antennanp
+       diodes beside the gates that it protects, up to five on one net, and
+       each diode is a load against the fanout limit.
+     - repair_design runs once more after the antenna repair, and the cells
+       that it moves are legalised and rerouted (flow/fanout.tcl). The limit
+       stays at the Liberty's 8.
+   * - stock flow
+     - The lane pins of lustrel_rx had no antenna protection on the lane's
+       side, and the top's antenna check could not see it.
+     - The abstract of rx_lane carries no antenna areas, so the top routes
+       wire of any length to a lane input with no view of the gates behind.
+     - Each of the 41 data inputs of rx_lane gets an sg13g2_antennanp at its
+       pin before repair_design (flow/lustrel_rx/rx_lane/port_diodes.tcl).
+       The two clock inputs are left to their trees' root buffers.
