@@ -104,7 +104,10 @@ module lustrel_tx (
   logic [LANES*16-1:0]         fifo_word;
   logic [LANES*8-1:0]          high_bytes;
 
-  reset_sync ser_reset (.clk(ck250), .rst_n(rst_n), .rst_n_sync(ser_rst_n));
+  // CK250's reset is taken from the core's synchronised one, so the only
+  // reset crossing is a register-to-register path inside the block, and the
+  // port's own budget in the core domain is not charged to it.
+  reset_sync ser_reset (.clk(ck250), .rst_n(core_rst_n), .rst_n_sync(ser_rst_n));
 
   word_fifo #(.WIDTH(LANES * 16), .ADDR_BITS(3)) crossing (
     .wclk      (clk),

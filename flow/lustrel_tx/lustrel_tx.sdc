@@ -111,4 +111,4 @@ foreach {launch capture} {
 } {
   bound_crossing [get_cells $launch] [get_cells $capture] $ck250_period
 }
-bound_crossing [get_ports rst_n] [get_cells ser_reset.stages*] $ck250_period
+bound_crossing [get_cells core_reset.stages*] [get_cells ser_reset.stages*] $ck250_period
