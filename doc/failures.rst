@@ -820,6 +820,26 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - model phase at slow
+     - With the model's edge within 3 ps of the lane's own, model_phase was
+       still 39.5 ps at slow (lane bench in the CI run of commit 8d84d8a).
+       The lane and the model sampled 27 to 38 ps late of the span centre.
+     - Two causes, read from that run and its delay bench. The model placed
+       codes by the bit-weight sum, which steps 33 ps at the 31 to 32 carry
+       and 85 ps at 63 to 64 where the line steps 16 ps, so training took
+       the middle code of a span whose lower half was 16 ps short. The
+       sampling instant was the mean of the 20 mV and 40 mV steps, 6 to
+       12 ps earlier at slow than steps of the line's own 80 mV swing and
+       0.9 V/ns slope (instant decks run by hand at typical and slow).
+     - The model places every code by a cubic in the code fitted to codes
+       0, the single bits and 127 (within 4.2 ps of every code of the
+       delay bench at the four locked corners), and samples at the mean of
+       the 40 mV steps. Lane runs of commit f709912 outside CI: model_phase
+       12.0 (typical), 2.1 (slow), 8.5 (slow_cold) and 17.4 ps (fast),
+       every bit right. The row is still missed at fast, where slicer 1
+       decides 5.4 ps sooner after its edge than its 40 mV steps and
+       training takes the lower middle code, so its sample lands 13.6 ps
+       early of its span centre (third attempt, doc/design_review.rst).
    * - link bench
      - On the unit tests' synthetic case with CKSB in phase with CKS the
        bench gave full eyes (160 mV), no wrong decision and 128 decisions
