@@ -9,7 +9,7 @@ CORNER  ?= typical
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables channel logic_tables generated layout lane bench logic crossed drift ripple test signoff plots clean
+.PHONY: all venv tables channel logic_tables generated layout lane bench logic crossed drift ripple supply test signoff plots clean
 
 all: channel lane
 
@@ -53,12 +53,16 @@ layout: venv
 # Runs
 # ------------------------------------------------------------------------------
 
+# Every bench with a transistor block simulates the drawn slicer pair from its
+# extraction, so each target below builds the layout first. The channel, the
+# gm/ID tables and the logic's lane tables are committed and need no build.
+
 # the whole transistor lane at one corner, with its figures
-lane: venv
+lane: venv layout
 	signoff sim signoff/lustrel.toml lane --corner $(CORNER)
 
 # any one bench at one corner, as BENCH=delay
-bench: venv
+bench: venv layout
 	signoff sim signoff/lustrel.toml $(BENCH) --corner $(CORNER)
 
 # the logic bench alone
@@ -74,28 +78,38 @@ flow: venv
 # JOBS corners side by side (a lane corner takes one core, four during its block runs)
 JOBS    ?= 2
 CROSSED = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossed.toml', 'rb'))['corner']))")
-crossed: venv
+crossed: venv layout
 	mkdir -p build/crossed
 	test -n "$(CROSSED)"
 	signoff sim benches/crossed.toml $(BENCH) --corner $(CROSSED) -j $(JOBS) --out build/crossed/$(BENCH) \
 	    2>&1 | tee build/crossed/$(BENCH).log; exit $${PIPESTATUS[0]}
 
 # lane trained at one temperature extreme of slow and run at the other, both ways
-drift: venv
+drift: venv layout
 	mkdir -p build/drift
 	signoff sim signoff/lustrel.toml lane_drift --corner slow,slow_cold -j 2 --out build/drift/lane_drift \
 	    2>&1 | tee build/drift/lane_drift.log; exit $${PIPESTATUS[0]}
 
 # link ripple cases on the sampled eye at the slow and fast corners, which no
 # row reads; each corner runs its cases side by side, so corners go in turn
-ripple: venv
+ripple: venv layout
 	mkdir -p build/ripple
 	signoff sim signoff/lustrel.toml link_ripple --corner slow,slow_cold,fast -j 1 --out build/ripple/link_ripple \
 	    2>&1 | tee build/ripple/link_ripple.log; exit $${PIPESTATUS[0]}
 
-# from the runs of make test (signoff run) at typical
+# lane trained at the typical corner and run at its process and temperature
+# at both supply extremes, side by side
+SUPPLIES ?= 1.14,1.26
+supply: venv layout
+	mkdir -p build/supply
+	signoff sim signoff/lustrel.toml lane_supply --corner typical --at vdd=$(SUPPLIES) -j 2 --out build/supply/lane_supply \
+	    2>&1 | tee build/supply/lane_supply.log; exit $${PIPESTATUS[0]}
+
+# from the runs of make test (signoff run) at typical, which are not rebuilt here
 RUNS := build/signoff/lustrel/spec
-plots: venv
+plots: venv layout
+	test -d $(RUNS)/lane/typical -a -d $(RUNS)/lane/slow -a -d $(RUNS)/model/typical \
+	    || { echo "plots: no lane and model runs in $(RUNS); make test first" >&2; exit 1; }
 	$(PYTHON) -m lustrel.channel plot doc/img/channel_loss.png
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/typical doc/img/lane_eye.png
 	$(PYTHON) benches/plot_lane.py $(RUNS)/lane/slow doc/img/lane_eye_slow.png

@@ -10,10 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-USAGE = "usage: lane.py model|lane|drift|lane_2g5"
+USAGE = "usage: lane.py model|lane|drift|supply|lane_2g5"
 
 # line rate of each bench, by the names of lustrel.rate
-RATES = {"model": "2g", "lane": "2g", "drift": "2g", "lane_2g5": "2g5"}
+RATES = {"model": "2g", "lane": "2g", "drift": "2g", "supply": "2g", "lane_2g5": "2g5"}
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     else:
         import lanebench
         name = "lane_2g5" if sys.argv[1] == "lane_2g5" else "lane"
-        bench_main(name, lambda: lanebench.main(drift=sys.argv[1] == "drift"))
+        bench_main(name, lambda: lanebench.main(drift=sys.argv[1] == "drift", supply=sys.argv[1] == "supply"))
 
 
 if __name__ == "__main__":

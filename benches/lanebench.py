@@ -56,6 +56,7 @@ TAIL           = CLOCK / 2     # run past the last CKW edge
 # twists between two even ones, so it takes the codes of an odd lane.
 VICTIM_LANE  = 1
 DRIFT        = {"slow": -40, "slow_cold": 125}   # training temperature of each drift run
+SUPPLY       = {"typical": 1.20}                # training supply of each supply run
 
 SOLVER      = ".options klu"
 
@@ -557,7 +558,7 @@ def cpu_total():
     return own.ru_utime + own.ru_stime + icarus.cpu_seconds()
 
 
-def main(drift=False):
+def main(drift=False, supply=False):
     run = environment()
 
     # Drift runs train at the other temperature extreme of the same process
@@ -568,6 +569,15 @@ def main(drift=False):
             raise BenchError(f"no drift run is set for {run['corner']}, only for {', '.join(DRIFT)}")
         trained_at = {**run, "temp": DRIFT[run["corner"]]}
         report("trained_temperature_c", DRIFT[run["corner"]])
+
+    # Supply runs train at the corner's own supply and run the lane at the
+    # supply that signoff sim --at vdd gives, at the same process and temperature.
+    if supply:
+        if run["corner"] not in SUPPLY:
+            raise BenchError(f"no supply run is set for {run['corner']}, only for {', '.join(SUPPLY)}")
+        trained_at = {**run, "vdd": SUPPLY[run["corner"]]}
+        report("trained_vdd_v", SUPPLY[run["corner"]], "V, block runs and training")
+        report("lane_vdd_v", run["vdd"], "V, lane deck and margin decks")
 
     inputs, _ = blocks.measure(trained_at)
     summed = model.edge_phases(inputs)
