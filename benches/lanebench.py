@@ -584,7 +584,15 @@ def main(drift=False, supply=False):
     lane, trained, inputs, passes = train(trained_at, inputs)
     first = divider_run(run)
     figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
-    framed = frame(run)
+
+    # Framing finds no marker in words with many errors, so its failure is
+    # printed and the bench goes on to its figures and margin decks, and
+    # then stops with that failure.
+    try:
+        framed, unframed = frame(run), None
+    except BenchError as error:
+        framed, unframed = None, error
+        print(f"lane: {error}", file=sys.stderr)
     compared = model_against_lane(inputs, wave, streams, figures)
     phases = model.code_phases(inputs)
     worst = max(compared, key=lambda row: row["error"])
@@ -617,9 +625,10 @@ def main(drift=False, supply=False):
     report("lanes_trained", trained, "of 16 on the model")
     for attempt, code in enumerate(passes):
         report(f"code_pass{attempt + 1}", code, "trained, its edges measured in the placed run before the next pass")
-    report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
-    report("framed_words", framed["words_checked"], "16-bit words checked after framing")
-    report("framed_errors", framed["errors"], "word errors after framing")
+    if framed:
+        report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
+        report("framed_words", framed["words_checked"], "16-bit words checked after framing")
+        report("framed_errors", framed["errors"], "word errors after framing")
     report("clock_mvpp", figures["clock_mvpp"], "mV differential at clk_rx")
     report("eye_height_mv", figures["eye_height_mv"], "mV at the best phase")
     report("eye_width_ps", figures["eye_width_ps"], "ps")
@@ -634,6 +643,8 @@ def main(drift=False, supply=False):
     # in the log when an edge of a span is not reached and the bench fails.
     sys.stdout.flush()
     print_margin(run, margin.measure(run), [phases[slicer][lane["code"]] for slicer in range(2)], inputs.instant)
+    if unframed:
+        raise unframed
 
 
 def print_margin(run, measured, model_phases, instants):
