@@ -585,33 +585,43 @@ def main(drift=False, supply=False):
     first = divider_run(run)
     figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
 
-    # Framing finds no marker in words with many errors, so its failure is
-    # printed and the bench goes on to its figures and margin decks, and
-    # then stops with that failure.
-    try:
-        framed, unframed = frame(run), None
-    except BenchError as error:
-        framed, unframed = None, error
-        print(f"lane: {error}", file=sys.stderr)
-    compared = model_against_lane(inputs, wave, streams, figures)
-    phases = model.code_phases(inputs)
-    worst = max(compared, key=lambda row: row["error"])
-
-    parts = figures["energy"]
     report("errors", figures["errors"], "bits")
     report("bits", figures["bits"], "bits")
+
+    # Framing and the model comparison fail on a lane whose words or eye are
+    # lost, so each failure is printed and held back until the other figures
+    # and the margin decks are printed, and the bench then stops with the first.
+    held = []
+    framed = compared = None
+    try:
+        framed = frame(run)
+    except BenchError as error:
+        held.append(error)
+        print(f"lane: {error}", file=sys.stderr)
+    try:
+        compared = model_against_lane(inputs, wave, streams, figures)
+    except model.ModelError as error:
+        held.append(error)
+        print(f"lane: {error}", file=sys.stderr)
+    phases = model.code_phases(inputs)
+
+    parts = figures["energy"]
     report("energy_pj_per_bit", sum(parts.values()), "pJ/bit")
     for name, value in parts.items():
         report(f"energy_{name}_pj", value, "pJ/bit")
-    report("model_error_pct", worst["error"], "% magnitude, worse slicer")
-    report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
+    if compared:
+        worst = max(compared, key=lambda row: row["error"])
+        report("model_error_pct", worst["error"], "% magnitude, worse slicer")
+        report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
     width = model.sequence_width(inputs, "odd", streams["tx"], {"left": streams["a0"], "right": streams["a2"]})
     report("eye_width_model_ps", width * 1e12, "ps, model, same bits and measure as eye_width_ps")
     report("width_error_pct", model.model_error(width * 1e12, figures["eye_width_ps"], "eye width")[1],
            "% model wider than the transistors when positive")
-    for slicer, row in enumerate(compared):
-        report(f"eye_lane_slicer{slicer}_mv", row["lane"] * 1e3, "mV, transistors, at that slicer's edge plus its instant")
-        report(f"eye_model_slicer{slicer}_mv", row["model"] * 1e3, "mV, model, same bits and phase")
+    for slicer in range(2):
+        if compared:
+            report(f"eye_lane_slicer{slicer}_mv", compared[slicer]["lane"] * 1e3,
+                   "mV, transistors, at that slicer's edge plus its instant")
+            report(f"eye_model_slicer{slicer}_mv", compared[slicer]["model"] * 1e3, "mV, model, same bits and phase")
         report(f"phase_lane_slicer{slicer}_ps", figures["slicer_phase_ps"][slicer], "ps after the data crossing")
         report(f"phase_model_slicer{slicer}_ps", model.edge_phases(inputs)[slicer][lane["code"]] * 1e12,
                "ps, model's clock edge at the code")
@@ -643,8 +653,8 @@ def main(drift=False, supply=False):
     # in the log when an edge of a span is not reached and the bench fails.
     sys.stdout.flush()
     print_margin(run, margin.measure(run), [phases[slicer][lane["code"]] for slicer in range(2)], inputs.instant)
-    if unframed:
-        raise unframed
+    if held:
+        raise BenchError(str(held[0]))
 
 
 def print_margin(run, measured, model_phases, instants):
