@@ -565,6 +565,68 @@ Drift with temperature is held by margin: the lane trained at one extreme of
 the slow corner and run at the other made no error in 256 bits either way,
 with early margins down to 90 ps (make drift, extracted pair).
 
+Supply is not held after training. The lane was trained at the typical
+corner and run with those codes at the typical process and temperature at
+1.14 V and at 1.26 V (make supply, bench lane_supply, schematic lane with the
+extracted slicer pair). Block runs and training take 1.2 V, and the lane deck
+and the margin decks take the supply of the run. The results are given in
+the following table, with the lane bench at typical for comparison (make lane
+on a fresh clone of commit 05acf83).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 1.14 V
+     - 1.2 V
+     - 1.26 V
+   * - Commit
+     - 574ecab
+     - 05acf83
+     - 72cceee
+   * - Codes (delay, trim0, trim1)
+     - 41, 16, 16
+     - 41, 16, 16
+     - 41, 16, 16
+   * - Errors
+     - 32 in 264 bits
+     - 0 in 256 bits
+     - 0 in 264 bits
+   * - Slicer 0 edge after the data crossing (ps)
+     - 348.2
+     - 105.7
+     - -88.8
+   * - Slicer 1 edge after the data crossing (ps)
+     - 339.9
+     - 97.5
+     - -93.6
+   * - Slicer 0, early / late margin (ps)
+     - 21.3 / not found
+     - 255.4 / 244.9
+     - 42.9 / 450.3
+   * - Slicer 1, early / late margin (ps)
+     - -4.6 / not found
+     - 243.1 / 262.8
+     - 40.6 / 465.1
+   * - Model error, worse slicer (%)
+     - not taken
+     - 1.35
+     - 6.78
+
+The edges move about 240 ps later at 1.14 V and about 190 ps earlier at
+1.26 V, as the RX clock path's 4 ps/mV predicts. At 1.14 V each slicer then
+samples at the boundary with the next bit, every error falls on the bits of
+one slicer, and each error is a bit after two equal bits that took their
+value. The margin decks fold the trained edge into the span that follows and
+find no wrong decision in the 490 ps after it, so the bench fails with its
+late margins not found. The early margins at 1.14 V were taken from the
+decks' decisions in that run folder by the span rule of lustrel.margin,
+applied to the early edge alone. lustrel_rx finds no marker in those words,
+and the transistor eye at a slicer's sampling phase is closed, so no model
+error is taken there. At 1.26 V the model error holds the 1.2 V model against
+the lane at 1.26 V.
+
 7 Energy
 ========
 
@@ -732,6 +794,10 @@ figure.
 - Drift is held by margin and has been run both ways at the slow process and
   supply without error, but the codes trained hot leave the cold lane 90 ps
   from the early edge of its span (V4).
+- Supply is not held after training. With the codes trained at typical, the
+  lane makes 32 errors in 264 bits at 1.14 V, and at 1.26 V its early margins
+  fall to 43 and 41 ps (make supply), because the RX clock path moves about
+  4 ps per mV of rail. The quiet clock path is the fix.
 - The operating-point sweep of dly_sc needs source stepping at code 0 at
   typical, slow and fast and finds no point at slow_cold, so the delay bench's
   own operating-point row is not met after three attempts. The kit's device

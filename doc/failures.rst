@@ -820,3 +820,33 @@ The failures are listed in the following table.
        at that code with both dies on the lane's bump networks, and the
        model is moved onto them. At code 44 at typical the placed run put
        the edges at 137.3 and 130.9 ps against the lane's 140.7 and 132.4.
+   * - lane at supply
+     - Trained at the typical corner (codes 41, 16, 16) and run at the
+       typical process and temperature at 1.14 V, the lane made 32 errors
+       in 264 bits, each a bit after two equal bits that took their value
+       (make supply, schematic with the extracted pair).
+     - The RX clock path moves about 4 ps per mV of rail, so the clock
+       edges moved about 240 ps later than at 1.2 V, to the boundary with
+       the next bit. Slicer 1's edge lay 4.6 ps outside its error-free span.
+     - Not fixed. The quiet clock path (2 ps/mV at every selectable code)
+       is the fix, and make supply is its test. Listed as lane_supply in
+       signoff/pending.
+   * - lane bench
+     - At 1.14 V the bench stopped at framing, and then at the model
+       comparison, and printed no error count or margin.
+     - lustrel_rx finds no marker in words with many errors, and the model
+       error cannot be taken on a closed eye. Either failure ended the bench
+       before its figures.
+     - Errors and bits are printed first. A failed framing or model
+       comparison is printed and held back until the other figures and the
+       margin decks are printed, and the bench then fails with it.
+   * - Makefile
+     - On a fresh clone make lane stopped with 'layout of rx_slicer: there
+       is no file build/layout/rx_slicer.gds'.
+     - The lane target ran signoff sim without building the drawn slicer
+       pair, which every bench with a transistor block simulates from its
+       extraction.
+     - Every target that simulates a transistor block builds the layout
+       first (lane, bench, crossed, drift, ripple, supply, plots, test and
+       signoff). make lane on a fresh clone with an empty HOME then ran to
+       its end.
