@@ -616,16 +616,17 @@ on a fresh clone of commit 05acf83).
 
 The edges move about 240 ps later at 1.14 V and about 190 ps earlier at
 1.26 V, as the RX clock path's 4 ps/mV predicts. At 1.14 V each slicer then
-samples at the boundary with the next bit, every error falls on the bits of
-one slicer, and each error is a bit after two equal bits that took their
-value. The margin decks fold the trained edge into the span that follows and
-find no wrong decision in the 490 ps after it, so the bench fails with its
-late margins not found. The early margins at 1.14 V were taken from the
-decks' decisions in that run folder by the span rule of lustrel.margin,
+samples at the boundary with the next bit, although the line's eye at the
+best phase stays open (158.9 mV, 487 ps). Every error falls on the bits of
+one slicer, and each is a bit after two equal bits that took their value.
+The margin decks see each trained edge at the early edge of the next bit's
+span and find no wrong decision in about 490 ps after it, so the bench fails
+with its late margins not found. The early margins at 1.14 V were taken from
+the decks' decisions in that run folder by the span rule of lustrel.margin,
 applied to the early edge alone. lustrel_rx finds no marker in those words,
 and the transistor eye at a slicer's sampling phase is closed, so no model
-error is taken there. At 1.26 V the model error holds the 1.2 V model against
-the lane at 1.26 V.
+error is taken there. At 1.26 V the model error holds the 1.2 V model
+against the lane at 1.26 V.
 
 7 Energy
 ========
