@@ -56,6 +56,7 @@ TAIL           = CLOCK / 2     # run past the last CKW edge
 # twists between two even ones, so it takes the codes of an odd lane.
 VICTIM_LANE  = 1
 DRIFT        = {"slow": -40, "slow_cold": 125}   # training temperature of each drift run
+SUPPLY       = {"typical": 1.20}                # training supply of each supply run
 
 SOLVER      = ".options klu"
 
@@ -557,7 +558,7 @@ def cpu_total():
     return own.ru_utime + own.ru_stime + icarus.cpu_seconds()
 
 
-def main(drift=False):
+def main(drift=False, supply=False):
     run = environment()
 
     # Drift runs train at the other temperature extreme of the same process
@@ -569,31 +570,58 @@ def main(drift=False):
         trained_at = {**run, "temp": DRIFT[run["corner"]]}
         report("trained_temperature_c", DRIFT[run["corner"]])
 
+    # Supply runs train at the corner's own supply and run the lane at the
+    # supply that signoff sim --at vdd gives, at the same process and temperature.
+    if supply:
+        if run["corner"] not in SUPPLY:
+            raise BenchError(f"no supply run is set for {run['corner']}, only for {', '.join(SUPPLY)}")
+        trained_at = {**run, "vdd": SUPPLY[run["corner"]]}
+        report("trained_vdd_v", SUPPLY[run["corner"]], "V, block runs and training")
+        report("lane_vdd_v", run["vdd"], "V, lane deck and margin decks")
+
     inputs, _ = blocks.measure(trained_at)
     summed = model.edge_phases(inputs)
     lane, trained, inputs, passes = train(trained_at, inputs)
     first = divider_run(run)
     figures, wave, streams = run_lane(run, lane["code"], lane["trim0"], lane["trim1"], first)
-    framed = frame(run)
-    compared = model_against_lane(inputs, wave, streams, figures)
-    phases = model.code_phases(inputs)
-    worst = max(compared, key=lambda row: row["error"])
 
-    parts = figures["energy"]
     report("errors", figures["errors"], "bits")
     report("bits", figures["bits"], "bits")
+
+    # Framing and the model comparison fail on a lane whose words or eye are
+    # lost, so each failure is printed and held back until the other figures
+    # and the margin decks are printed, and the bench then stops with the first.
+    held = []
+    framed = compared = None
+    try:
+        framed = frame(run)
+    except BenchError as error:
+        held.append(error)
+        print(f"lane: {error}", file=sys.stderr)
+    try:
+        compared = model_against_lane(inputs, wave, streams, figures)
+    except model.ModelError as error:
+        held.append(error)
+        print(f"lane: {error}", file=sys.stderr)
+    phases = model.code_phases(inputs)
+
+    parts = figures["energy"]
     report("energy_pj_per_bit", sum(parts.values()), "pJ/bit")
     for name, value in parts.items():
         report(f"energy_{name}_pj", value, "pJ/bit")
-    report("model_error_pct", worst["error"], "% magnitude, worse slicer")
-    report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
+    if compared:
+        worst = max(compared, key=lambda row: row["error"])
+        report("model_error_pct", worst["error"], "% magnitude, worse slicer")
+        report("model_error_signed_pct", worst["signed"], "% model above the transistors when positive")
     width = model.sequence_width(inputs, "odd", streams["tx"], {"left": streams["a0"], "right": streams["a2"]})
     report("eye_width_model_ps", width * 1e12, "ps, model, same bits and measure as eye_width_ps")
     report("width_error_pct", model.model_error(width * 1e12, figures["eye_width_ps"], "eye width")[1],
            "% model wider than the transistors when positive")
-    for slicer, row in enumerate(compared):
-        report(f"eye_lane_slicer{slicer}_mv", row["lane"] * 1e3, "mV, transistors, at that slicer's edge plus its instant")
-        report(f"eye_model_slicer{slicer}_mv", row["model"] * 1e3, "mV, model, same bits and phase")
+    for slicer in range(2):
+        if compared:
+            report(f"eye_lane_slicer{slicer}_mv", compared[slicer]["lane"] * 1e3,
+                   "mV, transistors, at that slicer's edge plus its instant")
+            report(f"eye_model_slicer{slicer}_mv", compared[slicer]["model"] * 1e3, "mV, model, same bits and phase")
         report(f"phase_lane_slicer{slicer}_ps", figures["slicer_phase_ps"][slicer], "ps after the data crossing")
         report(f"phase_model_slicer{slicer}_ps", model.edge_phases(inputs)[slicer][lane["code"]] * 1e12,
                "ps, model's clock edge at the code")
@@ -607,9 +635,10 @@ def main(drift=False):
     report("lanes_trained", trained, "of 16 on the model")
     for attempt, code in enumerate(passes):
         report(f"code_pass{attempt + 1}", code, "trained, its edges measured in the placed run before the next pass")
-    report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
-    report("framed_words", framed["words_checked"], "16-bit words checked after framing")
-    report("framed_errors", framed["errors"], "word errors after framing")
+    if framed:
+        report("slip", framed["slip"], "bit slip found by lustrel_rx on the transistor words")
+        report("framed_words", framed["words_checked"], "16-bit words checked after framing")
+        report("framed_errors", framed["errors"], "word errors after framing")
     report("clock_mvpp", figures["clock_mvpp"], "mV differential at clk_rx")
     report("eye_height_mv", figures["eye_height_mv"], "mV at the best phase")
     report("eye_width_ps", figures["eye_width_ps"], "ps")
@@ -624,6 +653,8 @@ def main(drift=False):
     # in the log when an edge of a span is not reached and the bench fails.
     sys.stdout.flush()
     print_margin(run, margin.measure(run), [phases[slicer][lane["code"]] for slicer in range(2)], inputs.instant)
+    if held:
+        raise BenchError(str(held[0]))
 
 
 def print_margin(run, measured, model_phases, instants):
