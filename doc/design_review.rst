@@ -690,8 +690,13 @@ The findings of that review are given in the following table.
      - serious
      - No SDC sets clock uncertainty, output load or input drive, and the
        ser8 capture window is an allowance.
-     - Not built yet.
-     - Open.
+     - 60 ps of clock uncertainty for setup and hold on every clock, from
+       the model's worst supply-induced clock shift (37.0 ps at slow_cold)
+       with a margin of 1.5; set_load and set_driving_cell from the kit
+       cells at each port; the ser8 capture window from the ser8 bench at
+       slow and fast (22 and 63 ps at slow, 16 and 28 ps at fast, schematic)
+       in place of the allowance.
+     - Flow rows with the full SDC.
    * - X6
      - serious
      - The crossing bounds cover every path between two clocks, the TX FIFO
@@ -716,10 +721,13 @@ The findings of that review are given in the following table.
      - medium
      - The flow bench reads slack and route violations only, and ignores
        fanout, slew, capacitance and antenna violations.
-     - Not built yet. The final reports of the flow bench's run list no
-       slew, capacitance or antenna violation and seven fanout violations
-       (datasheet section 9).
-     - Open.
+     - The flow bench prints the slew, capacitance, fanout and antenna
+       violation counts of each top from the flow's own reports and fails on
+       a missing section. Fanout was repaired by a buffer at every branch of
+       the clock trees and a second design repair after the antenna diodes,
+       and rx_lane's data inputs carry antenna diodes (doc/failures.rst).
+     - Own rows flow_slew, flow_cap, flow_fanout and flow_antenna at 0, and
+       unit tests of the report readers.
    * - X9
      - minor
      - clk_rx has no squelch or clock detect, and a small tone on the idle
@@ -810,9 +818,12 @@ The findings of that review are given in the following table.
      - serious
      - The lane trained at typical and run at 1.26 V makes 3 errors in 264
        bits, and at 1.14 V its late margin falls to 51 ps.
-     - Not built yet. The supply runs (make supply) and the quiet clock
-       path are to come.
-     - Open.
+     - Not fixed. The supply runs are built (bench lane_supply, make
+       supply). With the codes trained at 1.2 V the lane made 32 errors in
+       264 bits at 1.14 V and none at 1.26 V, where its early margins fell
+       to 43 and 41 ps (datasheet section 6). The quiet clock path is to fix
+       it.
+     - make supply, open as lane_supply in signoff/pending.
    * - Z2
      - serious
      - The model_phase figure held the model's edge against the centre of
@@ -823,9 +834,12 @@ The findings of that review are given in the following table.
        slicer, with the centring error printed. The skew run launches
        through ser8's own 2:1 stage and CK1G inverters, and the trained
        code's edges are measured with both dies on their bump networks
-       (doc/failures.rst).
+       (doc/failures.rst). The model places every code by a cubic fitted
+       to codes 0, the single bits and 127, and samples at the mean of the
+       40 mV steps (third attempt).
      - Unit test with the 100 ps case; model_phase at every locked corner
-       in CI, still open in signoff/pending where missed.
+       in CI, still open in signoff/pending where missed (at fast after the
+       third attempt).
    * - Z3
      - serious
      - At tt, 1.26 V, 27 C the model bench stops before training, because
@@ -869,5 +883,7 @@ The findings of that review are given in the following table.
      - medium
      - make lane on a fresh clone stops because the drawn slicer's layout
        is not built first.
-     - Not built yet.
-     - Open.
+     - Every make target that simulates a transistor block builds the
+       layout first. The README opens with the IP, its diagram and its
+       results, with the set-up in its first hundred lines.
+     - make lane on a fresh clone with an empty HOME ran to its end.
