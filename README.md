@@ -66,7 +66,7 @@ make test
 
 `.ci/run` prints its wall time and the CPU of every bench at its end. On a clean clone of commit 8d84d8a, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, it took 64.3 minutes and 448 CPU-minutes (445 user, 3 system), inside the 80 minutes and 530 CPU-minutes of the timing work with lane_2g5 and inside CI's 120 minutes. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes, and model_phase missed at slow), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS.
 
-Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make layout` (the drawn slicer pair), `make bench BENCH=delay CORNER=slow` (one bench at one corner, `BENCH=lane_2g5` for the 2.5 Gb/s stretch), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make flow` (the flow bench alone, as CI runs it) and `make plots`.
+Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make layout` (the drawn slicer pair), `make bench BENCH=delay CORNER=slow` (one bench at one corner, `BENCH=lane_2g5` for the 2.5 Gb/s stretch), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make supply` (the lane trained at typical and run at 1.14 V and 1.26 V), `make flow` (the flow bench alone, as CI runs it), `make bench BENCH=ser8 CORNER=slow` (ser8's capture window, read by the SDC) and `make plots`. Every target that simulates a transistor block builds the drawn slicer first.
 
 ## 4 Files
 
