@@ -997,3 +997,24 @@ The failures are listed in the following table.
        first (lane, bench, crossed, drift, ripple, supply, plots, test and
        signoff). make lane on a fresh clone with an empty HOME then ran to
        its end.
+   * - lustrel_tx flow
+     - With the synchronisers, the eight-entry FIFO and the full SDC merged,
+       setup at slow was -0.11 ns from the rst_n port to CK250's reset
+       synchroniser (flow bench outside CI).
+     - The 4 ns crossing bound counted from the port, whose input budget of
+       2.4 ns after the mean arrival of clk was charged to the crossing.
+     - CK250's reset synchroniser takes the core's synchronised reset, so
+       the reset crossing is a bounded register-to-register path. Setup at
+       slow came back to +0.33 ns.
+   * - lustrel_tx flow
+     - One long Metal2 input of a FIFO row kept its antenna violation
+       through every repair after the detailed route, and each repair pass
+       added a diode to that word bit, which ended at a fanout of 13
+       (flow bench outside CI).
+     - At 60 % utilisation the deeper FIFO left no room beside the gate for
+       the diode.
+     - The die is opened to 50 % utilisation, which cleared the antenna
+       violation but left two word bits at fanouts of 9 and 12, again from
+       the diodes after the detailed route. The design repair after the
+       global route now buffers to a fanout of 6, so two diodes still fit
+       under the Liberty's 8.
