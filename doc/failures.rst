@@ -1015,6 +1015,9 @@ The failures are listed in the following table.
        the diode.
      - The die is opened to 50 % utilisation, which cleared the antenna
        violation but left two word bits at fanouts of 9 and 12, again from
-       the diodes after the detailed route. The design repair after the
-       global route now buffers to a fanout of 6, so two diodes still fit
-       under the Liberty's 8.
+       the diodes after the detailed route. A design repair to a fanout of
+       6 after the global route, to leave room for two diodes, buffered so
+       widely that setup at slow fell to -1.61 ns on lustrel_tx and -1.48 ns
+       on lustrel_rx with eight capacitance violations, and it was taken
+       out. Not fixed after these three attempts. Listed as flow_fanout in
+       signoff/pending.
