@@ -1147,8 +1147,13 @@ between codes 0 and 127, plus 50 ps. The two top-bit taps on each node are one
 instance with m=2, which gave the same delays to 0.001 ps on four codes and to
 0.3 ps over all 128 at typical. The bit-weight sum of code 0 and the seven
 single-bit codes falls short of the measured delay at high codes, because the
-line is superlinear, so the model's phase of a high code is off by up to that
-figure.
+line is superlinear. The model therefore places every code by a cubic in the
+code, least squares through code 0, the seven single-bit codes and code 127,
+and the bench prints that fit's largest error over every code (fit error).
+In CI's run of commit 6c79250 it stays within 3.8 to 4.7 ps of every code at
+the four locked corners, where the bit-weight sum was up to 161 ps
+short at slow and stepped 33 ps at the 31 to 32 carry against the line's
+16 ps.
 
 At slow the bench measures every code again at -40 C with the same process,
 supply and passives, and prints each code's delay difference. The line is
@@ -1486,7 +1491,7 @@ slicer decides at its sampling instant, 146 to 152 ps after its clock edge at
 typical, 186 to 200 ps at the slow corners and 110 to 112 ps at fast (model
 block runs in CI, extracted pair), and training centres that instant in the
 model's eye. The model places each code's clock edge from the skew run at code
-0 and the bit-weight sum of dly_sc, and after each training it measures the
+0 and the fitted delay of dly_sc (section 5.4), and after each training it measures the
 trained code's edges in the placed run, with both dies on the lane's bump
 networks, and moves onto them before training again. The codes trained at
 typical, slow, slow_cold and fast are 41, 42, 14 and 60 (lane bench on the
@@ -1554,7 +1559,7 @@ every locked corner. Two block runs place it. The skew run launches a 1010
 through ser8's own 2:1 stage and its local CK1G inverters, which delay the data
 by 109 ps at typical against a bare mux (skew decks run outside CI at typical),
 and measures the clock edges after the data crossing at code 0 on ideal rails.
-Other codes add the bit-weight sum of dly_sc. After each training on the model,
+Other codes add the fitted delay of dly_sc. After each training on the model,
 the placed run, the same deck at the trained code with both dies fed through
 the lane's bump networks, measures that code's edges, and the model is moved
 onto them before training runs again (at most three trainings). The RX rail
@@ -1820,7 +1825,11 @@ lane's (113 against 14 at slow_cold).
      - 487
 
 At slow the rising and falling steps part by about 60 ps, as the slicer's
-hysteresis there would suggest, and the mean of the four cases is taken. The
+hysteresis there would suggest. The model samples at the mean of the two
+40 mV cases, because the line swings about 80 mV each way at the pins, and
+steps of that swing with the line's own slope (0.9 V/ns at slow) put the
+instant within 1.5 ps of that mean at typical and slow, while the 20 mV steps
+sit up to 12 ps earlier at slow (instant decks run outside CI). The
 supply-induced clock shift is taken at the model bench's own trained code as
 well. Since the skew run launches through ser8's last stage, that code lies
 about one UI later than the lane's at slow_cold, where the path moves
@@ -1925,9 +1934,10 @@ margin of 1.5), port loads and driving cells from the kit cells at each port,
 and ser8's capture window from the ser8 bench at slow and fast, which takes a
 data edge up to 16 to 63 ps after the CK250 falling edge. lustrel_rx is built
 from sixteen copies of one hardened rx_lane in a row. The flow bench runs in
-CI. Its figures from the final reports are given in the following table
-(`signoff sim signoff/lustrel.toml flow` on commit 5ee3fe5 with three threads,
-routed layout, 18.0 CPU-minutes).
+CI. Its figures from the final reports are given in the following table, from
+the flow bench in CI's run of commit 6c79250 (routed layout, 42.5 CPU-minutes
+on eight threads), after the eight-entry TX FIFO, the synchronisers and the
+SDC above. lustrel_tx is placed at 50 % utilisation.
 
 .. list-table::
    :header-rows: 1
@@ -1938,19 +1948,19 @@ routed layout, 18.0 CPU-minutes).
      - lustrel_rx
      - rx_lane
    * - setup slack, slow and fast (ns)
-     - 0.15, 0.99
-     - 0.12, 0.99
+     - 0.23, 1.25
+     - 0.14, 1.00
      - in lustrel_rx
    * - hold slack, slow and fast (ns)
-     - 0.18, 0.04
-     - 0.13, 0.06
+     - 0.20, 0.04
+     - 0.09, 0.05
      - in lustrel_rx
    * - route violations
      - 0
      - 0
      - 0
    * - maximum slew, capacitance and fanout violations
-     - 0, 0, 0
+     - 0, 0, 2
      - 0, 0, 0
      - 0, 0, 0
    * - antenna violations after routing (nets)
@@ -1958,9 +1968,17 @@ routed layout, 18.0 CPU-minutes).
      - 0
      - 0
    * - area (um²) and cells
-     - 173,284 and 6,744
-     - 1,228,795 and 65,341 with the lanes
+     - 270,669 and 10,284
+     - 1,226,200 and 65,169 with the lanes
      - in lustrel_rx
+
+The two fanout violations of lustrel_tx are word bits at 12 and 9 against the
+limit of 8. Each word bit drives eight FIFO rows, and the antenna repair after
+the detailed route adds its diodes to those nets after the last design repair
+(flow_fanout in signoff/pending, doc/failures.rst). An earlier run of the
+bench alone on commit 5ee3fe5, before the deeper FIFO, gave every count at 0.
+The routed pictures below are from an earlier run and were not redrawn after
+the deeper FIFO.
 
 Both routed tops are plotted below.
 
@@ -2101,27 +2119,28 @@ figure.
 - The slicer's trim range at slow_cold (+26.5/-29.2 mV) is short of 4.5 sigma
   of its untrimmed offset (32 mV), and its thresholds after a 1 and after a 0
   differ by 7.5 mV there.
-- The flow's final reports list fanout violations of 9 to 16 against the
-  limit of 8 on seven nets of the two tops, which no row judges yet, and no
-  antenna cell is placed at the edges of the hardened rx_lane.
-- The bit-weight sum of dly_sc is up to 173 ps short of the measured delay at
-  slow.
+- Two word bits of lustrel_tx end at fanouts of 9 and 12 against 8, from the
+  antenna diodes after the detailed route (flow_fanout in signoff/pending).
+- The bit-weight sum of dly_sc is up to 163 ps short of the measured delay at
+  slow. The model places codes by a fitted cubic instead, but the line itself
+  is not yet additive.
 
-By bench, `.ci/run` on a clean clone of commit 8d84d8a (the run whose wall time
-the README gives) took lane 105.6, delay 74.1, link 69.7, flow 33.9, model
-29.7, the R_s and C_s faults' model runs 28.3 and 21.8, the slicer offset
-samples 24.6, lane_2g5 24.0, des8 7.3, the ser8 fault 5.9, startup 5.5, offset
-1.2, logic 0.8, the logic fault 0.8 and clkrx 0.5 CPU-minutes, 433.6 in all.
-The lane, link and model benches grew against the run of commit 72be3e6 (77.4,
-49.8 and 25.8), from the placed runs between trainings and a trained code that
-moved.
+By bench, `.ci/run` on a clean clone of commit 6c79250 (the run whose wall time
+the README gives) took lane 116.6, link 79.3, delay 67.2, flow 42.5, the R_s
+and C_s faults' model runs 33.1 and 25.3, the slicer offset samples 31.7, model
+28.2, lane_2g5 26.8, the ser8 fault 6.4, des8 5.3, startup 4.6, offset 1.6,
+the logic fault 1.1, logic 0.9 and clkrx 0.4 CPU-minutes, 470.9 in all. The
+flow grew from 33.9 with the deeper TX FIFO and eight threads, and the lane
+and link benches with the edges run's extra code 127 and codes that moved.
 
 The release checks ran on a clean clone of commit 8fc4526 with nothing else
 beside them. `signoff run signoff/slicer.toml --release` ended SIGNOFF PASS
 with 6 checks passed. `signoff run signoff/lustrel.toml --release` ended
 SIGNOFF FAIL, with spec failed at 33 of 35 rows and faults failed at 3 of 4
-caught, because a release admits no open item. Its open items are those that CI
-lists, each in signoff/pending with its best figure and its attempts:
+caught, because a release admits no open item. It was not run again on commit
+6c79250, whose open items (delay_op_codes, model_phase at fast, flow_fanout and
+the C_s fault) would fail it the same way. Its open items then were those that CI
+listed, each in signoff/pending with its best figure and its attempts:
 delay_op_codes (best figure 0 codes after three attempts), model_phase (39.5 ps
 at slow against 16, two attempts) and the C_s fault, a listed miss whose model
 bench stops at three corners. The stretch row prbs_2g5 was met at typical (0

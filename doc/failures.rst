@@ -832,7 +832,7 @@ The failures are listed in the following table.
        12 ps earlier at slow than steps of the line's own 80 mV swing and
        0.9 V/ns slope (instant decks run by hand at typical and slow).
      - The model places every code by a cubic in the code fitted to codes
-       0, the single bits and 127 (within 4.2 ps of every code of the
+       0, the single bits and 127 (within 4.7 ps of every code of the
        delay bench at the four locked corners), and samples at the mean of
        the 40 mV steps. Lane runs of commit f709912 outside CI: model_phase
        12.0 (typical), 2.1 (slow), 8.5 (slow_cold) and 17.4 ps (fast),

@@ -66,7 +66,7 @@ FIT_CODES    = SINGLE_CODES + [CODES - 1]
 # The line is superlinear and smooth in its code. Over every code of the
 # delay bench in CI the bit-weight sum ran up to 161 ps short at slow, with
 # false steps of 33 and 85 ps at the 31 to 32 and 63 to 64 carries, where a
-# cubic in the code through FIT_CODES kept within 4.2 ps at all four corners.
+# cubic in the code through FIT_CODES kept within 4.7 ps at all four corners.
 FIT_ORDER    = 3
 
 

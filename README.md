@@ -23,19 +23,19 @@ The main results at the locked corners are given in the following table. Schemat
 
 | Figure | typical | slow | slow_cold | fast | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | 0, at least 254 bits | lane bench, CI of 8d84d8a, schematic |
-| Codes trained on the model (delay, trim0, trim1) | 41, 16, 16 | 42, 2, 2 | 14, 16, 17 | 60, 16, 16 | | lane bench, CI of 8d84d8a, model and logic |
-| Eye height / width at the best phase (mV, ps) | 169 / 489 | 151 / 482 | 157 / 484 | 184 / 492 | | lane bench, CI of 8d84d8a, schematic |
-| Slicer 0 margin, early / late (ps) | 255 / 245 | 282 / 206 | 253 / 252 | 251 / 250 | | lane bench on c847456 outside CI, the same in CI of 8d84d8a, schematic |
-| Slicer 1 margin, early / late (ps) | 243 / 263 | 251 / 197 | 232 / 249 | 236 / 253 | | same runs, schematic |
-| model_phase, the model's sampling phase against the lane's, worse slicer (ps) | 10.8 | 39.5, not met | 8.5 | 7.0 | 16 | same runs, model and schematic |
-| Model error on eye height / width (%) | 1.35 / 2.04 | 2.20 / 3.22 | 1.79 / 2.84 | 1.23 / 1.47 | 20 (height) | lane bench, CI of 8d84d8a, model and schematic |
-| Model eye height at an estimated 1e-15, worst lane (mV) | 163.0 | 138.8 | 142.1 | 179.4 | 25 | model bench, CI of 8d84d8a, model |
-| Model eye width at an estimated 1e-15 (UI) | 0.936 | 0.899 | 0.879 | 0.961 | 0.3 | model bench, CI of 8d84d8a, model |
-| Link eye height at the sampling instants, aggressors switching (mV) | 154.6 | 141.4 | 144.4 | | 60 at the slow corners | link bench, CI of 8d84d8a, schematic |
-| Energy per bit (pJ/bit) | 2.15 | 1.91 | 1.77 | 2.51 | 8 (stretch 4) | lane bench, CI of 8d84d8a, schematic |
-| Delay-line range (ps) | 1496 | 2235 | 2164 | 1001 | 520 | delay bench, CI of 0a7aa71, schematic with the pair's extracted clock load |
-| Delay codes whose operating point stands without help | 0 | 0 | 0 | 0 | 128, not met | delay bench, CI of 0a7aa71, schematic |
+| PRBS7 errors at 2 Gb/s / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | 0, at least 254 bits | lane bench, CI of 6c79250, schematic |
+| Codes trained on the model (delay, trim0, trim1) | 41, 16, 16 | 40, 2, 2 | 14, 16, 17 | 59, 16, 16 | | lane bench, CI of 6c79250, model and logic |
+| Eye height / width at the best phase (mV, ps) | 169 / 489 | 151 / 482 | 157 / 484 | 184 / 492 | | lane bench, CI of 6c79250, schematic |
+| Slicer 0 margin, early / late (ps) | 255 / 245 | 236 / 241 | 253 / 252 | 247 / 254 | | lane bench, CI of 6c79250, schematic |
+| Slicer 1 margin, early / late (ps) | 243 / 263 | 250 / 255 | 232 / 249 | 231 / 258 | | lane bench, CI of 6c79250, schematic |
+| model_phase, the model's sampling phase against the lane's, worse slicer (ps) | 12.0 | 2.1 | 8.5 | 17.4, not met | 16 | lane bench, CI of 6c79250, model and schematic |
+| Model error on eye height / width (%) | 1.35 / 2.04 | 2.46 / 3.22 | 1.84 / 2.84 | 1.26 / 1.45 | 20 (height) | lane bench, CI of 6c79250, model and schematic |
+| Model eye height at an estimated 1e-15, worst lane (mV) | 162.8 | 138.5 | 142.1 | 179.4 | 25 | model bench, CI of 6c79250, model |
+| Model eye width at an estimated 1e-15 (UI) | 0.928 | 0.887 | 0.879 | 0.961 | 0.3 | model bench, CI of 6c79250, model |
+| Link eye height at the sampling instants, aggressors switching (mV) | 154.6 | 137.3 | 144.9 | | 60 at the slow corners | link bench, CI of 6c79250, schematic |
+| Energy per bit (pJ/bit) | 2.15 | 1.90 | 1.77 | 2.51 | 8 (stretch 4) | lane bench, CI of 6c79250, schematic |
+| Delay-line range (ps) | 1496 | 2235 | 2164 | 1001 | 520 | delay bench, CI of 6c79250, schematic with the pair's extracted clock load |
+| Delay codes whose operating point stands without help | 0 | 0 | 0 | 0 | 128, not met | delay bench, CI of 6c79250, schematic |
 
 The margins are the distances from the trained clock edge to either edge of the error-free span of clock phases, found by replaying the lane's recorded lines into the extracted pair. A run of a few hundred bits shows only that the bits compared arrived without error, and no low error rate is claimed.
 
@@ -44,11 +44,13 @@ The datasheet (doc/datasheet.rst) holds every other result: the bench-by-bench t
 The open rows, faults and budgets are listed in `signoff/pending`, each with its best figure, its reason and its attempts, and `.ci/run` prints that list. They are named briefly below, and the datasheet gives their details and the runs behind them, chiefly in its section 10.
 
 - delay_op_codes: no dly_sc code reaches its operating point without help at any locked corner.
-- model_phase: 39.5 ps at slow against 16.
+- model_phase: 17.4 ps at fast against 16, after three attempts.
+- flow_fanout: two word bits of lustrel_tx at fanouts of 9 and 12 against 8, after three attempts.
+- lane_supply: with the codes trained at 1.2 V the lane makes 32 errors in 264 bits at 1.14 V.
 - tx_drv_cs_width: the planted C_s fault is a listed miss.
 - slicer_memory and slicer_trim_cold: at slow_cold the slicer's thresholds after a 1 and after a 0 differ by 7.5 mV, and its trim range is short of 4.5 sigma.
 - clock_supply_jitter, ripple_sampled_slow and clock_drift: the RX clock path's sensitivity to its rail and to temperature, left to the quiet clock path.
-- dly_sc_bit_weights: the bit-weight sum of dly_sc is up to 163 ps short of the measured delay at slow.
+- dly_sc_bit_weights: the bit-weight sum of dly_sc is up to 163 ps short of the measured delay at slow, so the model places codes by a fitted cubic until the line is additive.
 - lane_cpu, model_cpu, link_cpu and instant_cpu: the CPU of the lane, model and link benches and of the sampling-instant run against their budgets.
 - review_lowest_eye: the jitter budget at the largest selectable delay is not built.
 - release_check: the lane configuration's release check ended SIGNOFF FAIL on its open items.
@@ -64,7 +66,7 @@ make lane
 make test
 ```
 
-`.ci/run` prints its wall time and the CPU of every bench at its end. On a clean clone of commit 8d84d8a, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, it took 64.3 minutes and 448 CPU-minutes (445 user, 3 system), inside the 80 minutes and 530 CPU-minutes of the timing work with lane_2g5 and inside CI's 120 minutes. The lane configuration's spec group ended OPEN with 33 of 35 rows met (delay_op_codes, and model_phase missed at slow), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS.
+`.ci/run` prints its wall time and the CPU of every bench at its end. On a clean clone of commit 6c79250, with an empty HOME on this 8-core machine (AMD EPYC, 2.45 GHz) and nothing else running, it took 69.8 minutes and 485 CPU-minutes (482 user, 3 system; 471 in the benches), inside the 80 minutes and 530 CPU-minutes of the timing work with lane_2g5 and inside CI's 120 minutes. The lane configuration's spec group ended OPEN with 36 of 39 rows met (delay_op_codes, model_phase missed at fast and flow_fanout), its faults group OPEN with 3 of 4 caught and the C_s fault a listed miss, and the slicer configuration SIGNOFF PASS.
 
 Other targets are `make tables` (gm/ID and delay tables), `make channel` (channel netlists and twist positions), `make logic_tables` (the logic bench's lane tables), `make layout` (the drawn slicer pair), `make bench BENCH=delay CORNER=slow` (one bench at one corner, `BENCH=lane_2g5` for the 2.5 Gb/s stretch), `make logic` (the logic bench), `make crossed BENCH=slicer` (one `signoff sim` of a bench over every corner that `benches/crossed.toml` lists, JOBS of them side by side, 2 unless given), `make drift` (the lane trained at one temperature extreme of slow and run at the other, both ways), `make ripple` (the link bench's ripple cases at slow, slow_cold and fast), `make supply` (the lane trained at typical and run at 1.14 V and 1.26 V), `make flow` (the flow bench alone, as CI runs it), `make bench BENCH=ser8 CORNER=slow` (ser8's capture window, read by the SDC) and `make plots`. Every target that simulates a transistor block builds the drawn slicer first.
 
