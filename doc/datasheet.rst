@@ -1464,8 +1464,9 @@ schematic), inside the half period before the logic's rising-edge capture.
 
 The logic trains each lane by itself in four states, each with a time-out:
 offset calibration by successive approximation with the slicer inputs tied to
-VTERM, a delay sweep that keeps the centre of the widest error-free run of
-codes, framing on the 0x00FF marker that replaces every 64th word, and lock.
+VTERM, a delay sweep that keeps the centre of the lowest complete eye of at
+least four codes, framing on the 0x00FF marker that replaces every 64th word,
+and lock.
 des8 is held in reset while a code is written, and the lane's FIFO is reset
 after the last write. The training trace of one lane, from the logic bench on
 the model's lane tables, is plotted below.
